@@ -1,0 +1,221 @@
+Design review table
+===================
+
+Each finding of the first release's design review has a row here, with the case
+that failed, how serious it was, what we changed and which test or run covers it.
+The second review of the plan (cases R1 to R5) follows in its own table. Figures
+name the run that made them; the runs are listed in ``reports/summary.md``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - Every combination of inputs and stored bit was taken as a leakage state.
+       DHLx1 with CLK=1, D=1, Q=0 cannot be written, and a forced QN passed the
+       output check under the same ``when``.
+     - high
+     - States come from the cell's function (``cell/states.py``): a transparent
+       latch holds no free bit, an asserted clear or preset forces it, and the
+       clock gate's latch follows ENA|SE while CLK is low.
+     - ``tests/test_states.py`` holds all six cells to the kit's ``when`` sets
+       (8, 8, 6, 12, 32, 20) and simulates every write sequence. Leakage is
+       measured in every state of DFFHQNx1; the other five cells are pending
+       (``utmost-fin:liberty:<cell>/tt/present``).
+   * - DR2
+     - A transient at abstol 1e-16 stalled, and "Timestep too small ... aborted"
+       passed a case-sensitive log filter.
+     - high
+     - Tolerances are set per deck. Transients run at ngspice's defaults. Log
+       lines are matched without case, "aborted" and "no such command" included.
+       The device and leakage ops run at gmin 1e-18 and abstol 1e-13, not 1e-16:
+       at 1e-16 the pmos_rvt op at 22 nm, NFIN 4 (off) went through gmin and
+       source stepping into a transient op that did not end.
+     - ``tests/test_engine.py`` (an aborted transient raises with deck and log,
+       each pattern in upper and lower case);
+       ``tests/test_gates.py::test_device_deck_abstol_does_not_move_the_currents``
+       (1e-13 against 1e-16 within 1e-9, where 1e-16 converges);
+       ``tests/test_cell_gates.py::test_slowest_point_measures_settled_edges``
+       runs the slowest point of the grid.
+   * - DR3
+     - ``MN7=bulge_end`` moves the cell's leakage by 0.89 pW against a
+       tolerance of 9.32 pW (run 20261220-000804-31bfc2 of the release
+       library), so the cell gate could not fail and the drawn-L fault had no
+       case.
+     - high
+     - Every cell report gives the largest shift (sliced against drawn) beside
+       the tolerance. The three-fin case ``MN11=short_three_fin`` (near 17 nm,
+       M11 off with the full supply across it when QN is high) is the second
+       gated case and the fault case.
+     - ``tests/test_cell_gates.py::test_drawn_length_fault_case``, which asserts
+       the shift first; planted fault ``drawn_length``. The whole-cell case
+       ``all=neck:7`` (every device with its own neck contour) is gated too, and
+       ``::test_leakage_shift_exceeds_tolerance`` holds both cases to a shift
+       above the tolerance.
+   * - DR4
+     - With the Ion and Ioff tables swapped, a root search found no sign change
+       and raised, so the fault was never caught on values.
+     - medium
+     - The core solve is a bounded least squares in log current that returns its
+       best point with both residuals. ``equivalent()`` raises above 1e-6.
+     - ``tests/test_equivalent.py::test_solve_core_recovers_point`` and
+       ``tests/test_gates.py::test_device_gate_over_every_case``, both on the
+       core solve; planted faults ``swapped_tables`` and
+       ``swapped_tables_device_gate``.
+   * - DR5
+     - A contour on a grid node gave g(L) = 0 exactly, and a bracket search
+       reported no root or two roots.
+     - medium
+     - The least-squares solve has no bracket.
+     - ``tests/test_equivalent.py::test_rectangle_at_drawn_length`` (20.0 nm
+       gives 20.0 nm and NFIN 1) and ``::test_rectangle_off_grid`` (20.1 nm for
+       Le, Lon and Loff).
+   * - DR6
+     - beta from fins 2 and 4 is 8/3 of beta from fins 1 and 3, so the report
+       would quote a curvature term as an edge offset.
+     - medium
+     - The tables keep the two-count fit. ``report/beta.py`` adds the quadratic
+       fit over NFIN 1 to 4 and the spread over fin pairs.
+     - ``tests/test_gates.py::test_beta_pairs_follow_curvature`` (the 8/3 ratio
+       within 5%, and the intercept of a second simulation, the table sweep,
+       within 1%); figures in ``reports/summary.md``.
+   * - DR7
+     - A um contour read as nm failed on a range check, not on values.
+     - medium
+     - The reader converts units and nothing else. The span is checked where the
+       tables are read.
+     - ``tests/test_contour.py::test_um_reads_as_metres``; planted fault
+       ``um_read_as_nm``.
+   * - DR8
+     - A 5x5 subset of the kit's own grid spends 41 to 80% of signoff's
+       between-point bound on interpolation.
+     - medium
+     - The claim is gated by our own test at grid points, equivalent against
+       sliced with the same deck. Liberty interpolation is checked against the
+       netlist's own runs at the middle of every grid cell, within 1.5%; the
+       5 x 5 grid meets it, so it has gained no points yet.
+     - ``tests/test_cell_gates.py::test_cell_gate_equivalent_against_sliced``
+       and ``::test_interpolation_at_grid_cell_middles`` (a miss must be listed
+       as ``project:interpolation_check:<cell>``); ``tests/test_interpolation.py``
+       tests the interpolation off the grid in both axes and in the last
+       interval. Signoff's ``arcs`` check simulates one point between grid
+       points per table.
+   * - DR9
+     - A 1.2 ns transient was too short for the slowest point, and the first edge
+       after a ``uic`` start read 203 ps where a settled one read 265 ps (design
+       review, DR9).
+     - medium
+     - The period follows the slowest point of the grid. Three clock edges
+       capture 1, 0 and 1, so every edge switches the output, and only the second
+       and third are tabled. The first is measured for the record only; ``.ic``
+       on QN did not hold the slave latch in the constraint decks, so we do not
+       rely on it for a tabled edge.
+     - ``tests/test_cell_gates.py::test_slowest_point_measures_settled_edges``.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - Row
+     - Case
+     - Status
+     - Covered by
+   * - R1
+     - Flops get no setup, hold or other constraint arcs, so OpenSTA checks
+       nothing at D.
+     - Held for the plan: with the first Liberty OpenSTA gave an infinite slack
+       at capture/D. Fixed. For DFFHQNx1 and DFFLQNx2, ``cell/constraints.py``
+       bisects the D-to-clock interval (1 ps) until the flop stores the bit
+       within a 10% clock-to-output pushout, on a 3 x 3 grid of D and CLK
+       transitions, and the clock's high and low pulse the same way. The other
+       four cells use one trial for every constrained pin: the cell is written
+       into the state before the edge, the pin and the clock move, and the trial
+       passes when the output takes the level the function gives, within the
+       pushout where it switches and never past half the supply where it must
+       hold still. That gives setup and hold of the latch's D at CLK's fall, of
+       ENA and SE at the clock gate's CLK rise, of D, SI and SE on the scan flop,
+       and recovery and removal of SETN and RESETN. Pulse widths of CLK, SETN and
+       RESETN follow the same pattern. Signoff found SETN's removal on
+       DFFASRHQNx1's whole-cell variant at least 2 ps short (CI log of
+       2026-12-20T02:03:38Z): its trials start from the DC state, and ours
+       then started after a written transient. Ours now start from the DC
+       state too: one transient writes the state, the nodes near a rail at its
+       end seed the op, and the op must hold the output's level. On that
+       variant the removal at CLK 20 ps and SETN 5 ps went from 30 ps to 33 ps
+       in the table (run 20261220-050206-0849ae), and signoff's cell works at
+       35 ps (CI log of 2026-12-20T07:00:17Z, 6 cores). A trial whose
+       transient meets a time step too small runs once more with Gear
+       integration. ICGx2's CLK high
+       pulse is built as well: GCLK follows it, so the pulse passes when GCLK
+       rises within the pushout and comes within 10% of VDD. Signoff does not
+       simulate that pulse or DFFASRHQNx1's SETN-to-QN rise, so
+       ``tests/test_unsimulated_arcs.py`` holds both at one point with a deck
+       of its own.
+     - ``tests/test_path.py::test_setup_check_fails_at_a_short_period`` (the
+       two-flop path fails setup at 60 ps and meets it at 1 ns),
+       ``::test_missing_setup_check_raises``, ``tests/test_mapping.py`` (the
+       mapped counter fails setup at 40 ps),
+       ``tests/test_cell_gates.py::test_setup_table_entry_against_trials`` and
+       ``tests/test_constraints.py``; signoff ``arcs`` simulates every setup,
+       hold, recovery, removal and pulse width at one grid point; planted faults
+       ``swapped_constraint_edges``, ``swapped_pulse_levels`` and
+       ``swapped_check_slews``. DHLx1 gets the high pulse only: the latch stores
+       at the end of its open phase, and the kit's table has the high pulse
+       only as well.
+   * - R2
+     - CI builds and gates one of the six cells.
+     - Held for the plan. Fixed. The release library holds all six cells, drawn
+       and with a whole-cell distortion, from ``scripts/release.sh``. CI builds
+       the DFFHQNx1 cases and DFFLQNx2 drawn whole, and carries the other cells
+       over from the committed library; ``utmost-fin spot`` measures their
+       leakage states, every arc at one grid point and the first constraint
+       table of each pin again. Signoff simulates every cell of the built
+       library, and the kit leakage median is taken over all 86 states.
+     - ``tests/test_release.py``, ``tests/test_spot.py``,
+       ``tests/test_cell_gates.py::test_kit_leakage_median_within_25_percent``;
+       signoff ``liberty``, ``arcs`` and ``reference`` on all 14 cells; planted
+       faults ``carried_cell_dropped`` and ``swapped_check_slews``; pending row
+       ``project:cell_gate_ci_carried_flops`` for the variants whose cell gate
+       runs in ``scripts/release.sh`` only
+   * - R3
+     - Latch D-to-Q and set/reset-to-output arcs are missing.
+     - Held for the plan. Fixed. ``cell/arcs.py`` derives the arcs from each
+       cell's function: an input edge is an arc wherever, with the other inputs
+       held, the function moves the output. That gives DHLx1's D to Q
+       (combinational) besides CLK to Q, DFFASRHQNx1's SETN and RESETN to QN
+       (clear and preset), and the clock gate's CLK to GCLK. The Liberty writer
+       fails when the measured arcs differ from the derived ones, and each table
+       takes the slowest side state.
+     - ``tests/test_arcs.py``, ``tests/test_liberty.py::test_cell_group_missing_arc_raises``;
+       signoff ``arcs`` (the slowest side state of each table); planted fault
+       ``slowest_side_dropped``
+   * - R4
+     - No check covers pin capacitance, so a CLK value wrong by a factor of 2
+       passes.
+     - Fixed for a factor of 2. D at CLK low and CLK at D low are charged
+       through 5 kOhm in a second deck and agree with the Liberty rise and fall
+       within 1%. Signoff's ``arcs`` also compares capacitance within a factor
+       of 1.35. D's rise and fall differ by 3%, so a swapped edge fails there.
+       CLK's differ by 0.24% at most over the six cells, so a swap of CLK's
+       edges alone is not caught.
+     - ``tests/test_cell_gates.py::test_pin_capacitance_against_resistor_charge``
+       (D and CLK); pending row
+       ``project:capacitance_clk_swap``
+   * - R5
+     - Tables stop at 80 ps and 11.52 fF, and the Liberty sets no limit there.
+     - Fixed. ``max_transition`` on inputs and ``max_capacitance`` on outputs
+       are written at the last index.
+     - ``tests/test_path.py::test_max_capacitance_limit`` and
+       ``::test_max_transition_limit`` (OpenSTA reports a violation just past
+       each limit and none just inside)

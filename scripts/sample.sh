@@ -1,0 +1,33 @@
+#!/usr/bin/env bash
+# The fixed CI sample: device tables, DFFHQNx1 drawn with three distorted variants and DFFLQNx2
+# drawn, built whole. The other cells of the release library are carried over from its committed
+# file; their sliced netlists are written for signoff and their sample points measured again.
+set -euo pipefail
+cd "$(dirname "$0")/.."
+bin=.venv/bin
+jobs=${JOBS:-$(nproc)}
+release=liberty/utmost_fin_SEQ_RVT_TT.lib
+
+$bin/utmost-fin tables --corner TT --type nmos --l-span 0.8:1.4 --nfin 2,4 --jobs "$jobs"
+$bin/utmost-fin tables --corner TT --type pmos --l-span 0.8:1.4 --nfin 2,4 --jobs "$jobs"
+$bin/utmost-fin equiv tests/cases/neck_right.json --jobs "$jobs"
+$bin/utmost-fin cell DFFHQNx1_ASAP7_75t_R --distort MN7=bulge_end.json --jobs "$jobs" --carry $release
+$bin/utmost-fin cell DFFHQNx1_ASAP7_75t_R --distort MN11=short_three_fin.json --jobs "$jobs" --carry $release
+$bin/utmost-fin cell DFFHQNx1_ASAP7_75t_R --distort all=neck:7 --jobs "$jobs" --carry $release
+$bin/utmost-fin cell DFFLQNx2_ASAP7_75t_R --jobs "$jobs" --carry $release
+
+# carried cells: sliced netlists of the distorted ones, sample points of the drawn ones
+for cell in DFFLQNx2 DHLx1 ICGx2 DFFASRHQNx1 SDFHx1; do
+    $bin/utmost-fin cell ${cell}_ASAP7_75t_R --distort all=neck:7 --netlists-only
+done
+for cell in DHLx1 ICGx2 DFFASRHQNx1 SDFHx1; do
+    $bin/utmost-fin spot ${cell}_ASAP7_75t_R --against $release --jobs "$jobs"
+done
+for cell in DHLx1 ICGx2; do
+    $bin/utmost-fin spot ${cell}_ASAP7_75t_R --distort all=neck:7 --against $release --jobs "$jobs"
+done
+
+# short reports (copied to reports/ when they are committed)
+$bin/python -m utmost_fin.report.egl build
+$bin/python -m utmost_fin.report.summary build
+$bin/python -m utmost_fin.report.kit_offset build

@@ -1,0 +1,28 @@
+#!/usr/bin/env bash
+# Every test and check: sample, pytest, signoff, and the pending list.
+set -uo pipefail
+cd "$(dirname "$0")/.."
+bin=.venv/bin
+status=0
+
+stage() {
+    local name=$1
+    shift
+    local start=$SECONDS
+    echo "=== stage $name"
+    "$@"
+    local code=$?
+    echo "=== stage $name: exit $code, $((SECONDS - start)) s"
+    return $code
+}
+
+stage sample bash scripts/sample.sh || status=1
+stage pytest $bin/python -m pytest -q -p no:cacheprovider tests || status=1
+stage signoff signoff run signoff/utmost-fin.toml || status=1
+
+echo "=== signoff/pending"
+cat signoff/pending
+stage pending $bin/python scripts/check_pending.py signoff/pending || status=1
+
+echo "=== test.sh: exit $status"
+exit $status

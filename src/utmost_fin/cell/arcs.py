@@ -1,0 +1,214 @@
+"""Delay arcs of a cell, derived from its function, and their measurement.
+
+An arc edge is one input moving with every other input held, from a written
+state, where the cell's function says the output must switch. Edges group into
+Liberty timing groups by related pin, output and timing type; a table takes the
+slowest side state of its group at each grid point.
+"""
+
+from dataclasses import dataclass
+from itertools import product
+
+from .. import jobs, kit
+from ..spice.deck import render
+from . import measure
+from . import states as cell_states
+
+
+class ArcError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Edge:
+    related: str
+    output: str
+    related_rises: bool
+    output_rises: bool
+    side: tuple          # (pin, level) of the other inputs
+    stored: object       # stored bit before the edge, None where forced
+    writes: tuple        # vectors that set the state, the last one held
+
+    @property
+    def label(self):
+        side = " ".join(f"{pin}={level}" for pin, level in self.side)
+        bit = "" if self.stored is None else f" stored={self.stored}"
+        return (f"{self.related} {'rise' if self.related_rises else 'fall'} -> "
+                f"{self.output} {'rise' if self.output_rises else 'fall'} ({side}{bit})")
+
+
+def _control_pins(spec):
+    return {spec[name][0] for name in ("clear", "preset") if name in spec}
+
+
+def timing_type(cell, related, output_rises):
+    spec = cell_states.CELLS[cell]
+    if related in _control_pins(spec):
+        return "preset" if output_rises else "clear"
+    if related == spec["clock"]:
+        if spec["kind"] == "ff":
+            return "rising_edge" if spec["edge"] == "rise" else "falling_edge"
+        if spec["kind"] == "latch":
+            return "rising_edge" if spec["transparent"] == 1 else "falling_edge"
+        return "combinational"
+    return "combinational"
+
+
+def edges(cell):
+    """Every input edge that switches an output, in every side state and stored bit."""
+    spec = cell_states.CELLS[cell]
+    inputs, outputs = cell_states.cell_pins(cell)
+    found = []
+    for related in inputs:
+        others = [pin for pin in inputs if pin != related]
+        for levels in product((0, 1), repeat=len(others)):
+            side = dict(zip(others, levels))
+            for start in (0, 1):
+                before = {**side, related: start}
+                after = {**side, related: 1 - start}
+                forced = cell_states.forced_bit(cell, before)
+                for bit in ((forced,) if forced is not None else (0, 1)):
+                    writes = cell_states._writes(spec, before, None if forced is not None else bit)
+                    old = cell_states.simulate(cell, list(writes))
+                    new = cell_states.simulate(cell, list(writes) + [after])
+                    for output in outputs:
+                        if old[output] is None or new[output] is None or old[output] == new[output]:
+                            continue
+                        found.append(Edge(related, output, start == 0, new[output] == 1,
+                                          tuple(sorted(side.items())),
+                                          None if forced is not None else bit, tuple(writes)))
+    return found
+
+
+@dataclass(frozen=True)
+class Group:
+    related: str
+    output: str
+    timing_type: str
+    timing_sense: str
+    edges: tuple
+
+    @property
+    def key(self):
+        return f"{self.related}>{self.output}:{self.timing_type}"
+
+    def senses(self):
+        found = {"rise" if e.output_rises else "fall" for e in self.edges}
+        return [sense for sense in ("rise", "fall") if sense in found]
+
+
+def groups(cell):
+    """Liberty timing groups of the cell's delay arcs."""
+    by_key = {}
+    for edge in edges(cell):
+        kind = timing_type(cell, edge.related, edge.output_rises)
+        by_key.setdefault((edge.related, edge.output, kind), []).append(edge)
+    out = []
+    for (related, output, kind), members in by_key.items():
+        pairs = {(e.related_rises, e.output_rises) for e in members}
+        if kind.endswith("_edge"):
+            sense = "non_unate"
+        elif all(a == b for a, b in pairs):
+            sense = "positive_unate"
+        elif all(a != b for a, b in pairs):
+            sense = "negative_unate"
+        else:
+            sense = "non_unate"
+        out.append(Group(related, output, kind, sense, tuple(members)))
+    return sorted(out, key=lambda g: g.key)
+
+
+# Measurement
+
+def window_for(slew_ps, load_ff):
+    """Time after the edge that lets the slowest point of the grid settle."""
+    return measure.period_for(slew_ps, load_ff) / 2 + 100e-12
+
+
+def measure_edge(netlist, edge, slew_ps, loads_ff, corner="TT", window=None):
+    """Delay and output slew of one edge at one input slew, each load set by alter."""
+    point = kit.corner(corner)
+    vdd = point.vdd
+    inputs, _ = cell_states.cell_pins(netlist.cell)
+    ramp = slew_ps * 1e-12 / 0.8
+    writes = list(edge.writes)
+    at = len(writes) * measure.STEP
+    window = window or window_for(slew_ps, max(loads_ff))
+    sources = []
+    for pin in inputs:
+        points = measure.vector_points(pin, writes, vdd)
+        if pin == edge.related:
+            level = writes[-1][pin]
+            points += [(at, level * vdd), (at + ramp, (1 - level) * vdd)]
+        sources.append(f"v{pin.lower()} {pin} 0 {measure._pwl(points)}")
+    deck = render("cell_tran", title=f"{netlist.name} {edge.label} at {slew_ps:g} ps",
+                  models=kit.model_file(corner), temp=point.temp, netlist=netlist.text,
+                  ports=measure._ports(netlist.cell), cell=netlist.name, vdd=vdd,
+                  sources="\n".join(sources), loads=f"cload {edge.output} 0 1f")
+    engine = jobs.engine()
+    engine.load(deck)
+    rows = []
+    for load in loads_ff:
+        engine.command(f"alter cload={load * 1e-15!r}")
+        engine.tran(1e-12, at + ramp + window, 0.0, min(2e-12, ramp / 4))
+        time = engine.vector("time")
+        related = engine.vector(edge.related.lower())
+        out = engine.vector(edge.output.lower())
+        rises = edge.output_rises
+        low, high = (0.1 * vdd, 0.9 * vdd) if rises else (0.9 * vdd, 0.1 * vdd)
+        t_in = measure.crossing(time, related, vdd / 2, at - 1e-12, edge.related_rises)
+        t_half = measure.crossing(time, out, vdd / 2, at, rises)
+        t_first = measure.crossing(time, out, low, at, rises)
+        t_second = measure.crossing(time, out, high, at, rises)
+        if abs(out[-1] - (vdd if rises else 0.0)) > 0.1 * vdd:
+            raise ArcError(f"{netlist.name}: {edge.label} at {slew_ps:g} ps, {load:g} fF: output "
+                           f"ends at {out[-1]:.3f} V")
+        rows.append({"slew_ps": slew_ps, "load_ff": load,
+                     "delay_ps": (t_half - t_in) * 1e12, "transition_ps": (t_second - t_first) * 1e12})
+    return rows
+
+
+def slowest(measured_edges):
+    """Per (slew, load): the largest delay and the largest transition over the edges given."""
+    out = {}
+    for rows in measured_edges:
+        for row in rows:
+            key = (row["slew_ps"], row["load_ff"])
+            delay, transition = out.get(key, (float("-inf"), float("-inf")))
+            out[key] = (max(delay, row["delay_ps"]), max(transition, row["transition_ps"]))
+    if not out:
+        raise ArcError("no measured edges to take the slowest of")
+    return out
+
+
+def table_rows(cell, measured):
+    """Table rows per group, slew and load from the measured edges (edge label -> rows).
+
+    Each row holds the slowest delay and transition of each output sense of its group.
+    """
+    rows = {}
+    for group in groups(cell):
+        for sense in group.senses():
+            members = [e for e in group.edges if e.output_rises == (sense == "rise")]
+            missing = [e.label for e in members if e.label not in measured]
+            if missing:
+                raise ArcError(f"{cell}: {group.key} has no measurement of {missing[0]}")
+            for key, (delay, transition) in slowest([measured[e.label] for e in members]).items():
+                row = rows.setdefault((group.key,) + key, {"group": group.key, "slew_ps": key[0],
+                                                           "load_ff": key[1]})
+                row[f"{sense}_delay_ps"] = delay
+                row[f"{sense}_slew_ps"] = transition
+    return [rows[key] for key in sorted(rows)]
+
+
+def group_table(cell):
+    """Group key -> what the Liberty writer needs to name the timing group."""
+    return {g.key: {"related": g.related, "output": g.output, "timing_type": g.timing_type,
+                    "timing_sense": g.timing_sense, "senses": g.senses()} for g in groups(cell)}
+
+
+def measure_rows(netlist, slew_ps, loads_ff, corner="TT", window=None):
+    """Every group's table rows at one input slew, from fresh runs of every edge."""
+    measured = {edge.label: measure_edge(netlist, edge, slew_ps, loads_ff, corner, window)
+                for edge in edges(netlist.cell)}
+    return table_rows(netlist.cell, measured)

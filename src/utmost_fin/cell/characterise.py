@@ -1,0 +1,480 @@
+"""Cell variants with a distorted device, measured with one set of decks."""
+
+import hashlib
+import json
+import re
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import jobs, kit
+from ..device import contour as contours
+from ..device import equivalent as equivalents
+from ..device import tables as device_tables
+from ..spice import netlist as netlists
+from . import arcs as cell_arcs
+from . import constraints as constraint_checks
+from . import measure
+from . import states as cell_states
+
+SLEWS_PS = (5.0, 10.0, 20.0, 40.0, 80.0)
+LOADS_FF = (0.72, 1.44, 2.88, 5.76, 11.52)
+CONSTRAINT_SLEWS_PS = (5.0, 20.0, 80.0)     # D and CLK transition of setup and hold
+LIBERTY_KINDS = ("drawn", "equivalent")     # variants that are written to Liberty
+VARIANTS = ("drawn", "equivalent", "sliced", "egl_on", "egl_off")
+
+# Cell gate: equivalent against sliced with the same deck
+TIME_PCT, TIME_PS = 5.0, 2.0
+LEAKAGE_PCT, LEAKAGE_PW = 5.0, 1.0
+
+# Bump when a deck, a measurement or a constraint setting changes, so cached results are not reused
+MEASURE_VERSION = 10
+
+
+class CellError(ValueError):
+    pass
+
+
+@dataclass
+class Distortion:
+    device: str            # kit name, e.g. M7
+    key: str               # as given, e.g. MN7
+    contour: object
+    result: object         # Equivalent
+
+
+@dataclass
+class Variant:
+    kind: str
+    name: str              # subcircuit name
+    netlist: measure.Netlist
+    path: Path = None
+
+
+@dataclass
+class Characterisation:
+    cell: str
+    name: str                                   # distorted cell name
+    distortions: list
+    results: dict = field(default_factory=dict)  # variant -> measured dict
+    gates: dict = field(default_factory=dict)
+    report: Path = None
+    library: Path = None
+
+
+WHOLE_CELL_SLICES = 3
+
+
+def parse_distortion(text, cases="tests/cases"):
+    """DEVICE=CONTOUR, where CONTOUR is a path or a name in tests/cases, or all=FAMILY:SEED."""
+    if "=" not in text:
+        raise CellError(f"--distort '{text}': expected DEVICE=CONTOUR, e.g. MN7=bulge_end.json")
+    device, name = text.split("=", 1)
+    if device.strip() == "all":
+        from ..device.shapes import FAMILIES
+        family, _, seed = name.partition(":")
+        if family not in FAMILIES or not seed.isdigit():
+            raise CellError(f"--distort '{text}': expected all=FAMILY:SEED with FAMILY one of "
+                            f"{', '.join(FAMILIES)} and a whole-number SEED")
+        return "all", (family, int(seed))
+    path = Path(name)
+    if not path.is_file() and (Path(cases) / name).is_file():
+        path = Path(cases) / name
+    return device.strip(), contours.read_contour(path)
+
+
+def _tag(distortions, name):
+    if name:
+        if not re.fullmatch(r"\w+", name):
+            raise CellError(f"--name '{name}': use letters, digits and underscores only")
+        return name
+    tag = "_".join(d.contour.name for d in distortions)
+    if len(tag) > 60:
+        raise CellError(f"the tag '{tag[:60]}...' is too long; give one with --name")
+    return tag
+
+
+def build_variants(cell, distortions, corner="TT", flavour="rvt", out="build", name=None):
+    """Resolve distortions and write the netlist of every variant."""
+    source = netlists.extract_cell(kit.cell_netlist(flavour), cell)
+    expanded, whole = [], None
+    for key, contour in distortions:
+        if key == "all":
+            whole = contour
+            expanded.extend(whole_cell(source, *contour))
+        else:
+            expanded.append((key, contour))
+    if whole and len(distortions) > 1:
+        raise CellError(f"{cell}: all=FAMILY:SEED distorts every device and takes no other --distort")
+    if whole and not name:
+        name = f"all_{whole[0]}{whole[1]}"
+    resolved, seen = [], {}
+    for key, contour in expanded:
+        device = source.device(key)
+        if device.name in seen:
+            raise CellError(f"{cell}: {device.name} is distorted twice ({seen[device.name]} and {key})")
+        seen[device.name] = key
+        if contour.type != device.type or contour.nfin != round(device.nfin):
+            raise CellError(
+                f"{cell}: contour '{contour.name}' ({contour.type}, {contour.nfin} fins) does not "
+                f"fit {key} ({device.type}, {device.nfin:g} fins)\n{source.listing()}")
+        tables = device_tables.load_tables(contour.type, corner, flavour, out=out)
+        result = equivalents.equivalent(contour, tables)
+        resolved.append(Distortion(device.name, key, contour, result))
+    tag = _tag(resolved, name) if resolved else ""
+    distorted = f"{cell}__{tag}" if tag else cell
+
+    replacements = {kind: {} for kind in VARIANTS}
+    for item in resolved:
+        instance = "N" + item.device
+        result = item.result
+        replacements["equivalent"][item.device] = [(instance, result.le_m, result.nfin_e)]
+        replacements["sliced"][item.device] = [
+            (f"{instance}_s{i}", length, share)
+            for i, (_, length, share) in enumerate(item.contour.slices())]
+        replacements["egl_on"][item.device] = [(instance, result.lon_m, result.nfin_printed)]
+        replacements["egl_off"][item.device] = [(instance, result.loff_m, result.nfin_printed)]
+
+    folder = Path(out) / "netlists" / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    variants = {}
+    for kind in (VARIANTS if resolved else ("drawn",)):
+        subckt = cell if kind == "drawn" else distorted
+        text = source.text(subckt, replacements[kind])
+        header = (f"* {subckt} ({kind}), written by utmost-fin from {kit.cell_netlist(flavour).name}\n"
+                  f"* devices in OSDI form; resistors below {netlists.RESISTOR_FLOOR} Ohm raised to it\n")
+        path = folder / (f"{cell}.sp" if kind == "drawn" else f"{distorted}.{kind}.sp")
+        temporary = path.with_suffix(".tmp")
+        temporary.write_text(header + text)
+        temporary.replace(path)
+        variants[kind] = Variant(kind, subckt, measure.Netlist(cell, subckt, text), path)
+    return resolved, distorted, variants
+
+
+def whole_cell(source, family, seed):
+    """A contour for every device of the cell, each from its own seed."""
+    from ..device.shapes import generate
+    out = []
+    for index, device in enumerate(sorted(source.devices.values(), key=lambda d: int(d.name[1:]))):
+        contour = generate(family, seed * 1000 + index, round(device.nfin), WHOLE_CELL_SLICES,
+                           type=device.type, name=f"{family}{seed}_{device.name}")
+        out.append((device.name, contour))
+    return out
+
+
+# Measurement jobs
+
+def _leakage_job(netlist, when, corner):
+    state = next(s for s in cell_states.leakage_states(netlist.cell) if s.when == when)
+    power, _ = measure.leakage_state(netlist, state, corner)
+    return power
+
+
+def _edge_job(netlist, edge, slew, loads, corner):
+    window = cell_arcs.window_for(max(SLEWS_PS), max(LOADS_FF))
+    return cell_arcs.measure_edge(netlist, edge, slew, loads, corner, window)
+
+
+def _constraint_job(netlist, kind, data_rises, data_slew, clock_slew, corner):
+    trial = constraint_checks.Trial(kind, data_rises, data_slew, clock_slew)
+    return constraint_checks.constraint(netlist, trial, corner)
+
+
+def _check_job(netlist, check, corner):
+    return constraint_checks.check_value(netlist, check, corner)
+
+
+def _pin_pulse_job(netlist, pulse, corner):
+    return constraint_checks.pin_pulse_width(netlist, pulse, corner)
+
+
+def _pulse_job(netlist, active, data, clock_slew, corner):
+    return constraint_checks.pulse_width(netlist, constraint_checks.Pulse(active, data, clock_slew), corner)
+
+
+def _capacitance_job(netlist, pin, side, corner):
+    return measure.pin_capacitance(netlist, pin, side, corner)
+
+
+def _side_states(cell, pin):
+    inputs, _ = cell_states.cell_pins(cell)
+    others = [p for p in inputs if p != pin]
+    sides = []
+    for bits in range(2 ** len(others)):
+        sides.append({p: (bits >> i) & 1 for i, p in enumerate(others)})
+    return sides
+
+
+def _cache_key(netlist, corner):
+    digest = hashlib.sha256()
+    digest.update(f"{MEASURE_VERSION}|{corner}|{SLEWS_PS}|{LOADS_FF}|{CONSTRAINT_SLEWS_PS}|"
+                  f"{netlist.name}|".encode())
+    digest.update(netlist.text.encode())
+    digest.update(kit.sha256(kit.model_file(corner)).encode())
+    return digest.hexdigest()[:16]
+
+
+def measure_variants(variants, corner="TT", out="build", jobs_count=None, run_id=None):
+    """Leakage in every state, the arc grid and pin capacitance of each variant."""
+    cache = Path(out) / "cells" / corner / "cache"
+    cache.mkdir(parents=True, exist_ok=True)
+    results, pending = {}, []
+    for kind, variant in variants.items():
+        path = cache / f"{_cache_key(variant.netlist, corner)}.json"
+        if path.is_file():
+            results[kind] = json.loads(path.read_text())
+        else:
+            pending.append((kind, variant, path))
+
+    work, owners = [], []
+    for kind, variant, _ in pending:
+        cell = variant.netlist.cell
+        for state in cell_states.leakage_states(cell):
+            work.append((_leakage_job, (variant.netlist, state.when, corner)))
+            owners.append((kind, "leakage", state.when))
+        for edge in cell_arcs.edges(cell):
+            for slew in SLEWS_PS:
+                work.append((_edge_job, (variant.netlist, edge, slew, LOADS_FF, corner)))
+                owners.append((kind, "edge", edge.label))
+        if kind in LIBERTY_KINDS and constraints_built(cell):
+            for constraint_kind in ("setup", "hold"):
+                for data_rises in (True, False):
+                    for data_slew in CONSTRAINT_SLEWS_PS:
+                        for clock_slew in CONSTRAINT_SLEWS_PS:
+                            work.append((_constraint_job, (variant.netlist, constraint_kind, data_rises,
+                                                           data_slew, clock_slew, corner)))
+                            owners.append((kind, "constraint",
+                                           (constraint_kind, data_rises, data_slew, clock_slew)))
+            for active in (True, False):
+                for data in (0, 1):
+                    for clock_slew in CONSTRAINT_SLEWS_PS:
+                        work.append((_pulse_job, (variant.netlist, active, data, clock_slew, corner)))
+                        owners.append((kind, "pulse", (active, data, clock_slew)))
+        elif kind in LIBERTY_KINDS and cell in constraint_checks.CHECKS:
+            for check in constraint_checks.checks(cell, CONSTRAINT_SLEWS_PS):
+                work.append((_check_job, (variant.netlist, check, corner)))
+                owners.append((kind, "check", check))
+            for pulse in constraint_checks.pin_pulses(cell, CONSTRAINT_SLEWS_PS):
+                work.append((_pin_pulse_job, (variant.netlist, pulse, corner)))
+                owners.append((kind, "pin_pulse", pulse))
+        inputs, _ = cell_states.cell_pins(cell)
+        for pin in inputs:
+            for side in _side_states(cell, pin):
+                work.append((_capacitance_job, (variant.netlist, pin, side, corner)))
+                owners.append((kind, "capacitance", (pin, json.dumps(side, sort_keys=True))))
+    outputs = jobs.run(_dispatch, work, jobs=jobs_count, out=out)
+
+    for kind, variant, path in pending:
+        measured = {"name": variant.name, "cell": variant.netlist.cell, "kind": kind,
+                    "measured_in_run": run_id,
+                    "leakage_pw": {}, "arcs": [], "groups": cell_arcs.group_table(variant.netlist.cell),
+                    "capacitance_ff": {}, "constraints": [], "pulses": [], "checks": [], "pin_pulses": []}
+        edges = {}
+        for (owner, what, key), value in zip(owners, outputs):
+            if owner != kind:
+                continue
+            if what == "leakage":
+                measured["leakage_pw"][key] = value
+            elif what == "check":
+                measured["checks"].append({
+                    "kind": key.kind, "pin": key.pin, "edge": "rise" if key.pin_rises else "fall",
+                    "side": dict(key.side), "data_slew_ps": key.data_slew_ps,
+                    "clock_slew_ps": key.clock_slew_ps, "value_ps": value})
+            elif what == "pin_pulse":
+                measured["pin_pulses"].append({"pin": key.pin, "high": key.high, "side": dict(key.side),
+                                               "slew_ps": key.slew_ps, "value_ps": value})
+            elif what == "edge":
+                edges.setdefault(key, []).extend(value)
+            elif what == "pulse":
+                active, data, clock_slew = key
+                measured["pulses"].append({"active": active, "data": data,
+                                           "clock_slew_ps": clock_slew, "value_ps": value})
+            elif what == "constraint":
+                constraint_kind, data_rises, data_slew, clock_slew = key
+                measured["constraints"].append({
+                    "kind": constraint_kind, "data": "rise" if data_rises else "fall",
+                    "data_slew_ps": data_slew, "clock_slew_ps": clock_slew, "value_ps": value})
+            else:
+                pin, side = key
+                entry = measured["capacitance_ff"].setdefault(pin, {"rise": 0.0, "fall": 0.0, "sides": {}})
+                entry["sides"][side] = list(value)
+                entry["rise"] = max(entry["rise"], value[0])
+                entry["fall"] = max(entry["fall"], value[1])
+        measured["arcs"] = cell_arcs.table_rows(variant.netlist.cell, edges)
+        temporary = path.with_suffix(".tmp")
+        temporary.write_text(json.dumps(_plain(measured), indent=1))
+        temporary.replace(path)
+        results[kind] = json.loads(path.read_text())
+    return results
+
+
+def _dispatch(function, arguments):
+    return function(*arguments)
+
+
+def _plain(value):
+    if isinstance(value, dict):
+        return {k: _plain(v) for k, v in value.items()}
+    if isinstance(value, (list, tuple)):
+        return [_plain(v) for v in value]
+    if hasattr(value, "item"):
+        return value.item()
+    return value
+
+
+# Gates
+
+def time_error(value, reference, pct=TIME_PCT, ps=TIME_PS):
+    """Signed error in %, and whether it is within pct or ps (whichever is larger)."""
+    delta = value - reference
+    allowed = max(abs(reference) * pct / 100.0, ps)
+    return 100.0 * delta / reference, abs(delta) <= allowed
+
+
+def leakage_error(value, reference, pct=LEAKAGE_PCT, pw=LEAKAGE_PW):
+    delta = value - reference
+    allowed = max(abs(reference) * pct / 100.0, pw)
+    return 100.0 * delta / reference, abs(delta) <= allowed
+
+
+QUANTITIES = ("rise_delay_ps", "fall_delay_ps", "rise_slew_ps", "fall_slew_ps")
+
+
+def arc_points(measured):
+    """(group, slew, load, quantity) -> value for every delay and slew of the grid."""
+    points = {}
+    for row in measured["arcs"]:
+        for quantity in QUANTITIES:
+            if quantity in row:
+                points[(row["group"], row["slew_ps"], row["load_ff"], quantity)] = row[quantity]
+    return points
+
+
+def _point_name(key):
+    return f"{key[0]} {key[3]} at {key[1]:g} ps, {key[2]:g} fF"
+
+
+def constraints_built(cell):
+    """Setup, hold and pulse width are measured for the flops whose only data pin is D."""
+    inputs, _ = cell_states.cell_pins(cell)
+    return cell_states.CELLS[cell]["kind"] == "ff" and sorted(inputs) == ["CLK", "D"]
+
+
+def compare(candidate, truth):
+    """Worst leakage and timing errors of candidate against truth, point by point."""
+    rows = []
+    for when, reference in truth["leakage_pw"].items():
+        error, ok = leakage_error(candidate["leakage_pw"][when], reference)
+        rows.append(("leakage", when, candidate["leakage_pw"][when], reference, error, ok))
+    mine, theirs = arc_points(candidate), arc_points(truth)
+    if set(mine) != set(theirs):
+        raise CellError(f"{candidate['name']} and {truth['name']} hold different arc points: "
+                        f"{sorted(set(mine) ^ set(theirs))[:3]}")
+    for key, reference in theirs.items():
+        error, ok = time_error(mine[key], reference)
+        rows.append(("arcs", _point_name(key), mine[key], reference, error, ok))
+    return rows
+
+
+def worst(rows, group):
+    picked = [r for r in rows if r[0] == group]
+    if not picked:
+        raise CellError(f"no {group} points to compare")
+    return max(picked, key=lambda r: abs(r[4]))
+
+
+def largest_shift(sliced, drawn):
+    """Largest shift that the distortion causes, per gate, with the tolerance there."""
+    out = {}
+    for when, reference in drawn["leakage_pw"].items():
+        shift = abs(sliced["leakage_pw"][when] - reference)
+        allowed = max(abs(sliced["leakage_pw"][when]) * LEAKAGE_PCT / 100, LEAKAGE_PW)
+        if "leakage" not in out or shift > out["leakage"]["shift"]:
+            out["leakage"] = {"shift": shift, "tolerance": allowed, "unit": "pW", "at": when}
+    mine, theirs = arc_points(sliced), arc_points(drawn)
+    for key, reference in theirs.items():
+        shift = abs(mine[key] - reference)
+        allowed = max(abs(mine[key]) * TIME_PCT / 100, TIME_PS)
+        if "arcs" not in out or shift > out["arcs"]["shift"]:
+            out["arcs"] = {"shift": shift, "tolerance": allowed, "unit": "ps", "at": _point_name(key)}
+    return out
+
+
+def characterise(cell, distortions=(), corner="TT", flavour="rvt", out="build", jobs_count=None,
+                 name=None, command=None, carry=None):
+    """Measure the drawn cell and its distorted variants, gate them, write Liberty and a report."""
+    from . import liberty
+
+    if cell not in cell_states.CELLS:
+        raise CellError(f"cell '{cell}' is not characterised yet (known: {', '.join(cell_states.CELLS)})")
+    started = time.time()
+    run_id = device_tables.run_id()
+    resolved, distorted, variants = build_variants(cell, distortions, corner, flavour, out, name)
+    results = measure_variants(variants, corner, out, jobs_count, run_id)
+    outcome = Characterisation(cell, distorted, resolved, results)
+
+    if resolved:
+        rows = compare(results["equivalent"], results["sliced"])
+        outcome.gates = {
+            "rows": rows,
+            "pass": all(r[5] for r in rows),
+            "worst_leakage": worst(rows, "leakage"),
+            "worst_arcs": worst(rows, "arcs"),
+            "shift": largest_shift(results["sliced"], results["drawn"]),
+            "egl_on": compare(results["egl_on"], results["sliced"]),
+            "egl_off": compare(results["egl_off"], results["sliced"]),
+        }
+
+    record = {
+        "run_id": run_id, "command": command or " ".join(sys.argv),
+        "corner": corner, "flavour": flavour, "cell": cell, "name": distorted,
+        "distortions": [{"device": d.key, "contour": d.contour.name, "origin": d.contour.origin,
+                         "equivalent": d.result.as_dict()} for d in resolved],
+        "netlists": {k: str(v.path) for k, v in variants.items()},
+        "seconds": round(time.time() - started, 1),
+        "kit_files": device_tables.kit_files(corner, flavour),
+        "gate_pass": outcome.gates.get("pass", True),
+        "measure_version": MEASURE_VERSION,
+    }
+    folder = Path(out) / "cells" / corner
+    record_path = folder / f"{distorted}.json"
+    device_tables.write_json(record_path, _plain({**record, "results": results,
+                                                  "gates": {k: v for k, v in outcome.gates.items()}}))
+    outcome.report = folder / f"{distorted}.md"
+    _write_report(outcome, record, outcome.report)
+    outcome.library = liberty.write_library(corner, flavour, out, record["run_id"], carry=carry)
+    return outcome
+
+
+def _write_report(outcome, record, path):
+    lines = [f"# {outcome.name} at {record['corner']}", "",
+             f"Run {record['run_id']}: `{record['command']}`", ""]
+    for d in outcome.distortions:
+        r = d.result
+        lines.append(f"- {d.key} = {d.contour.name}: Le {r.le_m * 1e9:.3f} nm, NFINe {r.nfin_e:.4f}, "
+                     f"Lon {r.lon_m * 1e9:.3f} nm, Loff {r.loff_m * 1e9:.3f} nm")
+    if outcome.gates:
+        g = outcome.gates
+        lines += ["", "| gate | worst error | at | largest shift (sliced against drawn) | tolerance there | result |",
+                  "|---|---|---|---|---|---|"]
+        for group, unit in (("leakage", "pW"), ("arcs", "ps")):
+            w = g[f"worst_{group}"]
+            s = g["shift"][group]
+            ok = all(r[5] for r in g["rows"] if r[0] == group)
+            lines.append(f"| {group} | {w[4]:+.2f}% ({w[2]:.4g} against {w[3]:.4g} {unit}) | {w[1]} | "
+                         f"{s['shift']:.3g} {unit} at {s['at']} | {s['tolerance']:.3g} {unit} | "
+                         f"{'pass' if ok else 'MISS'} |")
+        for kind in ("egl_on", "egl_off"):
+            rows = g[kind]
+            lw, aw = worst(rows, "leakage"), worst(rows, "arcs")
+            lines.append(f"| {kind} against sliced | leakage {lw[4]:+.2f}%, arcs {aw[4]:+.2f}% | | | | "
+                         f"not gated |")
+        if not g["pass"]:
+            lines += ["", f"{outcome.name} misses the cell gate and is left out of the library."]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def _arc_middle_job(netlist, slew, loads):
+    return cell_arcs.measure_rows(netlist, slew, loads,
+                                  window=cell_arcs.window_for(max(SLEWS_PS), max(LOADS_FF)))

@@ -1,0 +1,539 @@
+"""Setup and hold of a flip-flop's D, by bisection on the D-to-clock interval.
+
+A trial passes when the flop stores the intended bit and its clock-to-output delay
+stays within PUSHOUT of the delay with a wide margin.
+"""
+
+from dataclasses import dataclass
+from itertools import product
+
+from .. import jobs, kit
+from ..spice.deck import render
+from ..spice.engine import SpiceError
+from . import measure
+from . import states as cell_states
+
+PUSHOUT = 0.10
+RESOLUTION_PS = 1.0
+BRACKET_PS = (-100.0, 156.0)
+WIDE_PS = 200.0
+FIRST_EDGE = 50e-12
+CLOCK_BACK = 180e-12
+EDGE = 10e-12
+EDGE_AT = 400e-12
+TAIL = 260e-12
+
+
+class ConstraintError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Trial:
+    kind: str          # setup or hold
+    data_rises: bool   # the constrained D edge
+    data_slew_ps: float
+    clock_slew_ps: float
+
+
+def _clock_levels(netlist, corner):
+    """Supply, and the clock's levels before and after its active edge."""
+    spec = cell_states.CELLS[netlist.cell]
+    vdd = kit.corner(corner).vdd
+    return vdd, ((0.0, vdd) if spec["edge"] == "rise" else (vdd, 0.0))
+
+
+def _render_trial(netlist, title, clock_points, data_points, corner):
+    spec = cell_states.CELLS[netlist.cell]
+    point = kit.corner(corner)
+    clock = spec["clock"]
+    sources = [f"v{clock.lower()} {clock} 0 {measure._pwl(_monotonic(clock_points))}",
+               f"vd D 0 {measure._pwl(_monotonic(data_points))}"]
+    return render("cell_tran", title=f"{netlist.name} {title}",
+                  models=kit.model_file(corner), temp=point.temp, netlist=netlist.text,
+                  ports=measure._ports(netlist.cell), cell=netlist.name, vdd=point.vdd,
+                  sources="\n".join(sources), loads=f"cload {spec['output']} 0 {0.72e-15!r}")
+
+
+def _trial_deck(netlist, trial, interval_ps, corner):
+    """A first active edge stores the other bit, so the edge under test always switches
+    the output; .ic alone did not hold the slave latch."""
+    vdd, (low, high) = _clock_levels(netlist, corner)
+    clock_ramp = trial.clock_slew_ps * 1e-12 / 0.8
+    data_ramp = trial.data_slew_ps * 1e-12 / 0.8
+    points = [(0.0, low), (FIRST_EDGE, low), (FIRST_EDGE + clock_ramp, high),
+              (CLOCK_BACK, high), (CLOCK_BACK + clock_ramp, low),
+              (EDGE_AT, low), (EDGE_AT + clock_ramp, high)]
+    clock_half = EDGE_AT + clock_ramp / 2
+
+    # setup: D moves to the new bit before the edge; hold: D leaves the stored bit after it
+    if trial.kind == "setup":
+        stored = 1 if trial.data_rises else 0
+        before = 1 - stored
+        data_half = clock_half - interval_ps * 1e-12
+    else:
+        stored = 0 if trial.data_rises else 1
+        before = stored
+        data_half = clock_half + interval_ps * 1e-12
+    first = 1 - stored
+    after = 1 - before
+    data = [(0.0, first * vdd), (CLOCK_BACK, first * vdd), (CLOCK_BACK + EDGE, before * vdd),
+            (data_half - data_ramp / 2, before * vdd), (data_half + data_ramp / 2, after * vdd)]
+    deck = _render_trial(netlist, f"{trial.kind} trial at {interval_ps:.3f} ps", points, data, corner)
+    return deck, stored, EDGE_AT, EDGE_AT + TAIL
+
+
+def _monotonic(points):
+    """PWL times must rise: drop a point that falls on or before the previous one."""
+    out = [points[0]]
+    for time, value in points[1:]:
+        if time <= out[-1][0]:
+            time = out[-1][0] + 1e-15
+        out.append((time, value))
+    return out
+
+
+def _output_after(netlist, deck, stop, final, corner, initial=None):
+    """Time and output of the trial, or None when the output does not end at its final level.
+
+    With 'initial', the output at the start (the op) must lie within 10% of that level:
+    a state that does not hold is an error, not a failed trial.
+    """
+    spec = cell_states.CELLS[netlist.cell]
+    vdd = kit.corner(corner).vdd
+    engine = _transient(deck, stop)
+    time = engine.vector("time")
+    out = engine.vector(spec["output"].lower())
+    if initial is not None and abs(out[0] - initial * vdd) > 0.1 * vdd:
+        raise ConstraintError(f"{netlist.name}: the start of '{deck.splitlines()[0].lstrip('* ')}' holds "
+                              f"{spec['output']} at {out[0]:.3f} V, not {initial * vdd:.1f} V")
+    if abs(out[-1] - final * vdd) > 0.1 * vdd:
+        return None
+    return time, out
+
+
+# Under trapezoidal integration one trial met a time step too small at CLK's input node:
+# SDFHx1 drawn, hold of SE, SE rising at 5 ps against CLK at 20 ps, 7 ps before the edge.
+# Gear integration ran the same deck to its end. The option holds for the loaded circuit only.
+GEAR = "option method=gear"
+
+
+def _transient(deck, stop):
+    """Run the trial; a time step too small gets one more run with Gear integration."""
+    engine = jobs.engine()
+    engine.load(deck)
+    try:
+        engine.tran(1e-12, stop, 0.0, 2e-12)
+    except SpiceError as error:
+        if "timestep too small" not in error.log.lower():
+            raise
+        engine.load(deck)
+        engine.command(GEAR)
+        engine.tran(1e-12, stop, 0.0, 2e-12)
+    return engine
+
+
+def _switch_delay(netlist, deck, edge, stop, stored, corner, glitch):
+    """Clock-to-output delay of the edge at 'edge', or None when the bit is not stored.
+
+    With glitch, an output that crosses back over half the supply after the edge
+    also counts as not stored (a failed hold).
+    """
+    spec = cell_states.CELLS[netlist.cell]
+    vdd = kit.corner(corner).vdd
+    level = (1 - stored) if spec["inverted"] else stored
+    trace = _output_after(netlist, deck, stop, level, corner)
+    if trace is None:
+        return None
+    time, out = trace
+    clk = jobs.engine().vector(spec["clock"].lower())
+    t_clock = measure.crossing(time, clk, vdd / 2, edge - 1e-12, spec["edge"] == "rise")
+    try:
+        t_out = measure.crossing(time, out, vdd / 2, edge, level == 1)
+    except measure.MeasureError:
+        return None
+    if glitch:
+        for value, moment in zip(out, time):
+            if moment > t_out and abs(value - level * vdd) > 0.5 * vdd:
+                return None
+    return (t_out - t_clock) * 1e12
+
+
+def trial(netlist, spec_trial, interval_ps, corner="TT"):
+    """Clock-to-output delay of the edge under test, or None when the bit is not stored."""
+    deck, stored, edge, stop = _trial_deck(netlist, spec_trial, interval_ps, corner)
+    return _switch_delay(netlist, deck, edge, stop, stored, corner, glitch=True)
+
+
+def constraint(netlist, spec_trial, corner="TT", bracket=BRACKET_PS, resolution=RESOLUTION_PS,
+               run=trial):
+    """Smallest interval (ps) at which the trial passes within the pushout."""
+    reference = run(netlist, spec_trial, WIDE_PS, corner)
+    if reference is None:
+        raise ConstraintError(f"{netlist.name}: {spec_trial} fails even at {WIDE_PS} ps")
+    limit = reference * (1 + PUSHOUT)
+
+    def passes(interval):
+        delay = run(netlist, spec_trial, interval, corner)
+        return delay is not None and delay <= limit
+
+    low, high = bracket
+    if not passes(high):
+        raise ConstraintError(f"{netlist.name}: {spec_trial} fails at {high} ps")
+    if passes(low):
+        raise ConstraintError(f"{netlist.name}: {spec_trial} passes at {low} ps; widen the bracket")
+    steps = 0
+    while high - low > resolution:
+        middle = 0.5 * (low + high)
+        if passes(middle):
+            high = middle
+        else:
+            low = middle
+        steps += 1
+        if steps > 20:
+            raise ConstraintError(f"{netlist.name}: {spec_trial} did not converge in 20 steps")
+    return high
+
+
+# Minimum pulse width of the clock
+
+@dataclass(frozen=True)
+class Pulse:
+    active: bool        # the pulse that follows the active edge (high for a rising-edge flop)
+    data: int           # the bit the edge under test stores
+    clock_slew_ps: float
+
+
+def pulse_points(start, width, ramp, low, high):
+    """A clock pulse of 50% width 'width' from 'low' to 'high'; a triangle when narrower than the ramp."""
+    if width >= ramp:
+        return [(start, low), (start + ramp, high), (start + width, high), (start + width + ramp, low)]
+    peak = low + (high - low) * (0.5 + 0.5 * width / ramp)
+    return [(start, low), (start + 0.5 * (ramp + width), peak), (start + ramp + width, low)]
+
+
+def _pulse_deck(netlist, pulse, width_ps, corner):
+    """The active pulse follows the edge under test; the inactive pulse comes just before it."""
+    vdd, (low, high) = _clock_levels(netlist, corner)
+    ramp = pulse.clock_slew_ps * 1e-12 / 0.8
+    width = width_ps * 1e-12
+    old, new = 1 - pulse.data, pulse.data
+    if pulse.active:
+        points = [(0.0, low), (FIRST_EDGE, low), (FIRST_EDGE + ramp, high), (CLOCK_BACK, high),
+                  (CLOCK_BACK + ramp, low)] + pulse_points(EDGE_AT, width, ramp, low, high)
+        change = CLOCK_BACK + ramp + EDGE
+        edge = EDGE_AT
+    else:
+        points = [(0.0, low), (FIRST_EDGE, low), (FIRST_EDGE + ramp, high)]
+        points += pulse_points(EDGE_AT, width, ramp, high, low)
+        change = FIRST_EDGE + ramp + 150e-12
+        edge = EDGE_AT + width
+    data = [(0.0, old * vdd), (change, old * vdd), (change + EDGE, new * vdd)]
+    deck = _render_trial(netlist, f"pulse trial at {width_ps:.3f} ps", points, data, corner)
+    return deck, edge, EDGE_AT + width + ramp + TAIL
+
+
+def pulse_trial(netlist, pulse, width_ps, corner="TT"):
+    """Clock-to-output delay after the pulse, or None when the new bit is not stored."""
+    deck, edge, stop = _pulse_deck(netlist, pulse, width_ps, corner)
+    return _switch_delay(netlist, deck, edge, stop, pulse.data, corner, glitch=False)
+
+
+def pulse_width(netlist, pulse, corner="TT", bracket=(1.0, 129.0), resolution=RESOLUTION_PS,
+                run=pulse_trial):
+    """Narrowest pulse (ps, 50% to 50%) after which the flop stores the bit within the pushout."""
+    return constraint(netlist, pulse, corner, bracket, resolution,
+                      run=lambda cell, trial_, width, corner_: run(cell, trial_, width, corner_))
+
+
+# Constraint checks of any cell, from the DC state of a written state
+#
+# A transient writes the state once; nodes near a rail at its end seed the op at the
+# start of every trial, and the trial's inputs move from there. A trial that started
+# after the written transient itself moved SETN's removal on a whole-cell variant of
+# DFFASRHQNx1 by more than 2 ps against a start from the DC state.
+
+CHECK_SETTLE = 200e-12      # after the start, before the earliest trial edge
+CHECK_EDGE_AT = 400e-12     # active clock edge, after the settle
+
+
+@dataclass(frozen=True)
+class Check:
+    kind: str               # setup, hold, recovery or removal
+    pin: str                # the constrained pin
+    pin_rises: bool
+    side: tuple             # (pin, level) of the pins that do not move
+    data_slew_ps: float
+    clock_slew_ps: float
+
+    @property
+    def captures(self):
+        """Setup and recovery trials expect the new level to take effect at the edge."""
+        return self.kind in ("setup", "recovery")
+
+
+# Constrained pins with the side levels under which each is checked; the largest
+# value over the sides goes into the table.
+CHECKS = {
+    "DHLx1_ASAP7_75t_R": [("D", {})],
+    "ICGx2_ASAP7_75t_R": [("ENA", {"SE": 0}), ("SE", {"ENA": 0})],
+    "SDFHx1_ASAP7_75t_R": [("D", {"SE": 0, "SI": 0}), ("D", {"SE": 0, "SI": 1}),
+                           ("SI", {"SE": 1, "D": 0}), ("SI", {"SE": 1, "D": 1}),
+                           ("SE", {"D": 0, "SI": 1}), ("SE", {"D": 1, "SI": 0})],
+    "DFFASRHQNx1_ASAP7_75t_R": [("D", {"SETN": 1, "RESETN": 1}),
+                                ("RESETN", {"SETN": 1, "D": 1}), ("SETN", {"RESETN": 1, "D": 0})],
+}
+
+
+def active_edge(cell):
+    """The clock edge that the constraints refer to: a flop's capturing edge, a latch's closing edge."""
+    spec = cell_states.CELLS[cell]
+    if spec["kind"] == "ff":
+        return spec["edge"] == "rise"
+    return spec["transparent"] == 0
+
+
+def check_kinds(cell, pin):
+    spec = cell_states.CELLS[cell]
+    if any(spec.get(name, (None,))[0] == pin for name in ("clear", "preset")):
+        return ("recovery", "removal"), (True,)     # only the release is constrained
+    return ("setup", "hold"), (True, False)
+
+
+def checks(cell, slews):
+    out = []
+    for pin, side in CHECKS[cell]:
+        kinds, edges = check_kinds(cell, pin)
+        for kind in kinds:
+            for rises in edges:
+                for data_slew in slews:
+                    for clock_slew in slews:
+                        out.append(Check(kind, pin, rises, tuple(sorted(side.items())), data_slew, clock_slew))
+    return out
+
+
+def _plan(cell, check):
+    """Write vectors, expected output levels and whether the output switches at the trial."""
+    spec = cell_states.CELLS[cell]
+    clock = spec["clock"]
+    output = spec["output"]
+    clock_rises = active_edge(cell)
+    c0, c1 = (0, 1) if clock_rises else (1, 0)
+    x1 = 1 if check.pin_rises else 0
+    x0 = 1 - x1
+    before = {**dict(check.side), clock: c0, check.pin: x0}
+    forced = cell_states.forced_bit(cell, before)
+    options = []
+    for bit in ((forced,) if forced is not None else (1, 0)):
+        writes = list(cell_states._writes(spec, before, None if forced is not None else bit))
+        initial = cell_states.simulate(cell, writes)[output]
+        if check.captures:
+            steps = [{**before, check.pin: x1}, {**before, check.pin: x1, clock: c1}]
+        else:
+            steps = [{**before, clock: c1}, {**before, clock: c1, check.pin: x1}]
+        final = cell_states.simulate(cell, writes + steps)[output]
+        by_data = check.captures and cell_states.simulate(cell, writes + steps[:1])[output] != initial
+        options.append((final != initial, writes, initial, final, by_data))
+    switching = [o for o in options if o[0]]
+    return (switching or options)[0]
+
+
+def _check_deck(netlist, check, interval_ps, corner):
+    vdd = kit.corner(corner).vdd
+    clock = cell_states.CELLS[netlist.cell]["clock"]
+    inputs, _ = cell_states.cell_pins(netlist.cell)
+    switches, writes, initial, final, by_data = _plan(netlist.cell, check)
+    edge = CHECK_SETTLE + CHECK_EDGE_AT
+    clock_ramp = check.clock_slew_ps * 1e-12 / 0.8
+    data_ramp = check.data_slew_ps * 1e-12 / 0.8
+    data_half = edge + clock_ramp / 2 + (-1 if check.captures else 1) * interval_ps * 1e-12
+    moves = {}
+    for pin in inputs:
+        level = writes[-1][pin] * vdd
+        if pin == clock:
+            moves[pin] = [(edge, level), (edge + clock_ramp, vdd - level)]
+        elif pin == check.pin:
+            moves[pin] = [(data_half - data_ramp / 2, level), (data_half + data_ramp / 2, vdd - level)]
+    deck = _written_deck(netlist, writes, moves,
+                         f"{check.kind} of {check.pin} at {interval_ps:.3f} ps", corner)
+    stop = max(edge, data_half) + TAIL
+    return deck, switches, initial, final, by_data, min(edge, data_half - data_ramp), stop, edge, data_half
+
+
+_WRITTEN = {}
+
+
+def _start_nodes(netlist, writes, corner):
+    """Nodesets of the written state. Only the last state is kept, so the trials of one
+    bisection share one write transient."""
+    key = (netlist, corner, tuple(tuple(sorted(vector.items())) for vector in writes))
+    if key not in _WRITTEN:
+        _WRITTEN.clear()
+        _WRITTEN[key] = measure.written_nodes(netlist, writes, corner, "trial state")
+    return _WRITTEN[key]
+
+
+def _written_deck(netlist, writes, moves, title, corner):
+    """A trial deck: inputs held at the last write vector, the op seeded by the written
+    state, then the given PWL points appended to some inputs."""
+    spec = cell_states.CELLS[netlist.cell]
+    point = kit.corner(corner)
+    inputs, _ = cell_states.cell_pins(netlist.cell)
+    sources = []
+    for pin in inputs:
+        points = [(0.0, writes[-1][pin] * point.vdd)] + moves.get(pin, [])
+        sources.append(f"v{pin.lower()} {pin} 0 {measure._pwl(_monotonic(points))}")
+    nodes = _start_nodes(netlist, writes, corner)
+    nodesets = [f".nodeset v({name})={level:.9g}" for name, level in sorted(nodes.items())]
+    return render("cell_check", title=f"{netlist.name} {title}",
+                  models=kit.model_file(corner), temp=point.temp, netlist=netlist.text,
+                  ports=measure._ports(netlist.cell), cell=netlist.name, vdd=point.vdd,
+                  sources="\n".join(sources), loads=f"cload {spec['output']} 0 {0.72e-15!r}",
+                  nodesets="\n".join(nodesets))
+
+
+def check_trial(netlist, check, interval_ps, corner="TT"):
+    """Delay of the output's switch (ps), 0.0 where it must hold still and does, None on a failure.
+
+    The delay runs from the clock edge, or from the pin's edge where the cell is
+    transparent and the pin moves the output.
+    """
+    vdd = kit.corner(corner).vdd
+    deck, switches, initial, final, by_data, begin, stop, edge, data_half = _check_deck(
+        netlist, check, interval_ps, corner)
+    trace = _output_after(netlist, deck, stop, final, corner, initial)
+    if trace is None:
+        return None
+    cause = data_half if by_data else edge + check.clock_slew_ps * 1e-12 / 0.8 / 2
+    return judge(*trace, vdd, final, switches, begin, cause)
+
+
+def judge(time, out, vdd, final, switches, begin, cause):
+    """A trial's outcome from the output after 'begin' (it already ends within 10% of final).
+
+    Where it must switch: the delay (ps) from 'cause' to its half-supply crossing, or None
+    when it never crosses or crosses back. Where it must hold still: 0.0, or None when it
+    strays past half the supply.
+    """
+    if not switches:
+        for value, moment in zip(out, time):
+            if moment > begin and abs(value - final * vdd) > 0.5 * vdd:
+                return None
+        return 0.0
+    try:
+        t_out = measure.crossing(time, out, vdd / 2, begin, final == 1)
+    except measure.MeasureError:
+        return None
+    for value, moment in zip(out, time):
+        if moment > t_out and abs(value - final * vdd) > 0.5 * vdd:
+            return None
+    return (t_out - cause) * 1e12
+
+
+def check_value(netlist, check, corner="TT", bracket=BRACKET_PS, resolution=RESOLUTION_PS):
+    """Smallest interval (ps) at which the check's trial passes; see constraint()."""
+    return constraint(netlist, check, corner, bracket, resolution, run=check_trial)
+
+
+# Minimum pulse width of any cell, from written states
+
+@dataclass(frozen=True)
+class PinPulse:
+    pin: str
+    high: bool              # a high pulse (rise, then fall) or a low one
+    side: tuple             # (pin, level) of the pins that do not move
+    slew_ps: float
+
+
+# Pulsed pins, the level each pulses to and the side levels; every data level is
+# tried and the widest pulse goes into the table.
+PULSES = {
+    "DHLx1_ASAP7_75t_R": [("CLK", 1, {})],
+    "ICGx2_ASAP7_75t_R": [("CLK", 0, {"SE": 0}), ("CLK", 1, {"ENA": 1, "SE": 0}),
+                          ("CLK", 1, {"ENA": 0, "SE": 1})],
+    "SDFHx1_ASAP7_75t_R": [("CLK", 1, {"SE": 0, "SI": 0}), ("CLK", 0, {"SE": 0, "SI": 0})],
+    "DFFASRHQNx1_ASAP7_75t_R": [("CLK", 1, {"SETN": 1, "RESETN": 1}), ("CLK", 0, {"SETN": 1, "RESETN": 1}),
+                                ("SETN", 0, {"RESETN": 1, "CLK": 0, "D": 0}),
+                                ("RESETN", 0, {"SETN": 1, "CLK": 0, "D": 1})],
+}
+
+
+def pin_pulses(cell, slews):
+    """Every pulse to measure: the data pin (if any is free) at both levels."""
+    inputs, _ = cell_states.cell_pins(cell)
+    out = []
+    for pin, level, side in PULSES[cell]:
+        free = [p for p in inputs if p != pin and p not in side]
+        for levels in product((0, 1), repeat=len(free)):
+            full = {**side, **dict(zip(free, levels))}
+            for slew in slews:
+                out.append(PinPulse(pin, level == 1, tuple(sorted(full.items())), slew))
+    return out
+
+
+def _pulse_plan(cell, pulse):
+    """Write vectors, the output before and after the pulse, whether it moves at the pulse's
+    first edge, and whether it only follows the pulse (moves with it and comes back).
+
+    A pulse that stores a new level is preferred; a clock gate's enabled CLK high pulse
+    stores nothing and its GCLK follows the pulse.
+    """
+    spec = cell_states.CELLS[cell]
+    output = spec["output"]
+    rest, peak = (0, 1) if pulse.high else (1, 0)
+    before = {**dict(pulse.side), pulse.pin: rest}
+    forced = cell_states.forced_bit(cell, before)
+    following = None
+    for bit in ((forced,) if forced is not None else (1, 0)):
+        writes = list(cell_states._writes(spec, before, None if forced is not None else bit))
+        initial = cell_states.simulate(cell, writes)[output]
+        opened = cell_states.simulate(cell, writes + [{**before, pulse.pin: peak}])[output]
+        final = cell_states.simulate(cell, writes + [{**before, pulse.pin: peak}, before])[output]
+        if final != initial:
+            return writes, initial, final, opened != initial, False
+        if opened != initial and following is None:
+            following = writes, initial, opened, True, True
+    return following
+
+
+def pin_pulse_trial(netlist, pulse, width_ps, corner="TT"):
+    """Output delay after the pulse edge that moves it (ps), or None when the new level is not taken.
+
+    Where the output only follows the pulse, it must also reach within 10% of the rail it
+    moves to and come back; the delay runs from the pulse's first edge.
+    """
+    vdd = kit.corner(corner).vdd
+    planned = _pulse_plan(netlist.cell, pulse)
+    if planned is None:
+        raise ConstraintError(f"{netlist.cell}: a pulse on {pulse.pin} at {dict(pulse.side)} "
+                              f"moves no output")
+    writes, initial, moved, at_start, follows = planned
+    ramp = pulse.slew_ps * 1e-12 / 0.8
+    width = width_ps * 1e-12
+    start = CHECK_SETTLE
+    low, high = (0.0, vdd) if pulse.high else (vdd, 0.0)
+    deck = _written_deck(netlist, writes, {pulse.pin: pulse_points(start, width, ramp, low, high)},
+                         f"pulse on {pulse.pin} at {width_ps:.3f} ps", corner)
+    final = initial if follows else moved
+    trace = _output_after(netlist, deck, start + width + ramp + TAIL, final, corner, initial)
+    if trace is None:
+        return None
+    time, out = trace
+    if follows and not reaches(time, out, moved * vdd, 0.1 * vdd, start):
+        return None
+    try:
+        t_out = measure.crossing(time, out, vdd / 2, start, moved == 1)
+    except measure.MeasureError:
+        return None
+    cause = start + ramp / 2 if at_start else start + width + ramp / 2
+    return (t_out - cause) * 1e12
+
+
+def reaches(time, out, level, band, after):
+    """Whether the output comes within 'band' of 'level' after 'after'."""
+    return any(abs(value - level) <= band for value, moment in zip(out, time) if moment > after)
+
+
+def pin_pulse_width(netlist, pulse, corner="TT", bracket=(1.0, 129.0), resolution=RESOLUTION_PS):
+    """Narrowest pulse (ps, 50% to 50%) after which the output takes its new level within the pushout."""
+    return constraint(netlist, pulse, corner, bracket, resolution, run=pin_pulse_trial)

@@ -1,0 +1,440 @@
+"""Liberty writer: the kit's header, our own templates and cell groups."""
+
+import json
+import re
+from pathlib import Path
+
+from .. import kit
+from . import states as cell_states
+
+# Header attributes taken from the kit's Liberty of the same corner and flavour
+HEADER_KEYS = (
+    "delay_model", "capacitive_load_unit", "current_unit", "leakage_power_unit",
+    "pulling_resistance_unit", "time_unit", "voltage_unit", "voltage_map",
+    "input_threshold_pct_fall", "input_threshold_pct_rise", "nom_process", "nom_temperature",
+    "nom_voltage", "output_threshold_pct_fall", "output_threshold_pct_rise",
+    "slew_derate_from_library", "slew_lower_threshold_pct_fall", "slew_lower_threshold_pct_rise",
+    "slew_upper_threshold_pct_fall", "slew_upper_threshold_pct_rise")
+
+# Function of each cell in Liberty's own form
+_ICG_TABLE = ('statetable ("CLK ENA SE", "IQ") {\n'
+              '      table : "L L L : - : L, \\\n'
+              '               L L H : - : H, \\\n'
+              '               L H L : - : H, \\\n'
+              '               L H H : - : H, \\\n'
+              '               H - - : - : N";\n    }\n'
+              '    pin (IQ) {\n      direction : internal;\n      internal_node : "IQ";\n    }')
+
+FUNCTION = {
+    "DFFHQNx1_ASAP7_75t_R": {
+        "group": 'ff (IQN,IQNN) {\n      clocked_on : "CLK";\n      next_state : "!D";\n    }',
+        "outputs": {"QN": "IQN"}, "clock": "CLK", "constraint_suffix": "rising",
+    },
+    "DFFLQNx2_ASAP7_75t_R": {
+        "group": 'ff (IQN,IQNN) {\n      clocked_on : "!CLK";\n      next_state : "!D";\n    }',
+        "outputs": {"QN": "IQN"}, "clock": "CLK", "constraint_suffix": "falling",
+    },
+    "DHLx1_ASAP7_75t_R": {
+        "group": 'latch (IQ,IQN) {\n      enable : "CLK";\n      data_in : "D";\n    }',
+        "outputs": {"Q": "IQ"}, "clock": "CLK",
+    },
+    "ICGx2_ASAP7_75t_R": {
+        "group": _ICG_TABLE,
+        "cell_attributes": ["clock_gating_integrated_cell : latch_posedge_precontrol;"],
+        "outputs": {"GCLK": "CLK & IQ"}, "state_function": True, "clock": "CLK",
+        "pin_attributes": {"CLK": ["clock_gate_clock_pin : true;"],
+                           "ENA": ["clock_gate_enable_pin : true;"],
+                           "SE": ["clock_gate_test_pin : true;"],
+                           "GCLK": ["clock_gate_out_pin : true;"]},
+    },
+    "SDFHx1_ASAP7_75t_R": {
+        "group": ('ff (IQN,IQNN) {\n      clocked_on : "CLK";\n'
+                  '      next_state : "!((SE * SI) + (!SE * D))";\n    }'),
+        "outputs": {"QN": "IQN"}, "clock": "CLK",
+    },
+    "DFFASRHQNx1_ASAP7_75t_R": {
+        # both asserted stores 1, so QN is low (states.CELLS clear_and_preset)
+        "group": ('ff (IQN,IQNN) {\n      clocked_on : "CLK";\n      next_state : "!D";\n'
+                  '      clear : "!SETN";\n      preset : "!RESETN";\n'
+                  '      clear_preset_var1 : L;\n      clear_preset_var2 : L;\n    }'),
+        "outputs": {"QN": "IQN"}, "clock": "CLK",
+    },
+}
+
+
+class LibertyError(ValueError):
+    pass
+
+
+def library_name(corner, flavour):
+    return f"utmost_fin_SEQ_{flavour.upper()}_{corner}"
+
+
+def read_header(path):
+    """Header lines of the kit's Liberty, up to the first template group."""
+    text = Path(path).read_text(errors="replace")
+    start = text.find("library (")
+    if start < 0:
+        raise LibertyError(f"{path}: no library group")
+    end = text.find("lu_table_template", start)
+    head = text[start:end]
+    lines = []
+    for key in HEADER_KEYS:
+        found = re.findall(rf"^\s*({re.escape(key)}\s*(?:\(.*?\)\s*;|:\s*.*?;))\s*$", head, re.M)
+        if not found:
+            raise LibertyError(f"{path}: header has no '{key}'")
+        lines.extend(found)
+    return lines
+
+
+def cell_area(lef, cell):
+    text = Path(lef).read_text(errors="replace")
+    block = re.search(rf"^MACRO\s+{re.escape(cell)}\s*$(.*?)^END\s+{re.escape(cell)}\s*$", text, re.S | re.M)
+    match = block and re.search(r"SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", block.group(1))
+    if not match:
+        raise LibertyError(f"{lef}: no SIZE for macro {cell}")
+    return float(match.group(1)) * float(match.group(2))
+
+
+def _values(rows):
+    body = ", \\\n".join('            "' + ", ".join(f"{v:.5g}" for v in row) + '"' for row in rows)
+    return f"values ( \\\n{body} \\\n          );"
+
+
+def _table(kind, template, slews, loads, grid):
+    index_1 = ", ".join(f"{v:g}" for v in slews)
+    index_2 = ", ".join(f"{v:g}" for v in loads)
+    rows = [[grid[(s, l)] for l in loads] for s in slews]
+    return (f"        {kind} ({template}) {{\n"
+            f"          index_1 (\"{index_1}\");\n"
+            f"          index_2 (\"{index_2}\");\n"
+            f"          {_values(rows)}\n"
+            f"        }}")
+
+
+def constraint_groups(measured, function, slews):
+    """setup and hold of D against the clock, from the measured grid."""
+    grid = {}
+    for row in measured.get("constraints", []):
+        grid[(row["kind"], row["data"], row["data_slew_ps"], row["clock_slew_ps"])] = row["value_ps"]
+    return [_constraint_group(measured["name"], kind, kind, ("rise", "fall"), grid, function["clock"],
+                              function["constraint_suffix"], slews).rstrip("\n")
+            for kind in ("setup", "hold")]
+
+
+def _constraint_group(name, what, kind, senses, grid, clock, suffix, slews):
+    """One timing group of constraint tables from grid[(kind, sense, data slew, clock slew)]."""
+    tables = []
+    for sense in senses:
+        missing = [(d, c) for d in slews for c in slews if (kind, sense, d, c) not in grid]
+        if missing:
+            raise LibertyError(f"{name}: {what} {sense} has no value at {missing[:3]}")
+        values = {(d, c): grid[(kind, sense, d, c)] for d in slews for c in slews}
+        tables.append(_table(f"{sense}_constraint", CONSTRAINT_TEMPLATE, slews, slews, values))
+    return (f"      timing () {{\n        related_pin : \"{clock}\";\n"
+            f"        timing_type : {kind}_{suffix};\n" + "\n".join(tables) + "\n      }\n")
+
+
+def check_groups(measured, pin, slews):
+    """setup and hold, or recovery and removal, of one pin: the largest value over its sides."""
+    from .constraints import active_edge, check_kinds
+
+    suffix = "rising" if active_edge(measured["cell"]) else "falling"
+    grid = {}
+    for row in measured["checks"]:
+        if row["pin"] != pin:
+            continue
+        key = (row["kind"], row["edge"], row["data_slew_ps"], row["clock_slew_ps"])
+        grid[key] = max(grid.get(key, float("-inf")), row["value_ps"])
+    if not grid:
+        return []
+    kinds, edges = check_kinds(measured["cell"], pin)
+    senses = ["rise" if rises else "fall" for rises in edges]
+    return [_constraint_group(measured["name"], f"{kind} of {pin}", kind, senses, grid,
+                              FUNCTION[measured["cell"]]["clock"], suffix, slews) for kind in kinds]
+
+
+CONSTRAINT_TEMPLATE = "constraint_template_3x3"
+PULSE_TEMPLATE = "mpw_constraint_template_3"
+
+
+def worst_pulses(measured, slews):
+    """Widest pulse over the stored bit, per clock slew: (active, inactive) lists in ps."""
+    out = {True: [], False: []}
+    for active in (True, False):
+        for slew in slews:
+            values = [p["value_ps"] for p in measured.get("pulses", [])
+                      if p["active"] == active and p["clock_slew_ps"] == slew]
+            if len(values) != 2:
+                raise LibertyError(f"{measured['name']}: pulse width at {slew:g} ps needs both "
+                                   f"stored bits, has {len(values)}")
+            out[active].append(max(values))
+    return out[True], out[False]
+
+
+def pulse_group(measured, function, slews):
+    """min_pulse_width of the clock: high and low pulse, whichever follows the active edge."""
+    active, inactive = worst_pulses(measured, slews)
+    high, low = (active, inactive) if function["constraint_suffix"] == "rising" else (inactive, active)
+    return _pulse_timing(function["clock"], {"rise_constraint": high, "fall_constraint": low}, slews)
+
+
+def _pulse_timing(pin, tables, slews):
+    """A min_pulse_width timing group of one pin; tables maps rise or fall_constraint to values."""
+    index = ", ".join(f"{v:g}" for v in slews)
+    text = []
+    for kind, values in tables.items():
+        row = ", ".join(f"{v:.5g}" for v in values)
+        text.append(f"        {kind} ({PULSE_TEMPLATE}) {{\n          index_1 (\"{index}\");\n"
+                    f"          values (\"{row}\");\n        }}")
+    return (f"      timing () {{\n        related_pin : \"{pin}\";\n"
+            "        timing_type : min_pulse_width;\n" + "\n".join(text) + "\n      }\n")
+
+
+def pin_pulse_group(measured, pin, slews):
+    """min_pulse_width of one pin: the widest pulse over its sides, high and low as measured."""
+    widest = {}
+    for row in measured["pin_pulses"]:
+        if row["pin"] == pin:
+            key = (row["high"], row["slew_ps"])
+            widest[key] = max(widest.get(key, float("-inf")), row["value_ps"])
+    if not widest:
+        return ""
+    tables = {}
+    for high, kind in ((True, "rise_constraint"), (False, "fall_constraint")):
+        if not any(k[0] == high for k in widest):
+            continue
+        missing = [s for s in slews if (high, s) not in widest]
+        if missing:
+            raise LibertyError(f"{measured['name']}: {'high' if high else 'low'} pulse on {pin} has no "
+                               f"value at {missing}")
+        tables[kind] = [widest[(high, s)] for s in slews]
+    return _pulse_timing(pin, tables, slews)
+
+
+def cell_group(measured, area, slews, loads, template, constraint_slews=None):
+    cell = measured["cell"]
+    if cell not in FUNCTION:
+        raise LibertyError(f"no Liberty function written for {cell} yet")
+    function = FUNCTION[cell]
+    inputs, outputs = cell_states.cell_pins(cell)
+    leakage = measured["leakage_pw"]
+    expected = {s.when for s in cell_states.leakage_states(cell)}
+    if set(leakage) != expected:
+        raise LibertyError(f"{measured['name']}: leakage states {sorted(set(leakage) ^ expected)} "
+                           f"are missing or unknown")
+    lines = [f"  cell ({measured['name']}) {{",
+             f"    area : {area:.6g};",
+             "    pg_pin (VDD) {\n      pg_type : primary_power;\n      voltage_name : \"VDD\";\n    }",
+             "    pg_pin (VSS) {\n      pg_type : primary_ground;\n      voltage_name : \"VSS\";\n    }",
+             f"    cell_leakage_power : {sum(leakage.values()) / len(leakage):.6g};"]
+    for when in sorted(leakage):
+        lines.append(f"    leakage_power () {{\n      value : {leakage[when]:.6g};\n"
+                     f"      when : \"{when}\";\n      related_pg_pin : VDD;\n    }}")
+    lines += [f"    {line}" for line in function.get("cell_attributes", [])]
+    lines.append("    " + function["group"])
+    extra = function.get("pin_attributes", {})
+    for pin in inputs:
+        cap = measured["capacitance_ff"][pin]
+        timing = ""
+        if constraint_slews and measured.get("checks"):
+            timing = "".join(check_groups(measured, pin, constraint_slews))
+        if constraint_slews and measured.get("pin_pulses"):
+            timing += pin_pulse_group(measured, pin, constraint_slews)
+        if pin == "D" and constraint_slews and measured.get("constraints"):
+            timing = "\n".join(constraint_groups(measured, function, constraint_slews)) + "\n"
+        if pin == function["clock"] and constraint_slews and measured.get("pulses"):
+            timing = pulse_group(measured, function, constraint_slews)
+        lines.append(f"    pin ({pin}) {{\n      direction : input;\n"
+                     + ("      clock : true;\n" if pin == function["clock"] else "")
+                     + "".join(f"      {line}\n" for line in extra.get(pin, []))
+                     + "      related_power_pin : VDD;\n      related_ground_pin : VSS;\n"
+                     f"      capacitance : {max(cap['rise'], cap['fall']):.6g};\n"
+                     f"      rise_capacitance : {cap['rise']:.6g};\n"
+                     f"      fall_capacitance : {cap['fall']:.6g};\n"
+                     f"      max_transition : {max(slews):g};\n" + timing + "    }")
+    lines += _output_pins(measured, function, slews, loads, template)
+    lines.append("  }")
+    return "\n".join(lines)
+
+
+def _output_pins(measured, function, slews, loads, template):
+    """Output pins with a timing group for every arc that the cell's function gives."""
+    from . import arcs as cell_arcs
+    from .characterise import QUANTITIES
+
+    expected = cell_arcs.group_table(measured["cell"])
+    written = measured.get("groups", {})
+    if set(written) != set(expected):
+        raise LibertyError(f"{measured['name']}: arcs {sorted(set(expected) - set(written))} are missing "
+                           f"and {sorted(set(written) - set(expected))} are unknown")
+    grids = {}
+    for row in measured["arcs"]:
+        for quantity in QUANTITIES:
+            if quantity in row:
+                grids.setdefault((row["group"], quantity), {})[(row["slew_ps"], row["load_ff"])] = row[quantity]
+    extra = function.get("pin_attributes", {})
+    lines = []
+    for pin, expression in function["outputs"].items():
+        kind = "state_function" if function.get("state_function") else "function"
+        text = (f"    pin ({pin}) {{\n      direction : output;\n      {kind} : \"{expression}\";\n"
+                + "".join(f"      {line}\n" for line in extra.get(pin, []))
+                + "      related_power_pin : VDD;\n      related_ground_pin : VSS;\n"
+                f"      max_capacitance : {max(loads):g};\n")
+        for key in sorted(k for k, g in expected.items() if g["output"] == pin):
+            group = expected[key]
+            tables = []
+            for sense in group["senses"]:
+                for table, quantity in ((f"cell_{sense}", f"{sense}_delay_ps"),
+                                        (f"{sense}_transition", f"{sense}_slew_ps")):
+                    grid = grids.get((key, quantity), {})
+                    missing = [(s, l) for s in slews for l in loads if (s, l) not in grid]
+                    if missing:
+                        raise LibertyError(f"{measured['name']}: {key} {quantity} has no value at {missing[:3]}")
+                    tables.append(_table(table, template, slews, loads, grid))
+            text += (f"      timing () {{\n        related_pin : \"{group['related']}\";\n"
+                     f"        timing_type : {group['timing_type']};\n"
+                     f"        timing_sense : {group['timing_sense']};\n"
+                     + "\n".join(tables) + "\n      }\n")
+        lines.append(text + "    }")
+    return lines
+
+
+def _origin(measured, record):
+    """The run that measured a variant; a later run may have read it from the cache."""
+    if not measured.get("measured_in_run"):
+        raise LibertyError(f"{measured['name']}: the record names no measuring run")
+    if measured["measured_in_run"] == record["run_id"]:
+        return f"{record['run_id']} ({record['command']})"
+    return f"{measured['measured_in_run']} (read again by {record['run_id']}, {record['command']})"
+
+
+def collect(corner, out):
+    """Measured variants that go into the library: drawn cells and gated distortions."""
+    folder = Path(out) / "cells" / corner
+    cells, left_out = {}, []
+    for path in sorted(folder.glob("*.json")):
+        record = json.loads(path.read_text())
+        from .characterise import MEASURE_VERSION
+        if "results" not in record:
+            raise LibertyError(f"{path}: not a cell record (no results)")
+        if record.get("measure_version") != MEASURE_VERSION:
+            raise LibertyError(f"{path}: made by measurement version {record.get('measure_version')}, "
+                               f"now {MEASURE_VERSION}; run '{record.get('command')}' again or remove it")
+        results = record["results"]
+        if "drawn" in results:
+            cells[results["drawn"]["name"]] = (results["drawn"], _origin(results["drawn"], record))
+        if "equivalent" in results:
+            if record.get("gate_pass"):
+                cells[results["equivalent"]["name"]] = (results["equivalent"],
+                                                        _origin(results["equivalent"], record))
+            else:
+                left_out.append(record["name"])
+    return cells, left_out
+
+
+VERSION_LINE = "Measurement version {}."
+
+
+def carried_cells(path, built):
+    """Cell groups of a committed library that were not built here, as text by name.
+
+    The committed library must come from the same measurement version, so that a
+    carried cell was measured as a rebuilt one would be.
+    """
+    from .characterise import MEASURE_VERSION
+
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise LibertyError(f"{path}: no library to carry cells from") from None
+    if VERSION_LINE.format(MEASURE_VERSION) not in text:
+        raise LibertyError(f"{path}: not written by measurement version {MEASURE_VERSION}; "
+                           "build the release library again (scripts/release.sh)")
+    cells = {}
+    for match in re.finditer(r"^  cell \((\w+)\) \{$", text, re.M):
+        depth, end = 0, match.start()
+        for end in range(match.end() - 1, len(text)):
+            if text[end] == "{":
+                depth += 1
+            elif text[end] == "}":
+                depth -= 1
+                if depth == 0:
+                    break
+        if depth:
+            raise LibertyError(f"{path}: cell {match.group(1)} is not closed")
+        if match.group(1) not in built:
+            cells[match.group(1)] = text[match.start():end + 1]
+    return cells
+
+
+def write_library(corner, flavour, out, run_id, slews=None, loads=None, carry=None, leave_out=()):
+    """The library of every measured cell (and carried one), less those left out.
+
+    leave_out names cells that signoff found to miss; each has its row in signoff/pending.
+    """
+    from .characterise import CONSTRAINT_SLEWS_PS, LOADS_FF, MEASURE_VERSION, SLEWS_PS
+
+    slews = slews or SLEWS_PS
+    loads = loads or LOADS_FF
+    cells, left_out = collect(corner, out)
+    unknown = sorted(set(leave_out) - set(cells))
+    if unknown:
+        raise LibertyError(f"cannot leave out {', '.join(unknown)}: not measured in {out}")
+    for name in leave_out:
+        del cells[name]
+    carried = carried_cells(carry, set(cells)) if carry else {}
+    header = read_header(kit.seq_liberty(corner, flavour))
+    point = kit.corner(corner, flavour)
+    template = f"delay_template_{len(slews)}x{len(loads)}"
+    name = library_name(corner, flavour)
+    runs = sorted({r for _, r in cells.values()})
+    text = [f"/* Written by utmost-fin (src/utmost_fin/cell/liberty.py), run {run_id}.",
+            "   Cells measured in runs:",
+            *[f"     {run}" for run in runs],
+            f"   Header units and thresholds read from {kit.seq_liberty(corner, flavour).name};",
+            "   every table value is from our own ngspice runs.",
+            (f"   Left out (cell gate missed): {', '.join(left_out)}." if left_out else
+             "   No cell missed the cell gate."),
+            *([f"   Left out (a miss in signoff, see signoff/pending): {', '.join(sorted(leave_out))}."]
+              if leave_out else []),
+            *([f"   Carried over from {carry} without rebuilding (sample points are measured",
+               "   again by utmost-fin spot): " + ", ".join(sorted(carried)) + "."] if carried else []),
+            "   " + VERSION_LINE.format(MEASURE_VERSION),
+            "*/",
+            f"library ({name}) {{"]
+    text += [f"  {line}" for line in header]
+    text += [f"  operating_conditions (PVT_{str(point.vdd).replace('.', 'P')}V_{point.temp:g}C) {{",
+             f"    process : 1;\n    temperature : {point.temp:g};\n    voltage : {point.vdd:g};\n  }}",
+             f"  default_operating_conditions : PVT_{str(point.vdd).replace('.', 'P')}V_{point.temp:g}C;",
+             f"  lu_table_template ({template}) {{",
+             "    variable_1 : input_net_transition;",
+             "    variable_2 : total_output_net_capacitance;",
+             f"    index_1 (\"{', '.join(f'{v:g}' for v in slews)}\");",
+             f"    index_2 (\"{', '.join(f'{v:g}' for v in loads)}\");",
+             "  }",
+             f"  lu_table_template ({PULSE_TEMPLATE}) {{",
+             "    variable_1 : constrained_pin_transition;",
+             f"    index_1 (\"{', '.join(f'{v:g}' for v in CONSTRAINT_SLEWS_PS)}\");",
+             "  }",
+             f"  lu_table_template ({CONSTRAINT_TEMPLATE}) {{",
+             "    variable_1 : constrained_pin_transition;",
+             "    variable_2 : related_pin_transition;",
+             f"    index_1 (\"{', '.join(f'{v:g}' for v in CONSTRAINT_SLEWS_PS)}\");",
+             f"    index_2 (\"{', '.join(f'{v:g}' for v in CONSTRAINT_SLEWS_PS)}\");",
+             "  }"]
+    lef = kit.cell_lef(flavour)
+    for cell_name in sorted(set(cells) | set(carried)):
+        if cell_name in carried:
+            text.append(carried[cell_name])
+            continue
+        measured, _ = cells[cell_name]
+        area = cell_area(lef, measured["cell"])
+        text.append(cell_group(measured, area, slews, loads, template, CONSTRAINT_SLEWS_PS))
+    text.append("}")
+    path = Path(out) / "lib" / corner / f"{name}.lib"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_suffix(".tmp")
+    temporary.write_text("\n".join(text) + "\n")
+    temporary.replace(path)
+    return path

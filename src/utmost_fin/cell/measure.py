@@ -1,0 +1,281 @@
+"""Leakage, clock-to-output delay and slew, and pin capacitance of one cell netlist."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from .. import jobs, kit
+from ..spice.deck import render
+from . import states as cell_states
+
+STEP = 200e-12          # one write vector
+EDGE = 10e-12           # input edges of the state-writing transient
+
+# Only nodes near a rail seed the leakage op. The middle node of an off stack sits
+# wherever the write left it, and seeding it made two SDFHx1 states flip in the op.
+RAIL_BAND = 0.05
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Netlist:
+    """A cell netlist variant: subcircuit text and the name it defines."""
+    cell: str           # kit cell (function, ports)
+    name: str           # subcircuit name in text
+    text: str
+
+
+def _pwl(points):
+    return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+
+def vector_points(pin, vectors, vdd, offset=0.0, step=STEP, edge=EDGE):
+    """PWL points of one input stepping through the vectors, one per step."""
+    points = [(0.0, vectors[0][pin] * vdd + offset)]
+    for index in range(1, len(vectors)):
+        before, after = vectors[index - 1][pin], vectors[index][pin]
+        if before != after:
+            start = index * step
+            points += [(start, before * vdd + offset), (start + edge, after * vdd + offset)]
+    return points
+
+
+def _vector_sources(pins, vectors, vdd, offset=0.0, step=STEP, edge=EDGE):
+    """PWL sources stepping through input vectors, one per step."""
+    return [f"v{pin.lower()} {pin} 0 {_pwl(vector_points(pin, vectors, vdd, offset, step, edge))}"
+            for pin in pins]
+
+
+def _ports(cell):
+    return " ".join(cell_states.CELL_PORTS[cell])
+
+
+def crossing(times, values, level, after, rising):
+    """First time after 'after' that values cross level in the given direction."""
+    times = np.asarray(times)
+    values = np.asarray(values)
+    start = np.searchsorted(times, after)
+    for i in range(max(start, 1), len(times)):
+        a, b = values[i - 1], values[i]
+        if (rising and a < level <= b) or (not rising and a > level >= b):
+            moment = times[i - 1] + (level - a) * (times[i] - times[i - 1]) / (b - a)
+            if moment >= after:
+                return moment
+    raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:.4g} V "
+                       f"after {after * 1e12:.1f} ps")
+
+
+# Leakage
+
+def written_nodes(netlist, vectors, corner="TT", what="state"):
+    """Node voltages at the end of a transient that steps through the vectors, for nodes
+    of the cell within RAIL_BAND of a rail: the .nodeset of an op that holds the state."""
+    point = kit.corner(corner)
+    vdd = point.vdd
+    engine = jobs.engine()
+    inputs, _ = cell_states.cell_pins(netlist.cell)
+    deck = render("cell_tran", title=f"{netlist.name} write {what}",
+                  models=kit.model_file(corner), temp=point.temp, netlist=netlist.text,
+                  ports=_ports(netlist.cell), cell=netlist.name, vdd=vdd,
+                  sources="\n".join(_vector_sources(inputs, list(vectors), vdd)), loads="")
+    engine.load(deck)
+    engine.tran(1e-12, len(vectors) * STEP, 0.0, 2e-12)
+    nodes = {}
+    for name in engine.vectors():
+        if "#" in name or not name.startswith("xdut."):
+            continue
+        level = engine.vector(name)[-1]
+        if min(abs(level), abs(level - vdd)) <= RAIL_BAND * vdd:
+            nodes[name] = level
+    return nodes
+
+
+def leakage_state(netlist, state, corner="TT"):
+    """Leakage of one state in pW, with the settled output levels."""
+    point = kit.corner(corner)
+    vdd = point.vdd
+    engine = jobs.engine()
+    inputs, outputs = cell_states.cell_pins(netlist.cell)
+    written = written_nodes(netlist, list(state.writes) + [state.inputs], corner, state.when)
+    nodesets = [f".nodeset v({name})={level - vdd:.9g}" for name, level in written.items()]
+
+    held = [f"v{pin.lower()} {pin} 0 {state.inputs[pin] * vdd - vdd:.9g}" for pin in inputs]
+    deck = render("cell_leakage", title=f"{netlist.name} leakage {state.when}",
+                  models=kit.model_file(corner), temp=point.temp, netlist=netlist.text,
+                  ports=_ports(netlist.cell), cell=netlist.name, vss=-vdd,
+                  sources="\n".join(held), nodesets="\n".join(nodesets))
+    engine.load(deck)
+    engine.op()
+    levels = {}
+    for pin, expected in state.outputs.items():
+        level = engine.vector(pin.lower())[0] + vdd
+        levels[pin] = level
+        target = expected * vdd
+        if abs(level - target) > 0.1 * vdd:
+            raise MeasureError(f"{netlist.name}: state {state.when} does not hold: {pin} settles "
+                               f"at {level:.3f} V, not {target:.1f} V")
+    current = -engine.vector("vvdd#branch")[0]
+    return vdd * current * 1e12, levels
+
+
+# Clock to output
+
+@dataclass(frozen=True)
+class ArcGrid:
+    slews: tuple        # ps, 10-90 %
+    loads: tuple        # fF
+
+
+def period_for(slew_ps, load_ff):
+    """Clock period that lets the slowest point of a grid settle."""
+    return (300.0 + 3.0 * slew_ps / 0.8 + 25.0 * load_ff) * 1e-12
+
+
+def clock_to_output(netlist, slew_ps, loads_ff, period, corner="TT", first_edge=False):
+    """CLK-to-output delay and slew at one input slew, each load set by alter.
+
+    Three active clock edges capture 1, 0 and 1. The output starts (by .ic) at
+    the stored-0 level, so every edge switches it. Edge 0 is the first after the
+    start and is measured only with first_edge; edges 1 and 2 give the table.
+    """
+    spec = cell_states.CELLS[netlist.cell]
+    if spec["kind"] != "ff":
+        raise MeasureError(f"{netlist.cell}: clock-to-output is built for flip-flops only")
+    point = kit.corner(corner)
+    vdd = point.vdd
+    clock = spec["clock"]
+    output = spec["output"]
+    inverted = spec["inverted"]
+    rise_clock = spec["edge"] == "rise"
+    inputs, _ = cell_states.cell_pins(netlist.cell)
+    ramp = slew_ps * 1e-12 / 0.8
+    start = 100e-12
+
+    # clock: active edges at start + k * period
+    low, high = (0.0, vdd) if rise_clock else (vdd, 0.0)
+    points = [(0.0, low)]
+    for k in range(3):
+        edge = start + k * period
+        points += [(edge, low), (edge + ramp, high),
+                   (edge + period / 2, high), (edge + period / 2 + ramp, low)]
+    sources = [f"v{clock.lower()} {clock} 0 {_pwl(points)}"]
+
+    # data: 1, 0, 1 at the three edges, moved a quarter period before each
+    captured = (1, 0, 1)
+    data_points = [(0.0, vdd)]
+    for k in (1, 2):
+        moment = start + (k - 0.25) * period
+        data_points += [(moment, captured[k - 1] * vdd), (moment + EDGE, captured[k] * vdd)]
+    for pin in inputs:
+        if pin == clock:
+            continue
+        if pin == "D":
+            sources.append(f"vd D 0 {_pwl(data_points)}")
+        else:
+            raise MeasureError(f"{netlist.cell}: no stimulus for pin {pin} yet")
+    initial = vdd if inverted else 0.0
+    stop = start + 2 * period + period * 0.75
+    deck = render("cell_tran", title=f"{netlist.name} clock to {output} at {slew_ps} ps",
+                  models=kit.model_file(corner), temp=point.temp, netlist=netlist.text,
+                  ports=_ports(netlist.cell), cell=netlist.name, vdd=vdd,
+                  sources="\n".join(sources),
+                  loads=f"cload {output} 0 1f\n.ic v({output})={initial}")
+    engine = jobs.engine()
+    engine.load(deck)
+    rows = []
+    for load in loads_ff:
+        engine.command(f"alter cload={load * 1e-15!r}")
+        engine.tran(1e-12, stop, 0.0, min(2e-12, ramp / 4))
+        time = engine.vector("time")
+        clk = engine.vector(clock.lower())
+        out = engine.vector(output.lower())
+        result = {"slew_ps": slew_ps, "load_ff": load}
+        for k in ((0, 1, 2) if first_edge else (1, 2)):
+            output_rises = bool(captured[k]) != inverted
+            at = start + k * period
+            t_clock = crossing(time, clk, vdd / 2, at - 1e-12, rise_clock)
+            t_half = crossing(time, out, vdd / 2, at, output_rises)
+            t10 = crossing(time, out, 0.1 * vdd if output_rises else 0.9 * vdd, at, output_rises)
+            t90 = crossing(time, out, 0.9 * vdd if output_rises else 0.1 * vdd, at, output_rises)
+            if t_half - at > 0.7 * period:
+                raise MeasureError(f"{netlist.name}: output edge {k} is late; period too short")
+            sense = "rise" if output_rises else "fall"
+            key = f"first_{sense}" if k == 0 else sense
+            result[f"{key}_delay_ps"] = (t_half - t_clock) * 1e12
+            result[f"{key}_slew_ps"] = (t90 - t10) * 1e12
+        rows.append(result)
+    return rows
+
+
+# Pin capacitance
+
+def _run_pin(netlist, pin, side, drive, title, stop, corner):
+    """Transient with one input driven as given and the others held at side levels."""
+    point = kit.corner(corner)
+    inputs, _ = cell_states.cell_pins(netlist.cell)
+    sources = [drive if name == pin else f"v{name.lower()} {name} 0 {side[name] * point.vdd}"
+               for name in inputs]
+    deck = render("cell_tran", title=f"{netlist.name} {title}",
+                  models=kit.model_file(corner), temp=point.temp, netlist=netlist.text,
+                  ports=_ports(netlist.cell), cell=netlist.name, vdd=point.vdd,
+                  sources="\n".join(sources), loads="")
+    engine = jobs.engine()
+    engine.load(deck)
+    engine.tran(0.5e-12, stop, 0.0, 1e-12)
+    return engine
+
+
+def pin_capacitance(netlist, pin, side, corner="TT", slew_ps=10.0):
+    """Charge over swing on one input, each edge, with the other inputs at side levels.
+
+    Returns (rise fF, fall fF). The charge is integrated from the start of the ramp
+    until the current has died out.
+    """
+    vdd = kit.corner(corner).vdd
+    ramp = slew_ps * 1e-12 / 0.8
+    rise_at, fall_at, stop = 200e-12, 600e-12, 1000e-12
+    drive = (f"v{pin.lower()} {pin} 0 " + _pwl([(0, 0), (rise_at, 0), (rise_at + ramp, vdd),
+                                                 (fall_at, vdd), (fall_at + ramp, 0)]))
+    engine = _run_pin(netlist, pin, side, drive, f"capacitance of {pin}", stop, corner)
+    time = np.array(engine.vector("time"))
+    current = -np.array(engine.vector(f"v{pin.lower()}#branch"))
+
+    def charge(begin, end):
+        mask = (time >= begin) & (time <= end)
+        return float(np.trapezoid(current[mask], time[mask]))
+
+    rise = charge(rise_at, fall_at - 1e-12) / vdd
+    fall = -charge(fall_at, stop) / vdd
+    return rise * 1e15, fall * 1e15
+
+
+def pin_capacitance_rc(netlist, pin, side, corner="TT", resistance=5e3):
+    """Second estimate: the pin charged through a resistor from a step.
+
+    The charge is the resistor current integrated over each edge, the swing is the
+    pin's own, so neither the source branch nor the ramp of pin_capacitance is used.
+    """
+    vdd = kit.corner(corner).vdd
+    rise_at, fall_at, stop = 200e-12, 700e-12, 1200e-12
+    step = _pwl([(0, 0), (rise_at, 0), (rise_at + 1e-12, vdd), (fall_at, vdd), (fall_at + 1e-12, 0)])
+    drive = f"vdrive drive 0 {step}\nrdrive drive {pin} {resistance!r}"
+    engine = _run_pin(netlist, pin, side, drive,
+                      f"capacitance of {pin} through {resistance:g} Ohm", stop, corner)
+    time = np.array(engine.vector("time"))
+    drive = np.array(engine.vector("drive"))
+    node = np.array(engine.vector(pin.lower()))
+    current = (drive - node) / resistance
+
+    def edge(begin, end):
+        mask = (time >= begin) & (time <= end)
+        charge = float(np.trapezoid(current[mask], time[mask]))
+        swing = float(node[mask][-1] - node[mask][0])
+        if abs(swing) < 0.98 * vdd:
+            raise MeasureError(f"{netlist.name}: {pin} swung only {swing:.3f} V through "
+                               f"{resistance:g} Ohm; the window is too short")
+        return charge / swing
+
+    return edge(rise_at, fall_at - 1e-12) * 1e15, edge(fall_at, stop) * 1e15

@@ -1,0 +1,204 @@
+"""Command line of utmost-fin."""
+
+import argparse
+import json
+import shlex
+import sys
+from pathlib import Path
+
+
+def _span(text):
+    try:
+        low, high = (float(v) for v in text.split(":"))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"--l-span '{text}': expected LOW:HIGH, e.g. 0.8:1.4") from None
+    if not 0 < low < high:
+        raise argparse.ArgumentTypeError(f"--l-span '{text}': needs 0 < LOW < HIGH")
+    return low, high
+
+
+def _nfins(text):
+    try:
+        values = tuple(int(v) for v in text.split(","))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"--nfin '{text}': expected counts such as 2,4") from None
+    if len(set(values)) < 2 or min(values) < 1:
+        raise argparse.ArgumentTypeError(f"--nfin '{text}': needs two or more different positive counts")
+    return values
+
+
+def _parser():
+    parser = argparse.ArgumentParser(prog="utmost-fin")
+    common = argparse.ArgumentParser(add_help=False)
+    common.add_argument("--jobs", type=int, default=None, help="workers (default: cores)")
+    common.add_argument("--out", default="build", help="output folder (default: build)")
+    common.add_argument("--corner", default="TT")
+    common.add_argument("--flavour", default="rvt")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    tables = commands.add_parser("tables", parents=[common], help="rectangular device tables")
+    tables.add_argument("--type", required=True, choices=("nmos", "pmos"))
+    tables.add_argument("--l-span", type=_span, default=(0.8, 1.4))
+    tables.add_argument("--nfin", type=_nfins, default=(2, 4))
+
+    equiv = commands.add_parser("equiv", parents=[common], help="equivalent device of a contour")
+    equiv.add_argument("contour")
+
+    cell = commands.add_parser("cell", parents=[common], help="characterise a cell")
+    cell.add_argument("cell")
+    cell.add_argument("--distort", action="append", default=[], metavar="DEVICE=CONTOUR")
+    cell.add_argument("--name", default=None, help="tag of the distorted cell")
+    cell.add_argument("--carry", default=None, metavar="LIB",
+                      help="put the cells of this committed library that were not built here into the library")
+    cell.add_argument("--netlists-only", action="store_true",
+                      help="write the variants' netlists and measure nothing")
+
+    library = commands.add_parser("library", parents=[common],
+                                  help="write the library of the cells measured in the output folder")
+    library.add_argument("--leave-out", action="append", default=[], metavar="CELL",
+                         help="a cell that signoff found to miss (listed in signoff/pending)")
+
+    spot = commands.add_parser("spot", parents=[common],
+                               help="measure sample points of a committed cell again")
+    spot.add_argument("cell")
+    spot.add_argument("--against", required=True, metavar="LIB", help="the committed library")
+    spot.add_argument("--distort", default=None, metavar="DEVICE=CONTOUR",
+                      help="measure this distorted variant's equivalent and sliced netlists")
+    return parser
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    args = _parser().parse_args(argv)
+    command = "utmost-fin " + " ".join(shlex.quote(a) for a in argv)
+    try:
+        if args.command == "tables":
+            return _tables(args, command)
+        if args.command == "equiv":
+            return _equiv(args)
+        if args.command == "spot":
+            return _spot(args, command)
+        if args.command == "library":
+            from .cell.liberty import write_library
+            from .device.tables import run_id
+            print(f"wrote {write_library(args.corner, args.flavour, args.out, run_id(), leave_out=args.leave_out)}")
+            return 0
+        return _cell(args, command)
+    except Exception as error:  # every failure ends the command with its message
+        from .cell.characterise import CellError
+        from .cell.liberty import LibertyError
+        from .cell.arcs import ArcError
+        from .cell.constraints import ConstraintError
+        from .cell.measure import MeasureError
+        from .cell.spot import SpotError
+        from .device.contour import ContourError
+        from .device.equivalent import EquivalentError
+        from .device.tables import TableError
+        from .kit import KitError
+        from .spice.engine import SpiceError
+        from .spice.netlist import NetlistError
+        known = (CellError, LibertyError, MeasureError, ContourError, EquivalentError,
+                 TableError, KitError, SpiceError, NetlistError, ArcError, ConstraintError, SpotError)
+        if isinstance(error, known):
+            print(f"utmost-fin: {error}", file=sys.stderr)
+            return 1
+        raise
+
+
+def _tables(args, command):
+    from .device.tables import build_tables, folder
+    result = build_tables(args.corner, args.type, args.flavour, args.l_span, args.nfin,
+                          args.jobs, args.out, command=command)
+    record = result.record
+    target = folder(args.out, args.corner, args.flavour)
+    print(f"{record['model']} {args.corner}: {record['points']} lengths x {len(args.nfin)} fin counts, "
+          f"{record['ops']} ops in {record['seconds']} s (run {record['run_id']})")
+    print(f"  beta/alpha median: on {record['beta_over_alpha']['on']:.3g}, "
+          f"off {record['beta_over_alpha']['off']:.3g}")
+    print(f"  alpha_on/alpha_off monotonic in L: {record['ratio_on_off_monotonic']}")
+    print(f"  wrote {target}/{args.type}_on.csv, {args.type}_off.csv, {args.type}.json, {args.type}.png")
+    return 0
+
+
+def _equiv(args):
+    from .device.contour import read_contour
+    from .device.equivalent import equivalent
+    from .device.iv import device_currents, transfer_sweep
+    from .device.tables import load_tables, write_json
+
+    contour = read_contour(args.contour)
+    tables = load_tables(contour.type, args.corner, contour.flavour, out=args.out, jobs_count=args.jobs)
+    result = equivalent(contour, tables)
+    slices = [(length, share) for _, length, share in contour.slices()]
+    sliced = device_currents(contour.type, contour.flavour, args.corner, slices)
+    single = device_currents(contour.type, contour.flavour, args.corner, [(result.le_m, result.nfin_e)])
+    record = result.as_dict()
+    record["sliced_on_a"], record["sliced_off_a"] = sliced
+    record["equivalent_on_a"], record["equivalent_off_a"] = single
+    record["gate_on_error_pct"] = 100.0 * (single[0] / sliced[0] - 1.0)
+    record["gate_off_error_pct"] = 100.0 * (single[1] / sliced[1] - 1.0)
+    from .kit import corner as corner_of
+    vdd = corner_of(args.corner).vdd
+    for vds in (vdd, 0.05):
+        _, truth = transfer_sweep(contour.type, contour.flavour, args.corner, slices, vds)
+        _, model = transfer_sweep(contour.type, contour.flavour, args.corner,
+                                  [(result.le_m, result.nfin_e)], vds)
+        worst = max(abs(m / t - 1.0) for m, t in zip(model, truth))
+        record[f"sweep_worst_error_pct_vds_{vds:g}"] = 100.0 * worst
+    target = Path(args.out) / "equiv" / args.corner
+    target.mkdir(parents=True, exist_ok=True)
+    write_json(target / f"{contour.name}.json", record)
+    print(result.text(), end="")
+    print(f"  device gate: on {record['gate_on_error_pct']:+.3f}%, off {record['gate_off_error_pct']:+.3f}% "
+          f"(equivalent against sliced)")
+    print(f"  Ids-Vgs sweep, worst: {record[f'sweep_worst_error_pct_vds_{vdd:g}']:.3f}% at Vds {vdd:g} V, "
+          f"{record['sweep_worst_error_pct_vds_0.05']:.3f}% at 50 mV")
+    print(f"  wrote {target / (contour.name + '.json')}")
+    return 0
+
+
+def _cell(args, command):
+    from .cell.characterise import build_variants, characterise, parse_distortion
+    distortions = []
+    for text in args.distort:
+        distortions.append(parse_distortion(text))
+    if args.netlists_only:
+        _, _, variants = build_variants(args.cell, distortions, args.corner, args.flavour, args.out, args.name)
+        for variant in variants.values():
+            print(f"wrote {variant.path}")
+        return 0
+    outcome = characterise(args.cell, distortions, args.corner, args.flavour, args.out, args.jobs,
+                           args.name, command=command, carry=args.carry)
+    print(outcome.report.read_text(), end="")
+    print(f"wrote {outcome.library}")
+    if outcome.gates and not outcome.gates["pass"]:
+        print(f"{outcome.name} missed the cell gate and is left out of the library")
+    return 0
+
+
+def _spot(args, command):
+    from .cell import spot
+    from .cell.characterise import parse_distortion
+    from .device.tables import run_id
+    distortion = parse_distortion(args.distort) if args.distort else None
+    path = spot.measure_spot(args.cell, args.corner, args.flavour, args.out, args.jobs, run_id(),
+                             distortion)
+    measured = json.loads(path.read_text())
+    fresh = measured if distortion is None else measured["equivalent"]
+    rows = spot.compare(fresh, spot.committed_points(args.against, args.cell, measured["name"]))
+    misses = [row for row in rows if not row[4]]
+    print(f"{measured['name']}: {len(rows) - len(misses)} of {len(rows)} sample points agree with "
+          f"{args.against}")
+    for what, where, value, committed, _ in misses:
+        print(f"  MISS {what} {where}: {value} against {committed}")
+    if distortion is not None:
+        gate = spot.cell_gate(measured)
+        worst = max(gate, key=lambda row: abs(row[4]))
+        print(f"  cell gate at these points: {sum(not row[5] for row in gate)} of {len(gate)} miss; "
+              f"worst {worst[4]:+.3f}% ({worst[0]} {worst[1]})")
+    print(f"wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

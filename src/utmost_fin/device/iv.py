@@ -1,0 +1,86 @@
+"""Drain currents of rectangular and sliced devices, read at a drain held at 0 V."""
+
+from .. import jobs, kit
+from ..spice.deck import render
+
+QUANTITIES = ("on", "off")
+
+
+def bias(device_type, quantity, vdd):
+    """Gate and source voltages for a drain at 0 V (bulk follows the source)."""
+    sign = -1.0 if device_type == "nmos" else 1.0
+    source = sign * vdd
+    gate = 0.0 if quantity == "on" else source
+    return gate, source
+
+
+def _deck(device_type, corner, lines):
+    point = kit.corner(corner)
+    gate, source = bias(device_type, "on", point.vdd)
+    return render("device_iv", models=kit.model_file(corner), temp=point.temp,
+                  gate=gate, source=source, devices="\n".join(lines))
+
+
+def _set_bias(engine, device_type, quantity, vdd):
+    gate, source = bias(device_type, quantity, vdd)
+    engine.command(f"alter vg dc={float(gate)!r}")
+    engine.command(f"alter vs dc={float(source)!r}")
+    engine.command(f"alter vb dc={float(source)!r}")
+
+
+def _load_parallel(device_type, flavour, corner, devices):
+    """Load parallel devices, each (length, nfin), on shared nodes."""
+    engine = jobs.engine()
+    model = kit.model_name(device_type, flavour)
+    lines = [f"n{i} d g s b {model} l={float(length)!r} nfin={float(nfin)!r}"
+             for i, (length, nfin) in enumerate(devices)]
+    engine.load(_deck(device_type, corner, lines))
+    return engine, kit.corner(corner).vdd
+
+
+def rectangle_currents(device_type, flavour, corner, points):
+    """|Id| on and off for each (length, nfin): one circuit, points set by alter."""
+    engine = jobs.engine()
+    model = kit.model_name(device_type, flavour)
+    vdd = kit.corner(corner).vdd
+    engine.load(_deck(device_type, corner, [f"n1 d g s b {model} l=20n nfin=1"]))
+    out = []
+    for quantity in QUANTITIES:
+        _set_bias(engine, device_type, quantity, vdd)
+        values = []
+        for length, nfin in points:
+            engine.command(f"alter n1 l={float(length)!r}")
+            engine.command(f"alter n1 nfin={float(nfin)!r}")
+            engine.op()
+            values.append(abs(engine.vector("vd#branch")[0]))
+        out.append(values)
+    return list(zip(*out))
+
+
+def device_currents(device_type, flavour, corner, devices):
+    """|Id| on and off of parallel devices given as (length, nfin) on shared nodes."""
+    engine, vdd = _load_parallel(device_type, flavour, corner, devices)
+    result = []
+    for quantity in QUANTITIES:
+        _set_bias(engine, device_type, quantity, vdd)
+        engine.op()
+        result.append(abs(engine.vector("vd#branch")[0]))
+    return tuple(result)
+
+
+def transfer_sweep(device_type, flavour, corner, devices, vds, points=36):
+    """Ids against Vgs at one Vds, for the Figure 7 style comparison."""
+    engine, vdd = _load_parallel(device_type, flavour, corner, devices)
+    sign = -1.0 if device_type == "nmos" else 1.0
+    source = sign * vds
+    engine.command(f"alter vs dc={float(source)!r}")
+    engine.command(f"alter vb dc={float(source)!r}")
+    gates, currents = [], []
+    for step in range(points):
+        vgs = vdd * step / (points - 1)
+        gate = source - sign * vgs
+        engine.command(f"alter vg dc={float(gate)!r}")
+        engine.op()
+        gates.append(vgs)
+        currents.append(abs(engine.vector("vd#branch")[0]))
+    return gates, currents

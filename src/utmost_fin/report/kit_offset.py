@@ -1,0 +1,132 @@
+"""Leakage of the kit's combinational cells in our op against the kit's own tables.
+
+python -m utmost_fin.report.kit_offset [OUT] [REPORT] writes a short report. The
+cells are the kit's, undistorted and untouched by our method, so the offset seen
+here is between the kit's tables and its models as ngspice runs them.
+"""
+
+import gzip
+import re
+import statistics
+import sys
+from pathlib import Path
+
+from .. import jobs, kit
+from ..spice import netlist as netlists
+from . import kit_compare
+
+_TERM = re.compile(r"^(!?)(\w+)$")
+
+
+class OffsetError(ValueError):
+    pass
+
+
+def _library(path):
+    from liberty.parser import parse_liberty
+    opener = gzip.open if str(path).endswith(".gz") else open
+    with opener(path, "rt") as handle:
+        return parse_liberty(handle.read())
+
+
+def combinational_cells(path):
+    """name -> (input pins, {when: kit leakage pW}) for every cell without a sequential group."""
+    cells = {}
+    for group in _library(path).get_groups("cell"):
+        name = str(group.args[0]).strip('"')
+        if any(group.get_groups(kind) for kind in ("ff", "latch", "statetable")):
+            continue
+        inputs = [str(pin.args[0]).strip('"') for pin in group.get_groups("pin")
+                  if str(pin["direction"]).strip('"') == "input"]
+        states = {}
+        for leakage in group.get_groups("leakage_power"):
+            if str(leakage["related_pg_pin"]).strip('"') != "VDD" or leakage["when"] is None:
+                continue
+            states[str(leakage["when"]).strip('"')] = float(leakage["value"])
+        if inputs and states:
+            cells[name] = (inputs, states)
+    return cells
+
+
+def input_levels(when, inputs):
+    """Input levels of a when string; output terms are left out, a missing input is an error."""
+    levels = {}
+    for term in when.strip("()").split("*"):
+        match = _TERM.match(term.strip())
+        if not match:
+            raise OffsetError(f"when '{when}': cannot read term '{term.strip()}'")
+        if match.group(2) in inputs:
+            levels[match.group(2)] = 0 if match.group(1) else 1
+    missing = set(inputs) - set(levels)
+    if missing:
+        raise OffsetError(f"when '{when}' leaves inputs {sorted(missing)} open")
+    return levels
+
+
+def cell_leakage(cell, states, corner="TT"):
+    """Our op leakage (pW) of a combinational kit cell in each state, VDD held at 0 V."""
+    point = kit.corner(corner)
+    vdd = point.vdd
+    extracted = netlists.extract_cell(kit.cell_netlist(), cell)
+    ports = extracted.ports
+    engine = jobs.engine()
+    out = {}
+    for when, levels in states.items():
+        sources = [f"v{pin.lower()} {pin} 0 {levels[pin] * vdd - vdd:.6g}" for pin in levels]
+        engine.load("\n".join([f"* {cell} leakage {when}", f".include {kit.model_file(corner)}",
+                               f".option gmin=1e-18 abstol=1e-13 temp={point.temp} tnom=25",
+                               extracted.text(), f"xdut {' '.join(ports)} {cell}",
+                               f"vvss VSS 0 {-vdd}", "vvdd VDD 0 0", *sources, ".end"]))
+        engine.op()
+        out[when] = -engine.vector("vvdd#branch")[0] * vdd * 1e12
+    return out
+
+
+def _job(cell, states):
+    return cell_leakage(cell, states)
+
+
+def offsets(out="build", jobs_count=None):
+    rows = []
+    for path in (kit.invbuf_liberty("TT"), kit.simple_liberty("TT")):
+        cells = combinational_cells(path)
+        work = [(name, {when: input_levels(when, inputs) for when in states})
+                for name, (inputs, states) in sorted(cells.items())]
+        for (name, _), ours in zip(work, jobs.run(_job, work, jobs=jobs_count, out=out)):
+            for when, error in kit_compare.leakage_errors(ours, cells[name][1]).items():
+                rows.append((path.name, name, when, ours[when], cells[name][1][when], error))
+    return rows
+
+
+def markdown(rows, run_id):
+    by_library = {}
+    for library, _, _, _, _, error in rows:
+        by_library.setdefault(library, []).append(error)
+    lines = ["# Kit leakage tables against the kit's models in ngspice", "",
+             f"Written by `python -m utmost_fin.report.kit_offset` (run {run_id}). Each state of each "
+             "combinational cell of the kit's INVBUF and SIMPLE Liberty (RVT, TT) is an op of the kit's "
+             "own netlist, VDD held at 0 V and VSS at -0.7 V, as in our cell leakage deck.", "",
+             "| library | states | median error | lowest | highest |", "|---|---|---|---|---|"]
+    for library, errors in sorted(by_library.items()):
+        lines.append(f"| {library} | {len(errors)} | {statistics.median(errors):+.1f}% | "
+                     f"{min(errors):+.1f}% | {max(errors):+.1f}% |")
+    every = [row[5] for row in rows]
+    lines += ["", f"Over all {len(every)} states the median error is {statistics.median(every):+.1f}% "
+              f"and the median of the absolute errors {statistics.median(abs(e) for e in every):.1f}%."]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    from ..device.tables import run_id
+    argv = sys.argv[1:] if argv is None else argv
+    out = argv[0] if argv else "build"
+    target = Path(argv[1]) if len(argv) > 1 else Path(out) / "reports" / "kit_offset.md"
+    rows = offsets(out)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(markdown(rows, run_id()))
+    print(f"wrote {target}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,130 @@
+"""Short accuracy summary of a build folder, for reports/ (python -m utmost_fin.report.summary)."""
+
+import json
+import sys
+from pathlib import Path
+
+from .. import kit
+from ..device import contour, equivalent, iv
+from ..device import tables as device_tables
+from ..report import beta, kit_compare
+
+
+def _device_gate(cases, tables):
+    rows = []
+    for case in sorted(Path(cases).glob("*.json")):
+        shape = contour.read_contour(case)
+        result = equivalent.equivalent(shape, tables[shape.type])
+        slices = [(length, share) for _, length, share in shape.slices()]
+        sliced = iv.device_currents(shape.type, shape.flavour, "TT", slices)
+        single = iv.device_currents(shape.type, shape.flavour, "TT", [(result.le_m, result.nfin_e)])
+        rows.append((shape.name, 100 * (single[0] / sliced[0] - 1), 100 * (single[1] / sliced[1] - 1),
+                     result.lon_ioff_error_pct, result.loff_ion_error_pct))
+    return rows
+
+
+def _measured(record, *kinds):
+    """The runs that measured these variants of a record."""
+    return ", ".join(sorted({record["results"][kind]["measured_in_run"] for kind in kinds}))
+
+
+def summary(out="build", cases="tests/cases"):
+    out = Path(out)
+    tables = {t: device_tables.load_tables(t, out=str(out), build=False) for t in ("nmos", "pmos")}
+    run_id_here = device_tables.run_id()
+    lines = ["# Accuracy summary at TT, RVT", "",
+             f"Written by `python -m utmost_fin.report.summary {out}` (run {run_id_here}) from the "
+             f"build folder `{out}/`.", ""]
+
+    lines += ["## Device tables", "", "| type | run | unseen points, worst error |", "|---|---|---|"]
+    for name, table in tables.items():
+        rows = device_tables.playback(table, jobs_count=1, out=str(out))
+        worst = max(rows, key=lambda r: abs(r["error_pct"]))
+        lines.append(f"| {name} | {table.record['run_id']} | {worst['error_pct']:+.2e}% "
+                     f"({worst['quantity']}, {worst['l_nm']:.3f} nm, NFIN {worst['nfin']}) |")
+
+    gate = _device_gate(cases, tables)
+    on = max(gate, key=lambda r: abs(r[1]))
+    off = max(gate, key=lambda r: abs(r[2]))
+    lon = max(gate, key=lambda r: abs(r[3]))
+    loff = max(gate, key=lambda r: abs(r[4]))
+    lines += ["", "## Equivalent device against sliced", "",
+              f"{len(gate)} committed cases, tables of runs {tables['nmos'].record['run_id']} and "
+              f"{tables['pmos'].record['run_id']}.", "",
+              "| figure | worst | case |", "|---|---|---|",
+              f"| Ion, equivalent against sliced | {on[1]:+.4f}% | {on[0]} |",
+              f"| Ioff, equivalent against sliced | {off[2]:+.4f}% | {off[0]} |",
+              f"| Ioff with Lon (EGL) against Iest | {lon[3]:+.2f}% | {lon[0]} |",
+              f"| Ion with Loff (EGL) against Iest | {loff[4]:+.2f}% | {loff[0]} |"]
+
+    lines += ["", "## Beta as measured at 20 nm", ""]
+    lines += beta.markdown([beta.beta_report(t, 20e-9) for t in ("nmos", "pmos")],
+                           "of this summary").splitlines()[2:]
+
+    lines += ["", "## Cell gates (equivalent against sliced, same deck)", "",
+              "| cell | measured in run | leakage worst | shift, tolerance | arcs worst | shift, tolerance |",
+              "|---|---|---|---|---|---|"]
+    for path in sorted((out / "cells" / "TT").glob("*__*.json")):
+        record = json.loads(path.read_text())
+        gates = record["gates"]
+        shift = gates["shift"]
+        lines.append(
+            f"| {record['name']} | {_measured(record, 'equivalent', 'sliced')} | {gates['worst_leakage'][4]:+.3f}% | "
+            f"{shift['leakage']['shift']:.3g} pW, {shift['leakage']['tolerance']:.3g} pW | "
+            f"{gates['worst_arcs'][4]:+.3f}% | {shift['arcs']['shift']:.3g} ps, "
+            f"{shift['arcs']['tolerance']:.3g} ps |")
+
+    cells_found = {}
+    for path in sorted((out / "cells" / "TT").glob("*.json")):
+        record = json.loads(path.read_text())
+        cells_found[record["results"]["drawn"]["cell"]] = (_measured(record, "drawn"),
+                                                          record["results"]["drawn"]["leakage_pw"])
+    for path in sorted((out / "spot" / "TT").glob("*.json")):
+        spot = json.loads(path.read_text())
+        if spot["name"] == spot["cell"]:
+            cells_found.setdefault(spot["cell"], (f"{spot['run_id']} (spot)", spot["leakage_pw"]))
+    if cells_found:
+        lines += ["", "## Undistorted leakage against the kit", "",
+                  "| cell | measured in run | states | median error | range |",
+                  "|---|---|---|---|---|"]
+        errors = {}
+        for cell, (run_id, ours) in sorted(cells_found.items()):
+            theirs = kit_compare.kit_leakage(kit.seq_liberty("TT"), cell)
+            here = kit_compare.leakage_errors(ours, theirs)
+            errors.update({f"{cell} {when}": error for when, error in here.items()})
+            signed = sorted(here.values())
+            lines.append(f"| {cell} | {run_id} | {len(here)} | {kit_compare.median_abs(here):.1f}% | "
+                         f"{signed[0]:+.1f}% to {signed[-1]:+.1f}% |")
+        lines.append(f"\nMedian of the absolute errors over all {len(errors)} states: "
+                     f"{kit_compare.median_abs(errors):.1f}% (limit {kit_compare.LEAKAGE_LIMIT_PCT:g}%).")
+        inverter = kit_compare.inverter_leakage()
+        theirs = kit_compare.kit_leakage(kit.invbuf_liberty("TT"), "INVx1_ASAP7_75t_R")
+        lines += ["", f"The kit's INVx1 in the same op, in the run of this summary ({run_id_here}):", "",
+                  "| state | ours (pW) | kit (pW) | error |", "|---|---|---|---|"]
+        for when, value in inverter.items():
+            lines.append(f"| {when} | {value:.1f} | {theirs[when]:.1f} | {100 * (value / theirs[when] - 1):+.1f}% |")
+
+    from .. import paths
+    path = paths.compare_path(out=str(out))
+    lines += ["", "## Timed path (two DFFHQNx1 and the kit's INVx1)", "",
+              f"Simulated and timed in the run of this summary ({run_id_here}), launch flop "
+              f"{paths.LAUNCH}.", "",
+              "| edge at capture D | OpenSTA (ps) | ngspice (ps) | error |", "|---|---|---|---|"]
+    for edge in paths.EDGES:
+        lines.append(f"| {edge} | {path['sta'][f'arrival_{edge}_ps']:.2f} | "
+                     f"{path['spice'][f'arrival_{edge}_ps']:.2f} | {path['error_pct'][edge]:+.2f}% |")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    out = argv[0] if argv else "build"
+    target = Path(argv[1]) if len(argv) > 1 else Path(out) / "reports" / "summary.md"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(summary(out))
+    print(f"wrote {target}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

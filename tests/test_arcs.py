@@ -1,0 +1,91 @@
+"""Delay arcs derived from each cell's function."""
+
+from dataclasses import replace
+
+import pytest
+
+from utmost_fin import kit
+from utmost_fin.cell import arcs, measure
+from utmost_fin.cell.arcs import ArcError, group_table, slowest, table_rows
+from utmost_fin.spice import netlist as netlists
+
+EXPECTED = {
+    "DFFHQNx1_ASAP7_75t_R": {"CLK>QN:rising_edge": ("non_unate", ["rise", "fall"])},
+    "DFFLQNx2_ASAP7_75t_R": {"CLK>QN:falling_edge": ("non_unate", ["rise", "fall"])},
+    "DHLx1_ASAP7_75t_R": {"CLK>Q:rising_edge": ("non_unate", ["rise", "fall"]),
+                          "D>Q:combinational": ("positive_unate", ["rise", "fall"])},
+    "ICGx2_ASAP7_75t_R": {"CLK>GCLK:combinational": ("positive_unate", ["rise", "fall"])},
+    "SDFHx1_ASAP7_75t_R": {"CLK>QN:rising_edge": ("non_unate", ["rise", "fall"])},
+    "DFFASRHQNx1_ASAP7_75t_R": {"CLK>QN:rising_edge": ("non_unate", ["rise", "fall"]),
+                                "RESETN>QN:preset": ("negative_unate", ["rise"]),
+                                "SETN>QN:clear": ("positive_unate", ["fall"]),
+                                "SETN>QN:preset": ("positive_unate", ["rise"])},
+}
+
+
+@pytest.mark.parametrize("cell", sorted(EXPECTED))
+def test_groups_follow_the_function(cell):
+    found = {key: (g["timing_sense"], g["senses"]) for key, g in group_table(cell).items()}
+    assert found == EXPECTED[cell]
+
+
+def test_clock_gate_edges_need_the_enable():
+    edges = [e for e in arcs.edges("ICGx2_ASAP7_75t_R")]
+    rises = [dict(e.side) for e in edges if e.output_rises]
+    assert len(rises) == 3 and all(side["ENA"] or side["SE"] for side in rises)
+    assert len([e for e in edges if not e.output_rises]) == 4
+
+
+def test_scan_flop_clock_edge_in_every_data_state():
+    edges = arcs.edges("SDFHx1_ASAP7_75t_R")
+    assert len(edges) == 8
+    for edge in edges:
+        side = dict(edge.side)
+        data = side["SI"] if side["SE"] else side["D"]
+        assert edge.stored == 1 - data
+        assert edge.output_rises == (data == 0)
+
+
+def test_both_asserted_stores_one():
+    """SETN falling with RESETN low takes QN from 1 to 0; SETN rising gives it back."""
+    edges = [e for e in arcs.edges("DFFASRHQNx1_ASAP7_75t_R")
+             if e.related == "SETN" and dict(e.side)["RESETN"] == 0]
+    assert {(e.related_rises, e.output_rises) for e in edges} == {(False, False), (True, True)}
+
+
+def row(slew, load, delay, transition):
+    return {"slew_ps": slew, "load_ff": load, "delay_ps": delay, "transition_ps": transition}
+
+
+def test_slowest_takes_each_largest_in_both_orders():
+    first = [row(5.0, 1.0, 30.0, 9.0)]
+    second = [row(5.0, 1.0, 31.0, 8.0)]
+    assert slowest([first, second]) == {(5.0, 1.0): (31.0, 9.0)}
+    assert slowest([second, first]) == {(5.0, 1.0): (31.0, 9.0)}
+
+
+def test_slowest_of_nothing_raises():
+    with pytest.raises(ArcError, match="no measured edges"):
+        slowest([])
+
+
+def test_table_rows_need_every_edge():
+    cell = "DHLx1_ASAP7_75t_R"
+    measured = {e.label: [row(5.0, 1.0, 20.0 + i, 10.0)] for i, e in enumerate(arcs.edges(cell))}
+    rows = table_rows(cell, measured)
+    assert {r["group"] for r in rows} == set(EXPECTED[cell])
+    dropped = arcs.edges(cell)[0]
+    del measured[dropped.label]
+    with pytest.raises(ArcError, match="has no measurement of"):
+        table_rows(cell, measured)
+
+
+def test_edge_with_the_wrong_output_sense_fails():
+    cell = "DHLx1_ASAP7_75t_R"
+    text = netlists.extract_cell(kit.cell_netlist(), cell).text(cell, {})
+    netlist = measure.Netlist(cell, cell, text)
+    edge = next(e for e in arcs.edges(cell) if e.related == "D" and e.output_rises)
+    good = arcs.measure_edge(netlist, edge, 20.0, [0.72])[0]
+    assert 10.0 < good["delay_ps"] < 60.0
+    with pytest.raises(measure.MeasureError):
+        arcs.measure_edge(netlist, replace(edge, output_rises=False), 20.0, [0.72])

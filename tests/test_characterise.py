@@ -1,0 +1,67 @@
+import pytest
+
+from conftest import BUILD, CASES
+from utmost_fin.cell import characterise as cells
+from utmost_fin.device.contour import ContourError
+
+CELL = "DFFHQNx1_ASAP7_75t_R"
+
+
+def test_parse_distortion_forms():
+    key, contour = cells.parse_distortion("MN7=bulge_end.json", CASES)
+    assert key == "MN7" and contour.name == "bulge_end"
+    assert cells.parse_distortion("all=neck:7") == ("all", ("neck", 7))
+
+
+@pytest.mark.parametrize("text", ["MN7", "all=neck", "all=neck:x", "all=nokit:3"])
+def test_parse_distortion_garbled(text):
+    with pytest.raises(cells.CellError, match="--distort"):
+        cells.parse_distortion(text, CASES)
+
+
+def test_missing_contour_file():
+    with pytest.raises(ContourError, match="nosuch.json"):
+        cells.parse_distortion("MN7=nosuch.json", CASES)
+
+
+def test_contour_must_fit_the_device(device_tables):
+    three_fin = cells.parse_distortion("MN7=neck_right.json", CASES)
+    with pytest.raises(cells.CellError, match="does not fit MN7") as error:
+        cells.build_variants(CELL, [three_fin], out=str(BUILD))
+    assert "M11   nmos nfin=3" in str(error.value)
+
+
+def test_device_distorted_twice(device_tables):
+    one = cells.parse_distortion("M7=bulge_end.json", CASES)
+    two = cells.parse_distortion("MN7=bulge_end.json", CASES)
+    with pytest.raises(cells.CellError, match="distorted twice"):
+        cells.build_variants(CELL, [one, two], out=str(BUILD))
+
+
+def test_whole_cell_gives_every_device_its_contour(device_tables):
+    resolved, name, variants = cells.build_variants(CELL, [cells.parse_distortion("all=bulge:3")],
+                                                    out=str(BUILD))
+    assert name == f"{CELL}__all_bulge3"
+    assert len(resolved) == 24
+    for item in resolved:
+        assert item.contour.name == f"bulge3_{item.device}"
+    sliced = [line for line in variants["sliced"].netlist.text.splitlines() if line.startswith("N")]
+    fins = sum(round(d.contour.nfin) for d in resolved)
+    assert len(sliced) == fins * cells.WHOLE_CELL_SLICES
+
+
+def test_whole_cell_takes_no_other_distortion(device_tables):
+    with pytest.raises(cells.CellError, match="takes no other"):
+        cells.build_variants(CELL, [cells.parse_distortion("all=neck:7"),
+                                    cells.parse_distortion("MN7=bulge_end.json", CASES)], out=str(BUILD))
+
+
+def test_unknown_cell_is_refused():
+    with pytest.raises(cells.CellError, match="nokit_cell"):
+        cells.characterise("nokit_cell", [], out=str(BUILD))
+
+
+def test_tag_rules():
+    with pytest.raises(cells.CellError, match="letters, digits"):
+        cells._tag([], "bad-tag")
+    assert cells._tag([], "good_tag1") == "good_tag1"

@@ -1,0 +1,187 @@
+# utmost-fin
+
+utmost-fin replaces a non-rectangular FinFET gate with one rectangular device, a length Le and a
+real-valued fin count NFINe, and carries it up to cell leakage and delay in Liberty. The usual
+practice models such a gate with two lengths, Lon for timing and Loff for leakage. We test whether
+one device can stand in for the gate in both the on and the off state, on the ASAP7 kit at the
+typical corner, RVT.
+
+The method follows "Fast and simple modeling of non-rectangular transistors" (Wuu, Pikus and
+Marek-Sadowska, Proc. SPIE 7122), sections 3.1 and 3.2, with the fin as the unit of width:
+
+1. **Device tables.** ngspice sweeps a rectangular device over L and two fin counts, for Ion and
+   Ioff. At each L a line I = alpha(L) N + beta(L) is fitted through the fin counts.
+2. **Current estimate.** A contour lists the slice lengths of each fin. Each slice counts alpha(L)/k
+   (k slices in its fin), and the edge offset adds half of beta at the first and at the last slice.
+3. **Equivalent device.** A bounded least-squares solve in log current finds the (Le, NFINe) whose
+   table currents meet both estimates. The EGL lengths Lon and Loff solve each current alone at
+   the printed fin count.
+4. **Cells.** The kit's cell netlist, with its parasitics, is copied with the device replaced by
+   the equivalent device, by one device per slice (the sliced reference) and by the two EGL
+   devices. Each variant is measured with the same decks: leakage in every state the cell can
+   hold, every delay arc on a 5 x 5 grid of input transition and load, and pin capacitance. The
+   arcs come from the cell's function: an input edge is an arc wherever, with the other inputs
+   held, the function says the output moves, and each table takes the slowest of those side
+   states. The variants that go into Liberty also get setup and hold (recovery and removal for a
+   set or reset pin) on a 3 x 3 grid of pin and clock transitions, and minimum pulse widths, each
+   found by bisection to 1 ps against a 10% pushout of the output's delay.
+5. **Liberty.** The drawn cell and each distorted variant that passes the cell gate go into one
+   library per corner. Signoff simulates the sliced netlist of a distorted cell, so it judges what
+   a user of the Liberty would see.
+
+All numbers come from our own ngspice runs (ngspice 45 through libngspice, BSIM-CMG as OSDI). The
+kit's Liberty is read only for its header and as the reference our undistorted cells are compared
+with.
+
+## Commands
+
+    make run     # sets up, then the main job on the defaults
+    make test    # sets up, then every test and check; .ci/run calls exactly this
+
+`make run` creates `.venv` with numpy, scipy, pandas, matplotlib, pytest and liberty-parser, and
+runs:
+
+| command | call | writes |
+|---|---|---|
+| `utmost-fin tables --corner TT --type nmos --l-span 0.8:1.4 --nfin 2,4` (and `--type pmos`) | `build_tables()` | `build/tables/TT/rvt/nmos_on.csv`, `nmos_off.csv` (`l_nm, alpha_a, beta_a, residual_a`), `nmos.json` (run id, command, kit file hashes), `nmos.png` (alpha and beta against L) |
+| `utmost-fin equiv tests/cases/neck_right.json` | `equivalent(contour)` | Le, NFINe, Iest on and off, Lon, Loff and the EGL errors as text, and `build/equiv/TT/neck_right.json` with the device gate and the Ids-Vgs sweep comparison |
+| `utmost-fin cell DFFHQNx1_ASAP7_75t_R --distort MN7=bulge_end.json` | `characterise(cell, distortions)` | `build/netlists/TT/` (drawn, equivalent, sliced, egl_on and egl_off netlists), `build/cells/TT/<cell>__<tag>.json` and `.md` (measurements, gates, largest shift beside each tolerance), `build/lib/TT/utmost_fin_SEQ_RVT_TT.lib` |
+
+Two more commands serve the release library and CI:
+
+| command | writes |
+|---|---|
+| `utmost-fin cell CELL ... --carry liberty/utmost_fin_SEQ_RVT_TT.lib` | as `cell`, and puts the committed library's cells that were not built here into the library |
+| `utmost-fin cell CELL --distort all=neck:7 --netlists-only` | the variants' netlists, with no simulation |
+| `utmost-fin spot CELL --against LIB [--distort ...]` | `build/spot/TT/<name>.json`: the cell's sample points measured again, and for a distorted variant the cell gate at those points |
+
+Every command takes `--jobs N` (default: the cores) and `--out DIR` (default `build`). Each worker
+has its own run folder, `build/runs/w<N>/`, and one libngspice, which loads the OSDI library once.
+ngspice keeps models with the circuit, so the corner's model file is read again with each circuit
+we send; within a circuit, points are changed with `alter`. Results come back in submission
+order. `bench/engine_speed.py` prints the engine's speed (it gates nothing).
+
+`make test` builds the CI sample afresh (`scripts/sample.sh`: both tables, `MN7=bulge_end`,
+`MN11=short_three_fin`, the whole-cell case `all=neck:7` and drawn DFFLQNx2, then the short
+reports), runs pytest, runs `signoff run signoff/utmost-fin.toml`, prints `signoff/pending` and
+fails when an accuracy gate stands there. Each stage prints its wall time. On 2 cores, from a
+fresh clone with an empty HOME, `.ci/run` took 2718 s: set-up 60 s, sample 1606 s, pytest 103 s,
+signoff 949 s, of which 624 s went to the ten planted faults (its CI log, started at 07:00 UTC on
+2026-12-20, while another CI ran on the other six cores). That is 18 s over the architecture's
+45 minutes, and `signoff/pending` says so.
+
+## Cell replacement
+
+A distortion is `DEVICE=CONTOUR`. `DEVICE` is the kit's name (`M7`) or the name with a type letter
+(`MN7` is M7 and must be n-type). The contour's type and fin count must match the device, and a
+mismatch lists the cell's devices. The distorted cell is named `<cell>__<tag>`, with the tag from
+`--name` or the contour names. Device lines are rewritten for OSDI (`M7 ... L=2e-08 W=2.7e-08
+nfin=1 $X=...` becomes `NM7 ... l=2e-08 nfin=1`), and the kit's parasitic resistors below 0.05 Ohm
+are raised to 0.05 Ohm, because 1e-5 Ohm resistors made the DFFHQNx1 op come out NaN. Contours
+are JSON, in `nm` or `um`:
+
+    {"name": "neck_right", "type": "nmos", "flavour": "rvt", "unit": "nm",
+     "fins": [[20.1, 20.0, 19.8], [19.2, 18.6, 18.1], [17.4, 17.0, 17.2]]}
+
+`python -m utmost_fin.device.shapes tests/cases` writes the generated cases (near-rectangles,
+necks, bulges) with fixed seeds. `--distort all=FAMILY:SEED` gives every device of the cell its
+own contour from that family (three slices per fin), which is what a cell looks like after
+lithography.
+
+## Cells
+
+The first release has six cells, each drawn and with a whole-cell distortion (`all=neck:7`), and
+DFFHQNx1 has two single-device cases besides. DFFASRHQNx1_ASAP7_75t_R stands in for ASYNC_DFFHx1,
+which no kit netlist holds.
+
+| cell | kind | arcs | constraints |
+|---|---|---|---|
+| DFFHQNx1 | flop, rising edge | CLK to QN | setup and hold of D, CLK pulse width high and low |
+| DFFLQNx2 | flop, falling edge | CLK to QN | setup and hold of D, CLK pulse width high and low |
+| DHLx1 | latch, open while CLK is high | CLK to Q, D to Q | setup and hold of D at CLK's fall, CLK pulse width high |
+| ICGx2 | clock gate, latch open while CLK is low | CLK to GCLK | setup and hold of ENA and SE at CLK's rise, CLK pulse width low, and high while enabled |
+| SDFHx1 | scan flop | CLK to QN | setup and hold of D, SI and SE, CLK pulse width high and low |
+| DFFASRHQNx1 | flop with set and reset | CLK, SETN and RESETN to QN | setup and hold of D, recovery and removal of SETN and RESETN, pulse widths of CLK, SETN and RESETN |
+
+The leakage states come from the functions and are held to the kit's `when` sets (8, 8, 6, 12, 32
+and 20). Where a constraint depends on the other inputs (SE's on D and SI, say), every side state
+is measured and the table takes the largest value.
+
+The constraint and pulse trials of the last four cells start from the DC state: a transient
+writes the state once, the nodes within 5% of a rail at its end seed the op at the start of each
+trial, and the op must hold the output's level. A trial whose transient meets a time step too
+small runs once more with Gear integration, and fails if that run does too; SDFHx1's hold of SE
+(SE rising at 5 ps, CLK at 20 ps, 7 ps before the edge) needed it. An enabled clock gate's GCLK follows a CLK high
+pulse and stores nothing, so that pulse passes when GCLK rises within the 10% pushout and comes
+within 10% of VDD. Signoff finds no input sequence that shows this pulse, nor DFFASRHQNx1's
+SETN-to-QN rise (SETN released while RESETN holds), and says so in a note; `tests/test_unsimulated_arcs.py`
+holds both to the committed library at one point with a deck of its own.
+
+The release library, `liberty/utmost_fin_SEQ_RVT_TT.lib`, is written by `scripts/release.sh`,
+which characterises all of the above into `build-release/`. CI cannot afford the whole run on two
+cores, so `make test` builds the DFFHQNx1 cases and DFFLQNx2 drawn whole and carries the other
+cells over from the committed file (`utmost-fin cell ... --carry`). For each carried drawn cell,
+`utmost-fin spot` measures every leakage state, every arc at 20 ps and 2.88 fF and the first
+setup or recovery table of each constrained pin at 5 ps on the pin and 80 ps on the clock, and
+`tests/test_release.py` holds them to the committed tables within 1% or 0.5 ps (0.5 pW). Signoff
+then simulates every cell of the built library, carried ones included.
+
+Two designs check that the Liberty works in a flow. A path of two DFFHQNx1 with the kit's INVx1
+between them (`sta/two_flop.v`) is timed by OpenSTA and simulated in ngspice with the sliced
+netlist for the launching flop. A 4-bit counter (`sta/counter.v`) is mapped by Yosys with
+`dfflibmap` on our Liberty and `abc` on the kit's combinational Liberty, and OpenSTA times it
+without a warning; `tests/test_mapping.py` times it at a 40 ps clock and requires its
+register-to-register paths to fail setup there.
+
+## Sign-off
+
+`signoff` is a tool this project needs; it is on the machine and is not part of this repository.
+It reads `signoff/utmost-fin.toml`, which includes the locked `signoff/utmost-fin.limits.toml`.
+Only SIGNOFF PASS on its last line is signed off. SIGNOFF OPEN means that everything that failed
+stands in `signoff/pending` with its reason.
+
+## Accuracy
+
+Figures of the CI sample are in `reports/summary.md`, each with the run that made it. The gates:
+
+| gate | bound | judged by |
+|---|---|---|
+| table prediction at unseen L and NFIN | worst 5% | `tests/test_gates.py` (accuracy gate) |
+| equivalent device against sliced, every committed case | Ion 5%, Ioff 5% or 1 pA | `tests/test_gates.py` |
+| equivalent cell against sliced, same deck, every grid point and state | delay and slew 5% or 2 ps, leakage 5% or 1 pW | `tests/test_cell_gates.py` |
+| undistorted leakage against the kit | median 25% | `tests/test_cell_gates.py` (accuracy gate) |
+| two-flop path, OpenSTA against ngspice | 10% | `tests/test_path.py` (accuracy gate) |
+| Liberty interpolation at grid-cell middles | 1.5% | `tests/test_cell_gates.py` |
+| delay and slew tables against fresh ngspice | 5% or 2 ps | signoff `arcs` |
+| undistorted delays and slews against the kit | median 25% | signoff `reference` |
+
+Figures of the release library are in `reports/release.md` (run 20261220-065949-4f70e9 read the
+build of `scripts/release.sh`). All six cells are in it, drawn and distorted. Every distorted
+variant passes the cell gate, with a worst leakage error of +0.60% (SDFHx1, run
+20261220-063123-6e6536) and a worst arc error of -0.32% (ICGx2, run 20261220-053416-453039).
+Signoff had found SETN's removal on DFFASRHQNx1_ASAP7_75t_R__all_neck7 short when our trials
+started after a written transient (CI log of 02:03 UTC on 2026-12-20); from the DC state the
+table gives 33 ps there (run 20261220-050206-0849ae), and signoff's cell works at 35 ps (CI log of 07:00 UTC on 2026-12-20,
+6 cores, which ended in SIGNOFF PASS).
+
+The undistorted leakage misses the kit by a median of 27.2% over all 86 states of the six cells,
+every state 22 to 32% below the kit (`reports/release.md`; the cells were measured in the runs
+it names). So `make test` fails on this gate. The kit's own combinational cells, which our method
+does not touch, show the same offset: over the 618 states
+of the kit's INVBUF and SIMPLE cells (RVT, TT), an op of the kit's netlist with the kit's models
+gives a median of -27.4% against the kit's tables (`reports/kit_offset.md`, run
+20261220-020501-3490ce). The model cards set `version = 107`, while the kit's OSDI library is
+BSIM-CMG 111.0.0, which ignores that key; the kit's Liberty came from HSPICE's level 72. We have
+not shown that this is the cause. The on state does not show the offset: signoff's `reference`
+check puts our undistorted delays and slews 3.7% from the kit's tables at the median (CI log of
+07:00 UTC on 2026-12-20).
+
+Signoff's `arcs` check simulates three leakage states of each cell itself and, for the drawn
+cells, reads within 2.5% of ours (15 states, CI log of 02:03 UTC on 2026-12-20). On the sliced
+whole-cell variants it reads -4.9% to +6.8% from ours, because its deck holds VDD at 0.7 V,
+where the model card's 1 mOhm drain and source resistors resolve a device's current to about
+1e-13 A, and a sliced netlist has three devices for each drawn one. Its own decks of DFFHQNx1 and
+SDFHx1 with all=neck:7, run again with VDD held at 0 V and VSS at -0.7 V as in ours, read within
+0.15% of our Liberty in all six states (the signoff run that started at 05:00 UTC on 2026-12-20 in the working tree);
+`signoff/pending` lists this under
+a 'tool:' reason.

@@ -1,0 +1,67 @@
+# Accuracy summary at TT, RVT
+
+Written by `python -m utmost_fin.report.summary` (run 20261220-023509-eaa040) from the build folder of `make sample`.
+
+## Device tables
+
+| type | run | unseen points, worst error |
+|---|---|---|
+| nmos | 20261220-020447-b0c650 | +4.00e-05% (off, 16.343 nm, NFIN 1) |
+| pmos | 20261220-020453-052530 | +4.01e-05% (on, 16.343 nm, NFIN 1) |
+
+## Equivalent device against sliced
+
+41 committed cases, tables of runs 20261220-020447-b0c650 and 20261220-020453-052530.
+
+| figure | worst | case |
+|---|---|---|
+| Ion, equivalent against sliced | -0.0000% | neck_pmos_f3_s5 |
+| Ioff, equivalent against sliced | +0.0664% | near_rect_pmos_f3_s1 |
+| Ioff with Lon (EGL) against Iest | -2.69% | bulge_nmos_f2_s1 |
+| Ion with Loff (EGL) against Iest | +0.57% | bulge_nmos_f2_s1 |
+
+## Beta as measured at 20 nm
+
+| type | L (nm) | quantity | beta/alpha, fins 2 and 4 | beta/alpha, fins 1 and 3 | quadratic beta/alpha over NFIN 1 to 4 | pair spread of beta (A) |
+|---|---|---|---|---|---|---|
+| nmos | 20.00 | on | 9.33e-07 | 3.5e-07 | 1.19e-13 | 8.37e-12 to 5.02e-11 |
+| nmos | 20.00 | off | 2.23e-12 | 8.35e-13 | 1.62e-15 | 9.11e-24 to 5.49e-23 |
+| pmos | 20.00 | on | 9.94e-07 | 3.73e-07 | 1.56e-13 | 7.91e-12 to 4.75e-11 |
+| pmos | 20.00 | off | 5.79e-12 | 2.18e-12 | 8.82e-15 | 2.6e-23 to 1.55e-22 |
+
+## Cell gates (equivalent against sliced, same deck)
+
+| cell | measured in run | leakage worst | shift, tolerance | arcs worst | shift, tolerance |
+|---|---|---|---|---|---|
+| DFFHQNx1_ASAP7_75t_R__all_neck7 | 20261220-022047-2cc16f | +0.194% | 23.1 pW, 10.7 pW | -0.177% | 2.91 ps, 5.81 ps |
+| DFFHQNx1_ASAP7_75t_R__bulge_end | 20261220-020458-05d921 | -0.068% | 0.893 pW, 9.32 pW | -0.089% | 0.313 ps, 5.97 ps |
+| DFFHQNx1_ASAP7_75t_R__short_three_fin | 20261220-021448-72934d | -0.052% | 12.9 pW, 7.96 pW | -0.002% | 2.97 ps, 4.47 ps |
+
+## Undistorted leakage against the kit
+
+| cell | measured in run | states | median error | range |
+|---|---|---|---|---|
+| DFFASRHQNx1_ASAP7_75t_R | 20261220-023144-e4f792 (spot) | 20 | 27.1% | -30.8% to -22.3% |
+| DFFHQNx1_ASAP7_75t_R | 20261220-020458-05d921 | 8 | 27.5% | -31.4% to -24.0% |
+| DFFLQNx2_ASAP7_75t_R | 20261220-022812-abedd5 | 8 | 27.8% | -31.6% to -23.1% |
+| DHLx1_ASAP7_75t_R | 20261220-023110-f0bf82 (spot) | 6 | 27.8% | -29.1% to -24.6% |
+| ICGx2_ASAP7_75t_R | 20261220-023121-6c3599 (spot) | 12 | 26.4% | -29.0% to -25.7% |
+| SDFHx1_ASAP7_75t_R | 20261220-023244-b81451 (spot) | 32 | 27.3% | -31.9% to -23.8% |
+
+Median of the absolute errors over all 86 states: 27.2% (limit 25%).
+
+The kit's INVx1 in the same op, in the run of this summary (20261220-023509-eaa040):
+
+| state | ours (pW) | kit (pW) | error |
+|---|---|---|---|
+| (!A * Y) | 35.4 | 53.3 | -33.6% |
+| (A * !Y) | 37.6 | 49.0 | -23.2% |
+
+## Timed path (two DFFHQNx1 and the kit's INVx1)
+
+Simulated and timed in the run of this summary (20261220-023509-eaa040), launch flop DFFHQNx1_ASAP7_75t_R__bulge_end.
+
+| edge at capture D | OpenSTA (ps) | ngspice (ps) | error |
+|---|---|---|---|
+| rise | 62.45 | 59.14 | +5.59% |
+| fall | 61.71 | 59.22 | +4.19% |
