@@ -3,7 +3,8 @@ Design review table
 
 Each finding of the first release's design review has a row here, with the case
 that failed, how serious it was, what we changed and which test or run covers it.
-The second review of the plan (cases R1 to R5) follows in its own table. Figures
+The second review of the plan (cases R1 to R5) and the review of the kit leakage
+change (DR10 to DR14) follow in their own tables. Figures
 name the run that made them; the runs are listed in ``reports/summary.md``.
 
 First review
@@ -181,9 +182,10 @@ Second review of the plan
        over from the committed library; ``utmost-fin spot`` measures their
        leakage states, every arc at one grid point and the first constraint
        table of each pin again. Signoff simulates every cell of the built
-       library, and the kit leakage median is taken over all 86 states.
+       library, and the kit leakage rule is taken per cell over its drawn
+       states (DR10).
      - ``tests/test_release.py``, ``tests/test_spot.py``,
-       ``tests/test_cell_gates.py::test_kit_leakage_median_within_25_percent``;
+       ``tests/test_cell_gates.py::test_kit_leakage_rule_per_cell``;
        signoff ``liberty``, ``arcs`` and ``reference`` on all 14 cells; planted
        faults ``carried_cell_dropped`` and ``swapped_check_slews``; pending row
        ``project:cell_gate_ci_carried_flops`` for the variants whose cell gate
@@ -219,3 +221,94 @@ Second review of the plan
      - ``tests/test_path.py::test_max_capacitance_limit`` and
        ``::test_max_transition_limit`` (OpenSTA reports a violation just past
        each limit and none just inside)
+
+Review of the kit leakage change
+--------------------------------
+
+Our drawn leakage reads 22 to 32% below the kit's tables in every state, and the
+kit's own INVBUF and SIMPLE cells read -27.4% with the same models and deck
+(``reports/kit_offset.md``), so the rule is applied per cell: a cell whose median
+error over its drawn states exceeds 25% keeps its timing, constraints and pin
+capacitances, and its leakage groups are left out of the library, in the drawn
+cell and every variant. The review of that change gave rows DR10 to DR14.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR10
+     - With its leakage groups removed, a cell reads as zero leakage in
+       OpenSTA, because the kit header sets ``default_cell_leakage_power : 0``.
+     - high
+     - Our header never carries ``default_cell_leakage_power``. One comment
+       line in the header names the cells whose leakage groups are left out,
+       with their medians, and says why. The ``cell`` and ``library`` commands
+       print the same line, and the pending stage of CI prints the cells with
+       their median and run.
+     - ``tests/test_leakage_rule.py::test_written_library_follows_the_rule``
+       (24.9% and 25.1% each way around the kit, the header line and no
+       default) and ``::test_the_kit_header_sets_a_zero_default``;
+       ``tests/test_cell_gates.py::test_kit_leakage_rule_per_cell`` on the
+       built library (no leakage group in a left-out cell or any of its
+       variants, the header line, a row in ``signoff/pending`` per cell);
+       signoff ``liberty`` reads the written library in OpenSTA and Yosys.
+   * - DR11
+     - With no leakage groups, signoff compares no leakage for these cells,
+       and a bug that halves the leakage product would pass, because the
+       equivalent and the sliced cell carry it alike into the claim gate.
+     - high
+     - ``cell/leakage_check.py`` simulates the lowest and the highest state of
+       every cell of the built library and of each variant's sliced netlist
+       with a deck of its own. A transient writes the state with 500 ps
+       vectors, a second transient starts from every node of its end, holds
+       the inputs for 100 us and is read over its last tenth, with VDD at
+       0 V and VSS at -0.7 V. No op and no ``.nodeset`` is used, so the state
+       is set another way than in the characterisation. The bound is 2% or
+       0.5 pW; the two extreme states of every released cell are 21% or more
+       apart, so a swap fails, and so does a factor of 2.
+     - ``tests/test_leakage_check.py``: the bound just inside and just past
+       2% and 0.5 pW, the two states swapped, a missing result, a hold that
+       stops early; ``::test_characterised_extremes_against_a_held_transient``
+       (DFFHQNx1, measured afresh) and
+       ``::test_second_leakage_simulation_of_the_built_library`` (every cell
+       of the CI build, from ``utmost-fin leakcheck``); planted fault
+       ``halved_leakage``. Release run: see ``reports/release.md``.
+   * - DR12
+     - A cell could lose its leakage groups with no pending row, or keep them
+       under a stale row, and spot runs compared leakage with a library that
+       no longer holds it.
+     - medium
+     - Every build writes ``leakage_groups.json`` beside its library: each
+       cell left out, with corner, median and run. ``scripts/check_pending.py
+       --left-out`` fails CI when that set and the ``leakage_groups`` rows
+       differ either way. Spot runs compare leakage with the release run's
+       committed cell report (``reports/cells/TT/leakage/``), and a carried
+       cell whose report is missing fails the build.
+     - ``tests/test_check_pending.py`` (one row too many, one too few, a
+       missing or garbled set); ``tests/test_release.py::test_spot_without_the_committed_report_fails``;
+       ``tests/test_spot.py::test_leakage_comes_from_the_committed_report``;
+       ``tests/test_leakage_rule.py::test_carried_cell_without_a_committed_report_fails``
+       and ``::test_carried_cell_with_groups_that_the_rule_drops_fails``.
+   * - DR13
+     - CI took 51 minutes on 2 cores against a budget of 45, and the next
+       release multiplies the work.
+     - high
+     - Belongs to the next issue, which cuts the first release back under
+       45 minutes on 2 cores before it grows. Until then the measured time
+       stands in ``signoff/pending``.
+     - Pending row ``project:ci_time_2_cores``, with the 2-core time of the
+       last fresh-clone CI run and its stage times.
+   * - DR14
+     - The constraint-start test asked for agreement within 0.5 ps at the one
+       point that was measured to differ by more than 2 ps.
+     - medium
+     - Belongs to the next issue. Trials already start from the op of their
+       written state; the repeat test (one point in a fresh engine and after
+       unrelated jobs in the same worker, within 0.5 ps) and the reported
+       old-against-new difference are not built yet.
+     - Pending row ``project:constraint_start_repeat``.

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # The release library: the CI sample, then the other cells of the first release, drawn and
-# distorted, into build-release/. Copy its library to liberty/ to commit it.
+# distorted, into build-release/. Its last lines say what to copy to commit it.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 bin=.venv/bin
@@ -18,4 +18,10 @@ done
 
 # the library of every record in the out folder; a cell that signoff finds to miss is left out
 # here with --leave-out CELL and listed by name in signoff/pending
-$bin/utmost-fin library --out "$out"
+$bin/utmost-fin library --out "$out" --reports "$out/cells"
+$bin/utmost-fin leakcheck --library "$out/lib/TT/utmost_fin_SEQ_RVT_TT.lib" --jobs "$jobs" --out "$out" \
+    --reports "$out/cells"
+
+# to commit: liberty/ and the cell reports that CI compares carried cells with
+echo "cp $out/lib/TT/utmost_fin_SEQ_RVT_TT.lib liberty/"
+echo "rm -rf reports/cells/TT && mkdir -p reports/cells/TT && cp -r $out/cells/TT/*.md $out/cells/TT/leakage reports/cells/TT/"

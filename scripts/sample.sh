@@ -27,6 +27,9 @@ for cell in DHLx1 ICGx2; do
     $bin/utmost-fin spot ${cell}_ASAP7_75t_R --distort all=neck:7 --against $release --jobs "$jobs"
 done
 
+# second leakage simulation: every cell of the built library and each variant's sliced netlist
+$bin/utmost-fin leakcheck --library build/lib/TT/utmost_fin_SEQ_RVT_TT.lib --jobs "$jobs"
+
 # short reports (copied to reports/ when they are committed)
 $bin/python -m utmost_fin.report.egl build
 $bin/python -m utmost_fin.report.summary build

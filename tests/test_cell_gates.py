@@ -92,22 +92,36 @@ def drawn_leakage():
     return cells_found
 
 
-def test_kit_leakage_median_within_25_percent(outcomes):
-    """Accuracy gate: undistorted leakage against the kit's tables, over every state of every cell."""
+def test_kit_leakage_rule_per_cell(outcomes):
+    """Accuracy gate, per cell: drawn leakage against the kit's tables, median at most 25% over
+    the cell's states. A cell that misses has no leakage groups in the built library, in its
+    drawn cell or any variant, is named in the library's header and stands in signoff/pending."""
+    from utmost_fin.cell.liberty import LEFT_OUT_FILE, kit_cell, left_out_line
+    from utmost_fin.cell.leakage_check import library_cells
+
     cells_found = drawn_leakage()
-    errors, runs = {}, {}
-    for cell, (run_id, ours) in cells_found.items():
-        theirs = kit_compare.kit_leakage(kit.seq_liberty("TT"), cell)
-        for when, error in kit_compare.leakage_errors(ours, theirs).items():
-            errors[f"{cell} {when}"] = error
-        runs[cell] = run_id
-    median = kit_compare.median_abs(errors)
-    (BUILD / "reports").mkdir(exist_ok=True)
-    (BUILD / "reports" / "kit_leakage.json").write_text(
-        json.dumps({"runs": runs, "errors_pct": errors, "median_abs_pct": median}, indent=1))
     missing = set(cell_states.CELLS) - set(cells_found)
     assert not missing, f"cells without leakage: {sorted(missing)}"
-    assert median <= kit_compare.LEAKAGE_LIMIT_PCT, f"median {median:.1f}% over {len(errors)} states: {errors}"
+    verdicts = {cell: kit_compare.cell_verdict(cell, ours, kit.seq_liberty("TT"), run_id)
+                for cell, (run_id, ours) in cells_found.items()}
+    (BUILD / "reports").mkdir(exist_ok=True)
+    (BUILD / "reports" / "kit_leakage.json").write_text(json.dumps(verdicts, indent=1))
+    worst = kit_compare.worst_cell(verdicts)
+    print(f"worst cell {worst}: {verdicts[worst]['median_pct']:.1f}%")
+
+    misses = {cell for cell, verdict in verdicts.items() if not verdict["keeps"]}
+    library = BUILD / "lib" / "TT" / "utmost_fin_SEQ_RVT_TT.lib"
+    written = json.loads((library.parent / LEFT_OUT_FILE).read_text())
+    assert set(written["left_out"]) == misses
+    text = library.read_text()
+    header, body = text.split("*/", 1)
+    assert "default_cell_leakage_power" not in text
+    assert left_out_line(verdicts) in header
+    for name in library_cells(library):
+        block = body.split(f"  cell ({name}) {{", 1)[1].split("\n  cell (", 1)[0]
+        assert ("leakage_power" in block) is (kit_cell(name) not in misses), name
+    listed = {key.split(":")[2] for key in pending_keys("project:leakage_groups:")}
+    assert listed == {f"{cell}/tt" for cell in misses}
 
 
 @pytest.mark.parametrize("pin,side,tells_swap", [("D", {"CLK": 0}, True), ("CLK", {"D": 0}, False)])

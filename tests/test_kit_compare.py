@@ -43,7 +43,7 @@ def test_missing_cell_and_file_fail(tmp_path):
     path.write_text(FAKE)
     with pytest.raises(KitCompareError, match="no cell 'nokit_cell'"):
         kit_leakage(path, "nokit_cell")
-    with pytest.raises(FileNotFoundError):
+    with pytest.raises(KitCompareError, match="absent.lib: no such Liberty file"):
         kit_leakage(tmp_path / "absent.lib", "A")
 
 

@@ -4,12 +4,13 @@ import json
 
 import pytest
 
-from conftest import BUILD, pending_keys
+from conftest import BUILD, ROOT, pending_keys
 from utmost_fin.cell import spot
 from utmost_fin.cell.liberty import carried_cells
-from utmost_fin.cell.states import CELLS
+from utmost_fin.cell.states import CELLS, leakage_states
 
-RELEASE = "liberty/utmost_fin_SEQ_RVT_TT.lib"
+RELEASE = ROOT / "liberty" / "utmost_fin_SEQ_RVT_TT.lib"
+REPORTS = ROOT / "reports" / "cells"
 BUILT = BUILD / "lib" / "TT" / "utmost_fin_SEQ_RVT_TT.lib"
 
 
@@ -36,7 +37,7 @@ def test_carried_cell_agrees_with_its_sample_points(cell):
     assert cell not in built_records(), f"{cell} is built whole here; its spot is not needed"
     assert cell in carried_cells(RELEASE, built_records()), f"{cell} is not carried from {RELEASE}"
     measured = json.loads(path.read_text())
-    rows = spot.compare(measured, spot.committed_points(RELEASE, cell))
+    rows = spot.compare(measured, spot.committed_points(RELEASE, cell, reports=REPORTS))
     misses = [row for row in rows if not row[4]]
     kinds = {row[0] for row in rows}
     assert kinds >= {"leakage", "arc", "constraint"}, kinds
@@ -49,10 +50,37 @@ def test_carried_variant_at_its_sample_points(cell):
     name = f"{cell}__all_neck7"
     measured = json.loads((BUILD / "spot" / "TT" / f"{name}.json").read_text())
     assert name in carried_cells(RELEASE, built_records())
-    rows = spot.compare(measured["equivalent"], spot.committed_points(RELEASE, cell, name))
+    rows = spot.compare(measured["equivalent"], spot.committed_points(RELEASE, cell, name, REPORTS))
     misses = [row for row in rows if not row[4]]
     assert not misses, f"{name}: {len(misses)} of {len(rows)} sample points differ: {misses[:5]}"
     gate = spot.cell_gate(measured)
     assert {row[0] for row in gate} == {"leakage", "arcs"}
     missed = [row for row in gate if not row[5]]
     assert not missed, f"{name} misses the cell gate at its sample points: {missed[:5]}"
+
+
+def test_spot_without_the_committed_report_fails(tmp_path):
+    """Carried leakage is compared with the release run's cell report; without it the spot fails."""
+    import shutil
+    cell = "DHLx1_ASAP7_75t_R"
+    copy = tmp_path / "cells"
+    shutil.copytree(REPORTS, copy)
+    assert spot.committed_points(RELEASE, cell, reports=copy)["leakage_pw"]
+    for path in (copy / "TT" / "leakage").glob("*.json"):
+        if cell in path.read_text():
+            path.unlink()
+    with pytest.raises(spot.SpotError, match=f"no drawn leakage of {cell}"):
+        spot.committed_points(RELEASE, cell, reports=copy)
+
+
+def test_committed_reports_hold_every_released_cell():
+    """Every cell of the release library has its leakage in a committed cell report: drawn,
+    equivalent and sliced, with the kit's table beside the drawn one."""
+    from utmost_fin.cell.cell_report import Figures
+    from utmost_fin.cell.leakage_check import library_cells
+    figures = Figures(None, "TT", REPORTS)
+    for name in library_cells(RELEASE):
+        for kind in (("drawn",) if "__" not in name else ("equivalent", "sliced")):
+            leakage, run, _ = figures.get(name, kind)
+            expected = {state.when for state in leakage_states(name.split("__")[0])}
+            assert set(leakage) == expected and run, (name, kind)

@@ -27,6 +27,16 @@ def library(tmp_path, version=MEASURE_VERSION):
     return path
 
 
+def report(tmp_path, leakage=None):
+    """A committed cell report of the fake drawn cell, as the release run writes it."""
+    from utmost_fin.cell.cell_report import write
+    folder = tmp_path / "reports"
+    write({"name": CELL, "variants": {"drawn": {"name": CELL, "measured_in_run": "r0",
+                                                "leakage_pw": leakage or measured()["leakage_pw"]}}},
+          folder / "TT" / "leakage" / f"{CELL}.json")
+    return folder
+
+
 def fresh():
     data = measured()
     return {"leakage_pw": dict(data["leakage_pw"]),
@@ -37,7 +47,7 @@ def fresh():
 
 
 def test_committed_points_read_back(tmp_path):
-    points = committed_points(library(tmp_path), CELL)
+    points = committed_points(library(tmp_path), CELL, reports=report(tmp_path))
     assert len(points["leakage_pw"]) == 20
     assert points["arcs"][("RESETN>QN:preset", "rise_delay_ps")] == 40.0 + 3 + 7 + 1
     assert ("RESETN>QN:preset", "fall_delay_ps") not in points["arcs"]
@@ -49,7 +59,7 @@ def test_committed_points_read_back(tmp_path):
 @pytest.mark.parametrize("step,passes", [(0.99, True), (1.01, False)])
 def test_limit_on_each_side(tmp_path, step, passes):
     """1% of the 49 ps fall delay is 0.49 ps, under the 0.5 ps floor; 1% of 100 pW is 1 pW."""
-    points = committed_points(library(tmp_path), CELL)
+    points = committed_points(library(tmp_path), CELL, reports=report(tmp_path))
     spot_values = fresh()
     when = min(spot_values["leakage_pw"], key=spot_values["leakage_pw"].get)
     spot_values["leakage_pw"][when] *= 1 + step / 100.0
@@ -63,7 +73,7 @@ def test_limit_on_each_side(tmp_path, step, passes):
 
 
 def test_missing_point_on_either_side_fails(tmp_path):
-    points = committed_points(library(tmp_path), CELL)
+    points = committed_points(library(tmp_path), CELL, reports=report(tmp_path))
     spot_values = fresh()
     del spot_values["leakage_pw"][min(spot_values["leakage_pw"])]
     theirs = copy.deepcopy(points)
@@ -76,11 +86,26 @@ def test_garbled_or_missing_library_fails(tmp_path):
     path = tmp_path / "bad.lib"
     path.write_text("library (x) { cell (DFF { }\n")
     with pytest.raises(SpotError, match="does not parse"):
-        committed_points(path, CELL)
+        committed_points(path, CELL, reports=report(tmp_path))
     with pytest.raises(SpotError, match="no such library"):
-        committed_points(tmp_path / "none.lib", CELL)
+        committed_points(tmp_path / "none.lib", CELL, reports=report(tmp_path))
     with pytest.raises(SpotError, match="no cell DHLx1_ASAP7_75t_R"):
-        committed_points(library(tmp_path), "DHLx1_ASAP7_75t_R")
+        committed_points(library(tmp_path), "DHLx1_ASAP7_75t_R", reports=report(tmp_path))
+
+
+def test_leakage_comes_from_the_committed_report(tmp_path):
+    """A library without leakage groups takes the report's; one with groups must agree with it."""
+    path = tmp_path / "x.lib"
+    path.write_text(f"/* {VERSION_LINE.format(MEASURE_VERSION)} */\nlibrary (x) {{\n"
+                    + cell_group(measured(), 0.3, SLEWS, LOADS, "delay_template_3x2", SLEWS,
+                                 leakage_groups=False) + "\n}\n")
+    points = committed_points(path, CELL, reports=report(tmp_path))
+    assert points["leakage_pw"] == measured()["leakage_pw"]
+    other = {when: value * 1.01 for when, value in measured()["leakage_pw"].items()}
+    with pytest.raises(SpotError, match="leakage in .* but .* has"):
+        committed_points(library(tmp_path), CELL, reports=report(tmp_path, other))
+    with pytest.raises(SpotError, match=f"no drawn leakage of {CELL}"):
+        committed_points(path, CELL, reports=tmp_path / "none")
 
 
 def test_spot_checks_take_the_first_kind_and_edge():

@@ -18,12 +18,13 @@ too.
 
 import pytest
 
+from conftest import ROOT
 from utmost_fin import jobs, kit
 from utmost_fin.cell import characterise, measure, spot, states
 from utmost_fin.cell.characterise import time_error
 from utmost_fin.spice.deck import render
 
-RELEASE = "liberty/utmost_fin_SEQ_RVT_TT.lib"
+RELEASE = ROOT / "liberty" / "utmost_fin_SEQ_RVT_TT.lib"
 CELL = "ICGx2_ASAP7_75t_R"
 SLEW_PS = 5.0
 
@@ -113,7 +114,7 @@ def release_of_setn(netlist, slew_ps, load_ff, clock, data, corner="TT"):
 
 
 def test_setn_release_against_a_second_deck(tmp_path):
-    arcs = spot.committed_points(RELEASE, ASR)["arcs"]
+    arcs = spot.committed_points(RELEASE, ASR, reports=ROOT / "reports" / "cells")["arcs"]
     delay = arcs[("SETN>QN:preset", "rise_delay_ps")]
     transition = arcs[("SETN>QN:preset", "rise_slew_ps")]
     netlist = characterise.build_variants(ASR, [], out=tmp_path)[2]["drawn"].netlist

@@ -52,11 +52,20 @@ def _parser():
                       help="put the cells of this committed library that were not built here into the library")
     cell.add_argument("--netlists-only", action="store_true",
                       help="write the variants' netlists and measure nothing")
+    cell.add_argument("--reports", default="reports/cells", metavar="DIR",
+                      help="committed cell reports of the release run, for carried cells "
+                           "(default: reports/cells)")
 
     library = commands.add_parser("library", parents=[common],
                                   help="write the library of the cells measured in the output folder")
     library.add_argument("--leave-out", action="append", default=[], metavar="CELL",
                          help="a cell that signoff found to miss (listed in signoff/pending)")
+    library.add_argument("--reports", default="reports/cells", metavar="DIR")
+
+    check = commands.add_parser("leakcheck", parents=[common],
+                                help="second leakage simulation of a library's cells and sliced variants")
+    check.add_argument("--library", required=True, metavar="LIB", help="the written library")
+    check.add_argument("--reports", default="reports/cells", metavar="DIR")
 
     spot = commands.add_parser("spot", parents=[common],
                                help="measure sample points of a committed cell again")
@@ -64,6 +73,8 @@ def _parser():
     spot.add_argument("--against", required=True, metavar="LIB", help="the committed library")
     spot.add_argument("--distort", default=None, metavar="DEVICE=CONTOUR",
                       help="measure this distorted variant's equivalent and sliced netlists")
+    spot.add_argument("--reports", default="reports/cells", metavar="DIR",
+                      help="committed cell reports of the release run (leakage)")
     return parser
 
 
@@ -81,8 +92,13 @@ def main(argv=None):
         if args.command == "library":
             from .cell.liberty import write_library
             from .device.tables import run_id
-            print(f"wrote {write_library(args.corner, args.flavour, args.out, run_id(), leave_out=args.leave_out)}")
+            path, line = write_library(args.corner, args.flavour, args.out, run_id(),
+                                       leave_out=args.leave_out, reports=args.reports)
+            print(line)
+            print(f"wrote {path}")
             return 0
+        if args.command == "leakcheck":
+            return _leakcheck(args, command)
         return _cell(args, command)
     except Exception as error:  # every failure ends the command with its message
         from .cell.characterise import CellError
@@ -91,6 +107,9 @@ def main(argv=None):
         from .cell.constraints import ConstraintError
         from .cell.measure import MeasureError
         from .cell.spot import SpotError
+        from .cell.cell_report import ReportError
+        from .cell.leakage_check import LeakageCheckError
+        from .report.kit_compare import KitCompareError
         from .device.contour import ContourError
         from .device.equivalent import EquivalentError
         from .device.tables import TableError
@@ -98,7 +117,8 @@ def main(argv=None):
         from .spice.engine import SpiceError
         from .spice.netlist import NetlistError
         known = (CellError, LibertyError, MeasureError, ContourError, EquivalentError,
-                 TableError, KitError, SpiceError, NetlistError, ArcError, ConstraintError, SpotError)
+                 TableError, KitError, SpiceError, NetlistError, ArcError, ConstraintError, SpotError,
+                 ReportError, LeakageCheckError, KitCompareError)
         if isinstance(error, known):
             print(f"utmost-fin: {error}", file=sys.stderr)
             return 1
@@ -168,12 +188,23 @@ def _cell(args, command):
             print(f"wrote {variant.path}")
         return 0
     outcome = characterise(args.cell, distortions, args.corner, args.flavour, args.out, args.jobs,
-                           args.name, command=command, carry=args.carry)
+                           args.name, command=command, carry=args.carry, reports=args.reports)
     print(outcome.report.read_text(), end="")
+    print(outcome.leakage_line)
     print(f"wrote {outcome.library}")
     if outcome.gates and not outcome.gates["pass"]:
         print(f"{outcome.name} missed the cell gate and is left out of the library")
     return 0
+
+
+def _leakcheck(args, command):
+    from .cell import leakage_check
+    from .device.tables import run_id
+    path, misses = leakage_check.check_library(args.library, args.corner, args.flavour, args.out,
+                                               args.jobs, args.reports, run_id(), command)
+    print(path.with_suffix(".md").read_text(), end="")
+    print(f"wrote {path}")
+    return 1 if misses else 0
 
 
 def _spot(args, command):
@@ -185,7 +216,8 @@ def _spot(args, command):
                              distortion)
     measured = json.loads(path.read_text())
     fresh = measured if distortion is None else measured["equivalent"]
-    rows = spot.compare(fresh, spot.committed_points(args.against, args.cell, measured["name"]))
+    rows = spot.compare(fresh, spot.committed_points(args.against, args.cell, measured["name"],
+                                                             args.reports, args.corner))
     misses = [row for row in rows if not row[4]]
     print(f"{measured['name']}: {len(rows) - len(misses)} of {len(rows)} sample points agree with "
           f"{args.against}")

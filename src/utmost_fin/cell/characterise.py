@@ -14,6 +14,7 @@ from ..device import equivalent as equivalents
 from ..device import tables as device_tables
 from ..spice import netlist as netlists
 from . import arcs as cell_arcs
+from . import cell_report
 from . import constraints as constraint_checks
 from . import measure
 from . import states as cell_states
@@ -61,6 +62,7 @@ class Characterisation:
     gates: dict = field(default_factory=dict)
     report: Path = None
     library: Path = None
+    leakage_line: str = ""
 
 
 WHOLE_CELL_SLICES = 3
@@ -402,7 +404,7 @@ def largest_shift(sliced, drawn):
 
 
 def characterise(cell, distortions=(), corner="TT", flavour="rvt", out="build", jobs_count=None,
-                 name=None, command=None, carry=None):
+                 name=None, command=None, carry=None, reports=cell_report.REPORTS):
     """Measure the drawn cell and its distorted variants, gate them, write Liberty and a report."""
     from . import liberty
 
@@ -442,12 +444,15 @@ def characterise(cell, distortions=(), corner="TT", flavour="rvt", out="build", 
     device_tables.write_json(record_path, _plain({**record, "results": results,
                                                   "gates": {k: v for k, v in outcome.gates.items()}}))
     outcome.report = folder / f"{distorted}.md"
-    _write_report(outcome, record, outcome.report)
-    outcome.library = liberty.write_library(corner, flavour, out, record["run_id"], carry=carry)
+    leakage = cell_report.leakage_summary({**record, "results": results}, flavour)
+    cell_report.write(leakage, folder / "leakage" / f"{distorted}.json")
+    _write_report(outcome, record, leakage, outcome.report)
+    outcome.library, outcome.leakage_line = liberty.write_library(
+        corner, flavour, out, record["run_id"], carry=carry, reports=reports)
     return outcome
 
 
-def _write_report(outcome, record, path):
+def _write_report(outcome, record, leakage, path):
     lines = [f"# {outcome.name} at {record['corner']}", "",
              f"Run {record['run_id']}: `{record['command']}`", ""]
     for d in outcome.distortions:
@@ -472,7 +477,7 @@ def _write_report(outcome, record, path):
                          f"not gated |")
         if not g["pass"]:
             lines += ["", f"{outcome.name} misses the cell gate and is left out of the library."]
-    path.write_text("\n".join(lines) + "\n")
+    path.write_text("\n".join(lines) + "\n\n" + cell_report.markdown(leakage))
 
 
 def _arc_middle_job(netlist, slew, loads):

@@ -5,6 +5,8 @@ import re
 from pathlib import Path
 
 from .. import kit
+from ..report import kit_compare
+from . import cell_report
 from . import states as cell_states
 
 # Header attributes taken from the kit's Liberty of the same corner and flavour
@@ -212,7 +214,9 @@ def pin_pulse_group(measured, pin, slews):
     return _pulse_timing(pin, tables, slews)
 
 
-def cell_group(measured, area, slews, loads, template, constraint_slews=None):
+def cell_group(measured, area, slews, loads, template, constraint_slews=None, leakage_groups=True):
+    """One cell group. Without leakage_groups the cell has no cell_leakage_power and no
+    leakage_power group (a cell that misses the kit leakage rule)."""
     cell = measured["cell"]
     if cell not in FUNCTION:
         raise LibertyError(f"no Liberty function written for {cell} yet")
@@ -226,11 +230,12 @@ def cell_group(measured, area, slews, loads, template, constraint_slews=None):
     lines = [f"  cell ({measured['name']}) {{",
              f"    area : {area:.6g};",
              "    pg_pin (VDD) {\n      pg_type : primary_power;\n      voltage_name : \"VDD\";\n    }",
-             "    pg_pin (VSS) {\n      pg_type : primary_ground;\n      voltage_name : \"VSS\";\n    }",
-             f"    cell_leakage_power : {sum(leakage.values()) / len(leakage):.6g};"]
-    for when in sorted(leakage):
-        lines.append(f"    leakage_power () {{\n      value : {leakage[when]:.6g};\n"
-                     f"      when : \"{when}\";\n      related_pg_pin : VDD;\n    }}")
+             "    pg_pin (VSS) {\n      pg_type : primary_ground;\n      voltage_name : \"VSS\";\n    }"]
+    if leakage_groups:
+        lines.append(f"    cell_leakage_power : {sum(leakage.values()) / len(leakage):.6g};")
+        for when in sorted(leakage):
+            lines.append(f"    leakage_power () {{\n      value : {leakage[when]:.6g};\n"
+                         f"      when : \"{when}\";\n      related_pg_pin : VDD;\n    }}")
     lines += [f"    {line}" for line in function.get("cell_attributes", [])]
     lines.append("    " + function["group"])
     extra = function.get("pin_attributes", {})
@@ -368,8 +373,54 @@ def carried_cells(path, built):
     return cells
 
 
-def write_library(corner, flavour, out, run_id, slews=None, loads=None, carry=None, leave_out=()):
-    """The library of every measured cell (and carried one), less those left out.
+def kit_cell(name):
+    """The kit cell of a library cell name: the drawn cell itself, or a variant's stem."""
+    return name.split("__", 1)[0]
+
+
+def leakage_verdicts(cells, corner, flavour, out, reports=cell_report.REPORTS):
+    """The kit leakage rule on the drawn leakage of each kit cell, from this build's records
+    or, for a carried cell, from the release run's committed report."""
+    figures = cell_report.Figures(out, corner, reports)
+    verdicts = {}
+    for cell in sorted(cells):
+        leakage, run, _ = figures.get(cell, "drawn")
+        verdicts[cell] = kit_compare.cell_verdict(cell, leakage, kit.seq_liberty(corner, flavour), run,
+                                                  corner)
+    return verdicts
+
+
+def left_out_line(verdicts):
+    """The one header line (and console line) on the cells whose leakage groups are left out."""
+    missing = [v for _, v in sorted(verdicts.items()) if not v["keeps"]]
+    limit = f"{kit_compare.LEAKAGE_LIMIT_PCT:g}%"
+    if not missing:
+        return f"Every cell keeps its leakage groups: each is within {limit} of the kit's tables at the median."
+    return ("Leakage groups left out of " + ", ".join(f"{v['cell']} ({v['median_pct']:.1f}%)" for v in missing)
+            + f" and their variants: their drawn leakage misses the kit's tables by a median over {limit} "
+            "(signoff/pending, project:leakage_groups).")
+
+
+LEFT_OUT_FILE = "leakage_groups.json"
+
+
+def write_left_out(path, name, corner, verdicts):
+    """The set of cells whose leakage groups this build left out, with median and run."""
+    record = {"library": name, "corner": corner, "limit_pct": kit_compare.LEAKAGE_LIMIT_PCT,
+              "left_out": {c: {k: v[k] for k in ("median_pct", "states", "run")}
+                           for c, v in sorted(verdicts.items()) if not v["keeps"]},
+              "kept": {c: {k: v[k] for k in ("median_pct", "states", "run")}
+                       for c, v in sorted(verdicts.items()) if v["keeps"]}}
+    temporary = path.with_suffix(".tmp")
+    temporary.write_text(json.dumps(record, indent=1) + "\n")
+    temporary.replace(path)
+    return path
+
+
+def write_library(corner, flavour, out, run_id, slews=None, loads=None, carry=None, leave_out=(),
+                  reports=cell_report.REPORTS):
+    """The library of every measured cell (and carried one), less those left out, and the line
+    that names the cells whose leakage groups are left out.
 
     leave_out names cells that signoff found to miss; each has its row in signoff/pending.
     """
@@ -384,6 +435,15 @@ def write_library(corner, flavour, out, run_id, slews=None, loads=None, carry=No
     for name in leave_out:
         del cells[name]
     carried = carried_cells(carry, set(cells)) if carry else {}
+    verdicts = leakage_verdicts({kit_cell(n) for n in set(cells) | set(carried)}, corner, flavour, out,
+                                reports)
+    for cell_name, text in carried.items():
+        keeps = verdicts[kit_cell(cell_name)]["keeps"]
+        if ("leakage_power" in text) != keeps:
+            raise LibertyError(f"{carry}: carried cell {cell_name} {'lacks' if keeps else 'holds'} "
+                               f"leakage groups, but the kit rule on its committed report says "
+                               f"{'keep' if keeps else 'leave out'}; build the release library again")
+    leakage_line = left_out_line(verdicts)
     header = read_header(kit.seq_liberty(corner, flavour))
     point = kit.corner(corner, flavour)
     template = f"delay_template_{len(slews)}x{len(loads)}"
@@ -400,6 +460,7 @@ def write_library(corner, flavour, out, run_id, slews=None, loads=None, carry=No
               if leave_out else []),
             *([f"   Carried over from {carry} without rebuilding (sample points are measured",
                "   again by utmost-fin spot): " + ", ".join(sorted(carried)) + "."] if carried else []),
+            f"   {leakage_line}",
             "   " + VERSION_LINE.format(MEASURE_VERSION),
             "*/",
             f"library ({name}) {{"]
@@ -430,11 +491,13 @@ def write_library(corner, flavour, out, run_id, slews=None, loads=None, carry=No
             continue
         measured, _ = cells[cell_name]
         area = cell_area(lef, measured["cell"])
-        text.append(cell_group(measured, area, slews, loads, template, CONSTRAINT_SLEWS_PS))
+        text.append(cell_group(measured, area, slews, loads, template, CONSTRAINT_SLEWS_PS,
+                               leakage_groups=verdicts[measured["cell"]]["keeps"]))
     text.append("}")
     path = Path(out) / "lib" / corner / f"{name}.lib"
     path.parent.mkdir(parents=True, exist_ok=True)
     temporary = path.with_suffix(".tmp")
     temporary.write_text("\n".join(text) + "\n")
     temporary.replace(path)
-    return path
+    write_left_out(path.parent / LEFT_OUT_FILE, name, corner, verdicts)
+    return path, leakage_line

@@ -143,15 +143,27 @@ def _point(table, x, y, path, what):
     return float(values[at[0]][at[1]])
 
 
-def committed_points(path, cell, name=None):
-    """Leakage, arcs at the spot grid point and constraints at the spot slews, from the library.
+def committed_points(path, cell, name=None, reports=None, corner="TT"):
+    """Arcs at the spot grid point and constraints at the spot slews from the library, and
+    leakage from the release run's committed cell report.
 
     name is the cell group's name where it differs from the kit cell (a distorted variant).
+    Where the library holds leakage groups too, they must agree with the report.
     """
+    from .cell_report import REPORTS, Figures, ReportError
+
     group = _cell_group(path, name or cell)
-    out = {"leakage_pw": {}, "arcs": {}, "checks": {}}
-    for leakage in group.get_groups("leakage_power"):
-        out["leakage_pw"][_text(leakage["when"])] = float(leakage["value"])
+    kind = "drawn" if name in (None, cell) else "equivalent"
+    try:
+        leakage, _, source = Figures(None, corner, reports or REPORTS).get(name or cell, kind)
+    except ReportError as error:
+        raise SpotError(str(error)) from None
+    out = {"leakage_pw": dict(leakage), "arcs": {}, "checks": {}}
+    for group_leakage in group.get_groups("leakage_power"):
+        when, value = _text(group_leakage["when"]), float(group_leakage["value"])
+        if when not in leakage or abs(value - leakage[when]) > 1e-5 * abs(leakage[when]):
+            raise SpotError(f"{path}: {name or cell} leakage in {when} is {value}, but {source} "
+                            f"has {leakage.get(when)}")
     suffix = "rising" if constraints.active_edge(cell) else "falling"
     for pin in group.get_groups("pin"):
         name = _text(pin.args[0])

@@ -16,6 +16,8 @@ class KitCompareError(ValueError):
 
 def _read(path):
     path = Path(path)
+    if not path.is_file():
+        raise KitCompareError(f"{path}: no such Liberty file")
     if path.suffix == ".gz":
         with gzip.open(path, "rt", errors="replace") as handle:
             return handle.read()
@@ -70,6 +72,37 @@ def median_abs(errors):
     if not errors:
         raise KitCompareError("no states to take a median over")
     return statistics.median(abs(e) for e in errors.values())
+
+
+def cell_verdict(cell, ours, kit_path, run_id, corner="TT"):
+    """The kit leakage rule for one cell: its median error over its drawn states, and whether
+    its leakage groups stay in the library (median at most LEAKAGE_LIMIT_PCT)."""
+    for when, value in ours.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise KitCompareError(f"{cell}: our leakage in {when} is not a positive number: {value!r}")
+    theirs = kit_leakage(kit_path, cell)
+    for when, value in theirs.items():
+        if not value > 0:
+            raise KitCompareError(f"{kit_path}: {cell}: kit leakage in {when} is {value!r}, not positive")
+    try:
+        errors = leakage_errors(ours, theirs)
+    except KitCompareError as error:
+        raise KitCompareError(f"{cell}: {error}") from None
+    median = median_abs(errors)
+    return {"cell": cell, "corner": corner, "run": run_id, "states": len(errors),
+            "median_pct": median, "keeps": keeps_leakage(median)}
+
+
+def keeps_leakage(median_pct):
+    return median_pct <= LEAKAGE_LIMIT_PCT
+
+
+def worst_cell(verdicts):
+    """The cell with the largest median; a tie goes to the first name in sort order."""
+    if not verdicts:
+        raise KitCompareError("no cells to pick the worst of")
+    names = sorted(verdicts)
+    return max(names, key=lambda name: verdicts[name]["median_pct"])
 
 
 def inverter_leakage(corner="TT"):

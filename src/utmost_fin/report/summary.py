@@ -85,24 +85,36 @@ def summary(out="build", cases="tests/cases"):
             cells_found.setdefault(spot["cell"], (f"{spot['run_id']} (spot)", spot["leakage_pw"]))
     if cells_found:
         lines += ["", "## Undistorted leakage against the kit", "",
-                  "| cell | measured in run | states | median error | range |",
-                  "|---|---|---|---|---|"]
-        errors = {}
+                  f"Each cell's median error over its drawn states is held to "
+                  f"{kit_compare.LEAKAGE_LIMIT_PCT:g}%. A cell over it keeps its timing, and its leakage "
+                  "groups are left out of the library, in the drawn cell and every variant.", "",
+                  "| cell | measured in run | states | median error | range | leakage groups |",
+                  "|---|---|---|---|---|---|"]
         for cell, (run_id, ours) in sorted(cells_found.items()):
             theirs = kit_compare.kit_leakage(kit.seq_liberty("TT"), cell)
             here = kit_compare.leakage_errors(ours, theirs)
-            errors.update({f"{cell} {when}": error for when, error in here.items()})
+            verdict = kit_compare.cell_verdict(cell, ours, kit.seq_liberty("TT"), run_id)
             signed = sorted(here.values())
-            lines.append(f"| {cell} | {run_id} | {len(here)} | {kit_compare.median_abs(here):.1f}% | "
-                         f"{signed[0]:+.1f}% to {signed[-1]:+.1f}% |")
-        lines.append(f"\nMedian of the absolute errors over all {len(errors)} states: "
-                     f"{kit_compare.median_abs(errors):.1f}% (limit {kit_compare.LEAKAGE_LIMIT_PCT:g}%).")
+            lines.append(f"| {cell} | {run_id} | {len(here)} | {verdict['median_pct']:.1f}% | "
+                         f"{signed[0]:+.1f}% to {signed[-1]:+.1f}% | "
+                         f"{'kept' if verdict['keeps'] else 'left out'} |")
         inverter = kit_compare.inverter_leakage()
         theirs = kit_compare.kit_leakage(kit.invbuf_liberty("TT"), "INVx1_ASAP7_75t_R")
         lines += ["", f"The kit's INVx1 in the same op, in the run of this summary ({run_id_here}):", "",
                   "| state | ours (pW) | kit (pW) | error |", "|---|---|---|---|"]
         for when, value in inverter.items():
             lines.append(f"| {when} | {value:.1f} | {theirs[when]:.1f} | {100 * (value / theirs[when] - 1):+.1f}% |")
+
+    check = out / "leakcheck" / "TT" / "utmost_fin_SEQ_RVT_TT.json"
+    if check.is_file():
+        record = json.loads(check.read_text())
+        worst = record["worst"]
+        lines += ["", "## Second leakage simulation", "",
+                  f"The lowest and the highest state of every cell of the library and of each variant's "
+                  f"sliced netlist, held by a {record['hold_s'] * 1e6:g} us transient and read at its end "
+                  f"(run {record['run_id']}): {len(record['rows']) - record['misses']} of "
+                  f"{len(record['rows'])} states within {record['limit_pct']:g}% or {record['limit_pw']:g} pW, "
+                  f"worst {worst['error_pct']:+.3f}% ({worst['netlist']}, {worst['when']})."]
 
     from .. import paths
     path = paths.compare_path(out=str(out))

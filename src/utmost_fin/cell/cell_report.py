@@ -1,0 +1,111 @@
+"""Leakage of each cell report, and the committed reports of the release run.
+
+A build keeps its measurements in build/cells/<corner>/<name>.json. Its leakage
+figures also go to build/cells/<corner>/leakage/<name>.json, and the release run's are
+committed as reports/cells/<corner>/leakage/<name>.json: the library does not hold the
+leakage of a cell that misses the kit rule, and a carried cell is compared with them.
+"""
+
+import json
+from pathlib import Path
+
+from .. import kit
+from ..report import kit_compare
+
+REPORTS = Path("reports") / "cells"
+KINDS = ("drawn", "equivalent", "sliced", "egl_on", "egl_off")
+
+
+class ReportError(ValueError):
+    pass
+
+
+def leakage_summary(record, flavour="rvt"):
+    """The leakage part of a cell record: every variant in every state, the kit's table and
+    the kit rule on the drawn cell."""
+    corner = record["corner"]
+    results = record["results"]
+    drawn = results["drawn"]
+    kit_path = kit.seq_liberty(corner, flavour)
+    verdict = kit_compare.cell_verdict(drawn["cell"], drawn["leakage_pw"], kit_path,
+                                       drawn["measured_in_run"], corner)
+    return {
+        "name": record["name"], "cell": record["cell"], "corner": corner,
+        "written_by": f"{record['run_id']} ({record['command']})",
+        "variants": {kind: {"name": results[kind]["name"],
+                            "measured_in_run": results[kind]["measured_in_run"],
+                            "leakage_pw": results[kind]["leakage_pw"]}
+                     for kind in KINDS if kind in results},
+        "kit": {"liberty": kit_path.name,
+                "leakage_pw": kit_compare.kit_leakage(kit_path, drawn["cell"]),
+                "median_pct": verdict["median_pct"], "limit_pct": kit_compare.LEAKAGE_LIMIT_PCT,
+                "keeps": verdict["keeps"]},
+    }
+
+
+def markdown(summary):
+    """Leakage table of a cell report: each variant and the kit, per state."""
+    variants = summary["variants"]
+    kinds = [kind for kind in KINDS if kind in variants]
+    kit_table = summary["kit"]
+    lines = ["## Leakage (pW)", "",
+             "| state | " + " | ".join(kinds) + " | kit | drawn against kit |",
+             "|---" * (len(kinds) + 3) + "|"]
+    for when in sorted(variants["drawn"]["leakage_pw"]):
+        values = " | ".join(f"{variants[kind]['leakage_pw'][when]:.2f}" for kind in kinds)
+        theirs = kit_table["leakage_pw"][when]
+        error = 100.0 * (variants["drawn"]["leakage_pw"][when] / theirs - 1.0)
+        lines.append(f"| {when} | {values} | {theirs:.2f} | {error:+.1f}% |")
+    cell = summary["cell"]
+    lines += ["", f"Drawn against the kit's {kit_table['liberty']}: median {kit_table['median_pct']:.1f}% "
+              f"over {len(variants['drawn']['leakage_pw'])} states (limit {kit_table['limit_pct']:g}%). "
+              + (f"{cell} and its variants keep their leakage groups." if kit_table["keeps"] else
+                 f"The leakage groups of {cell} and its variants are left out of the library.")]
+    return "\n".join(lines) + "\n"
+
+
+def write(summary, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_suffix(".tmp")
+    temporary.write_text(json.dumps(summary, indent=1, sort_keys=True) + "\n")
+    temporary.replace(path)
+    return path
+
+
+class Figures:
+    """Leakage figures by released name and variant kind, from a build and the committed reports.
+
+    A build's own records come first; the committed reports serve the carried cells.
+    """
+
+    def __init__(self, out="build", corner="TT", reports=REPORTS):
+        self.corner = corner
+        self.reports = Path(reports) / corner / "leakage"
+        self.found = {}
+        for path in sorted((Path(out) / "cells" / corner).glob("*.json") if out else []):
+            record = json.loads(path.read_text())
+            for kind, measured in record.get("results", {}).items():
+                self._add(measured["name"], kind, measured["leakage_pw"], measured["measured_in_run"],
+                          str(path))
+        for path in sorted(self.reports.glob("*.json")):
+            try:
+                summary = json.loads(path.read_text())
+                for kind, variant in summary["variants"].items():
+                    self._add(variant["name"], kind, variant["leakage_pw"], variant["measured_in_run"],
+                              str(path))
+            except (json.JSONDecodeError, KeyError, TypeError, AttributeError) as error:
+                raise ReportError(f"{path}: not a cell leakage report ({error!r})") from None
+
+    def _add(self, name, kind, leakage, run, source):
+        if not isinstance(leakage, dict) or not leakage:
+            raise ReportError(f"{source}: {name} ({kind}) holds no leakage states")
+        self.found.setdefault((name, kind), (dict(leakage), run, source))
+
+    def get(self, name, kind):
+        """(leakage when -> pW, measuring run, source file) of one variant."""
+        try:
+            return self.found[(name, kind)]
+        except KeyError:
+            raise ReportError(f"no {kind} leakage of {name} in this build or in "
+                              f"{self.reports}/") from None

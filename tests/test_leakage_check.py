@@ -1,0 +1,147 @@
+"""Second leakage simulation: the lowest and highest state held by a long transient."""
+
+import json
+
+import numpy as np
+import pytest
+
+from conftest import BUILD, jobs_count
+from utmost_fin import jobs
+from utmost_fin.cell import characterise as cells
+from utmost_fin.cell import leakage_check as check
+from utmost_fin.cell import states as cell_states
+from utmost_fin.cell.leakage_check import LeakageCheckError, compare, extremes, tail_mean, within
+
+CELL = "DFFHQNx1_ASAP7_75t_R"
+LIBRARY = BUILD / "lib" / "TT" / "utmost_fin_SEQ_RVT_TT.lib"
+
+
+# picks
+
+@pytest.mark.parametrize("values", [{"a": 150.0, "b": 190.0, "c": 170.0},
+                                    {"c": 170.0, "b": 190.0, "a": 150.0},
+                                    {"b": 190.0, "a": 150.0, "c": 170.0}])
+def test_extremes_in_every_order(values):
+    assert extremes(values) == ("a", "b")
+
+
+def test_extremes_of_two_states_both_orders():
+    assert extremes({"x": 2.0, "y": 1.0}) == ("y", "x")
+    assert extremes({"x": 1.0, "y": 2.0}) == ("x", "y")
+
+
+@pytest.mark.parametrize("values", [{"a": 1.0}, {}, {"a": 1.0, "b": float("nan")}, {"a": 1.0, "b": -2.0},
+                                    {"a": 1.0, "b": "2"}, {"a": 1.0, "b": 1.0}])
+def test_extremes_of_garbled_figures_fail(values):
+    with pytest.raises(LeakageCheckError):
+        extremes(values)
+
+
+# the bound
+
+@pytest.mark.parametrize("pct,ok", [(1.99, True), (2.01, False), (-1.99, True), (-2.01, False)])
+def test_just_inside_and_past_the_bound(pct, ok):
+    assert within(150.0 * (1 + pct / 100), 150.0)[1] is ok
+
+
+@pytest.mark.parametrize("delta,ok", [(0.49, True), (0.51, False)])
+def test_floor_below_25_pw(delta, ok):
+    """2% of 20 pW is 0.4 pW, under the 0.5 pW floor."""
+    assert within(20.0 + delta, 20.0)[1] is ok
+
+
+def test_factor_of_two_fails_both_ways():
+    assert not within(300.0, 150.0)[1]
+    assert not within(75.0, 150.0)[1]
+
+
+def test_swapped_states_fail_on_every_released_spread():
+    """The lowest and highest states of the six cells are 21.7% (DHLx1) to 46% apart."""
+    ours = {"low": 121.38, "high": 147.67}
+    rows = compare(ours, {"low": ours["high"], "high": ours["low"]})
+    assert [row[4] for row in rows] == [False, False]
+    assert all(abs(row[3]) > 17 for row in rows)
+
+
+def test_missing_result_fails():
+    rows = compare({"low": 100.0, "high": 130.0}, {"low": 100.0, "high": None})
+    assert [(row[0], row[4]) for row in rows] == [("high", False), ("low", True)]
+    rows = compare({"low": 100.0}, {"low": 100.0, "high": 130.0})
+    assert [(row[0], row[4]) for row in rows] == [("high", False), ("low", True)]
+    with pytest.raises(LeakageCheckError):
+        compare({"low": 100.0}, {})
+
+
+def test_no_figures_for_a_netlist_fails():
+    with pytest.raises(LeakageCheckError, match="no leakage figures for x"):
+        check.check({"x": None}, {}, jobs_count=1)
+
+
+# reading the end of the hold
+
+def test_tail_mean_is_the_mean_of_the_last_tenth():
+    time = np.linspace(0.0, 100e-6, 1001)
+    current = 1e-10 + 1e-12 * time / 100e-6          # a ramp: 100 to 101 pA
+    mean, drift = tail_mean(time, current, 100e-6)
+    assert mean == pytest.approx(1e-10 + 1e-12 * 0.95, rel=1e-9)
+    assert drift == pytest.approx(100 * (100.95 / 100.85 - 1), rel=1e-6)
+
+
+def test_hold_that_stops_early_fails():
+    time = np.linspace(0.0, 50e-6, 101)
+    with pytest.raises(LeakageCheckError, match="must run to"):
+        tail_mean(time, np.ones_like(time), 100e-6)
+    with pytest.raises(LeakageCheckError):
+        tail_mean([], [], 100e-6)
+
+
+def test_hold_with_too_few_points_fails():
+    with pytest.raises(LeakageCheckError, match="points between"):
+        tail_mean([0.0, 100e-6], [1.0, 1.0], 100e-6)
+
+
+# simulation
+
+def test_hold_deck_reads_at_ground_and_holds_the_inputs():
+    _, _, variants = cells.build_variants(CELL, [], out=str(BUILD))
+    state = next(s for s in cell_states.leakage_states(CELL) if s.when == "(CLK * D * !QN)")
+    deck = check.hold_deck(variants["drawn"].netlist, state, {"xdut.n1": -0.1})
+    assert "vvdd VDD 0 0\n" in deck and "vvss VSS 0 -0.7\n" in deck
+    assert "vclk CLK 0 0\n" in deck and "vd D 0 0\n" in deck
+    assert ".ic v(xdut.n1)=-0.1" in deck and ".nodeset" not in deck
+    write, stop = check.write_deck(variants["drawn"].netlist, state)
+    assert stop == pytest.approx(len(state.writes + (state.inputs,)) * check.WRITE_STEP_S)
+    assert "pwl(" in write and ".nodeset" not in write
+
+
+def test_characterised_extremes_against_a_held_transient():
+    """The characterisation's leakage of DFFHQNx1, measured afresh in every state, against the
+    held transient in its lowest and highest state."""
+    _, _, variants = cells.build_variants(CELL, [], out=str(BUILD))
+    netlist = variants["drawn"].netlist
+    whens = [s.when for s in cell_states.leakage_states(CELL)]
+    ours = dict(zip(whens, jobs.run(cells._leakage_job, [(netlist, w, "TT") for w in whens],
+                                    jobs=jobs_count(), out=str(BUILD))))
+    rows = check.check({CELL: netlist}, {CELL: ours}, jobs_count=jobs_count(), out=str(BUILD))[CELL]
+    print(rows)
+    assert len(rows) == 2
+    assert all(row[4] for row in rows), rows
+
+
+def test_second_leakage_simulation_of_the_built_library():
+    """Every cell of the built library and the sliced netlist of each variant, as make sample
+    ran it (utmost-fin leakcheck)."""
+    from utmost_fin.cell.leakage_check import library_cells
+    record = json.loads((BUILD / "leakcheck" / "TT" / "utmost_fin_SEQ_RVT_TT.json").read_text())
+    assert record["library"].endswith("lib/TT/utmost_fin_SEQ_RVT_TT.lib")
+    expected = set()
+    for name in library_cells(LIBRARY):
+        expected |= {f"{name} (drawn)"} if "__" not in name else {f"{name} (equivalent)", f"{name} (sliced)"}
+    covered = {}
+    for row in record["rows"]:
+        covered.setdefault(row["netlist"], []).append(row)
+    assert set(covered) == expected
+    assert all(len(rows) == 2 for rows in covered.values())
+    misses = [row for row in record["rows"] if not row["ok"]]
+    assert not misses, misses
+    print(f"worst {record['worst']['error_pct']:+.3f}% ({record['worst']['netlist']}, {record['worst']['when']})")

@@ -123,8 +123,10 @@ cores, so `make test` builds the DFFHQNx1 cases and DFFLQNx2 drawn whole and car
 cells over from the committed file (`utmost-fin cell ... --carry`). For each carried drawn cell,
 `utmost-fin spot` measures every leakage state, every arc at 20 ps and 2.88 fF and the first
 setup or recovery table of each constrained pin at 5 ps on the pin and 80 ps on the clock, and
-`tests/test_release.py` holds them to the committed tables within 1% or 0.5 ps (0.5 pW). Signoff
-then simulates every cell of the built library, carried ones included.
+`tests/test_release.py` holds them to the committed tables within 1% or 0.5 ps, and the leakage
+to the release run's committed cell report (`reports/cells/TT/leakage/`) within 1% or 0.5 pW. A
+spot run whose report is missing fails. Signoff then simulates every cell of the built library,
+carried ones included.
 
 Two designs check that the Liberty works in a flow. A path of two DFFHQNx1 with the kit's INVx1
 between them (`sta/two_flop.v`) is timed by OpenSTA and simulated in ngspice with the sliced

@@ -1,17 +1,17 @@
 # Accuracy summary at TT, RVT
 
-Written by `python -m utmost_fin.report.summary build-release` (run 20261220-065949-4f70e9) from the build folder `build-release/`.
+Written by `python -m utmost_fin.report.summary build-release` (run 20261220-121124-889ce4) from the build folder `build-release/`.
 
 ## Device tables
 
 | type | run | unseen points, worst error |
 |---|---|---|
-| nmos | 20261220-060727-ad08eb | +4.00e-05% (off, 16.343 nm, NFIN 1) |
-| pmos | 20261220-060731-c211f2 | +4.01e-05% (on, 16.343 nm, NFIN 1) |
+| nmos | 20261220-121003-d735e5 | +4.00e-05% (off, 16.343 nm, NFIN 1) |
+| pmos | 20261220-121009-43d469 | +4.01e-05% (on, 16.343 nm, NFIN 1) |
 
 ## Equivalent device against sliced
 
-41 committed cases, tables of runs 20261220-060727-ad08eb and 20261220-060731-c211f2.
+41 committed cases, tables of runs 20261220-121003-d735e5 and 20261220-121009-43d469.
 
 | figure | worst | case |
 |---|---|---|
@@ -33,38 +33,42 @@ Written by `python -m utmost_fin.report.summary build-release` (run 20261220-065
 
 | cell | measured in run | leakage worst | shift, tolerance | arcs worst | shift, tolerance |
 |---|---|---|---|---|---|
-| DFFASRHQNx1_ASAP7_75t_R__all_neck7 | 20261220-050206-0849ae | +0.441% | 29.1 pW, 13.6 pW | -0.269% | 3.45 ps, 6.37 ps |
-| DFFHQNx1_ASAP7_75t_R__all_neck7 | 20261220-051752-6bb4d5 | +0.194% | 23.1 pW, 10.7 pW | -0.177% | 2.91 ps, 5.81 ps |
-| DFFHQNx1_ASAP7_75t_R__bulge_end | 20261220-050849-335e1b | -0.068% | 0.893 pW, 9.32 pW | -0.089% | 0.313 ps, 5.97 ps |
-| DFFHQNx1_ASAP7_75t_R__short_three_fin | 20261220-051414-83cab9 | -0.052% | 12.9 pW, 7.96 pW | -0.002% | 2.97 ps, 4.47 ps |
-| DFFLQNx2_ASAP7_75t_R__all_neck7 | 20261220-052244-db4826 | +0.292% | 29.7 pW, 12.9 pW | -0.273% | 2.84 ps, 5.36 ps |
-| DHLx1_ASAP7_75t_R__all_neck7 | 20261220-053013-e3b22d | +0.084% | 19.5 pW, 8.03 pW | -0.164% | 2.17 ps, 4.97 ps |
-| ICGx2_ASAP7_75t_R__all_neck7 | 20261220-053416-453039 | +0.254% | 34.4 pW, 17.6 pW | -0.317% | 0.962 ps, 2.51 ps |
-| SDFHx1_ASAP7_75t_R__all_neck7 | 20261220-063123-6e6536 | +0.595% | 23.5 pW, 12.9 pW | -0.177% | 2.41 ps, 5.81 ps |
+| DFFASRHQNx1_ASAP7_75t_R__all_neck7 | 20261220-110443-111aaa | +0.441% | 29.1 pW, 13.6 pW | -0.269% | 3.45 ps, 6.37 ps |
+| DFFHQNx1_ASAP7_75t_R__all_neck7 | 20261220-104738-a07da2 | +0.194% | 23.1 pW, 10.7 pW | -0.177% | 2.91 ps, 5.81 ps |
+| DFFHQNx1_ASAP7_75t_R__bulge_end | 20261220-104220-064974 | -0.068% | 0.893 pW, 9.32 pW | -0.089% | 0.313 ps, 5.97 ps |
+| DFFHQNx1_ASAP7_75t_R__short_three_fin | 20261220-104534-edd907 | -0.052% | 12.9 pW, 7.96 pW | -0.002% | 2.97 ps, 4.47 ps |
+| DFFLQNx2_ASAP7_75t_R__all_neck7 | 20261220-104959-ab78de | +0.292% | 29.7 pW, 12.9 pW | -0.273% | 2.84 ps, 5.36 ps |
+| DHLx1_ASAP7_75t_R__all_neck7 | 20261220-105324-96d34c | +0.084% | 19.5 pW, 8.03 pW | -0.164% | 2.17 ps, 4.97 ps |
+| ICGx2_ASAP7_75t_R__all_neck7 | 20261220-105547-1dcb71 | +0.254% | 34.4 pW, 17.6 pW | -0.317% | 0.962 ps, 2.51 ps |
+| SDFHx1_ASAP7_75t_R__all_neck7 | 20261220-112942-721cae | +0.595% | 23.5 pW, 12.9 pW | -0.177% | 2.41 ps, 5.81 ps |
 
 ## Undistorted leakage against the kit
 
-| cell | measured in run | states | median error | range |
-|---|---|---|---|---|
-| DFFASRHQNx1_ASAP7_75t_R | 20261220-050206-0849ae | 20 | 27.1% | -30.8% to -22.3% |
-| DFFHQNx1_ASAP7_75t_R | 20261220-050849-335e1b | 8 | 27.5% | -31.4% to -24.0% |
-| DFFLQNx2_ASAP7_75t_R | 20261220-052244-db4826 | 8 | 27.8% | -31.6% to -23.1% |
-| DHLx1_ASAP7_75t_R | 20261220-053013-e3b22d | 6 | 27.8% | -29.1% to -24.6% |
-| ICGx2_ASAP7_75t_R | 20261220-053416-453039 | 12 | 26.4% | -29.0% to -25.7% |
-| SDFHx1_ASAP7_75t_R | 20261220-063123-6e6536 | 32 | 27.3% | -31.9% to -23.8% |
+Each cell's median error over its drawn states is held to 25%. A cell over it keeps its timing, and its leakage groups are left out of the library, in the drawn cell and every variant.
 
-Median of the absolute errors over all 86 states: 27.2% (limit 25%).
+| cell | measured in run | states | median error | range | leakage groups |
+|---|---|---|---|---|---|
+| DFFASRHQNx1_ASAP7_75t_R | 20261220-110443-111aaa | 20 | 27.1% | -30.8% to -22.3% | left out |
+| DFFHQNx1_ASAP7_75t_R | 20261220-104220-064974 | 8 | 27.5% | -31.4% to -24.0% | left out |
+| DFFLQNx2_ASAP7_75t_R | 20261220-104959-ab78de | 8 | 27.8% | -31.6% to -23.1% | left out |
+| DHLx1_ASAP7_75t_R | 20261220-105324-96d34c | 6 | 27.8% | -29.1% to -24.6% | left out |
+| ICGx2_ASAP7_75t_R | 20261220-105547-1dcb71 | 12 | 26.4% | -29.0% to -25.7% | left out |
+| SDFHx1_ASAP7_75t_R | 20261220-112942-721cae | 32 | 27.3% | -31.9% to -23.8% | left out |
 
-The kit's INVx1 in the same op, in the run of this summary (20261220-065949-4f70e9):
+The kit's INVx1 in the same op, in the run of this summary (20261220-121124-889ce4):
 
 | state | ours (pW) | kit (pW) | error |
 |---|---|---|---|
 | (!A * Y) | 35.4 | 53.3 | -33.6% |
 | (A * !Y) | 37.6 | 49.0 | -23.2% |
 
+## Second leakage simulation
+
+The lowest and the highest state of every cell of the library and of each variant's sliced netlist, held by a 100 us transient and read at its end (run 20261220-121043-d83800): 44 of 44 states within 2% or 0.5 pW, worst +0.281% (DFFLQNx2_ASAP7_75t_R__all_neck7 (sliced), (!CLK * !D * QN)).
+
 ## Timed path (two DFFHQNx1 and the kit's INVx1)
 
-Simulated and timed in the run of this summary (20261220-065949-4f70e9), launch flop DFFHQNx1_ASAP7_75t_R__bulge_end.
+Simulated and timed in the run of this summary (20261220-121124-889ce4), launch flop DFFHQNx1_ASAP7_75t_R__bulge_end.
 
 | edge at capture D | OpenSTA (ps) | ngspice (ps) | error |
 |---|---|---|---|

@@ -1,0 +1,71 @@
+# DFFASRHQNx1_ASAP7_75t_R__all_neck7 at TT
+
+Run 20261220-121034-26feba: `utmost-fin cell DFFASRHQNx1_ASAP7_75t_R --distort all=neck:7 --jobs 8 --out build-release`
+
+- M0 = neck7_M0: Le 18.978 nm, NFINe 1.9962, Lon 19.115 nm, Loff 18.997 nm
+- M1 = neck7_M1: Le 18.765 nm, NFINe 1.9966, Lon 18.887 nm, Loff 18.781 nm
+- M2 = neck7_M2: Le 18.735 nm, NFINe 2.9951, Lon 18.853 nm, Loff 18.750 nm
+- M3 = neck7_M3: Le 19.365 nm, NFINe 2.9981, Lon 19.413 nm, Loff 19.372 nm
+- M4 = neck7_M4: Le 19.226 nm, NFINe 0.9990, Lon 19.300 nm, Loff 19.237 nm
+- M5 = neck7_M5: Le 18.740 nm, NFINe 0.9972, Lon 18.940 nm, Loff 18.766 nm
+- M6 = neck7_M6: Le 18.725 nm, NFINe 0.9983, Lon 18.849 nm, Loff 18.742 nm
+- M7 = neck7_M7: Le 18.976 nm, NFINe 1.9958, Lon 19.128 nm, Loff 18.997 nm
+- M8 = neck7_M8: Le 18.481 nm, NFINe 1.9956, Lon 18.639 nm, Loff 18.501 nm
+- M9 = neck7_M9: Le 19.089 nm, NFINe 0.9987, Lon 19.184 nm, Loff 19.102 nm
+- M10 = neck7_M10: Le 19.350 nm, NFINe 1.9981, Lon 19.421 nm, Loff 19.361 nm
+- M11 = neck7_M11: Le 18.941 nm, NFINe 1.9980, Lon 19.013 nm, Loff 18.951 nm
+- M12 = neck7_M12: Le 18.798 nm, NFINe 1.9964, Lon 18.930 nm, Loff 18.816 nm
+- M13 = neck7_M13: Le 18.697 nm, NFINe 1.9971, Lon 18.804 nm, Loff 18.711 nm
+- M14 = neck7_M14: Le 18.713 nm, NFINe 1.9962, Lon 18.851 nm, Loff 18.731 nm
+- M15 = neck7_M15: Le 18.886 nm, NFINe 2.9946, Lon 19.017 nm, Loff 18.904 nm
+- M16 = neck7_M16: Le 19.231 nm, NFINe 1.9974, Lon 19.281 nm, Loff 19.242 nm
+- M17 = neck7_M17: Le 19.195 nm, NFINe 1.9974, Lon 19.245 nm, Loff 19.206 nm
+- M18 = neck7_M18: Le 18.845 nm, NFINe 2.9933, Lon 18.928 nm, Loff 18.862 nm
+- M19 = neck7_M19: Le 19.058 nm, NFINe 2.9938, Lon 19.136 nm, Loff 19.074 nm
+- M20 = neck7_M20: Le 19.229 nm, NFINe 1.9979, Lon 19.268 nm, Loff 19.237 nm
+- M21 = neck7_M21: Le 19.407 nm, NFINe 1.9986, Lon 19.434 nm, Loff 19.413 nm
+- M22 = neck7_M22: Le 19.424 nm, NFINe 1.9984, Lon 19.454 nm, Loff 19.431 nm
+- M23 = neck7_M23: Le 18.722 nm, NFINe 0.9965, Lon 18.852 nm, Loff 18.748 nm
+- M24 = neck7_M24: Le 19.297 nm, NFINe 0.9989, Lon 19.338 nm, Loff 19.306 nm
+- M25 = neck7_M25: Le 18.433 nm, NFINe 1.9937, Lon 18.550 nm, Loff 18.456 nm
+- M26 = neck7_M26: Le 19.086 nm, NFINe 1.9940, Lon 19.199 nm, Loff 19.109 nm
+- M27 = neck7_M27: Le 19.235 nm, NFINe 0.9983, Lon 19.297 nm, Loff 19.248 nm
+- M28 = neck7_M28: Le 19.176 nm, NFINe 0.9990, Lon 19.214 nm, Loff 19.184 nm
+- M29 = neck7_M29: Le 18.921 nm, NFINe 0.9981, Lon 18.993 nm, Loff 18.936 nm
+- M30 = neck7_M30: Le 19.433 nm, NFINe 0.9987, Lon 19.481 nm, Loff 19.443 nm
+- M31 = neck7_M31: Le 19.277 nm, NFINe 0.9986, Lon 19.332 nm, Loff 19.288 nm
+- M32 = neck7_M32: Le 18.549 nm, NFINe 2.9926, Lon 18.640 nm, Loff 18.567 nm
+
+| gate | worst error | at | largest shift (sliced against drawn) | tolerance there | result |
+|---|---|---|---|---|---|
+| leakage | +0.44% (193.9 against 193 pW) | (CLK * !D * !RESETN * SETN * QN) | 29.1 pW at (!CLK * D * RESETN * SETN * QN) | 13.6 pW | pass |
+| arcs | -0.27% (18.02 against 18.07 ps) | RESETN>QN:preset rise_slew_ps at 80 ps, 0.72 fF | 3.45 ps at RESETN>QN:preset rise_delay_ps at 80 ps, 11.52 fF | 6.37 ps | pass |
+| egl_on against sliced | leakage -0.94%, arcs -0.03% | | | | not gated |
+| egl_off against sliced | leakage +0.45%, arcs -0.37% | | | | not gated |
+
+## Leakage (pW)
+
+| state | drawn | equivalent | sliced | egl_on | egl_off | kit | drawn against kit |
+|---|---|---|---|---|---|---|---|
+| (!CLK * !D * !RESETN * !SETN * !QN) | 203.63 | 227.44 | 227.31 | 225.50 | 227.59 | 286.17 | -28.8% |
+| (!CLK * !D * !RESETN * SETN * QN) | 215.27 | 239.04 | 238.72 | 237.14 | 239.18 | 295.47 | -27.1% |
+| (!CLK * !D * RESETN * !SETN * !QN) | 204.48 | 226.86 | 226.81 | 225.02 | 226.84 | 280.19 | -27.0% |
+| (!CLK * !D * RESETN * SETN * !QN) | 239.64 | 267.58 | 267.52 | 265.59 | 267.72 | 329.07 | -27.2% |
+| (!CLK * !D * RESETN * SETN * QN) | 225.01 | 251.11 | 251.19 | 248.87 | 251.24 | 316.01 | -28.8% |
+| (!CLK * D * !RESETN * !SETN * !QN) | 218.46 | 244.33 | 244.01 | 242.44 | 244.32 | 291.48 | -25.1% |
+| (!CLK * D * !RESETN * SETN * QN) | 247.61 | 276.22 | 275.93 | 273.88 | 276.27 | 338.43 | -26.8% |
+| (!CLK * D * RESETN * !SETN * !QN) | 201.31 | 223.37 | 222.97 | 221.96 | 223.64 | 259.20 | -22.3% |
+| (!CLK * D * RESETN * SETN * !QN) | 218.48 | 245.05 | 245.08 | 243.13 | 245.08 | 294.78 | -25.9% |
+| (!CLK * D * RESETN * SETN * QN) | 243.27 | 272.40 | 272.41 | 269.85 | 272.42 | 340.00 | -28.4% |
+| (CLK * !D * !RESETN * !SETN * !QN) | 178.82 | 199.14 | 198.42 | 197.56 | 199.11 | 246.52 | -27.5% |
+| (CLK * !D * !RESETN * SETN * QN) | 177.50 | 193.88 | 193.03 | 192.42 | 193.83 | 239.99 | -26.0% |
+| (CLK * !D * RESETN * !SETN * !QN) | 227.04 | 251.01 | 250.67 | 249.63 | 251.04 | 292.46 | -22.4% |
+| (CLK * !D * RESETN * SETN * !QN) | 237.65 | 264.74 | 264.61 | 262.81 | 264.72 | 315.20 | -24.6% |
+| (CLK * !D * RESETN * SETN * QN) | 190.41 | 209.89 | 209.41 | 208.13 | 209.92 | 266.95 | -28.7% |
+| (CLK * D * !RESETN * !SETN * !QN) | 192.10 | 213.65 | 213.44 | 211.86 | 213.63 | 274.03 | -29.9% |
+| (CLK * D * !RESETN * SETN * QN) | 190.82 | 208.31 | 207.45 | 206.81 | 208.38 | 267.51 | -28.7% |
+| (CLK * D * RESETN * !SETN * !QN) | 200.61 | 221.30 | 220.62 | 220.00 | 221.38 | 260.22 | -22.9% |
+| (CLK * D * RESETN * SETN * !QN) | 211.28 | 234.97 | 234.82 | 233.41 | 234.94 | 282.96 | -25.3% |
+| (CLK * D * RESETN * SETN * QN) | 203.72 | 224.37 | 224.37 | 222.47 | 224.38 | 294.46 | -30.8% |
+
+Drawn against the kit's asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib: median 27.1% over 20 states (limit 25%). The leakage groups of DFFASRHQNx1_ASAP7_75t_R and its variants are left out of the library.

@@ -1,0 +1,40 @@
+# DHLx1_ASAP7_75t_R__all_neck7 at TT
+
+Run 20261220-121027-597e1d: `utmost-fin cell DHLx1_ASAP7_75t_R --distort all=neck:7 --jobs 8 --out build-release`
+
+- M0 = neck7_M0: Le 18.978 nm, NFINe 1.9962, Lon 19.115 nm, Loff 18.997 nm
+- M1 = neck7_M1: Le 18.765 nm, NFINe 1.9966, Lon 18.887 nm, Loff 18.781 nm
+- M2 = neck7_M2: Le 18.735 nm, NFINe 2.9951, Lon 18.853 nm, Loff 18.750 nm
+- M3 = neck7_M3: Le 19.365 nm, NFINe 2.9981, Lon 19.413 nm, Loff 19.372 nm
+- M4 = neck7_M4: Le 19.226 nm, NFINe 0.9990, Lon 19.300 nm, Loff 19.237 nm
+- M5 = neck7_M5: Le 18.740 nm, NFINe 0.9972, Lon 18.940 nm, Loff 18.766 nm
+- M6 = neck7_M6: Le 18.725 nm, NFINe 0.9983, Lon 18.849 nm, Loff 18.742 nm
+- M7 = neck7_M7: Le 18.989 nm, NFINe 2.9939, Lon 19.137 nm, Loff 19.010 nm
+- M8 = neck7_M8: Le 18.500 nm, NFINe 1.9933, Lon 18.625 nm, Loff 18.525 nm
+- M9 = neck7_M9: Le 19.087 nm, NFINe 1.9963, Lon 19.156 nm, Loff 19.101 nm
+- M10 = neck7_M10: Le 19.351 nm, NFINe 2.9960, Lon 19.402 nm, Loff 19.362 nm
+- M11 = neck7_M11: Le 18.945 nm, NFINe 2.9948, Lon 19.009 nm, Loff 18.958 nm
+- M12 = neck7_M12: Le 18.804 nm, NFINe 0.9967, Lon 18.926 nm, Loff 18.829 nm
+- M13 = neck7_M13: Le 18.634 nm, NFINe 0.9978, Lon 18.716 nm, Loff 18.651 nm
+- M14 = neck7_M14: Le 18.782 nm, NFINe 0.9971, Lon 18.889 nm, Loff 18.803 nm
+- M15 = neck7_M15: Le 18.903 nm, NFINe 2.9918, Lon 19.005 nm, Loff 18.924 nm
+
+| gate | worst error | at | largest shift (sliced against drawn) | tolerance there | result |
+|---|---|---|---|---|---|
+| leakage | +0.08% (148.6 against 148.5 pW) | (!CLK * !D * !Q) | 19.5 pW at (CLK * !D * !Q) | 8.03 pW | pass |
+| arcs | -0.16% (21.75 against 21.78 ps) | D>Q:combinational rise_delay_ps at 5 ps, 0.72 fF | 2.17 ps at CLK>Q:rising_edge rise_delay_ps at 80 ps, 11.52 fF | 4.97 ps | pass |
+| egl_on against sliced | leakage -0.99%, arcs -0.03% | | | | not gated |
+| egl_off against sliced | leakage +0.08%, arcs -0.26% | | | | not gated |
+
+## Leakage (pW)
+
+| state | drawn | equivalent | sliced | egl_on | egl_off | kit | drawn against kit |
+|---|---|---|---|---|---|---|---|
+| (!CLK * !D * !Q) | 133.86 | 148.63 | 148.51 | 147.24 | 148.57 | 177.48 | -24.6% |
+| (!CLK * !D * Q) | 147.67 | 164.84 | 164.85 | 163.33 | 164.85 | 203.34 | -27.4% |
+| (!CLK * D * !Q) | 147.27 | 163.06 | 163.06 | 161.60 | 163.06 | 204.99 | -28.2% |
+| (!CLK * D * Q) | 121.38 | 134.18 | 134.20 | 132.91 | 134.19 | 171.10 | -29.1% |
+| (CLK * !D * !Q) | 141.04 | 160.62 | 160.51 | 159.05 | 160.65 | 193.38 | -27.1% |
+| (CLK * D * Q) | 137.65 | 153.57 | 153.58 | 152.06 | 153.59 | 193.08 | -28.7% |
+
+Drawn against the kit's asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib: median 27.8% over 6 states (limit 25%). The leakage groups of DHLx1_ASAP7_75t_R and its variants are left out of the library.

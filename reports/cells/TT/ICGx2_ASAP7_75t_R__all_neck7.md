@@ -1,0 +1,58 @@
+# ICGx2_ASAP7_75t_R__all_neck7 at TT
+
+Run 20261220-121030-8327e8: `utmost-fin cell ICGx2_ASAP7_75t_R --distort all=neck:7 --jobs 8 --out build-release`
+
+- M0 = neck7_M0: Le 18.978 nm, NFINe 1.9962, Lon 19.115 nm, Loff 18.997 nm
+- M1 = neck7_M1: Le 18.765 nm, NFINe 1.9966, Lon 18.887 nm, Loff 18.781 nm
+- M2 = neck7_M2: Le 18.735 nm, NFINe 2.9951, Lon 18.853 nm, Loff 18.750 nm
+- M3 = neck7_M3: Le 19.365 nm, NFINe 2.9981, Lon 19.413 nm, Loff 19.372 nm
+- M4 = neck7_M4: Le 19.226 nm, NFINe 0.9990, Lon 19.300 nm, Loff 19.237 nm
+- M5 = neck7_M5: Le 18.740 nm, NFINe 0.9972, Lon 18.940 nm, Loff 18.766 nm
+- M6 = neck7_M6: Le 18.725 nm, NFINe 0.9983, Lon 18.849 nm, Loff 18.742 nm
+- M7 = neck7_M7: Le 18.989 nm, NFINe 2.9939, Lon 19.137 nm, Loff 19.010 nm
+- M8 = neck7_M8: Le 18.544 nm, NFINe 2.9939, Lon 18.690 nm, Loff 18.563 nm
+- M9 = neck7_M9: Le 19.108 nm, NFINe 2.9966, Lon 19.192 nm, Loff 19.120 nm
+- M10 = neck7_M10: Le 19.342 nm, NFINe 2.9973, Lon 19.408 nm, Loff 19.352 nm
+- M11 = neck7_M11: Le 18.934 nm, NFINe 2.9966, Lon 19.017 nm, Loff 18.946 nm
+- M12 = neck7_M12: Le 18.812 nm, NFINe 2.9945, Lon 18.945 nm, Loff 18.830 nm
+- M13 = neck7_M13: Le 18.664 nm, NFINe 2.9954, Lon 18.776 nm, Loff 18.679 nm
+- M14 = neck7_M14: Le 18.730 nm, NFINe 1.9942, Lon 18.839 nm, Loff 18.752 nm
+- M15 = neck7_M15: Le 18.802 nm, NFINe 1.9938, Lon 18.918 nm, Loff 18.826 nm
+- M16 = neck7_M16: Le 19.252 nm, NFINe 2.9963, Lon 19.299 nm, Loff 19.262 nm
+- M17 = neck7_M17: Le 19.241 nm, NFINe 2.9964, Lon 19.287 nm, Loff 19.251 nm
+- M18 = neck7_M18: Le 18.883 nm, NFINe 0.9978, Lon 18.967 nm, Loff 18.900 nm
+- M19 = neck7_M19: Le 19.027 nm, NFINe 0.9977, Lon 19.114 nm, Loff 19.045 nm
+- M20 = neck7_M20: Le 19.152 nm, NFINe 0.9987, Lon 19.201 nm, Loff 19.162 nm
+- M21 = neck7_M21: Le 19.394 nm, NFINe 2.9979, Lon 19.420 nm, Loff 19.399 nm
+- M22 = neck7_M22: Le 19.424 nm, NFINe 1.9984, Lon 19.454 nm, Loff 19.431 nm
+- M23 = neck7_M23: Le 18.801 nm, NFINe 1.9937, Lon 18.919 nm, Loff 18.825 nm
+- M24 = neck7_M24: Le 19.322 nm, NFINe 1.9982, Lon 19.356 nm, Loff 19.329 nm
+- M25 = neck7_M25: Le 18.433 nm, NFINe 1.9937, Lon 18.550 nm, Loff 18.456 nm
+- M26 = neck7_M26: Le 19.057 nm, NFINe 2.9905, Lon 19.177 nm, Loff 19.082 nm
+- M27 = neck7_M27: Le 19.309 nm, NFINe 2.9960, Lon 19.360 nm, Loff 19.320 nm
+
+| gate | worst error | at | largest shift (sliced against drawn) | tolerance there | result |
+|---|---|---|---|---|---|
+| leakage | +0.25% (293.6 against 292.8 pW) | (CLK * ENA * SE * GCLK) | 34.4 pW at (CLK * !ENA * !SE * GCLK) | 17.6 pW | pass |
+| arcs | -0.32% (6.076 against 6.095 ps) | CLK>GCLK:combinational fall_slew_ps at 10 ps, 0.72 fF | 0.962 ps at CLK>GCLK:combinational fall_delay_ps at 80 ps, 11.52 fF | 2.51 ps | pass |
+| egl_on against sliced | leakage -1.00%, arcs -0.04% | | | | not gated |
+| egl_off against sliced | leakage +0.29%, arcs -0.52% | | | | not gated |
+
+## Leakage (pW)
+
+| state | drawn | equivalent | sliced | egl_on | egl_off | kit | drawn against kit |
+|---|---|---|---|---|---|---|---|
+| (!CLK * !ENA * !SE * !GCLK) | 258.55 | 281.32 | 281.78 | 278.96 | 281.41 | 348.16 | -25.7% |
+| (!CLK * !ENA * SE * !GCLK) | 263.54 | 288.75 | 288.54 | 286.28 | 288.76 | 368.31 | -28.4% |
+| (!CLK * ENA * !SE * !GCLK) | 264.80 | 290.53 | 290.44 | 288.06 | 290.45 | 369.86 | -28.4% |
+| (!CLK * ENA * SE * !GCLK) | 247.24 | 269.57 | 269.43 | 267.34 | 269.49 | 348.37 | -29.0% |
+| (CLK * !ENA * !SE * !GCLK) | 265.28 | 292.45 | 292.49 | 290.03 | 292.46 | 368.34 | -28.0% |
+| (CLK * !ENA * !SE * GCLK) | 318.45 | 352.79 | 352.81 | 349.93 | 352.80 | 447.23 | -28.8% |
+| (CLK * !ENA * SE * !GCLK) | 267.40 | 296.10 | 296.15 | 293.79 | 296.13 | 360.83 | -25.9% |
+| (CLK * !ENA * SE * GCLK) | 280.99 | 312.85 | 312.25 | 310.28 | 312.77 | 379.97 | -26.0% |
+| (CLK * ENA * !SE * !GCLK) | 268.61 | 297.89 | 297.97 | 295.56 | 297.90 | 362.39 | -25.9% |
+| (CLK * ENA * !SE * GCLK) | 282.17 | 314.48 | 314.48 | 311.95 | 314.70 | 381.52 | -26.0% |
+| (CLK * ENA * SE * !GCLK) | 251.08 | 276.93 | 277.04 | 274.88 | 276.95 | 340.89 | -26.3% |
+| (CLK * ENA * SE * GCLK) | 264.70 | 293.58 | 292.84 | 291.40 | 293.68 | 360.03 | -26.5% |
+
+Drawn against the kit's asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib: median 26.4% over 12 states (limit 25%). The leakage groups of ICGx2_ASAP7_75t_R and its variants are left out of the library.
