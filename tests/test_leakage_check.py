@@ -145,3 +145,50 @@ def test_second_leakage_simulation_of_the_built_library():
     misses = [row for row in record["rows"] if not row["ok"]]
     assert not misses, misses
     print(f"worst {record['worst']['error_pct']:+.3f}% ({record['worst']['netlist']}, {record['worst']['when']})")
+
+
+# judging the end of the hold
+
+@pytest.mark.parametrize("drift,ok", [(0.24, True), (-0.24, True), (0.26, False), (-0.26, False)])
+def test_settled_just_inside_and_past(drift, ok):
+    if ok:
+        check.settled("x", drift)
+    else:
+        with pytest.raises(LeakageCheckError, match="has not settled"):
+            check.settled("x", drift)
+
+
+@pytest.mark.parametrize("high,low,ok", [(0.64, 0.06, True), (0.62, 0.06, False), (0.64, 0.08, False)])
+def test_held_outputs_within_10_percent(high, low, ok):
+    levels = {"Q": high, "QN": low}
+    if ok:
+        check.held_outputs("x", {"Q": 1, "QN": 0}, levels, 0.7)
+    else:
+        with pytest.raises(LeakageCheckError, match="is not held"):
+            check.held_outputs("x", {"Q": 1, "QN": 0}, levels, 0.7)
+
+
+@pytest.mark.parametrize("errors,worst", [((0.1, -0.3, 0.2), 1), ((-0.3, 0.2, 0.1), 0), ((0.2, 0.1, -0.3), 2),
+                                          ((0.1, None, -0.3), 1)])
+def test_worst_row_in_every_order(errors, worst):
+    rows = [{"error_pct": error} for error in errors]
+    assert check.worst_row(rows) is rows[worst]
+
+
+def test_worst_row_of_nothing_fails():
+    with pytest.raises(LeakageCheckError):
+        check.worst_row([])
+
+
+def test_library_without_cells_fails(tmp_path):
+    path = tmp_path / "x.lib"
+    path.write_text("library (x) {\n}\n")
+    with pytest.raises(LeakageCheckError, match="no cell groups"):
+        check.library_cells(path)
+    with pytest.raises(LeakageCheckError, match="no such library"):
+        check.library_cells(tmp_path / "none.lib")
+
+
+def test_variant_without_its_sliced_netlist_fails(tmp_path):
+    with pytest.raises(LeakageCheckError, match="no sliced netlist of DHLx1_ASAP7_75t_R__x"):
+        check._netlist(str(tmp_path), "TT", "DHLx1_ASAP7_75t_R__x", "sliced", "rvt")

@@ -113,16 +113,27 @@ def held_leakage(netlist, when, corner="TT"):
 
     engine.load(hold_deck(netlist, state, nodes, corner))
     engine.command(f"tran {HOLD_FIRST_STEP_S:.6g} {HOLD_S:.6g} 0 {HOLD_MAX_STEP_S:.6g} uic")
-    for pin, expected in state.outputs.items():
-        level = engine.vector(pin.lower())[-1] + vdd
-        if abs(level - expected * vdd) > 0.1 * vdd:
-            raise LeakageCheckError(f"{netlist.name}: state {when} is not held: {pin} ends at "
-                                    f"{level:.3f} V, not {expected * vdd:.1f} V")
+    where = f"{netlist.name}: state {when}"
+    held_outputs(where, state.outputs, {pin: engine.vector(pin.lower())[-1] + vdd for pin in state.outputs},
+                 vdd)
     current, drift = tail_mean(engine.vector("time"), -np.asarray(engine.vector("vvdd#branch")), HOLD_S)
-    if abs(drift) > SETTLED_PCT:
-        raise LeakageCheckError(f"{netlist.name}: state {when} has not settled: its current moved "
-                                f"{drift:+.3f}% over the last tenth of the {HOLD_S:g} s hold")
+    settled(where, drift)
     return vdd * current * 1e12
+
+
+def held_outputs(where, expected, levels, vdd):
+    """Raise unless each output ends within 10% of the supply of its rail."""
+    for pin, bit in expected.items():
+        if abs(levels[pin] - bit * vdd) > 0.1 * vdd:
+            raise LeakageCheckError(f"{where} is not held: {pin} ends at {levels[pin]:.3f} V, "
+                                    f"not {bit * vdd:.1f} V")
+
+
+def settled(where, drift):
+    """Raise when the current still moved by more than SETTLED_PCT over the last tenth."""
+    if abs(drift) > SETTLED_PCT:
+        raise LeakageCheckError(f"{where} has not settled: its current moved {drift:+.3f}% over the "
+                                f"last tenth of the {HOLD_S:g} s hold")
 
 
 def within(value, reference, pct=LIMIT_PCT, pw=LIMIT_PW):
@@ -201,6 +212,13 @@ def _netlist(out, corner, name, kind, flavour):
     return measure.Netlist(cell, name, path.read_text())
 
 
+def worst_row(rows):
+    """The row with the largest error; one without a result counts as the worst."""
+    if not rows:
+        raise LeakageCheckError("no rows to pick the worst of")
+    return max(rows, key=lambda row: float("inf") if row["error_pct"] is None else abs(row["error_pct"]))
+
+
 def check_library(library, corner="TT", flavour="rvt", out="build", jobs_count=None,
                   reports="reports/cells", run_id=None, command=None):
     """Every cell of a library, and the sliced netlist of each distorted one, against our figures.
@@ -223,8 +241,7 @@ def check_library(library, corner="TT", flavour="rvt", out="build", jobs_count=N
              "ok": ok, "figures_from": sources[key]}
             for key, table in results.items() for when, theirs, held, error, ok in table]
     misses = [row for row in rows if not row["ok"]]
-    worst = max(rows, key=lambda row: abs(row["error_pct"]) if row["error_pct"] is not None
-                else float("inf"))
+    worst = worst_row(rows)
     folder = Path(out) / "leakcheck" / corner
     folder.mkdir(parents=True, exist_ok=True)
     stem = Path(library).stem
