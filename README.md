@@ -63,13 +63,14 @@ we send; within a circuit, points are changed with `alter`. Results come back in
 order. `bench/engine_speed.py` prints the engine's speed (it gates nothing).
 
 `make test` builds the CI sample afresh (`scripts/sample.sh`: both tables, `MN7=bulge_end`,
-`MN11=short_three_fin`, the whole-cell case `all=neck:7` and drawn DFFLQNx2, then the short
-reports), runs pytest, runs `signoff run signoff/utmost-fin.toml`, prints `signoff/pending` and
-fails when an accuracy gate stands there. Each stage prints its wall time. On 2 cores, from a
-fresh clone with an empty HOME, `.ci/run` took 2718 s: set-up 60 s, sample 1606 s, pytest 103 s,
-signoff 949 s, of which 624 s went to the ten planted faults (its CI log, started at 07:00 UTC on
-2026-12-20, while another CI ran on the other six cores). That is 18 s over the architecture's
-45 minutes, and `signoff/pending` says so.
+`MN11=short_three_fin`, the whole-cell case `all=neck:7` and drawn DFFLQNx2, the second leakage
+simulation of the built library, then the short reports), runs pytest, runs `signoff run
+signoff/utmost-fin.toml`, prints `signoff/pending` and fails when an accuracy gate stands there or
+when its `leakage_groups` rows differ from the cells the build left out. Each stage prints its
+wall time. On 2 cores, from a fresh clone with an empty HOME, `.ci/run` took 3144 s: set-up 62 s,
+sample 1949 s, pytest 126 s, signoff 1007 s, of which 694 s went to the eleven planted faults (its
+CI log, started at 12:48 UTC on 2026-12-20; `make run` ran on the other six cores for its first
+12 minutes). That is 444 s over the architecture's 45 minutes, and `signoff/pending` says so.
 
 ## Cell replacement
 
