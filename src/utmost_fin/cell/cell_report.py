@@ -10,6 +10,7 @@ import json
 from pathlib import Path
 
 from .. import kit
+from ..device.tables import write_json
 from ..report import kit_compare
 
 REPORTS = Path("reports") / "cells"
@@ -67,9 +68,7 @@ def markdown(summary):
 def write(summary, path):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_suffix(".tmp")
-    temporary.write_text(json.dumps(summary, indent=1, sort_keys=True) + "\n")
-    temporary.replace(path)
+    write_json(path, summary)
     return path
 
 

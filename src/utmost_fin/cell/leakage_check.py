@@ -8,12 +8,18 @@ holds the inputs for HOLD_S, and the current is the mean over its last tenth. No
 no .nodeset is used. Both read I(VDD) with VDD at 0 V and VSS at -Vdd.
 """
 
+from pathlib import Path
+
 import numpy as np
 
 from .. import jobs, kit
+from ..device.tables import write_json
 from ..spice.deck import render
+from . import characterise as cells
 from . import measure
 from . import states as cell_states
+from .cell_report import Figures
+from .liberty import CELL_GROUP, kit_cell
 
 WRITE_STEP_S = 500e-12
 WRITE_EDGE_S = 20e-12
@@ -185,22 +191,17 @@ def check(netlists, figures, corner="TT", out="build", jobs_count=None):
 
 def library_cells(path):
     """Cell names of a written library, in file order."""
-    import re
-    from pathlib import Path
     try:
         text = Path(path).read_text()
     except FileNotFoundError:
         raise LeakageCheckError(f"{path}: no such library") from None
-    names = re.findall(r"^  cell \((\w+)\) \{$", text, re.M)
+    names = CELL_GROUP.findall(text)
     if not names:
         raise LeakageCheckError(f"{path}: no cell groups")
     return names
 
 
 def _netlist(out, corner, name, kind, flavour):
-    from pathlib import Path
-    from . import characterise as cells
-    from .liberty import kit_cell
     cell = kit_cell(name)
     if kind == "drawn":
         _, _, variants = cells.build_variants(cell, [], corner, flavour, out)
@@ -225,10 +226,6 @@ def check_library(library, corner="TT", flavour="rvt", out="build", jobs_count=N
 
     Writes out/leakcheck/<corner>/<library>.json and .md; returns the JSON path and the misses.
     """
-    import json
-    from pathlib import Path
-    from .cell_report import Figures
-
     figures = Figures(out, corner, reports)
     netlists, ours, sources = {}, {}, {}
     for name in library_cells(library):
@@ -249,9 +246,7 @@ def check_library(library, corner="TT", flavour="rvt", out="build", jobs_count=N
               "limit_pct": LIMIT_PCT, "limit_pw": LIMIT_PW, "hold_s": HOLD_S, "rows": rows,
               "worst": worst, "misses": len(misses)}
     path = folder / f"{stem}.json"
-    temporary = path.with_suffix(".tmp")
-    temporary.write_text(json.dumps(record, indent=1) + "\n")
-    temporary.replace(path)
+    write_json(path, record)
     lines = [f"# Second leakage simulation of {Path(library).name}", "",
              f"Run {run_id}: `{command}`. The lowest and the highest state of each netlist, written by "
              f"a transient and held for {HOLD_S * 1e6:g} us, against our figures (limit "

@@ -5,6 +5,7 @@ import re
 from pathlib import Path
 
 from .. import kit
+from ..device.tables import write_json
 from ..report import kit_compare
 from . import cell_report
 from . import states as cell_states
@@ -339,6 +340,7 @@ def collect(corner, out):
 
 
 VERSION_LINE = "Measurement version {}."
+CELL_GROUP = re.compile(r"^  cell \((\w+)\) \{$", re.M)    # a cell group as this writer opens it
 
 
 def carried_cells(path, built):
@@ -357,7 +359,7 @@ def carried_cells(path, built):
         raise LibertyError(f"{path}: not written by measurement version {MEASURE_VERSION}; "
                            "build the release library again (scripts/release.sh)")
     cells = {}
-    for match in re.finditer(r"^  cell \((\w+)\) \{$", text, re.M):
+    for match in CELL_GROUP.finditer(text):
         depth, end = 0, match.start()
         for end in range(match.end() - 1, len(text)):
             if text[end] == "{":
@@ -411,9 +413,7 @@ def write_left_out(path, name, corner, verdicts):
                            for c, v in sorted(verdicts.items()) if not v["keeps"]},
               "kept": {c: {k: v[k] for k in ("median_pct", "states", "run")}
                        for c, v in sorted(verdicts.items()) if v["keeps"]}}
-    temporary = path.with_suffix(".tmp")
-    temporary.write_text(json.dumps(record, indent=1) + "\n")
-    temporary.replace(path)
+    write_json(path, record)
     return path
 
 
