@@ -270,7 +270,8 @@ cell and every variant. The review of that change gave rows DR10 to DR14.
        0 V and VSS at -0.7 V. No op and no ``.nodeset`` is used, so the state
        is set another way than in the characterisation. The bound is 2% or
        0.5 pW; the two extreme states of every released cell are 21% or more
-       apart, so a swap fails, and so does a factor of 2.
+       apart (DHLx1 the closest, run 20261220-105324-96d34c), so a swap
+       fails, and so does a factor of 2.
      - ``tests/test_leakage_check.py``: the bound just inside and just past
        2% and 0.5 pW, the two states swapped, a missing result, a hold that
        stops early; ``::test_characterised_extremes_against_a_held_transient``

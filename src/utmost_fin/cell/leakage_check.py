@@ -28,8 +28,8 @@ HOLD_S = 100e-6
 HOLD_MAX_STEP_S = 1e-6
 HOLD_FIRST_STEP_S = 10e-12
 
-# Nodes between two off devices settle over microseconds: a 1 us hold of DFFHQNx1 still
-# read up to 1.6% from the op, a 100 us hold within 0.06%.
+# Nodes between two off devices settle over microseconds. In a probe of DFFHQNx1's eight
+# states a 1 us hold still read up to 1.6% from the op, a 100 us hold within 0.06%.
 SETTLED_PCT = 0.25
 
 # A state that moves by a factor of 2, or trades places with the other extreme, must

@@ -199,12 +199,13 @@ compares equivalent and sliced leakage, and every cell report holds the drawn, e
 sliced and kit leakage per state (`reports/cells/TT/`, from the release run).
 
 With the groups left out, signoff compares no leakage for these cells: its `arcs` check wrote no
-leakage item and no note for them (298 items, where it had 346 with the groups in; CI log of
-12:11 UTC on 2026-12-20, 8 cores). Our own second simulation takes its place. `utmost-fin leakcheck` simulates the lowest and the highest state of
-every cell of a library and of each variant's sliced netlist: a transient writes the state with
+leakage item and no note for them (298 items in the CI log of 12:11 UTC on 2026-12-20, 8 cores,
+where the CI log of 07:00 UTC had 346 with the groups in). Our own second simulation takes its
+place. `utmost-fin leakcheck` simulates the lowest and the highest state of every cell of a library and of each variant's sliced netlist: a transient writes the state with
 500 ps vectors, a second transient starts from every node of its end and holds the inputs for
 100 us, and the current is the mean over its last tenth, read with VDD at 0 V and VSS at -0.7 V.
 No op and no `.nodeset` is used. It must agree with our figures within 2% or 0.5 pW, and the two
-states of every released cell are 21% or more apart, so a swap fails, as does a factor of 2. On
+states of every released cell are 21% or more apart (DHLx1 the closest, 121.4 and 147.7 pW in
+run 20261220-105324-96d34c), so a swap fails, as does a factor of 2. On
 the release library all 44 states agree, the worst by +0.28%
 (DFFLQNx2_ASAP7_75t_R__all_neck7, sliced, run 20261220-121043-d83800).
