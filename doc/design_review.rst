@@ -270,7 +270,7 @@ cell and every variant. The review of that change gave rows DR10 to DR14.
        0 V and VSS at -0.7 V. No op and no ``.nodeset`` is used, so the state
        is set another way than in the characterisation. The bound is 2% or
        0.5 pW; the two extreme states of every released cell are 21% or more
-       apart (DHLx1 the closest, run 20261220-105324-96d34c), so a swap
+       apart (DHLx1 the closest, run 20261220-171430-0dd73e), so a swap
        fails, and so does a factor of 2.
      - ``tests/test_leakage_check.py``: the bound just inside and just past
        2% and 0.5 pW, the two states swapped, a missing result, a hold that
@@ -278,7 +278,11 @@ cell and every variant. The review of that change gave rows DR10 to DR14.
        (DFFHQNx1, measured afresh) and
        ``::test_second_leakage_simulation_of_the_built_library`` (every cell
        of the CI build, from ``utmost-fin leakcheck``); planted fault
-       ``halved_leakage``. Release run: see ``reports/release.md``.
+       ``halved_leakage``. Release run: see ``reports/release.md``. The gap
+       that signoff saw on the sliced variants is the supply frame:
+       ``reports/leakage_frames.md`` reads the worst states both ways, and
+       in the ground frame our op, the held transient and signoff's own deck
+       agree with our Liberty (run 20261220-170729-305840).
    * - DR12
      - A cell could lose its leakage groups with no pending row, or keep them
        under a stale row, and spot runs compared leakage with a library that
@@ -299,17 +303,29 @@ cell and every variant. The review of that change gave rows DR10 to DR14.
      - CI took 51 minutes on 2 cores against a budget of 45, and the next
        release multiplies the work.
      - high
-     - Belongs to the next issue, which cuts the first release back under
-       45 minutes on 2 cores before it grows. Until then the measured time
-       stands in ``signoff/pending``.
-     - Pending row ``project:ci_time_2_cores``, with the 2-core time of the
-       last fresh-clone CI run and its stage times.
+     - The constraint searches of a table run in one job and each starts
+       from the value before it, on the 1 ps grid of the full bracket, which
+       halves their transients without moving a value where passing is
+       monotonic. The two planted faults that swapped table edges and pulse
+       levels are caught by ``tests/test_written_tables.py`` (the built
+       tables against their records) instead of a second full run of
+       signoff's ``arcs``. A carried variant's spot writes its netlists, so
+       the separate ``--netlists-only`` runs are gone.
+     - A fresh-clone CI run on 2 cores (``taskset -c 0,1``) with its stage
+       times: CI_TIME_PLACEHOLDER.
    * - DR14
      - The constraint-start test asked for agreement within 0.5 ps at the one
        point that was measured to differ by more than 2 ps.
      - medium
-     - Belongs to the next issue. Trials already start from the op of their
-       written state; the repeat test (one point in a fresh engine and after
-       unrelated jobs in the same worker, within 0.5 ps) and the reported
-       old-against-new difference are not built yet.
-     - Pending row ``project:constraint_start_repeat``.
+     - Every trial of every cell starts from the op of its written state,
+       DFFHQNx1 and DFFLQNx2 included. The repeat test runs SETN's removal
+       on DFFASRHQNx1 with all=neck:7 in a new worker and in one that first
+       ran other cells, another written state and a Gear option. The
+       old-against-new difference is a figure of its own: 30 ps after the
+       write against 33 ps from the op, because the node between M22, M21
+       and M20 sits at 0.30 V after the write and reaches the op's 0.70 V
+       only after about 10 us.
+     - ``tests/test_constraint_start.py::test_constraint_point_repeats_in_a_fresh_engine_and_after_other_jobs``
+       (and the committed table at that point within 1% or 0.5 ps);
+       ``reports/constraint_start.md`` (run 20261220-181846-76cafb); signoff
+       ``arcs`` simulates the removal of the released variant.

@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
 # The fixed CI sample: device tables, DFFHQNx1 drawn with three distorted variants and DFFLQNx2
 # drawn, built whole. The other cells of the release library are carried over from its committed
-# file; their sliced netlists are written for signoff and their sample points measured again.
+# file; their sliced netlists are written for signoff, their sample points are measured again,
+# and each carried variant gets the cell gate at those points.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 bin=.venv/bin
@@ -16,14 +17,12 @@ $bin/utmost-fin cell DFFHQNx1_ASAP7_75t_R --distort MN11=short_three_fin.json --
 $bin/utmost-fin cell DFFHQNx1_ASAP7_75t_R --distort all=neck:7 --jobs "$jobs" --carry $release
 $bin/utmost-fin cell DFFLQNx2_ASAP7_75t_R --jobs "$jobs" --carry $release
 
-# carried cells: sliced netlists of the distorted ones, sample points of the drawn ones
-for cell in DFFLQNx2 DHLx1 ICGx2 DFFASRHQNx1 SDFHx1; do
-    $bin/utmost-fin cell ${cell}_ASAP7_75t_R --distort all=neck:7 --netlists-only
-done
+# carried cells: sample points of every one; a variant's spot writes its netlists, the
+# sliced one among them for signoff
 for cell in DHLx1 ICGx2 DFFASRHQNx1 SDFHx1; do
     $bin/utmost-fin spot ${cell}_ASAP7_75t_R --against $release --jobs "$jobs"
 done
-for cell in DHLx1 ICGx2; do
+for cell in DFFLQNx2 DHLx1 ICGx2 DFFASRHQNx1 SDFHx1; do
     $bin/utmost-fin spot ${cell}_ASAP7_75t_R --distort all=neck:7 --against $release --jobs "$jobs"
 done
 

@@ -187,14 +187,14 @@ def test_setup_table_entry_against_trials(outcomes):
     from utmost_fin.cell import constraints
 
     record = json.loads((BUILD / "cells" / "TT" / f"{CELL}__bulge_end.json").read_text())
-    rows = record["results"]["drawn"]["constraints"]
-    entry = next(r for r in rows if r["kind"] == "setup" and r["data"] == "rise"
+    rows = record["results"]["drawn"]["checks"]
+    entry = next(r for r in rows if r["kind"] == "setup" and r["pin"] == "D" and r["edge"] == "rise"
                  and r["data_slew_ps"] == 20.0 and r["clock_slew_ps"] == 20.0)
     _, _, variants = cells.build_variants(CELL, [], out=str(BUILD))
     netlist = variants["drawn"].netlist
-    trial = constraints.Trial("setup", True, 20.0, 20.0)
-    reference = constraints.trial(netlist, trial, constraints.WIDE_PS)
-    at_table = constraints.trial(netlist, trial, entry["value_ps"])
-    early = constraints.trial(netlist, trial, entry["value_ps"] - 1.0)
+    trial = constraints.Check("setup", "D", True, (), 20.0, 20.0)
+    reference = constraints.check_trial(netlist, trial, constraints.WIDE_PS)
+    at_table = constraints.check_trial(netlist, trial, entry["value_ps"])
+    early = constraints.check_trial(netlist, trial, entry["value_ps"] - 1.0)
     assert at_table is not None and at_table <= reference * (1 + constraints.PUSHOUT)
     assert early is None or early > reference * (1 + constraints.PUSHOUT)

@@ -3,9 +3,9 @@ from types import SimpleNamespace
 import pytest
 
 from utmost_fin.cell import constraints
-from utmost_fin.cell.constraints import ConstraintError, Trial, constraint
+from utmost_fin.cell.constraints import ConstraintError, constraint
 
-TRIAL = Trial("setup", True, 20.0, 20.0)
+TRIAL = SimpleNamespace(kind="setup", pin="D")
 CELL = SimpleNamespace(name="nokit_cell")
 
 
@@ -53,6 +53,104 @@ def test_wide_margin_failure_raises():
         constraint(CELL, TRIAL, run=lambda *args: None)
 
 
+# searches started from a guess
+
+def counting(run):
+    tried = []
+
+    def wrapped(netlist, trial, interval, corner):
+        tried.append(interval)
+        return run(netlist, trial, interval, corner)
+    return wrapped, tried
+
+
+@pytest.mark.parametrize("edge", [-100.0, -99.0, -7.0, 12.0, 155.0, 156.0])
+@pytest.mark.parametrize("guess", [-300.0, -100.0, -8.0, 11.0, 12.0, 13.0, 40.0, 156.0, 900.0])
+def test_guess_changes_the_trials_not_the_answer(edge, guess):
+    """On the grid of the full bracket every start gives the full search's answer."""
+    run = fake(edge)
+    if edge == -100.0:
+        with pytest.raises(ConstraintError, match="widen the bracket"):
+            constraint(CELL, TRIAL, run=run)
+        with pytest.raises(ConstraintError, match="widen the bracket"):
+            constraint(CELL, TRIAL, run=run, guess=guess)
+        return
+    full = constraint(CELL, TRIAL, run=run)
+    wrapped, tried = counting(run)
+    assert constraint(CELL, TRIAL, run=wrapped, guess=guess) == full == edge
+    assert all(float(t).is_integer() for t in tried[1:])
+    assert all(constraints.BRACKET_PS[0] <= t <= constraints.BRACKET_PS[1] for t in tried[1:])
+
+
+def test_a_close_guess_takes_fewer_trials():
+    full, full_tried = counting(fake(12.0))
+    near, near_tried = counting(fake(12.0))
+    assert constraint(CELL, TRIAL, run=full) == constraint(CELL, TRIAL, run=near, guess=12.0) == 12.0
+    assert len(full_tried) == 11 and len(near_tried) == 3
+
+
+def test_guess_past_the_bracket_still_raises():
+    with pytest.raises(ConstraintError, match="fails at 156"):
+        constraint(CELL, TRIAL, run=fake(170.0), guess=150.0)
+    with pytest.raises(ConstraintError, match="widen the bracket"):
+        constraint(CELL, TRIAL, run=fake(-120.0), guess=-90.0)
+
+
+def test_series_starts_each_search_from_the_last_value():
+    seen = []
+
+    def value(netlist, point, corner, guess=None):
+        seen.append(guess)
+        return point * 10.0
+    assert constraints.series(value, CELL, [1, 3, 2]) == [10.0, 30.0, 20.0]
+    assert seen == [None, 10.0, 30.0]
+
+
+def test_series_takes_a_given_guess_before_the_last_value():
+    seen = []
+
+    def value(netlist, point, corner, guess=None):
+        seen.append(guess)
+        return point * 10.0
+    assert constraints.series(value, CELL, [1, 3, 2], guesses=[None, 25.0, None]) == [10.0, 30.0, 20.0]
+    assert seen == [None, 25.0, 30.0]
+    with pytest.raises(ValueError):
+        constraints.series(value, CELL, [1, 3, 2], guesses=[None, 25.0])
+
+
+def test_drawn_values_key_every_point_of_a_record():
+    from conftest import fake_measured
+    from utmost_fin.cell.characterise import CONSTRAINT_SLEWS_PS, constraint_series, drawn_values
+    cell = "SDFHx1_ASAP7_75t_R"
+    measured = fake_measured(cell, CONSTRAINT_SLEWS_PS, (0.72,), check_value=12.0)
+    measured["pin_pulses"] = [{"pin": p.pin, "high": p.high, "side": dict(p.side), "slew_ps": p.slew_ps,
+                               "value_ps": 7.0} for p in constraints.pin_pulses(cell, CONSTRAINT_SLEWS_PS)]
+    values = drawn_values(measured)
+    points = [point for _, group in constraint_series(cell, CONSTRAINT_SLEWS_PS) for point in group]
+    assert set(values) == set(points)
+    assert {values[p] for p in points if isinstance(p, Check)} == {12.0}
+
+
+def test_snake_moves_one_slew_at_a_time():
+    from utmost_fin.cell.characterise import snake
+    pairs = snake((5.0, 20.0, 80.0))
+    assert sorted(pairs) == sorted((d, c) for d in (5.0, 20.0, 80.0) for c in (5.0, 20.0, 80.0))
+    assert all((a[0] == b[0]) != (a[1] == b[1]) for a, b in zip(pairs, pairs[1:]))
+
+
+def test_series_jobs_cover_every_table_point():
+    from utmost_fin.cell.characterise import CONSTRAINT_SLEWS_PS, constraint_series
+    for cell in ("DFFHQNx1_ASAP7_75t_R", "SDFHx1_ASAP7_75t_R", "ICGx2_ASAP7_75t_R"):
+        series = constraint_series(cell, CONSTRAINT_SLEWS_PS)
+        points = [point for _, group in series for point in group]
+        assert len(points) == len(set(points))
+        if cell == "DFFHQNx1_ASAP7_75t_R":
+            assert len(points) == 2 * 2 * 9 + 2 * 2 * 3
+        else:
+            expected = checks(cell, CONSTRAINT_SLEWS_PS) + constraints.pin_pulses(cell, CONSTRAINT_SLEWS_PS)
+            assert set(points) == set(expected) and len(points) == len(expected)
+
+
 def test_pulse_points_trapezoid_and_triangle():
     from utmost_fin.cell.constraints import pulse_points
     wide = pulse_points(0.0, 30.0, 10.0, 0.0, 0.7)
@@ -64,17 +162,6 @@ def test_pulse_points_trapezoid_and_triangle():
     down = t1 + (0.35 - v1) * (t2 - t1) / (v2 - v1)
     assert down - up == pytest.approx(4.0)
     assert v1 < 0.7
-
-
-def test_worst_pulse_takes_the_wider_in_both_orders():
-    from utmost_fin.cell.liberty import LibertyError, worst_pulses
-    rows = [{"active": True, "data": 0, "clock_slew_ps": 5.0, "value_ps": 20.0},
-            {"active": True, "data": 1, "clock_slew_ps": 5.0, "value_ps": 30.0},
-            {"active": False, "data": 1, "clock_slew_ps": 5.0, "value_ps": 11.0},
-            {"active": False, "data": 0, "clock_slew_ps": 5.0, "value_ps": 12.0}]
-    assert worst_pulses({"name": "x", "pulses": rows}, [5.0]) == ([30.0], [12.0])
-    with pytest.raises(LibertyError, match="both stored bits"):
-        worst_pulses({"name": "x", "pulses": rows[1:]}, [5.0])
 
 
 # checks of any cell
@@ -319,9 +406,9 @@ class StepEngine(FakeEngine):
     def command(self, text):
         self.sent.append(text)
 
-    def tran(self, *args):
+    def tran(self, step, stop, start, max_step):
         self.runs += 1
-        self.sent.append("tran")
+        self.sent.append(f"tran {max_step:g}")
         if self.runs <= self.fails:
             raise SpiceError("ngspice command 'tran' failed", self.decks[-1], f"stderr {self.line}")
 
@@ -333,12 +420,19 @@ def test_time_step_too_small_runs_once_more_with_gear(monkeypatch):
     engine = StepEngine(1)
     monkeypatch.setattr(constraints.jobs, "engine", lambda: engine)
     assert constraints._output_after(LATCH, DECK, 1e-10, 1, "TT", initial=0) is not None
-    assert engine.sent == ["load", "tran", "load", constraints.GEAR, "tran"]
+    assert engine.sent == ["load", "tran 2e-12", "load", constraints.GEAR, "tran 2e-12"]
     assert engine.decks == [DECK, DECK]
 
 
-def test_second_time_step_too_small_fails(monkeypatch):
-    monkeypatch.setattr(constraints.jobs, "engine", lambda: StepEngine(2))
+def test_second_time_step_too_small_runs_with_half_the_step(monkeypatch):
+    engine = StepEngine(2)
+    monkeypatch.setattr(constraints.jobs, "engine", lambda: engine)
+    assert constraints._output_after(LATCH, DECK, 1e-10, 1, "TT", initial=0) is not None
+    assert engine.sent == ["load", "tran 2e-12", "load", constraints.GEAR, "tran 2e-12", "load", "tran 1e-12"]
+
+
+def test_third_time_step_too_small_fails(monkeypatch):
+    monkeypatch.setattr(constraints.jobs, "engine", lambda: StepEngine(3))
     with pytest.raises(SpiceError):
         constraints._output_after(LATCH, DECK, 1e-10, 1, "TT", initial=0)
 
@@ -348,4 +442,21 @@ def test_other_failures_get_no_second_run(monkeypatch):
     monkeypatch.setattr(constraints.jobs, "engine", lambda: engine)
     with pytest.raises(SpiceError):
         constraints._output_after(LATCH, DECK, 1e-10, 1, "TT", initial=0)
-    assert engine.sent == ["load", "tran"]
+    assert engine.sent == ["load", "tran 2e-12"]
+
+
+def test_longest_jobs_start_first_and_results_keep_their_order(monkeypatch):
+    from utmost_fin.cell import characterise
+    started = []
+
+    def run(function, arguments, jobs=None, out=None):
+        started.extend(arguments)
+        return [function(*argument) for argument in arguments]
+    monkeypatch.setattr(characterise.jobs, "run", run)
+    owners = [("drawn", "leakage", "a"), ("drawn", "capacitance", "b"), ("drawn", "series", "c"),
+              ("drawn", "edge", "d"), ("drawn", "series", "e")]
+    work = [(lambda value=index: value, ()) for index in range(len(owners))]
+    assert characterise._longest_first(work, owners, 1, "build") == [0, 1, 2, 3, 4]
+    assert [work.index(job) for job in started] == [2, 4, 3, 0, 1]
+    with pytest.raises(KeyError):
+        characterise._longest_first(work[:1], [("drawn", "unknown", "x")], 1, "build")

@@ -6,6 +6,7 @@ import pytest
 
 from conftest import BUILD, ROOT, pending_keys
 from utmost_fin.cell import spot
+from utmost_fin.cell.leakage_check import library_cells
 from utmost_fin.cell.liberty import carried_cells
 from utmost_fin.cell.states import CELLS, leakage_states
 
@@ -44,17 +45,34 @@ def test_carried_cell_agrees_with_its_sample_points(cell):
     assert not misses, f"{cell}: {len(misses)} of {len(rows)} sample points differ: {misses[:5]}"
 
 
-@pytest.mark.parametrize("cell", ["DHLx1_ASAP7_75t_R", "ICGx2_ASAP7_75t_R"])
+CARRIED_VARIANTS = ["DFFLQNx2_ASAP7_75t_R", "DHLx1_ASAP7_75t_R", "ICGx2_ASAP7_75t_R",
+                    "SDFHx1_ASAP7_75t_R", "DFFASRHQNx1_ASAP7_75t_R"]
+
+
+def test_every_released_variant_is_gated_here():
+    """Each distorted variant of the release is built whole in CI or measured at sample points."""
+    built = {json.loads(p.read_text())["name"] for p in (BUILD / "cells" / "TT").glob("*.json")}
+    carried = {name for name in carried_cells(RELEASE, built_records()) if "__" in name}
+    assert carried == {f"{cell}__all_neck7" for cell in CARRIED_VARIANTS}
+    released = {name for name in library_cells(RELEASE) if "__" in name}
+    assert released <= built | carried, sorted(released - built - carried)
+
+
+@pytest.mark.parametrize("cell", CARRIED_VARIANTS)
 def test_carried_variant_at_its_sample_points(cell):
-    """The equivalent netlist against the committed tables, and the cell gate against the sliced one."""
+    """The equivalent netlist against the committed tables, and the cell gate against the sliced
+    one: every leakage state and every arc at spot's grid points, the largest slew and load among them."""
     name = f"{cell}__all_neck7"
     measured = json.loads((BUILD / "spot" / "TT" / f"{name}.json").read_text())
     assert name in carried_cells(RELEASE, built_records())
+    assert {tuple(point) for point in measured["grid_points"]} == set(spot.GRID_POINTS)
     rows = spot.compare(measured["equivalent"], spot.committed_points(RELEASE, cell, name, REPORTS))
     misses = [row for row in rows if not row[4]]
     assert not misses, f"{name}: {len(misses)} of {len(rows)} sample points differ: {misses[:5]}"
     gate = spot.cell_gate(measured)
     assert {row[0] for row in gate} == {"leakage", "arcs"}
+    states = {state.when for state in leakage_states(cell)}
+    assert {row[1] for row in gate if row[0] == "leakage"} == states
     missed = [row for row in gate if not row[5]]
     assert not missed, f"{name} misses the cell gate at its sample points: {missed[:5]}"
 

@@ -12,7 +12,7 @@ from utmost_fin.cell.spot import SpotError, committed_points, compare
 
 CELL = "DFFASRHQNx1_ASAP7_75t_R"
 SLEWS = (5.0, 20.0, 80.0)
-LOADS = (0.72, 2.88)
+LOADS = (0.72, 2.88, 11.52)
 
 
 def measured(cell=CELL):
@@ -40,7 +40,7 @@ def report(tmp_path, leakage=None):
 def fresh():
     data = measured()
     return {"leakage_pw": dict(data["leakage_pw"]),
-            "arcs": [r for r in data["arcs"] if (r["slew_ps"], r["load_ff"]) == (20.0, 2.88)],
+            "arcs": [r for r in data["arcs"] if (r["slew_ps"], r["load_ff"]) in spot.GRID_POINTS],
             "checks": [{**r, "value_ps": r["value_ps"]} for r in data["checks"]
                        if (r["data_slew_ps"], r["clock_slew_ps"]) == (5.0, 80.0)
                        and r["kind"] in ("setup", "recovery") and r["edge"] == "rise"]}
@@ -49,8 +49,11 @@ def fresh():
 def test_committed_points_read_back(tmp_path):
     points = committed_points(library(tmp_path), CELL, reports=report(tmp_path))
     assert len(points["leakage_pw"]) == 20
-    assert points["arcs"][("RESETN>QN:preset", "rise_delay_ps")] == 40.0 + 3 + 7 + 1
-    assert ("RESETN>QN:preset", "fall_delay_ps") not in points["arcs"]
+    # off the first row and column of the grid at both points, whose corners all differ
+    assert points["arcs"][("RESETN>QN:preset", "rise_delay_ps", 20.0, 2.88)] == 40.0 + 3 + 7 + 1
+    assert points["arcs"][("RESETN>QN:preset", "rise_delay_ps", 80.0, 11.52)] == 40.0 + 6 + 14 + 1
+    assert points["arcs"][("RESETN>QN:preset", "rise_slew_ps", 80.0, 11.52)] == 12.0 + 2 + 10
+    assert ("RESETN>QN:preset", "fall_delay_ps", 20.0, 2.88) not in points["arcs"]
     assert points["checks"][("recovery", "RESETN", "rise")] == 12.0
     rows = compare(fresh(), points)
     assert rows and all(row[4] for row in rows)
@@ -63,7 +66,8 @@ def test_limit_on_each_side(tmp_path, step, passes):
     spot_values = fresh()
     when = min(spot_values["leakage_pw"], key=spot_values["leakage_pw"].get)
     spot_values["leakage_pw"][when] *= 1 + step / 100.0
-    row = next(r for r in spot_values["arcs"] if r["group"] == "CLK>QN:rising_edge")
+    row = next(r for r in spot_values["arcs"]
+               if r["group"] == "CLK>QN:rising_edge" and r["slew_ps"] == 20.0)
     assert row["fall_delay_ps"] == 49.0
     row["fall_delay_ps"] += 0.5 * step
     misses = [r for r in compare(spot_values, points) if not r[4]]
@@ -77,7 +81,7 @@ def test_missing_point_on_either_side_fails(tmp_path):
     spot_values = fresh()
     del spot_values["leakage_pw"][min(spot_values["leakage_pw"])]
     theirs = copy.deepcopy(points)
-    del theirs["arcs"][("SETN>QN:clear", "fall_delay_ps")]
+    del theirs["arcs"][("SETN>QN:clear", "fall_delay_ps", 80.0, 11.52)]
     assert not all(r[4] for r in compare(spot_values, points))
     assert not all(r[4] for r in compare(fresh(), theirs))
 
@@ -155,3 +159,20 @@ def test_cell_gate_at_sample_points():
     equivalent["arcs"] = equivalent["arcs"][1:]
     with pytest.raises(CellError, match="different arc points"):
         cell_gate(spot_values)
+
+
+def test_a_miss_at_the_largest_slew_and_load_alone_fails(tmp_path):
+    points = committed_points(library(tmp_path), CELL, reports=report(tmp_path))
+    spot_values = fresh()
+    row = next(r for r in spot_values["arcs"]
+               if r["group"] == "CLK>QN:rising_edge" and r["slew_ps"] == 80.0)
+    row["rise_slew_ps"] += 0.51
+    misses = [r for r in compare(spot_values, points) if not r[4]]
+    assert [r[1] for r in misses] == ["CLK>QN:rising_edge rise_slew_ps at 80 ps, 11.52 fF"]
+
+
+def test_grid_points_hold_the_largest_slew_and_load():
+    from utmost_fin.cell.characterise import LOADS_FF, SLEWS_PS
+    assert len(spot.GRID_POINTS) >= 2
+    assert (max(SLEWS_PS), max(LOADS_FF)) in spot.GRID_POINTS
+    assert all(slew in SLEWS_PS and load in LOADS_FF for slew, load in spot.GRID_POINTS)

@@ -5,7 +5,8 @@ DFFASRHQNx1's SETN-to-QN rise (SETN released while RESETN holds), so both are he
 here to the committed library with a deck of their own: a PULSE source, the other
 inputs at DC, no written state, and the output read from the waveform.
 
-ICGx2's CLK high pulse, at 5 ps on CLK: at the table value plus 2 ps GCLK must come
+ICGx2's CLK high pulse, drawn and with all=neck:7 (sliced), at 5 ps on CLK and under
+each enabling side that was measured: at the table value plus 2 ps GCLK must come
 within 10% of VDD, and at 70% of it it must not. A table off by a factor of 2, or the
 low pulse's value written as the high one (29 against 12 ps in the release), fails
 one of the two.
@@ -18,15 +19,16 @@ too.
 
 import pytest
 
-from conftest import ROOT
+from conftest import BUILD, ROOT
 from utmost_fin import jobs, kit
-from utmost_fin.cell import characterise, measure, spot, states
+from utmost_fin.cell import characterise, constraints, measure, spot, states
 from utmost_fin.cell.characterise import time_error
 from utmost_fin.spice.deck import render
 
 RELEASE = ROOT / "liberty" / "utmost_fin_SEQ_RVT_TT.lib"
 CELL = "ICGx2_ASAP7_75t_R"
 SLEW_PS = 5.0
+HIGH_SIDES = [side for pin, level, side in constraints.PULSES[CELL] if pin == "CLK" and level == 1]
 
 
 def high_pulse_table(path, cell):
@@ -59,13 +61,14 @@ def pulse(pin, vdd, ramp_ps, flat_ps):
     return f"v{pin.lower()} {pin} 0 pulse(0 {vdd} 100p {ramp_ps}p {ramp_ps}p {flat_ps}p 2n)"
 
 
-def gclk_peak(netlist, width_ps, slew_ps, corner="TT"):
-    """Highest GCLK (V) for a CLK high pulse of 50% width 'width_ps', enabled by ENA."""
+def gclk_peak(netlist, width_ps, slew_ps, side, corner="TT"):
+    """Highest GCLK (V) for a CLK high pulse of 50% width 'width_ps', ENA and SE held at 'side'."""
     vdd = kit.corner(corner).vdd
     ramp = slew_ps / 0.8
     assert width_ps > ramp, "the pulse must be wider than its ramp"
+    held = [f"v{pin.lower()} {pin} 0 {level * vdd}" for pin, level in sorted(side.items())]
     engine = pulse_run(netlist, f"CLK high pulse of {width_ps:g} ps",
-                       [pulse("CLK", vdd, ramp, width_ps - ramp), f"vena ENA 0 {vdd}", "vse SE 0 0"], 0.72)
+                       [pulse("CLK", vdd, ramp, width_ps - ramp), *held], 0.72)
     return max(engine.vector("gclk"))
 
 
@@ -82,14 +85,19 @@ def test_missing_high_pulse_fails(tmp_path):
         high_pulse_table(tmp_path / "garbled.lib", CELL)
 
 
-def test_clock_gate_high_pulse_against_a_pulse_source(tmp_path):
-    width = high_pulse_table(RELEASE, CELL)[SLEW_PS]
-    netlist = characterise.build_variants(CELL, [], out=tmp_path)[2]["drawn"].netlist
+@pytest.mark.parametrize("distortion", ["", "all=neck:7"], ids=["drawn", "all_neck7"])
+def test_clock_gate_high_pulse_against_a_pulse_source(device_tables, distortion):
+    distortions = [characterise.parse_distortion(distortion)] if distortion else []
+    _, name, variants = characterise.build_variants(CELL, distortions, out=str(BUILD))
+    netlist = variants["sliced" if distortions else "drawn"].netlist
+    width = high_pulse_table(RELEASE, name)[SLEW_PS]
     vdd = kit.corner("TT").vdd
-    wide = gclk_peak(netlist, width + 2.0, SLEW_PS)
-    short = gclk_peak(netlist, 0.7 * width, SLEW_PS)
-    assert wide >= 0.9 * vdd, f"at {width + 2.0:g} ps GCLK peaks at {wide:.3f} V"
-    assert short < 0.9 * vdd, f"at {0.7 * width:g} ps GCLK still peaks at {short:.3f} V"
+    assert HIGH_SIDES and all(side["ENA"] or side["SE"] for side in HIGH_SIDES)
+    for side in HIGH_SIDES:
+        wide = gclk_peak(netlist, width + 2.0, SLEW_PS, side)
+        short = gclk_peak(netlist, 0.7 * width, SLEW_PS, side)
+        assert wide >= 0.9 * vdd, f"{name} {side}: at {width + 2.0:g} ps GCLK peaks at {wide:.3f} V"
+        assert short < 0.9 * vdd, f"{name} {side}: at {0.7 * width:g} ps GCLK still peaks at {short:.3f} V"
 
 
 # DFFASRHQNx1: SETN released while RESETN holds, QN rises
@@ -114,11 +122,12 @@ def release_of_setn(netlist, slew_ps, load_ff, clock, data, corner="TT"):
 
 
 def test_setn_release_against_a_second_deck(tmp_path):
+    slew, load = spot.GRID_POINTS[0]
     arcs = spot.committed_points(RELEASE, ASR, reports=ROOT / "reports" / "cells")["arcs"]
-    delay = arcs[("SETN>QN:preset", "rise_delay_ps")]
-    transition = arcs[("SETN>QN:preset", "rise_slew_ps")]
+    delay = arcs[("SETN>QN:preset", "rise_delay_ps", slew, load)]
+    transition = arcs[("SETN>QN:preset", "rise_slew_ps", slew, load)]
     netlist = characterise.build_variants(ASR, [], out=tmp_path)[2]["drawn"].netlist
-    sides = [release_of_setn(netlist, spot.SLEW_PS, spot.LOAD_FF, clock, data)
+    sides = [release_of_setn(netlist, slew, load, clock, data)
              for clock in (0, 1) for data in (0, 1)]
     measured_delay = max(side[0] for side in sides)
     measured_transition = max(side[1] for side in sides)

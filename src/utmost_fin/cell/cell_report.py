@@ -62,6 +62,12 @@ def markdown(summary):
               f"over {len(variants['drawn']['leakage_pw'])} states (limit {kit_table['limit_pct']:g}%). "
               + (f"{cell} and its variants keep their leakage groups." if kit_table["keeps"] else
                  f"The leakage groups of {cell} and its variants are left out of the library.")]
+    if "sliced" in variants:
+        lines += ["", "Every figure here is read with VDD at 0 V and VSS at -Vdd. A sliced netlist read "
+                      "with VDD at the supply, as signoff's leakage deck does, is not resolved: each slice "
+                      "is an instance with its own 1 mOhm drain and source resistors, and the reading then "
+                      "moves with the linear solver alone. `reports/leakage_frames.md` reads the worst "
+                      "states of the sliced variants both ways."]
     return "\n".join(lines) + "\n"
 
 

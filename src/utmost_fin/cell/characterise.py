@@ -30,7 +30,7 @@ TIME_PCT, TIME_PS = 5.0, 2.0
 LEAKAGE_PCT, LEAKAGE_PW = 5.0, 1.0
 
 # Bump when a deck, a measurement or a constraint setting changes, so cached results are not reused
-MEASURE_VERSION = 10
+MEASURE_VERSION = 11
 
 
 class CellError(ValueError):
@@ -178,21 +178,60 @@ def _edge_job(netlist, edge, slew, loads, corner):
     return cell_arcs.measure_edge(netlist, edge, slew, loads, corner, window)
 
 
-def _constraint_job(netlist, kind, data_rises, data_slew, clock_slew, corner):
-    trial = constraint_checks.Trial(kind, data_rises, data_slew, clock_slew)
-    return constraint_checks.constraint(netlist, trial, corner)
-
-
 def _check_job(netlist, check, corner):
     return constraint_checks.check_value(netlist, check, corner)
 
 
-def _pin_pulse_job(netlist, pulse, corner):
-    return constraint_checks.pin_pulse_width(netlist, pulse, corner)
+# Constraint searches in series: the points of one table entry list differ only in their
+# slews, and each starts from the value before it (constraints.constraint)
+
+SERIES_VALUES = {
+    "check": constraint_checks.check_value,
+    "pin_pulse": constraint_checks.pin_pulse_width,
+}
 
 
-def _pulse_job(netlist, active, data, clock_slew, corner):
-    return constraint_checks.pulse_width(netlist, constraint_checks.Pulse(active, data, clock_slew), corner)
+def _series_job(what, netlist, points, corner, guesses=None):
+    return constraint_checks.series(SERIES_VALUES[what], netlist, points, corner, guesses)
+
+
+def drawn_values(measured):
+    """Constraint and pulse values of a measured record by their point, as search guesses."""
+    values = {}
+    for row in measured.get("checks", []):
+        values[constraint_checks.Check(row["kind"], row["pin"], row["edge"] == "rise",
+                                       tuple(sorted(row["side"].items())), row["data_slew_ps"],
+                                       row["clock_slew_ps"])] = row["value_ps"]
+    for row in measured.get("pin_pulses", []):
+        values[constraint_checks.PinPulse(row["pin"], row["high"], tuple(sorted(row["side"].items())),
+                                          row["slew_ps"])] = row["value_ps"]
+    return values
+
+
+def snake(slews):
+    """(data slew, clock slew) pairs in an order where each pair moves one slew from the last."""
+    pairs = []
+    for row, data_slew in enumerate(slews):
+        clocks = slews if row % 2 == 0 else tuple(reversed(slews))
+        pairs += [(data_slew, clock_slew) for clock_slew in clocks]
+    return pairs
+
+
+def constraint_series(cell, slews):
+    """(what, points) for every constraint search of a Liberty variant, grouped in series."""
+    out = []
+    if cell in constraint_checks.CHECKS:
+        groups = {}
+        for check in constraint_checks.checks(cell, slews):
+            groups.setdefault((check.kind, check.pin, check.pin_rises, check.side), {})[
+                (check.data_slew_ps, check.clock_slew_ps)] = check
+        for group in groups.values():
+            out.append(("check", [group[pair] for pair in snake(slews)]))
+        pulses = {}
+        for pulse in constraint_checks.pin_pulses(cell, slews):
+            pulses.setdefault((pulse.pin, pulse.high, pulse.side), []).append(pulse)
+        out += [("pin_pulse", points) for points in pulses.values()]
+    return out
 
 
 def _capacitance_job(netlist, pin, side, corner):
@@ -239,39 +278,43 @@ def measure_variants(variants, corner="TT", out="build", jobs_count=None, run_id
             for slew in SLEWS_PS:
                 work.append((_edge_job, (variant.netlist, edge, slew, LOADS_FF, corner)))
                 owners.append((kind, "edge", edge.label))
-        if kind in LIBERTY_KINDS and constraints_built(cell):
-            for constraint_kind in ("setup", "hold"):
-                for data_rises in (True, False):
-                    for data_slew in CONSTRAINT_SLEWS_PS:
-                        for clock_slew in CONSTRAINT_SLEWS_PS:
-                            work.append((_constraint_job, (variant.netlist, constraint_kind, data_rises,
-                                                           data_slew, clock_slew, corner)))
-                            owners.append((kind, "constraint",
-                                           (constraint_kind, data_rises, data_slew, clock_slew)))
-            for active in (True, False):
-                for data in (0, 1):
-                    for clock_slew in CONSTRAINT_SLEWS_PS:
-                        work.append((_pulse_job, (variant.netlist, active, data, clock_slew, corner)))
-                        owners.append((kind, "pulse", (active, data, clock_slew)))
-        elif kind in LIBERTY_KINDS and cell in constraint_checks.CHECKS:
-            for check in constraint_checks.checks(cell, CONSTRAINT_SLEWS_PS):
-                work.append((_check_job, (variant.netlist, check, corner)))
-                owners.append((kind, "check", check))
-            for pulse in constraint_checks.pin_pulses(cell, CONSTRAINT_SLEWS_PS):
-                work.append((_pin_pulse_job, (variant.netlist, pulse, corner)))
-                owners.append((kind, "pin_pulse", pulse))
+        if kind in LIBERTY_KINDS and (kind == "drawn" or "drawn" in results):
+            guesses = drawn_values(results["drawn"]) if kind != "drawn" else {}
+            for what, points in constraint_series(cell, CONSTRAINT_SLEWS_PS):
+                work.append((_series_job, (what, variant.netlist, points, corner,
+                                           [guesses.get(point) for point in points])))
+                owners.append((kind, "series", (what, points)))
         inputs, _ = cell_states.cell_pins(cell)
         for pin in inputs:
             for side in _side_states(cell, pin):
                 work.append((_capacitance_job, (variant.netlist, pin, side, corner)))
                 owners.append((kind, "capacitance", (pin, json.dumps(side, sort_keys=True))))
-    outputs = jobs.run(_dispatch, work, jobs=jobs_count, out=out)
+    outputs = _longest_first(work, owners, jobs_count, out)
+    owners, outputs = _unseries(owners, outputs)
+
+    # A distorted variant's searches start from the drawn cell's values at the same points,
+    # which are a few picoseconds away; with the drawn cell measured in this run they wait for it.
+    later = [(kind, variant) for kind, variant, _ in pending
+             if kind in LIBERTY_KINDS and kind != "drawn" and "drawn" not in results]
+    if later:
+        drawn = {}
+        for (owner, what, key), value in zip(owners, outputs):
+            if owner == "drawn" and what in SERIES_VALUES:
+                drawn[key] = value
+        work, more = [], []
+        for kind, variant in later:
+            for what, points in constraint_series(variant.netlist.cell, CONSTRAINT_SLEWS_PS):
+                work.append((_series_job, (what, variant.netlist, points, corner,
+                                           [drawn.get(point) for point in points])))
+                more.append((kind, "series", (what, points)))
+        more, values = _unseries(more, jobs.run(_dispatch, work, jobs=jobs_count, out=out))
+        owners, outputs = owners + more, outputs + values
 
     for kind, variant, path in pending:
         measured = {"name": variant.name, "cell": variant.netlist.cell, "kind": kind,
                     "measured_in_run": run_id,
                     "leakage_pw": {}, "arcs": [], "groups": cell_arcs.group_table(variant.netlist.cell),
-                    "capacitance_ff": {}, "constraints": [], "pulses": [], "checks": [], "pin_pulses": []}
+                    "capacitance_ff": {}, "checks": [], "pin_pulses": []}
         edges = {}
         for (owner, what, key), value in zip(owners, outputs):
             if owner != kind:
@@ -288,15 +331,6 @@ def measure_variants(variants, corner="TT", out="build", jobs_count=None, run_id
                                                "slew_ps": key.slew_ps, "value_ps": value})
             elif what == "edge":
                 edges.setdefault(key, []).extend(value)
-            elif what == "pulse":
-                active, data, clock_slew = key
-                measured["pulses"].append({"active": active, "data": data,
-                                           "clock_slew_ps": clock_slew, "value_ps": value})
-            elif what == "constraint":
-                constraint_kind, data_rises, data_slew, clock_slew = key
-                measured["constraints"].append({
-                    "kind": constraint_kind, "data": "rise" if data_rises else "fall",
-                    "data_slew_ps": data_slew, "clock_slew_ps": clock_slew, "value_ps": value})
             else:
                 pin, side = key
                 entry = measured["capacitance_ff"].setdefault(pin, {"rise": 0.0, "fall": 0.0, "sides": {}})
@@ -313,6 +347,36 @@ def measure_variants(variants, corner="TT", out="build", jobs_count=None, run_id
 
 def _dispatch(function, arguments):
     return function(*arguments)
+
+
+# Constraint searches take longest, then the arc transients; starting them first keeps
+# the last cores from waiting on one long job at the end.
+JOB_ORDER = {"series": 0, "check": 0, "edge": 1, "leakage": 2, "capacitance": 3}
+
+
+def _longest_first(work, owners, jobs_count, out):
+    """jobs.run over work in the order of JOB_ORDER, with the results in the given order."""
+    order = sorted(range(len(work)), key=lambda index: JOB_ORDER[owners[index][-2]])
+    values = jobs.run(_dispatch, [work[index] for index in order], jobs=jobs_count, out=out)
+    outputs = [None] * len(work)
+    for index, value in zip(order, values):
+        outputs[index] = value
+    return outputs
+
+
+def _unseries(owners, outputs):
+    """One owner and one value per point, in the form that each measurement kind is kept."""
+    flat_owners, flat_outputs = [], []
+    for (kind, what, key), value in zip(owners, outputs):
+        if what != "series":
+            flat_owners.append((kind, what, key))
+            flat_outputs.append(value)
+            continue
+        series_kind, points = key
+        for point, found in zip(points, value, strict=True):
+            flat_owners.append((kind, series_kind, point))
+            flat_outputs.append(found)
+    return flat_owners, flat_outputs
 
 
 def _plain(value):
@@ -355,12 +419,6 @@ def arc_points(measured):
 
 def _point_name(key):
     return f"{key[0]} {key[3]} at {key[1]:g} ps, {key[2]:g} fF"
-
-
-def constraints_built(cell):
-    """Setup, hold and pulse width are measured for the flops whose only data pin is D."""
-    inputs, _ = cell_states.cell_pins(cell)
-    return cell_states.CELLS[cell]["kind"] == "ff" and sorted(inputs) == ["CLK", "D"]
 
 
 def compare(candidate, truth):

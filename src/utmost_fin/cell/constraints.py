@@ -1,7 +1,8 @@
-"""Setup and hold of a flip-flop's D, by bisection on the D-to-clock interval.
+"""Setup, hold, recovery, removal and minimum pulse width, by bisection on the interval.
 
-A trial passes when the flop stores the intended bit and its clock-to-output delay
-stays within PUSHOUT of the delay with a wide margin.
+A trial passes when the cell takes the intended level and its output's delay stays
+within PUSHOUT of the delay with a wide margin. Every trial starts from the op of its
+written state.
 """
 
 from dataclasses import dataclass
@@ -16,71 +17,13 @@ from . import states as cell_states
 PUSHOUT = 0.10
 RESOLUTION_PS = 1.0
 BRACKET_PS = (-100.0, 156.0)
+PULSE_BRACKET_PS = (1.0, 129.0)
 WIDE_PS = 200.0
-FIRST_EDGE = 50e-12
-CLOCK_BACK = 180e-12
-EDGE = 10e-12
-EDGE_AT = 400e-12
 TAIL = 260e-12
 
 
 class ConstraintError(RuntimeError):
     pass
-
-
-@dataclass(frozen=True)
-class Trial:
-    kind: str          # setup or hold
-    data_rises: bool   # the constrained D edge
-    data_slew_ps: float
-    clock_slew_ps: float
-
-
-def _clock_levels(netlist, corner):
-    """Supply, and the clock's levels before and after its active edge."""
-    spec = cell_states.CELLS[netlist.cell]
-    vdd = kit.corner(corner).vdd
-    return vdd, ((0.0, vdd) if spec["edge"] == "rise" else (vdd, 0.0))
-
-
-def _render_trial(netlist, title, clock_points, data_points, corner):
-    spec = cell_states.CELLS[netlist.cell]
-    point = kit.corner(corner)
-    clock = spec["clock"]
-    sources = [f"v{clock.lower()} {clock} 0 {measure._pwl(_monotonic(clock_points))}",
-               f"vd D 0 {measure._pwl(_monotonic(data_points))}"]
-    return render("cell_tran", title=f"{netlist.name} {title}",
-                  models=kit.model_file(corner), temp=point.temp, netlist=netlist.text,
-                  ports=measure._ports(netlist.cell), cell=netlist.name, vdd=point.vdd,
-                  sources="\n".join(sources), loads=f"cload {spec['output']} 0 {0.72e-15!r}")
-
-
-def _trial_deck(netlist, trial, interval_ps, corner):
-    """A first active edge stores the other bit, so the edge under test always switches
-    the output; .ic alone did not hold the slave latch."""
-    vdd, (low, high) = _clock_levels(netlist, corner)
-    clock_ramp = trial.clock_slew_ps * 1e-12 / 0.8
-    data_ramp = trial.data_slew_ps * 1e-12 / 0.8
-    points = [(0.0, low), (FIRST_EDGE, low), (FIRST_EDGE + clock_ramp, high),
-              (CLOCK_BACK, high), (CLOCK_BACK + clock_ramp, low),
-              (EDGE_AT, low), (EDGE_AT + clock_ramp, high)]
-    clock_half = EDGE_AT + clock_ramp / 2
-
-    # setup: D moves to the new bit before the edge; hold: D leaves the stored bit after it
-    if trial.kind == "setup":
-        stored = 1 if trial.data_rises else 0
-        before = 1 - stored
-        data_half = clock_half - interval_ps * 1e-12
-    else:
-        stored = 0 if trial.data_rises else 1
-        before = stored
-        data_half = clock_half + interval_ps * 1e-12
-    first = 1 - stored
-    after = 1 - before
-    data = [(0.0, first * vdd), (CLOCK_BACK, first * vdd), (CLOCK_BACK + EDGE, before * vdd),
-            (data_half - data_ramp / 2, before * vdd), (data_half + data_ramp / 2, after * vdd)]
-    deck = _render_trial(netlist, f"{trial.kind} trial at {interval_ps:.3f} ps", points, data, corner)
-    return deck, stored, EDGE_AT, EDGE_AT + TAIL
 
 
 def _monotonic(points):
@@ -115,59 +58,36 @@ def _output_after(netlist, deck, stop, final, corner, initial=None):
 # Under trapezoidal integration one trial met a time step too small at CLK's input node:
 # SDFHx1 drawn, hold of SE, SE rising at 5 ps against CLK at 20 ps, 7 ps before the edge.
 # Gear integration ran the same deck to its end. The option holds for the loaded circuit only.
+# At 9 ps before the edge the same point stopped under both, and ran with a 1 ps maximum step.
 GEAR = "option method=gear"
+MAX_STEP = 2e-12
+RUNS = ((None, MAX_STEP), (GEAR, MAX_STEP), (None, MAX_STEP / 2))
 
 
 def _transient(deck, stop):
-    """Run the trial; a time step too small gets one more run with Gear integration."""
+    """Run the trial; a time step too small gets one more run with Gear integration, and
+    then one with half the maximum step."""
     engine = jobs.engine()
-    engine.load(deck)
-    try:
-        engine.tran(1e-12, stop, 0.0, 2e-12)
-    except SpiceError as error:
-        if "timestep too small" not in error.log.lower():
-            raise
+    for attempt, (option, max_step) in enumerate(RUNS):
         engine.load(deck)
-        engine.command(GEAR)
-        engine.tran(1e-12, stop, 0.0, 2e-12)
-    return engine
+        if option:
+            engine.command(option)
+        try:
+            engine.tran(1e-12, stop, 0.0, max_step)
+            return engine
+        except SpiceError as error:
+            if "timestep too small" not in error.log.lower() or attempt == len(RUNS) - 1:
+                raise
 
 
-def _switch_delay(netlist, deck, edge, stop, stored, corner, glitch):
-    """Clock-to-output delay of the edge at 'edge', or None when the bit is not stored.
+def constraint(netlist, spec_trial, run, corner="TT", bracket=BRACKET_PS, resolution=RESOLUTION_PS,
+               guess=None):
+    """Smallest interval (ps) at which the trial passes within the pushout.
 
-    With glitch, an output that crosses back over half the supply after the edge
-    also counts as not stored (a failed hold).
+    Every interval tried lies on the grid bracket[0] + k * resolution, so where passing is
+    monotonic in the interval the answer does not depend on the guess, only the number of
+    trials does.
     """
-    spec = cell_states.CELLS[netlist.cell]
-    vdd = kit.corner(corner).vdd
-    level = (1 - stored) if spec["inverted"] else stored
-    trace = _output_after(netlist, deck, stop, level, corner)
-    if trace is None:
-        return None
-    time, out = trace
-    clk = jobs.engine().vector(spec["clock"].lower())
-    t_clock = measure.crossing(time, clk, vdd / 2, edge - 1e-12, spec["edge"] == "rise")
-    try:
-        t_out = measure.crossing(time, out, vdd / 2, edge, level == 1)
-    except measure.MeasureError:
-        return None
-    if glitch:
-        for value, moment in zip(out, time):
-            if moment > t_out and abs(value - level * vdd) > 0.5 * vdd:
-                return None
-    return (t_out - t_clock) * 1e12
-
-
-def trial(netlist, spec_trial, interval_ps, corner="TT"):
-    """Clock-to-output delay of the edge under test, or None when the bit is not stored."""
-    deck, stored, edge, stop = _trial_deck(netlist, spec_trial, interval_ps, corner)
-    return _switch_delay(netlist, deck, edge, stop, stored, corner, glitch=True)
-
-
-def constraint(netlist, spec_trial, corner="TT", bracket=BRACKET_PS, resolution=RESOLUTION_PS,
-               run=trial):
-    """Smallest interval (ps) at which the trial passes within the pushout."""
     reference = run(netlist, spec_trial, WIDE_PS, corner)
     if reference is None:
         raise ConstraintError(f"{netlist.name}: {spec_trial} fails even at {WIDE_PS} ps")
@@ -178,13 +98,16 @@ def constraint(netlist, spec_trial, corner="TT", bracket=BRACKET_PS, resolution=
         return delay is not None and delay <= limit
 
     low, high = bracket
-    if not passes(high):
-        raise ConstraintError(f"{netlist.name}: {spec_trial} fails at {high} ps")
-    if passes(low):
-        raise ConstraintError(f"{netlist.name}: {spec_trial} passes at {low} ps; widen the bracket")
+    if guess is None:
+        if not passes(high):
+            raise ConstraintError(f"{netlist.name}: {spec_trial} fails at {high} ps")
+        if passes(low):
+            raise ConstraintError(f"{netlist.name}: {spec_trial} passes at {low} ps; widen the bracket")
+    else:
+        low, high = _bracket_from(passes, guess, bracket, resolution, f"{netlist.name}: {spec_trial}")
     steps = 0
-    while high - low > resolution:
-        middle = 0.5 * (low + high)
+    while round((high - low) / resolution) > 1:
+        middle = low + resolution * (round((high - low) / resolution) // 2)
         if passes(middle):
             high = middle
         else:
@@ -195,13 +118,41 @@ def constraint(netlist, spec_trial, corner="TT", bracket=BRACKET_PS, resolution=
     return high
 
 
-# Minimum pulse width of the clock
+def _bracket_from(passes, guess, bracket, resolution, what):
+    """A failing and a passing interval on the bracket's grid, found by steps that double
+    away from the guess and end at the bracket's own limits."""
+    low, high = bracket
+    start = low + resolution * round((min(max(guess, low), high) - low) / resolution)
+    step = resolution
+    if passes(start):
+        top = start
+        while True:
+            below = max(top - step, low)
+            failed = not passes(below)
+            if failed:
+                return below, top
+            if below == low:
+                raise ConstraintError(f"{what} passes at {low} ps; widen the bracket")
+            top, step = below, 2 * step
+    bottom = start
+    while True:
+        above = min(bottom + step, high)
+        if passes(above):
+            return bottom, above
+        if above == high:
+            raise ConstraintError(f"{what} fails at {high} ps")
+        bottom, step = above, 2 * step
 
-@dataclass(frozen=True)
-class Pulse:
-    active: bool        # the pulse that follows the active edge (high for a rising-edge flop)
-    data: int           # the bit the edge under test stores
-    clock_slew_ps: float
+
+def series(value, netlist, points, corner="TT", guesses=None):
+    """value(netlist, point, corner, guess) of points that differ only in their slews, in
+    order. A search starts from its own guess where one is given, else from the value
+    before it."""
+    out, last = [], None
+    for point, guess in zip(points, guesses or [None] * len(points), strict=True):
+        last = value(netlist, point, corner, guess=last if guess is None else guess)
+        out.append(last)
+    return out
 
 
 def pulse_points(start, width, ramp, low, high):
@@ -212,46 +163,13 @@ def pulse_points(start, width, ramp, low, high):
     return [(start, low), (start + 0.5 * (ramp + width), peak), (start + ramp + width, low)]
 
 
-def _pulse_deck(netlist, pulse, width_ps, corner):
-    """The active pulse follows the edge under test; the inactive pulse comes just before it."""
-    vdd, (low, high) = _clock_levels(netlist, corner)
-    ramp = pulse.clock_slew_ps * 1e-12 / 0.8
-    width = width_ps * 1e-12
-    old, new = 1 - pulse.data, pulse.data
-    if pulse.active:
-        points = [(0.0, low), (FIRST_EDGE, low), (FIRST_EDGE + ramp, high), (CLOCK_BACK, high),
-                  (CLOCK_BACK + ramp, low)] + pulse_points(EDGE_AT, width, ramp, low, high)
-        change = CLOCK_BACK + ramp + EDGE
-        edge = EDGE_AT
-    else:
-        points = [(0.0, low), (FIRST_EDGE, low), (FIRST_EDGE + ramp, high)]
-        points += pulse_points(EDGE_AT, width, ramp, high, low)
-        change = FIRST_EDGE + ramp + 150e-12
-        edge = EDGE_AT + width
-    data = [(0.0, old * vdd), (change, old * vdd), (change + EDGE, new * vdd)]
-    deck = _render_trial(netlist, f"pulse trial at {width_ps:.3f} ps", points, data, corner)
-    return deck, edge, EDGE_AT + width + ramp + TAIL
-
-
-def pulse_trial(netlist, pulse, width_ps, corner="TT"):
-    """Clock-to-output delay after the pulse, or None when the new bit is not stored."""
-    deck, edge, stop = _pulse_deck(netlist, pulse, width_ps, corner)
-    return _switch_delay(netlist, deck, edge, stop, pulse.data, corner, glitch=False)
-
-
-def pulse_width(netlist, pulse, corner="TT", bracket=(1.0, 129.0), resolution=RESOLUTION_PS,
-                run=pulse_trial):
-    """Narrowest pulse (ps, 50% to 50%) after which the flop stores the bit within the pushout."""
-    return constraint(netlist, pulse, corner, bracket, resolution,
-                      run=lambda cell, trial_, width, corner_: run(cell, trial_, width, corner_))
-
-
-# Constraint checks of any cell, from the DC state of a written state
+# Constraint checks, from the DC state of a written state
 #
 # A transient writes the state once; nodes near a rail at its end seed the op at the
-# start of every trial, and the trial's inputs move from there. A trial that started
-# after the written transient itself moved SETN's removal on a whole-cell variant of
-# DFFASRHQNx1 by more than 2 ps against a start from the DC state.
+# start of every trial, and the trial's inputs move from there. Started from every node
+# where the write left it, SETN's removal on DFFASRHQNx1 with all=neck:7 read 3 ps less:
+# the node between M22, M21 and M20 sits at 0.30 V after the write and takes about
+# 10 us to reach the 0.70 V of the op (reports/constraint_start.md).
 
 CHECK_SETTLE = 200e-12      # after the start, before the earliest trial edge
 CHECK_EDGE_AT = 400e-12     # active clock edge, after the settle
@@ -275,6 +193,8 @@ class Check:
 # Constrained pins with the side levels under which each is checked; the largest
 # value over the sides goes into the table.
 CHECKS = {
+    "DFFHQNx1_ASAP7_75t_R": [("D", {})],
+    "DFFLQNx2_ASAP7_75t_R": [("D", {})],
     "DHLx1_ASAP7_75t_R": [("D", {})],
     "ICGx2_ASAP7_75t_R": [("ENA", {"SE": 0}), ("SE", {"ENA": 0})],
     "SDFHx1_ASAP7_75t_R": [("D", {"SE": 0, "SI": 0}), ("D", {"SE": 0, "SI": 1}),
@@ -338,7 +258,21 @@ def _plan(cell, check):
     return (switching or options)[0]
 
 
-def _check_deck(netlist, check, interval_ps, corner):
+@dataclass(frozen=True)
+class CheckStimulus:
+    """What one check trial does after its start, times from the start of the trial."""
+    switches: bool
+    writes: tuple
+    initial: int
+    final: int
+    by_data: bool
+    moves: dict             # pin -> PWL points after the held level
+    begin: float            # the first move
+    stop: float
+    cause: float            # the clock's or the pin's 50% point that the delay runs from
+
+
+def check_stimulus(netlist, check, interval_ps, corner="TT"):
     vdd = kit.corner(corner).vdd
     clock = cell_states.CELLS[netlist.cell]["clock"]
     inputs, _ = cell_states.cell_pins(netlist.cell)
@@ -354,10 +288,16 @@ def _check_deck(netlist, check, interval_ps, corner):
             moves[pin] = [(edge, level), (edge + clock_ramp, vdd - level)]
         elif pin == check.pin:
             moves[pin] = [(data_half - data_ramp / 2, level), (data_half + data_ramp / 2, vdd - level)]
-    deck = _written_deck(netlist, writes, moves,
+    cause = data_half if by_data else edge + clock_ramp / 2
+    return CheckStimulus(switches, tuple(writes), initial, final, by_data, moves,
+                         min(edge, data_half - data_ramp), max(edge, data_half) + TAIL, cause)
+
+
+def _check_deck(netlist, check, interval_ps, corner):
+    stimulus = check_stimulus(netlist, check, interval_ps, corner)
+    deck = _written_deck(netlist, stimulus.writes, stimulus.moves,
                          f"{check.kind} of {check.pin} at {interval_ps:.3f} ps", corner)
-    stop = max(edge, data_half) + TAIL
-    return deck, switches, initial, final, by_data, min(edge, data_half - data_ramp), stop, edge, data_half
+    return deck, stimulus
 
 
 _WRITTEN = {}
@@ -399,13 +339,11 @@ def check_trial(netlist, check, interval_ps, corner="TT"):
     transparent and the pin moves the output.
     """
     vdd = kit.corner(corner).vdd
-    deck, switches, initial, final, by_data, begin, stop, edge, data_half = _check_deck(
-        netlist, check, interval_ps, corner)
-    trace = _output_after(netlist, deck, stop, final, corner, initial)
+    deck, stimulus = _check_deck(netlist, check, interval_ps, corner)
+    trace = _output_after(netlist, deck, stimulus.stop, stimulus.final, corner, stimulus.initial)
     if trace is None:
         return None
-    cause = data_half if by_data else edge + check.clock_slew_ps * 1e-12 / 0.8 / 2
-    return judge(*trace, vdd, final, switches, begin, cause)
+    return judge(*trace, vdd, stimulus.final, stimulus.switches, stimulus.begin, stimulus.cause)
 
 
 def judge(time, out, vdd, final, switches, begin, cause):
@@ -430,9 +368,9 @@ def judge(time, out, vdd, final, switches, begin, cause):
     return (t_out - cause) * 1e12
 
 
-def check_value(netlist, check, corner="TT", bracket=BRACKET_PS, resolution=RESOLUTION_PS):
+def check_value(netlist, check, corner="TT", bracket=BRACKET_PS, resolution=RESOLUTION_PS, guess=None):
     """Smallest interval (ps) at which the check's trial passes; see constraint()."""
-    return constraint(netlist, check, corner, bracket, resolution, run=check_trial)
+    return constraint(netlist, check, check_trial, corner, bracket, resolution, guess=guess)
 
 
 # Minimum pulse width of any cell, from written states
@@ -448,6 +386,8 @@ class PinPulse:
 # Pulsed pins, the level each pulses to and the side levels; every data level is
 # tried and the widest pulse goes into the table.
 PULSES = {
+    "DFFHQNx1_ASAP7_75t_R": [("CLK", 1, {}), ("CLK", 0, {})],
+    "DFFLQNx2_ASAP7_75t_R": [("CLK", 1, {}), ("CLK", 0, {})],
     "DHLx1_ASAP7_75t_R": [("CLK", 1, {})],
     "ICGx2_ASAP7_75t_R": [("CLK", 0, {"SE": 0}), ("CLK", 1, {"ENA": 1, "SE": 0}),
                           ("CLK", 1, {"ENA": 0, "SE": 1})],
@@ -534,6 +474,7 @@ def reaches(time, out, level, band, after):
     return any(abs(value - level) <= band for value, moment in zip(out, time) if moment > after)
 
 
-def pin_pulse_width(netlist, pulse, corner="TT", bracket=(1.0, 129.0), resolution=RESOLUTION_PS):
+def pin_pulse_width(netlist, pulse, corner="TT", bracket=PULSE_BRACKET_PS, resolution=RESOLUTION_PS,
+                    guess=None):
     """Narrowest pulse (ps, 50% to 50%) after which the output takes its new level within the pushout."""
-    return constraint(netlist, pulse, corner, bracket, resolution, run=pin_pulse_trial)
+    return constraint(netlist, pulse, pin_pulse_trial, corner, bracket, resolution, guess=guess)

@@ -104,7 +104,7 @@ def tail_mean(time, current, stop):
 
 def held_leakage(netlist, when, corner="TT"):
     """Leakage in pW of one state at the end of the hold."""
-    state = next((s for s in cell_states.leakage_states(netlist.cell) if s.when == when), None)
+    state = cell_states.state_named(netlist.cell, when)
     if state is None:
         raise LeakageCheckError(f"{netlist.name}: no state {when}")
     vdd = kit.corner(corner).vdd

@@ -31,11 +31,11 @@ _ICG_TABLE = ('statetable ("CLK ENA SE", "IQ") {\n'
 FUNCTION = {
     "DFFHQNx1_ASAP7_75t_R": {
         "group": 'ff (IQN,IQNN) {\n      clocked_on : "CLK";\n      next_state : "!D";\n    }',
-        "outputs": {"QN": "IQN"}, "clock": "CLK", "constraint_suffix": "rising",
+        "outputs": {"QN": "IQN"}, "clock": "CLK",
     },
     "DFFLQNx2_ASAP7_75t_R": {
         "group": 'ff (IQN,IQNN) {\n      clocked_on : "!CLK";\n      next_state : "!D";\n    }',
-        "outputs": {"QN": "IQN"}, "clock": "CLK", "constraint_suffix": "falling",
+        "outputs": {"QN": "IQN"}, "clock": "CLK",
     },
     "DHLx1_ASAP7_75t_R": {
         "group": 'latch (IQ,IQN) {\n      enable : "CLK";\n      data_in : "D";\n    }',
@@ -115,16 +115,6 @@ def _table(kind, template, slews, loads, grid):
             f"        }}")
 
 
-def constraint_groups(measured, function, slews):
-    """setup and hold of D against the clock, from the measured grid."""
-    grid = {}
-    for row in measured.get("constraints", []):
-        grid[(row["kind"], row["data"], row["data_slew_ps"], row["clock_slew_ps"])] = row["value_ps"]
-    return [_constraint_group(measured["name"], kind, kind, ("rise", "fall"), grid, function["clock"],
-                              function["constraint_suffix"], slews).rstrip("\n")
-            for kind in ("setup", "hold")]
-
-
 def _constraint_group(name, what, kind, senses, grid, clock, suffix, slews):
     """One timing group of constraint tables from grid[(kind, sense, data slew, clock slew)]."""
     tables = []
@@ -159,27 +149,6 @@ def check_groups(measured, pin, slews):
 
 CONSTRAINT_TEMPLATE = "constraint_template_3x3"
 PULSE_TEMPLATE = "mpw_constraint_template_3"
-
-
-def worst_pulses(measured, slews):
-    """Widest pulse over the stored bit, per clock slew: (active, inactive) lists in ps."""
-    out = {True: [], False: []}
-    for active in (True, False):
-        for slew in slews:
-            values = [p["value_ps"] for p in measured.get("pulses", [])
-                      if p["active"] == active and p["clock_slew_ps"] == slew]
-            if len(values) != 2:
-                raise LibertyError(f"{measured['name']}: pulse width at {slew:g} ps needs both "
-                                   f"stored bits, has {len(values)}")
-            out[active].append(max(values))
-    return out[True], out[False]
-
-
-def pulse_group(measured, function, slews):
-    """min_pulse_width of the clock: high and low pulse, whichever follows the active edge."""
-    active, inactive = worst_pulses(measured, slews)
-    high, low = (active, inactive) if function["constraint_suffix"] == "rising" else (inactive, active)
-    return _pulse_timing(function["clock"], {"rise_constraint": high, "fall_constraint": low}, slews)
 
 
 def _pulse_timing(pin, tables, slews):
@@ -247,10 +216,6 @@ def cell_group(measured, area, slews, loads, template, constraint_slews=None, le
             timing = "".join(check_groups(measured, pin, constraint_slews))
         if constraint_slews and measured.get("pin_pulses"):
             timing += pin_pulse_group(measured, pin, constraint_slews)
-        if pin == "D" and constraint_slews and measured.get("constraints"):
-            timing = "\n".join(constraint_groups(measured, function, constraint_slews)) + "\n"
-        if pin == function["clock"] and constraint_slews and measured.get("pulses"):
-            timing = pulse_group(measured, function, constraint_slews)
         lines.append(f"    pin ({pin}) {{\n      direction : input;\n"
                      + ("      clock : true;\n" if pin == function["clock"] else "")
                      + "".join(f"      {line}\n" for line in extra.get(pin, []))

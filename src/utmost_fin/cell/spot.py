@@ -1,9 +1,11 @@
-"""Sample points of a committed library, measured again from the drawn netlist.
+"""Sample points of a committed library, measured again.
 
 CI builds the sample cells whole and carries the rest of the release library over
 from its committed file. For a carried cell we measure every leakage state, every
-arc at one grid point and the setup or recovery of each constrained pin at one
-slew pair, and compare them with the committed tables.
+arc at two grid points (one of them the largest slew and load) and the setup or
+recovery of each constrained pin at one slew pair, and compare them with the
+committed tables. For a carried variant the equivalent and the sliced netlist are
+measured at the same points, which gives the cell gate there.
 """
 
 import json
@@ -15,7 +17,9 @@ from . import constraints
 from . import measure
 from . import states as cell_states
 
-SLEW_PS, LOAD_FF = 20.0, 2.88
+# (slew ps, load fF); the last is the corner of the grid where interpolation is not needed
+# and delays are longest
+GRID_POINTS = ((20.0, 2.88), (80.0, 11.52))
 # unequal, so that a constraint measured with the two transitions traded does not agree
 DATA_SLEW_PS, CLOCK_SLEW_PS = 5.0, 80.0
 LIMIT_PCT, LIMIT_PS, LIMIT_PW = 1.0, 0.5, 0.5     # as signoff's rebuilt check
@@ -45,8 +49,9 @@ def _points(netlist, corner, checks=True):
         work.append((cells._leakage_job, (netlist, state.when, corner)))
         owners.append(("leakage", state.when))
     for edge in cell_arcs.edges(netlist.cell):
-        work.append((cells._edge_job, (netlist, edge, SLEW_PS, [LOAD_FF], corner)))
-        owners.append(("edge", edge.label))
+        for slew, load in GRID_POINTS:
+            work.append((cells._edge_job, (netlist, edge, slew, [load], corner)))
+            owners.append(("edge", edge.label))
     if checks and netlist.cell in constraints.CHECKS:
         for check in spot_checks(netlist.cell):
             work.append((cells._check_job, (netlist, check, corner)))
@@ -61,7 +66,7 @@ def _collect(cell, owners, values):
         if what == "leakage":
             spot["leakage_pw"][key] = value
         elif what == "edge":
-            edges[key] = value
+            edges.setdefault(key, []).extend(value)
         else:
             spot["checks"].append({"kind": key.kind, "pin": key.pin, "edge": "rise" if key.pin_rises else "fall",
                                    "side": dict(key.side), "value_ps": value})
@@ -90,10 +95,11 @@ def measure_spot(cell, corner="TT", flavour="rvt", out="build", jobs_count=None,
         spans[kind] = (len(work), len(work) + len(jobs_here))
         work += jobs_here
         owners += owners_here
-    values = jobs.run(cells._dispatch, work, jobs=jobs_count, out=out)
+    values = cells._longest_first(work, owners, jobs_count, out)
 
-    spot = {"cell": cell, "name": name, "corner": corner, "run_id": run_id, "slew_ps": SLEW_PS,
-            "load_ff": LOAD_FF, "data_slew_ps": DATA_SLEW_PS, "clock_slew_ps": CLOCK_SLEW_PS}
+    spot = {"cell": cell, "name": name, "corner": corner, "run_id": run_id,
+            "grid_points": [list(point) for point in GRID_POINTS],
+            "data_slew_ps": DATA_SLEW_PS, "clock_slew_ps": CLOCK_SLEW_PS}
     for kind, (start, end) in spans.items():
         spot[kind] = _collect(cell, owners[start:end], values[start:end])
     if distortion is None:
@@ -144,7 +150,7 @@ def _point(table, x, y, path, what):
 
 
 def committed_points(path, cell, name=None, reports=None, corner="TT"):
-    """Arcs at the spot grid point and constraints at the spot slews from the library, and
+    """Arcs at the spot grid points and constraints at the spot slews from the library, and
     leakage from the release run's committed cell report.
 
     name is the cell group's name where it differs from the kit cell (a distorted variant).
@@ -182,8 +188,9 @@ def committed_points(path, cell, name=None, reports=None, corner="TT"):
                 for table_name, quantity in ((f"cell_{sense}", f"{sense}_delay_ps"),
                                              (f"{sense}_transition", f"{sense}_slew_ps")):
                     for table in timing.get_groups(table_name):
-                        out["arcs"][(key, quantity)] = _point(table, SLEW_PS, LOAD_FF, path,
-                                                              f"{cell} {key} {table_name}")
+                        for slew, load in GRID_POINTS:
+                            out["arcs"][(key, quantity, slew, load)] = _point(
+                                table, slew, load, path, f"{cell} {key} {table_name}")
     return out
 
 
@@ -203,11 +210,11 @@ def compare(spot, committed):
     for row in spot["arcs"]:
         for quantity in ("rise_delay_ps", "fall_delay_ps", "rise_slew_ps", "fall_slew_ps"):
             if quantity in row:
-                fresh_arcs[(row["group"], quantity)] = row[quantity]
+                fresh_arcs[(row["group"], quantity, row["slew_ps"], row["load_ff"])] = row[quantity]
     for key in sorted(set(fresh_arcs) | set(committed["arcs"])):
         fresh, theirs = fresh_arcs.get(key), committed["arcs"].get(key)
         ok = fresh is not None and theirs is not None and _within(fresh, theirs, LIMIT_PS)
-        rows.append(("arc", f"{key[0]} {key[1]}", fresh, theirs, ok))
+        rows.append(("arc", f"{key[0]} {key[1]} at {key[2]:g} ps, {key[3]:g} fF", fresh, theirs, ok))
     largest = {}
     for row in spot["checks"]:
         key = (row["kind"], row["pin"], row["edge"])

@@ -165,3 +165,8 @@ def leakage_states(cell):
             writes = _writes(spec, held, None if forced is not None else bit)
             states.append(LeakageState(when, held, outputs, writes))
     return states
+
+
+def state_named(cell, when):
+    """The leakage state of cell with this when string, or None."""
+    return next((state for state in leakage_states(cell) if state.when == when), None)

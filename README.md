@@ -63,14 +63,11 @@ we send; within a circuit, points are changed with `alter`. Results come back in
 order. `bench/engine_speed.py` prints the engine's speed (it gates nothing).
 
 `make test` builds the CI sample afresh (`scripts/sample.sh`: both tables, `MN7=bulge_end`,
-`MN11=short_three_fin`, the whole-cell case `all=neck:7` and drawn DFFLQNx2, the second leakage
-simulation of the built library, then the short reports), runs pytest, runs `signoff run
-signoff/utmost-fin.toml`, prints `signoff/pending` and fails when an accuracy gate stands there or
-when its `leakage_groups` rows differ from the cells the build left out. Each stage prints its
-wall time. On 2 cores, from a fresh clone with an empty HOME, `.ci/run` took 3144 s: set-up 62 s,
-sample 1949 s, pytest 126 s, signoff 1007 s, of which 694 s went to the eleven planted faults (its
-CI log, started at 12:48 UTC on 2026-12-20; `make run` ran on the other six cores for its first
-12 minutes). That is 444 s over the architecture's 45 minutes, and `signoff/pending` says so.
+`MN11=short_three_fin`, the whole-cell case `all=neck:7` and drawn DFFLQNx2, spot runs of every
+carried cell and variant, the second leakage simulation of the built library, then the short
+reports), runs pytest, runs `signoff run signoff/utmost-fin.toml`, prints `signoff/pending` and
+fails when an accuracy gate stands there or when its `leakage_groups` rows differ from the cells
+the build left out. Each stage prints its wall time. CI_TIME_README
 
 ## Cell replacement
 
@@ -109,26 +106,71 @@ The leakage states come from the functions and are held to the kit's `when` sets
 and 20). Where a constraint depends on the other inputs (SE's on D and SI, say), every side state
 is measured and the table takes the largest value.
 
-The constraint and pulse trials of the last four cells start from the DC state: a transient
-writes the state once, the nodes within 5% of a rail at its end seed the op at the start of each
-trial, and the op must hold the output's level. A trial whose transient meets a time step too
-small runs once more with Gear integration, and fails if that run does too; SDFHx1's hold of SE
-(SE rising at 5 ps, CLK at 20 ps, 7 ps before the edge) needed it. An enabled clock gate's GCLK follows a CLK high
-pulse and stores nothing, so that pulse passes when GCLK rises within the 10% pushout and comes
-within 10% of VDD. Signoff finds no input sequence that shows this pulse, nor DFFASRHQNx1's
-SETN-to-QN rise (SETN released while RESETN holds), and says so in a note; `tests/test_unsimulated_arcs.py`
-holds both to the committed library at one point with a deck of its own.
+Every constraint and pulse trial starts from the DC state of its written state. A transient writes
+the state once, the nodes within 5% of a rail at its end seed the op at the start of each trial,
+and the op must hold the output's level. The trial's inputs then move from the held levels. A trial
+whose transient meets a time step too small runs once more with Gear integration, then once more
+with a 1 ps maximum step in place of 2 ps, and fails if that run does too. SDFHx1's hold of SE (SE
+rising at 5 ps, CLK at 20 ps) needed Gear at 7 ps before the edge and the smaller step at 9 ps
+before it.
+
+The start matters. Started from every node where the write transient left it (`.ic` and `uic`, no
+op), SETN's removal on DFFASRHQNx1 with all=neck:7 at 5 ps on SETN and 20 ps on CLK reads 30 ps
+where the op gives 33 ps (`reports/constraint_start.md`, run 20261220-181846-76cafb, equivalent and
+sliced alike). The write leaves the node between M22, M21 and M20 (the pmos stack on RESETN) at
+0.30 V, and it takes about 10 us at the held inputs to reach the op's 0.70 V. After a 10 us hold the
+nodes agree within 0.2 mV and the value is 32 ps, which is also what a `uic` start from the op's own
+node voltages gives, so the last picosecond belongs to the start without an op and not to a node.
+`tests/test_constraint_start.py` runs that point in a new worker and in one that first ran other
+cells, another written state and a Gear option, and requires the two to agree within 0.5 ps.
+
+Each search is a bisection to 1 ps on the grid of its bracket (-100 to 156 ps for setup, hold,
+recovery and removal, 1 to 129 ps for pulse widths). The nine points of one table (three pin and
+three clock transitions) run in one job, in an order that changes one transition at a time, and
+each search starts from the value before it: it steps away from that value by 1, 2, 4 ps and so on
+until a failing and a passing point bound the answer, then bisects. Every point tried lies on the
+same 1 ps grid, so where passing is monotonic in the interval the answer is the one the full
+bracket gives, with about half the transients.
+
+An enabled clock gate's GCLK follows a CLK high pulse and stores nothing, so that pulse passes when
+GCLK rises within the 10% pushout and comes within 10% of VDD. Signoff finds no input sequence that
+shows this pulse, nor DFFASRHQNx1's SETN-to-QN rise (SETN released while RESETN holds), and says so
+in a note; `tests/test_unsimulated_arcs.py` holds both to the committed library at one point with a
+deck of its own, the pulse for ICGx2 drawn and with all=neck:7 under each enabling side that was
+measured.
+
+We found no Liberty form that gets this pulse simulated. With signoff 1.6c we tried the kit's two
+`when` groups, `when` groups that follow our measured sides (together and one per side), `sdf_cond`
+beside `when`, and the cell keys `legal`, `step_ns` and `vectors`, and the note stayed every time
+(with `vectors` signoff also stops simulating the cell's other constraints). The kit's split also
+fails our low pulse under `(!ENA * !SE)`, where signoff finds the drawn cell working at 20.3 ps
+against the table's 29 ps, because our table takes the wider of the two ENA levels. So the groups
+carry no `when`, and the high pulse applies in every state, which is conservative where the gate is
+disabled. Signoff fails nothing under its note, so the open item stands in `signoff/pending` under
+our own key, `project:icg_high_pulse_simulated`, with a 'tool:' reason, and the test above stands
+in.
 
 The release library, `liberty/utmost_fin_SEQ_RVT_TT.lib`, is written by `scripts/release.sh`,
 which characterises all of the above into `build-release/`. CI cannot afford the whole run on two
 cores, so `make test` builds the DFFHQNx1 cases and DFFLQNx2 drawn whole and carries the other
-cells over from the committed file (`utmost-fin cell ... --carry`). For each carried drawn cell,
-`utmost-fin spot` measures every leakage state, every arc at 20 ps and 2.88 fF and the first
-setup or recovery table of each constrained pin at 5 ps on the pin and 80 ps on the clock, and
-`tests/test_release.py` holds them to the committed tables within 1% or 0.5 ps, and the leakage
-to the release run's committed cell report (`reports/cells/TT/leakage/`) within 1% or 0.5 pW. A
-spot run whose report is missing fails. Signoff then simulates every cell of the built library,
-carried ones included.
+cells over from the committed file (`utmost-fin cell ... --carry`). `utmost-fin spot` measures
+every carried cell again at sample points: every leakage state, every arc at two grid points
+(20 ps and 2.88 fF, and the largest slew and load, 80 ps and 11.52 fF), and for a drawn cell the
+first setup or recovery table of each constrained pin at 5 ps on the pin and 80 ps on the clock.
+`tests/test_release.py` holds them to the committed tables within 1% or 0.5 ps, and the leakage to
+the release run's committed cell report (`reports/cells/TT/leakage/`) within 1% or 0.5 pW. A spot
+run whose report is missing fails. For each carried variant (the `all=neck:7` cases of the five
+cells other than DFFHQNx1) the spot measures the equivalent and the sliced netlist at the same
+points, and the cell gate (leakage 5% or 1 pW per state, delay and slew 5% or 2 ps) is taken
+there, so every released variant is gated in CI: the DFFHQNx1 cases at every point, the others at
+their sample points. Signoff then simulates every cell of the built library, carried ones
+included.
+
+`tests/test_written_tables.py` reads each constraint and pulse-width table of the built library
+back and holds it to the records it was written from: the value of the rising pin under
+`rise_constraint`, the high pulse under `rise_constraint` of `min_pulse_width`, and the largest
+side everywhere. The planted faults that trade a table's edges or a pulse's levels are caught
+there.
 
 Two designs check that the Liberty works in a flow. A path of two DFFHQNx1 with the kit's INVx1
 between them (`sta/two_flop.v`) is timed by OpenSTA and simulated in ngspice with the sliced
@@ -160,15 +202,22 @@ Figures of the CI sample are in `reports/summary.md`, each with the run that mad
 | delay and slew tables against fresh ngspice | 5% or 2 ps | signoff `arcs` |
 | undistorted delays and slews against the kit | median 25% | signoff `reference` |
 
-Figures of the release library are in `reports/release.md` (run 20261220-121124-889ce4 read the
-build of `scripts/release.sh`). All six cells are in it, drawn and distorted, with their timing,
-constraints and pin capacitances, and without leakage groups (below). Every distorted variant
-passes the cell gate, with a worst leakage error of +0.60% (SDFHx1, run 20261220-112942-721cae)
-and a worst arc error of -0.32% (ICGx2, run 20261220-105547-1dcb71). Signoff had found SETN's
-removal on DFFASRHQNx1_ASAP7_75t_R__all_neck7 short when our trials started after a written
-transient (CI log of 02:03 UTC on 2026-12-20); from the DC state the table gives 33 ps there (run
-20261220-110443-111aaa), and signoff's cell works at 35 ps (CI log of 07:00 UTC on 2026-12-20, 6
-cores, which ended in SIGNOFF PASS).
+Figures of the release library are in `reports/release.md` (run 20261220-181801-f77b8a read the
+build of `scripts/release.sh`, measurement version 11). All six cells are in it, drawn and
+distorted, with their timing, constraints and pin capacitances, and without leakage groups
+(below). Every distorted variant passes the cell gate, with a worst leakage error of +0.60%
+(SDFHx1, run 20261220-174018-e11b18) and a worst arc error of -0.32% (ICGx2, run
+20261220-171815-d6807c). SDFHx1 was measured by its own `utmost-fin cell` run with the same sources
+into a folder of its own, beside the release script, and its cached results were copied into
+`build-release/` before the script reached it. Against the library of measurement version 10, the
+delays, transitions and constraints of DHLx1, ICGx2, SDFHx1 and DFFASRHQNx1, drawn and distorted,
+are unchanged at every table point, so the searches from a guess gave the full bracket's answers
+there. The setup, hold and pulse-width tables of DFFHQNx1 and DFFLQNx2 moved by 2 ps at most, most
+of them down by 1 ps, because their trials now start from the op of the written state. Signoff
+had found SETN's removal on DFFASRHQNx1_ASAP7_75t_R__all_neck7 short when our trials started after
+a written transient (CI log of 02:03 UTC on 2026-12-20); from the op the table gives 33 ps there
+(run 20261220-173020-630e74), and signoff's cell works at 35 ps (CI log of 16:21 UTC on 2026-12-20,
+2 cores, which ended in SIGNOFF PASS).
 
 ### Leakage against the kit
 
@@ -177,10 +226,11 @@ while the delays agree. The kit's own combinational cells, which our method does
 the same offset: over the 618 states of the kit's INVBUF and SIMPLE cells (RVT, TT), an op of the
 kit's netlist with the kit's models gives a median of -27.4% against the kit's tables
 (`reports/kit_offset.md`, run 20261220-020501-3490ce). On the kit's INVx1 our op gives 35.4 and
-37.6 pW where the kit has 53.3 and 49.0 pW (`reports/release.md`, run 20261220-121124-889ce4).
+37.6 pW where the kit has 53.3 and 49.0 pW (`reports/release.md`, run 20261220-181801-f77b8a).
 The model cards set `version = 107`, while the kit's OSDI library is BSIM-CMG 111.0.0, which
-ignores that key, and the kit's Liberty came from HSPICE's level 72; we have not shown that this
-is the cause. The on state does not show the offset: signoff's `reference` check puts our
+ignores that key. The note "The kit's leakage tables and the BSIM-CMG version" (section Cause)
+traces the offset to that version: BSIM-CMG 107 with the same cards meets the kit's INVx1 tables
+within 1.4%. The on state does not show the offset: signoff's `reference` check puts our
 undistorted delays and slews 3.7% from the kit's tables at the median (CI log of 07:00 UTC on
 2026-12-20).
 
@@ -206,6 +256,18 @@ place. `utmost-fin leakcheck` simulates the lowest and the highest state of ever
 100 us, and the current is the mean over its last tenth, read with VDD at 0 V and VSS at -0.7 V.
 No op and no `.nodeset` is used. It must agree with our figures within 2% or 0.5 pW, and the two
 states of every released cell are 21% or more apart (DHLx1 the closest, 121.4 and 147.7 pW in
-run 20261220-105324-96d34c), so a swap fails, as does a factor of 2. On
-the release library all 44 states agree, the worst by +0.28%
-(DFFLQNx2_ASAP7_75t_R__all_neck7, sliced, run 20261220-121043-d83800).
+run 20261220-171430-0dd73e), so a swap fails, as does a factor of 2. On the release library all
+44 states agree, the worst by +0.28% (DFFLQNx2_ASAP7_75t_R__all_neck7, sliced, run
+20261220-181314-aa34f9).
+
+Signoff's own leakage deck holds VDD at 0.7 V. With the groups put back in a scratch library, it
+read the sliced whole-cell variants from -4.5% to +12.4% off our Liberty, the worst on
+DFFASRHQNx1 with RESETN asserted. `python -m utmost_fin.report.leakage_frames build` reads chosen
+states of the sliced netlists in both frames and writes `reports/leakage_frames.md` (run
+20261220-170729-305840). In the ground frame our op, the held transient and signoff's deck moved
+to that frame agree with our Liberty within 0.44%, while in the supply frame the linear solver
+alone moves the same op by up to 10.8%. The rest of signoff's gap, up to 2.5%, is the current of
+the inputs held high, which signoff counts and our leakage op does not read. No storage node
+flipped on either side. So our reading stands, and the cell report of every distorted variant says
+how its sliced figures are read. While every cell's leakage groups are left out, signoff compares
+no leakage of ours, so no 'tool:' row stands for its frame.

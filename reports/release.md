@@ -1,17 +1,17 @@
 # Accuracy summary at TT, RVT
 
-Written by `python -m utmost_fin.report.summary build-release` (run 20261220-121124-889ce4) from the build folder `build-release/`.
+Written by `python -m utmost_fin.report.summary build-release` (run 20261220-181801-f77b8a) from the build folder `build-release/`.
 
 ## Device tables
 
 | type | run | unseen points, worst error |
 |---|---|---|
-| nmos | 20261220-121003-d735e5 | +4.00e-05% (off, 16.343 nm, NFIN 1) |
-| pmos | 20261220-121009-43d469 | +4.01e-05% (on, 16.343 nm, NFIN 1) |
+| nmos | 20261220-165923-c56832 | +4.00e-05% (off, 16.343 nm, NFIN 1) |
+| pmos | 20261220-165928-98d657 | +4.01e-05% (on, 16.343 nm, NFIN 1) |
 
 ## Equivalent device against sliced
 
-41 committed cases, tables of runs 20261220-121003-d735e5 and 20261220-121009-43d469.
+41 committed cases, tables of runs 20261220-165923-c56832 and 20261220-165928-98d657.
 
 | figure | worst | case |
 |---|---|---|
@@ -33,14 +33,14 @@ Written by `python -m utmost_fin.report.summary build-release` (run 20261220-121
 
 | cell | measured in run | leakage worst | shift, tolerance | arcs worst | shift, tolerance |
 |---|---|---|---|---|---|
-| DFFASRHQNx1_ASAP7_75t_R__all_neck7 | 20261220-110443-111aaa | +0.441% | 29.1 pW, 13.6 pW | -0.269% | 3.45 ps, 6.37 ps |
-| DFFHQNx1_ASAP7_75t_R__all_neck7 | 20261220-104738-a07da2 | +0.194% | 23.1 pW, 10.7 pW | -0.177% | 2.91 ps, 5.81 ps |
-| DFFHQNx1_ASAP7_75t_R__bulge_end | 20261220-104220-064974 | -0.068% | 0.893 pW, 9.32 pW | -0.089% | 0.313 ps, 5.97 ps |
-| DFFHQNx1_ASAP7_75t_R__short_three_fin | 20261220-104534-edd907 | -0.052% | 12.9 pW, 7.96 pW | -0.002% | 2.97 ps, 4.47 ps |
-| DFFLQNx2_ASAP7_75t_R__all_neck7 | 20261220-104959-ab78de | +0.292% | 29.7 pW, 12.9 pW | -0.273% | 2.84 ps, 5.36 ps |
-| DHLx1_ASAP7_75t_R__all_neck7 | 20261220-105324-96d34c | +0.084% | 19.5 pW, 8.03 pW | -0.164% | 2.17 ps, 4.97 ps |
-| ICGx2_ASAP7_75t_R__all_neck7 | 20261220-105547-1dcb71 | +0.254% | 34.4 pW, 17.6 pW | -0.317% | 0.962 ps, 2.51 ps |
-| SDFHx1_ASAP7_75t_R__all_neck7 | 20261220-112942-721cae | +0.595% | 23.5 pW, 12.9 pW | -0.177% | 2.41 ps, 5.81 ps |
+| DFFASRHQNx1_ASAP7_75t_R__all_neck7 | 20261220-173020-630e74 | +0.441% | 29.1 pW, 13.6 pW | -0.269% | 3.45 ps, 6.37 ps |
+| DFFHQNx1_ASAP7_75t_R__all_neck7 | 20261220-170545-4b2d7d | +0.194% | 23.1 pW, 10.7 pW | -0.177% | 2.91 ps, 5.81 ps |
+| DFFHQNx1_ASAP7_75t_R__bulge_end | 20261220-165931-b1a3fa | -0.068% | 0.893 pW, 9.32 pW | -0.089% | 0.313 ps, 5.97 ps |
+| DFFHQNx1_ASAP7_75t_R__short_three_fin | 20261220-170311-a0b113 | -0.052% | 12.9 pW, 7.96 pW | -0.002% | 2.97 ps, 4.47 ps |
+| DFFLQNx2_ASAP7_75t_R__all_neck7 | 20261220-170901-d0f3a8 | +0.292% | 29.7 pW, 12.9 pW | -0.273% | 2.84 ps, 5.36 ps |
+| DHLx1_ASAP7_75t_R__all_neck7 | 20261220-171430-0dd73e | +0.084% | 19.5 pW, 8.03 pW | -0.164% | 2.17 ps, 4.97 ps |
+| ICGx2_ASAP7_75t_R__all_neck7 | 20261220-171815-d6807c | +0.254% | 34.4 pW, 17.6 pW | -0.317% | 0.962 ps, 2.51 ps |
+| SDFHx1_ASAP7_75t_R__all_neck7 | 20261220-174018-e11b18 | +0.595% | 23.5 pW, 12.9 pW | -0.177% | 2.41 ps, 5.81 ps |
 
 ## Undistorted leakage against the kit
 
@@ -48,14 +48,14 @@ Each cell's median error over its drawn states is held to 25%. A cell over it ke
 
 | cell | measured in run | states | median error | range | leakage groups |
 |---|---|---|---|---|---|
-| DFFASRHQNx1_ASAP7_75t_R | 20261220-110443-111aaa | 20 | 27.1% | -30.8% to -22.3% | left out |
-| DFFHQNx1_ASAP7_75t_R | 20261220-104220-064974 | 8 | 27.5% | -31.4% to -24.0% | left out |
-| DFFLQNx2_ASAP7_75t_R | 20261220-104959-ab78de | 8 | 27.8% | -31.6% to -23.1% | left out |
-| DHLx1_ASAP7_75t_R | 20261220-105324-96d34c | 6 | 27.8% | -29.1% to -24.6% | left out |
-| ICGx2_ASAP7_75t_R | 20261220-105547-1dcb71 | 12 | 26.4% | -29.0% to -25.7% | left out |
-| SDFHx1_ASAP7_75t_R | 20261220-112942-721cae | 32 | 27.3% | -31.9% to -23.8% | left out |
+| DFFASRHQNx1_ASAP7_75t_R | 20261220-173020-630e74 | 20 | 27.1% | -30.8% to -22.3% | left out |
+| DFFHQNx1_ASAP7_75t_R | 20261220-165931-b1a3fa | 8 | 27.5% | -31.4% to -24.0% | left out |
+| DFFLQNx2_ASAP7_75t_R | 20261220-170901-d0f3a8 | 8 | 27.8% | -31.6% to -23.1% | left out |
+| DHLx1_ASAP7_75t_R | 20261220-171430-0dd73e | 6 | 27.8% | -29.1% to -24.6% | left out |
+| ICGx2_ASAP7_75t_R | 20261220-171815-d6807c | 12 | 26.4% | -29.0% to -25.7% | left out |
+| SDFHx1_ASAP7_75t_R | 20261220-174018-e11b18 | 32 | 27.3% | -31.9% to -23.8% | left out |
 
-The kit's INVx1 in the same op, in the run of this summary (20261220-121124-889ce4):
+The kit's INVx1 in the same op, in the run of this summary (20261220-181801-f77b8a):
 
 | state | ours (pW) | kit (pW) | error |
 |---|---|---|---|
@@ -64,11 +64,11 @@ The kit's INVx1 in the same op, in the run of this summary (20261220-121124-889c
 
 ## Second leakage simulation
 
-The lowest and the highest state of every cell of the library and of each variant's sliced netlist, held by a 100 us transient and read at its end (run 20261220-121043-d83800): 44 of 44 states within 2% or 0.5 pW, worst +0.281% (DFFLQNx2_ASAP7_75t_R__all_neck7 (sliced), (!CLK * !D * QN)).
+The lowest and the highest state of every cell of the library and of each variant's sliced netlist, held by a 100 us transient and read at its end (run 20261220-181314-aa34f9): 44 of 44 states within 2% or 0.5 pW, worst +0.281% (DFFLQNx2_ASAP7_75t_R__all_neck7 (sliced), (!CLK * !D * QN)).
 
 ## Timed path (two DFFHQNx1 and the kit's INVx1)
 
-Simulated and timed in the run of this summary (20261220-121124-889ce4), launch flop DFFHQNx1_ASAP7_75t_R__bulge_end.
+Simulated and timed in the run of this summary (20261220-181801-f77b8a), launch flop DFFHQNx1_ASAP7_75t_R__bulge_end.
 
 | edge at capture D | OpenSTA (ps) | ngspice (ps) | error |
 |---|---|---|---|

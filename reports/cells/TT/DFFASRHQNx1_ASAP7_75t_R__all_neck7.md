@@ -1,6 +1,6 @@
 # DFFASRHQNx1_ASAP7_75t_R__all_neck7 at TT
 
-Run 20261220-121034-26feba: `utmost-fin cell DFFASRHQNx1_ASAP7_75t_R --distort all=neck:7 --jobs 8 --out build-release`
+Run 20261220-173020-630e74: `utmost-fin cell DFFASRHQNx1_ASAP7_75t_R --distort all=neck:7 --jobs 4 --out build-release`
 
 - M0 = neck7_M0: Le 18.978 nm, NFINe 1.9962, Lon 19.115 nm, Loff 18.997 nm
 - M1 = neck7_M1: Le 18.765 nm, NFINe 1.9966, Lon 18.887 nm, Loff 18.781 nm
@@ -69,3 +69,5 @@ Run 20261220-121034-26feba: `utmost-fin cell DFFASRHQNx1_ASAP7_75t_R --distort a
 | (CLK * D * RESETN * SETN * QN) | 203.72 | 224.37 | 224.37 | 222.47 | 224.38 | 294.46 | -30.8% |
 
 Drawn against the kit's asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib: median 27.1% over 20 states (limit 25%). The leakage groups of DFFASRHQNx1_ASAP7_75t_R and its variants are left out of the library.
+
+Every figure here is read with VDD at 0 V and VSS at -Vdd. A sliced netlist read with VDD at the supply, as signoff's leakage deck does, is not resolved: each slice is an instance with its own 1 mOhm drain and source resistors, and the reading then moves with the linear solver alone. `reports/leakage_frames.md` reads the worst states of the sliced variants both ways.

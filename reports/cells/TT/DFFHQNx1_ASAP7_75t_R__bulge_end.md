@@ -1,6 +1,6 @@
 # DFFHQNx1_ASAP7_75t_R__bulge_end at TT
 
-Run 20261220-121013-d25ad1: `utmost-fin cell DFFHQNx1_ASAP7_75t_R --distort MN7=bulge_end.json --jobs 8 --out build-release`
+Run 20261220-165931-b1a3fa: `utmost-fin cell DFFHQNx1_ASAP7_75t_R --distort MN7=bulge_end.json --jobs 4 --out build-release`
 
 - MN7 = bulge_end: Le 20.946 nm, NFINe 0.9940, Lon 21.399 nm, Loff 21.030 nm
 

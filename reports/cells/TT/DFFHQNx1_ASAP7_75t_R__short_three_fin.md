@@ -1,6 +1,6 @@
 # DFFHQNx1_ASAP7_75t_R__short_three_fin at TT
 
-Run 20261220-121016-b0c9ce: `utmost-fin cell DFFHQNx1_ASAP7_75t_R --distort MN11=short_three_fin.json --jobs 8 --out build-release`
+Run 20261220-170311-a0b113: `utmost-fin cell DFFHQNx1_ASAP7_75t_R --distort MN11=short_three_fin.json --jobs 4 --out build-release`
 
 - MN11 = short_three_fin: Le 17.129 nm, NFINe 2.9999, Lon 17.133 nm, Loff 17.130 nm
 
@@ -25,3 +25,5 @@ Run 20261220-121016-b0c9ce: `utmost-fin cell DFFHQNx1_ASAP7_75t_R --distort MN11
 | (CLK * D * QN) | 159.61 | 172.41 | 172.42 | 172.39 | 172.41 | 232.82 | -31.4% |
 
 Drawn against the kit's asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib: median 27.5% over 8 states (limit 25%). The leakage groups of DFFHQNx1_ASAP7_75t_R and its variants are left out of the library.
+
+Every figure here is read with VDD at 0 V and VSS at -Vdd. A sliced netlist read with VDD at the supply, as signoff's leakage deck does, is not resolved: each slice is an instance with its own 1 mOhm drain and source resistors, and the reading then moves with the linear solver alone. `reports/leakage_frames.md` reads the worst states of the sliced variants both ways.

@@ -1,6 +1,6 @@
 # DFFLQNx2_ASAP7_75t_R__all_neck7 at TT
 
-Run 20261220-121023-574462: `utmost-fin cell DFFLQNx2_ASAP7_75t_R --distort all=neck:7 --jobs 8 --out build-release`
+Run 20261220-170901-d0f3a8: `utmost-fin cell DFFLQNx2_ASAP7_75t_R --distort all=neck:7 --jobs 4 --out build-release`
 
 - M0 = neck7_M0: Le 18.978 nm, NFINe 1.9962, Lon 19.115 nm, Loff 18.997 nm
 - M1 = neck7_M1: Le 18.765 nm, NFINe 1.9966, Lon 18.887 nm, Loff 18.781 nm
@@ -50,3 +50,5 @@ Run 20261220-121023-574462: `utmost-fin cell DFFLQNx2_ASAP7_75t_R --distort all=
 | (CLK * D * QN) | 221.91 | 247.40 | 247.40 | 245.19 | 247.41 | 313.86 | -29.3% |
 
 Drawn against the kit's asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib: median 27.8% over 8 states (limit 25%). The leakage groups of DFFLQNx2_ASAP7_75t_R and its variants are left out of the library.
+
+Every figure here is read with VDD at 0 V and VSS at -Vdd. A sliced netlist read with VDD at the supply, as signoff's leakage deck does, is not resolved: each slice is an instance with its own 1 mOhm drain and source resistors, and the reading then moves with the linear solver alone. `reports/leakage_frames.md` reads the worst states of the sliced variants both ways.

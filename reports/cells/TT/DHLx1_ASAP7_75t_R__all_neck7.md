@@ -1,6 +1,6 @@
 # DHLx1_ASAP7_75t_R__all_neck7 at TT
 
-Run 20261220-121027-597e1d: `utmost-fin cell DHLx1_ASAP7_75t_R --distort all=neck:7 --jobs 8 --out build-release`
+Run 20261220-171430-0dd73e: `utmost-fin cell DHLx1_ASAP7_75t_R --distort all=neck:7 --jobs 4 --out build-release`
 
 - M0 = neck7_M0: Le 18.978 nm, NFINe 1.9962, Lon 19.115 nm, Loff 18.997 nm
 - M1 = neck7_M1: Le 18.765 nm, NFINe 1.9966, Lon 18.887 nm, Loff 18.781 nm
@@ -38,3 +38,5 @@ Run 20261220-121027-597e1d: `utmost-fin cell DHLx1_ASAP7_75t_R --distort all=nec
 | (CLK * D * Q) | 137.65 | 153.57 | 153.58 | 152.06 | 153.59 | 193.08 | -28.7% |
 
 Drawn against the kit's asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib: median 27.8% over 6 states (limit 25%). The leakage groups of DHLx1_ASAP7_75t_R and its variants are left out of the library.
+
+Every figure here is read with VDD at 0 V and VSS at -Vdd. A sliced netlist read with VDD at the supply, as signoff's leakage deck does, is not resolved: each slice is an instance with its own 1 mOhm drain and source resistors, and the reading then moves with the linear solver alone. `reports/leakage_frames.md` reads the worst states of the sliced variants both ways.

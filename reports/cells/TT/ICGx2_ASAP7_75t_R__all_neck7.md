@@ -1,6 +1,6 @@
 # ICGx2_ASAP7_75t_R__all_neck7 at TT
 
-Run 20261220-121030-8327e8: `utmost-fin cell ICGx2_ASAP7_75t_R --distort all=neck:7 --jobs 8 --out build-release`
+Run 20261220-171815-d6807c: `utmost-fin cell ICGx2_ASAP7_75t_R --distort all=neck:7 --jobs 4 --out build-release`
 
 - M0 = neck7_M0: Le 18.978 nm, NFINe 1.9962, Lon 19.115 nm, Loff 18.997 nm
 - M1 = neck7_M1: Le 18.765 nm, NFINe 1.9966, Lon 18.887 nm, Loff 18.781 nm
@@ -56,3 +56,5 @@ Run 20261220-121030-8327e8: `utmost-fin cell ICGx2_ASAP7_75t_R --distort all=nec
 | (CLK * ENA * SE * GCLK) | 264.70 | 293.58 | 292.84 | 291.40 | 293.68 | 360.03 | -26.5% |
 
 Drawn against the kit's asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib: median 26.4% over 12 states (limit 25%). The leakage groups of ICGx2_ASAP7_75t_R and its variants are left out of the library.
+
+Every figure here is read with VDD at 0 V and VSS at -Vdd. A sliced netlist read with VDD at the supply, as signoff's leakage deck does, is not resolved: each slice is an instance with its own 1 mOhm drain and source resistors, and the reading then moves with the linear solver alone. `reports/leakage_frames.md` reads the worst states of the sliced variants both ways.
