@@ -312,7 +312,11 @@ cell and every variant. The review of that change gave rows DR10 to DR14.
        signoff's ``arcs``. A carried variant's spot writes its netlists, so
        the separate ``--netlists-only`` runs are gone.
      - A fresh-clone CI run on 2 cores (``taskset -c 0,1``) with its stage
-       times: CI_TIME_PLACEHOLDER.
+       times: 2427 s at commit c820ca3 (set-up 63 s, sample 1725 s, pytest
+       197 s, signoff 442 s with 115 s of faults) against 3321 s at commit
+       b2685c3 (set-up 78 s, sample 1927 s, pytest 137 s, signoff 1179 s with
+       816 s of faults), both with the other six cores of the machine
+       otherwise idle or lightly loaded.
    * - DR14
      - The constraint-start test asked for agreement within 0.5 ps at the one
        point that was measured to differ by more than 2 ps.

@@ -42,22 +42,30 @@ proc finite_figure {name value} {
   }
 }
 
-finite_figure setup_slack_ps [sta::time_sta_ui [sta::worst_slack_cmd max]]
-finite_figure hold_slack_ps [sta::time_sta_ui [sta::worst_slack_cmd min]]
+# Every slack is read the same way, so the worst over all endpoints and the worst over
+# the register endpoints compare exactly (worst_slack_cmd and a path's slack property
+# differed in the fourth decimal).
+proc worst_slack {delay args} {
+  set ends [find_timing_paths {*}$args -path_delay $delay -group_path_count 1000 \
+              -endpoint_path_count 1]
+  set worst 1e30
+  foreach end $ends {
+    set worst [expr {min($worst, [get_property $end slack])}]
+  }
+  return [list $worst [llength $ends]]
+}
+
+finite_figure setup_slack_ps [lindex [worst_slack max] 0]
+finite_figure hold_slack_ps [lindex [worst_slack min] 0]
 
 # register to register
 set launch [all_registers -clock_pins]
 set capture [all_registers -data_pins]
 foreach {name delay} {register_setup_slack_ps max register_hold_slack_ps min} {
-  set ends [find_timing_paths -from $launch -to $capture -path_delay $delay \
-              -group_path_count 1000 -endpoint_path_count 1]
-  set worst 1e30
-  foreach end $ends {
-    set worst [expr {min($worst, [get_property $end slack])}]
-  }
+  lassign [worst_slack $delay -from $launch -to $capture] worst count
   finite_figure $name $worst
   if {$delay eq "max"} {
-    figure register_endpoints [llength $ends]
+    figure register_endpoints $count
   }
 }
 

@@ -6,6 +6,7 @@ import pytest
 
 from conftest import BUILD, ROOT, pending_keys
 from utmost_fin.cell import spot
+from utmost_fin.cell.characterise import LIBERTY_KINDS
 from utmost_fin.cell.leakage_check import library_cells
 from utmost_fin.cell.liberty import carried_cells
 from utmost_fin.cell.states import CELLS, leakage_states
@@ -51,8 +52,11 @@ CARRIED_VARIANTS = ["DFFLQNx2_ASAP7_75t_R", "DHLx1_ASAP7_75t_R", "ICGx2_ASAP7_75
 
 def test_every_released_variant_is_gated_here():
     """Each distorted variant of the release is built whole in CI or measured at sample points."""
-    built = {json.loads(p.read_text())["name"] for p in (BUILD / "cells" / "TT").glob("*.json")}
-    carried = {name for name in carried_cells(RELEASE, built_records()) if "__" in name}
+    built = set()
+    for path in (BUILD / "cells" / "TT").glob("*.json"):
+        results = json.loads(path.read_text())["results"]
+        built |= {results[kind]["name"] for kind in LIBERTY_KINDS if kind in results}
+    carried = {name for name in carried_cells(RELEASE, built) if "__" in name}
     assert carried == {f"{cell}__all_neck7" for cell in CARRIED_VARIANTS}
     released = {name for name in library_cells(RELEASE) if "__" in name}
     assert released <= built | carried, sorted(released - built - carried)

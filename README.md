@@ -67,7 +67,18 @@ order. `bench/engine_speed.py` prints the engine's speed (it gates nothing).
 carried cell and variant, the second leakage simulation of the built library, then the short
 reports), runs pytest, runs `signoff run signoff/utmost-fin.toml`, prints `signoff/pending` and
 fails when an accuracy gate stands there or when its `leakage_groups` rows differ from the cells
-the build left out. Each stage prints its wall time. CI_TIME_README
+the build left out. Each stage prints its wall time. On 2 cores (`taskset -c 0,1`), from a fresh
+clone with an empty HOME, `.ci/run` took 2427 s at commit c820ca3: set-up 63 s, sample 1725 s,
+pytest 197 s and signoff 442 s, of which 115 s went to the eleven planted faults (its CI log,
+started at 18:20 UTC on 2026-12-20, with the other six cores idle). The commit before it took
+3321 s (sample 1927 s, signoff 1179 s with 816 s of faults). The time went into three places.
+The constraint searches now start from a guess (the DFFHQNx1 and DFFLQNx2 builds took 973 s in
+place of 1494 s), the two faults that re-ran signoff's whole `arcs` check in a copy
+(about 11 minutes between them) are caught by `tests/test_written_tables.py`, and the spot runs of
+the carried variants added about 7 minutes. That run's pytest stage failed two tests, a rounding
+tie between two slack figures of `sta/counter.tcl` and a wrong set of built cells in a new test of
+`tests/test_release.py`. Both were mended in the next commit, which reads every slack the same
+way.
 
 ## Cell replacement
 
@@ -195,6 +206,9 @@ Figures of the CI sample are in `reports/summary.md`, each with the run that mad
 | table prediction at unseen L and NFIN | worst 5% | `tests/test_gates.py` (accuracy gate) |
 | equivalent device against sliced, every committed case | Ion 5%, Ioff 5% or 1 pA | `tests/test_gates.py` |
 | equivalent cell against sliced, same deck, every grid point and state | delay and slew 5% or 2 ps, leakage 5% or 1 pW | `tests/test_cell_gates.py` |
+| the same for each carried variant, every state and two grid points per arc | as above | `tests/test_release.py` |
+| one constraint point from the op, in a new worker and after other jobs | 0.5 ps | `tests/test_constraint_start.py` |
+| constraint and pulse tables of the built library against their records | equal | `tests/test_written_tables.py` |
 | undistorted leakage against the kit, per cell | median 25% over the cell's states; a cell that misses loses its leakage groups and is listed | `tests/test_cell_gates.py` (accuracy gate) |
 | second leakage simulation, lowest and highest state of every cell and sliced variant | 2% or 0.5 pW | `utmost-fin leakcheck`, `tests/test_leakage_check.py` |
 | two-flop path, OpenSTA against ngspice | 10% | `tests/test_path.py` (accuracy gate) |
