@@ -310,13 +310,14 @@ cell and every variant. The review of that change gave rows DR10 to DR14.
        levels are caught by ``tests/test_written_tables.py`` (the built
        tables against their records) instead of a second full run of
        signoff's ``arcs``. A carried variant's spot writes its netlists, so
-       the separate ``--netlists-only`` runs are gone.
+       the separate ``--netlists-only`` runs are gone, and the CI sample
+       leaves the EGL variants unmeasured, which nothing in CI reads.
      - A fresh-clone CI run on 2 cores (``taskset -c 0,1``) with its stage
-       times: 2427 s at commit c820ca3 (set-up 63 s, sample 1725 s, pytest
-       197 s, signoff 442 s with 115 s of faults) against 3321 s at commit
-       b2685c3 (set-up 78 s, sample 1927 s, pytest 137 s, signoff 1179 s with
-       816 s of faults), both with the other six cores of the machine
-       otherwise idle or lightly loaded.
+       times: 2649 s at commit 151a79b (set-up 64 s, sample 1799 s, pytest
+       215 s, signoff 571 s with 98 s of faults, green) and 2427 s at commit
+       c820ca3, against 3321 s at commit b2685c3 (set-up 78 s, sample 1927 s,
+       pytest 137 s, signoff 1179 s with 816 s of faults). The EGL variants
+       of the CI sample are left unmeasured since then.
    * - DR14
      - The constraint-start test asked for agreement within 0.5 ps at the one
        point that was measured to differ by more than 2 ps.
@@ -331,5 +332,5 @@ cell and every variant. The review of that change gave rows DR10 to DR14.
        only after about 10 us.
      - ``tests/test_constraint_start.py::test_constraint_point_repeats_in_a_fresh_engine_and_after_other_jobs``
        (and the committed table at that point within 1% or 0.5 ps);
-       ``reports/constraint_start.md`` (run 20261220-181846-76cafb); signoff
+       ``reports/constraint_start.md`` (run 20261220-195117-d1ba49); signoff
        ``arcs`` simulates the removal of the released variant.

@@ -2,7 +2,9 @@
 # The fixed CI sample: device tables, DFFHQNx1 drawn with three distorted variants and DFFLQNx2
 # drawn, built whole. The other cells of the release library are carried over from its committed
 # file; their sliced netlists are written for signoff, their sample points are measured again,
-# and each carried variant gets the cell gate at those points.
+# and each carried variant gets the cell gate at those points. The EGL variants are left
+# unmeasured: nothing in CI reads them, and the release run measures them for the committed
+# cell reports.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 bin=.venv/bin
@@ -12,9 +14,9 @@ release=liberty/utmost_fin_SEQ_RVT_TT.lib
 $bin/utmost-fin tables --corner TT --type nmos --l-span 0.8:1.4 --nfin 2,4 --jobs "$jobs"
 $bin/utmost-fin tables --corner TT --type pmos --l-span 0.8:1.4 --nfin 2,4 --jobs "$jobs"
 $bin/utmost-fin equiv tests/cases/neck_right.json --jobs "$jobs"
-$bin/utmost-fin cell DFFHQNx1_ASAP7_75t_R --distort MN7=bulge_end.json --jobs "$jobs" --carry $release
-$bin/utmost-fin cell DFFHQNx1_ASAP7_75t_R --distort MN11=short_three_fin.json --jobs "$jobs" --carry $release
-$bin/utmost-fin cell DFFHQNx1_ASAP7_75t_R --distort all=neck:7 --jobs "$jobs" --carry $release
+$bin/utmost-fin cell DFFHQNx1_ASAP7_75t_R --distort MN7=bulge_end.json --jobs "$jobs" --carry $release --no-egl
+$bin/utmost-fin cell DFFHQNx1_ASAP7_75t_R --distort MN11=short_three_fin.json --jobs "$jobs" --carry $release --no-egl
+$bin/utmost-fin cell DFFHQNx1_ASAP7_75t_R --distort all=neck:7 --jobs "$jobs" --carry $release --no-egl
 $bin/utmost-fin cell DFFLQNx2_ASAP7_75t_R --jobs "$jobs" --carry $release
 
 # carried cells: sample points of every one; a variant's spot writes its netlists, the

@@ -65,3 +65,18 @@ def test_tag_rules():
     with pytest.raises(cells.CellError, match="letters, digits"):
         cells._tag([], "bad-tag")
     assert cells._tag([], "good_tag1") == "good_tag1"
+
+
+class Measured(Exception):
+    pass
+
+
+@pytest.mark.parametrize("egl,kinds", [(True, set(cells.VARIANTS)), (False, {"drawn", "equivalent", "sliced"})])
+def test_egl_variants_are_measured_unless_left_out(device_tables, monkeypatch, egl, kinds):
+    def measure(variants, *args):
+        raise Measured(set(variants))
+    monkeypatch.setattr(cells, "measure_variants", measure)
+    with pytest.raises(Measured) as measured:
+        cells.characterise(CELL, [cells.parse_distortion("MN7=bulge_end.json", CASES)], out=str(BUILD), egl=egl)
+    assert measured.value.args[0] == kinds
+    assert (BUILD / "netlists" / "TT" / f"{CELL}__bulge_end.egl_on.sp").is_file()

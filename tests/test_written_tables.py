@@ -13,7 +13,7 @@ import pytest
 from conftest import BUILD
 from utmost_fin.cell import spot
 from utmost_fin.cell.characterise import LIBERTY_KINDS
-from utmost_fin.cell.constraints import active_edge
+from utmost_fin.cell.constraints import CHECKS, active_edge
 
 LIBRARY = BUILD / "lib" / "TT" / "utmost_fin_SEQ_RVT_TT.lib"
 
@@ -70,6 +70,8 @@ def test_written_constraint_tables_follow_the_records():
     compared = 0
     for name, measured in built.items():
         expected = expected_tables(measured)
+        if measured["cell"] in CHECKS:
+            assert expected, f"{name}: its record holds no constraint or pulse width"
         if not expected:
             continue
         written = written_tables(name)

@@ -50,6 +50,8 @@ def _parser():
     cell.add_argument("--name", default=None, help="tag of the distorted cell")
     cell.add_argument("--carry", default=None, metavar="LIB",
                       help="put the cells of this committed library that were not built here into the library")
+    cell.add_argument("--no-egl", action="store_true",
+                      help="write the EGL variants' netlists but leave them unmeasured")
     cell.add_argument("--netlists-only", action="store_true",
                       help="write the variants' netlists and measure nothing")
     cell.add_argument("--reports", default="reports/cells", metavar="DIR",
@@ -188,7 +190,8 @@ def _cell(args, command):
             print(f"wrote {variant.path}")
         return 0
     outcome = characterise(args.cell, distortions, args.corner, args.flavour, args.out, args.jobs,
-                           args.name, command=command, carry=args.carry, reports=args.reports)
+                           args.name, command=command, carry=args.carry, reports=args.reports,
+                           egl=not args.no_egl)
     print(outcome.report.read_text(), end="")
     print(outcome.leakage_line)
     print(f"wrote {outcome.library}")

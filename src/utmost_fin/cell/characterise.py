@@ -24,6 +24,7 @@ LOADS_FF = (0.72, 1.44, 2.88, 5.76, 11.52)
 CONSTRAINT_SLEWS_PS = (5.0, 20.0, 80.0)     # D and CLK transition of setup and hold
 LIBERTY_KINDS = ("drawn", "equivalent")     # variants that are written to Liberty
 VARIANTS = ("drawn", "equivalent", "sliced", "egl_on", "egl_off")
+EGL_KINDS = ("egl_on", "egl_off")
 
 # Cell gate: equivalent against sliced with the same deck
 TIME_PCT, TIME_PS = 5.0, 2.0
@@ -462,8 +463,12 @@ def largest_shift(sliced, drawn):
 
 
 def characterise(cell, distortions=(), corner="TT", flavour="rvt", out="build", jobs_count=None,
-                 name=None, command=None, carry=None, reports=cell_report.REPORTS):
-    """Measure the drawn cell and its distorted variants, gate them, write Liberty and a report."""
+                 name=None, command=None, carry=None, reports=cell_report.REPORTS, egl=True):
+    """Measure the drawn cell and its distorted variants, gate them, write Liberty and a report.
+
+    Without egl the EGL variants' netlists are written but not measured, and the report has
+    no EGL rows.
+    """
     from . import liberty
 
     if cell not in cell_states.CELLS:
@@ -471,6 +476,8 @@ def characterise(cell, distortions=(), corner="TT", flavour="rvt", out="build", 
     started = time.time()
     run_id = device_tables.run_id()
     resolved, distorted, variants = build_variants(cell, distortions, corner, flavour, out, name)
+    if not egl:
+        variants = {kind: variant for kind, variant in variants.items() if kind not in EGL_KINDS}
     results = measure_variants(variants, corner, out, jobs_count, run_id)
     outcome = Characterisation(cell, distorted, resolved, results)
 
@@ -482,9 +489,10 @@ def characterise(cell, distortions=(), corner="TT", flavour="rvt", out="build", 
             "worst_leakage": worst(rows, "leakage"),
             "worst_arcs": worst(rows, "arcs"),
             "shift": largest_shift(results["sliced"], results["drawn"]),
-            "egl_on": compare(results["egl_on"], results["sliced"]),
-            "egl_off": compare(results["egl_off"], results["sliced"]),
         }
+        for kind in EGL_KINDS:
+            if kind in results:
+                outcome.gates[kind] = compare(results[kind], results["sliced"])
 
     record = {
         "run_id": run_id, "command": command or " ".join(sys.argv),
@@ -528,7 +536,7 @@ def _write_report(outcome, record, leakage, path):
             lines.append(f"| {group} | {w[4]:+.2f}% ({w[2]:.4g} against {w[3]:.4g} {unit}) | {w[1]} | "
                          f"{s['shift']:.3g} {unit} at {s['at']} | {s['tolerance']:.3g} {unit} | "
                          f"{'pass' if ok else 'MISS'} |")
-        for kind in ("egl_on", "egl_off"):
+        for kind in (kind for kind in EGL_KINDS if kind in g):
             rows = g[kind]
             lw, aw = worst(rows, "leakage"), worst(rows, "arcs")
             lines.append(f"| {kind} against sliced | leakage {lw[4]:+.2f}%, arcs {aw[4]:+.2f}% | | | | "

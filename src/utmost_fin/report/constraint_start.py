@@ -5,8 +5,8 @@ python -m utmost_fin.report.constraint_start [OUT] [REPORT] measures the SETN re
 point of DFFASRHQNx1 with all=neck:7 both ways, on the equivalent and the sliced
 netlist from OUT/netlists/TT, and writes a short report. The trials that go into the
 library start from the op (cell/constraints.py). The other start is rebuilt here for
-comparison only: the write vectors and the trial's moves run in one transient, with
-no op seeding, so the trial inherits every node where the write left it.
+comparison only: the trial starts from every node where the write transient left it
+(.ic and uic, no op), after an optional hold at the held inputs.
 """
 
 import sys
@@ -51,12 +51,13 @@ def after_write_nodes(netlist, writes, corner="TT", hold_s=0.0):
     engine = jobs.engine()
     sources = [f"v{pin.lower()} {pin} 0 {measure._pwl(measure.vector_points(pin, list(writes), vdd))}"
                for pin in inputs]
-    engine.load(_deck(netlist, "write", sources, [], corner))
+    engine.load(_deck(netlist, "write", sources, [], corner, load=False))
     engine.tran(1e-12, len(writes) * measure.STEP, 0.0, 2e-12)
     nodes = _nodes(engine, output)
     if hold_s:
         held = [f"v{pin.lower()} {pin} 0 {writes[-1][pin] * vdd:.9g}" for pin in inputs]
-        engine.load(_deck(netlist, f"hold {hold_s * 1e9:g} ns", held, _initial(nodes), corner))
+        engine.load(_deck(netlist, f"hold {hold_s * 1e9:g} ns", held, _initial(nodes), corner,
+                          load=False))
         _uic(engine, hold_s, HOLD_MAX_STEP_S)
         nodes = _nodes(engine, output)
     return nodes
@@ -71,13 +72,16 @@ def _initial(nodes):
     return [f".ic v({name})={level:.9g}" for name, level in sorted(nodes.items())]
 
 
-def _deck(netlist, title, sources, initial, corner):
+def _deck(netlist, title, sources, initial, corner, load=True):
+    """A transient deck; the write and the hold go unloaded, as in measure.written_nodes, and
+    the trial carries the trials' load."""
     point = kit.corner(corner)
     output = cell_states.CELLS[netlist.cell]["output"]
+    loads = [f"cload {output} 0 {0.72e-15!r}"] if load else []
     return render("cell_tran", title=f"{netlist.name} {title}", models=kit.model_file(corner),
                   temp=point.temp, netlist=netlist.text, ports=measure._ports(netlist.cell),
                   cell=netlist.name, vdd=point.vdd, sources="\n".join(sources),
-                  loads="\n".join([f"cload {output} 0 {0.72e-15!r}"] + initial))
+                  loads="\n".join(loads + initial))
 
 
 def _uic(engine, stop, max_step):

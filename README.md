@@ -53,6 +53,7 @@ Two more commands serve the release library and CI:
 |---|---|
 | `utmost-fin cell CELL ... --carry liberty/utmost_fin_SEQ_RVT_TT.lib` | as `cell`, and puts the committed library's cells that were not built here into the library |
 | `utmost-fin cell CELL --distort all=neck:7 --netlists-only` | the variants' netlists, with no simulation |
+| `utmost-fin cell CELL --distort ... --no-egl` | as `cell`, with the EGL variants' netlists written but not measured |
 | `utmost-fin spot CELL --against LIB [--distort ...]` | `build/spot/TT/<name>.json`: the cell's sample points measured again, and for a distorted variant the cell gate at those points |
 | `utmost-fin leakcheck --library LIB` | `build/leakcheck/TT/<library>.json` and `.md`: the second leakage simulation of every cell of the library and each variant's sliced netlist |
 
@@ -67,18 +68,20 @@ order. `bench/engine_speed.py` prints the engine's speed (it gates nothing).
 carried cell and variant, the second leakage simulation of the built library, then the short
 reports), runs pytest, runs `signoff run signoff/utmost-fin.toml`, prints `signoff/pending` and
 fails when an accuracy gate stands there or when its `leakage_groups` rows differ from the cells
-the build left out. Each stage prints its wall time. On 2 cores (`taskset -c 0,1`), from a fresh
-clone with an empty HOME, `.ci/run` took 2427 s at commit c820ca3: set-up 63 s, sample 1725 s,
-pytest 197 s and signoff 442 s, of which 115 s went to the eleven planted faults (its CI log,
-started at 18:20 UTC on 2026-12-20, with the other six cores idle). The commit before it took
-3321 s (sample 1927 s, signoff 1179 s with 816 s of faults). The time went into three places.
-The constraint searches now start from a guess (the DFFHQNx1 and DFFLQNx2 builds took 973 s in
-place of 1494 s), the two faults that re-ran signoff's whole `arcs` check in a copy
-(about 11 minutes between them) are caught by `tests/test_written_tables.py`, and the spot runs of
-the carried variants added about 7 minutes. That run's pytest stage failed two tests, a rounding
-tie between two slack figures of `sta/counter.tcl` and a wrong set of built cells in a new test of
-`tests/test_release.py`. Both were mended in the next commit, which reads every slack the same
-way.
+the build left out. Each stage prints its wall time. The CI sample leaves the EGL variants of its
+DFFHQNx1 builds unmeasured (`--no-egl`): nothing in CI reads them, and the release run measures
+them for the committed cell reports.
+
+On 2 cores (`taskset -c 0,1`), from a fresh clone with an empty HOME and the other six cores
+idle, `.ci/run` took 2649 s at commit 151a79b: set-up 64 s, sample 1799 s, pytest 215 s and
+signoff 571 s, of which 98 s went to the eleven planted faults (its CI log, started at 19:05 UTC on
+2026-12-20, green). Commit c820ca3 took 2427 s the same way (sample 1725 s, signoff 442 s), so
+the run-to-run spread is about 4 minutes. Commit b2685c3, before this change, took 3321 s (sample
+1927 s, signoff 1179 s with 816 s of faults). The time went into three places. The constraint
+searches now start from a guess (the DFFHQNx1 and DFFLQNx2 builds took 973 s in place of 1494 s),
+the two faults that re-ran signoff's whole `arcs` check in a copy (about 11 minutes between them)
+are caught by `tests/test_written_tables.py`, and the spot runs of the carried variants added
+about 7 minutes. Leaving the EGL variants unmeasured came after these runs.
 
 ## Cell replacement
 
@@ -127,7 +130,7 @@ before it.
 
 The start matters. Started from every node where the write transient left it (`.ic` and `uic`, no
 op), SETN's removal on DFFASRHQNx1 with all=neck:7 at 5 ps on SETN and 20 ps on CLK reads 30 ps
-where the op gives 33 ps (`reports/constraint_start.md`, run 20261220-181846-76cafb, equivalent and
+where the op gives 33 ps (`reports/constraint_start.md`, run 20261220-195117-d1ba49, equivalent and
 sliced alike). The write leaves the node between M22, M21 and M20 (the pmos stack on RESETN) at
 0.30 V, and it takes about 10 us at the held inputs to reach the op's 0.70 V. After a 10 us hold the
 nodes agree within 0.2 mV and the value is 32 ps, which is also what a `uic` start from the op's own

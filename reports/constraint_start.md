@@ -1,6 +1,6 @@
 # Constraint trials: start after the write against start from the op
 
-Run 20261220-181846-76cafb: `python -m utmost_fin.report.constraint_start`. The point is the removal of SETN on DFFASRHQNx1_ASAP7_75t_R__all_neck7 with D 0, RESETN 1, SETN at 5 ps and CLK at 20 ps. The library's trials start from the op of the written state, seeded by the nodes within 5% of a rail at the end of the write transient. The other start takes every node where the write transient left it (`.ic` and `uic`, no op), after the inputs were held for the given time more, and is measured here for comparison only. The last column starts from the op's own node voltages with `.ic` and `uic`, which shows what the start without an op moves by itself.
+Run 20261220-195117-d1ba49: `python -m utmost_fin.report.constraint_start`. The point is the removal of SETN on DFFASRHQNx1_ASAP7_75t_R__all_neck7 with D 0, RESETN 1, SETN at 5 ps and CLK at 20 ps. The library's trials start from the op of the written state, seeded by the nodes within 5% of a rail at the end of the write transient. The other start takes every node where the write transient left it (`.ic` and `uic`, no op), after the inputs were held for the given time more, and is measured here for comparison only. The last column starts from the op's own node voltages with `.ic` and `uic`, which shows what the start without an op moves by itself.
 
 | netlist | from the op (ps) | after the write, held 0 ns | 1 ns | 100 ns | 10 us | op's nodes, `uic` |
 |---|---|---|---|---|---|---|
