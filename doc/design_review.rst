@@ -313,11 +313,11 @@ cell and every variant. The review of that change gave rows DR10 to DR14.
        the separate ``--netlists-only`` runs are gone, and the CI sample
        leaves the EGL variants unmeasured, which nothing in CI reads.
      - A fresh-clone CI run on 2 cores (``taskset -c 0,1``) with its stage
-       times: 2649 s at commit 151a79b (set-up 64 s, sample 1799 s, pytest
-       215 s, signoff 571 s with 98 s of faults, green) and 2427 s at commit
-       c820ca3, against 3321 s at commit b2685c3 (set-up 78 s, sample 1927 s,
-       pytest 137 s, signoff 1179 s with 816 s of faults). The EGL variants
-       of the CI sample are left unmeasured since then.
+       times: 2147 s at commit d328cbc (set-up 69 s, sample 1510 s, pytest
+       178 s, signoff 390 s with 87 s of faults, green), against 3321 s at
+       commit b2685c3 (set-up 78 s, sample 1927 s, pytest 137 s, signoff
+       1179 s with 816 s of faults). Commits c820ca3 and 151a79b, before the
+       EGL variants went, took 2427 s and 2649 s.
    * - DR14
      - The constraint-start test asked for agreement within 0.5 ps at the one
        point that was measured to differ by more than 2 ps.

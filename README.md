@@ -73,15 +73,16 @@ DFFHQNx1 builds unmeasured (`--no-egl`): nothing in CI reads them, and the relea
 them for the committed cell reports.
 
 On 2 cores (`taskset -c 0,1`), from a fresh clone with an empty HOME and the other six cores
-idle, `.ci/run` took 2649 s at commit 151a79b: set-up 64 s, sample 1799 s, pytest 215 s and
-signoff 571 s, of which 98 s went to the eleven planted faults (its CI log, started at 19:05 UTC on
-2026-12-20, green). Commit c820ca3 took 2427 s the same way (sample 1725 s, signoff 442 s), so
-the run-to-run spread is about 4 minutes. Commit b2685c3, before this change, took 3321 s (sample
-1927 s, signoff 1179 s with 816 s of faults). The time went into three places. The constraint
-searches now start from a guess (the DFFHQNx1 and DFFLQNx2 builds took 973 s in place of 1494 s),
+idle, `.ci/run` took 2147 s at commit d328cbc: set-up 69 s, sample 1510 s, pytest 178 s and
+signoff 390 s, of which 87 s went to the eleven planted faults (its CI log, started at 19:52 UTC on
+2026-12-20, green). The same run took 2649 s at commit 151a79b, before the EGL variants were left
+unmeasured (sample 1799 s, signoff 571 s), and 2427 s at commit c820ca3 (sample 1725 s, signoff
+442 s) with the same sample, so two runs can differ by a few minutes. Commit b2685c3, before this change,
+took 3321 s (sample 1927 s, signoff 1179 s with 816 s of faults). The constraint searches now
+start from a guess (the DFFHQNx1 and DFFLQNx2 builds took 973 s at c820ca3 in place of 1494 s),
 the two faults that re-ran signoff's whole `arcs` check in a copy (about 11 minutes between them)
-are caught by `tests/test_written_tables.py`, and the spot runs of the carried variants added
-about 7 minutes. Leaving the EGL variants unmeasured came after these runs.
+are caught by `tests/test_written_tables.py`, the EGL variants went (about 5 minutes of the
+sample), and the spot runs of the carried variants added about 7 minutes.
 
 ## Cell replacement
 
@@ -131,18 +132,20 @@ before it.
 The start matters. Started from every node where the write transient left it (`.ic` and `uic`, no
 op), SETN's removal on DFFASRHQNx1 with all=neck:7 at 5 ps on SETN and 20 ps on CLK reads 30 ps
 where the op gives 33 ps (`reports/constraint_start.md`, run 20261220-195117-d1ba49, equivalent and
-sliced alike). The write leaves the node between M22, M21 and M20 (the pmos stack on RESETN) at
-0.30 V, and it takes about 10 us at the held inputs to reach the op's 0.70 V. After a 10 us hold the
-nodes agree within 0.2 mV and the value is 32 ps, which is also what a `uic` start from the op's own
-node voltages gives, so the last picosecond belongs to the start without an op and not to a node.
+sliced alike). The write leaves the node between the pmos devices M22 (gated by RESETN), M21 and
+M20 at 0.30 V, and it takes about 10 us at the held inputs to reach the op's 0.70 V. After a 10 us
+hold no node differs from the op by more than 10 mV and the value is 32 ps, which is also what a
+`uic` start from the op's own node voltages gives, so the last picosecond belongs to the start
+without an op and not to a node.
 `tests/test_constraint_start.py` runs that point in a new worker and in one that first ran other
 cells, another written state and a Gear option, and requires the two to agree within 0.5 ps.
 
 Each search is a bisection to 1 ps on the grid of its bracket (-100 to 156 ps for setup, hold,
 recovery and removal, 1 to 129 ps for pulse widths). The nine points of one table (three pin and
 three clock transitions) run in one job, in an order that changes one transition at a time, and
-each search starts from the value before it: it steps away from that value by 1, 2, 4 ps and so on
-until a failing and a passing point bound the answer, then bisects. Every point tried lies on the
+each search starts from the value before it, or for a distorted variant from the drawn cell's value
+at the same point. It steps away from that value by 1, 2, 4 ps and so on until a failing and a
+passing point bound the answer, then bisects. Every point tried lies on the
 same 1 ps grid, so where passing is monotonic in the interval the answer is the one the full
 bracket gives, with about half the transients.
 
