@@ -209,6 +209,13 @@ def drawn_values(measured):
     return values
 
 
+def _series_work(work, owners, kind, netlist, guesses, corner):
+    """Append the constraint series jobs of one Liberty variant, each point with its guess."""
+    for what, points in constraint_series(netlist.cell, CONSTRAINT_SLEWS_PS):
+        work.append((_series_job, (what, netlist, points, corner, [guesses.get(point) for point in points])))
+        owners.append((kind, "series", (what, points)))
+
+
 def snake(slews):
     """(data slew, clock slew) pairs in an order where each pair moves one slew from the last."""
     pairs = []
@@ -281,10 +288,7 @@ def measure_variants(variants, corner="TT", out="build", jobs_count=None, run_id
                 owners.append((kind, "edge", edge.label))
         if kind in LIBERTY_KINDS and (kind == "drawn" or "drawn" in results):
             guesses = drawn_values(results["drawn"]) if kind != "drawn" else {}
-            for what, points in constraint_series(cell, CONSTRAINT_SLEWS_PS):
-                work.append((_series_job, (what, variant.netlist, points, corner,
-                                           [guesses.get(point) for point in points])))
-                owners.append((kind, "series", (what, points)))
+            _series_work(work, owners, kind, variant.netlist, guesses, corner)
         inputs, _ = cell_states.cell_pins(cell)
         for pin in inputs:
             for side in _side_states(cell, pin):
@@ -304,10 +308,7 @@ def measure_variants(variants, corner="TT", out="build", jobs_count=None, run_id
                 drawn[key] = value
         work, more = [], []
         for kind, variant in later:
-            for what, points in constraint_series(variant.netlist.cell, CONSTRAINT_SLEWS_PS):
-                work.append((_series_job, (what, variant.netlist, points, corner,
-                                           [drawn.get(point) for point in points])))
-                more.append((kind, "series", (what, points)))
+            _series_work(work, more, kind, variant.netlist, drawn, corner)
         more, values = _unseries(more, jobs.run(_dispatch, work, jobs=jobs_count, out=out))
         owners, outputs = owners + more, outputs + values
 
