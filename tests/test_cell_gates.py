@@ -84,7 +84,7 @@ def drawn_leakage():
     for path in sorted((BUILD / "cells" / "TT").glob("*.json")):
         record = json.loads(path.read_text())
         drawn = record["results"]["drawn"]
-        cells_found[drawn["cell"]] = (drawn["measured_in_run"], drawn["leakage_pw"])
+        cells_found[drawn["cell"]] = (drawn["leakage_measured_in_run"], drawn["leakage_pw"])
     for path in sorted((BUILD / "spot" / "TT").glob("*.json")):
         spot = json.loads(path.read_text())
         if spot["name"] == spot["cell"]:

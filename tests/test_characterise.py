@@ -1,3 +1,5 @@
+import json
+
 import pytest
 
 from conftest import BUILD, CASES
@@ -80,3 +82,33 @@ def test_egl_variants_are_measured_unless_left_out(device_tables, monkeypatch, e
         cells.characterise(CELL, [cells.parse_distortion("MN7=bulge_end.json", CASES)], out=str(BUILD), egl=egl)
     assert measured.value.args[0] == kinds
     assert (BUILD / "netlists" / "TT" / f"{CELL}__bulge_end.egl_on.sp").is_file()
+
+
+def test_a_cached_record_of_an_older_leakage_reading_measures_leakage_only(tmp_path, monkeypatch):
+    """The record keeps its arcs, constraints and measuring run, and takes new leakage states
+    with the run that measured them."""
+    from utmost_fin.cell import measure
+    netlist = measure.Netlist(CELL, CELL, "* drawn\n")
+    variant = cells.Variant("drawn", CELL, netlist)
+    cache = tmp_path / "cells" / "TT" / "cache"
+    cache.mkdir(parents=True)
+    old = {"name": CELL, "cell": CELL, "kind": "drawn", "measured_in_run": "r1", "arcs": ["kept"],
+           "checks": ["kept"], "leakage_pw": {"(CLK * D * QN)": 1.0}}
+    path = cache / f"{cells._cache_key(netlist, 'TT')}.json"
+    path.write_text(json.dumps(old))
+
+    def no_other_job(*args):
+        raise AssertionError("only leakage may be measured again")
+    monkeypatch.setattr(cells, "_edge_job", no_other_job)
+    monkeypatch.setattr(cells, "_series_job", no_other_job)
+    monkeypatch.setattr(cells, "_capacitance_job", no_other_job)
+    monkeypatch.setattr(cells, "_leakage_job", lambda netlist, when, corner: float(len(when)))
+    results = cells.measure_variants({"drawn": variant}, "TT", str(tmp_path), 1, "r2")
+
+    drawn = results["drawn"]
+    states = [state.when for state in cells.cell_states.leakage_states(CELL)]
+    assert drawn["leakage_pw"] == {when: float(len(when)) for when in states}
+    assert (drawn["arcs"], drawn["checks"], drawn["measured_in_run"]) == (["kept"], ["kept"], "r1")
+    assert (drawn["leakage_version"], drawn["leakage_measured_in_run"]) == (cells.LEAKAGE_VERSION, "r2")
+    assert json.loads(path.read_text()) == drawn
+    assert cells.measure_variants({"drawn": variant}, "TT", str(tmp_path), 1, "r3") == results

@@ -25,13 +25,20 @@ def test_inverter_states_and_sequential_cells_left_out():
 
 
 def test_inverter_leakage_against_its_off_device():
-    """Hand sum: with A low the leakage is the three-fin nmos off at the full supply, times 0.7 V.
-
-    The on pmos adds its gate leakage, under 2% here. Either state's own off device sits 6%
-    from the other's, so a swap of the states fails too.
-    """
+    """Hand sum: with A low the leakage is the three-fin nmos off at the full supply, times 0.7 V,
+    and the input held low adds nothing. The on pmos adds its gate leakage, under 2% here. With
+    A high the input's gate current adds about 3%, so that state is held to the note below."""
     from utmost_fin.device.iv import device_currents
-    ours = cell_leakage("INVx1_ASAP7_75t_R", {"(!A * Y)": {"A": 0}, "(A * !Y)": {"A": 1}})
-    for when, device in (("(!A * Y)", "nmos"), ("(A * !Y)", "pmos")):
-        off = device_currents(device, "rvt", "TT", [(20e-9, 3)])[1]
-        assert ours[when] == pytest.approx(off * 0.7 * 1e12, rel=0.02), when
+    ours = cell_leakage("INVx1_ASAP7_75t_R", {"(!A * Y)": {"A": 0}})
+    off = device_currents("nmos", "rvt", "TT", [(20e-9, 3)])[1]
+    assert ours["(!A * Y)"] == pytest.approx(off * 0.7 * 1e12, rel=0.02)
+
+
+def test_inverter_leakage_meets_the_note():
+    """The note "The kit's leakage tables and the BSIM-CMG version" gives INVx1 with the kit's
+    OSDI library (111) at 35.41 pW with A low and 38.80 pW with A high and its input counted
+    (37.62 pW from VDD alone)."""
+    from utmost_fin.report.kit_offset import inverter_leakage
+    ours = inverter_leakage()
+    assert ours["(!A * Y)"] == pytest.approx(35.41, abs=0.05)
+    assert ours["(A * !Y)"] == pytest.approx(38.80, abs=0.05)

@@ -290,7 +290,7 @@ def test_ground_frame_reads_the_cell_report_and_the_hold():
     readings = jobs.run(frames._job, [(frames._netlist(str(BUILD), "TT", VARIANT), WHEN, "TT")], jobs=1,
                         out=str(BUILD))[0]
     sliced, _, _ = Figures(None, "TT", ROOT / "reports" / "cells").get(VARIANT, "sliced")
-    assert readings["ground/ours/sparse"]["vdd_pw"] == pytest.approx(sliced[WHEN], rel=1e-3)
-    assert readings["held"]["vdd_pw"] == pytest.approx(sliced[WHEN], rel=0.02)
+    assert readings["ground/ours/sparse"]["all_pw"] == pytest.approx(sliced[WHEN], rel=1e-3)
+    assert readings["held"]["all_pw"] == pytest.approx(sliced[WHEN], rel=0.02)
     storage = frames.storage_levels(CELL, readings["held"]["nodes"])
     assert storage["QN"] > 0.63 and storage["SH"] < 0.07

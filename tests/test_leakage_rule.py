@@ -7,8 +7,8 @@ import pytest
 from conftest import fake_measured
 from utmost_fin import kit
 from utmost_fin.cell import cell_report
-from utmost_fin.cell.characterise import MEASURE_VERSION
-from utmost_fin.cell.liberty import (LEFT_OUT_FILE, VERSION_LINE, LibertyError, cell_group,
+from utmost_fin.cell.characterise import LEAKAGE_VERSION, MEASURE_VERSION
+from utmost_fin.cell.liberty import (LEFT_OUT_FILE, LibertyError, version_line, cell_group,
                                      left_out_line, write_library)
 from utmost_fin.report.kit_compare import (LEAKAGE_LIMIT_PCT, KitCompareError, cell_verdict,
                                            kit_leakage, worst_cell)
@@ -129,7 +129,8 @@ def test_left_out_line_names_each_cell_and_why():
 def record(out, leakage, name=CELL):
     """A cell record of the drawn cell alone, as characterise writes it."""
     measured = {**fake_measured(CELL, (5.0, 10.0, 20.0, 40.0, 80.0), (0.72, 1.44, 2.88, 5.76, 11.52)),
-                "name": name, "kind": "drawn", "measured_in_run": "r1", "leakage_pw": leakage}
+                "name": name, "kind": "drawn", "measured_in_run": "r1", "leakage_pw": leakage,
+                "leakage_version": LEAKAGE_VERSION, "leakage_measured_in_run": "r1"}
     folder = out / "cells" / "TT"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.json").write_text(json.dumps({
@@ -165,7 +166,7 @@ def test_carried_cell_without_a_committed_report_fails(tmp_path):
     carry = tmp_path / "release.lib"
     group = cell_group({**fake_measured("DHLx1_ASAP7_75t_R", (5.0,), (0.72,)), "name": "DHLx1_ASAP7_75t_R"},
                        0.3, (5.0,), (0.72,), "t")
-    carry.write_text(f"/* {VERSION_LINE.format(MEASURE_VERSION)} */\nlibrary (x) {{\n{group}\n}}\n")
+    carry.write_text(f"/* {version_line()} */\nlibrary (x) {{\n{group}\n}}\n")
     with pytest.raises(cell_report.ReportError, match="no drawn leakage of DHLx1_ASAP7_75t_R"):
         write_library("TT", "rvt", str(tmp_path), "r2", carry=carry, reports=tmp_path / "none")
 
@@ -178,14 +179,15 @@ def test_carried_cell_with_groups_that_the_rule_drops_fails(tmp_path):
     leakage = {when: value * 0.7 for when, value in kit_leakage(kit.seq_liberty("TT"), latch).items()}
     measured = {**fake_measured(latch, (5.0,), (0.72,)), "name": latch, "leakage_pw": leakage}
     summary = {"name": latch, "variants": {"drawn": {"name": latch, "measured_in_run": "r0",
+                                                "leakage_version": LEAKAGE_VERSION,
                                                      "leakage_pw": leakage}}}
     cell_report.write(summary, tmp_path / "reports" / "TT" / "leakage" / f"{latch}.json")
     carry = tmp_path / "release.lib"
-    carry.write_text(f"/* {VERSION_LINE.format(MEASURE_VERSION)} */\nlibrary (x) {{\n"
+    carry.write_text(f"/* {version_line()} */\nlibrary (x) {{\n"
                      + cell_group(measured, 0.3, (5.0,), (0.72,), "t") + "\n}\n")
     with pytest.raises(LibertyError, match="carried cell DHLx1_ASAP7_75t_R holds leakage groups"):
         write_library("TT", "rvt", str(tmp_path), "r2", carry=carry, reports=tmp_path / "reports")
-    carry.write_text(f"/* {VERSION_LINE.format(MEASURE_VERSION)} */\nlibrary (x) {{\n"
+    carry.write_text(f"/* {version_line()} */\nlibrary (x) {{\n"
                      + cell_group(measured, 0.3, (5.0,), (0.72,), "t", leakage_groups=False) + "\n}\n")
     path, line = write_library("TT", "rvt", str(tmp_path), "r2", carry=carry, reports=tmp_path / "reports")
     assert f"{latch} (30.0%)" in line and CELL not in line
@@ -199,3 +201,21 @@ def test_garbled_committed_report_fails(tmp_path):
     (folder / "x.json").write_text('{"variants": ')
     with pytest.raises(cell_report.ReportError, match="x.json: not a cell leakage report"):
         cell_report.Figures(None, "TT", tmp_path)
+
+
+def test_committed_report_of_an_older_leakage_reading_fails(tmp_path):
+    summary = {"name": CELL, "variants": {"drawn": {"name": CELL, "measured_in_run": "r0",
+                                                    "leakage_pw": {"(CLK * D * !QN)": 1.0}}}}
+    cell_report.write(summary, tmp_path / "TT" / "leakage" / f"{CELL}.json")
+    with pytest.raises(cell_report.ReportError, match="reading version 1, now 2"):
+        cell_report.Figures(None, "TT", tmp_path)
+
+
+def test_build_record_of_an_older_leakage_reading_fails():
+    measured = {"name": CELL, "measured_in_run": "r0", "leakage_pw": {"(CLK * D * !QN)": 1.0}}
+    with pytest.raises(cell_report.ReportError, match="reading version 1, now 2; measure it again"):
+        cell_report.leakage_run(measured)
+    measured.update(leakage_version=LEAKAGE_VERSION)
+    with pytest.raises(cell_report.ReportError, match="no run named for its leakage"):
+        cell_report.leakage_run(measured)
+    assert cell_report.leakage_run({**measured, "leakage_measured_in_run": "r3"}) == "r3"

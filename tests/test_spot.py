@@ -6,7 +6,7 @@ import pytest
 
 from utmost_fin.cell import spot
 from conftest import fake_measured
-from utmost_fin.cell.characterise import MEASURE_VERSION, CellError
+from utmost_fin.cell.characterise import LEAKAGE_VERSION, MEASURE_VERSION, CellError
 from utmost_fin.cell.liberty import VERSION_LINE, LibertyError, carried_cells, cell_group
 from utmost_fin.cell.spot import SpotError, committed_points, compare
 
@@ -19,8 +19,8 @@ def measured(cell=CELL):
     return {**fake_measured(cell, SLEWS, LOADS, check_value=12.0), "name": cell}
 
 
-def library(tmp_path, version=MEASURE_VERSION):
-    text = (f"/* {VERSION_LINE.format(version)} */\nlibrary (x) {{\n"
+def library(tmp_path, version=MEASURE_VERSION, leakage=LEAKAGE_VERSION):
+    text = (f"/* {VERSION_LINE.format(version, leakage)} */\nlibrary (x) {{\n"
             + cell_group(measured(), 0.3, SLEWS, LOADS, "delay_template_3x2", SLEWS) + "\n}\n")
     path = tmp_path / "x.lib"
     path.write_text(text)
@@ -32,6 +32,7 @@ def report(tmp_path, leakage=None):
     from utmost_fin.cell.cell_report import write
     folder = tmp_path / "reports"
     write({"name": CELL, "variants": {"drawn": {"name": CELL, "measured_in_run": "r0",
+                                                "leakage_version": LEAKAGE_VERSION,
                                                 "leakage_pw": leakage or measured()["leakage_pw"]}}},
           folder / "TT" / "leakage" / f"{CELL}.json")
     return folder
@@ -100,7 +101,7 @@ def test_garbled_or_missing_library_fails(tmp_path):
 def test_leakage_comes_from_the_committed_report(tmp_path):
     """A library without leakage groups takes the report's; one with groups must agree with it."""
     path = tmp_path / "x.lib"
-    path.write_text(f"/* {VERSION_LINE.format(MEASURE_VERSION)} */\nlibrary (x) {{\n"
+    path.write_text(f"/* {VERSION_LINE.format(MEASURE_VERSION, LEAKAGE_VERSION)} */\nlibrary (x) {{\n"
                     + cell_group(measured(), 0.3, SLEWS, LOADS, "delay_template_3x2", SLEWS,
                                  leakage_groups=False) + "\n}\n")
     points = committed_points(path, CELL, reports=report(tmp_path))
@@ -132,6 +133,8 @@ def test_carry_takes_cells_not_built(tmp_path):
 def test_carry_refuses_another_measurement_version(tmp_path):
     with pytest.raises(LibertyError, match="not written by measurement version"):
         carried_cells(library(tmp_path, MEASURE_VERSION - 1), set())
+    with pytest.raises(LibertyError, match="with leakage reading"):
+        carried_cells(library(tmp_path, MEASURE_VERSION, LEAKAGE_VERSION - 1), set())
     with pytest.raises(LibertyError, match="no library to carry"):
         carried_cells(tmp_path / "none.lib", set())
 

@@ -12,6 +12,7 @@ from pathlib import Path
 from .. import kit
 from ..device.tables import write_json
 from ..report import kit_compare
+from .grid import LEAKAGE_VERSION
 
 REPORTS = Path("reports") / "cells"
 KINDS = ("drawn", "equivalent", "sliced", "egl_on", "egl_off")
@@ -19,6 +20,19 @@ KINDS = ("drawn", "equivalent", "sliced", "egl_on", "egl_off")
 
 class ReportError(ValueError):
     pass
+
+
+def leakage_run(measured, source=""):
+    """The run that measured a variant's leakage; a record of an older reading is an error."""
+    version = measured.get("leakage_version", 1)
+    if version != LEAKAGE_VERSION:
+        raise ReportError(f"{source or measured.get('name')}: leakage of reading version {version}, "
+                          f"now {LEAKAGE_VERSION}; measure it again (scripts/release.sh for a "
+                          "committed report)")
+    run = measured.get("leakage_measured_in_run")
+    if not run:
+        raise ReportError(f"{source or measured.get('name')}: no run named for its leakage")
+    return run
 
 
 def leakage_summary(record, flavour="rvt"):
@@ -29,12 +43,13 @@ def leakage_summary(record, flavour="rvt"):
     drawn = results["drawn"]
     kit_path = kit.seq_liberty(corner, flavour)
     verdict = kit_compare.cell_verdict(drawn["cell"], drawn["leakage_pw"], kit_path,
-                                       drawn["measured_in_run"], corner)
+                                       leakage_run(drawn), corner)
     return {
         "name": record["name"], "cell": record["cell"], "corner": corner,
         "written_by": f"{record['run_id']} ({record['command']})",
         "variants": {kind: {"name": results[kind]["name"],
-                            "measured_in_run": results[kind]["measured_in_run"],
+                            "measured_in_run": leakage_run(results[kind]),
+                            "leakage_version": LEAKAGE_VERSION,
                             "leakage_pw": results[kind]["leakage_pw"]}
                      for kind in KINDS if kind in results},
         "kit": {"liberty": kit_path.name,
@@ -91,12 +106,16 @@ class Figures:
         for path in sorted((Path(out) / "cells" / corner).glob("*.json") if out else []):
             record = json.loads(path.read_text())
             for kind, measured in record.get("results", {}).items():
-                self._add(measured["name"], kind, measured["leakage_pw"], measured["measured_in_run"],
-                          str(path))
+                self._add(measured["name"], kind, measured["leakage_pw"],
+                          leakage_run(measured, f"{path} ({measured['name']}, {kind})"), str(path))
         for path in sorted(self.reports.glob("*.json")):
             try:
                 summary = json.loads(path.read_text())
                 for kind, variant in summary["variants"].items():
+                    if variant.get("leakage_version", 1) != LEAKAGE_VERSION:
+                        raise ReportError(f"{path}: {variant['name']} ({kind}) holds leakage of reading "
+                                          f"version {variant.get('leakage_version', 1)}, now "
+                                          f"{LEAKAGE_VERSION}; build the release library again")
                     self._add(variant["name"], kind, variant["leakage_pw"], variant["measured_in_run"],
                               str(path))
             except (json.JSONDecodeError, KeyError, TypeError, AttributeError) as error:

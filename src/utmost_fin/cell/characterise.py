@@ -18,10 +18,9 @@ from . import cell_report
 from . import constraints as constraint_checks
 from . import measure
 from . import states as cell_states
+from .grid import (CONSTRAINT_SLEWS_PS, LEAKAGE_VERSION, LOADS_FF, MEASURE_VERSION, QUANTITIES,
+                   SLEWS_PS)
 
-SLEWS_PS = (5.0, 10.0, 20.0, 40.0, 80.0)
-LOADS_FF = (0.72, 1.44, 2.88, 5.76, 11.52)
-CONSTRAINT_SLEWS_PS = (5.0, 20.0, 80.0)     # D and CLK transition of setup and hold
 LIBERTY_KINDS = ("drawn", "equivalent")     # variants that are written to Liberty
 VARIANTS = ("drawn", "equivalent", "sliced", "egl_on", "egl_off")
 EGL_KINDS = ("egl_on", "egl_off")
@@ -29,9 +28,6 @@ EGL_KINDS = ("egl_on", "egl_off")
 # Cell gate: equivalent against sliced with the same deck
 TIME_PCT, TIME_PS = 5.0, 2.0
 LEAKAGE_PCT, LEAKAGE_PW = 5.0, 1.0
-
-# Bump when a deck, a measurement or a constraint setting changes, so cached results are not reused
-MEASURE_VERSION = 11
 
 
 class CellError(ValueError):
@@ -268,15 +264,22 @@ def measure_variants(variants, corner="TT", out="build", jobs_count=None, run_id
     """Leakage in every state, the arc grid and pin capacitance of each variant."""
     cache = Path(out) / "cells" / corner / "cache"
     cache.mkdir(parents=True, exist_ok=True)
-    results, pending = {}, []
+    results, pending, stale = {}, [], []
     for kind, variant in variants.items():
         path = cache / f"{_cache_key(variant.netlist, corner)}.json"
         if path.is_file():
             results[kind] = json.loads(path.read_text())
+            if results[kind].get("leakage_version", 1) != LEAKAGE_VERSION:
+                stale.append((kind, variant, path))
         else:
             pending.append((kind, variant, path))
 
+    # leakage only, for cached records of an older leakage reading
     work, owners = [], []
+    for kind, variant, _ in stale:
+        for state in cell_states.leakage_states(variant.netlist.cell):
+            work.append((_leakage_job, (variant.netlist, state.when, corner)))
+            owners.append((kind, "leakage", state.when))
     for kind, variant, _ in pending:
         cell = variant.netlist.cell
         for state in cell_states.leakage_states(cell):
@@ -312,9 +315,19 @@ def measure_variants(variants, corner="TT", out="build", jobs_count=None, run_id
         more, values = _unseries(more, jobs.run(_dispatch, work, jobs=jobs_count, out=out))
         owners, outputs = owners + more, outputs + values
 
+    for kind, variant, path in stale:
+        measured = results[kind]
+        measured["leakage_pw"] = {key: value for (owner, what, key), value in zip(owners, outputs)
+                                  if owner == kind and what == "leakage"}
+        measured["leakage_version"] = LEAKAGE_VERSION
+        measured["leakage_measured_in_run"] = run_id
+        _write_cached(path, measured)
+        results[kind] = json.loads(path.read_text())
+
     for kind, variant, path in pending:
         measured = {"name": variant.name, "cell": variant.netlist.cell, "kind": kind,
-                    "measured_in_run": run_id,
+                    "measured_in_run": run_id, "leakage_version": LEAKAGE_VERSION,
+                    "leakage_measured_in_run": run_id,
                     "leakage_pw": {}, "arcs": [], "groups": cell_arcs.group_table(variant.netlist.cell),
                     "capacitance_ff": {}, "checks": [], "pin_pulses": []}
         edges = {}
@@ -340,11 +353,16 @@ def measure_variants(variants, corner="TT", out="build", jobs_count=None, run_id
                 entry["rise"] = max(entry["rise"], value[0])
                 entry["fall"] = max(entry["fall"], value[1])
         measured["arcs"] = cell_arcs.table_rows(variant.netlist.cell, edges)
-        temporary = path.with_suffix(".tmp")
-        temporary.write_text(json.dumps(_plain(measured), indent=1))
-        temporary.replace(path)
+        _write_cached(path, measured)
         results[kind] = json.loads(path.read_text())
     return results
+
+
+def _write_cached(path, measured):
+    temporary = path.with_suffix(".tmp")
+    temporary.write_text(json.dumps(_plain(measured), indent=1))
+    temporary.replace(path)
+
 
 
 def _dispatch(function, arguments):
@@ -404,9 +422,6 @@ def leakage_error(value, reference, pct=LEAKAGE_PCT, pw=LEAKAGE_PW):
     delta = value - reference
     allowed = max(abs(reference) * pct / 100.0, pw)
     return 100.0 * delta / reference, abs(delta) <= allowed
-
-
-QUANTITIES = ("rise_delay_ps", "fall_delay_ps", "rise_slew_ps", "fall_slew_ps")
 
 
 def arc_points(measured):
@@ -505,6 +520,7 @@ def characterise(cell, distortions=(), corner="TT", flavour="rvt", out="build", 
         "kit_files": device_tables.kit_files(corner, flavour),
         "gate_pass": outcome.gates.get("pass", True),
         "measure_version": MEASURE_VERSION,
+        "leakage_version": LEAKAGE_VERSION,
     }
     folder = Path(out) / "cells" / corner
     record_path = folder / f"{distorted}.json"

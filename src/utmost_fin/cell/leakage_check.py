@@ -5,7 +5,8 @@ The characterisation writes a state with a short transient and reads it in an op
 from the near-rail nodes at that transient's end. Here a transient with slower vectors
 writes the state, a second transient starts from every node of the first one's end and
 holds the inputs for HOLD_S, and the current is the mean over its last tenth. No op and
-no .nodeset is used. Both read I(VDD) with VDD at 0 V and VSS at -Vdd.
+no .nodeset is used. Both count the current that VDD and the inputs held high deliver,
+with VDD at 0 V and VSS at -Vdd.
 """
 
 from pathlib import Path
@@ -122,9 +123,13 @@ def held_leakage(netlist, when, corner="TT"):
     where = f"{netlist.name}: state {when}"
     held_outputs(where, state.outputs, {pin: engine.vector(pin.lower())[-1] + vdd for pin in state.outputs},
                  vdd)
-    current, drift = tail_mean(engine.vector("time"), -np.asarray(engine.vector("vvdd#branch")), HOLD_S)
+    time = engine.vector("time")
+    current, drift = tail_mean(time, -np.asarray(engine.vector("vvdd#branch")), HOLD_S)
     settled(where, drift)
-    return vdd * current * 1e12
+    inputs, _ = cell_states.cell_pins(netlist.cell)
+    currents = {pin: tail_mean(time, -np.asarray(engine.vector(f"v{pin.lower()}#branch")), HOLD_S)[0]
+                for pin in inputs}
+    return measure.source_power(current, currents, state.inputs, vdd, where)
 
 
 def held_outputs(where, expected, levels, vdd):

@@ -9,6 +9,8 @@ from ..device.tables import write_json
 from ..report import kit_compare
 from . import cell_report
 from . import states as cell_states
+from .grid import (CONSTRAINT_SLEWS_PS, LEAKAGE_VERSION, LOADS_FF, MEASURE_VERSION, QUANTITIES,
+                   SLEWS_PS)
 
 # Header attributes taken from the kit's Liberty of the same corner and flavour
 HEADER_KEYS = (
@@ -232,7 +234,6 @@ def cell_group(measured, area, slews, loads, template, constraint_slews=None, le
 def _output_pins(measured, function, slews, loads, template):
     """Output pins with a timing group for every arc that the cell's function gives."""
     from . import arcs as cell_arcs
-    from .characterise import QUANTITIES
 
     expected = cell_arcs.group_table(measured["cell"])
     written = measured.get("groups", {})
@@ -286,7 +287,6 @@ def collect(corner, out):
     cells, left_out = {}, []
     for path in sorted(folder.glob("*.json")):
         record = json.loads(path.read_text())
-        from .characterise import MEASURE_VERSION
         if "results" not in record:
             raise LibertyError(f"{path}: not a cell record (no results)")
         if record.get("measure_version") != MEASURE_VERSION:
@@ -304,7 +304,11 @@ def collect(corner, out):
     return cells, left_out
 
 
-VERSION_LINE = "Measurement version {}."
+VERSION_LINE = "Measurement version {}, leakage reading {}."
+
+
+def version_line():
+    return VERSION_LINE.format(MEASURE_VERSION, LEAKAGE_VERSION)
 CELL_GROUP = re.compile(r"^  cell \((\w+)\) \{$", re.M)    # a cell group as this writer opens it
 
 
@@ -314,14 +318,13 @@ def carried_cells(path, built):
     The committed library must come from the same measurement version, so that a
     carried cell was measured as a rebuilt one would be.
     """
-    from .characterise import MEASURE_VERSION
-
     try:
         text = Path(path).read_text()
     except FileNotFoundError:
         raise LibertyError(f"{path}: no library to carry cells from") from None
-    if VERSION_LINE.format(MEASURE_VERSION) not in text:
-        raise LibertyError(f"{path}: not written by measurement version {MEASURE_VERSION}; "
+    if version_line() not in text:
+        raise LibertyError(f"{path}: not written by measurement version {MEASURE_VERSION} with leakage "
+                           f"reading {LEAKAGE_VERSION}; "
                            "build the release library again (scripts/release.sh)")
     cells = {}
     for match in CELL_GROUP.finditer(text):
@@ -389,8 +392,6 @@ def write_library(corner, flavour, out, run_id, slews=None, loads=None, carry=No
 
     leave_out names cells that signoff found to miss; each has its row in signoff/pending.
     """
-    from .characterise import CONSTRAINT_SLEWS_PS, LOADS_FF, MEASURE_VERSION, SLEWS_PS
-
     slews = slews or SLEWS_PS
     loads = loads or LOADS_FF
     cells, left_out = collect(corner, out)
@@ -426,7 +427,7 @@ def write_library(corner, flavour, out, run_id, slews=None, loads=None, carry=No
             *([f"   Carried over from {carry} without rebuilding (sample points are measured",
                "   again by utmost-fin spot): " + ", ".join(sorted(carried)) + "."] if carried else []),
             f"   {leakage_line}",
-            "   " + VERSION_LINE.format(MEASURE_VERSION),
+            "   " + version_line(),
             "*/",
             f"library ({name}) {{"]
     text += [f"  {line}" for line in header]

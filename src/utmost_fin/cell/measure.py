@@ -94,7 +94,8 @@ def written_nodes(netlist, vectors, corner="TT", what="state"):
 
 
 def leakage_state(netlist, state, corner="TT"):
-    """Leakage of one state in pW, with the settled output levels."""
+    """Leakage of one state in pW, VDD and the inputs held high counted, with the settled
+    output levels."""
     point = kit.corner(corner)
     vdd = point.vdd
     engine = jobs.engine()
@@ -117,8 +118,27 @@ def leakage_state(netlist, state, corner="TT"):
         if abs(level - target) > 0.1 * vdd:
             raise MeasureError(f"{netlist.name}: state {state.when} does not hold: {pin} settles "
                                f"at {level:.3f} V, not {target:.1f} V")
-    current = -engine.vector("vvdd#branch")[0]
-    return vdd * current * 1e12, levels
+    currents = {pin: -engine.vector(f"v{pin.lower()}#branch")[0] for pin in inputs}
+    power = source_power(-engine.vector("vvdd#branch")[0], currents, state.inputs, vdd,
+                         f"{netlist.name}: state {state.when}")
+    return power, levels
+
+
+def source_power(vdd_current, input_currents, held, vdd, where="leakage"):
+    """Leakage in pW: Vdd times the current that VDD and the inputs held high deliver.
+
+    Currents are taken out of each source into the cell. An input held low sits at VSS and
+    delivers no power, and the kit's leakage tables count the inputs held high (the note
+    "The kit's leakage tables and the BSIM-CMG version").
+    """
+    missing = sorted(set(held) - set(input_currents))
+    if missing:
+        raise MeasureError(f"{where}: no current of input {', '.join(missing)}")
+    total = vdd_current + sum(input_currents[pin] for pin, level in held.items() if level)
+    if not np.isfinite(total):
+        raise MeasureError(f"{where}: the source currents are not finite: VDD {vdd_current!r} A, "
+                           f"inputs {input_currents!r}")
+    return vdd * total * 1e12
 
 
 # Clock to output

@@ -104,8 +104,3 @@ def worst_cell(verdicts):
     names = sorted(verdicts)
     return max(names, key=lambda name: verdicts[name]["median_pct"])
 
-
-def inverter_leakage(corner="TT"):
-    """INVx1 leakage from VDD in its two states (pW), with the same op as the cell decks."""
-    from .kit_offset import cell_leakage
-    return cell_leakage("INVx1_ASAP7_75t_R", {"(!A * Y)": {"A": 0}, "(A * !Y)": {"A": 1}}, corner)

@@ -12,6 +12,7 @@ import sys
 from pathlib import Path
 
 from .. import jobs, kit
+from ..cell import measure
 from ..spice import netlist as netlists
 from . import kit_compare
 
@@ -64,7 +65,8 @@ def input_levels(when, inputs):
 
 
 def cell_leakage(cell, states, corner="TT"):
-    """Our op leakage (pW) of a combinational kit cell in each state, VDD held at 0 V."""
+    """Our op leakage (pW) of a combinational kit cell in each state, VDD held at 0 V, with the
+    current of the inputs held high counted as in our cell leakage."""
     point = kit.corner(corner)
     vdd = point.vdd
     extracted = netlists.extract_cell(kit.cell_netlist(), cell)
@@ -78,8 +80,15 @@ def cell_leakage(cell, states, corner="TT"):
                                extracted.text(), f"xdut {' '.join(ports)} {cell}",
                                f"vvss VSS 0 {-vdd}", "vvdd VDD 0 0", *sources, ".end"]))
         engine.op()
-        out[when] = -engine.vector("vvdd#branch")[0] * vdd * 1e12
+        currents = {pin: -engine.vector(f"v{pin.lower()}#branch")[0] for pin in levels}
+        out[when] = measure.source_power(-engine.vector("vvdd#branch")[0], currents, levels, vdd,
+                                         f"{cell}: state {when}")
     return out
+
+
+def inverter_leakage(corner="TT"):
+    """INVx1 leakage in its two states (pW), with the same op as the cell decks."""
+    return cell_leakage("INVx1_ASAP7_75t_R", {"(!A * Y)": {"A": 0}, "(A * !Y)": {"A": 1}}, corner)
 
 
 def _job(cell, states):
@@ -105,7 +114,8 @@ def markdown(rows, run_id):
     lines = ["# Kit leakage tables against the kit's models in ngspice", "",
              f"Written by `python -m utmost_fin.report.kit_offset` (run {run_id}). Each state of each "
              "combinational cell of the kit's INVBUF and SIMPLE Liberty (RVT, TT) is an op of the kit's "
-             "own netlist, VDD held at 0 V and VSS at -0.7 V, as in our cell leakage deck.", "",
+             "own netlist, VDD held at 0 V and VSS at -0.7 V, as in our cell leakage deck. The leakage "
+             "is 0.7 V times the current that VDD and the inputs held high deliver, as the kit counts it.", "",
              "| library | states | median error | lowest | highest |", "|---|---|---|---|---|"]
     for library, errors in sorted(by_library.items()):
         lines.append(f"| {library} | {len(errors)} | {statistics.median(errors):+.1f}% | "

@@ -171,14 +171,13 @@ def _node_levels(engine, offset, index):
 def source_power(vdd_current, input_currents, state, vdd):
     """Power in pW delivered by VDD alone and by every source, the inputs held high included.
 
-    Currents flow out of each source into the cell. A source's power takes its supply-frame
-    level, which KCL makes right in either frame, and an input held low delivers none.
+    A source's power takes its supply-frame level, which KCL makes right in either frame.
     """
-    missing = sorted(set(state.inputs) - set(input_currents))
-    if missing:
-        raise FramesError(f"no current of input {', '.join(missing)}")
-    inputs = sum(current for pin, current in input_currents.items() if state.inputs[pin])
-    return vdd * vdd_current * 1e12, vdd * (vdd_current + inputs) * 1e12
+    try:
+        every = measure.source_power(vdd_current, input_currents, state.inputs, vdd)
+    except measure.MeasureError as error:
+        raise FramesError(str(error)) from None
+    return vdd * vdd_current * 1e12, every
 
 
 def measure_case(netlist, when, corner="TT"):
@@ -212,10 +211,10 @@ def measure_case(netlist, when, corner="TT"):
     vdd_current = leakage_check.tail_mean(time, -np.asarray(engine.vector("vvdd#branch")),
                                           leakage_check.HOLD_S)[0]
     ours, every = source_power(vdd_current, currents, state, vdd)
-    if abs(ours - held) > 1e-9 * abs(held):
+    if abs(every - held) > 1e-9 * abs(held):
         raise FramesError(f"{netlist.name} {when}: the held figure {held!r} pW is not the hold's own "
-                          f"tail mean {ours!r} pW")
-    readings["held"] = {"vdd_pw": held, "all_pw": every, "nodes": _node_levels(engine, -vdd, -1)}
+                          f"tail mean {every!r} pW")
+    readings["held"] = {"vdd_pw": ours, "all_pw": every, "nodes": _node_levels(engine, -vdd, -1)}
     return readings
 
 

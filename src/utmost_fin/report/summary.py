@@ -7,7 +7,7 @@ from pathlib import Path
 from .. import kit
 from ..device import contour, equivalent, iv
 from ..device import tables as device_tables
-from ..report import beta, kit_compare
+from ..report import beta, kit_compare, kit_offset
 
 
 def _device_gate(cases, tables):
@@ -98,7 +98,7 @@ def summary(out="build", cases="tests/cases"):
             lines.append(f"| {cell} | {run_id} | {len(here)} | {verdict['median_pct']:.1f}% | "
                          f"{signed[0]:+.1f}% to {signed[-1]:+.1f}% | "
                          f"{'kept' if verdict['keeps'] else 'left out'} |")
-        inverter = kit_compare.inverter_leakage()
+        inverter = kit_offset.inverter_leakage()
         theirs = kit_compare.kit_leakage(kit.invbuf_liberty("TT"), "INVx1_ASAP7_75t_R")
         lines += ["", f"The kit's INVx1 in the same op, in the run of this summary ({run_id_here}):", "",
                   "| state | ours (pW) | kit (pW) | error |", "|---|---|---|---|"]

@@ -1,0 +1,59 @@
+"""Leakage counts the current that VDD and the inputs held high deliver."""
+
+import math
+
+import pytest
+
+from utmost_fin import jobs, kit
+from utmost_fin.cell import measure
+from utmost_fin.cell import states as cell_states
+from utmost_fin.spice import netlist as netlists
+
+HELD = {"CLK": 1, "D": 0}
+
+
+def test_inputs_held_high_are_counted_and_low_ones_are_not():
+    assert measure.source_power(100e-12, {"CLK": 2e-12, "D": 50e-12}, HELD, 0.7) == pytest.approx(71.4)
+    assert measure.source_power(100e-12, {"CLK": -2e-12, "D": 50e-12}, HELD, 0.7) == pytest.approx(68.6)
+
+
+def test_every_held_input_needs_its_current():
+    with pytest.raises(measure.MeasureError, match="cell X: no current of input D"):
+        measure.source_power(100e-12, {"CLK": 2e-12}, HELD, 0.7, "cell X")
+
+
+@pytest.mark.parametrize("bad", [math.nan, math.inf])
+def test_a_current_that_is_not_finite_fails(bad):
+    with pytest.raises(measure.MeasureError, match="not finite"):
+        measure.source_power(100e-12, {"CLK": bad, "D": 0.0}, HELD, 0.7)
+    with pytest.raises(measure.MeasureError, match="not finite"):
+        measure.source_power(bad, {"CLK": 0.0, "D": 0.0}, HELD, 0.7)
+
+
+# simulation, a few seconds on one core
+
+def test_one_state_against_a_hand_sum_of_the_source_currents():
+    """DFFHQNx1 with CLK and D high: 0.7 V times the currents of VDD, CLK and D, read from the
+    op's branch vectors. The inputs' share must be large enough that leaving them out fails.
+
+    Every source's minus terminal is ground, so the same current comes back through VSS. That
+    side closes only within the op's node-voltage tolerance (0.73 pA of 230 pA in this state).
+    """
+    cell = "DFFHQNx1_ASAP7_75t_R"
+    source = netlists.extract_cell(kit.cell_netlist("rvt"), cell)
+    netlist = measure.Netlist(cell, cell, source.text(cell, {}))
+    state = next(s for s in cell_states.leakage_states(cell) if s.inputs == {"CLK": 1, "D": 1})
+
+    def measured():
+        power, _ = measure.leakage_state(netlist, state, "TT")
+        engine = jobs.engine()
+        branches = {name: engine.vector(name)[0] for name in ("vvdd#branch", "vclk#branch", "vd#branch",
+                                                                "vvss#branch")}
+        return power, branches
+
+    power, branches = jobs.run(measured, [()], jobs=1, out="build")[0]
+    supply = -0.7 * branches["vvdd#branch"] * 1e12
+    hand = -0.7 * (branches["vvdd#branch"] + branches["vclk#branch"] + branches["vd#branch"]) * 1e12
+    assert power == pytest.approx(hand, rel=1e-9)
+    assert hand - supply > 0.01 * hand
+    assert 0.7 * branches["vvss#branch"] * 1e12 == pytest.approx(hand, rel=0.01)
