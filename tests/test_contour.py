@@ -62,6 +62,8 @@ def test_length_just_above_zero_is_accepted(tmp_path):
     (without("fins"), "fins"),
     ({**NECK, "unit": "mm"}, "unit"),
     ({**NECK, "type": "nfet"}, "type"),
+    ({**NECK, "flavour": "nokit"}, "flavour"),
+    ({**NECK, "flavour": ["rvt"]}, "flavour"),
     ({**NECK, "fins": "20.0"}, "fins"),
     ({**NECK, "fins": []}, "fins"),
     ({**NECK, "fins": [[20.0], []]}, "fins[1]"),
@@ -82,6 +84,22 @@ def test_bad_field(tmp_path, data, field):
     assert f": {field}: " in message
     if "name" in data:
         assert "(neck_right)" in message
+
+
+@pytest.mark.parametrize("name", [
+    "../../etc/x", "neck/right", "..", "neck right", "neck-right", "", "7nm_neck",
+    "n\u00e9ck", "neck_right\n", "x" * 61, 7, None,
+])
+def test_bad_name(tmp_path, name):
+    path = dump(tmp_path, {**NECK, "name": name})
+    with pytest.raises(ContourError) as caught:
+        read_contour(path)
+    assert str(caught.value).startswith(f"{path}: name: ")
+
+
+@pytest.mark.parametrize("name", ["_neck", "N7", "x" * 60])
+def test_good_name(tmp_path, name):
+    assert read_contour(dump(tmp_path, {**NECK, "name": name})).name == name
 
 
 def test_unreadable_files(tmp_path):
@@ -113,12 +131,15 @@ def test_neck_right_slices():
     assert contour.last_length == pytest.approx(17.2e-9)
 
 
-def test_rectangle():
+def test_rectangle(tmp_path):
     contour = rectangle(20e-9, 3, "pmos")
     assert contour.nfin == 3
     assert contour.slices() == [(i, 20e-9, 1.0) for i in range(3)]
     with pytest.raises(ValueError):
         rectangle(0.0, 2)
+
+    write_contour(rectangle(20.1e-9, 2), tmp_path / "rect.json")
+    assert read_contour(tmp_path / "rect.json").name == "rect_nmos_rvt_f2_20100pm"
 
 
 # writing
@@ -144,6 +165,12 @@ def test_failed_write_leaves_nothing(tmp_path, monkeypatch):
     monkeypatch.setattr(os, "replace", refuse)
     with pytest.raises(OSError):
         write_contour(parse_contour(NECK), tmp_path / "neck.json")
+    assert os.listdir(tmp_path) == []
+
+
+def test_bad_name_is_not_written(tmp_path):
+    with pytest.raises(ContourError, match="^name: "):
+        write_contour(rectangle(20e-9, 1, name="../x"), tmp_path / "x.json")
     assert os.listdir(tmp_path) == []
 
 

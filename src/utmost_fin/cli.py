@@ -27,10 +27,16 @@ def _nfins(text):
     return values
 
 
+def _count(text):
+    if not text.isdecimal() or int(text) < 1:
+        raise argparse.ArgumentTypeError(f"expected a positive count of workers, got '{text}'")
+    return int(text)
+
+
 def _parser():
     parser = argparse.ArgumentParser(prog="utmost-fin")
     common = argparse.ArgumentParser(add_help=False)
-    common.add_argument("--jobs", type=int, default=None, help="workers (default: cores)")
+    common.add_argument("--jobs", type=_count, default=None, help="workers (default: cores)")
     common.add_argument("--out", default="build", help="output folder (default: build)")
     common.add_argument("--corner", default="TT")
     common.add_argument("--flavour", default="rvt")
@@ -85,6 +91,7 @@ def main(argv=None):
     args = _parser().parse_args(argv)
     command = "utmost-fin " + " ".join(shlex.quote(a) for a in argv)
     try:
+        _check(args)
         if args.command == "tables":
             return _tables(args, command)
         if args.command == "equiv":
@@ -125,6 +132,21 @@ def main(argv=None):
             print(f"utmost-fin: {error}", file=sys.stderr)
             return 1
         raise
+
+
+def _check(args):
+    """Options that name files or folders, checked before anything is written."""
+    from .kit import corner
+
+    corner(args.corner, args.flavour)
+    if args.command in ("cell", "spot"):
+        from .cell import characterise
+        from .cell.states import CELLS
+        if args.cell not in CELLS:
+            raise characterise.CellError(f"cell '{args.cell}' is not characterised yet "
+                                         f"(known: {', '.join(CELLS)})")
+        if args.command == "cell" and args.name:
+            characterise._tag((), args.name)
 
 
 def _tables(args, command):

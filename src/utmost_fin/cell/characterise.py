@@ -89,7 +89,7 @@ def parse_distortion(text, cases="tests/cases"):
 
 def _tag(distortions, name):
     if name:
-        if not re.fullmatch(r"\w+", name):
+        if not re.fullmatch(r"\w+", name, re.ASCII):
             raise CellError(f"--name '{name}': use letters, digits and underscores only")
         return name
     tag = "_".join(d.contour.name for d in distortions)

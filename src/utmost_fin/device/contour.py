@@ -3,6 +3,7 @@
 import json
 import math
 import os
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -11,6 +12,12 @@ DIGITS = {"nm": 4, "um": 7}
 TYPES = ("nmos", "pmos")
 KEYS = ("name", "type", "flavour", "unit", "fins")
 NOTES = ("generated_by", "comment")
+
+# Contour names become file names and Liberty cell tags and must be unquoted Liberty
+# identifiers. A leading digit is refused because OpenSTA reads a name such as 1e5 as a
+# number. The length limit is that of a cell tag made from the contour names.
+NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+NAME_LENGTH = 60
 
 
 class ContourError(ValueError):
@@ -47,9 +54,21 @@ def _is_length(value):
             and math.isfinite(value) and value > 0)
 
 
+def name_problem(name):
+    """What keeps name from being a contour name, or None."""
+    if not isinstance(name, str) or not NAME.fullmatch(name):
+        return (f"expected a letter or underscore, then letters, digits and underscores, "
+                f"got {name!r}")
+    if len(name) > NAME_LENGTH:
+        return f"{len(name)} characters, at most {NAME_LENGTH}"
+    return None
+
+
 def parse_contour(data, origin="<dict>"):
+    from ..kit import FLAVOURS
+
     where = origin
-    if isinstance(data, dict) and isinstance(data.get("name"), str):
+    if isinstance(data, dict) and name_problem(data.get("name")) is None:
         where = f"{origin} ({data['name']})"
 
     def fail(field, problem):
@@ -65,9 +84,11 @@ def parse_contour(data, origin="<dict>"):
             fail(key, "unknown key")
 
     # header fields
-    for key in ("name", "flavour"):
-        if not isinstance(data[key], str) or not data[key]:
-            fail(key, f"expected a non-empty string, got {data[key]!r}")
+    problem = name_problem(data["name"])
+    if problem:
+        fail("name", problem)
+    if not isinstance(data["flavour"], str) or data["flavour"] not in FLAVOURS:
+        fail("flavour", f"expected one of {', '.join(FLAVOURS)}, got {data['flavour']!r}")
     if data["type"] not in TYPES:
         fail("type", f"expected one of {', '.join(TYPES)}, got {data['type']!r}")
     if data["unit"] not in tuple(UNITS):
@@ -101,6 +122,9 @@ def read_contour(path):
 
 def contour_text(contour, unit="nm", notes=None):
     notes = dict(notes or {})
+    problem = name_problem(contour.name)
+    if problem:
+        raise ContourError(f"name: {problem}")
     if unit not in UNITS:
         raise ContourError(f"{contour.name}: unit: expected one of {', '.join(UNITS)}, "
                            f"got {unit!r}")
@@ -133,5 +157,5 @@ def rectangle(length_m, nfin, type="nmos", flavour="rvt", name=None):
     if not _is_length(length_m) or nfin < 1 or type not in TYPES:
         raise ValueError(f"bad rectangle: length {length_m!r} m, nfin {nfin!r}, type {type!r}")
     if name is None:
-        name = f"rect_{type}_{flavour}_f{nfin}_{length_m * 1e9:g}nm"
+        name = f"rect_{type}_{flavour}_f{nfin}_{length_m * 1e12:.0f}pm"
     return Contour(name, type, flavour, ((float(length_m),),) * nfin)
