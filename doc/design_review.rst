@@ -3,8 +3,9 @@ Design review table
 
 Each finding of the first release's design review has a row here, with the case
 that failed, how serious it was, what we changed and which test or run covers it.
-The second review of the plan (cases R1 to R5) and the review of the kit leakage
-change (DR10 to DR14) follow in their own tables. Figures
+The second review of the plan (cases R1 to R5), the review of the kit leakage
+change (DR10 to DR14, and DR19) and the repairs after a new user's run of the
+first release (F1 to F6) follow in their own tables. Figures
 name the run that made them; the runs are listed in ``reports/summary.md``.
 
 First review
@@ -334,3 +335,110 @@ cell and every variant. The review of that change gave rows DR10 to DR14.
        (and the committed table at that point within 1% or 0.5 ps);
        ``reports/constraint_start.md`` (run 20261220-195117-d1ba49); signoff
        ``arcs`` simulates the removal of the released variant.
+   * - DR19
+     - With the installed OSDI (BSIM-CMG 111) the leakage offset is
+       permanent, so the ``leakage_groups`` rows cannot clear and no release
+       can be cut, while the plan still expected corners to win their
+       groups back.
+     - medium
+     - The rule stays: no release is cut while a row stands. Each row now
+       gives the model version as its reason and cites the note "The kit's
+       leakage tables and the BSIM-CMG version", and says that it stands
+       while the OSDI is 111. The README gives the model version as the one
+       reason the release is blocked. Our leakage now counts the inputs held
+       high, as the kit does, and the medians moved from 26.4-27.8% to
+       25.6-27.5% (``reports/release.md``, runs 20261220-213022-2ddf56 to
+       20261220-213416-6fdd83), so every TT row stands.
+     - The CI rule that the rows and the build's left-out set agree
+       (``scripts/check_pending.py``, ``tests/test_check_pending.py``).
+
+Repairs after the first release was tried
+-----------------------------------------
+
+A new user's run of the first release, from a fresh clone, with bad inputs and
+with contours from families that our generator does not use, gave these rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - EQUIV_ROW_CASE
+     - high
+     - EQUIV_ROW_FIX
+     - EQUIV_ROW_TEST
+   * - F2
+     - A contour named ``../../etc/x`` ended ``utmost-fin equiv`` in a
+       FileNotFoundError after its simulations. The output path was built
+       from the name, so a name with enough ``../`` could point outside
+       ``--out``.
+     - high
+     - The contour reader takes only a Liberty identifier of at most 60
+       characters (a letter or underscore, then letters, digits and
+       underscores), and the flavour must be one of the kit's, since it
+       names a folder too. The error names the file and the field. The
+       writer refuses the same names, and ``--name`` takes ASCII only.
+     - ``tests/test_contour.py::test_bad_name``, ``::test_good_name`` and
+       ``::test_bad_name_is_not_written``;
+       ``tests/test_cli.py::test_contour_name_leaving_out_fails_first`` (exit
+       1, nothing written under ``--out``).
+   * - F3
+     - ``utmost-fin cell DFFHQNx1_ASAP7_75t_R --corner XX --netlists-only``
+       wrote ``build/netlists/XX/`` and exited 0, and ``--jobs 0`` was
+       accepted.
+     - medium
+     - Every command checks its corner and flavour against the kit, its
+       cell against the characterised cells and ``--name`` before it writes
+       anything (exit 1). ``--jobs`` takes a positive count (exit 2 from
+       the parser).
+     - ``tests/test_cli.py``: ``--corner XX`` and ``--flavour nokit`` with
+       ``--netlists-only``, ``--corner nokit`` on every command, an unknown
+       cell for ``cell`` and ``spot``, a bad tag, ``--jobs`` of 0, -1, x and
+       1.5, and ``--jobs 1`` accepted.
+   * - F4
+     - The README's own ``cell`` example ran 3.5 minutes on 6 cores without
+       a line, and SDFHx1 runs far longer.
+     - low
+     - ``jobs.run`` takes a ``Progress``: jobs done of jobs total by kind
+       (leakage states, delay rows, constraint tables, capacitance runs)
+       with the time so far, on stderr, at most one line every 5% of the
+       jobs. ``cell``, ``spot`` and ``leakcheck`` print it. Results are
+       collected as they finish, and the first job that fails cancels the
+       ones not started.
+     - ``tests/test_progress.py``: 40 jobs give 20 lines and 41 jobs start
+       at 7%, kinds are counted apart, the lines come as the jobs finish,
+       results keep their order, a failure raises.
+   * - F5
+     - Our leakage read I(VDD) alone, while the kit's tables count the
+       inputs held high too (INVx1 with A high meets the kit only with the
+       input's current added).
+     - medium
+     - Leakage is 0.7 V times the current that VDD and the inputs held high
+       deliver, in the characterisation, the second leakage simulation and
+       the kit comparison. A cached record of the older reading has its
+       leakage states measured again and keeps the rest, and a committed
+       report or library of the older reading is refused. Every released
+       cell and variant was measured again (runs 20261220-213022-2ddf56 to
+       20261220-213416-6fdd83); no cell meets 25%, so none got its groups
+       back (DR19).
+     - ``tests/test_leakage_sources.py`` (one DFFHQNx1 state against a hand
+       sum of its source currents, and the inputs' share above 1%);
+       ``tests/test_kit_offset.py::test_inverter_leakage_meets_the_note``
+       (35.41 and 38.80 pW); ``tests/test_characterise.py::test_a_cached_record_of_an_older_leakage_reading_measures_leakage_only``;
+       ``tests/test_leakage_rule.py`` (a report or record of the older
+       reading fails).
+   * - F6
+     - ``cell/characterise.py`` and ``cell/liberty.py`` imported each other
+       for the grid constants, and ``report/kit_compare.py`` and
+       ``report/kit_offset.py`` for the INVx1 leakage op.
+     - low
+     - The grid constants and the measurement versions are in
+       ``cell/grid.py``, and the INVx1 op is in ``report/kit_offset.py``.
+     - ``tests/test_imports.py``: no import circle in the package, imports
+       inside functions counted, on a planted three-module circle and a
+       module that does not parse.

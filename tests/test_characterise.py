@@ -15,7 +15,7 @@ def test_parse_distortion_forms():
     assert cells.parse_distortion("all=neck:7") == ("all", ("neck", 7))
 
 
-@pytest.mark.parametrize("text", ["MN7", "all=neck", "all=neck:x", "all=nokit:3"])
+@pytest.mark.parametrize("text", ["MN7", "all=neck", "all=neck:x", "all=neck:\u00b2", "all=nokit:3"])
 def test_parse_distortion_garbled(text):
     with pytest.raises(cells.CellError, match="--distort"):
         cells.parse_distortion(text, CASES)

@@ -187,6 +187,8 @@ def test_library_without_cells_fails(tmp_path):
         check.library_cells(path)
     with pytest.raises(LeakageCheckError, match="no such library"):
         check.library_cells(tmp_path / "none.lib")
+    with pytest.raises(LeakageCheckError, match="cannot read the library"):
+        check.library_cells(tmp_path)
 
 
 def test_variant_without_its_sliced_netlist_fails(tmp_path):

@@ -259,7 +259,7 @@ def test_ground_frame_deck_is_the_characterisation_deck(monkeypatch):
     netlist = measure.Netlist(CELL, VARIANT, f".subckt {VARIANT} VSS VDD CLK D QN\n.ends")
     state = next(s for s in cell_states.leakage_states(CELL) if s.when == WHEN)
     written = {"xdut.n_m6_g": 0.699, "xdut.n_m5_g": 0.001}
-    engine = _Engine({"qn": [0.0], "vvdd#branch": [-1e-10]})
+    engine = _Engine({"qn": [0.0], "vvdd#branch": [-1e-10], "vclk#branch": [0.0], "vd#branch": [0.0]})
     monkeypatch.setattr(jobs, "engine", lambda: engine)
     monkeypatch.setattr(measure, "written_nodes", lambda *args: written)
     measure.leakage_state(netlist, state)

@@ -207,8 +207,9 @@ def test_committed_report_of_an_older_leakage_reading_fails(tmp_path):
     summary = {"name": CELL, "variants": {"drawn": {"name": CELL, "measured_in_run": "r0",
                                                     "leakage_pw": {"(CLK * D * !QN)": 1.0}}}}
     cell_report.write(summary, tmp_path / "TT" / "leakage" / f"{CELL}.json")
+    figures = cell_report.Figures(None, "TT", tmp_path)
     with pytest.raises(cell_report.ReportError, match="reading version 1, now 2"):
-        cell_report.Figures(None, "TT", tmp_path)
+        figures.get(CELL, "drawn")
 
 
 def test_build_record_of_an_older_leakage_reading_fails():

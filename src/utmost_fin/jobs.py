@@ -2,7 +2,9 @@
 
 import multiprocessing
 import os
-from concurrent.futures import ProcessPoolExecutor
+import sys
+import time
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from pathlib import Path
 
 from . import kit
@@ -44,28 +46,92 @@ def default_jobs():
     return len(os.sched_getaffinity(0))
 
 
-def run(function, arguments, jobs=None, out="build", executor=None):
+class Progress:
+    """Jobs done of jobs total, by kind, printed to stderr at most once every STEP_PCT of the jobs.
+
+    kinds holds one (kind, units) per job, such as ("grid points", 5) for one slew of a 5-load row.
+    """
+
+    STEP_PCT = 5.0
+
+    def __init__(self, title, kinds, stream=None, clock=time.monotonic):
+        self.title = title
+        self.kinds = list(kinds)
+        self.stream = stream
+        self.clock = clock
+        self.started = clock()
+        self.totals = {}
+        for kind, units in self.kinds:
+            self.totals[kind] = self.totals.get(kind, 0) + units
+        self.units = dict.fromkeys(self.totals, 0)
+        self.jobs = 0
+        self.printed = 0.0
+
+    def done(self, index):
+        kind, units = self.kinds[index]
+        self.units[kind] += units
+        self.jobs += 1
+        percent = 100.0 * self.jobs / len(self.kinds)
+        if percent - self.printed >= self.STEP_PCT or self.jobs == len(self.kinds):
+            self.printed = percent
+            print(self.line(), file=self.stream or sys.stderr, flush=True)
+
+    def line(self):
+        kinds = ", ".join(f"{kind} {self.units[kind]} of {total}" for kind, total in self.totals.items())
+        return (f"utmost-fin {self.title}: {self.jobs} of {len(self.kinds)} jobs "
+                f"({100.0 * self.jobs / len(self.kinds):.0f}%) after {self.clock() - self.started:.0f} s: "
+                f"{kinds}")
+
+
+def run(function, arguments, jobs=None, out="build", executor=None, progress=None):
     """Apply function to each argument tuple; results in submission order.
 
     jobs=1 runs in this process, in run folder w0. Any other Executor can be
-    passed in, so long as its workers can start libngspice.
+    passed in, so long as its workers can start libngspice. A Progress, one kind per
+    argument tuple, prints how far the jobs have come.
     """
     arguments = list(arguments)
     root = Path(out).resolve() / "runs"
+    if progress is not None and len(progress.kinds) != len(arguments):
+        raise ValueError(f"progress holds {len(progress.kinds)} kinds for {len(arguments)} jobs")
     if executor is not None:
-        return list(executor.map(_call, [(function, a) for a in arguments]))
+        return _collect(executor, function, arguments, progress)
     jobs = jobs or default_jobs()
     if jobs == 1 or len(arguments) <= 1:
         global _folder
         if _folder is None:
             _folder = root / "w0"
             _folder.mkdir(parents=True, exist_ok=True)
-        return [function(*a) for a in arguments]
+        results = []
+        for index, argument in enumerate(arguments):
+            results.append(function(*argument))
+            if progress is not None:
+                progress.done(index)
+        return results
     context = multiprocessing.get_context("fork")
     counter = context.Value("i", 0)
     with ProcessPoolExecutor(max_workers=min(jobs, len(arguments)), mp_context=context,
                              initializer=_start_worker, initargs=(counter, str(root))) as pool:
-        return list(pool.map(_call, [(function, a) for a in arguments]))
+        return _collect(pool, function, arguments, progress)
+
+
+def _collect(executor, function, arguments, progress):
+    """Results in submission order. The first job that fails cancels the ones not started."""
+    futures = {executor.submit(_call, (function, argument)): index for index, argument in enumerate(arguments)}
+    pending = set(futures)
+    while pending:
+        finished, pending = wait(pending, return_when=FIRST_COMPLETED)
+        for future in finished:
+            if future.exception() is not None:
+                for other in pending:
+                    other.cancel()
+                raise future.exception()
+            if progress is not None:
+                progress.done(futures[future])
+    results = [None] * len(arguments)
+    for future, index in futures.items():
+        results[index] = future.result()
+    return results
 
 
 def write_failure(error, tag):

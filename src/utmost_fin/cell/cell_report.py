@@ -106,30 +106,41 @@ class Figures:
         for path in sorted((Path(out) / "cells" / corner).glob("*.json") if out else []):
             record = json.loads(path.read_text())
             for kind, measured in record.get("results", {}).items():
-                self._add(measured["name"], kind, measured["leakage_pw"],
-                          leakage_run(measured, f"{path} ({measured['name']}, {kind})"), str(path))
+                try:
+                    run, stale = leakage_run(measured, f"{path} ({measured['name']}, {kind})"), None
+                except ReportError as error:
+                    run, stale = None, str(error)
+                self._add(measured["name"], kind, measured["leakage_pw"], run, str(path), stale)
         for path in sorted(self.reports.glob("*.json")):
             try:
                 summary = json.loads(path.read_text())
                 for kind, variant in summary["variants"].items():
+                    stale = None
                     if variant.get("leakage_version", 1) != LEAKAGE_VERSION:
-                        raise ReportError(f"{path}: {variant['name']} ({kind}) holds leakage of reading "
-                                          f"version {variant.get('leakage_version', 1)}, now "
-                                          f"{LEAKAGE_VERSION}; build the release library again")
+                        stale = (f"{path}: {variant['name']} ({kind}) holds leakage of reading version "
+                                 f"{variant.get('leakage_version', 1)}, now {LEAKAGE_VERSION}; build the "
+                                 "release library again")
                     self._add(variant["name"], kind, variant["leakage_pw"], variant["measured_in_run"],
-                              str(path))
+                              str(path), stale)
             except (json.JSONDecodeError, KeyError, TypeError, AttributeError) as error:
                 raise ReportError(f"{path}: not a cell leakage report ({error!r})") from None
 
-    def _add(self, name, kind, leakage, run, source):
+    def _add(self, name, kind, leakage, run, source, stale=None):
         if not isinstance(leakage, dict) or not leakage:
             raise ReportError(f"{source}: {name} ({kind}) holds no leakage states")
-        self.found.setdefault((name, kind), (dict(leakage), run, source))
+        self.found.setdefault((name, kind), (dict(leakage), run, source, stale))
 
     def get(self, name, kind):
-        """(leakage when -> pW, measuring run, source file) of one variant."""
+        """(leakage when -> pW, measuring run, source file) of one variant.
+
+        A figure of an older leakage reading fails only when it is asked for, so that a build
+        can replace the records one cell at a time.
+        """
         try:
-            return self.found[(name, kind)]
+            leakage, run, source, stale = self.found[(name, kind)]
         except KeyError:
             raise ReportError(f"no {kind} leakage of {name} in this build or in "
                               f"{self.reports}/") from None
+        if stale:
+            raise ReportError(stale)
+        return leakage, run, source

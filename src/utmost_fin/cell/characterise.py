@@ -73,7 +73,7 @@ def parse_distortion(text, cases="tests/cases"):
     if device.strip() == "all":
         from ..device.shapes import FAMILIES
         family, _, seed = name.partition(":")
-        if family not in FAMILIES or not seed.isdigit():
+        if family not in FAMILIES or not (seed.isascii() and seed.isdigit()):
             raise CellError(f"--distort '{text}': expected all=FAMILY:SEED with FAMILY one of "
                             f"{', '.join(FAMILIES)} and a whole-number SEED")
         return "all", (family, int(seed))
@@ -297,7 +297,8 @@ def measure_variants(variants, corner="TT", out="build", jobs_count=None, run_id
             for side in _side_states(cell, pin):
                 work.append((_capacitance_job, (variant.netlist, pin, side, corner)))
                 owners.append((kind, "capacitance", (pin, json.dumps(side, sort_keys=True))))
-    outputs = _longest_first(work, owners, jobs_count, out)
+    title = max((variant.name for variant in variants.values()), key=len, default="")
+    outputs = _longest_first(work, owners, jobs_count, out, title)
     owners, outputs = _unseries(owners, outputs)
 
     # A distorted variant's searches start from the drawn cell's values at the same points,
@@ -312,7 +313,9 @@ def measure_variants(variants, corner="TT", out="build", jobs_count=None, run_id
         work, more = [], []
         for kind, variant in later:
             _series_work(work, more, kind, variant.netlist, drawn, corner)
-        more, values = _unseries(more, jobs.run(_dispatch, work, jobs=jobs_count, out=out))
+        more, values = _unseries(more, jobs.run(_dispatch, work, jobs=jobs_count, out=out,
+                                                progress=progress(f"{title}, searches from the drawn cell",
+                                                                  more)))
         owners, outputs = owners + more, outputs + values
 
     for kind, variant, path in stale:
@@ -374,10 +377,20 @@ def _dispatch(function, arguments):
 JOB_ORDER = {"series": 0, "check": 0, "edge": 1, "leakage": 2, "capacitance": 3}
 
 
-def _longest_first(work, owners, jobs_count, out):
+# progress lines count jobs by these names
+JOB_NAMES = {"series": "constraint tables", "check": "constraint points", "edge": "delay rows",
+             "leakage": "leakage states", "capacitance": "capacitance runs"}
+
+
+def progress(title, owners):
+    return jobs.Progress(title, [(JOB_NAMES[owner[-2]], 1) for owner in owners])
+
+
+def _longest_first(work, owners, jobs_count, out, title=None):
     """jobs.run over work in the order of JOB_ORDER, with the results in the given order."""
     order = sorted(range(len(work)), key=lambda index: JOB_ORDER[owners[index][-2]])
-    values = jobs.run(_dispatch, [work[index] for index in order], jobs=jobs_count, out=out)
+    values = jobs.run(_dispatch, [work[index] for index in order], jobs=jobs_count, out=out,
+                      progress=progress(title, [owners[index] for index in order]) if title else None)
     outputs = [None] * len(work)
     for index, value in zip(order, values):
         outputs[index] = value

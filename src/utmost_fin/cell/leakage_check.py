@@ -185,7 +185,8 @@ def check(netlists, figures, corner="TT", out="build", jobs_count=None):
         for when in extremes(figures[name]):
             work.append((netlists[name], when, corner))
             owners.append((name, when))
-    values = jobs.run(_job, work, jobs=jobs_count, out=out)
+    values = jobs.run(_job, work, jobs=jobs_count, out=out,
+                      progress=jobs.Progress("leakcheck", [("held states", 1)] * len(work)))
     held = {}
     for (name, when), value in zip(owners, values):
         held.setdefault(name, {})[when] = value
@@ -200,6 +201,8 @@ def library_cells(path):
         text = Path(path).read_text()
     except FileNotFoundError:
         raise LeakageCheckError(f"{path}: no such library") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise LeakageCheckError(f"{path}: cannot read the library: {error}") from None
     names = CELL_GROUP.findall(text)
     if not names:
         raise LeakageCheckError(f"{path}: no cell groups")

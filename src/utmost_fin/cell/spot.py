@@ -95,7 +95,7 @@ def measure_spot(cell, corner="TT", flavour="rvt", out="build", jobs_count=None,
         spans[kind] = (len(work), len(work) + len(jobs_here))
         work += jobs_here
         owners += owners_here
-    values = cells._longest_first(work, owners, jobs_count, out)
+    values = cells._longest_first(work, owners, jobs_count, out, f"spot {name}")
 
     spot = {"cell": cell, "name": name, "corner": corner, "run_id": run_id,
             "grid_points": [list(point) for point in GRID_POINTS],

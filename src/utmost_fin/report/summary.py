@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from .. import kit
+from ..cell import cell_report
 from ..device import contour, equivalent, iv
 from ..device import tables as device_tables
 from ..report import beta, kit_compare, kit_offset
@@ -24,8 +25,15 @@ def _device_gate(cases, tables):
 
 
 def _measured(record, *kinds):
-    """The runs that measured these variants of a record."""
-    return ", ".join(sorted({record["results"][kind]["measured_in_run"] for kind in kinds}))
+    """The runs that measured these variants of a record, and their leakage where another run
+    measured it again."""
+    runs = sorted({record["results"][kind]["measured_in_run"] for kind in kinds})
+    again = sorted({cell_report.leakage_run(record["results"][kind]) for kind in kinds} - set(runs))
+    return ", ".join(runs) + (f" (leakage {', '.join(again)})" if again else "")
+
+
+def _leakage_measured(record, kind):
+    return cell_report.leakage_run(record["results"][kind])
 
 
 def summary(out="build", cases="tests/cases"):
@@ -77,7 +85,7 @@ def summary(out="build", cases="tests/cases"):
     cells_found = {}
     for path in sorted((out / "cells" / "TT").glob("*.json")):
         record = json.loads(path.read_text())
-        cells_found[record["results"]["drawn"]["cell"]] = (_measured(record, "drawn"),
+        cells_found[record["results"]["drawn"]["cell"]] = (_leakage_measured(record, "drawn"),
                                                           record["results"]["drawn"]["leakage_pw"])
     for path in sorted((out / "spot" / "TT").glob("*.json")):
         spot = json.loads(path.read_text())

@@ -1,0 +1,80 @@
+"""Progress lines of long runs."""
+
+import io
+import time
+
+import pytest
+
+from utmost_fin import jobs
+from utmost_fin.cell import characterise as cells
+
+
+class Clock:
+    """1.5 s more at every reading"""
+
+    def __init__(self):
+        self.now = 0.0
+
+    def __call__(self):
+        self.now += 1.5
+        return self.now
+
+
+def lines(count, kinds=None):
+    stream = io.StringIO()
+    progress = jobs.Progress("X", kinds or [("states", 1)] * count, stream=stream, clock=Clock())
+    for index in range(count):
+        progress.done(index)
+    return stream.getvalue().splitlines()
+
+
+def test_a_line_every_5_percent_and_the_last():
+    printed = lines(40)
+    assert len(printed) == 20
+    assert printed[0].startswith("utmost-fin X: 2 of 40 jobs (5%) after ")
+    assert printed[-1].endswith("40 of 40 jobs (100%) after 30 s: states 40 of 40")
+
+
+def test_a_step_just_under_5_percent_prints_nothing():
+    assert lines(41)[0].startswith("utmost-fin X: 3 of 41 jobs (7%)")
+
+
+def test_kinds_are_counted_apart():
+    kinds = [("leakage states", 1), ("delay rows", 1), ("leakage states", 1)]
+    assert lines(3, kinds)[-1].endswith("leakage states 2 of 2, delay rows 1 of 1")
+
+
+def test_kinds_must_match_the_jobs():
+    with pytest.raises(ValueError, match="progress holds 2 kinds for 3 jobs"):
+        jobs.run(abs, [(1,), (2,), (3,)], jobs=1, progress=jobs.Progress("X", [("a", 1)] * 2))
+
+
+def _fails_on_two(value):
+    if value == 2:
+        raise ArithmeticError("two")
+    return value
+
+
+def test_results_keep_their_order_and_a_failure_raises(tmp_path):
+    stream = io.StringIO()
+    progress = jobs.Progress("X", [("a", 1)] * 6, stream=stream)
+    assert jobs.run(abs, [(-value,) for value in range(6)], jobs=2, out=str(tmp_path),
+                    progress=progress) == list(range(6))
+    assert stream.getvalue().splitlines()[-1].startswith("utmost-fin X: 6 of 6 jobs (100%)")
+    with pytest.raises(ArithmeticError, match="two"):
+        jobs.run(_fails_on_two, [(value,) for value in range(6)], jobs=2, out=str(tmp_path))
+
+
+def test_cell_jobs_are_named_by_kind():
+    owners = [("drawn", "leakage", "w"), ("drawn", "edge", "e"), ("drawn", "series", ("check", []))]
+    assert [kind for kind, _ in cells.progress("X", owners).kinds] == [
+        "leakage states", "delay rows", "constraint tables"]
+
+
+def test_lines_come_as_the_jobs_finish(tmp_path):
+    stream = io.StringIO()
+    progress = jobs.Progress("X", [("a", 1)] * 4, stream=stream)
+    jobs.run(time.sleep, [(0.0,), (0.0,), (0.0,), (2.0,)], jobs=2, out=str(tmp_path), progress=progress)
+    printed = stream.getvalue().splitlines()
+    assert "1 of 4 jobs (25%) after 0 s" in printed[0]
+    assert "4 of 4 jobs (100%) after 2 s" in printed[-1]

@@ -63,6 +63,16 @@ ngspice keeps models with the circuit, so the corner's model file is read again 
 we send; within a circuit, points are changed with `alter`. Results come back in submission
 order. `bench/engine_speed.py` prints the engine's speed (it gates nothing).
 
+The corner (TT, FF or SS), the flavour (rvt, lvt or slvt) and the cell are checked against the kit
+before anything is written, and `--jobs` must be a positive count. The long commands (`cell`,
+`spot`, `leakcheck`) print their progress to stderr, at most one line every 5% of their jobs, with
+the jobs done by kind (leakage states, delay rows, constraint tables, capacitance runs) and the
+time so far. Run 20261220-213416-6fdd83, which measured the leakage states alone, printed this:
+
+    utmost-fin DFFHQNx1_ASAP7_75t_R__bulge_end: 20 of 40 jobs (50%) after 3 s: leakage states 20 of 40
+
+The report on stdout is unchanged.
+
 `make test` builds the CI sample afresh (`scripts/sample.sh`: both tables, `MN7=bulge_end`,
 `MN11=short_three_fin`, the whole-cell case `all=neck:7` and drawn DFFLQNx2, spot runs of every
 carried cell and variant, the second leakage simulation of the built library, then the short
@@ -92,7 +102,10 @@ mismatch lists the cell's devices. The distorted cell is named `<cell>__<tag>`, 
 `--name` or the contour names. Device lines are rewritten for OSDI (`M7 ... L=2e-08 W=2.7e-08
 nfin=1 $X=...` becomes `NM7 ... l=2e-08 nfin=1`), and the kit's parasitic resistors below 0.05 Ohm
 are raised to 0.05 Ohm, because 1e-5 Ohm resistors made the DFFHQNx1 op come out NaN. Contours
-are JSON, in `nm` or `um`:
+are JSON, in `nm` or `um`. A contour's name becomes a file name and part of a Liberty cell name, so
+it must be a Liberty identifier of at most 60 characters (a letter or underscore, then letters,
+digits and underscores), and the reader refuses any other name with an error that names the file
+and the field:
 
     {"name": "neck_right", "type": "nmos", "flavour": "rvt", "unit": "nm",
      "fins": [[20.1, 20.0, 19.8], [19.2, 18.6, 18.1], [17.4, 17.0, 17.2]]}
@@ -241,25 +254,34 @@ a written transient (CI log of 02:03 UTC on 2026-12-20); from the op the table g
 
 ### Leakage against the kit
 
-Our drawn leakage reads 22 to 32% below the kit's leakage tables in every state of the six cells,
-while the delays agree. The kit's own combinational cells, which our method does not touch, show
-the same offset: over the 618 states of the kit's INVBUF and SIMPLE cells (RVT, TT), an op of the
-kit's netlist with the kit's models gives a median of -27.4% against the kit's tables
-(`reports/kit_offset.md`, run 20261220-020501-3490ce). On the kit's INVx1 our op gives 35.4 and
-37.6 pW where the kit has 53.3 and 49.0 pW (`reports/release.md`, run 20261220-181801-f77b8a).
-The model cards set `version = 107`, while the kit's OSDI library is BSIM-CMG 111.0.0, which
-ignores that key. The note "The kit's leakage tables and the BSIM-CMG version" (section Cause)
-traces the offset to that version: BSIM-CMG 107 with the same cards meets the kit's INVx1 tables
-within 1.4%. The on state does not show the offset: signoff's `reference` check puts our
-undistorted delays and slews 3.7% from the kit's tables at the median (CI log of 07:00 UTC on
-2026-12-20).
+Our leakage of a state is 0.7 V times the current that VDD and the inputs held high deliver,
+because that is how the kit's tables count it: on the kit's INVx1 with A high, our op meets the
+note's figure for the installed models only with the input's current added (38.8 pW, and 37.6 pW
+from VDD alone). An input held low sits at VSS and delivers no power. The characterisation, the
+second leakage simulation and the kit comparison all read it this way, and
+`tests/test_leakage_sources.py` holds one DFFHQNx1 state to a hand sum of its source currents.
+
+Counted this way, our drawn leakage still reads 21 to 31% below the kit's leakage tables in every
+state of the six cells, while the delays agree. The cause is the model version. The model cards
+set `version = 107`, while the kit's OSDI library is BSIM-CMG 111.0.0, which ignores that key, and
+the note "The kit's leakage tables and the BSIM-CMG version" (section Cause) traces the offset to
+it: version 111 gives a triple-gate fin 1.3 to 1.8 times less current below threshold, and BSIM-CMG
+107 with the same cards meets the kit's INVx1 tables within 1.4%. On the kit's INVx1 our op gives
+35.4 and 38.8 pW where the kit has 53.3 and 49.0 pW (`reports/release.md`, run
+20261220-213559-47dba9). Over the 618 states of the kit's own INVBUF and SIMPLE cells (RVT, TT),
+which our method does not touch, an op of the kit's netlist gives a median of -24.0% against the
+kit's tables (`reports/kit_offset.md`, run 20261220-213321-4c2cf5). The on state does not show the
+offset: signoff's `reference` check puts our undistorted delays and slews 3.7% from the kit's
+tables at the median (CI log of 07:00 UTC on 2026-12-20).
 
 The kit leakage rule is therefore taken per cell: the median error over the cell's drawn states
 must be 25% at most. A cell that misses keeps its timing, constraints and pin capacitances, and
 its `leakage_power` groups and `cell_leakage_power` are left out of the library, in the drawn cell
-and every variant. In the release library all six cells miss (medians from 26.4% for ICGx2 to
-27.8% for DFFLQNx2 and DHLx1, `reports/release.md`, each with its measuring run), so no cell of
-it carries leakage. Our header has no `default_cell_leakage_power`, because the kit's header sets
+and every variant. In the release library all six cells miss (medians from 25.6% for ICGx2 to
+27.5% for DHLx1, `reports/release.md`, each with its measuring run), so no cell of it carries
+leakage. With the installed OSDI at 111 the TT rows are expected to stand, and since no release is
+cut while a row stands in `signoff/pending`, the model version is the one reason that the release
+is blocked. Our header has no `default_cell_leakage_power`, because the kit's header sets
 it to 0 and OpenSTA would read a cell without groups as leaking nothing. One comment line of the
 header names the cells and why, `utmost-fin cell` and `utmost-fin library` print it, and each
 build writes the set to `build/lib/TT/leakage_groups.json`. Each of these cells stands in
@@ -273,12 +295,12 @@ leakage item and no note for them (298 items in the CI log of 12:11 UTC on 2026-
 where the CI log of 07:00 UTC had 346 with the groups in). Our own second simulation takes its
 place. `utmost-fin leakcheck` simulates the lowest and the highest state of every cell of a library and of each variant's sliced netlist: a transient writes the state with
 500 ps vectors, a second transient starts from every node of its end and holds the inputs for
-100 us, and the current is the mean over its last tenth, read with VDD at 0 V and VSS at -0.7 V.
-No op and no `.nodeset` is used. It must agree with our figures within 2% or 0.5 pW, and the two
-states of every released cell are 21% or more apart (DHLx1 the closest, 121.4 and 147.7 pW in
-run 20261220-171430-0dd73e), so a swap fails, as does a factor of 2. On the release library all
-44 states agree, the worst by +0.28% (DFFLQNx2_ASAP7_75t_R__all_neck7, sliced, run
-20261220-181314-aa34f9).
+100 us, and the currents of VDD and the inputs held high are the means over its last tenth, read
+with VDD at 0 V and VSS at -0.7 V. No op and no `.nodeset` is used. It must agree with our figures
+within 2% or 0.5 pW, and the two states of every released cell are 21% or more apart (DHLx1 the
+closest, 122.5 and 148.4 pW in run 20261220-213049-5798a4), so a swap fails, as does a factor of
+2. On the release library all 44 states agree, the worst by +0.28%
+(DFFLQNx2_ASAP7_75t_R__all_neck7, sliced, run 20261220-213442-9a7d69).
 
 Signoff's own leakage deck holds VDD at 0.7 V. With the groups put back in a scratch library, it
 read the sliced whole-cell variants from -4.5% to +12.4% off our Liberty, the worst on
@@ -286,8 +308,22 @@ DFFASRHQNx1 with RESETN asserted. `python -m utmost_fin.report.leakage_frames bu
 states of the sliced netlists in both frames and writes `reports/leakage_frames.md` (run
 20261220-170729-305840). In the ground frame our op, the held transient and signoff's deck moved
 to that frame agree with our Liberty within 0.44%, while in the supply frame the linear solver
-alone moves the same op by up to 10.8%. The rest of signoff's gap, up to 2.5%, is the current of
-the inputs held high, which signoff counts and our leakage op does not read. No storage node
-flipped on either side. So our reading stands, and the cell report of every distorted variant says
-how its sliced figures are read. While every cell's leakage groups are left out, signoff compares
+alone moves the same op by up to 10.8%. The rest of signoff's gap, up to 2.5%, was the current of
+the inputs held high, which signoff counts and which our leakage op of that run did not read (it
+does now). No storage node flipped on either side. So our reading stands, and the cell report of
+every distorted variant says how its sliced figures are read. While every cell's leakage groups are left out, signoff compares
 no leakage of ours, so no 'tool:' row stands for its frame.
+
+## Changes after the first release was tried
+
+A new user's run of the first release, from a fresh clone and with bad inputs, gave six repairs.
+Each has its row in `doc/design_review.rst` (F1 to F6) with the test that covers it.
+
+| change | what a user sees now |
+|---|---|
+| the Ids-Vgs sweep of `utmost-fin equiv` | EQUIV_SWEEP_LINE |
+| contour names | a name that is not a Liberty identifier is refused by the reader, and nothing is written outside `--out` |
+| corner, flavour, cell and `--jobs` | checked before anything is written; `--corner XX` and `--jobs 0` fail |
+| progress | `cell`, `spot` and `leakcheck` print their progress to stderr |
+| leakage | the inputs held high are counted, as the kit counts them; a cached record of the older reading has its leakage states measured again and keeps the rest (the release library's leakage came from runs 20261220-213022-2ddf56 to 20261220-213416-6fdd83, each named in `reports/release.md`) |
+| imports | no two modules import each other (the grid constants are in `cell/grid.py`, INVx1's leakage op in `report/kit_offset.py`) |

@@ -1,6 +1,6 @@
 # DFFASRHQNx1_ASAP7_75t_R__all_neck7 at TT
 
-Run 20261220-173020-630e74: `utmost-fin cell DFFASRHQNx1_ASAP7_75t_R --distort all=neck:7 --jobs 4 --out build-release`
+Run 20261220-213435-03b4ae: `utmost-fin cell DFFASRHQNx1_ASAP7_75t_R --distort all=neck:7 --jobs 6 --out build-release`
 
 - M0 = neck7_M0: Le 18.978 nm, NFINe 1.9962, Lon 19.115 nm, Loff 18.997 nm
 - M1 = neck7_M1: Le 18.765 nm, NFINe 1.9966, Lon 18.887 nm, Loff 18.781 nm
@@ -38,36 +38,36 @@ Run 20261220-173020-630e74: `utmost-fin cell DFFASRHQNx1_ASAP7_75t_R --distort a
 
 | gate | worst error | at | largest shift (sliced against drawn) | tolerance there | result |
 |---|---|---|---|---|---|
-| leakage | +0.44% (193.9 against 193 pW) | (CLK * !D * !RESETN * SETN * QN) | 29.1 pW at (!CLK * D * RESETN * SETN * QN) | 13.6 pW | pass |
+| leakage | +0.43% (196.1 against 195.3 pW) | (CLK * !D * !RESETN * SETN * QN) | 29 pW at (!CLK * D * RESETN * SETN * QN) | 13.8 pW | pass |
 | arcs | -0.27% (18.02 against 18.07 ps) | RESETN>QN:preset rise_slew_ps at 80 ps, 0.72 fF | 3.45 ps at RESETN>QN:preset rise_delay_ps at 80 ps, 11.52 fF | 6.37 ps | pass |
-| egl_on against sliced | leakage -0.94%, arcs -0.03% | | | | not gated |
-| egl_off against sliced | leakage +0.45%, arcs -0.37% | | | | not gated |
+| egl_on against sliced | leakage -0.93%, arcs -0.03% | | | | not gated |
+| egl_off against sliced | leakage +0.43%, arcs -0.37% | | | | not gated |
 
 ## Leakage (pW)
 
 | state | drawn | equivalent | sliced | egl_on | egl_off | kit | drawn against kit |
 |---|---|---|---|---|---|---|---|
 | (!CLK * !D * !RESETN * !SETN * !QN) | 203.63 | 227.44 | 227.31 | 225.50 | 227.59 | 286.17 | -28.8% |
-| (!CLK * !D * !RESETN * SETN * QN) | 215.27 | 239.04 | 238.72 | 237.14 | 239.18 | 295.47 | -27.1% |
-| (!CLK * !D * RESETN * !SETN * !QN) | 204.48 | 226.86 | 226.81 | 225.02 | 226.84 | 280.19 | -27.0% |
-| (!CLK * !D * RESETN * SETN * !QN) | 239.64 | 267.58 | 267.52 | 265.59 | 267.72 | 329.07 | -27.2% |
-| (!CLK * !D * RESETN * SETN * QN) | 225.01 | 251.11 | 251.19 | 248.87 | 251.24 | 316.01 | -28.8% |
-| (!CLK * D * !RESETN * !SETN * !QN) | 218.46 | 244.33 | 244.01 | 242.44 | 244.32 | 291.48 | -25.1% |
-| (!CLK * D * !RESETN * SETN * QN) | 247.61 | 276.22 | 275.93 | 273.88 | 276.27 | 338.43 | -26.8% |
-| (!CLK * D * RESETN * !SETN * !QN) | 201.31 | 223.37 | 222.97 | 221.96 | 223.64 | 259.20 | -22.3% |
-| (!CLK * D * RESETN * SETN * !QN) | 218.48 | 245.05 | 245.08 | 243.13 | 245.08 | 294.78 | -25.9% |
-| (!CLK * D * RESETN * SETN * QN) | 243.27 | 272.40 | 272.41 | 269.85 | 272.42 | 340.00 | -28.4% |
-| (CLK * !D * !RESETN * !SETN * !QN) | 178.82 | 199.14 | 198.42 | 197.56 | 199.11 | 246.52 | -27.5% |
-| (CLK * !D * !RESETN * SETN * QN) | 177.50 | 193.88 | 193.03 | 192.42 | 193.83 | 239.99 | -26.0% |
-| (CLK * !D * RESETN * !SETN * !QN) | 227.04 | 251.01 | 250.67 | 249.63 | 251.04 | 292.46 | -22.4% |
-| (CLK * !D * RESETN * SETN * !QN) | 237.65 | 264.74 | 264.61 | 262.81 | 264.72 | 315.20 | -24.6% |
-| (CLK * !D * RESETN * SETN * QN) | 190.41 | 209.89 | 209.41 | 208.13 | 209.92 | 266.95 | -28.7% |
-| (CLK * D * !RESETN * !SETN * !QN) | 192.10 | 213.65 | 213.44 | 211.86 | 213.63 | 274.03 | -29.9% |
-| (CLK * D * !RESETN * SETN * QN) | 190.82 | 208.31 | 207.45 | 206.81 | 208.38 | 267.51 | -28.7% |
-| (CLK * D * RESETN * !SETN * !QN) | 200.61 | 221.30 | 220.62 | 220.00 | 221.38 | 260.22 | -22.9% |
-| (CLK * D * RESETN * SETN * !QN) | 211.28 | 234.97 | 234.82 | 233.41 | 234.94 | 282.96 | -25.3% |
-| (CLK * D * RESETN * SETN * QN) | 203.72 | 224.37 | 224.37 | 222.47 | 224.38 | 294.46 | -30.8% |
+| (!CLK * !D * !RESETN * SETN * QN) | 216.85 | 240.55 | 240.24 | 238.67 | 240.70 | 295.47 | -26.6% |
+| (!CLK * !D * RESETN * !SETN * !QN) | 205.65 | 227.97 | 227.94 | 226.14 | 227.96 | 280.19 | -26.6% |
+| (!CLK * !D * RESETN * SETN * !QN) | 242.36 | 270.20 | 270.15 | 268.22 | 270.34 | 329.07 | -26.4% |
+| (!CLK * !D * RESETN * SETN * QN) | 227.74 | 253.73 | 253.83 | 251.50 | 253.87 | 316.01 | -27.9% |
+| (!CLK * D * !RESETN * !SETN * !QN) | 219.64 | 245.46 | 245.14 | 243.57 | 245.45 | 291.48 | -24.6% |
+| (!CLK * D * !RESETN * SETN * QN) | 250.35 | 278.84 | 278.58 | 276.53 | 278.90 | 338.43 | -26.0% |
+| (!CLK * D * RESETN * !SETN * !QN) | 203.65 | 225.62 | 225.22 | 224.22 | 225.89 | 259.20 | -21.4% |
+| (!CLK * D * RESETN * SETN * !QN) | 222.37 | 248.78 | 248.83 | 246.88 | 248.82 | 294.78 | -24.6% |
+| (!CLK * D * RESETN * SETN * QN) | 247.17 | 276.14 | 276.17 | 273.61 | 276.17 | 340.00 | -27.3% |
+| (CLK * !D * !RESETN * !SETN * !QN) | 179.61 | 199.90 | 199.18 | 198.33 | 199.87 | 246.52 | -27.1% |
+| (CLK * !D * !RESETN * SETN * QN) | 179.85 | 196.14 | 195.30 | 194.69 | 196.10 | 239.99 | -25.1% |
+| (CLK * !D * RESETN * !SETN * !QN) | 229.00 | 252.90 | 252.57 | 251.53 | 252.93 | 292.46 | -21.7% |
+| (CLK * !D * RESETN * SETN * !QN) | 241.16 | 268.12 | 268.01 | 266.21 | 268.10 | 315.20 | -23.5% |
+| (CLK * !D * RESETN * SETN * QN) | 193.91 | 213.26 | 212.80 | 211.52 | 213.30 | 266.95 | -27.4% |
+| (CLK * D * !RESETN * !SETN * !QN) | 194.05 | 215.52 | 215.32 | 213.74 | 215.50 | 274.03 | -29.2% |
+| (CLK * D * !RESETN * SETN * QN) | 194.33 | 211.68 | 210.84 | 210.20 | 211.75 | 267.51 | -27.4% |
+| (CLK * D * RESETN * !SETN * !QN) | 203.74 | 224.30 | 223.63 | 223.02 | 224.38 | 260.22 | -21.7% |
+| (CLK * D * RESETN * SETN * !QN) | 215.95 | 239.46 | 239.34 | 237.92 | 239.44 | 282.96 | -23.7% |
+| (CLK * D * RESETN * SETN * QN) | 208.38 | 228.85 | 228.87 | 226.98 | 228.87 | 294.46 | -29.2% |
 
-Drawn against the kit's asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib: median 27.1% over 20 states (limit 25%). The leakage groups of DFFASRHQNx1_ASAP7_75t_R and its variants are left out of the library.
+Drawn against the kit's asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib: median 26.5% over 20 states (limit 25%). The leakage groups of DFFASRHQNx1_ASAP7_75t_R and its variants are left out of the library.
 
 Every figure here is read with VDD at 0 V and VSS at -Vdd. A sliced netlist read with VDD at the supply, as signoff's leakage deck does, is not resolved: each slice is an instance with its own 1 mOhm drain and source resistors, and the reading then moves with the linear solver alone. `reports/leakage_frames.md` reads the worst states of the sliced variants both ways.

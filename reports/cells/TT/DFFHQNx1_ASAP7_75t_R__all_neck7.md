@@ -1,6 +1,6 @@
 # DFFHQNx1_ASAP7_75t_R__all_neck7 at TT
 
-Run 20261220-170545-4b2d7d: `utmost-fin cell DFFHQNx1_ASAP7_75t_R --distort all=neck:7 --jobs 4 --out build-release`
+Run 20261220-213426-5cc2c6: `utmost-fin cell DFFHQNx1_ASAP7_75t_R --distort all=neck:7 --jobs 6 --out build-release`
 
 - M0 = neck7_M0: Le 18.978 nm, NFINe 1.9962, Lon 19.115 nm, Loff 18.997 nm
 - M1 = neck7_M1: Le 18.765 nm, NFINe 1.9966, Lon 18.887 nm, Loff 18.781 nm
@@ -29,7 +29,7 @@ Run 20261220-170545-4b2d7d: `utmost-fin cell DFFHQNx1_ASAP7_75t_R --distort all=
 
 | gate | worst error | at | largest shift (sliced against drawn) | tolerance there | result |
 |---|---|---|---|---|---|
-| leakage | +0.19% (161.6 against 161.3 pW) | (CLK * !D * QN) | 23.1 pW at (!CLK * !D * !QN) | 10.7 pW | pass |
+| leakage | +0.19% (162.3 against 162 pW) | (CLK * !D * QN) | 23.1 pW at (!CLK * !D * !QN) | 10.7 pW | pass |
 | arcs | -0.18% (18.19 against 18.22 ps) | CLK>QN:rising_edge rise_slew_ps at 80 ps, 0.72 fF | 2.91 ps at CLK>QN:rising_edge rise_delay_ps at 80 ps, 11.52 fF | 5.81 ps | pass |
 | egl_on against sliced | leakage -0.92%, arcs -0.03% | | | | not gated |
 | egl_off against sliced | leakage +0.11%, arcs -0.41% | | | | not gated |
@@ -40,13 +40,13 @@ Run 20261220-170545-4b2d7d: `utmost-fin cell DFFHQNx1_ASAP7_75t_R --distort all=
 |---|---|---|---|---|---|---|---|
 | (!CLK * !D * !QN) | 190.08 | 213.35 | 213.20 | 211.23 | 213.35 | 260.15 | -26.9% |
 | (!CLK * !D * QN) | 163.16 | 181.00 | 180.87 | 179.49 | 181.05 | 231.71 | -29.6% |
-| (!CLK * D * !QN) | 174.83 | 196.02 | 196.06 | 194.31 | 196.05 | 230.67 | -24.2% |
-| (!CLK * D * QN) | 187.30 | 208.75 | 208.79 | 206.97 | 208.77 | 260.53 | -28.1% |
-| (CLK * !D * !QN) | 170.53 | 192.30 | 192.20 | 190.47 | 192.35 | 224.47 | -24.0% |
-| (CLK * !D * QN) | 146.29 | 161.59 | 161.27 | 160.02 | 161.46 | 205.31 | -28.7% |
-| (CLK * D * !QN) | 144.26 | 161.82 | 161.65 | 160.23 | 161.80 | 192.23 | -25.0% |
-| (CLK * D * QN) | 159.61 | 175.99 | 175.98 | 174.55 | 175.99 | 232.82 | -31.4% |
+| (!CLK * D * !QN) | 176.01 | 197.15 | 197.20 | 195.44 | 197.18 | 230.67 | -23.7% |
+| (!CLK * D * QN) | 188.47 | 209.88 | 209.93 | 208.11 | 209.90 | 260.53 | -27.7% |
+| (CLK * !D * !QN) | 171.31 | 193.06 | 192.96 | 191.23 | 193.11 | 224.47 | -23.7% |
+| (CLK * !D * QN) | 147.07 | 162.35 | 162.04 | 160.79 | 162.22 | 205.31 | -28.4% |
+| (CLK * D * !QN) | 146.21 | 163.69 | 163.54 | 162.11 | 163.68 | 192.23 | -23.9% |
+| (CLK * D * QN) | 161.56 | 177.86 | 177.86 | 176.43 | 177.86 | 232.82 | -30.6% |
 
-Drawn against the kit's asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib: median 27.5% over 8 states (limit 25%). The leakage groups of DFFHQNx1_ASAP7_75t_R and its variants are left out of the library.
+Drawn against the kit's asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib: median 27.3% over 8 states (limit 25%). The leakage groups of DFFHQNx1_ASAP7_75t_R and its variants are left out of the library.
 
 Every figure here is read with VDD at 0 V and VSS at -Vdd. A sliced netlist read with VDD at the supply, as signoff's leakage deck does, is not resolved: each slice is an instance with its own 1 mOhm drain and source resistors, and the reading then moves with the linear solver alone. `reports/leakage_frames.md` reads the worst states of the sliced variants both ways.

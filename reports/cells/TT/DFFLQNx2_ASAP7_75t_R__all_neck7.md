@@ -1,6 +1,6 @@
 # DFFLQNx2_ASAP7_75t_R__all_neck7 at TT
 
-Run 20261220-170901-d0f3a8: `utmost-fin cell DFFLQNx2_ASAP7_75t_R --distort all=neck:7 --jobs 4 --out build-release`
+Run 20261220-213428-2e014e: `utmost-fin cell DFFLQNx2_ASAP7_75t_R --distort all=neck:7 --jobs 6 --out build-release`
 
 - M0 = neck7_M0: Le 18.978 nm, NFINe 1.9962, Lon 19.115 nm, Loff 18.997 nm
 - M1 = neck7_M1: Le 18.765 nm, NFINe 1.9966, Lon 18.887 nm, Loff 18.781 nm
@@ -42,13 +42,13 @@ Run 20261220-170901-d0f3a8: `utmost-fin cell DFFLQNx2_ASAP7_75t_R --distort all=
 |---|---|---|---|---|---|---|---|
 | (!CLK * !D * !QN) | 210.23 | 236.74 | 236.59 | 234.76 | 236.81 | 273.46 | -23.1% |
 | (!CLK * !D * QN) | 182.52 | 201.19 | 200.60 | 199.21 | 201.14 | 258.63 | -29.4% |
-| (!CLK * D * !QN) | 183.89 | 207.78 | 207.81 | 205.97 | 207.85 | 241.22 | -23.8% |
-| (!CLK * D * QN) | 195.80 | 215.59 | 215.60 | 213.68 | 215.61 | 286.15 | -31.6% |
-| (CLK * !D * !QN) | 228.12 | 257.83 | 257.85 | 255.59 | 257.85 | 309.14 | -26.2% |
-| (CLK * !D * QN) | 197.77 | 219.88 | 219.68 | 217.89 | 219.88 | 285.04 | -30.6% |
-| (CLK * D * !QN) | 212.85 | 240.77 | 240.79 | 238.70 | 240.79 | 279.67 | -23.9% |
-| (CLK * D * QN) | 221.91 | 247.40 | 247.40 | 245.19 | 247.41 | 313.86 | -29.3% |
+| (!CLK * D * !QN) | 185.05 | 208.89 | 208.93 | 207.08 | 208.96 | 241.22 | -23.3% |
+| (!CLK * D * QN) | 196.96 | 216.70 | 216.71 | 214.80 | 216.72 | 286.15 | -31.2% |
+| (CLK * !D * !QN) | 228.91 | 258.59 | 258.62 | 256.36 | 258.61 | 309.14 | -26.0% |
+| (CLK * !D * QN) | 198.56 | 220.64 | 220.44 | 218.65 | 220.65 | 285.04 | -30.3% |
+| (CLK * D * !QN) | 214.81 | 242.66 | 242.69 | 240.60 | 242.68 | 279.67 | -23.2% |
+| (CLK * D * QN) | 223.88 | 249.29 | 249.30 | 247.09 | 249.30 | 313.86 | -28.7% |
 
-Drawn against the kit's asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib: median 27.8% over 8 states (limit 25%). The leakage groups of DFFLQNx2_ASAP7_75t_R and its variants are left out of the library.
+Drawn against the kit's asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib: median 27.3% over 8 states (limit 25%). The leakage groups of DFFLQNx2_ASAP7_75t_R and its variants are left out of the library.
 
 Every figure here is read with VDD at 0 V and VSS at -Vdd. A sliced netlist read with VDD at the supply, as signoff's leakage deck does, is not resolved: each slice is an instance with its own 1 mOhm drain and source resistors, and the reading then moves with the linear solver alone. `reports/leakage_frames.md` reads the worst states of the sliced variants both ways.

@@ -1,6 +1,6 @@
 # DHLx1_ASAP7_75t_R__all_neck7 at TT
 
-Run 20261220-171430-0dd73e: `utmost-fin cell DHLx1_ASAP7_75t_R --distort all=neck:7 --jobs 4 --out build-release`
+Run 20261220-213431-001ae1: `utmost-fin cell DHLx1_ASAP7_75t_R --distort all=neck:7 --jobs 6 --out build-release`
 
 - M0 = neck7_M0: Le 18.978 nm, NFINe 1.9962, Lon 19.115 nm, Loff 18.997 nm
 - M1 = neck7_M1: Le 18.765 nm, NFINe 1.9966, Lon 18.887 nm, Loff 18.781 nm
@@ -21,9 +21,9 @@ Run 20261220-171430-0dd73e: `utmost-fin cell DHLx1_ASAP7_75t_R --distort all=nec
 
 | gate | worst error | at | largest shift (sliced against drawn) | tolerance there | result |
 |---|---|---|---|---|---|
-| leakage | +0.08% (148.6 against 148.5 pW) | (!CLK * !D * !Q) | 19.5 pW at (CLK * !D * !Q) | 8.03 pW | pass |
+| leakage | +0.08% (148.6 against 148.5 pW) | (!CLK * !D * !Q) | 19.5 pW at (CLK * !D * !Q) | 8.06 pW | pass |
 | arcs | -0.16% (21.75 against 21.78 ps) | D>Q:combinational rise_delay_ps at 5 ps, 0.72 fF | 2.17 ps at CLK>Q:rising_edge rise_delay_ps at 80 ps, 11.52 fF | 4.97 ps | pass |
-| egl_on against sliced | leakage -0.99%, arcs -0.03% | | | | not gated |
+| egl_on against sliced | leakage -0.98%, arcs -0.03% | | | | not gated |
 | egl_off against sliced | leakage +0.08%, arcs -0.26% | | | | not gated |
 
 ## Leakage (pW)
@@ -32,11 +32,11 @@ Run 20261220-171430-0dd73e: `utmost-fin cell DHLx1_ASAP7_75t_R --distort all=nec
 |---|---|---|---|---|---|---|---|
 | (!CLK * !D * !Q) | 133.86 | 148.63 | 148.51 | 147.24 | 148.57 | 177.48 | -24.6% |
 | (!CLK * !D * Q) | 147.67 | 164.84 | 164.85 | 163.33 | 164.85 | 203.34 | -27.4% |
-| (!CLK * D * !Q) | 147.27 | 163.06 | 163.06 | 161.60 | 163.06 | 204.99 | -28.2% |
-| (!CLK * D * Q) | 121.38 | 134.18 | 134.20 | 132.91 | 134.19 | 171.10 | -29.1% |
-| (CLK * !D * !Q) | 141.04 | 160.62 | 160.51 | 159.05 | 160.65 | 193.38 | -27.1% |
-| (CLK * D * Q) | 137.65 | 153.57 | 153.58 | 152.06 | 153.59 | 193.08 | -28.7% |
+| (!CLK * D * !Q) | 148.43 | 164.17 | 164.18 | 162.72 | 164.17 | 204.99 | -27.6% |
+| (!CLK * D * Q) | 122.54 | 135.29 | 135.31 | 134.03 | 135.31 | 171.10 | -28.4% |
+| (CLK * !D * !Q) | 141.83 | 161.38 | 161.28 | 159.81 | 161.41 | 193.38 | -26.7% |
+| (CLK * D * Q) | 139.62 | 155.46 | 155.48 | 153.96 | 155.48 | 193.08 | -27.7% |
 
-Drawn against the kit's asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib: median 27.8% over 6 states (limit 25%). The leakage groups of DHLx1_ASAP7_75t_R and its variants are left out of the library.
+Drawn against the kit's asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib: median 27.5% over 6 states (limit 25%). The leakage groups of DHLx1_ASAP7_75t_R and its variants are left out of the library.
 
 Every figure here is read with VDD at 0 V and VSS at -Vdd. A sliced netlist read with VDD at the supply, as signoff's leakage deck does, is not resolved: each slice is an instance with its own 1 mOhm drain and source resistors, and the reading then moves with the linear solver alone. `reports/leakage_frames.md` reads the worst states of the sliced variants both ways.

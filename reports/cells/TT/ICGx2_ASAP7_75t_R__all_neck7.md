@@ -1,6 +1,6 @@
 # ICGx2_ASAP7_75t_R__all_neck7 at TT
 
-Run 20261220-171815-d6807c: `utmost-fin cell ICGx2_ASAP7_75t_R --distort all=neck:7 --jobs 4 --out build-release`
+Run 20261220-213433-682b82: `utmost-fin cell ICGx2_ASAP7_75t_R --distort all=neck:7 --jobs 6 --out build-release`
 
 - M0 = neck7_M0: Le 18.978 nm, NFINe 1.9962, Lon 19.115 nm, Loff 18.997 nm
 - M1 = neck7_M1: Le 18.765 nm, NFINe 1.9966, Lon 18.887 nm, Loff 18.781 nm
@@ -33,28 +33,28 @@ Run 20261220-171815-d6807c: `utmost-fin cell ICGx2_ASAP7_75t_R --distort all=nec
 
 | gate | worst error | at | largest shift (sliced against drawn) | tolerance there | result |
 |---|---|---|---|---|---|
-| leakage | +0.25% (293.6 against 292.8 pW) | (CLK * ENA * SE * GCLK) | 34.4 pW at (CLK * !ENA * !SE * GCLK) | 17.6 pW | pass |
+| leakage | +0.24% (298.5 against 297.8 pW) | (CLK * ENA * SE * GCLK) | 34.3 pW at (CLK * !ENA * !SE * GCLK) | 17.8 pW | pass |
 | arcs | -0.32% (6.076 against 6.095 ps) | CLK>GCLK:combinational fall_slew_ps at 10 ps, 0.72 fF | 0.962 ps at CLK>GCLK:combinational fall_delay_ps at 80 ps, 11.52 fF | 2.51 ps | pass |
 | egl_on against sliced | leakage -1.00%, arcs -0.04% | | | | not gated |
-| egl_off against sliced | leakage +0.29%, arcs -0.52% | | | | not gated |
+| egl_off against sliced | leakage +0.28%, arcs -0.52% | | | | not gated |
 
 ## Leakage (pW)
 
 | state | drawn | equivalent | sliced | egl_on | egl_off | kit | drawn against kit |
 |---|---|---|---|---|---|---|---|
 | (!CLK * !ENA * !SE * !GCLK) | 258.55 | 281.32 | 281.78 | 278.96 | 281.41 | 348.16 | -25.7% |
-| (!CLK * !ENA * SE * !GCLK) | 263.54 | 288.75 | 288.54 | 286.28 | 288.76 | 368.31 | -28.4% |
-| (!CLK * ENA * !SE * !GCLK) | 264.80 | 290.53 | 290.44 | 288.06 | 290.45 | 369.86 | -28.4% |
-| (!CLK * ENA * SE * !GCLK) | 247.24 | 269.57 | 269.43 | 267.34 | 269.49 | 348.37 | -29.0% |
-| (CLK * !ENA * !SE * !GCLK) | 265.28 | 292.45 | 292.49 | 290.03 | 292.46 | 368.34 | -28.0% |
-| (CLK * !ENA * !SE * GCLK) | 318.45 | 352.79 | 352.81 | 349.93 | 352.80 | 447.23 | -28.8% |
-| (CLK * !ENA * SE * !GCLK) | 267.40 | 296.10 | 296.15 | 293.79 | 296.13 | 360.83 | -25.9% |
-| (CLK * !ENA * SE * GCLK) | 280.99 | 312.85 | 312.25 | 310.28 | 312.77 | 379.97 | -26.0% |
-| (CLK * ENA * !SE * !GCLK) | 268.61 | 297.89 | 297.97 | 295.56 | 297.90 | 362.39 | -25.9% |
-| (CLK * ENA * !SE * GCLK) | 282.17 | 314.48 | 314.48 | 311.95 | 314.70 | 381.52 | -26.0% |
-| (CLK * ENA * SE * !GCLK) | 251.08 | 276.93 | 277.04 | 274.88 | 276.95 | 340.89 | -26.3% |
-| (CLK * ENA * SE * GCLK) | 264.70 | 293.58 | 292.84 | 291.40 | 293.68 | 360.03 | -26.5% |
+| (!CLK * !ENA * SE * !GCLK) | 264.33 | 289.50 | 289.30 | 287.04 | 289.52 | 368.31 | -28.2% |
+| (!CLK * ENA * !SE * !GCLK) | 265.58 | 291.29 | 291.20 | 288.83 | 291.21 | 369.86 | -28.2% |
+| (!CLK * ENA * SE * !GCLK) | 248.80 | 271.07 | 270.95 | 268.86 | 270.99 | 348.37 | -28.6% |
+| (CLK * !ENA * !SE * !GCLK) | 266.88 | 294.00 | 294.05 | 291.59 | 294.02 | 368.34 | -27.5% |
+| (CLK * !ENA * !SE * GCLK) | 321.98 | 356.21 | 356.26 | 353.37 | 356.23 | 447.23 | -28.0% |
+| (CLK * !ENA * SE * !GCLK) | 269.78 | 298.40 | 298.46 | 296.10 | 298.43 | 360.83 | -25.2% |
+| (CLK * !ENA * SE * GCLK) | 285.30 | 317.03 | 316.45 | 314.47 | 316.96 | 379.97 | -24.9% |
+| (CLK * ENA * !SE * !GCLK) | 270.99 | 300.20 | 300.29 | 297.87 | 300.21 | 362.39 | -25.2% |
+| (CLK * ENA * !SE * GCLK) | 286.49 | 318.66 | 318.69 | 316.16 | 318.90 | 381.52 | -24.9% |
+| (CLK * ENA * SE * !GCLK) | 254.24 | 279.98 | 280.11 | 277.94 | 280.01 | 340.89 | -25.4% |
+| (CLK * ENA * SE * GCLK) | 269.78 | 298.51 | 297.79 | 296.35 | 298.61 | 360.03 | -25.1% |
 
-Drawn against the kit's asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib: median 26.4% over 12 states (limit 25%). The leakage groups of ICGx2_ASAP7_75t_R and its variants are left out of the library.
+Drawn against the kit's asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib: median 25.6% over 12 states (limit 25%). The leakage groups of ICGx2_ASAP7_75t_R and its variants are left out of the library.
 
 Every figure here is read with VDD at 0 V and VSS at -Vdd. A sliced netlist read with VDD at the supply, as signoff's leakage deck does, is not resolved: each slice is an instance with its own 1 mOhm drain and source resistors, and the reading then moves with the linear solver alone. `reports/leakage_frames.md` reads the worst states of the sliced variants both ways.
