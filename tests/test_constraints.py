@@ -449,7 +449,7 @@ def test_longest_jobs_start_first_and_results_keep_their_order(monkeypatch):
     from utmost_fin.cell import characterise
     started = []
 
-    def run(function, arguments, jobs=None, out=None):
+    def run(function, arguments, jobs=None, out=None, progress=None):
         started.extend(arguments)
         return [function(*argument) for argument in arguments]
     monkeypatch.setattr(characterise.jobs, "run", run)

@@ -1,17 +1,17 @@
 # Accuracy summary at TT, RVT
 
-Written by `python -m utmost_fin.report.summary build` (run 20261220-122227-73eb95) from the build folder `build/`.
+Written by `python -m utmost_fin.report.summary build` (run 20261220-214950-73653b) from the build folder `build/`.
 
 ## Device tables
 
 | type | run | unseen points, worst error |
 |---|---|---|
-| nmos | 20261220-121301-05b0bd | +4.00e-05% (off, 16.343 nm, NFIN 1) |
-| pmos | 20261220-121306-e31ac1 | +4.01e-05% (on, 16.343 nm, NFIN 1) |
+| nmos | 20261220-214047-aa26bf | +4.00e-05% (off, 16.343 nm, NFIN 1) |
+| pmos | 20261220-214052-b881e6 | +4.01e-05% (on, 16.343 nm, NFIN 1) |
 
 ## Equivalent device against sliced
 
-41 committed cases, tables of runs 20261220-121301-05b0bd and 20261220-121306-e31ac1.
+41 committed cases, tables of runs 20261220-214047-aa26bf and 20261220-214052-b881e6.
 
 | figure | worst | case |
 |---|---|---|
@@ -33,9 +33,9 @@ Written by `python -m utmost_fin.report.summary build` (run 20261220-122227-73eb
 
 | cell | measured in run | leakage worst | shift, tolerance | arcs worst | shift, tolerance |
 |---|---|---|---|---|---|
-| DFFHQNx1_ASAP7_75t_R__all_neck7 | 20261220-121705-c7f574 | +0.194% | 23.1 pW, 10.7 pW | -0.177% | 2.91 ps, 5.81 ps |
-| DFFHQNx1_ASAP7_75t_R__bulge_end | 20261220-121310-bfbbab | -0.068% | 0.893 pW, 9.32 pW | -0.089% | 0.313 ps, 5.97 ps |
-| DFFHQNx1_ASAP7_75t_R__short_three_fin | 20261220-121534-98bdcb | -0.052% | 12.9 pW, 7.96 pW | -0.002% | 2.97 ps, 4.47 ps |
+| DFFHQNx1_ASAP7_75t_R__all_neck7 | 20261220-214326-4d1512 | +0.189% | 23.1 pW, 10.7 pW | -0.177% | 2.91 ps, 5.81 ps |
+| DFFHQNx1_ASAP7_75t_R__bulge_end | 20261220-214057-5f2fa4 | -0.068% | 0.893 pW, 9.38 pW | -0.089% | 0.313 ps, 5.97 ps |
+| DFFHQNx1_ASAP7_75t_R__short_three_fin | 20261220-214240-0063f6 | -0.051% | 12.9 pW, 8 pW | -0.002% | 2.97 ps, 4.47 ps |
 
 ## Undistorted leakage against the kit
 
@@ -43,27 +43,27 @@ Each cell's median error over its drawn states is held to 25%. A cell over it ke
 
 | cell | measured in run | states | median error | range | leakage groups |
 |---|---|---|---|---|---|
-| DFFASRHQNx1_ASAP7_75t_R | 20261220-122021-6a8e03 (spot) | 20 | 27.1% | -30.8% to -22.3% | left out |
-| DFFHQNx1_ASAP7_75t_R | 20261220-121310-bfbbab | 8 | 27.5% | -31.4% to -24.0% | left out |
-| DFFLQNx2_ASAP7_75t_R | 20261220-121846-e5024b | 8 | 27.8% | -31.6% to -23.1% | left out |
-| DHLx1_ASAP7_75t_R | 20261220-121956-43a563 (spot) | 6 | 27.8% | -29.1% to -24.6% | left out |
-| ICGx2_ASAP7_75t_R | 20261220-122007-12b593 (spot) | 12 | 26.4% | -29.0% to -25.7% | left out |
-| SDFHx1_ASAP7_75t_R | 20261220-122049-849cfe (spot) | 32 | 27.3% | -31.9% to -23.8% | left out |
+| DFFASRHQNx1_ASAP7_75t_R | 20261220-214552-5a141d (spot) | 20 | 26.5% | -29.2% to -21.4% | left out |
+| DFFHQNx1_ASAP7_75t_R | 20261220-214057-5f2fa4 | 8 | 27.3% | -30.6% to -23.7% | left out |
+| DFFLQNx2_ASAP7_75t_R | 20261220-214435-b6672f | 8 | 27.3% | -31.2% to -23.1% | left out |
+| DHLx1_ASAP7_75t_R | 20261220-214532-7ddd2e (spot) | 6 | 27.5% | -28.4% to -24.6% | left out |
+| ICGx2_ASAP7_75t_R | 20261220-214539-75a6a7 (spot) | 12 | 25.6% | -28.6% to -24.9% | left out |
+| SDFHx1_ASAP7_75t_R | 20261220-214613-84dad4 (spot) | 32 | 26.9% | -30.7% to -22.8% | left out |
 
-The kit's INVx1 in the same op, in the run of this summary (20261220-122227-73eb95):
+The kit's INVx1 in the same op, in the run of this summary (20261220-214950-73653b):
 
 | state | ours (pW) | kit (pW) | error |
 |---|---|---|---|
 | (!A * Y) | 35.4 | 53.3 | -33.6% |
-| (A * !Y) | 37.6 | 49.0 | -23.2% |
+| (A * !Y) | 38.8 | 49.0 | -20.8% |
 
 ## Second leakage simulation
 
-The lowest and the highest state of every cell of the library and of each variant's sliced netlist, held by a 100 us transient and read at its end (run 20261220-122144-1c09ac): 44 of 44 states within 2% or 0.5 pW, worst +0.281% (DFFLQNx2_ASAP7_75t_R__all_neck7 (sliced), (!CLK * !D * QN)).
+The lowest and the highest state of every cell of the library and of each variant's sliced netlist, held by a 100 us transient and read at its end (run 20261220-214909-02641c): 44 of 44 states within 2% or 0.5 pW, worst +0.281% (DFFLQNx2_ASAP7_75t_R__all_neck7 (sliced), (!CLK * !D * QN)).
 
 ## Timed path (two DFFHQNx1 and the kit's INVx1)
 
-Simulated and timed in the run of this summary (20261220-122227-73eb95), launch flop DFFHQNx1_ASAP7_75t_R__bulge_end.
+Simulated and timed in the run of this summary (20261220-214950-73653b), launch flop DFFHQNx1_ASAP7_75t_R__bulge_end.
 
 | edge at capture D | OpenSTA (ps) | ngspice (ps) | error |
 |---|---|---|---|
