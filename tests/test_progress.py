@@ -1,6 +1,7 @@
 """Progress lines of long runs."""
 
 import io
+import json
 import time
 
 import pytest
@@ -66,9 +67,10 @@ def test_results_keep_their_order_and_a_failure_raises(tmp_path):
 
 
 def test_cell_jobs_are_named_by_kind():
-    owners = [("drawn", "leakage", "w"), ("drawn", "edge", "e"), ("drawn", "series", ("check", []))]
+    owners = [("drawn", "leakage", "w"), ("drawn", "edge", "e"), ("drawn", "series", ("check", [])),
+              ("drawn", "series", ("pin_pulse", []))]
     assert [kind for kind, _ in cells.progress("X", owners).kinds] == [
-        "leakage states", "delay rows", "constraint tables"]
+        "leakage states", "delay rows", "constraint tables", "pulse tables"]
 
 
 def test_lines_come_as_the_jobs_finish(tmp_path):
@@ -78,3 +80,22 @@ def test_lines_come_as_the_jobs_finish(tmp_path):
     printed = stream.getvalue().splitlines()
     assert "1 of 4 jobs (25%) after 0 s" in printed[0]
     assert "4 of 4 jobs (100%) after 2 s" in printed[-1]
+
+
+def _two_ops():
+    engine = jobs.engine()
+    engine.load("* two ops\nv1 a 0 1\nr1 a 0 1k\n.end")
+    engine.op()
+    engine.op()
+    return 2
+
+
+def test_the_timing_record_counts_seconds_and_analyses(tmp_path, monkeypatch):
+    target = tmp_path / "timing.jsonl"
+    monkeypatch.setenv(jobs.TIMING, str(target))
+    progress = jobs.Progress("X", [("a", 1), ("b", 1), ("a", 1)], stream=io.StringIO())
+    jobs.run(_two_ops, [(), (), ()], jobs=1, out=str(tmp_path), progress=progress)
+    record = json.loads(target.read_text())
+    assert record["title"] == "X" and record["ended"] >= record["begun"]
+    assert record["kinds"]["a"]["jobs"] == 2 and record["kinds"]["a"]["analyses"] == {"op": 4}
+    assert record["kinds"]["b"]["analyses"] == {"op": 2} and record["kinds"]["b"]["seconds"] >= 0

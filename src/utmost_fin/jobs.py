@@ -1,5 +1,6 @@
 """Worker pool: one run folder and one ngspice per worker, results in submission order."""
 
+import json
 import multiprocessing
 import os
 import sys
@@ -12,6 +13,9 @@ from .spice.engine import Engine
 
 _engine = None
 _folder = None
+
+# file that the release benchmark reads: one JSON line per run of jobs with a Progress
+TIMING = "UTMOST_FIN_TIMING"
 
 
 def engine():
@@ -38,8 +42,14 @@ def _start_worker(counter, root):
 
 
 def _call(job):
+    """The job's value, its seconds in this worker and the analyses it ran."""
     function, args = job
-    return function(*args)
+    before = dict(_engine.analyses) if _engine is not None else {}
+    started = time.monotonic()
+    value = function(*args)
+    after = _engine.analyses if _engine is not None else {}
+    return value, time.monotonic() - started, {word: count - before.get(word, 0)
+                                               for word, count in after.items() if count > before.get(word, 0)}
 
 
 def default_jobs():
@@ -60,21 +70,41 @@ class Progress:
         self.stream = stream
         self.clock = clock
         self.started = clock()
+        self.begun = time.time()
         self.totals = {}
         for kind, units in self.kinds:
             self.totals[kind] = self.totals.get(kind, 0) + units
         self.units = dict.fromkeys(self.totals, 0)
+        self.seconds = dict.fromkeys(self.totals, 0.0)
+        self.analyses = {kind: {} for kind in self.totals}
         self.jobs = 0
         self.printed = 0.0
 
-    def done(self, index):
+    def done(self, index, seconds=0.0, analyses=None):
         kind, units = self.kinds[index]
         self.units[kind] += units
+        self.seconds[kind] += seconds
+        for word, count in (analyses or {}).items():
+            self.analyses[kind][word] = self.analyses[kind].get(word, 0) + count
         self.jobs += 1
         percent = 100.0 * self.jobs / len(self.kinds)
         if percent - self.printed >= self.STEP_PCT or self.jobs == len(self.kinds):
             self.printed = percent
             print(self.line(), file=self.stream or sys.stderr, flush=True)
+        if self.jobs == len(self.kinds):
+            self.record()
+
+    def record(self):
+        """With UTMOST_FIN_TIMING set, append this run's figures to that file as one JSON line."""
+        target = os.environ.get(TIMING)
+        if not target:
+            return
+        line = {"title": self.title, "begun": self.begun, "ended": time.time(),
+                "kinds": {kind: {"jobs": sum(1 for name, _ in self.kinds if name == kind),
+                                 "units": self.totals[kind], "seconds": round(self.seconds[kind], 3),
+                                 "analyses": self.analyses[kind]} for kind in self.totals}}
+        with open(target, "a") as stream:
+            stream.write(json.dumps(line) + "\n")
 
     def line(self):
         kinds = ", ".join(f"{kind} {self.units[kind]} of {total}" for kind, total in self.totals.items())
@@ -104,9 +134,10 @@ def run(function, arguments, jobs=None, out="build", executor=None, progress=Non
             _folder.mkdir(parents=True, exist_ok=True)
         results = []
         for index, argument in enumerate(arguments):
-            results.append(function(*argument))
+            value, seconds, analyses = _call((function, argument))
+            results.append(value)
             if progress is not None:
-                progress.done(index)
+                progress.done(index, seconds, analyses)
         return results
     context = multiprocessing.get_context("fork")
     counter = context.Value("i", 0)
@@ -127,10 +158,11 @@ def _collect(executor, function, arguments, progress):
                     other.cancel()
                 raise future.exception()
             if progress is not None:
-                progress.done(futures[future])
+                _, seconds, analyses = future.result()
+                progress.done(futures[future], seconds, analyses)
     results = [None] * len(arguments)
     for future, index in futures.items():
-        results[index] = future.result()
+        results[index] = future.result()[0]
     return results
 
 

@@ -383,7 +383,8 @@ JOB_NAMES = {"series": "constraint tables", "check": "constraint points", "edge"
 
 
 def progress(title, owners):
-    return jobs.Progress(title, [(JOB_NAMES[owner[-2]], 1) for owner in owners])
+    return jobs.Progress(title, [("pulse tables" if owner[-2] == "series" and owner[-1][0] == "pin_pulse"
+                                  else JOB_NAMES[owner[-2]], 1) for owner in owners])
 
 
 def _longest_first(work, owners, jobs_count, out, title=None):

@@ -32,6 +32,10 @@ class SpiceError(RuntimeError):
         super().__init__(f"{message}{where}\n--- log (last lines) ---\n{tail}")
 
 
+# analyses counted per engine, for the release benchmark
+ANALYSES = ("op", "tran", "dc")
+
+
 class _VectorInfo(Structure):
     _fields_ = [("v_name", c_char_p), ("v_type", c_int), ("v_flags", c_short),
                 ("v_realdata", POINTER(c_double)), ("v_compdata", c_void_p),
@@ -98,6 +102,7 @@ class Engine:
         ptrs = [ctypes.cast(cb, c_void_p) for cb in self._callbacks]
         self._lib.ngSpice_Init(*ptrs, None)
         self.osdi = osdi
+        self.analyses = {}
         self.command(f"osdi {osdi}")
         self.command("set num_threads=1")
         self.deck = ""
@@ -124,6 +129,9 @@ class Engine:
 
     def command(self, text, recovered=None):
         """Run one control command; any failure line in its output raises."""
+        word = text.split(maxsplit=1)[0].lower() if text.strip() else ""
+        if word in ANALYSES:
+            self.analyses[word] = self.analyses.get(word, 0) + 1
         self._lines = []
         status = self._lib.ngSpice_Command(text.encode())
         if status != 0:
