@@ -7,6 +7,7 @@ exist, so that nothing comes from a cache. It prints figures and gates nothing.
 import argparse
 import json
 import os
+import re
 import subprocess
 import sys
 import time
@@ -70,7 +71,13 @@ def summarise(records, wall):
     return cells
 
 
-def table(cells, wall):
+def signoff_seconds(log):
+    """The signoff time that scripts/release.sh prints, or None for a run without signoff."""
+    found = re.findall(r"^release\.sh: signoff took (\d+) s$", Path(log).read_text(), re.M)
+    return float(found[-1]) if found else None
+
+
+def table(cells, wall, signoff=None):
     lines = [f"release run: {wall:.0f} s ({wall / 60:.1f} min) wall", "",
              "| cell | wall (s) | share | " + " | ".join(COLUMNS) + " |",
              "|---" * (len(COLUMNS) + 3) + "|"]
@@ -83,6 +90,9 @@ def table(cells, wall):
         lines.append(f"| {cell} | {entry['wall']:.0f} | {100 * entry['wall'] / wall:.1f}% | "
                      + " | ".join(parts) + " |")
     other = wall - sum(entry["wall"] for entry in cells.values())
+    if signoff is not None:
+        other -= signoff
+        lines.append(f"| signoff | {signoff:.0f} | {100 * signoff / wall:.1f}% |" + " |" * len(COLUMNS))
     lines.append(f"| other (tables, netlists, Liberty, start-up) | {other:.0f} | {100 * other / wall:.1f}% |"
                  + " |" * len(COLUMNS))
     return "\n".join(lines)
@@ -98,22 +108,26 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     parser.add_argument("--out", default="build-bench")
     parser.add_argument("--script", default=str(ROOT / "scripts" / "release.sh"))
+    parser.add_argument("--corner", default="TT")
+    parser.add_argument("--flavour", default="rvt")
     args = parser.parse_args(argv)
     out = Path(args.out).resolve()
     if out.exists():
         raise SystemExit(f"release_time: {out} exists; the benchmark starts from an empty folder")
     out.mkdir(parents=True)
     timing = out / "timing.jsonl"
-    environment = {**os.environ, "OUT": str(out), "JOBS": str(args.jobs), "UTMOST_FIN_TIMING": str(timing)}
+    environment = {**os.environ, "OUT": str(out), "JOBS": str(args.jobs), "UTMOST_FIN_TIMING": str(timing),
+                   "FORCE": "1", "COMMIT": "0"}
     started = time.time()
     with open(out / "release.log", "w") as log:
-        status = subprocess.run(["bash", args.script], cwd=ROOT, env=environment, stdout=log,
+        status = subprocess.run(["bash", args.script, args.corner, args.flavour], cwd=ROOT, env=environment, stdout=log,
                                 stderr=subprocess.STDOUT).returncode
     wall = time.time() - started
     if status:
         raise SystemExit(f"release_time: {args.script} exited {status} after {wall:.0f} s; see {out}/release.log")
-    print(table(summarise(read_timing(timing), wall), wall))
-    print(f"\n{args.jobs} workers; cell runs: " + ", ".join(f"{name} {run}" for name, run in run_ids(out).items()))
+    print(table(summarise(read_timing(timing), wall), wall, signoff_seconds(out / "release.log")))
+    print(f"\n{args.jobs} workers; cell runs: " + ", ".join(f"{name} {run}"
+                                                           for name, run in run_ids(out, args.corner).items()))
     return 0
 
 

@@ -68,3 +68,13 @@ def test_a_garbled_record_fails(tmp_path, extra, message):
 def test_no_records_fail(tmp_path):
     with pytest.raises(bench.BenchError, match="no timing records"):
         bench.read_timing(write(tmp_path, []))
+
+
+def test_signoff_time_is_its_own_row(tmp_path):
+    log = tmp_path / "release.log"
+    log.write_text("x\nrelease.sh: signoff took 120 s\nSIGNOFF PASS utmost-fin\n")
+    seconds = bench.signoff_seconds(log)
+    text = bench.table({"A": {"wall": 300.0, "groups": {}}}, 600.0, seconds)
+    assert "| signoff | 120 | 20.0% |" in text and "| other (tables, netlists, Liberty, start-up) | 180 |" in text
+    log.write_text("no signoff\n")
+    assert bench.signoff_seconds(log) is None

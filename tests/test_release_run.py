@@ -1,0 +1,61 @@
+"""Bookkeeping of the release run by library: source stamp, summary and verdict."""
+
+import pytest
+
+from utmost_fin import release
+
+
+def tree(root):
+    for name, text in {"src/utmost_fin/a.py": "x = 1\n", "scripts/release.sh": "echo\n",
+                       "signoff/utmost-fin.limits.toml": "kind = 'models'\n",
+                       "signoff/release_tt_rvt.toml": "name = 'r'\n", "tests/cases/c.json": "{}\n"}.items():
+        (root / name).parent.mkdir(parents=True, exist_ok=True)
+        (root / name).write_text(text)
+    return root
+
+
+def test_the_stamp_follows_every_source_and_the_configuration(tmp_path):
+    root = tree(tmp_path)
+    first = release.stamp("TT", "rvt", "signoff/release_tt_rvt.toml", root)
+    assert release.stamp("TT", "rvt", "signoff/release_tt_rvt.toml", root) == first
+    for name in ("src/utmost_fin/a.py", "signoff/release_tt_rvt.toml", "tests/cases/c.json"):
+        text = (root / name).read_text()
+        (root / name).write_text(text + "#\n")
+        assert release.stamp("TT", "rvt", "signoff/release_tt_rvt.toml", root) != first, name
+        (root / name).write_text(text)
+    assert release.stamp("TT", "rvt", "signoff/release_tt_rvt.toml", root) == first
+
+
+def test_a_missing_configuration_fails(tmp_path):
+    with pytest.raises(release.ReleaseError, match="release_tt_rvt.toml: missing"):
+        release.stamp("TT", "rvt", "signoff/release_tt_rvt.toml", tree(tmp_path / "x").parent / "y")
+
+
+@pytest.mark.parametrize("stamp,verdict,current", [("abc", "SIGNOFF PASS utmost-fin: 4 passed", True),
+                                                   ("abd", "SIGNOFF PASS utmost-fin: 4 passed", False),
+                                                   ("abc", "SIGNOFF OPEN utmost-fin", False),
+                                                   ("abc", "SIGNOFF FAIL utmost-fin", False)])
+def test_only_a_pass_of_the_same_sources_is_current(tmp_path, stamp, verdict, current):
+    path = tmp_path / "TT_rvt.md"
+    path.write_text(f"# Release\n\nSources: `{stamp}`\nVerdict: `{verdict}`\n")
+    assert release.current(path, "abc") is current
+    assert release.current(tmp_path / "none.md", "abc") is False
+
+
+def test_a_garbled_summary_fails(tmp_path):
+    path = tmp_path / "TT_rvt.md"
+    path.write_text("# Release\n\nVerdict: `SIGNOFF PASS`\n")
+    with pytest.raises(release.ReleaseError, match="not a release summary"):
+        release.current(path, "abc")
+
+
+def test_the_verdict_is_the_last_line_of_signoff(tmp_path):
+    log = tmp_path / "signoff.log"
+    log.write_text("PASS  arcs  1 of 1\nSIGNOFF PASS release_tt_rvt: 4 passed\n\n")
+    assert release.verdict_line(log) == "SIGNOFF PASS release_tt_rvt: 4 passed"
+    log.write_text("PASS  arcs  1 of 1\nTraceback (most recent call last):\n")
+    with pytest.raises(release.ReleaseError, match="not a signoff verdict"):
+        release.verdict_line(log)
+    log.write_text("")
+    with pytest.raises(release.ReleaseError, match="empty"):
+        release.verdict_line(log)
