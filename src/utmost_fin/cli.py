@@ -159,6 +159,12 @@ def _equiv(args):
     record["equivalent_on_a"], record["equivalent_off_a"] = single
     record["gate_on_error_pct"] = 100.0 * (single[0] / sliced[0] - 1.0)
     record["gate_off_error_pct"] = 100.0 * (single[1] / sliced[1] - 1.0)
+
+    # Print Le and the device gate before the sweeps, so they stay on screen when a sweep fails
+    print(result.text(), end="")
+    print(f"  device gate: on {record['gate_on_error_pct']:+.3f}%, off {record['gate_off_error_pct']:+.3f}% "
+          f"(equivalent against sliced)", flush=True)
+
     from .kit import corner as corner_of
     vdd = corner_of(args.corner).vdd
     for vds in (vdd, 0.05):
@@ -170,9 +176,6 @@ def _equiv(args):
     target = Path(args.out) / "equiv" / args.corner
     target.mkdir(parents=True, exist_ok=True)
     write_json(target / f"{contour.name}.json", record)
-    print(result.text(), end="")
-    print(f"  device gate: on {record['gate_on_error_pct']:+.3f}%, off {record['gate_off_error_pct']:+.3f}% "
-          f"(equivalent against sliced)")
     print(f"  Ids-Vgs sweep, worst: {record[f'sweep_worst_error_pct_vds_{vdd:g}']:.3f}% at Vds {vdd:g} V, "
           f"{record['sweep_worst_error_pct_vds_0.05']:.3f}% at 50 mV")
     print(f"  wrote {target / (contour.name + '.json')}")

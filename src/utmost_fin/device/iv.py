@@ -1,7 +1,10 @@
 """Drain currents of rectangular and sliced devices, read at a drain held at 0 V."""
 
+import math
+
 from .. import jobs, kit
 from ..spice.deck import render
+from ..spice.engine import SpiceError
 
 QUANTITIES = ("on", "off")
 
@@ -75,12 +78,22 @@ def transfer_sweep(device_type, flavour, corner, devices, vds, points=36):
     source = sign * vds
     engine.command(f"alter vs dc={float(source)!r}")
     engine.command(f"alter vb dc={float(source)!r}")
+    what = "Ids-Vgs sweep of " + (f"{len(devices)} parallel devices" if len(devices) > 1
+                                  else "one device")
     gates, currents = [], []
     for step in range(points):
         vgs = vdd * step / (points - 1)
         gate = source - sign * vgs
         engine.command(f"alter vg dc={float(gate)!r}")
-        engine.op()
+        try:
+            engine.op()
+            current = abs(engine.vector("vd#branch")[0])
+        except SpiceError as error:
+            raise SpiceError(f"{what} failed at Vds {vds:g} V, Vgs {vgs:g} V: {error.message}",
+                             error.deck, error.log) from None
+        if not math.isfinite(current):
+            raise SpiceError(f"{what} gave Id = {current} at Vds {vds:g} V, Vgs {vgs:g} V",
+                             engine.deck, engine.log())
         gates.append(vgs)
-        currents.append(abs(engine.vector("vd#branch")[0]))
+        currents.append(current)
     return gates, currents

@@ -24,6 +24,7 @@ class SpiceError(RuntimeError):
     """An ngspice run that failed: carries the deck and the log."""
 
     def __init__(self, message, deck="", log=""):
+        self.message = message
         self.deck = deck
         self.log = log
         tail = "\n".join(log.splitlines()[-30:])
