@@ -368,10 +368,26 @@ with contours from families that our generator does not use, gave these rows.
      - Fix
      - Covered by
    * - F1
-     - EQUIV_ROW_CASE
-     - high
-     - EQUIV_ROW_FIX
-     - EQUIV_ROW_TEST
+     - The sliced contour ``double_bulge_three_fin`` (nine slices on one
+       source) stopped ``utmost-fin equiv`` in its Ids-Vgs sweep at Vds
+       0.7 V and Vgs 0.06 V with NaN currents, before Le and NFINe were
+       printed.
+     - medium
+     - The op at that bias fails under Sparse 1.3 from a cold start and
+       from the solution at Vgs 0.04 V (a ``dc`` sweep) alike, and
+       converges 1 uV away, so the start was not the cause and a ``dc``
+       sweep does not help. A ``dc`` sweep also moved the other cases'
+       currents by up to 1e-3 against one op per point, which is ngspice's
+       reltol. A failed op is now solved once more with KLU, with the same
+       circuit and tolerances, which gives 2.94184e-10 A there. A point that
+       still fails, or reads NaN, is an error that names its Vds and Vgs,
+       and Le, NFINe and the device gate are printed before the sweeps.
+     - ``tests/test_transfer_sweep.py``: every committed case (42, the new
+       one included) sweeps 36 finite points at 0.7 V and 50 mV, sliced and
+       equivalent; KLU and Sparse agree within 1e-6 at Vgs 0.04 and 0.08 V
+       on that contour; a scripted failure names its bias, a NaN is an
+       error; the sweep's end points are the device gate's off and on
+       currents within 1e-9.
    * - F2
      - A contour named ``../../etc/x`` ended ``utmost-fin equiv`` in a
        FileNotFoundError after its simulations. The output path was built

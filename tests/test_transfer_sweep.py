@@ -17,24 +17,29 @@ BIAS = re.compile(r"Vds \S+ V, Vgs \S+ V")
 
 
 class ScriptedEngine:
-    """Stands in for ngspice: the op at one gate voltage fails, or reads NaN."""
+    """Stands in for ngspice: the op at one gate voltage fails (with KLU too unless klu_solves),
+    or reads NaN."""
 
     deck = "* scripted engine"
 
-    def __init__(self, gate, nan=False):
+    def __init__(self, gate, nan=False, klu_solves=False):
         self.gate = gate
         self.nan = nan
+        self.klu_solves = klu_solves
+        self.solver = "sparse"
         self.applied = None
 
     def command(self, text):
         if text.startswith("alter vg dc="):
             self.applied = float(text.split("=", 1)[1])
+        elif text.startswith("option "):
+            self.solver = text.split()[1]
 
     def _at_gate(self):
         return math.isclose(self.applied, self.gate, abs_tol=1e-12)
 
     def op(self):
-        if self._at_gate() and not self.nan:
+        if self._at_gate() and not self.nan and not (self.klu_solves and self.solver == "klu"):
             raise SpiceError("ngspice command 'op' failed: stderr Error: no convergence", self.deck)
 
     def vector(self, name):
@@ -76,6 +81,13 @@ def test_failing_point_names_its_bias(monkeypatch, device_type, vds, step):
     assert "no convergence" in caught.value.message
 
 
+def test_a_point_that_klu_solves_is_read_and_the_solver_goes_back(monkeypatch):
+    engine = ScriptedEngine(-VDD + 0.06, klu_solves=True)
+    monkeypatch.setattr(iv, "_load_parallel", lambda *args: (engine, VDD))
+    _, currents = iv.transfer_sweep("nmos", "rvt", "TT", [(20e-9, 1.0)], VDD)
+    assert len(currents) == POINTS and engine.solver == "sparse"
+
+
 def test_nan_current_is_an_error(monkeypatch):
     engine = ScriptedEngine(-VDD + 0.06, nan=True)
     monkeypatch.setattr(iv, "_load_parallel", lambda *args: (engine, VDD))
@@ -84,6 +96,30 @@ def test_nan_current_is_an_error(monkeypatch):
 
 
 # real sweeps
+
+def test_klu_gives_the_sparse_solution_beside_the_point_it_solves():
+    """Second simulation: at Vgs 0.04 and 0.08 V, where both solvers converge, the sliced
+    double_bulge_three_fin reads the same drain current with KLU as with Sparse 1.3."""
+    from utmost_fin import jobs
+    shape = contour.read_contour(CASES / "double_bulge_three_fin.json")
+    slices = [(length, share) for _, length, share in shape.slices()]
+
+    def both():
+        engine, _ = iv._load_parallel("nmos", "rvt", "TT", slices)
+        iv._set_bias(engine, "nmos", "on", VDD)
+        read = []
+        for vgs in (0.04, 0.08):
+            engine.command(f"alter vg dc={-VDD + vgs!r}")
+            pair = []
+            for solver in ("sparse", "klu", "sparse"):
+                engine.command(f"option {solver}")
+                engine.op()
+                pair.append(engine.vector("vd#branch")[0])
+            read.append(pair)
+        return read
+
+    for sparse, klu, again in jobs.run(both, [()], jobs=1, out=str(BUILD))[0]:
+        assert klu == pytest.approx(sparse, rel=1e-6) and again == sparse
 
 @pytest.mark.parametrize("name", ["neck_right", "pmos_neck_two_fin"])
 def test_sweep_ends_are_the_gate_currents(name):

@@ -71,6 +71,21 @@ def device_currents(device_type, flavour, corner, devices):
     return tuple(result)
 
 
+# The sliced double_bulge_three_fin (nine slices on one source) has one bias, Vds 0.7 V and
+# Vgs 0.06 V, where the op does not converge with the Sparse 1.3 solver, from a cold start and
+# from the point before alike, while 1 uV away it does. KLU solves the same circuit with the
+# same tolerances there, so a failed op is solved once more with KLU before it is an error.
+def _op(engine):
+    try:
+        engine.op()
+    except SpiceError:
+        engine.command("option klu")
+        try:
+            engine.op()
+        finally:
+            engine.command("option sparse")
+
+
 def transfer_sweep(device_type, flavour, corner, devices, vds, points=36):
     """Ids against Vgs at one Vds, for the Figure 7 style comparison."""
     engine, vdd = _load_parallel(device_type, flavour, corner, devices)
@@ -86,7 +101,7 @@ def transfer_sweep(device_type, flavour, corner, devices, vds, points=36):
         gate = source - sign * vgs
         engine.command(f"alter vg dc={float(gate)!r}")
         try:
-            engine.op()
+            _op(engine)
             current = abs(engine.vector("vd#branch")[0])
         except SpiceError as error:
             raise SpiceError(f"{what} failed at Vds {vds:g} V, Vgs {vgs:g} V: {error.message}",

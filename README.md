@@ -321,7 +321,7 @@ Each has its row in `doc/design_review.rst` (F1 to F6) with the test that covers
 
 | change | what a user sees now |
 |---|---|
-| the Ids-Vgs sweep of `utmost-fin equiv` | EQUIV_SWEEP_LINE |
+| the Ids-Vgs sweep of `utmost-fin equiv` | an op that fails is solved once more with the KLU solver; a point that still fails, or reads NaN, is an error that names its Vds and Vgs; Le, NFINe and the device gate are printed before the sweeps |
 | contour names | a name that is not a Liberty identifier is refused by the reader, and nothing is written outside `--out` |
 | corner, flavour, cell and `--jobs` | checked before anything is written; `--corner XX` and `--jobs 0` fail |
 | progress | `cell`, `spot` and `leakcheck` print their progress to stderr |
