@@ -180,8 +180,17 @@ disabled. Signoff fails nothing under its note, so the open item stands in `sign
 our own key, `project:icg_high_pulse_simulated`, with a 'tool:' reason, and the test above stands
 in.
 
-The release library, `liberty/utmost_fin_SEQ_RVT_TT.lib`, is written by `scripts/release.sh`,
-which characterises all of the above into `build-release/`. CI cannot afford the whole run on two
+The release library, `liberty/utmost_fin_SEQ_RVT_TT.lib`, is written by `scripts/release.sh TT
+rvt`, which characterises all of the above into `build-release/TT_rvt/`, writes the library, runs
+the second leakage simulation and then signoff with the library's own configuration
+(`signoff/release_tt_rvt.toml`). It writes `reports/releases/TT_rvt.md` with the runs, the verdict
+and a stamp of the sources (our code, decks, contours, the configuration and the kit files), and
+on a pass copies the library and its cell reports into `liberty/` and `reports/cells/TT/`. A
+library whose summary records a pass of the current stamp is not built again, so the libraries of
+the next release can be built one at a time over several sessions. `bench/release_time.py` runs the
+script into an empty folder and prints its wall time, each cell's share, and per cell the share of
+leakage states, delay grid, constraint and pulse trials with their transients (it gates nothing).
+CI cannot afford the whole run on two
 cores, so `make test` builds the DFFHQNx1 cases and DFFLQNx2 drawn whole and carries the other
 cells over from the committed file (`utmost-fin cell ... --carry`). `utmost-fin spot` measures
 every carried cell again at sample points: every leakage state, every arc at two grid points
@@ -235,12 +244,14 @@ Figures of the CI sample are in `reports/summary.md`, each with the run that mad
 | delay and slew tables against fresh ngspice | 5% or 2 ps | signoff `arcs` |
 | undistorted delays and slews against the kit | median 25% | signoff `reference` |
 
-Figures of the release library are in `reports/release.md` (run 20261220-181801-f77b8a read the
-build of `scripts/release.sh`, measurement version 11). All six cells are in it, drawn and
+Figures of the release library are in `reports/release.md` (run 20261220-213559-47dba9 read the
+release build, measurement version 11, leakage reading 2). All six cells are in it, drawn and
 distorted, with their timing, constraints and pin capacitances, and without leakage groups
-(below). Every distorted variant passes the cell gate, with a worst leakage error of +0.60%
-(SDFHx1, run 20261220-174018-e11b18) and a worst arc error of -0.32% (ICGx2, run
-20261220-171815-d6807c). SDFHx1 was measured by its own `utmost-fin cell` run with the same sources
+(below). Every distorted variant passes the cell gate, with a worst leakage error of +0.58%
+(SDFHx1, leakage of run 20261220-213152-07fa57) and a worst arc error of -0.32% (ICGx2, run
+20261220-171815-d6807c). The leakage states of every cell and variant were measured again with the
+inputs held high counted (runs 20261220-213022-2ddf56 to 20261220-213416-6fdd83), and everything
+else was read from the cached records of the runs named below. SDFHx1 was measured by its own `utmost-fin cell` run with the same sources
 into a folder of its own, beside the release script, and its cached results were copied into
 `build-release/` before the script reached it. Against the library of measurement version 10, the
 delays, transitions and constraints of DHLx1, ICGx2, SDFHx1 and DFFASRHQNx1, drawn and distorted,
