@@ -357,9 +357,12 @@ def test_trial_deck_holds_the_last_write_and_seeds_the_op(written):
     writes = constraints._plan(LATCH.cell, trial)[1]
     clock = next(line for line in deck.splitlines() if line.startswith("vclk "))
     assert clock.startswith(f"vclk CLK 0 pwl(0 {writes[-1]['CLK'] * 0.7:g} ")
-    # the clock's edge comes after the settle and the start, not after the write vectors
-    edge = constraints.CHECK_SETTLE + constraints.CHECK_EDGE_AT
+    # the earliest edge begins TRIAL_LEAD after the start, not after the write vectors
+    stimulus = constraints.check_stimulus(LATCH, trial, 30.0, "TT")
+    edge = stimulus.moves["CLK"][0][0]
     assert f"{edge:.6g} " in clock and len(written) == 1
+    assert stimulus.begin == pytest.approx(constraints.TRIAL_LEAD)
+    assert min(points[0][0] for points in stimulus.moves.values()) >= constraints.TRIAL_LEAD
 
 
 def test_one_write_transient_serves_every_trial_of_a_state(written):

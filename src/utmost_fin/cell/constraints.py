@@ -171,8 +171,9 @@ def pulse_points(start, width, ramp, low, high):
 # the node between M22, M21 and M20 sits at 0.30 V after the write and takes about
 # 10 us to reach the 0.70 V of the op (reports/constraint_start.md).
 
-CHECK_SETTLE = 200e-12      # after the start, before the earliest trial edge
-CHECK_EDGE_AT = 400e-12     # active clock edge, after the settle
+# A trial starts in the op of its written state, so nothing needs to settle before its first
+# move: the stimulus is placed so that its earliest edge begins TRIAL_LEAD after the start.
+TRIAL_LEAD = 20e-12
 
 
 @dataclass(frozen=True)
@@ -277,10 +278,11 @@ def check_stimulus(netlist, check, interval_ps, corner="TT"):
     clock = cell_states.CELLS[netlist.cell]["clock"]
     inputs, _ = cell_states.cell_pins(netlist.cell)
     switches, writes, initial, final, by_data = _plan(netlist.cell, check)
-    edge = CHECK_SETTLE + CHECK_EDGE_AT
     clock_ramp = check.clock_slew_ps * 1e-12 / 0.8
     data_ramp = check.data_slew_ps * 1e-12 / 0.8
-    data_half = edge + clock_ramp / 2 + (-1 if check.captures else 1) * interval_ps * 1e-12
+    offset = clock_ramp / 2 + (-1 if check.captures else 1) * interval_ps * 1e-12
+    edge = TRIAL_LEAD - min(0.0, offset - data_ramp)
+    data_half = edge + offset
     moves = {}
     for pin in inputs:
         level = writes[-1][pin] * vdd
@@ -300,17 +302,8 @@ def _check_deck(netlist, check, interval_ps, corner):
     return deck, stimulus
 
 
-_WRITTEN = {}
-
-
-def _start_nodes(netlist, writes, corner):
-    """Nodesets of the written state. Only the last state is kept, so the trials of one
-    bisection share one write transient."""
-    key = (netlist, corner, tuple(tuple(sorted(vector.items())) for vector in writes))
-    if key not in _WRITTEN:
-        _WRITTEN.clear()
-        _WRITTEN[key] = measure.written_nodes(netlist, writes, corner, "trial state")
-    return _WRITTEN[key]
+_WRITTEN = measure._WRITTEN
+_start_nodes = measure.start_nodes
 
 
 def _written_deck(netlist, writes, moves, title, corner):
@@ -450,7 +443,7 @@ def pin_pulse_trial(netlist, pulse, width_ps, corner="TT"):
     writes, initial, moved, at_start, follows = planned
     ramp = pulse.slew_ps * 1e-12 / 0.8
     width = width_ps * 1e-12
-    start = CHECK_SETTLE
+    start = TRIAL_LEAD
     low, high = (0.0, vdd) if pulse.high else (vdd, 0.0)
     deck = _written_deck(netlist, writes, {pulse.pin: pulse_points(start, width, ramp, low, high)},
                          f"pulse on {pulse.pin} at {width_ps:.3f} ps", corner)
