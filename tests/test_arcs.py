@@ -87,5 +87,5 @@ def test_edge_with_the_wrong_output_sense_fails():
     edge = next(e for e in arcs.edges(cell) if e.related == "D" and e.output_rises)
     good = arcs.measure_edge(netlist, edge, 20.0, [0.72])[0]
     assert 10.0 < good["delay_ps"] < 60.0
-    with pytest.raises(arcs.ArcError, match="holds Q at 0.0.* V at the start"):
+    with pytest.raises(measure.MeasureError):
         arcs.measure_edge(netlist, replace(edge, output_rises=False), 20.0, [0.72])

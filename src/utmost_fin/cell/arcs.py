@@ -120,53 +120,43 @@ def groups(cell):
 
 # Measurement
 
-EDGE_LEAD = 20e-12      # op start to the related input's ramp
-
-
 def window_for(slew_ps, load_ff):
-    """Time after the edge that lets the slowest point of the grid settle."""
+    """Time after the input's ramp that lets a point of the grid settle."""
     return measure.period_for(slew_ps, load_ff) / 2 + 100e-12
 
 
 def measure_edge(netlist, edge, slew_ps, loads_ff, corner="TT", window=None):
     """Delay and output slew of one edge at one input slew, each load set by alter.
 
-    Every run starts in the op of the edge's written state, as a constraint trial does, and
-    the related input's ramp begins EDGE_LEAD after the start.
+    Without a window each run lasts as long as its own slew and load need (window_for).
     """
     point = kit.corner(corner)
     vdd = point.vdd
     inputs, _ = cell_states.cell_pins(netlist.cell)
     ramp = slew_ps * 1e-12 / 0.8
     writes = list(edge.writes)
-    at = EDGE_LEAD
-    window = window or window_for(slew_ps, max(loads_ff))
+    at = len(writes) * measure.STEP
     sources = []
     for pin in inputs:
-        level = writes[-1][pin] * vdd
-        points = [(0.0, level)]
+        points = measure.vector_points(pin, writes, vdd)
         if pin == edge.related:
-            points += [(at, level), (at + ramp, vdd - level)]
+            level = writes[-1][pin]
+            points += [(at, level * vdd), (at + ramp, (1 - level) * vdd)]
         sources.append(f"v{pin.lower()} {pin} 0 {measure._pwl(points)}")
-    nodes = measure.start_nodes(netlist, writes, corner)
-    deck = render("cell_check", title=f"{netlist.name} {edge.label} at {slew_ps:g} ps",
+    deck = render("cell_tran", title=f"{netlist.name} {edge.label} at {slew_ps:g} ps",
                   models=kit.model_file(corner), temp=point.temp, netlist=netlist.text,
                   ports=measure._ports(netlist.cell), cell=netlist.name, vdd=vdd,
-                  sources="\n".join(sources), loads=f"cload {edge.output} 0 1f",
-                  nodesets="\n".join(f".nodeset v({name})={level:.9g}" for name, level in sorted(nodes.items())))
+                  sources="\n".join(sources), loads=f"cload {edge.output} 0 1f")
     engine = jobs.engine()
     engine.load(deck)
     rows = []
     for load in loads_ff:
         engine.command(f"alter cload={load * 1e-15!r}")
-        engine.tran(1e-12, at + ramp + window, 0.0, min(2e-12, ramp / 4))
+        engine.tran(1e-12, at + ramp + (window or window_for(slew_ps, load)), 0.0, min(2e-12, ramp / 4))
         time = engine.vector("time")
         related = engine.vector(edge.related.lower())
         out = engine.vector(edge.output.lower())
         rises = edge.output_rises
-        if abs(out[0] - (0.0 if rises else vdd)) > 0.1 * vdd:
-            raise ArcError(f"{netlist.name}: {edge.label}: the written state holds {edge.output} at "
-                           f"{out[0]:.3f} V at the start")
         low, high = (0.1 * vdd, 0.9 * vdd) if rises else (0.9 * vdd, 0.1 * vdd)
         t_in = measure.crossing(time, related, vdd / 2, at - 1e-12, edge.related_rises)
         t_half = measure.crossing(time, out, vdd / 2, at, rises)

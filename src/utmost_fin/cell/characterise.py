@@ -171,8 +171,7 @@ def _leakage_job(netlist, when, corner):
 
 
 def _edge_job(netlist, edge, slew, loads, corner):
-    window = cell_arcs.window_for(max(SLEWS_PS), max(LOADS_FF))
-    return cell_arcs.measure_edge(netlist, edge, slew, loads, corner, window)
+    return cell_arcs.measure_edge(netlist, edge, slew, loads, corner)
 
 
 def _check_job(netlist, check, corner):
@@ -578,5 +577,4 @@ def _write_report(outcome, record, leakage, path):
 
 
 def _arc_middle_job(netlist, slew, loads):
-    return cell_arcs.measure_rows(netlist, slew, loads,
-                                  window=cell_arcs.window_for(max(SLEWS_PS), max(LOADS_FF)))
+    return cell_arcs.measure_rows(netlist, slew, loads)

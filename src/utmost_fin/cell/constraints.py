@@ -302,8 +302,17 @@ def _check_deck(netlist, check, interval_ps, corner):
     return deck, stimulus
 
 
-_WRITTEN = measure._WRITTEN
-_start_nodes = measure.start_nodes
+_WRITTEN = {}
+
+
+def _start_nodes(netlist, writes, corner):
+    """Nodesets of the written state. Only the last state is kept, so the trials of one
+    bisection share one write transient."""
+    key = (netlist, corner, tuple(tuple(sorted(vector.items())) for vector in writes))
+    if key not in _WRITTEN:
+        _WRITTEN.clear()
+        _WRITTEN[key] = measure.written_nodes(netlist, writes, corner, "trial state")
+    return _WRITTEN[key]
 
 
 def _written_deck(netlist, writes, moves, title, corner):

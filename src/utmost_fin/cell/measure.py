@@ -93,20 +93,6 @@ def written_nodes(netlist, vectors, corner="TT", what="state"):
     return nodes
 
 
-# The runs of one job that start from the same written state share its write transient;
-# only the last state is kept.
-_WRITTEN = {}
-
-
-def start_nodes(netlist, writes, corner="TT"):
-    """Nodesets of a written state, for runs that start in the op at its held inputs."""
-    key = (netlist, corner, tuple(tuple(sorted(vector.items())) for vector in writes))
-    if key not in _WRITTEN:
-        _WRITTEN.clear()
-        _WRITTEN[key] = written_nodes(netlist, writes, corner, "trial state")
-    return _WRITTEN[key]
-
-
 def leakage_state(netlist, state, corner="TT"):
     """Leakage of one state in pW, VDD and the inputs held high counted, with the settled
     output levels."""
