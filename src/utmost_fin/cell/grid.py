@@ -5,8 +5,9 @@ LOADS_FF = (0.72, 1.44, 2.88, 5.76, 11.52)
 CONSTRAINT_SLEWS_PS = (5.0, 20.0, 80.0)     # pin and clock transition of setup and hold
 QUANTITIES = ("rise_delay_ps", "fall_delay_ps", "rise_slew_ps", "fall_slew_ps")
 
-# Bump when a deck, a measurement or a constraint setting changes, so cached results are not reused
-MEASURE_VERSION = 11
+# Bump when a deck, a measurement or a constraint setting changes, so cached results are not reused.
+# Version 12 starts each trial 20 ps after its op and ends each delay run when its own point settles.
+MEASURE_VERSION = 12
 
 # Bump when only the leakage reading changes. A cached record of an older leakage version has
 # its leakage states measured again and keeps the rest. Version 2 counts the inputs held high.
