@@ -89,3 +89,31 @@ def test_edge_with_the_wrong_output_sense_fails():
     assert 10.0 < good["delay_ps"] < 60.0
     with pytest.raises(measure.MeasureError):
         arcs.measure_edge(netlist, replace(edge, output_rises=False), 20.0, [0.72])
+
+
+class _Stop(Exception):
+    pass
+
+
+class _StopEngine:
+    """Records the first transient's stop time, then stops the measurement."""
+    def load(self, deck):
+        pass
+
+    def command(self, text):
+        pass
+
+    def tran(self, step, stop, start=0.0, maxstep=None):
+        raise _Stop(stop)
+
+
+@pytest.mark.parametrize("slew, load", [(5.0, 0.72), (80.0, 11.52), (80.0, 0.72)])
+def test_each_run_lasts_as_long_as_its_own_point_needs(monkeypatch, slew, load):
+    cell = "DHLx1_ASAP7_75t_R"
+    edge = arcs.edges(cell)[0]
+    monkeypatch.setattr(arcs.jobs, "engine", lambda: _StopEngine())
+    with pytest.raises(_Stop) as stopped:
+        arcs.measure_edge(measure.Netlist(cell, cell, ""), edge, slew, [load])
+    at = len(edge.writes) * measure.STEP
+    assert stopped.value.args[0] == pytest.approx(at + slew * 1e-12 / 0.8 + arcs.window_for(slew, load))
+    assert arcs.window_for(80.0, 11.52) > arcs.window_for(80.0, 0.72) > arcs.window_for(5.0, 0.72)
