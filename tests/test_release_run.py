@@ -59,3 +59,27 @@ def test_the_verdict_is_the_last_line_of_signoff(tmp_path):
     log.write_text("")
     with pytest.raises(release.ReleaseError, match="empty"):
         release.verdict_line(log)
+
+
+def test_the_summary_names_the_runs_the_verdict_and_the_second_leakage_simulation(tmp_path):
+    import json
+    out = tmp_path / "TT_rvt"
+    (out / "cells" / "TT").mkdir(parents=True)
+    (out / "leakcheck" / "TT").mkdir(parents=True)
+    for name, run in (("DHLx1_ASAP7_75t_R__all_neck7", "r1"), ("ICGx2_ASAP7_75t_R__all_neck7", "r2")):
+        (out / "cells" / "TT" / f"{name}.json").write_text(json.dumps({"run_id": run, "command": f"cell {name}"}))
+    (out / "leakcheck" / "TT" / "utmost_fin_SEQ_RVT_TT.json").write_text(json.dumps({
+        "run_id": "r3", "rows": [{}] * 4, "misses": 0, "limit_pct": 2.0, "limit_pw": 0.5,
+        "worst": {"error_pct": 0.28, "netlist": "X (sliced)", "when": "(CLK)"}}))
+    log = out / "signoff.log"
+    log.write_text("SIGNOFF PASS release_tt_rvt: 4 passed\n")
+    text = release.summary("TT", "rvt", out, "abc", log, "signoff/release_tt_rvt.toml")
+    assert "Sources: `abc`\nVerdict: `SIGNOFF PASS release_tt_rvt: 4 passed`" in text
+    assert "| DHLx1_ASAP7_75t_R__all_neck7 | r1 | `cell DHLx1_ASAP7_75t_R__all_neck7` |" in text
+    assert "(run r3): 4 of 4 states within 2% or 0.5 pW, worst +0.280% (X (sliced), (CLK))" in text
+    path = tmp_path / "TT_rvt.md"
+    path.write_text(text)
+    assert release.current(path, "abc")
+    (out / "leakcheck" / "TT" / "utmost_fin_SEQ_RVT_TT.json").unlink()
+    with pytest.raises(release.ReleaseError, match="release run ends with utmost-fin leakcheck"):
+        release.summary("TT", "rvt", out, "abc", log, "signoff/release_tt_rvt.toml")
