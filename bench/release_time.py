@@ -106,17 +106,20 @@ def run_ids(out, corner="TT"):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="release_time")
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
-    parser.add_argument("--out", default="build-bench")
+    parser.add_argument("--out", default="build-bench", help="relative to the project's root, or absolute")
     parser.add_argument("--script", default=str(ROOT / "scripts" / "release.sh"))
     parser.add_argument("--corner", default="TT")
     parser.add_argument("--flavour", default="rvt")
     args = parser.parse_args(argv)
-    out = Path(args.out).resolve()
+
+    # a relative out folder is taken from the project's root, where the script runs, and stays
+    # relative in the commands that the records and reports keep
+    out = Path(args.out) if Path(args.out).is_absolute() else ROOT / args.out
     if out.exists():
         raise SystemExit(f"release_time: {out} exists; the benchmark starts from an empty folder")
     out.mkdir(parents=True)
     timing = out / "timing.jsonl"
-    environment = {**os.environ, "OUT": str(out), "JOBS": str(args.jobs), "UTMOST_FIN_TIMING": str(timing),
+    environment = {**os.environ, "OUT": args.out, "JOBS": str(args.jobs), "UTMOST_FIN_TIMING": str(timing),
                    "FORCE": "1", "COMMIT": "0"}
     started = time.time()
     with open(out / "release.log", "w") as log:
