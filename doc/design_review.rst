@@ -4,8 +4,9 @@ Design review table
 Each finding of the first release's design review has a row here, with the case
 that failed, how serious it was, what we changed and which test or run covers it.
 The second review of the plan (cases R1 to R5), the review of the kit leakage
-change (DR10 to DR14, and DR19) and the repairs after a new user's run of the
-first release (F1 to F6) follow in their own tables. Figures
+change (DR10 to DR14, and DR19), the repairs after a new user's run of the
+first release (F1 to F6) and the review of the next release (DR17) follow in
+their own tables. Figures
 name the run that made them; the runs are listed in ``reports/summary.md``.
 
 First review
@@ -458,3 +459,35 @@ with contours from families that our generator does not use, gave these rows.
      - ``tests/test_imports.py``: no import circle in the package, imports
        inside functions counted, on a planted three-module circle and a
        module that does not parse.
+
+Review of the next release
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR17
+     - Nine libraries did not fit the budgets: the release run of the TT RVT
+       library took about 90 minutes on 8 cores, and the next release needs
+       nine libraries and then doubles the delay work.
+     - high
+     - Open in part. The release run takes a corner and a flavour, builds
+       into its own folder, runs signoff with the library's own
+       configuration and commits a summary with its source stamp and
+       verdict, and a library signed off for the current sources is not
+       built again. Trials start 20 ps after their op and each delay run
+       ends when its own point has settled, which moved no table value.
+       One library takes 34.7 minutes against 20, and stands in
+       ``signoff/pending`` as ``project:release_time``.
+     - ``bench/release_time.py`` on 8 cores: 54.6 minutes before (commit
+       3c5f8a9, without signoff, cell runs 20261220-221939-2b794e to
+       20261220-230033-a6c0e7) and 34.7 minutes after, signoff included
+       (commit 9692a87, cell runs 20261220-233235-8f9004 to
+       20261220-235442-dfa5ce, ``reports/releases/TT_rvt.md``);
+       ``tests/test_release_run.py``, ``tests/test_release_time.py``.

@@ -244,24 +244,51 @@ Figures of the CI sample are in `reports/summary.md`, each with the run that mad
 | delay and slew tables against fresh ngspice | 5% or 2 ps | signoff `arcs` |
 | undistorted delays and slews against the kit | median 25% | signoff `reference` |
 
-Figures of the release library are in `reports/release.md` (run 20261220-213559-47dba9 read the
-release build, measurement version 11, leakage reading 2). All six cells are in it, drawn and
-distorted, with their timing, constraints and pin capacitances, and without leakage groups
+Figures of the release library are in `reports/release.md` (run 20261221-000829-965d0b read
+`build-release/TT_rvt/`, measurement version 12, leakage reading 2), and its release summary is
+`reports/releases/TT_rvt.md`: one run of `scripts/release.sh TT rvt` into an empty folder (cell
+runs 20261220-233235-8f9004 to 20261220-235442-dfa5ce, second leakage simulation run
+20261221-000411-36a7f1), ending in `SIGNOFF PASS release_tt_rvt`. All six cells are in it, drawn
+and distorted, with their timing, constraints and pin capacitances, and without leakage groups
 (below). Every distorted variant passes the cell gate, with a worst leakage error of +0.58%
-(SDFHx1, leakage of run 20261220-213152-07fa57) and a worst arc error of -0.32% (ICGx2, run
-20261220-171815-d6807c). The leakage states of every cell and variant were measured again with the
-inputs held high counted (runs 20261220-213022-2ddf56 to 20261220-213416-6fdd83), and everything
-else was read from the cached records of the runs named below. SDFHx1 was measured by its own `utmost-fin cell` run with the same sources
-into a folder of its own, beside the release script, and its cached results were copied into
-`build-release/` before the script reached it. Against the library of measurement version 10, the
-delays, transitions and constraints of DHLx1, ICGx2, SDFHx1 and DFFASRHQNx1, drawn and distorted,
-are unchanged at every table point, so the searches from a guess gave the full bracket's answers
-there. The setup, hold and pulse-width tables of DFFHQNx1 and DFFLQNx2 moved by 2 ps at most, most
-of them down by 1 ps, because their trials now start from the op of the written state. Signoff
-had found SETN's removal on DFFASRHQNx1_ASAP7_75t_R__all_neck7 short when our trials started after
-a written transient (CI log of 02:03 UTC on 2026-12-20); from the op the table gives 33 ps there
-(run 20261220-173020-630e74), and signoff's cell works at 35 ps (CI log of 16:21 UTC on 2026-12-20,
-2 cores, which ended in SIGNOFF PASS).
+(SDFHx1) and a worst arc error of -0.32% (ICGx2). Against the library that the runs of measurement
+version 11 wrote, every table and pin capacitance of every cell is unchanged, and so is every
+leakage state of every variant. Signoff had found SETN's removal on
+DFFASRHQNx1_ASAP7_75t_R__all_neck7 short when our trials started after a written transient (CI log
+of 02:03 UTC on 2026-12-20); from the op the table gives 33 ps there, and signoff's cell works at
+35 ps (CI log of 16:21 UTC on 2026-12-20, 2 cores, which ended in SIGNOFF PASS).
+
+### Release time
+
+`bench/release_time.py` times the release run of one library. Before the trials and delay runs
+were shortened (commit 3c5f8a9, the release script of then, without signoff), TT RVT took 54.6
+minutes on 8 cores (cell runs 20261220-221939-2b794e to 20261220-230033-a6c0e7, with three
+single-core probes of ours beside it for a few minutes). With them
+(commit 9692a87) it takes 34.7 minutes, signoff's 2.4 minutes included:
+
+| cell | before (s) | after (s) | delay grid | constraint trials | pulse trials |
+|---|---|---|---|---|---|
+| DFFASRHQNx1 | 1623 | 771 | 80% (2250 transients) | 9% (866) | 3% (251) |
+| SDFHx1 | 784 | 563 | 54% (1000) | 27% (2578) | 2% (156) |
+| ICGx2 | 348 | 241 | 69% (875) | 16% (822) | 3% (165) |
+| DFFHQNx1, three variants | 227 | 154 | 60% (650) | 18% (638) | 8% (246) |
+| DFFLQNx2 | 136 | 80 | 55% (250) | 23% (428) | 9% (164) |
+| DHLx1 | 100 | 65 | 73% (500) | 16% (400) | 3% (84) |
+
+The shares are of each cell's worker time after the change. Two changes gave it, and neither moved
+a table value. A constraint or pulse trial starts in the op of its written state, so its first
+edge now comes 20 ps after the start, where it came after 600 ps (200 ps for a pulse) of a circuit
+at rest. A delay run ends when its own slew and load have settled (`window_for(slew, load)`), where
+every run lasted as long as the slowest point of the grid.
+
+The 20-minute target is not met and stands in `signoff/pending` (`project:release_time`). The delay
+grid is most of what is left, and about two thirds of each delay run is the write of its state
+(four to six 200 ps vectors, two full clock cycles among them), repeated for each of the five loads.
+Starting each run in the op of its written state would save most of that, but it measures the first
+edge after a start, which the design rules out: on DFFHQNx1 at 80 ps and 11.52 fF it reads the
+fall at 115.86 ps, the first edge of `measure.clock_to_output` reads 115.86 ps and its settled
+edge 116.23 ps (a probe of ours, not committed). A shorter write that keeps one full cycle
+before the edge is the next thing to measure.
 
 ### Leakage against the kit
 
