@@ -1,17 +1,17 @@
 # Accuracy summary at TT, RVT
 
-Written by `python -m utmost_fin.report.summary build` (run 20261220-214950-73653b) from the build folder `build/`.
+Written by `python -m utmost_fin.report.summary build` (run 20261221-001819-d830f7) from the build folder `build/`.
 
 ## Device tables
 
 | type | run | unseen points, worst error |
 |---|---|---|
-| nmos | 20261220-214047-aa26bf | +4.00e-05% (off, 16.343 nm, NFIN 1) |
-| pmos | 20261220-214052-b881e6 | +4.01e-05% (on, 16.343 nm, NFIN 1) |
+| nmos | 20261221-001019-6ecd6e | +4.00e-05% (off, 16.343 nm, NFIN 1) |
+| pmos | 20261221-001024-2f950b | +4.01e-05% (on, 16.343 nm, NFIN 1) |
 
 ## Equivalent device against sliced
 
-41 committed cases, tables of runs 20261220-214047-aa26bf and 20261220-214052-b881e6.
+42 committed cases, tables of runs 20261221-001019-6ecd6e and 20261221-001024-2f950b.
 
 | figure | worst | case |
 |---|---|---|
@@ -33,9 +33,9 @@ Written by `python -m utmost_fin.report.summary build` (run 20261220-214950-7365
 
 | cell | measured in run | leakage worst | shift, tolerance | arcs worst | shift, tolerance |
 |---|---|---|---|---|---|
-| DFFHQNx1_ASAP7_75t_R__all_neck7 | 20261220-214326-4d1512 | +0.189% | 23.1 pW, 10.7 pW | -0.177% | 2.91 ps, 5.81 ps |
-| DFFHQNx1_ASAP7_75t_R__bulge_end | 20261220-214057-5f2fa4 | -0.068% | 0.893 pW, 9.38 pW | -0.089% | 0.313 ps, 5.97 ps |
-| DFFHQNx1_ASAP7_75t_R__short_three_fin | 20261220-214240-0063f6 | -0.051% | 12.9 pW, 8 pW | -0.002% | 2.97 ps, 4.47 ps |
+| DFFHQNx1_ASAP7_75t_R__all_neck7 | 20261221-001215-9f4b98 | +0.189% | 23.1 pW, 10.7 pW | -0.177% | 2.91 ps, 5.81 ps |
+| DFFHQNx1_ASAP7_75t_R__bulge_end | 20261221-001030-532627 | -0.068% | 0.893 pW, 9.38 pW | -0.089% | 0.313 ps, 5.97 ps |
+| DFFHQNx1_ASAP7_75t_R__short_three_fin | 20261221-001141-c1173c | -0.051% | 12.9 pW, 8 pW | -0.002% | 2.97 ps, 4.47 ps |
 
 ## Undistorted leakage against the kit
 
@@ -43,14 +43,14 @@ Each cell's median error over its drawn states is held to 25%. A cell over it ke
 
 | cell | measured in run | states | median error | range | leakage groups |
 |---|---|---|---|---|---|
-| DFFASRHQNx1_ASAP7_75t_R | 20261220-214552-5a141d (spot) | 20 | 26.5% | -29.2% to -21.4% | left out |
-| DFFHQNx1_ASAP7_75t_R | 20261220-214057-5f2fa4 | 8 | 27.3% | -30.6% to -23.7% | left out |
-| DFFLQNx2_ASAP7_75t_R | 20261220-214435-b6672f | 8 | 27.3% | -31.2% to -23.1% | left out |
-| DHLx1_ASAP7_75t_R | 20261220-214532-7ddd2e (spot) | 6 | 27.5% | -28.4% to -24.6% | left out |
-| ICGx2_ASAP7_75t_R | 20261220-214539-75a6a7 (spot) | 12 | 25.6% | -28.6% to -24.9% | left out |
-| SDFHx1_ASAP7_75t_R | 20261220-214613-84dad4 (spot) | 32 | 26.9% | -30.7% to -22.8% | left out |
+| DFFASRHQNx1_ASAP7_75t_R | 20261221-001414-eeeba0 (spot) | 20 | 26.5% | -29.2% to -21.4% | left out |
+| DFFHQNx1_ASAP7_75t_R | 20261221-001030-532627 | 8 | 27.3% | -30.6% to -23.7% | left out |
+| DFFLQNx2_ASAP7_75t_R | 20261221-001318-c6abdf | 8 | 27.3% | -31.2% to -23.1% | left out |
+| DHLx1_ASAP7_75t_R | 20261221-001358-665ed8 (spot) | 6 | 27.5% | -28.4% to -24.6% | left out |
+| ICGx2_ASAP7_75t_R | 20261221-001405-045d7f (spot) | 12 | 25.6% | -28.6% to -24.9% | left out |
+| SDFHx1_ASAP7_75t_R | 20261221-001433-17e29e (spot) | 32 | 26.9% | -30.7% to -22.8% | left out |
 
-The kit's INVx1 in the same op, in the run of this summary (20261220-214950-73653b):
+The kit's INVx1 in the same op, in the run of this summary (20261221-001819-d830f7):
 
 | state | ours (pW) | kit (pW) | error |
 |---|---|---|---|
@@ -59,11 +59,11 @@ The kit's INVx1 in the same op, in the run of this summary (20261220-214950-7365
 
 ## Second leakage simulation
 
-The lowest and the highest state of every cell of the library and of each variant's sliced netlist, held by a 100 us transient and read at its end (run 20261220-214909-02641c): 44 of 44 states within 2% or 0.5 pW, worst +0.281% (DFFLQNx2_ASAP7_75t_R__all_neck7 (sliced), (!CLK * !D * QN)).
+The lowest and the highest state of every cell of the library and of each variant's sliced netlist, held by a 100 us transient and read at its end (run 20261221-001731-a043ae): 44 of 44 states within 2% or 0.5 pW, worst +0.281% (DFFLQNx2_ASAP7_75t_R__all_neck7 (sliced), (!CLK * !D * QN)).
 
 ## Timed path (two DFFHQNx1 and the kit's INVx1)
 
-Simulated and timed in the run of this summary (20261220-214950-73653b), launch flop DFFHQNx1_ASAP7_75t_R__bulge_end.
+Simulated and timed in the run of this summary (20261221-001819-d830f7), launch flop DFFHQNx1_ASAP7_75t_R__bulge_end.
 
 | edge at capture D | OpenSTA (ps) | ngspice (ps) | error |
 |---|---|---|---|
