@@ -83,16 +83,11 @@ DFFHQNx1 builds unmeasured (`--no-egl`): nothing in CI reads them, and the relea
 them for the committed cell reports.
 
 On 2 cores (`taskset -c 0,1`), from a fresh clone with an empty HOME and the other six cores
-idle, `.ci/run` took 2147 s at commit d328cbc: set-up 69 s, sample 1510 s, pytest 178 s and
-signoff 390 s, of which 87 s went to the eleven planted faults (its CI log, started at 19:52 UTC on
-2026-12-20, green). The same run took 2649 s at commit 151a79b, before the EGL variants were left
-unmeasured (sample 1799 s, signoff 571 s), and 2427 s at commit c820ca3 (sample 1725 s, signoff
-442 s) with the same sample, so two runs can differ by a few minutes. Commit b2685c3, before
-this change, took 3321 s (sample 1927 s, signoff 1179 s with 816 s of faults). The constraint searches now
-start from a guess (the DFFHQNx1 and DFFLQNx2 builds took 973 s at c820ca3 in place of 1494 s),
-the two faults that re-ran signoff's whole `arcs` check in a copy (about 11 minutes between them)
-are caught by `tests/test_written_tables.py`, the EGL variants went (about 5 minutes of the
-sample), and the spot runs of the carried variants added about 7 minutes.
+idle, `.ci/run` took 1793 s at commit 2c7d340: set-up 54 s, sample 1200 s, pytest 158 s and
+signoff 381 s, of which 99 s went to the eleven planted faults (its CI log, started at 00:29 UTC on
+2026-12-21, green). At commit d328cbc it took 2147 s (sample 1510 s, pytest 178 s, signoff 390 s).
+The sample gained from the shorter trials and delay runs of measurement version 12 (see Release
+time). Two runs of the same commit can differ by a few minutes.
 
 ## Cell replacement
 
