@@ -348,8 +348,9 @@ cell and every variant. The review of that change gave rows DR10 to DR14.
        while the OSDI is 111. The README gives the model version as the one
        reason the release is blocked. Our leakage now counts the inputs held
        high, as the kit does, and the medians moved from 26.4-27.8% to
-       25.6-27.5% (``reports/release.md``, runs 20261220-213022-2ddf56 to
-       20261220-213416-6fdd83), so every TT row stands.
+       25.6-27.5% (runs 20261220-213022-2ddf56 to 20261220-213416-6fdd83,
+       and the same again in the release run of DR17), so every TT row
+       stands.
      - The CI rule that the rows and the build's left-out set agree
        (``scripts/check_pending.py``, ``tests/test_check_pending.py``).
 
@@ -375,14 +376,13 @@ with contours from families that our generator does not use, gave these rows.
        printed.
      - medium
      - The op at that bias fails under Sparse 1.3 from a cold start and
-       from the solution at Vgs 0.04 V (a ``dc`` sweep) alike, and
-       converges 1 uV away, so the start was not the cause and a ``dc``
-       sweep does not help. A ``dc`` sweep also moved the other cases'
-       currents by up to 1e-3 against one op per point, which is ngspice's
-       reltol. A failed op is now solved once more with KLU, with the same
-       circuit and tolerances, which gives 2.94184e-10 A there. A point that
-       still fails, or reads NaN, is an error that names its Vds and Vgs,
-       and Le, NFINe and the device gate are printed before the sweeps.
+       from the solution at the point before it (a ``dc`` sweep) alike, and
+       converges a few microvolts away, so the start was not the cause and
+       a ``dc`` sweep does not help. The sweep stays one op per point, and a
+       failed op is now solved once more with KLU, with the same circuit and
+       tolerances. A point that still fails, or reads NaN, is an error that
+       names its Vds and Vgs, and Le, NFINe and the device gate are printed
+       before the sweeps.
      - ``tests/test_transfer_sweep.py``: every committed case (42, the new
        one included) sweeps 36 finite points at 0.7 V and 50 mV, sliced and
        equivalent; KLU and Sparse agree within 1e-6 at Vgs 0.04 and 0.08 V

@@ -37,7 +37,7 @@ def test_one_state_against_a_hand_sum_of_the_source_currents():
     op's branch vectors. The inputs' share must be large enough that leaving them out fails.
 
     Every source's minus terminal is ground, so the same current comes back through VSS. That
-    side closes only within the op's node-voltage tolerance (0.73 pA of 230 pA in this state).
+    side closes only within the op's node-voltage tolerance, so it is held to 1%.
     """
     cell = "DFFHQNx1_ASAP7_75t_R"
     source = netlists.extract_cell(kit.cell_netlist("rvt"), cell)

@@ -280,17 +280,17 @@ The 20-minute target is not met and stands in `signoff/pending` (`project:releas
 grid is most of what is left, and about two thirds of each delay run is the write of its state
 (four to six 200 ps vectors, two full clock cycles among them), repeated for each of the five loads.
 Starting each run in the op of its written state would save most of that, but it measures the first
-edge after a start, which the design rules out: on DFFHQNx1 at 80 ps and 11.52 fF it reads the
-fall at 115.86 ps, the first edge of `measure.clock_to_output` reads 115.86 ps and its settled
-edge 116.23 ps (a probe of ours, not committed). A shorter write that keeps one full cycle
-before the edge is the next thing to measure.
+edge after a start, which the design rules out, and
+`tests/test_cell_gates.py::test_slowest_point_measures_settled_edges` holds the table to the
+settled edge within 0.1%. A shorter write that keeps one full cycle before the edge is the next
+thing to measure.
 
 ### Leakage against the kit
 
 Our leakage of a state is 0.7 V times the current that VDD and the inputs held high deliver,
 because that is how the kit's tables count it: on the kit's INVx1 with A high, our op meets the
-note's figure for the installed models only with the input's current added (38.8 pW, and 37.6 pW
-from VDD alone). An input held low sits at VSS and delivers no power. The characterisation, the
+note's figure for the installed models only with the input's current added (38.8 pW in run
+20261221-000829-965d0b, where VDD alone gave 37.6 pW in run 20261220-181801-f77b8a). An input held low sits at VSS and delivers no power. The characterisation, the
 second leakage simulation and the kit comparison all read it this way, and
 `tests/test_leakage_sources.py` holds one DFFHQNx1 state to a hand sum of its source currents.
 
@@ -301,7 +301,7 @@ the note "The kit's leakage tables and the BSIM-CMG version" (section Cause) tra
 it: version 111 gives a triple-gate fin 1.3 to 1.8 times less current below threshold, and BSIM-CMG
 107 with the same cards meets the kit's INVx1 tables within 1.4%. On the kit's INVx1 our op gives
 35.4 and 38.8 pW where the kit has 53.3 and 49.0 pW (`reports/release.md`, run
-20261220-213559-47dba9). Over the 618 states of the kit's own INVBUF and SIMPLE cells (RVT, TT),
+20261221-000829-965d0b). Over the 618 states of the kit's own INVBUF and SIMPLE cells (RVT, TT),
 which our method does not touch, an op of the kit's netlist gives a median of -24.0% against the
 kit's tables (`reports/kit_offset.md`, run 20261220-213321-4c2cf5). The on state does not show the
 offset: signoff's `reference` check puts our undistorted delays and slews 3.7% from the kit's
@@ -331,9 +331,9 @@ place. `utmost-fin leakcheck` simulates the lowest and the highest state of ever
 100 us, and the currents of VDD and the inputs held high are the means over its last tenth, read
 with VDD at 0 V and VSS at -0.7 V. No op and no `.nodeset` is used. It must agree with our figures
 within 2% or 0.5 pW, and the two states of every released cell are 21% or more apart (DHLx1 the
-closest, 122.5 and 148.4 pW in run 20261220-213049-5798a4), so a swap fails, as does a factor of
+closest, 122.5 and 148.4 pW in run 20261220-233638-e62955), so a swap fails, as does a factor of
 2. On the release library all 44 states agree, the worst by +0.28%
-(DFFLQNx2_ASAP7_75t_R__all_neck7, sliced, run 20261220-213442-9a7d69).
+(DFFLQNx2_ASAP7_75t_R__all_neck7, sliced, run 20261221-000411-36a7f1).
 
 Signoff's own leakage deck holds VDD at 0.7 V. With the groups put back in a scratch library, it
 read the sliced whole-cell variants from -4.5% to +12.4% off our Liberty, the worst on
