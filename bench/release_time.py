@@ -16,7 +16,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 
 # progress kinds of the jobs, as the benchmark groups them
-GROUPS = {"leakage states": "leakage states", "delay rows": "delay grid",
+GROUPS = {"leakage states": "leakage states", "delay edges": "delay grid",
           "constraint tables": "constraint trials", "constraint points": "constraint trials",
           "pulse tables": "pulse trials", "capacitance runs": "capacitance", "held states": "held states"}
 COLUMNS = ("leakage states", "delay grid", "constraint trials", "pulse trials", "capacitance", "held states")

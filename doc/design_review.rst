@@ -422,7 +422,7 @@ with contours from families that our generator does not use, gave these rows.
        a line, and SDFHx1 runs far longer.
      - low
      - ``jobs.run`` takes a ``Progress``: jobs done of jobs total by kind
-       (leakage states, delay rows, constraint tables, capacitance runs)
+       (leakage states, delay edges, constraint tables, capacitance runs)
        with the time so far, on stderr, at most one line every 5% of the
        jobs. ``cell``, ``spot`` and ``leakcheck`` print it. Results are
        collected as they finish, and the first job that fails cancels the

@@ -80,15 +80,72 @@ def test_table_rows_need_every_edge():
         table_rows(cell, measured)
 
 
+def _netlist(cell):
+    return measure.Netlist(cell, cell, netlists.extract_cell(kit.cell_netlist(), cell).text(cell, {}))
+
+
 def test_edge_with_the_wrong_output_sense_fails():
     cell = "DHLx1_ASAP7_75t_R"
-    text = netlists.extract_cell(kit.cell_netlist(), cell).text(cell, {})
-    netlist = measure.Netlist(cell, cell, text)
+    netlist = _netlist(cell)
     edge = next(e for e in arcs.edges(cell) if e.related == "D" and e.output_rises)
-    good = arcs.measure_edge(netlist, edge, 20.0, [0.72])[0]
+    good = arcs.measure_edge(netlist, edge, [(20.0, 0.72)])[0]
     assert 10.0 < good["delay_ps"] < 60.0
-    with pytest.raises(measure.MeasureError):
-        arcs.measure_edge(netlist, replace(edge, output_rises=False), 20.0, [0.72])
+    with pytest.raises(ArcError, match="leaves Q at 0.000 V, not 0.7 V"):
+        arcs.measure_edge(netlist, replace(edge, output_rises=False), [(20.0, 0.72)])
+
+
+def test_restart_that_does_not_hold_the_output_fails(monkeypatch):
+    """An output that the run's op does not hold at its written level is an error."""
+    cell = "DHLx1_ASAP7_75t_R"
+    netlist = _netlist(cell)
+    edge = next(e for e in arcs.edges(cell) if e.related == "D" and e.output_rises)
+    nodes = arcs.written_edge(netlist, edge)
+    monkeypatch.setattr(arcs, "written_edge", lambda *a: {**nodes, "q": 0.7})
+    with pytest.raises(ArcError, match="output starts at 0.7"):
+        arcs.measure_edge(netlist, edge, [(20.0, 0.72)])
+
+
+def _continuous(netlist, edge, slew_ps, load_ff):
+    """Second simulation: one transient through the edge's write and on through the edge,
+    as delay runs were made before measurement version 13."""
+    from utmost_fin.cell import states as cell_states
+    from utmost_fin.spice.deck import render
+
+    vdd = kit.corner("TT").vdd
+    ramp = slew_ps * 1e-12 / 0.8
+    at = len(edge.writes) * measure.STEP
+    sources = []
+    for pin in cell_states.cell_pins(netlist.cell)[0]:
+        points = measure.vector_points(pin, list(edge.writes), vdd)
+        if pin == edge.related:
+            level = edge.writes[-1][pin]
+            points += [(at, level * vdd), (at + ramp, (1 - level) * vdd)]
+        sources.append(f"v{pin.lower()} {pin} 0 {measure._pwl(points)}")
+    deck = render("cell_tran", title="continuous", models=kit.model_file("TT"), temp=kit.corner("TT").temp,
+                  netlist=netlist.text, ports=measure._ports(netlist.cell), cell=netlist.name, vdd=vdd,
+                  sources="\n".join(sources), loads=f"cload {edge.output} 0 {load_ff * 1e-15!r}")
+    engine = arcs.jobs.engine()
+    engine.load(deck)
+    engine.tran(1e-12, at + ramp + arcs.window_for(slew_ps, load_ff), 0.0, min(2e-12, ramp / 4))
+    return arcs._edge_row(netlist, edge, slew_ps, load_ff, vdd, at, engine)
+
+
+@pytest.mark.parametrize("slew, load", [(5.0, 11.52), (80.0, 0.72)])
+def test_restart_meets_one_continuous_transient(slew, load):
+    """The restart from the written nodes against one transient through write and edge, on
+    DFFHQNx1's falling output (0.0034 ps apart at 5 ps and 11.52 fF when this was written)."""
+    cell = "DFFHQNx1_ASAP7_75t_R"
+    netlist = _netlist(cell)
+    edge = next(e for e in arcs.edges(cell) if not e.output_rises)
+    restarted = arcs.measure_edge(netlist, edge, [(slew, load)])[0]
+    continuous = _continuous(netlist, edge, slew, load)
+    assert restarted["delay_ps"] == pytest.approx(continuous["delay_ps"], abs=0.02)
+    assert restarted["transition_ps"] == pytest.approx(continuous["transition_ps"], abs=0.02)
+    assert restarted["delay_ps"] > 30.0
+
+
+def test_grid_goes_slew_by_slew():
+    assert arcs.grid((5.0, 80.0), (0.72, 11.52)) == [(5.0, 0.72), (5.0, 11.52), (80.0, 0.72), (80.0, 11.52)]
 
 
 class _Stop(Exception):
@@ -112,8 +169,9 @@ def test_each_run_lasts_as_long_as_its_own_point_needs(monkeypatch, slew, load):
     cell = "DHLx1_ASAP7_75t_R"
     edge = arcs.edges(cell)[0]
     monkeypatch.setattr(arcs.jobs, "engine", lambda: _StopEngine())
+    monkeypatch.setattr(arcs, "written_edge", lambda *a: {})
     with pytest.raises(_Stop) as stopped:
-        arcs.measure_edge(measure.Netlist(cell, cell, ""), edge, slew, [load])
-    at = len(edge.writes) * measure.STEP
-    assert stopped.value.args[0] == pytest.approx(at + slew * 1e-12 / 0.8 + arcs.window_for(slew, load))
+        arcs.measure_edge(measure.Netlist(cell, cell, ""), edge, [(slew, load)])
+    assert stopped.value.args[0] == pytest.approx(arcs.RESTART_LEAD + slew * 1e-12 / 0.8
+                                                  + arcs.window_for(slew, load))
     assert arcs.window_for(80.0, 11.52) > arcs.window_for(80.0, 0.72) > arcs.window_for(5.0, 0.72)

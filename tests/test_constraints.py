@@ -96,26 +96,68 @@ def test_guess_past_the_bracket_still_raises():
         constraint(CELL, TRIAL, run=fake(-120.0), guess=-90.0)
 
 
-def test_series_starts_each_search_from_the_last_value():
+def _setup(data_slew, clock_slew):
+    return constraints.Check("setup", "D", True, (), data_slew, clock_slew)
+
+
+SNAKE = [_setup(d, c) for d, c in ((5.0, 5.0), (5.0, 20.0), (5.0, 80.0), (20.0, 80.0), (20.0, 20.0),
+                                   (20.0, 5.0), (80.0, 5.0), (80.0, 20.0), (80.0, 80.0))]
+# a plane in slew with a bend, so that every rule of predicted() gives its own figure
+PLANE = {(d, c): 10.0 + 0.5 * d - 0.25 * c + (3.0 if c == 80.0 else 0.0)
+         for d in (5.0, 20.0, 80.0) for c in (5.0, 20.0, 80.0)}
+
+
+def test_prediction_by_each_rule():
+    values = [PLANE[constraints.slews_of(p)] for p in SNAKE]
+    seen = [constraints.predicted(SNAKE, values[:i]) for i in range(len(SNAKE))]
+    assert seen[0] is None
+    assert seen[1] == values[0]                                   # one value known
+    # along the row in slew: 11.25 at 20 ps from 11.25 - 3.75 at 5 ps, on to 80 ps
+    assert seen[2] == pytest.approx(values[1] + (values[1] - values[0]) * 60.0 / 15.0)
+    assert seen[3] == values[2]                                   # a new row, one value in its column
+    # the clock step 80 -> 20 as the row at 5 ps took it, then 20 -> 5
+    assert seen[4] == pytest.approx(values[3] + PLANE[(5.0, 20.0)] - PLANE[(5.0, 80.0)]) == values[4]
+    assert seen[5] == pytest.approx(values[5])
+    # a data step down the column at 5 ps, in a straight line through 5 and 20 ps
+    assert seen[6] == pytest.approx(values[5] + (values[5] - values[0]) * 60.0 / 15.0) == values[6]
+    assert seen[7] == pytest.approx(values[7]) and seen[8] == pytest.approx(values[8])
+
+
+def test_prediction_takes_the_nearest_row_in_either_order():
+    """A clock step repeats the step of the nearest row; the rows are given in both orders."""
+    point = _setup(20.0, 80.0)
+    near, far = [_setup(5.0, 5.0), _setup(5.0, 80.0)], [_setup(80.0, 5.0), _setup(80.0, 80.0)]
+    for rows in (near + far, far + near):
+        points = rows + [_setup(20.0, 5.0), point]
+        found = {(5.0, 5.0): 10.0, (5.0, 80.0): 14.0, (80.0, 5.0): 10.0, (80.0, 80.0): 30.0, (20.0, 5.0): 50.0}
+        values = [found[constraints.slews_of(p)] for p in points[:-1]]
+        assert constraints.predicted(points, values) == 54.0
+
+
+def test_prediction_from_the_drawn_cell_moves_by_the_last_shift():
+    guesses = [20.0, 25.0, None]
+    assert constraints.predicted(SNAKE[:3], [], guesses) == 20.0
+    assert constraints.predicted(SNAKE[:3], [22.0], guesses) == 27.0
+    assert constraints.predicted(SNAKE[:3], [22.0, 26.0], guesses) == pytest.approx(
+        26.0 + (26.0 - 22.0) * 60.0 / 15.0)
+
+
+def test_prediction_of_pulses_runs_along_the_slew():
+    pulses = [constraints.PinPulse("CLK", True, (), slew) for slew in (5.0, 20.0, 80.0)]
+    assert constraints.predicted(pulses, [10.0, 13.0]) == pytest.approx(25.0)
+
+
+def test_series_starts_each_search_from_the_prediction():
     seen = []
 
     def value(netlist, point, corner, guess=None):
         seen.append(guess)
-        return point * 10.0
-    assert constraints.series(value, CELL, [1, 3, 2]) == [10.0, 30.0, 20.0]
-    assert seen == [None, 10.0, 30.0]
-
-
-def test_series_takes_a_given_guess_before_the_last_value():
-    seen = []
-
-    def value(netlist, point, corner, guess=None):
-        seen.append(guess)
-        return point * 10.0
-    assert constraints.series(value, CELL, [1, 3, 2], guesses=[None, 25.0, None]) == [10.0, 30.0, 20.0]
-    assert seen == [None, 25.0, 30.0]
-    with pytest.raises(ValueError):
-        constraints.series(value, CELL, [1, 3, 2], guesses=[None, 25.0])
+        return PLANE[constraints.slews_of(point)]
+    assert constraints.series(value, CELL, SNAKE) == [PLANE[constraints.slews_of(p)] for p in SNAKE]
+    assert seen == [constraints.predicted(SNAKE, [PLANE[constraints.slews_of(p)] for p in SNAKE[:i]])
+                    for i in range(len(SNAKE))]
+    with pytest.raises(ValueError, match="2 guesses for 3 points"):
+        constraints.series(value, CELL, SNAKE[:3], guesses=[None, 25.0])
 
 
 def test_drawn_values_key_every_point_of_a_record():

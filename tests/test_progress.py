@@ -41,8 +41,8 @@ def test_a_step_just_under_5_percent_prints_nothing():
 
 
 def test_kinds_are_counted_apart():
-    kinds = [("leakage states", 1), ("delay rows", 1), ("leakage states", 1)]
-    assert lines(3, kinds)[-1].endswith("leakage states 2 of 2, delay rows 1 of 1")
+    kinds = [("leakage states", 1), ("delay edges", 1), ("leakage states", 1)]
+    assert lines(3, kinds)[-1].endswith("leakage states 2 of 2, delay edges 1 of 1")
 
 
 def test_kinds_must_match_the_jobs():
@@ -70,7 +70,7 @@ def test_cell_jobs_are_named_by_kind():
     owners = [("drawn", "leakage", "w"), ("drawn", "edge", "e"), ("drawn", "series", ("check", [])),
               ("drawn", "series", ("pin_pulse", []))]
     assert [kind for kind, _ in cells.progress("X", owners).kinds] == [
-        "leakage states", "delay rows", "constraint tables", "pulse tables"]
+        "leakage states", "delay edges", "constraint tables", "pulse tables"]
 
 
 def test_lines_come_as_the_jobs_finish(tmp_path):

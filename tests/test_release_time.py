@@ -27,7 +27,7 @@ def write(tmp_path, records, extra=""):
 
 def test_runs_of_jobs_are_summed_by_cell_and_group(tmp_path):
     path = write(tmp_path, [
-        record("DHLx1_ASAP7_75t_R__all_neck7", 0, 10, leakage_states=(4.0, 6), delay_rows=(12.0, 5)),
+        record("DHLx1_ASAP7_75t_R__all_neck7", 0, 10, leakage_states=(4.0, 6), delay_edges=(12.0, 5)),
         record("DHLx1_ASAP7_75t_R__all_neck7, searches from the drawn cell", 10, 40, constraint_tables=(90.0, 300)),
         record("spot ICGx2_ASAP7_75t_R", 40, 45, pulse_tables=(8.0, 20)),
         record("leakcheck", 45, 50, held_states=(9.0, 8))])
@@ -50,7 +50,7 @@ def test_cells_are_listed_longest_first(first, second):
 
 
 def test_runs_longer_than_the_wall_fail_just_past_the_limit(tmp_path):
-    records = bench.read_timing(write(tmp_path, [record("X", 0, 100.1, delay_rows=(1.0, 1))]))
+    records = bench.read_timing(write(tmp_path, [record("X", 0, 100.1, delay_edges=(1.0, 1))]))
     bench.summarise(records, 100.0)
     with pytest.raises(bench.BenchError, match="more than the 100 s wall time"):
         bench.summarise(records, 99.99)

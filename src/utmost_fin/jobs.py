@@ -59,7 +59,7 @@ def default_jobs():
 class Progress:
     """Jobs done of jobs total, by kind, printed to stderr at most once every STEP_PCT of the jobs.
 
-    kinds holds one (kind, units) per job, such as ("grid points", 5) for one slew of a 5-load row.
+    kinds holds one (kind, units) per job, such as ("delay edges", 1) for one edge over its grid.
     """
 
     STEP_PCT = 5.0

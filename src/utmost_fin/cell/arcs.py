@@ -125,49 +125,97 @@ def window_for(slew_ps, load_ff):
     return measure.period_for(slew_ps, load_ff) / 2 + 100e-12
 
 
-def measure_edge(netlist, edge, slew_ps, loads_ff, corner="TT", window=None):
-    """Delay and output slew of one edge at one input slew, each load set by alter.
+# A delay run starts where its edge's write ended, not in an op: the write leaves some nodes
+# where no op would put them (a node inside an off stack that takes microseconds to settle),
+# and the edge must meet them as a running cell does. One write serves every point of the
+# edge. Every node of the cell and the output takes its written voltage by .ic, so the run's
+# op holds them there, and the related input's ramp begins RESTART_LEAD after the start.
+# Against one transient through the write and the edge, the restart moved DFFHQNx1's delays
+# and slews by at most 0.004 ps at 5 and 80 ps and 0.72 and 11.52 fF (both edges), with the
+# write at 0.72 fF for both loads (tests/test_arcs.py holds this at one point).
+RESTART_LEAD = 20e-12
+WRITE_LOAD_FF = 0.72        # output load during the write; the output has settled at its end
+
+
+def written_edge(netlist, edge, corner="TT"):
+    """Voltage of every node of the cell and of its output at the end of the edge's write."""
+    vdd = kit.corner(corner).vdd
+    engine = measure.write(netlist, edge.writes, corner, f"before {edge.label}",
+                           loads=f"cload {edge.output} 0 {WRITE_LOAD_FF * 1e-15!r}")
+    nodes = {}
+    for name in engine.vectors():
+        if "#" not in name and (name.startswith("xdut.") or name == edge.output.lower()):
+            nodes[name] = engine.vector(name)[-1]
+    level = nodes.get(edge.output.lower())
+    before = 0.0 if edge.output_rises else vdd
+    if level is None or abs(level - before) > 0.1 * vdd:
+        shown = "no level" if level is None else f"{level:.3f} V"
+        raise ArcError(f"{netlist.name}: the write before {edge.label} leaves {edge.output} at "
+                       f"{shown}, not {before:.1f} V")
+    return nodes
+
+
+def measure_edge(netlist, edge, points, corner="TT", window=None):
+    """Delay and output slew of one edge at each (slew ps, load fF) point, from one write.
 
     Without a window each run lasts as long as its own slew and load need (window_for).
     """
     point = kit.corner(corner)
     vdd = point.vdd
     inputs, _ = cell_states.cell_pins(netlist.cell)
-    ramp = slew_ps * 1e-12 / 0.8
-    writes = list(edge.writes)
-    at = len(writes) * measure.STEP
-    sources = []
-    for pin in inputs:
-        points = measure.vector_points(pin, writes, vdd)
-        if pin == edge.related:
-            level = writes[-1][pin]
-            points += [(at, level * vdd), (at + ramp, (1 - level) * vdd)]
-        sources.append(f"v{pin.lower()} {pin} 0 {measure._pwl(points)}")
-    deck = render("cell_tran", title=f"{netlist.name} {edge.label} at {slew_ps:g} ps",
-                  models=kit.model_file(corner), temp=point.temp, netlist=netlist.text,
-                  ports=measure._ports(netlist.cell), cell=netlist.name, vdd=vdd,
-                  sources="\n".join(sources), loads=f"cload {edge.output} 0 1f")
+    nodes = written_edge(netlist, edge, corner)
+    held = edge.writes[-1]
+    initial = "\n".join(f".ic v({name})={level:.9g}" for name, level in nodes.items())
+    by_slew = {}
+    for slew_ps, load in points:
+        by_slew.setdefault(slew_ps, []).append(load)
     engine = jobs.engine()
-    engine.load(deck)
     rows = []
-    for load in loads_ff:
-        engine.command(f"alter cload={load * 1e-15!r}")
-        engine.tran(1e-12, at + ramp + (window or window_for(slew_ps, load)), 0.0, min(2e-12, ramp / 4))
-        time = engine.vector("time")
-        related = engine.vector(edge.related.lower())
-        out = engine.vector(edge.output.lower())
-        rises = edge.output_rises
-        low, high = (0.1 * vdd, 0.9 * vdd) if rises else (0.9 * vdd, 0.1 * vdd)
-        t_in = measure.crossing(time, related, vdd / 2, at - 1e-12, edge.related_rises)
-        t_half = measure.crossing(time, out, vdd / 2, at, rises)
-        t_first = measure.crossing(time, out, low, at, rises)
-        t_second = measure.crossing(time, out, high, at, rises)
-        if abs(out[-1] - (vdd if rises else 0.0)) > 0.1 * vdd:
-            raise ArcError(f"{netlist.name}: {edge.label} at {slew_ps:g} ps, {load:g} fF: output "
-                           f"ends at {out[-1]:.3f} V")
-        rows.append({"slew_ps": slew_ps, "load_ff": load,
-                     "delay_ps": (t_half - t_in) * 1e12, "transition_ps": (t_second - t_first) * 1e12})
+    at = RESTART_LEAD
+    for slew_ps, loads_ff in by_slew.items():
+        ramp = slew_ps * 1e-12 / 0.8
+        sources = []
+        for pin in inputs:
+            level = held[pin] * vdd
+            if pin == edge.related:
+                sources.append(f"v{pin.lower()} {pin} 0 "
+                               f"{measure._pwl([(0.0, level), (at, level), (at + ramp, vdd - level)])}")
+            else:
+                sources.append(f"v{pin.lower()} {pin} 0 {level:.9g}")
+        deck = render("cell_tran", title=f"{netlist.name} {edge.label} at {slew_ps:g} ps",
+                      models=kit.model_file(corner), temp=point.temp, netlist=netlist.text,
+                      ports=measure._ports(netlist.cell), cell=netlist.name, vdd=vdd,
+                      sources="\n".join(sources), loads=f"cload {edge.output} 0 1f\n{initial}")
+        engine.load(deck)
+        for load in loads_ff:
+            engine.command(f"alter cload={load * 1e-15!r}")
+            engine.tran(1e-12, at + ramp + (window or window_for(slew_ps, load)), 0.0, min(2e-12, ramp / 4))
+            rows.append(_edge_row(netlist, edge, slew_ps, load, vdd, at, engine))
     return rows
+
+
+def _edge_row(netlist, edge, slew_ps, load, vdd, at, engine):
+    time = engine.vector("time")
+    related = engine.vector(edge.related.lower())
+    out = engine.vector(edge.output.lower())
+    rises = edge.output_rises
+    where = f"{netlist.name}: {edge.label} at {slew_ps:g} ps, {load:g} fF"
+    if abs(out[0] - (0.0 if rises else vdd)) > 0.1 * vdd:
+        raise ArcError(f"{where}: output starts at {out[0]:.3f} V")
+    low, high = (0.1 * vdd, 0.9 * vdd) if rises else (0.9 * vdd, 0.1 * vdd)
+    t_in = measure.crossing(time, related, vdd / 2, at - 1e-12, edge.related_rises)
+    t_half = measure.crossing(time, out, vdd / 2, at, rises)
+    t_first = measure.crossing(time, out, low, at, rises)
+    t_second = measure.crossing(time, out, high, at, rises)
+    if abs(out[-1] - (vdd if rises else 0.0)) > 0.1 * vdd:
+        raise ArcError(f"{where}: output ends at {out[-1]:.3f} V")
+    return {"slew_ps": slew_ps, "load_ff": load,
+            "delay_ps": (t_half - t_in) * 1e12, "transition_ps": (t_second - t_first) * 1e12}
+
+
+def grid(slews_ps, loads_ff):
+    """(slew, load) points of a table, slew by slew."""
+    return [(slew, load) for slew in slews_ps for load in loads_ff]
 
 
 def slowest(measured_edges):
@@ -211,6 +259,6 @@ def group_table(cell):
 
 def measure_rows(netlist, slew_ps, loads_ff, corner="TT", window=None):
     """Every group's table rows at one input slew, from fresh runs of every edge."""
-    measured = {edge.label: measure_edge(netlist, edge, slew_ps, loads_ff, corner, window)
+    measured = {edge.label: measure_edge(netlist, edge, grid([slew_ps], loads_ff), corner, window)
                 for edge in edges(netlist.cell)}
     return table_rows(netlist.cell, measured)

@@ -170,8 +170,8 @@ def _leakage_job(netlist, when, corner):
     return power
 
 
-def _edge_job(netlist, edge, slew, loads, corner):
-    return cell_arcs.measure_edge(netlist, edge, slew, loads, corner)
+def _edge_job(netlist, edge, points, corner):
+    return cell_arcs.measure_edge(netlist, edge, points, corner)
 
 
 def _check_job(netlist, check, corner):
@@ -285,9 +285,8 @@ def measure_variants(variants, corner="TT", out="build", jobs_count=None, run_id
             work.append((_leakage_job, (variant.netlist, state.when, corner)))
             owners.append((kind, "leakage", state.when))
         for edge in cell_arcs.edges(cell):
-            for slew in SLEWS_PS:
-                work.append((_edge_job, (variant.netlist, edge, slew, LOADS_FF, corner)))
-                owners.append((kind, "edge", edge.label))
+            work.append((_edge_job, (variant.netlist, edge, cell_arcs.grid(SLEWS_PS, LOADS_FF), corner)))
+            owners.append((kind, "edge", edge.label))
         if kind in LIBERTY_KINDS and (kind == "drawn" or "drawn" in results):
             guesses = drawn_values(results["drawn"]) if kind != "drawn" else {}
             _series_work(work, owners, kind, variant.netlist, guesses, corner)
@@ -377,7 +376,7 @@ JOB_ORDER = {"series": 0, "check": 0, "edge": 1, "leakage": 2, "capacitance": 3}
 
 
 # progress lines count jobs by these names
-JOB_NAMES = {"series": "constraint tables", "check": "constraint points", "edge": "delay rows",
+JOB_NAMES = {"series": "constraint tables", "check": "constraint points", "edge": "delay edges",
              "leakage": "leakage states", "capacitance": "capacitance runs"}
 
 

@@ -146,13 +146,52 @@ def _bracket_from(passes, guess, bracket, resolution, what):
 
 def series(value, netlist, points, corner="TT", guesses=None):
     """value(netlist, point, corner, guess) of points that differ only in their slews, in
-    order. A search starts from its own guess where one is given, else from the value
-    before it."""
-    out, last = [], None
-    for point, guess in zip(points, guesses or [None] * len(points), strict=True):
-        last = value(netlist, point, corner, guess=last if guess is None else guess)
-        out.append(last)
+    order, each search started where predicted() puts it."""
+    if guesses is not None and len(guesses) != len(points):
+        raise ValueError(f"{len(guesses)} guesses for {len(points)} points")
+    out = []
+    for point in points:
+        out.append(value(netlist, point, corner, guess=predicted(points, out, guesses)))
     return out
+
+
+def slews_of(point):
+    """(data slew, clock slew) of a check; a pulse's one slew stands as its clock slew."""
+    if isinstance(point, Check):
+        return point.data_slew_ps, point.clock_slew_ps
+    return 0.0, point.slew_ps
+
+
+def predicted(points, values, guesses=None):
+    """Where the search of points[len(values)] starts, from the values found before it.
+
+    With a guess for the point (the drawn cell's value there), the guess moved by this
+    variant's shift from its guess at the point before. Otherwise a clock slew step repeats
+    the same step of the nearest data slew row that has it, and else the values run on in a
+    straight line in slew, in the row of a clock slew step or the column of a data slew
+    step; with one value known, the search starts from it. Only the number of trials
+    depends on this where passing is monotonic in the interval (constraint()).
+    """
+    index = len(values)
+    if guesses is not None and guesses[index] is not None:
+        before = guesses[index - 1] if index else None
+        return guesses[index] + (values[-1] - before if before is not None else 0.0)
+    if not values:
+        return None
+    known = {slews_of(point): value for point, value in zip(points, values)}
+    data, clock = slews_of(points[index])
+    last_data, last_clock = slews_of(points[index - 1])
+    if last_data == data:
+        for row in sorted({d for d, _ in known if d != data}, key=lambda d: (abs(d - data), d)):
+            if (row, clock) in known and (row, last_clock) in known:
+                return values[-1] + known[(row, clock)] - known[(row, last_clock)]
+        line, to = [(c, v) for (d, c), v in known.items() if d == data], clock
+    else:
+        line, to = [(d, v) for (d, c), v in known.items() if c == clock], data
+    if len(line) < 2:
+        return values[-1]
+    (x1, v1), (x2, v2) = sorted(line, key=lambda item: (abs(item[0] - to), item[0]))[:2]
+    return v1 + (v2 - v1) * (to - x1) / (x2 - x1)
 
 
 def pulse_points(start, width, ramp, low, high):

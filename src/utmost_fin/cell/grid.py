@@ -7,7 +7,8 @@ QUANTITIES = ("rise_delay_ps", "fall_delay_ps", "rise_slew_ps", "fall_slew_ps")
 
 # Bump when a deck, a measurement or a constraint setting changes, so cached results are not reused.
 # Version 12 starts each trial 20 ps after its op and ends each delay run when its own point settles.
-MEASURE_VERSION = 12
+# Version 13 starts each delay run from the node voltages at the end of its edge's one write.
+MEASURE_VERSION = 13
 
 # Bump when only the leakage reading changes. A cached record of an older leakage version has
 # its leakage states measured again and keeps the rest. Version 2 counts the inputs held high.

@@ -68,21 +68,30 @@ def crossing(times, values, level, after, rising):
                        f"after {after * 1e12:.1f} ps")
 
 
+# Written states
+
+def write(netlist, vectors, corner="TT", what="state", loads=""):
+    """The engine after a transient that steps through the vectors, one per STEP, with a
+    2 ps maximum step."""
+    point = kit.corner(corner)
+    engine = jobs.engine()
+    inputs, _ = cell_states.cell_pins(netlist.cell)
+    deck = render("cell_tran", title=f"{netlist.name} write {what}",
+                  models=kit.model_file(corner), temp=point.temp, netlist=netlist.text,
+                  ports=_ports(netlist.cell), cell=netlist.name, vdd=point.vdd,
+                  sources="\n".join(_vector_sources(inputs, list(vectors), point.vdd)), loads=loads)
+    engine.load(deck)
+    engine.tran(1e-12, len(vectors) * STEP, 0.0, 2e-12)
+    return engine
+
+
 # Leakage
 
 def written_nodes(netlist, vectors, corner="TT", what="state"):
     """Node voltages at the end of a transient that steps through the vectors, for nodes
     of the cell within RAIL_BAND of a rail: the .nodeset of an op that holds the state."""
-    point = kit.corner(corner)
-    vdd = point.vdd
-    engine = jobs.engine()
-    inputs, _ = cell_states.cell_pins(netlist.cell)
-    deck = render("cell_tran", title=f"{netlist.name} write {what}",
-                  models=kit.model_file(corner), temp=point.temp, netlist=netlist.text,
-                  ports=_ports(netlist.cell), cell=netlist.name, vdd=vdd,
-                  sources="\n".join(_vector_sources(inputs, list(vectors), vdd)), loads="")
-    engine.load(deck)
-    engine.tran(1e-12, len(vectors) * STEP, 0.0, 2e-12)
+    vdd = kit.corner(corner).vdd
+    engine = write(netlist, vectors, corner, what)
     nodes = {}
     for name in engine.vectors():
         if "#" in name or not name.startswith("xdut."):
@@ -256,7 +265,9 @@ def pin_capacitance(netlist, pin, side, corner="TT", slew_ps=10.0):
     """
     vdd = kit.corner(corner).vdd
     ramp = slew_ps * 1e-12 / 0.8
-    rise_at, fall_at, stop = 200e-12, 600e-12, 1000e-12
+    # the run starts in the op of the held side levels, so nothing needs to settle before
+    # the first ramp (at 200 ps before measurement version 13, with the same values)
+    rise_at, fall_at, stop = 20e-12, 420e-12, 820e-12
     drive = (f"v{pin.lower()} {pin} 0 " + _pwl([(0, 0), (rise_at, 0), (rise_at + ramp, vdd),
                                                  (fall_at, vdd), (fall_at + ramp, 0)]))
     engine = _run_pin(netlist, pin, side, drive, f"capacitance of {pin}", stop, corner)

@@ -49,9 +49,8 @@ def _points(netlist, corner, checks=True):
         work.append((cells._leakage_job, (netlist, state.when, corner)))
         owners.append(("leakage", state.when))
     for edge in cell_arcs.edges(netlist.cell):
-        for slew, load in GRID_POINTS:
-            work.append((cells._edge_job, (netlist, edge, slew, [load], corner)))
-            owners.append(("edge", edge.label))
+        work.append((cells._edge_job, (netlist, edge, list(GRID_POINTS), corner)))
+        owners.append(("edge", edge.label))
     if checks and netlist.cell in constraints.CHECKS:
         for check in spot_checks(netlist.cell):
             work.append((cells._check_job, (netlist, check, corner)))

@@ -66,7 +66,7 @@ order. `bench/engine_speed.py` prints the engine's speed (it gates nothing).
 The corner (TT, FF or SS), the flavour (rvt, lvt or slvt) and the cell are checked against the kit
 before anything is written, and `--jobs` must be a positive count. The long commands (`cell`,
 `spot`, `leakcheck`) print their progress to stderr, at most one line every 5% of their jobs, with
-the jobs done by kind (leakage states, delay rows, constraint tables, capacitance runs) and the
+the jobs done by kind (leakage states, delay edges, constraint tables, capacitance runs) and the
 time so far. Run 20261220-213416-6fdd83, which measured the leakage states alone, printed this:
 
     utmost-fin DFFHQNx1_ASAP7_75t_R__bulge_end: 20 of 40 jobs (50%) after 3 s: leakage states 20 of 40
