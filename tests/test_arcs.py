@@ -175,3 +175,60 @@ def test_each_run_lasts_as_long_as_its_own_point_needs(monkeypatch, slew, load):
     assert stopped.value.args[0] == pytest.approx(arcs.RESTART_LEAD + slew * 1e-12 / 0.8
                                                   + arcs.window_for(slew, load))
     assert arcs.window_for(80.0, 11.52) > arcs.window_for(80.0, 0.72) > arcs.window_for(5.0, 0.72)
+
+
+def test_settling_just_inside_and_just_past_the_band():
+    time = [0.0, 1.0, 2.0, 3.0, 4.0]
+    band = 0.02 * 0.7
+    inside, outside = 0.7 - 0.019 * 0.7, 0.7 - 0.021 * 0.7
+    assert arcs.settled_after(time, [0.0, 0.3, outside, inside, inside], 0.7, band, 0.5) == 3.0
+    assert arcs.settled_after(time, [0.0, 0.3, inside, outside, inside], 0.7, band, 0.5) == 4.0
+    assert arcs.settled_after(time, [0.0, 0.3, inside, inside, outside], 0.7, band, 0.5) is None
+    # before 'after' nothing counts
+    assert arcs.settled_after(time, [0.0, inside, inside, inside, inside], 0.7, band, 2.0) == 2.0
+
+
+@pytest.mark.parametrize("time, values", [([], []), ([0.0, 1.0], [0.7]), ([0.0, 1.0], [0.7, float("nan")])])
+def test_settling_of_a_garbled_run_fails(time, values):
+    with pytest.raises(ArcError, match="a run's output"):
+        arcs.settled_after(time, values, 0.7, 0.014, 0.0)
+
+
+def test_where_a_run_stops_moves_no_value(monkeypatch):
+    """Runs that stop once the output has settled against runs to window_for at every point:
+    the same delays and slews, and shorter runs after the first."""
+    cell = "DHLx1_ASAP7_75t_R"
+    netlist = _netlist(cell)
+    edge = next(e for e in arcs.edges(cell) if e.related == "CLK" and not e.output_rises)
+    points = arcs.grid((5.0, 80.0), (0.72, 2.88, 11.52))
+    stops = []
+    engine = arcs.jobs.engine()
+    tran = engine.tran
+    monkeypatch.setattr(engine, "tran", lambda step, stop, *a: (stops.append(stop), tran(step, stop, *a))[1])
+    short = arcs.measure_edge(netlist, edge, points)
+    short_stops, stops[:] = stops[1:], []
+    monkeypatch.setattr(arcs, "HOLD", 1.0)
+    full = arcs.measure_edge(netlist, edge, points)
+    assert short == full
+    full_stops = stops[1:]
+    assert len(full_stops) == len(points) and short_stops[0] == full_stops[0]
+    assert len(short_stops) >= len(points) and sum(short_stops) < 0.8 * sum(full_stops)
+
+
+def test_a_run_that_has_not_settled_runs_again_to_its_window(monkeypatch):
+    cell = "DHLx1_ASAP7_75t_R"
+    netlist = _netlist(cell)
+    edge = next(e for e in arcs.edges(cell) if e.related == "CLK" and not e.output_rises)
+    points = arcs.grid((5.0,), (0.72, 2.88))
+    stops, calls = [], []
+    engine = arcs.jobs.engine()
+    tran = engine.tran
+    monkeypatch.setattr(engine, "tran", lambda step, stop, *a: (stops.append(stop), tran(step, stop, *a))[1])
+    settled = arcs.settled_after
+    monkeypatch.setattr(arcs, "settled_after",
+                        lambda *a: (calls.append(1), None if len(calls) == 2 else settled(*a))[1])
+    rows = arcs.measure_edge(netlist, edge, points)
+    longest = arcs.RESTART_LEAD + 5.0e-12 / 0.8 + arcs.window_for(5.0, 2.88)
+    assert len(stops) == 1 + 3 and stops[2] < longest and stops[3] == longest
+    monkeypatch.setattr(arcs, "settled_after", settled)
+    assert rows == arcs.measure_edge(netlist, edge, points)

@@ -494,7 +494,7 @@ def test_longest_jobs_start_first_and_results_keep_their_order(monkeypatch):
     from utmost_fin.cell import characterise
     started = []
 
-    def run(function, arguments, jobs=None, out=None, progress=None):
+    def run(function, arguments, jobs=None, out=None, progress=None, after=None):
         started.extend(arguments)
         return [function(*argument) for argument in arguments]
     monkeypatch.setattr(characterise.jobs, "run", run)
@@ -505,3 +505,14 @@ def test_longest_jobs_start_first_and_results_keep_their_order(monkeypatch):
     assert [work.index(job) for job in started] == [2, 4, 3, 0, 1]
     with pytest.raises(KeyError):
         characterise._longest_first(work[:1], [("drawn", "unknown", "x")], 1, "build")
+
+
+def test_a_waiting_series_keeps_its_wait_through_the_order(tmp_path):
+    """The equivalent's series (index 3) waits for the drawn one (index 1) after both move
+    ahead of the other jobs, and gets that series' values."""
+    from utmost_fin.cell import characterise
+    owners = [("drawn", "leakage", "a"), ("drawn", "series", "c"), ("drawn", "edge", "d"),
+              ("equivalent", "series", "e")]
+    work = [(abs, (-1,)), (abs, (-2,)), (abs, (-3,)), None]
+    after = {3: (1, lambda value: (abs, (-10 * value,)))}
+    assert characterise._longest_first(work, owners, 1, str(tmp_path), after=after) == [1, 2, 3, 20]

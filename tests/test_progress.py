@@ -99,3 +99,39 @@ def test_the_timing_record_counts_seconds_and_analyses(tmp_path, monkeypatch):
     assert record["title"] == "X" and record["ended"] >= record["begun"]
     assert record["kinds"]["a"]["jobs"] == 2 and record["kinds"]["a"]["analyses"] == {"op": 4}
     assert record["kinds"]["b"]["analyses"] == {"op": 2} and record["kinds"]["b"]["seconds"] >= 0
+
+
+def _started(seconds):
+    begun = time.time()
+    time.sleep(seconds)
+    return begun
+
+
+def test_a_waiting_job_starts_before_the_jobs_not_started(tmp_path):
+    """Two workers: job 7 waits for job 0 and starts when it ends, before job 3."""
+    arguments = [(0.3,)] + [(0.2,)] * 6 + [None]
+    seen = []
+    begun = jobs.run(_started, arguments, jobs=2, out=str(tmp_path),
+                     after={7: (0, lambda value: (seen.append(value), (0.0,))[1])})
+    assert seen == [begun[0]]
+    assert begun[0] < begun[7] < begun[3]
+
+
+def test_a_waiting_job_gets_its_value_in_one_process(tmp_path):
+    assert jobs.run(abs, [(-2,), None, (-5,)], jobs=1, out=str(tmp_path),
+                    after={1: (0, lambda value: (-10 * value,))}) == [2, 20, 5]
+
+
+@pytest.mark.parametrize("after", [{1: (2, None)}, {1: (1, None)}, {2: (1, None), 1: (0, None)},
+                                   {3: (0, None)}])
+def test_a_job_waits_for_an_earlier_one_that_waits_for_none(tmp_path, after):
+    with pytest.raises(ValueError, match="must wait for an earlier job"):
+        jobs.run(abs, [(1,), None, None], jobs=2, out=str(tmp_path), after=after)
+
+
+def test_a_failure_starts_no_waiting_job(tmp_path):
+    made = []
+    with pytest.raises(ArithmeticError, match="two"):
+        jobs.run(_fails_on_two, [(2,), (1,), None], jobs=2, out=str(tmp_path),
+                 after={2: (0, lambda value: (made.append(value), (3,))[1])})
+    assert made == []

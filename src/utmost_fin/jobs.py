@@ -113,19 +113,28 @@ class Progress:
                 f"{kinds}")
 
 
-def run(function, arguments, jobs=None, out="build", executor=None, progress=None):
+def run(function, arguments, jobs=None, out="build", executor=None, progress=None, after=None):
     """Apply function to each argument tuple; results in submission order.
 
     jobs=1 runs in this process, in run folder w0. Any other Executor can be
     passed in, so long as its workers can start libngspice. A Progress, one kind per
     argument tuple, prints how far the jobs have come.
+
+    after maps the index of a job to (index of the job it waits for, make). Its place in
+    arguments holds None; once that job has finished, make(value) gives its argument tuple
+    and it starts before any job not yet started.
     """
     arguments = list(arguments)
+    after = dict(after or {})
+    for index, (first, _) in after.items():
+        if not 0 <= first < index < len(arguments) or first in after:
+            raise ValueError(f"job {index} waits for job {first}: it must wait for an earlier job "
+                             f"that waits for none")
     root = Path(out).resolve() / "runs"
     if progress is not None and len(progress.kinds) != len(arguments):
         raise ValueError(f"progress holds {len(progress.kinds)} kinds for {len(arguments)} jobs")
     if executor is not None:
-        return _collect(executor, function, arguments, progress)
+        return _collect(executor, function, arguments, progress, after, None)
     jobs = jobs or default_jobs()
     if jobs == 1 or len(arguments) <= 1:
         global _folder
@@ -134,6 +143,9 @@ def run(function, arguments, jobs=None, out="build", executor=None, progress=Non
             _folder.mkdir(parents=True, exist_ok=True)
         results = []
         for index, argument in enumerate(arguments):
+            if index in after:
+                first, make = after[index]
+                argument = make(results[first])
             value, seconds, analyses = _call((function, argument))
             results.append(value)
             if progress is not None:
@@ -141,29 +153,45 @@ def run(function, arguments, jobs=None, out="build", executor=None, progress=Non
         return results
     context = multiprocessing.get_context("fork")
     counter = context.Value("i", 0)
-    with ProcessPoolExecutor(max_workers=min(jobs, len(arguments)), mp_context=context,
+    workers = min(jobs, len(arguments))
+    with ProcessPoolExecutor(max_workers=workers, mp_context=context,
                              initializer=_start_worker, initargs=(counter, str(root))) as pool:
-        return _collect(pool, function, arguments, progress)
+        return _collect(pool, function, arguments, progress, after, workers)
 
 
-def _collect(executor, function, arguments, progress):
-    """Results in submission order. The first job that fails cancels the ones not started."""
-    futures = {executor.submit(_call, (function, argument)): index for index, argument in enumerate(arguments)}
-    pending = set(futures)
-    while pending:
-        finished, pending = wait(pending, return_when=FIRST_COMPLETED)
+def _collect(executor, function, arguments, progress, after, workers):
+    """Results in submission order. At most 'workers' jobs are handed out at a time (all of
+    them where it is None), so that a job that waits starts as soon as a worker is free. The
+    first job that fails cancels the ones handed out and not started, and no other starts."""
+    waiting = {}
+    for index, (first, make) in after.items():
+        waiting.setdefault(first, []).append(index)
+    ready = [index for index in range(len(arguments)) if index not in after]
+    ready.reverse()                 # popped from the end: submission order
+    futures, values = {}, {}
+
+    def hand_out():
+        while ready and (workers is None or len(futures) < workers):
+            index = ready.pop()
+            argument = arguments[index] if index not in after else after[index][1](values[after[index][0]])
+            futures[executor.submit(_call, (function, argument))] = index
+
+    hand_out()
+    while futures:
+        finished, _ = wait(set(futures), return_when=FIRST_COMPLETED)
         for future in finished:
+            index = futures.pop(future)
             if future.exception() is not None:
-                for other in pending:
+                for other in futures:
                     other.cancel()
                 raise future.exception()
+            value, seconds, analyses = future.result()
+            values[index] = value
             if progress is not None:
-                _, seconds, analyses = future.result()
-                progress.done(futures[future], seconds, analyses)
-    results = [None] * len(arguments)
-    for future, index in futures.items():
-        results[index] = future.result()[0]
-    return results
+                progress.done(index, seconds, analyses)
+            ready.extend(reversed(waiting.get(index, [])))
+        hand_out()
+    return [values[index] for index in range(len(arguments))]
 
 
 def write_failure(error, tag):

@@ -9,6 +9,8 @@ slowest side state of its group at each grid point.
 from dataclasses import dataclass
 from itertools import product
 
+import numpy as np
+
 from .. import jobs, kit
 from ..spice.deck import render
 from . import measure
@@ -155,11 +157,34 @@ def written_edge(netlist, edge, corner="TT"):
     return nodes
 
 
-def measure_edge(netlist, edge, points, corner="TT", window=None):
-    """Delay and output slew of one edge at each (slew ps, load fF) point, from one write.
+# A run ends once its output has settled, from where the points before it settled. Its
+# settling time runs from the start of the input's ramp to where the output stays within
+# SETTLED of its rail. A point after the first slew takes the settling time of its load at
+# the slew before, plus the ramps' difference; a later load at the first slew takes twice the
+# settling time of the load before; the edge's first point has none. The run stops HOLD after
+# that, and is run again to window_for(slew, load) after the ramp when its output has not
+# settled and held for HOLD by then, as the first point always is. Where a run stops moves
+# no crossing before it, so the table does not depend on these figures, only the time taken
+# does (tests/test_arcs.py).
+SETTLED = 0.02
+HOLD = 50e-12
 
-    Without a window each run lasts as long as its own slew and load need (window_for).
-    """
+
+def settled_after(time, values, level, band, after):
+    """The time after 'after' from which values stay within band of level; None when the
+    last value lies outside it."""
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    if len(time) == 0 or time.shape != values.shape or not np.all(np.isfinite(values)):
+        raise ArcError(f"a run's output of {len(values)} points against {len(time)} times, "
+                       f"{np.count_nonzero(~np.isfinite(values))} of them not finite")
+    outside = np.nonzero((np.abs(values - level) > band) & (time >= after))[0]
+    if abs(values[-1] - level) > band:
+        return None
+    return float(time[outside[-1] + 1]) if len(outside) else float(max(after, time[0]))
+
+
+def measure_edge(netlist, edge, points, corner="TT"):
+    """Delay and output slew of one edge at each (slew ps, load fF) point, from one write."""
     point = kit.corner(corner)
     vdd = point.vdd
     inputs, _ = cell_states.cell_pins(netlist.cell)
@@ -172,6 +197,8 @@ def measure_edge(netlist, edge, points, corner="TT", window=None):
     engine = jobs.engine()
     rows = []
     at = RESTART_LEAD
+    rail = vdd if edge.output_rises else 0.0
+    settling, before = {}, None
     for slew_ps, loads_ff in by_slew.items():
         ramp = slew_ps * 1e-12 / 0.8
         sources = []
@@ -187,10 +214,26 @@ def measure_edge(netlist, edge, points, corner="TT", window=None):
                       ports=measure._ports(netlist.cell), cell=netlist.name, vdd=vdd,
                       sources="\n".join(sources), loads=f"cload {edge.output} 0 1f\n{initial}")
         engine.load(deck)
+        last = None
         for load in loads_ff:
             engine.command(f"alter cload={load * 1e-15!r}")
-            engine.tran(1e-12, at + ramp + (window or window_for(slew_ps, load)), 0.0, min(2e-12, ramp / 4))
+            longest = at + ramp + window_for(slew_ps, load)
+            if before is not None and (before[0], load) in settling:
+                expected = settling[(before[0], load)] + ramp - before[1]
+            else:
+                expected = None if last is None else 2 * last
+            stop = longest if expected is None else min(longest, at + expected + HOLD)
+            while True:
+                engine.tran(1e-12, stop, 0.0, min(2e-12, ramp / 4))
+                time = engine.vector("time")
+                settled = settled_after(time, engine.vector(edge.output.lower()), rail, SETTLED * vdd, at)
+                if (settled is not None and time[-1] - settled >= HOLD) or stop >= longest:
+                    break
+                stop = longest
+            if settled is not None:
+                settling[(slew_ps, load)] = last = settled - at
             rows.append(_edge_row(netlist, edge, slew_ps, load, vdd, at, engine))
+        before = (slew_ps, ramp)
     return rows
 
 
@@ -257,8 +300,8 @@ def group_table(cell):
                     "timing_sense": g.timing_sense, "senses": g.senses()} for g in groups(cell)}
 
 
-def measure_rows(netlist, slew_ps, loads_ff, corner="TT", window=None):
+def measure_rows(netlist, slew_ps, loads_ff, corner="TT"):
     """Every group's table rows at one input slew, from fresh runs of every edge."""
-    measured = {edge.label: measure_edge(netlist, edge, grid([slew_ps], loads_ff), corner, window)
+    measured = {edge.label: measure_edge(netlist, edge, grid([slew_ps], loads_ff), corner)
                 for edge in edges(netlist.cell)}
     return table_rows(netlist.cell, measured)

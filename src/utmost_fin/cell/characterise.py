@@ -191,6 +191,18 @@ def _series_job(what, netlist, points, corner, guesses=None):
     return constraint_checks.series(SERIES_VALUES[what], netlist, points, corner, guesses)
 
 
+@dataclass(frozen=True)
+class _WaitingSeries:
+    """The job of a series whose guesses are the values of the series it waits for."""
+    what: str
+    netlist: measure.Netlist
+    points: tuple
+    corner: str
+
+    def __call__(self, values):
+        return (_series_job, (self.what, self.netlist, self.points, self.corner, list(values)))
+
+
 def drawn_values(measured):
     """Constraint and pulse values of a measured record by their point, as search guesses."""
     values = {}
@@ -279,6 +291,10 @@ def measure_variants(variants, corner="TT", out="build", jobs_count=None, run_id
         for state in cell_states.leakage_states(variant.netlist.cell):
             work.append((_leakage_job, (variant.netlist, state.when, corner)))
             owners.append((kind, "leakage", state.when))
+    # A distorted variant's searches start from the drawn cell's values at the same points,
+    # which are a few picoseconds away; with the drawn cell measured in this run, each waits
+    # for the drawn cell's search of the same points.
+    after, drawn_series = {}, {}
     for kind, variant, _ in pending:
         cell = variant.netlist.cell
         for state in cell_states.leakage_states(cell):
@@ -289,32 +305,25 @@ def measure_variants(variants, corner="TT", out="build", jobs_count=None, run_id
             owners.append((kind, "edge", edge.label))
         if kind in LIBERTY_KINDS and (kind == "drawn" or "drawn" in results):
             guesses = drawn_values(results["drawn"]) if kind != "drawn" else {}
+            first = len(work)
             _series_work(work, owners, kind, variant.netlist, guesses, corner)
+            if kind == "drawn":
+                drawn_series = {(owners[index][2][0], tuple(owners[index][2][1])): index
+                                for index in range(first, len(work))}
+        elif kind in LIBERTY_KINDS:
+            for what, points in constraint_series(cell, CONSTRAINT_SLEWS_PS):
+                waits = drawn_series[(what, tuple(points))]
+                after[len(work)] = (waits, _WaitingSeries(what, variant.netlist, tuple(points), corner))
+                work.append(None)
+                owners.append((kind, "series", (what, points)))
         inputs, _ = cell_states.cell_pins(cell)
         for pin in inputs:
             for side in _side_states(cell, pin):
                 work.append((_capacitance_job, (variant.netlist, pin, side, corner)))
                 owners.append((kind, "capacitance", (pin, json.dumps(side, sort_keys=True))))
     title = max((variant.name for variant in variants.values()), key=len, default="")
-    outputs = _longest_first(work, owners, jobs_count, out, title)
+    outputs = _longest_first(work, owners, jobs_count, out, title, after)
     owners, outputs = _unseries(owners, outputs)
-
-    # A distorted variant's searches start from the drawn cell's values at the same points,
-    # which are a few picoseconds away; with the drawn cell measured in this run they wait for it.
-    later = [(kind, variant) for kind, variant, _ in pending
-             if kind in LIBERTY_KINDS and kind != "drawn" and "drawn" not in results]
-    if later:
-        drawn = {}
-        for (owner, what, key), value in zip(owners, outputs):
-            if owner == "drawn" and what in SERIES_VALUES:
-                drawn[key] = value
-        work, more = [], []
-        for kind, variant in later:
-            _series_work(work, more, kind, variant.netlist, drawn, corner)
-        more, values = _unseries(more, jobs.run(_dispatch, work, jobs=jobs_count, out=out,
-                                                progress=progress(f"{title}, searches from the drawn cell",
-                                                                  more)))
-        owners, outputs = owners + more, outputs + values
 
     for kind, variant, path in stale:
         measured = results[kind]
@@ -385,11 +394,16 @@ def progress(title, owners):
                                   else JOB_NAMES[owner[-2]], 1) for owner in owners])
 
 
-def _longest_first(work, owners, jobs_count, out, title=None):
-    """jobs.run over work in the order of JOB_ORDER, with the results in the given order."""
+def _longest_first(work, owners, jobs_count, out, title=None, after=None):
+    """jobs.run over work in the order of JOB_ORDER, with the results in the given order.
+
+    after is jobs.run's, by the indices of work."""
     order = sorted(range(len(work)), key=lambda index: JOB_ORDER[owners[index][-2]])
+    place = {index: position for position, index in enumerate(order)}
     values = jobs.run(_dispatch, [work[index] for index in order], jobs=jobs_count, out=out,
-                      progress=progress(title, [owners[index] for index in order]) if title else None)
+                      progress=progress(title, [owners[index] for index in order]) if title else None,
+                      after={place[index]: (place[first], make)
+                             for index, (first, make) in (after or {}).items()})
     outputs = [None] * len(work)
     for index, value in zip(order, values):
         outputs[index] = value
