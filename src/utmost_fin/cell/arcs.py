@@ -132,9 +132,9 @@ def window_for(slew_ps, load_ff):
 # and the edge must meet them as a running cell does. One write serves every point of the
 # edge. Every node of the cell and the output takes its written voltage by .ic, so the run's
 # op holds them there, and the related input's ramp begins RESTART_LEAD after the start.
-# Against one transient through the write and the edge, the restart moved DFFHQNx1's delays
-# and slews by at most 0.004 ps at 5 and 80 ps and 0.72 and 11.52 fF (both edges), with the
-# write at 0.72 fF for both loads (tests/test_arcs.py holds this at one point).
+# tests/test_arcs.py holds the restart to one transient through the write and on through
+# the edge within 0.02 ps, at 5 ps and 11.52 fF and at 80 ps and 0.72 fF, with the write at
+# WRITE_LOAD_FF for both.
 RESTART_LEAD = 20e-12
 WRITE_LOAD_FF = 0.72        # output load during the write; the output has settled at its end
 

@@ -374,7 +374,6 @@ def _write_cached(path, measured):
     temporary.replace(path)
 
 
-
 def _dispatch(function, arguments):
     return function(*arguments)
 

@@ -129,6 +129,19 @@ The leakage states come from the functions and are held to the kit's `when` sets
 and 20). Where a constraint depends on the other inputs (SE's on D and SI, say), every side state
 is measured and the table takes the largest value.
 
+Each delay edge is written once. A transient steps through its write vectors (200 ps each, with a
+full clock cycle among them and 0.72 fF on the output), and every point of the edge's 5 x 5 grid
+starts from the voltage of every node at the end of that write, which `.ic` holds through the
+run's op; the input's ramp begins 20 ps after the start. A delay run does not start from an op of
+the held inputs, as a trial does, because the write leaves some nodes where no op would put them
+and the edge must meet them as a running cell does. `tests/test_arcs.py` holds the restart to one
+transient through the write and on through the edge within 0.02 ps at two points, and
+`tests/test_cell_gates.py` holds the table at 80 ps and 11.52 fF to the second of three clock
+edges in one transient within 0.1%. A run stops once its output has stayed within 2% of its rail
+for 50 ps, from where the points before it settled, and runs again to `window_for(slew, load)`
+when it has not settled by then (the first point of each edge always runs that long). Where a
+run stops moves no crossing before it, so no table value depends on it.
+
 Every constraint and pulse trial starts from the DC state of its written state. A transient writes
 the state once, the nodes within 5% of a rail at its end seed the op at the start of each trial,
 and the op must hold the output's level. The trial's inputs then move from the held levels. A trial
@@ -150,12 +163,15 @@ cells, another written state and a Gear option, and requires the two to agree wi
 
 Each search is a bisection to 1 ps on the grid of its bracket (-100 to 156 ps for setup, hold,
 recovery and removal, 1 to 129 ps for pulse widths). The nine points of one table (three pin and
-three clock transitions) run in one job, in an order that changes one transition at a time, and
-each search starts from the value before it, or for a distorted variant from the drawn cell's value
-at the same point. It steps away from that value by 1, 2, 4 ps and so on until a failing and a
-passing point bound the answer, then bisects. Every point tried lies on the
-same 1 ps grid, so where passing is monotonic in the interval the answer is the one the full
-bracket gives, with about half the transients.
+three clock transitions) run in one job, in an order that changes one transition at a time. Each
+search starts where the values before it point (`constraints.predicted`): a clock transition step
+repeats the same step of the nearest row that has it, and otherwise the values run on in a straight
+line in transition. A distorted variant's search starts from the drawn cell's value at the same
+point, moved by the variant's own shift at the point before, and its job starts as soon as the
+drawn cell's job of the same table has ended. The search steps away from its start by 1, 2, 4 ps
+and so on until a failing and a passing point bound the answer, then bisects. Every point tried
+lies on the same 1 ps grid, so where passing is monotonic in the interval the answer is the one
+the full bracket gives, and only the number of trials depends on the start.
 
 An enabled clock gate's GCLK follows a CLK high pulse and stores nothing, so that pulse passes when
 GCLK rises within the 10% pushout and comes within 10% of VDD. Signoff finds no input sequence that
