@@ -477,17 +477,33 @@ Review of the next release
        library took about 90 minutes on 8 cores, and the next release needs
        nine libraries and then doubles the delay work.
      - high
-     - Open in part. The release run takes a corner and a flavour, builds
-       into its own folder, runs signoff with the library's own
-       configuration and commits a summary with its source stamp and
-       verdict, and a library signed off for the current sources is not
-       built again. Trials start 20 ps after their op and each delay run
-       ends when its own point has settled, which moved no table value.
-       One library takes 34.7 minutes against 20, and stands in
-       ``signoff/pending`` as ``project:release_time``.
+     - The release run takes a corner and a flavour, builds into its own
+       folder, runs signoff with the library's own configuration and
+       commits a summary with its source stamp and verdict, and a library
+       signed off for the current sources is not built again. Measurement
+       version 12 starts trials 20 ps after their op and ends each delay
+       run when its own point has settled. Version 13 writes each delay
+       edge once and starts its 25 points from the written node voltages
+       (``.ic``), stops a delay run once its output has settled, starts
+       each constraint search from the values before it, starts a
+       variant's search as soon as the drawn cell's search of the same
+       table has ended, and starts the capacitance ramps 20 ps after the
+       op. No delay or slew moved by more than 0.01 ps, and no
+       constraint, pin capacitance or leakage state moved. One library
+       takes 16.1 and 19.2 minutes against 20 in two runs of the same
+       measurement; the 7 x 7 tables of the next release are not timed
+       yet.
      - ``bench/release_time.py`` on 8 cores: 54.6 minutes before (commit
        3c5f8a9, without signoff, cell runs 20261220-221939-2b794e to
-       20261220-230033-a6c0e7) and 34.7 minutes after, signoff included
-       (commit 9692a87, cell runs 20261220-233235-8f9004 to
-       20261220-235442-dfa5ce, ``reports/releases/TT_rvt.md``);
-       ``tests/test_release_run.py``, ``tests/test_release_time.py``.
+       20261220-230033-a6c0e7), 34.7 minutes with version 12 (commit
+       9692a87, cell runs 20261220-233235-8f9004 to
+       20261220-235442-dfa5ce), and with version 13 16.1 minutes (commit
+       20d076d, cell runs 20261221-021547-0118ab to
+       20261221-022446-1e7b4a) and 19.2 minutes (commit b1baab7, cell
+       runs 20261221-023318-8245d6 to 20261221-024238-36f960, the
+       committed library, ``reports/releases/TT_rvt.md``), signoff
+       included; ``tests/test_release_run.py``,
+       ``tests/test_release_time.py``, ``tests/test_arcs.py`` (restart
+       against one transient, stop time against full windows),
+       ``tests/test_constraints.py`` (where a search starts),
+       ``tests/test_progress.py`` (waiting jobs).

@@ -255,58 +255,64 @@ Figures of the CI sample are in `reports/summary.md`, each with the run that mad
 | delay and slew tables against fresh ngspice | 5% or 2 ps | signoff `arcs` |
 | undistorted delays and slews against the kit | median 25% | signoff `reference` |
 
-Figures of the release library are in `reports/release.md` (run 20261221-000829-965d0b read
-`build-release/TT_rvt/`, measurement version 12, leakage reading 2), and its release summary is
-`reports/releases/TT_rvt.md`: one run of `scripts/release.sh TT rvt` into an empty folder (cell
-runs 20261220-233235-8f9004 to 20261220-235442-dfa5ce, second leakage simulation run
-20261221-000411-36a7f1), ending in `SIGNOFF PASS release_tt_rvt`. All six cells are in it, drawn
-and distorted, with their timing, constraints and pin capacitances, and without leakage groups
-(below). Every distorted variant passes the cell gate, with a worst leakage error of +0.58%
-(SDFHx1) and a worst arc error of -0.32% (ICGx2). Against the library that the runs of measurement
-version 11 wrote, every table and pin capacitance of every cell is unchanged, and so is every
-leakage state of every variant. Signoff had found SETN's removal on
+Figures of the release library are in `reports/release.md` (run 20261221-025707-931985 read
+`build-release/TT_rvt/`, measurement version 13, leakage reading 2), and its release summary is
+`reports/releases/TT_rvt.md`: one run of `scripts/release.sh TT rvt` into an empty folder, by the
+release benchmark (cell runs 20261221-023318-8245d6 to 20261221-024238-36f960, second leakage
+simulation run 20261221-024914-613d7e), ending in `SIGNOFF PASS release_tt_rvt`. All six cells are
+in it, drawn and distorted, with their timing, constraints and pin capacitances, and without
+leakage groups (below). Every distorted variant passes the cell gate, with a worst leakage error of
++0.58% (SDFHx1) and a worst arc error of -0.32% (ICGx2). Against the library of measurement version
+12 no value moved by more than 0.01 ps (Release time). Signoff had found SETN's removal on
 DFFASRHQNx1_ASAP7_75t_R__all_neck7 short when our trials started after a written transient (CI log
 of 02:03 UTC on 2026-12-20); from the op the table gives 33 ps there, and signoff's cell works at
 35 ps (CI log of 16:21 UTC on 2026-12-20, 2 cores, which ended in SIGNOFF PASS).
 
 ### Release time
 
-`bench/release_time.py` times the release run of one library. Before the trials and delay runs
-were shortened (commit 3c5f8a9, the release script of then, without signoff), TT RVT took 54.6
-minutes on 8 cores (cell runs 20261220-221939-2b794e to 20261220-230033-a6c0e7, with three
-single-core probes of ours beside it for a few minutes). With them
-(commit 9692a87) it takes 34.7 minutes, signoff's 2.4 minutes included:
+`bench/release_time.py` times the release run of one library on 8 cores, into an empty folder.
+TT RVT, with every variant, gate and figure of the release, over three steps:
 
-| cell | before (s) | after (s) | delay grid | constraint trials | pulse trials |
-|---|---|---|---|---|---|
-| DFFASRHQNx1 | 1623 | 771 | 80% (2250 transients) | 9% (866) | 3% (251) |
-| SDFHx1 | 784 | 563 | 54% (1000) | 27% (2578) | 2% (156) |
-| ICGx2 | 348 | 241 | 69% (875) | 16% (822) | 3% (165) |
-| DFFHQNx1, three variants | 227 | 154 | 60% (650) | 18% (638) | 8% (246) |
-| DFFLQNx2 | 136 | 80 | 55% (250) | 23% (428) | 9% (164) |
-| DHLx1 | 100 | 65 | 73% (500) | 16% (400) | 3% (84) |
+| cell | 3c5f8a9 (s) | 9692a87 (s) | b1baab7 (s) | delay grid | constraint trials | pulse trials |
+|---|---|---|---|---|---|---|
+| SDFHx1 | 784 | 563 | 389 | 23% (1040 transients) | 43% (2000) | 4% (146) |
+| DFFASRHQNx1 | 1623 | 771 | 277 | 50% (2350) | 17% (680) | 6% (226) |
+| ICGx2 | 348 | 241 | 94 | 34% (923) | 35% (658) | 7% (148) |
+| DFFHQNx1, three variants | 227 | 154 | 89 | 26% (681) | 32% (580) | 14% (230) |
+| DFFLQNx2 | 136 | 80 | 52 | 23% (261) | 37% (338) | 15% (142) |
+| DHLx1 | 100 | 65 | 30 | 41% (520) | 34% (330) | 7% (76) |
+| signoff | not run | 144 | 152 | | | |
+| whole run | 3276 (54.6 min) | 2081 (34.7 min) | 1154 (19.2 min) | | | |
 
-The shares are of each cell's worker time after the change. Two changes gave it, and neither moved
-a table value. A constraint or pulse trial starts in the op of its written state, so its first
-edge now comes 20 ps after the start, where it came after 600 ps (200 ps for a pulse) of a circuit
-at rest. A delay run ends when its own slew and load have settled (`window_for(slew, load)`), where
-every run lasted as long as the slowest point of the grid.
+The runs: 3c5f8a9 (the release script of then, without signoff) made cell runs
+20261220-221939-2b794e to 20261220-230033-a6c0e7, with three single-core probes of ours beside it
+for a few minutes; 9692a87 made 20261220-233235-8f9004 to 20261220-235442-dfa5ce; b1baab7 made
+20261221-023318-8245d6 to 20261221-024238-36f960, the committed library. The shares are of each
+cell's worker time in the last run; a delay transient is now one run of one point, where it was a
+write and a point before. Commit 20d076d, whose measurement is the same, took 964 s (16.1 min;
+cell runs 20261221-021547-0118ab to 20261221-022446-1e7b4a). Between those two runs the same job
+kind of the same cell took 0.8 to 1.6 times the worker seconds (SDFHx1's delay edges 428 and 704,
+its capacitance runs 319 and 511), with nothing else running on the machine, so the machine's own
+speed moves the figure by a few minutes.
 
-The 20-minute target is not met and stands in `signoff/pending` (`project:release_time`). The delay
-grid is most of what is left, and about two thirds of each delay run is the write of its state
-(four to six 200 ps vectors, two full clock cycles among them), repeated for each of the five loads.
-Starting each run in the op of its written state would save most of that, but it measures the first
-edge after a start, which the design rules out, and
-`tests/test_cell_gates.py::test_slowest_point_measures_settled_edges` holds the table to the
-settled edge within 0.1%. A shorter write that keeps one full cycle before the edge is the next
-thing to measure.
+Measurement version 12 (9692a87) started each trial 20 ps after its op, where it came after 600 ps
+(200 ps for a pulse) of a circuit at rest, and ended each delay run when its own slew and load had
+settled. Version 13 (b1baab7) writes each delay edge once and starts all 25 points from the
+written node voltages, stops a run once its output has settled, starts each constraint search from
+the values before it, lets a variant's search start as soon as the drawn cell's search of the same
+table has ended, and starts the capacitance ramps 20 ps after the op, where they came after 200 ps.
+Against the library of version 12, 767 of the 2782 delay, slew and constraint values moved, all of
+them delays or slews and none by more than 0.01 ps (the restart); no constraint, pulse width or pin
+capacitance moved, and no leakage state of any variant moved. Every figure of `reports/release.md` is the same except the worst arc errors of
+DFFASRHQNx1_ASAP7_75t_R__all_neck7 (-0.269% to -0.268%) and SDFHx1_ASAP7_75t_R__all_neck7 (-0.177%
+to -0.178%).
 
 ### Leakage against the kit
 
 Our leakage of a state is 0.7 V times the current that VDD and the inputs held high deliver,
 because that is how the kit's tables count it: on the kit's INVx1 with A high, our op meets the
 note's figure for the installed models only with the input's current added (38.8 pW in run
-20261221-000829-965d0b, where VDD alone gave 37.6 pW in run 20261220-181801-f77b8a). An input held low sits at VSS and delivers no power. The characterisation, the
+20261221-025707-931985, where VDD alone gave 37.6 pW in run 20261220-181801-f77b8a). An input held low sits at VSS and delivers no power. The characterisation, the
 second leakage simulation and the kit comparison all read it this way, and
 `tests/test_leakage_sources.py` holds one DFFHQNx1 state to a hand sum of its source currents.
 
@@ -317,7 +323,7 @@ the note "The kit's leakage tables and the BSIM-CMG version" (section Cause) tra
 it: version 111 gives a triple-gate fin 1.3 to 1.8 times less current below threshold, and BSIM-CMG
 107 with the same cards meets the kit's INVx1 tables within 1.4%. On the kit's INVx1 our op gives
 35.4 and 38.8 pW where the kit has 53.3 and 49.0 pW (`reports/release.md`, run
-20261221-000829-965d0b). Over the 618 states of the kit's own INVBUF and SIMPLE cells (RVT, TT),
+20261221-025707-931985). Over the 618 states of the kit's own INVBUF and SIMPLE cells (RVT, TT),
 which our method does not touch, an op of the kit's netlist gives a median of -24.0% against the
 kit's tables (`reports/kit_offset.md`, run 20261220-213321-4c2cf5). The on state does not show the
 offset: signoff's `reference` check puts our undistorted delays and slews 3.7% from the kit's
@@ -347,9 +353,9 @@ place. `utmost-fin leakcheck` simulates the lowest and the highest state of ever
 100 us, and the currents of VDD and the inputs held high are the means over its last tenth, read
 with VDD at 0 V and VSS at -0.7 V. No op and no `.nodeset` is used. It must agree with our figures
 within 2% or 0.5 pW, and the two states of every released cell are 21% or more apart (DHLx1 the
-closest, 122.5 and 148.4 pW in run 20261220-233638-e62955), so a swap fails, as does a factor of
+closest, 122.5 and 148.4 pW in run 20261221-023548-9ae095), so a swap fails, as does a factor of
 2. On the release library all 44 states agree, the worst by +0.28%
-(DFFLQNx2_ASAP7_75t_R__all_neck7, sliced, run 20261221-000411-36a7f1).
+(DFFLQNx2_ASAP7_75t_R__all_neck7, sliced, run 20261221-024914-613d7e).
 
 Signoff's own leakage deck holds VDD at 0.7 V. With the groups put back in a scratch library, it
 read the sliced whole-cell variants from -4.5% to +12.4% off our Liberty, the worst on

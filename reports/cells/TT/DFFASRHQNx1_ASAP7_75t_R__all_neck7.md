@@ -1,6 +1,6 @@
 # DFFASRHQNx1_ASAP7_75t_R__all_neck7 at TT
 
-Run 20261220-234149-1da7dd: `utmost-fin cell DFFASRHQNx1_ASAP7_75t_R --distort all=neck:7 --corner TT --flavour rvt --jobs 8 --out build-release/TT_rvt`
+Run 20261221-023757-06b926: `utmost-fin cell DFFASRHQNx1_ASAP7_75t_R --distort all=neck:7 --corner TT --flavour rvt --jobs 8 --out build-release/TT_rvt`
 
 - M0 = neck7_M0: Le 18.978 nm, NFINe 1.9962, Lon 19.115 nm, Loff 18.997 nm
 - M1 = neck7_M1: Le 18.765 nm, NFINe 1.9966, Lon 18.887 nm, Loff 18.781 nm
@@ -41,7 +41,7 @@ Run 20261220-234149-1da7dd: `utmost-fin cell DFFASRHQNx1_ASAP7_75t_R --distort a
 | leakage | +0.43% (196.1 against 195.3 pW) | (CLK * !D * !RESETN * SETN * QN) | 29 pW at (!CLK * D * RESETN * SETN * QN) | 13.8 pW | pass |
 | arcs | -0.27% (18.02 against 18.07 ps) | RESETN>QN:preset rise_slew_ps at 80 ps, 0.72 fF | 3.45 ps at RESETN>QN:preset rise_delay_ps at 80 ps, 11.52 fF | 6.37 ps | pass |
 | egl_on against sliced | leakage -0.93%, arcs -0.03% | | | | not gated |
-| egl_off against sliced | leakage +0.43%, arcs -0.37% | | | | not gated |
+| egl_off against sliced | leakage +0.43%, arcs -0.38% | | | | not gated |
 
 ## Leakage (pW)
 

@@ -1,6 +1,6 @@
 # SDFHx1_ASAP7_75t_R__all_neck7 at TT
 
-Run 20261220-235442-dfa5ce: `utmost-fin cell SDFHx1_ASAP7_75t_R --distort all=neck:7 --corner TT --flavour rvt --jobs 8 --out build-release/TT_rvt`
+Run 20261221-024238-36f960: `utmost-fin cell SDFHx1_ASAP7_75t_R --distort all=neck:7 --corner TT --flavour rvt --jobs 8 --out build-release/TT_rvt`
 
 - M0 = neck7_M0: Le 18.978 nm, NFINe 1.9962, Lon 19.115 nm, Loff 18.997 nm
 - M1 = neck7_M1: Le 18.765 nm, NFINe 1.9966, Lon 18.887 nm, Loff 18.781 nm
@@ -40,7 +40,7 @@ Run 20261220-235442-dfa5ce: `utmost-fin cell SDFHx1_ASAP7_75t_R --distort all=ne
 | leakage | +0.58% (183.2 against 182.1 pW) | (CLK * D * SE * !SI * QN) | 23.5 pW at (!CLK * D * !SE * !SI * QN) | 13 pW | pass |
 | arcs | -0.18% (19.65 against 19.69 ps) | CLK>QN:rising_edge fall_slew_ps at 80 ps, 0.72 fF | 2.41 ps at CLK>QN:rising_edge fall_delay_ps at 80 ps, 11.52 fF | 5.81 ps | pass |
 | egl_on against sliced | leakage -1.22%, arcs -0.04% | | | | not gated |
-| egl_off against sliced | leakage +0.57%, arcs -0.50% | | | | not gated |
+| egl_off against sliced | leakage +0.57%, arcs -0.51% | | | | not gated |
 
 ## Leakage (pW)
 
