@@ -30,8 +30,11 @@ common=(--corner "$corner" --flavour "$flavour" --jobs "$jobs" --out "$out")
 for type in nmos pmos; do
     $bin/utmost-fin tables --type $type --l-span 0.8:1.4 --nfin 2,4 "${common[@]}"
 done
-$bin/utmost-fin cell DFFHQNx1_ASAP7_75t_$suffix --distort MN7=bulge_end.json "${common[@]}"
-$bin/utmost-fin cell DFFHQNx1_ASAP7_75t_$suffix --distort MN11=short_three_fin.json "${common[@]}"
+# the single-device contours of tests/cases are drawn in rvt; every flavour gets the whole-cell set
+if [ "$flavour" = rvt ]; then
+    $bin/utmost-fin cell DFFHQNx1_ASAP7_75t_$suffix --distort MN7=bulge_end.json "${common[@]}"
+    $bin/utmost-fin cell DFFHQNx1_ASAP7_75t_$suffix --distort MN11=short_three_fin.json "${common[@]}"
+fi
 $bin/utmost-fin cell DFFHQNx1_ASAP7_75t_$suffix --distort all=neck:7 "${common[@]}"
 for cell in DFFLQNx2 DHLx1 ICGx2 DFFASRHQNx1 SDFHx1; do
     $bin/utmost-fin cell ${cell}_ASAP7_75t_$suffix --distort all=neck:7 "${common[@]}"
@@ -53,7 +56,9 @@ if ! tail -n 1 "$out/signoff.log" | grep -q "^SIGNOFF PASS"; then
 fi
 if [ "${COMMIT:-1}" != 0 ]; then
     cp "$lib" liberty/
-    rm -rf "reports/cells/$corner" && mkdir -p "reports/cells/$corner"
-    cp -r "$out/cells/$corner/"*.md "$out/cells/$corner/leakage" "reports/cells/$corner/"
+    mkdir -p "reports/cells/$corner/leakage"
+    rm -f "reports/cells/$corner/"*_ASAP7_75t_${suffix}{,__*}.md "reports/cells/$corner/leakage/"*_ASAP7_75t_${suffix}{,__*}.json
+    cp "$out/cells/$corner/"*.md "reports/cells/$corner/"
+    cp "$out/cells/$corner/leakage/"*.json "reports/cells/$corner/leakage/"
     echo "release.sh: copied $lib to liberty/ and its cell reports to reports/cells/$corner/"
 fi

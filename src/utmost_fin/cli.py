@@ -136,15 +136,19 @@ def main(argv=None):
 
 def _check(args):
     """Options that name files or folders, checked before anything is written."""
-    from .kit import corner
+    from .kit import cell_flavour, corner, flavour_key
 
+    args.flavour = flavour_key(args.flavour)
     corner(args.corner, args.flavour)
     if args.command in ("cell", "spot"):
         from .cell import characterise
         from .cell.states import CELLS
         if args.cell not in CELLS:
             raise characterise.CellError(f"cell '{args.cell}' is not characterised yet "
-                                         f"(known: {', '.join(CELLS)})")
+                                         f"(known: {', '.join(CELLS)}, and the same in each flavour)")
+        if cell_flavour(args.cell) != args.flavour:
+            raise characterise.CellError(f"cell '{args.cell}' is not of flavour {args.flavour}; "
+                                         f"give --flavour {cell_flavour(args.cell)}")
         if args.command == "cell" and args.name:
             characterise._tag((), args.name)
 

@@ -19,6 +19,51 @@ class KitError(RuntimeError):
     pass
 
 
+CELL_SUFFIX = re.compile(r"_ASAP7_75t_(R|L|SL)$")
+
+
+def flavour_key(name):
+    """rvt, lvt or slvt, from that name or from the kit's cell suffix (R, L or SL)."""
+    for key, suffix in FLAVOURS.items():
+        if name in (key, suffix):
+            return key
+    raise KitError(f"unknown flavour '{name}' (kit {KIT} has {', '.join(FLAVOURS)}, "
+                   f"or {', '.join(FLAVOURS.values())} as in its cell names)")
+
+
+def cell_flavour(cell):
+    """The flavour that a kit cell name ends in."""
+    match = CELL_SUFFIX.search(cell)
+    if not match:
+        raise KitError(f"'{cell}' does not end in a flavour suffix of {KIT} "
+                       f"({', '.join('_ASAP7_75t_' + s for s in FLAVOURS.values())})")
+    return flavour_key(match.group(1))
+
+
+def flavour_cell(cell, flavour):
+    """The same kit cell in another flavour: DFFHQNx1_ASAP7_75t_R in lvt is DFFHQNx1_ASAP7_75t_L."""
+    cell_flavour(cell)
+    return CELL_SUFFIX.sub(f"_ASAP7_75t_{_flavour(flavour)}", cell)
+
+
+class ByCell(dict):
+    """A table keyed by RVT cell names, where a cell of any flavour finds its RVT entry.
+    Iteration gives the RVT names."""
+
+    def __getitem__(self, cell):
+        return super().__getitem__(_rvt(cell))
+
+    def __contains__(self, cell):
+        return isinstance(cell, str) and super().__contains__(_rvt(cell))
+
+    def get(self, cell, default=None):
+        return self[cell] if cell in self else default
+
+
+def _rvt(cell):
+    return CELL_SUFFIX.sub("_ASAP7_75t_R", cell) if isinstance(cell, str) else cell
+
+
 def kit_root():
     return PDK_ROOT / KIT
 

@@ -101,7 +101,10 @@ def build_variants(cell, distortions, corner="TT", flavour="rvt", out="build", n
     for key, contour in distortions:
         if key == "all":
             whole = contour
-            expanded.extend(whole_cell(source, *contour))
+            expanded.extend(whole_cell(source, *contour, flavour=flavour))
+        elif contour.flavour != flavour:
+            raise CellError(f"{cell}: contour '{contour.name}' is drawn in {contour.flavour} and the "
+                            f"cell is {flavour}")
         else:
             expanded.append((key, contour))
     if whole and len(distortions) > 1:
@@ -151,13 +154,13 @@ def build_variants(cell, distortions, corner="TT", flavour="rvt", out="build", n
     return resolved, distorted, variants
 
 
-def whole_cell(source, family, seed):
+def whole_cell(source, family, seed, flavour="rvt"):
     """A contour for every device of the cell, each from its own seed."""
     from ..device.shapes import generate
     out = []
     for index, device in enumerate(sorted(source.devices.values(), key=lambda d: int(d.name[1:]))):
         contour = generate(family, seed * 1000 + index, round(device.nfin), WHOLE_CELL_SLICES,
-                           type=device.type, name=f"{family}{seed}_{device.name}")
+                           type=device.type, name=f"{family}{seed}_{device.name}", flavour=flavour)
         out.append((device.name, contour))
     return out
 

@@ -232,7 +232,7 @@ class Check:
 
 # Constrained pins with the side levels under which each is checked; the largest
 # value over the sides goes into the table.
-CHECKS = {
+CHECKS = kit.ByCell({
     "DFFHQNx1_ASAP7_75t_R": [("D", {})],
     "DFFLQNx2_ASAP7_75t_R": [("D", {})],
     "DHLx1_ASAP7_75t_R": [("D", {})],
@@ -242,7 +242,7 @@ CHECKS = {
                            ("SE", {"D": 0, "SI": 1}), ("SE", {"D": 1, "SI": 0})],
     "DFFASRHQNx1_ASAP7_75t_R": [("D", {"SETN": 1, "RESETN": 1}),
                                 ("RESETN", {"SETN": 1, "D": 1}), ("SETN", {"RESETN": 1, "D": 0})],
-}
+})
 
 
 def active_edge(cell):
@@ -426,7 +426,7 @@ class PinPulse:
 
 # Pulsed pins, the level each pulses to and the side levels; every data level is
 # tried and the widest pulse goes into the table.
-PULSES = {
+PULSES = kit.ByCell({
     "DFFHQNx1_ASAP7_75t_R": [("CLK", 1, {}), ("CLK", 0, {})],
     "DFFLQNx2_ASAP7_75t_R": [("CLK", 1, {}), ("CLK", 0, {})],
     "DHLx1_ASAP7_75t_R": [("CLK", 1, {})],
@@ -436,7 +436,7 @@ PULSES = {
     "DFFASRHQNx1_ASAP7_75t_R": [("CLK", 1, {"SETN": 1, "RESETN": 1}), ("CLK", 0, {"SETN": 1, "RESETN": 1}),
                                 ("SETN", 0, {"RESETN": 1, "CLK": 0, "D": 0}),
                                 ("RESETN", 0, {"SETN": 1, "CLK": 0, "D": 1})],
-}
+})
 
 
 def pin_pulses(cell, slews):

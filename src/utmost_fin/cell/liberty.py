@@ -30,7 +30,7 @@ _ICG_TABLE = ('statetable ("CLK ENA SE", "IQ") {\n'
               '               H - - : - : N";\n    }\n'
               '    pin (IQ) {\n      direction : internal;\n      internal_node : "IQ";\n    }')
 
-FUNCTION = {
+FUNCTION = kit.ByCell({
     "DFFHQNx1_ASAP7_75t_R": {
         "group": 'ff (IQN,IQNN) {\n      clocked_on : "CLK";\n      next_state : "!D";\n    }',
         "outputs": {"QN": "IQN"}, "clock": "CLK",
@@ -64,7 +64,7 @@ FUNCTION = {
                   '      clear_preset_var1 : L;\n      clear_preset_var2 : L;\n    }'),
         "outputs": {"QN": "IQN"}, "clock": "CLK",
     },
-}
+})
 
 
 class LibertyError(ValueError):

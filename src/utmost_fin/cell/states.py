@@ -3,20 +3,22 @@
 from dataclasses import dataclass
 from itertools import product
 
+from .. import kit
+
 SUPPLIES = ("VSS", "VDD")
 
-CELL_PORTS = {
+CELL_PORTS = kit.ByCell({
     "DFFHQNx1_ASAP7_75t_R": ("VSS", "VDD", "CLK", "D", "QN"),
     "DFFLQNx2_ASAP7_75t_R": ("VSS", "VDD", "CLK", "D", "QN"),
     "DHLx1_ASAP7_75t_R": ("VSS", "VDD", "CLK", "D", "Q"),
     "ICGx2_ASAP7_75t_R": ("VSS", "VDD", "ENA", "SE", "CLK", "GCLK"),
     "SDFHx1_ASAP7_75t_R": ("VSS", "VDD", "CLK", "SE", "D", "SI", "QN"),
     "DFFASRHQNx1_ASAP7_75t_R": ("VSS", "VDD", "CLK", "D", "RESETN", "SETN", "QN"),
-}
+})
 
 # The stored bit is always the captured data (the Q side), so the QN cells
 # show its complement. The kit's preset on IQN is our clear on the stored bit.
-CELLS = {
+CELLS = kit.ByCell({
     "DFFHQNx1_ASAP7_75t_R": {
         "kind": "ff", "clock": "CLK", "edge": "rise",
         "data": lambda pins: pins["D"],
@@ -48,7 +50,7 @@ CELLS = {
         "clear": ("RESETN", 0), "preset": ("SETN", 0), "clear_and_preset": 1,
         "output": "QN", "inverted": True,
     },
-}
+})
 
 
 @dataclass(frozen=True)

@@ -18,7 +18,7 @@ SHORT_THREE_FIN = [[17.2, 17.0, 16.9], [17.1, 17.3, 17.0], [17.4, 17.1, 17.2]]
 
 
 def generate(family, seed, nfin, slices_per_fin, type="nmos", drawn_length=20e-9,
-             name=None, side=None):
+             name=None, side=None, flavour="rvt"):
     if family not in FAMILIES:
         raise ValueError(f"unknown contour family {family!r}, "
                          f"expected one of {', '.join(FAMILIES)}")
@@ -53,7 +53,7 @@ def generate(family, seed, nfin, slices_per_fin, type="nmos", drawn_length=20e-9
 
     lengths = drawn_length * np.clip(1.0 + offset, LOWEST, HIGHEST)
     fins = tuple(tuple(float(x) for x in row) for row in lengths.reshape(nfin, slices_per_fin))
-    return Contour(name or f"{family}_{type}_f{nfin}_s{slices_per_fin}", type, "rvt", fins)
+    return Contour(name or f"{family}_{type}_f{nfin}_s{slices_per_fin}", type, flavour, fins)
 
 
 def _hand_written(name, fins):

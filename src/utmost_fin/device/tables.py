@@ -118,7 +118,11 @@ def build_tables(corner="TT", device_type="nmos", flavour="rvt", l_span=(0.8, 1.
     """Sweep L and NFIN, fit alpha and beta, write CSV, record and plot."""
     started = time.time()
     cell_file = kit.cell_netlist(flavour)
-    drawn = netlist.drawn_length(cell_file, RELEASE_CELLS)
+    drawn = netlist.drawn_length(cell_file, [kit.flavour_cell(cell, flavour) for cell in RELEASE_CELLS])
+    rvt = netlist.drawn_length(kit.cell_netlist("rvt"), RELEASE_CELLS)
+    if round(drawn, 15) != round(rvt, 15):
+        raise TableError(f"{cell_file}: the six cells' drawn L is {drawn * 1e9:g} nm, where "
+                         f"{kit.cell_netlist('rvt').name} has {rvt * 1e9:g} nm")
     lengths = length_grid(drawn, l_span, step)
     nfins = tuple(sorted(set(int(n) for n in nfins)))
     if len(nfins) < 2 or nfins[0] < 1:
