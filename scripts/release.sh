@@ -60,5 +60,8 @@ if [ "${COMMIT:-1}" != 0 ]; then
     rm -f "reports/cells/$corner/"*_ASAP7_75t_${suffix}{,__*}.md "reports/cells/$corner/leakage/"*_ASAP7_75t_${suffix}{,__*}.json
     cp "$out/cells/$corner/"*.md "reports/cells/$corner/"
     cp "$out/cells/$corner/leakage/"*.json "reports/cells/$corner/leakage/"
+    # CI holds the leakage_groups rows of a library it does not build to this set
+    [ "$flavour" = rvt ] || $bin/python -m utmost_fin.release left-out "$out/lib/$corner/leakage_groups.json" \
+        "reports/releases/${corner}_${flavour}_leakage_groups.json"
     echo "release.sh: copied $lib to liberty/ and its cell reports to reports/cells/$corner/"
 fi

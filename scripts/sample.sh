@@ -28,6 +28,18 @@ for cell in DFFLQNx2 DHLx1 ICGx2 DFFASRHQNx1 SDFHx1; do
     $bin/utmost-fin spot ${cell}_ASAP7_75t_R --distort all=neck:7 --against $release --jobs "$jobs"
 done
 
+# the other flavours' committed libraries: DFFHQNx1 drawn and with all=neck:7 at sample points
+for flavour in lvt slvt; do
+    suffix=$($bin/python -c "from utmost_fin import kit; print(kit.FLAVOURS['$flavour'])")
+    library=liberty/$($bin/python -c "from utmost_fin.cell.liberty import library_name; print(library_name('TT', '$flavour'))").lib
+    for type in nmos pmos; do
+        $bin/utmost-fin tables --corner TT --flavour $flavour --type $type --l-span 0.8:1.4 --nfin 2,4 --jobs "$jobs"
+    done
+    $bin/utmost-fin spot DFFHQNx1_ASAP7_75t_$suffix --flavour $flavour --against "$library" --jobs "$jobs"
+    $bin/utmost-fin spot DFFHQNx1_ASAP7_75t_$suffix --flavour $flavour --distort all=neck:7 --against "$library" \
+        --jobs "$jobs"
+done
+
 # second leakage simulation: every cell of the built library and each variant's sliced netlist
 $bin/utmost-fin leakcheck --library build/lib/TT/utmost_fin_SEQ_RVT_TT.lib --jobs "$jobs"
 

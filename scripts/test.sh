@@ -23,7 +23,8 @@ stage signoff signoff run signoff/utmost-fin.toml || status=1
 echo "=== signoff/pending"
 cat signoff/pending
 stage pending $bin/python scripts/check_pending.py signoff/pending \
-    --left-out build/lib/TT/leakage_groups.json || status=1
+    --left-out build/lib/TT/leakage_groups.json --left-out reports/releases/TT_lvt_leakage_groups.json \
+    --left-out reports/releases/TT_slvt_leakage_groups.json || status=1
 
 echo "=== test.sh: exit $status"
 exit $status

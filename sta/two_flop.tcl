@@ -1,8 +1,7 @@
 # Arrival at capture/D of the two-flop path
-set here [file dirname [file normalize [info script]]]
 read_liberty $::env(UTMOST_FIN_LIBRARY)
 read_liberty $::env(UTMOST_FIN_KIT_LIBRARY)
-read_verilog [file join $here two_flop.v]
+read_verilog $::env(UTMOST_FIN_VERILOG)
 link_design two_flop
 
 create_clock -name clk -period $::env(UTMOST_FIN_PERIOD_PS) [get_ports clk]

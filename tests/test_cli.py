@@ -87,3 +87,27 @@ def test_jobs_must_be_a_positive_count(tmp_path, capsys, count):
 def test_one_job_is_accepted():
     for command, argv in COMMANDS.items():
         assert _parser().parse_args(argv + ["--jobs", "1"]).jobs == 1, command
+
+
+@pytest.mark.parametrize("command", sorted(COMMANDS))
+def test_every_command_checks_its_flavour(tmp_path, capsys, command):
+    code, error = refused(tmp_path, capsys, COMMANDS[command] + ["--flavour", "nokit"])
+
+    assert code == 1
+    assert error.startswith("utmost-fin: unknown flavour 'nokit'")
+
+
+@pytest.mark.parametrize("command", ["cell", "spot"])
+def test_cell_of_another_flavour(tmp_path, capsys, command):
+    argv = [command, "DFFHQNx1_ASAP7_75t_L"] + COMMANDS[command][2:]
+    code, error = refused(tmp_path, capsys, argv)
+
+    assert code == 1
+    assert "cell 'DFFHQNx1_ASAP7_75t_L' is not of flavour rvt; give --flavour lvt" in error
+
+
+def test_flavour_by_its_cell_suffix():
+    from utmost_fin.cli import _check
+    args = _parser().parse_args(["cell", "DFFHQNx1_ASAP7_75t_SL", "--netlists-only", "--flavour", "SL"])
+    _check(args)
+    assert args.flavour == "slvt"

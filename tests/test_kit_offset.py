@@ -42,3 +42,25 @@ def test_inverter_leakage_meets_the_note():
     ours = inverter_leakage()
     assert ours["(!A * Y)"] == pytest.approx(35.41, abs=0.05)
     assert ours["(A * !Y)"] == pytest.approx(38.80, abs=0.05)
+
+
+@pytest.mark.parametrize("flavour,low,high", [("lvt", 291.4, 385.2), ("slvt", 2884.0, 4033.0)])
+def test_inverter_of_each_flavour_meets_the_note(flavour, low, high):
+    """The same note gives the LVT and SLVT INVx1 with the kit's OSDI library, inputs counted."""
+    cell = kit.flavour_cell("INVx1_ASAP7_75t_R", flavour)
+    ours = cell_leakage(cell, {"(!A * Y)": {"A": 0}, "(A * !Y)": {"A": 1}})
+    assert ours["(!A * Y)"] == pytest.approx(low, rel=0.001)
+    assert ours["(A * !Y)"] == pytest.approx(high, rel=0.001)
+
+
+def test_offsets_read_each_flavour_of_the_kit(monkeypatch):
+    """Every flavour's INVBUF and SIMPLE libraries are read, each cell from its own flavour."""
+    from utmost_fin.report import kit_offset
+    seen = []
+    monkeypatch.setattr(kit_offset.jobs, "run", lambda function, work, **_: [
+        (seen.append(name), {when: 1.0 for when in states})[1] for name, states in work])
+    rows = kit_offset.offsets(flavours=("lvt", "slvt"))
+    libraries = {row[0] for row in rows}
+    assert libraries == {kit.invbuf_liberty("TT", f).name for f in ("lvt", "slvt")} | {
+        kit.simple_liberty("TT", f).name for f in ("lvt", "slvt")}
+    assert {kit.cell_flavour(name) for name in seen} == {"lvt", "slvt"}

@@ -1,5 +1,7 @@
 """Bookkeeping of the release run by library: source stamp, summary and verdict."""
 
+import json
+
 import pytest
 
 from utmost_fin import release
@@ -83,3 +85,24 @@ def test_the_summary_names_the_runs_the_verdict_and_the_second_leakage_simulatio
     (out / "leakcheck" / "TT" / "utmost_fin_SEQ_RVT_TT.json").unlink()
     with pytest.raises(release.ReleaseError, match="release run ends with utmost-fin leakcheck"):
         release.summary("TT", "rvt", out, "abc", log, "signoff/release_tt_rvt.toml")
+
+
+def test_left_out_set_is_copied_with_its_writer(tmp_path):
+    source = tmp_path / "leakage_groups.json"
+    entry = {"median_pct": 32.7, "states": 6, "run": "r1"}
+    source.write_text(json.dumps({"library": "utmost_fin_SEQ_LVT_TT", "corner": "TT",
+                                  "left_out": {"DHLx1_ASAP7_75t_L": entry}}))
+    target = release.left_out(source, tmp_path / "out" / "TT_lvt_leakage_groups.json")
+    record = json.loads(target.read_text())
+    assert record["written_by"].startswith("scripts/release.sh")
+    assert record["left_out"] == {"DHLx1_ASAP7_75t_L": entry} and record["corner"] == "TT"
+
+
+@pytest.mark.parametrize("text", [None, "{", '{"corner": "TT"}'])
+def test_left_out_set_that_is_missing_or_garbled_fails(tmp_path, text):
+    source = tmp_path / "leakage_groups.json"
+    if text is not None:
+        source.write_text(text)
+    with pytest.raises(release.ReleaseError, match="not a set of left-out cells"):
+        release.left_out(source, tmp_path / "target.json")
+    assert not (tmp_path / "target.json").exists()

@@ -18,6 +18,10 @@ TIMING_SCRIPT = STA_FOLDER / "counter.tcl"
 # the kit's full and half adders out of its library.
 MULTI_OUTPUT = ("FAx1_ASAP7_75t_R", "HAxp5_ASAP7_75t_R")
 
+
+def multi_output(flavour="rvt"):
+    return [kit.flavour_cell(cell, flavour) for cell in MULTI_OUTPUT]
+
 # Yosys's default ABC script minus scorr and dretime. Both act on latches
 # only and, with the flops already mapped, just warn that the network is
 # combinational.
@@ -73,18 +77,18 @@ def netlist_cells(path):
     return instances
 
 
-def kit_libraries(corner="TT"):
+def kit_libraries(corner="TT", flavour="rvt"):
     try:
-        return [kit.simple_liberty(corner), kit.invbuf_liberty(corner)]
+        return [kit.simple_liberty(corner, flavour), kit.invbuf_liberty(corner, flavour)]
     except kit.KitError as error:
         raise MappingError(str(error)) from None
 
 
 # Yosys
 
-def script_lines(library, libraries, netlist):
+def script_lines(library, libraries, netlist, flavour="rvt"):
     liberty = " ".join(f"-liberty {path}" for path in libraries)
-    dont_use = " ".join(f"-dont_use {cell}" for cell in MULTI_OUTPUT)
+    dont_use = " ".join(f"-dont_use {cell}" for cell in multi_output(flavour))
     return [
         f"read_verilog {DESIGN}",
         # synth's own ABC pass gives the same combinational-network warning;
@@ -200,12 +204,12 @@ def parse_stat(lines, script, top=TOP):
     return {"cells": cells, "area": area, "sequential_area": sequential_area or 0.0}
 
 
-def map_counter(library, out="build", corner="TT"):
-    """Map sta/counter.v onto our flops and the kit's combinational cells."""
+def map_counter(library, out="build", corner="TT", flavour="rvt"):
+    """Map sta/counter.v onto our flops and the kit's combinational cells of the flavour."""
     # libraries
     library = Path(library).resolve()
     ours = set(liberty_cells(library))
-    libraries = kit_libraries(corner)
+    libraries = kit_libraries(corner, flavour)
     theirs = set()
     for path in libraries:
         theirs.update(liberty_cells(path))
@@ -213,12 +217,12 @@ def map_counter(library, out="build", corner="TT"):
         raise MappingError(f"design missing: {DESIGN}")
 
     # script
-    folder = (Path(out) / "mapping").resolve()
+    folder = (Path(out) / "mapping" / ("" if flavour == "rvt" else flavour)).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     script = folder / "map_counter.ys"
     netlist = folder / "counter_mapped.v"
     netlist.unlink(missing_ok=True)
-    commands = script_lines(library, libraries, netlist)
+    commands = script_lines(library, libraries, netlist, flavour)
     script.write_text("\n".join(commands) + "\n")
 
     # run and read back
@@ -244,14 +248,14 @@ def map_counter(library, out="build", corner="TT"):
 
 # OpenSTA
 
-def time_counter(library, netlist, period_ps, corner="TT"):
+def time_counter(library, netlist, period_ps, corner="TT", flavour="rvt"):
     """Slacks and check figures of the mapped counter at one clock period."""
     library = Path(library)
     netlist = Path(netlist)
     for path, what in ((library, "Liberty file"), (netlist, "netlist")):
         if not path.is_file():
             raise MappingError(f"{what} missing: {path}")
-    simple, invbuf = kit_libraries(corner)
+    simple, invbuf = kit_libraries(corner, flavour)
     try:
         lines = run_sta(TIMING_SCRIPT, {"UTMOST_FIN_LIBRARY": library.resolve(),
                                         "UTMOST_FIN_SIMPLE_LIBRARY": simple,

@@ -20,6 +20,15 @@ LAUNCH_BASE = "DFFHQNx1_ASAP7_75t_R"
 INVERTER = "INVx1_ASAP7_75t_R"
 CAPTURE = "DFFHQNx1_ASAP7_75t_R"
 
+# Only rvt has the single-device variants; the other flavours launch from their whole-cell one.
+LAUNCH_VARIANT = {"rvt": "bulge_end", "lvt": "all_neck7", "slvt": "all_neck7"}
+
+
+def path_cells(flavour="rvt"):
+    """Launch, inverter and capture cells of the two-flop path in a flavour."""
+    capture = kit.flavour_cell(CAPTURE, flavour)
+    return f"{capture}__{LAUNCH_VARIANT[flavour]}", kit.flavour_cell(INVERTER, flavour), capture
+
 GATE_PCT = 10.0
 EDGES = ("rise", "fall")
 
@@ -104,28 +113,43 @@ def parse_checks(lines, script):
     return checks
 
 
-def _liberties(library, corner):
+def _liberties(library, corner, flavour="rvt"):
     library = Path(library)
     if not library.is_file():
         raise PathError(f"Liberty file missing: {library}")
     try:
-        return library, kit.invbuf_liberty(corner)
+        return library, kit.invbuf_liberty(corner, flavour)
     except kit.KitError as error:
         raise PathError(str(error)) from None
 
 
-def _two_flop(library, period_ps, clock_slew_ps, corner):
-    library, kit_library = _liberties(library, corner)
+def two_flop_verilog(flavour="rvt", out="build"):
+    """sta/two_flop.v, with the cells of the flavour in another flavour's copy under out."""
+    design = STA_FOLDER / "two_flop.v"
+    if flavour == "rvt":
+        return design
+    text = design.read_text()
+    for rvt, ours in zip(path_cells("rvt"), path_cells(flavour)):
+        text = re.sub(rf"^(\s*){re.escape(rvt)} ", rf"\g<1>{ours} ", text, flags=re.M)
+    target = Path(out).resolve() / "sta" / f"two_flop_{flavour}.v"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(text)
+    return target
+
+
+def _two_flop(library, period_ps, clock_slew_ps, corner, flavour="rvt", out="build"):
+    library, kit_library = _liberties(library, corner, flavour)
     script = STA_FOLDER / "two_flop.tcl"
     return script, run_sta(script, {"UTMOST_FIN_LIBRARY": library.resolve(),
                                     "UTMOST_FIN_KIT_LIBRARY": kit_library,
+                                    "UTMOST_FIN_VERILOG": two_flop_verilog(flavour, out),
                                     "UTMOST_FIN_PERIOD_PS": period_ps,
                                     "UTMOST_FIN_CLOCK_SLEW_PS": clock_slew_ps})
 
 
-def sta_arrivals(library, period_ps=1000, clock_slew_ps=20, corner="TT"):
+def sta_arrivals(library, period_ps=1000, clock_slew_ps=20, corner="TT", flavour="rvt", out="build"):
     """Arrival at the capture flop's D in ps, max and min, each edge."""
-    script, lines = _two_flop(library, period_ps, clock_slew_ps, corner)
+    script, lines = _two_flop(library, period_ps, clock_slew_ps, corner, flavour, out)
     names = ["arrival_rise_ps", "arrival_fall_ps", "arrival_rise_min_ps", "arrival_fall_min_ps",
              "launch_rise_ps", "launch_fall_ps", "clock_slew_ps", "launch_load_ff"]
     figures = parse_figures(lines, script.name, names)
@@ -178,18 +202,19 @@ vdin DIN 0 {data}
 """
 
 
-def launch_netlist(corner="TT", out="build"):
+def launch_netlist(corner="TT", out="build", flavour="rvt"):
     """The sliced launch flop, its parasitic subcircuits renamed apart from the drawn ones."""
-    path = Path(out) / "netlists" / corner / f"{LAUNCH}.sliced.sp"
+    launch, _, base = path_cells(flavour)
+    path = Path(out) / "netlists" / corner / f"{launch}.sliced.sp"
     if not path.is_file():
         raise PathError(f"sliced netlist missing: {path}")
     text = path.read_text()
-    if f".subckt {LAUNCH} " not in text:
-        raise PathError(f"{path}: no subcircuit {LAUNCH}")
-    return text.replace(f"PM_{LAUNCH_BASE}%", f"PM_{LAUNCH}%")
+    if f".subckt {launch} " not in text:
+        raise PathError(f"{path}: no subcircuit {launch}")
+    return text.replace(f"PM_{base}%", f"PM_{launch}%")
 
 
-def spice_arrivals(corner="TT", clock_slew_ps=20, period_ps=1000, out="build"):
+def spice_arrivals(corner="TT", clock_slew_ps=20, period_ps=1000, out="build", flavour="rvt"):
     """Arrival at the capture flop's D in ps from the clock's 50 %, each edge.
 
     Edge 0 sets the launch flop; edge 1 captures 0 (QN rises, capture D falls)
@@ -213,12 +238,13 @@ def spice_arrivals(corner="TT", clock_slew_ps=20, period_ps=1000, out="build"):
         moment = start + (k - 0.25) * period
         data += [(moment, captured[k - 1] * vdd), (moment + EDGE, captured[k] * vdd)]
 
-    cells = kit.cell_netlist("rvt")
-    deck = DECK.format(launch=LAUNCH, inverter=INVERTER, capture=CAPTURE,
+    cells = kit.cell_netlist(flavour)
+    launch, inverter, capture = path_cells(flavour)
+    deck = DECK.format(launch=launch, inverter=inverter, capture=capture,
                        models=kit.model_file(corner), temp=point.temp,
-                       netlists="\n".join([launch_netlist(corner, out),
-                                           netlists.extract_cell(cells, INVERTER).text(),
-                                           netlists.extract_cell(cells, CAPTURE).text()]),
+                       netlists="\n".join([launch_netlist(corner, out, flavour),
+                                           netlists.extract_cell(cells, inverter).text(),
+                                           netlists.extract_cell(cells, capture).text()]),
                        vdd=vdd, clock=_pwl(clock), data=_pwl(data))
     engine = jobs.engine()
     engine.load(deck)
@@ -250,10 +276,10 @@ def spice_arrivals(corner="TT", clock_slew_ps=20, period_ps=1000, out="build"):
 
 # Comparison
 
-def compare_path(library=None, corner="TT", clock_slew_ps=20, period_ps=1000, out="build"):
-    library = library or default_library(corner, out=out)
-    sta = sta_arrivals(library, period_ps, clock_slew_ps, corner)
-    spice = spice_arrivals(corner, clock_slew_ps, period_ps, out)
+def compare_path(library=None, corner="TT", clock_slew_ps=20, period_ps=1000, out="build", flavour="rvt"):
+    library = library or default_library(corner, flavour, out=out)
+    sta = sta_arrivals(library, period_ps, clock_slew_ps, corner, flavour, out)
+    spice = spice_arrivals(corner, clock_slew_ps, period_ps, out, flavour)
     errors = {edge: 100.0 * (sta[f"arrival_{edge}_ps"] - spice[f"arrival_{edge}_ps"])
               / spice[f"arrival_{edge}_ps"] for edge in EDGES}
     worst = max(EDGES, key=lambda edge: abs(errors[edge]))
@@ -287,13 +313,14 @@ def main(argv=None):
                                      description="Two-flop path: OpenSTA against ngspice")
     parser.add_argument("--library", help="our Liberty (default build/lib/CORNER/...)")
     parser.add_argument("--corner", default="TT")
+    parser.add_argument("--flavour", default="rvt")
     parser.add_argument("--clock-slew", type=float, default=20.0, help="ps, 10-90 %%")
     parser.add_argument("--period", type=float, default=1000.0, help="ps")
     parser.add_argument("--out", default="build")
     options = parser.parse_args(argv)
     try:
         comparison = compare_path(options.library, options.corner, options.clock_slew,
-                                  options.period, options.out)
+                                  options.period, options.out, kit.flavour_key(options.flavour))
     except (PathError, kit.KitError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

@@ -100,6 +100,23 @@ def summary(corner, flavour, out, source_stamp, signoff_log, config):
     return "\n".join(lines) + "\n"
 
 
+def left_out(source, target):
+    """The set of cells whose leakage groups a release build left out, copied for CI with the
+    name of what wrote it."""
+    source, target = Path(source), Path(target)
+    try:
+        record = json.loads(source.read_text())
+        record["corner"], record["left_out"]
+    except (OSError, json.JSONDecodeError, KeyError, TypeError) as error:
+        raise ReleaseError(f"{source}: not a set of left-out cells ({error})") from None
+    record = {"written_by": f"scripts/release.sh, from {source}", **record}
+    target.parent.mkdir(parents=True, exist_ok=True)
+    temporary = target.with_suffix(".tmp")
+    temporary.write_text(json.dumps(record, indent=2) + "\n")
+    temporary.replace(target)
+    return target
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     try:
@@ -118,11 +135,15 @@ def main(argv=None):
             temporary.replace(target)
             print(f"wrote {target}")
             return 0
+        if argv[:1] == ["left-out"] and len(argv) == 3:
+            print(f"wrote {left_out(*argv[1:])}")
+            return 0
     except (ReleaseError, kit.KitError, OSError) as error:
         print(f"release: {error}", file=sys.stderr)
         return 2
     print("usage: python -m utmost_fin.release stamp CORNER FLAVOUR CONFIG | current SUMMARY STAMP | "
-          "summary CORNER FLAVOUR OUT STAMP SIGNOFF_LOG CONFIG TARGET", file=sys.stderr)
+          "summary CORNER FLAVOUR OUT STAMP SIGNOFF_LOG CONFIG TARGET | left-out SOURCE TARGET",
+          file=sys.stderr)
     return 2
 
 

@@ -67,9 +67,10 @@ def input_levels(when, inputs):
 def cell_leakage(cell, states, corner="TT"):
     """Our op leakage (pW) of a combinational kit cell in each state, VDD held at 0 V, with the
     current of the inputs held high counted as in our cell leakage."""
-    point = kit.corner(corner)
+    flavour = kit.cell_flavour(cell)
+    point = kit.corner(corner, flavour)
     vdd = point.vdd
-    extracted = netlists.extract_cell(kit.cell_netlist(), cell)
+    extracted = netlists.extract_cell(kit.cell_netlist(flavour), cell)
     ports = extracted.ports
     engine = jobs.engine()
     out = {}
@@ -95,15 +96,19 @@ def _job(cell, states):
     return cell_leakage(cell, states)
 
 
-def offsets(out="build", jobs_count=None):
+def offsets(out="build", jobs_count=None, flavours=tuple(kit.FLAVOURS)):
+    """(library, cell, when, ours, kit's, error) of every state of the INVBUF and SIMPLE cells."""
+    work, tables = [], []
+    for flavour in flavours:
+        for path in (kit.invbuf_liberty("TT", flavour), kit.simple_liberty("TT", flavour)):
+            cells = combinational_cells(path)
+            for name, (inputs, states) in sorted(cells.items()):
+                work.append((name, {when: input_levels(when, inputs) for when in states}))
+                tables.append((path.name, states))
     rows = []
-    for path in (kit.invbuf_liberty("TT"), kit.simple_liberty("TT")):
-        cells = combinational_cells(path)
-        work = [(name, {when: input_levels(when, inputs) for when in states})
-                for name, (inputs, states) in sorted(cells.items())]
-        for (name, _), ours in zip(work, jobs.run(_job, work, jobs=jobs_count, out=out)):
-            for when, error in kit_compare.leakage_errors(ours, cells[name][1]).items():
-                rows.append((path.name, name, when, ours[when], cells[name][1][when], error))
+    for (name, _), (library, theirs), ours in zip(work, tables, jobs.run(_job, work, jobs=jobs_count, out=out)):
+        for when, error in kit_compare.leakage_errors(ours, theirs).items():
+            rows.append((library, name, when, ours[when], theirs[when], error))
     return rows
 
 
@@ -113,7 +118,7 @@ def markdown(rows, run_id):
         by_library.setdefault(library, []).append(error)
     lines = ["# Kit leakage tables against the kit's models in ngspice", "",
              f"Written by `python -m utmost_fin.report.kit_offset` (run {run_id}). Each state of each "
-             "combinational cell of the kit's INVBUF and SIMPLE Liberty (RVT, TT) is an op of the kit's "
+             "combinational cell of the kit's INVBUF and SIMPLE Liberty (TT, each flavour) is an op of the kit's "
              "own netlist, VDD held at 0 V and VSS at -0.7 V, as in our cell leakage deck. The leakage "
              "is 0.7 V times the current that VDD and the inputs held high deliver, as the kit counts it.", "",
              "| library | states | median error | lowest | highest |", "|---|---|---|---|---|"]

@@ -63,8 +63,9 @@ ngspice keeps models with the circuit, so the corner's model file is read again 
 we send; within a circuit, points are changed with `alter`. Results come back in submission
 order. `bench/engine_speed.py` prints the engine's speed (it gates nothing).
 
-The corner (TT, FF or SS), the flavour (rvt, lvt or slvt) and the cell are checked against the kit
-before anything is written, and `--jobs` must be a positive count. The long commands (`cell`,
+The corner (TT, FF or SS), the flavour (rvt, lvt or slvt, or the kit's cell suffix R, L or SL) and
+the cell, whose suffix must be the flavour's, are checked against the kit before anything is
+written, and `--jobs` must be a positive count. The long commands (`cell`,
 `spot`, `leakcheck`) print their progress to stderr, at most one line every 5% of their jobs, with
 the jobs done by kind (leakage states, delay edges, constraint tables, capacitance runs) and the
 time so far. Run 20261220-213416-6fdd83, which measured the leakage states alone, printed this:
