@@ -9,7 +9,9 @@ import pytest
 
 from utmost_fin.device.contour import (ContourError, parse_contour, read_contour,
                                        rectangle, write_contour)
+from utmost_fin.device import shapes
 from utmost_fin.device.shapes import generate, write_cases
+from utmost_fin.kit import KitError
 
 CASES = Path(__file__).parent / "cases"
 DRAWN = 20e-9
@@ -217,3 +219,32 @@ def test_committed_cases_are_the_generator_output(tmp_path):
     for path in written:
         assert path.read_bytes() == (CASES / path.name).read_bytes(), path.name
         assert read_contour(path).name == path.stem
+
+
+@pytest.mark.parametrize("flavour, name", [("lvt", "lvt"), ("slvt", "SL")])
+def test_committed_flavour_cases_are_the_generator_output(tmp_path, flavour, name):
+    written = write_cases(tmp_path, name)
+    assert len(written) == 36
+    for path in written:
+        assert path.read_bytes() == (CASES / flavour / path.name).read_bytes(), path.name
+        assert json.loads(path.read_text())["generated_by"] == \
+            f"python -m utmost_fin.device.shapes tests/cases/{flavour} --flavour {flavour}"
+    assert sorted(p.name for p in (CASES / flavour).glob("*.json")) == sorted(p.name for p in written)
+
+
+@pytest.mark.parametrize("flavour", ["lvt", "slvt"])
+def test_flavour_cases_have_the_rvt_shapes(flavour):
+    for path in sorted((CASES / flavour).glob("*.json")):
+        ours, rvt = read_contour(path), read_contour(CASES / path.name)
+        assert (ours.flavour, rvt.flavour) == (flavour, "rvt")
+        assert (ours.name, ours.type, ours.fins) == (rvt.name, rvt.type, rvt.fins)
+
+
+def test_generator_refuses_an_unknown_flavour(tmp_path, capsys):
+    with pytest.raises(KitError, match="unknown flavour 'nokit'"):
+        write_cases(tmp_path / "cases", "nokit")
+    with pytest.raises(SystemExit) as caught:
+        shapes.main([str(tmp_path / "cases"), "--flavour", "nokit"])
+    assert caught.value.code == 2
+    assert "unknown flavour 'nokit'" in capsys.readouterr().err
+    assert list(tmp_path.iterdir()) == []

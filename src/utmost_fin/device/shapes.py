@@ -1,11 +1,12 @@
 """Seeded families of non-rectangular gate contours."""
 
-import sys
+import argparse
 from pathlib import Path
 
 import numpy as np
 
 from utmost_fin.device.contour import TYPES, Contour, parse_contour, write_contour
+from utmost_fin.kit import KitError, flavour_key
 
 FAMILIES = ("near_rect", "neck", "bulge")
 SEEDS = {"near_rect": 11, "neck": 12, "bulge": 13}
@@ -61,10 +62,19 @@ def _hand_written(name, fins):
                           "unit": "nm", "fins": fins})
 
 
-def write_cases(folder):
+def generated_by(flavour="rvt"):
+    """The command that writes the committed cases of a flavour."""
+    if flavour == "rvt":
+        return GENERATED_BY
+    return f"python -m utmost_fin.device.shapes tests/cases/{flavour} --flavour {flavour}"
+
+
+def write_cases(folder, flavour="rvt"):
+    """The family sweep in any flavour; the named cases are RVT only."""
+    flavour = flavour_key(flavour)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    generated = {"generated_by": GENERATED_BY}
+    generated = {"generated_by": generated_by(flavour)}
     paths = []
 
     def save(contour, notes):
@@ -78,7 +88,9 @@ def write_cases(folder):
             for k in (1, 5):
                 for offset, device_type in enumerate(TYPES):
                     seed = SEEDS[family] * 1000 + offset * 500 + nfin * 10 + k
-                    save(generate(family, seed, nfin, k, device_type), generated)
+                    save(generate(family, seed, nfin, k, device_type, flavour=flavour), generated)
+    if flavour != "rvt":
+        return paths
 
     # named cases
     save(_hand_written("neck_right", NECK_RIGHT), {"comment": "documented example"})
@@ -90,8 +102,20 @@ def write_cases(folder):
     return paths
 
 
-if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit("usage: python -m utmost_fin.device.shapes FOLDER")
-    for path in write_cases(sys.argv[1]):
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m utmost_fin.device.shapes",
+                                     description="Write the committed contour cases")
+    parser.add_argument("folder")
+    parser.add_argument("--flavour", default="rvt", help="rvt, lvt or slvt (or R, L, SL)")
+    options = parser.parse_args(argv)
+    try:
+        flavour = flavour_key(options.flavour)
+    except KitError as error:
+        parser.error(str(error))
+    for path in write_cases(options.folder, flavour):
         print(path)
+    return 0
+
+
+if __name__ == "__main__":
+    main()
