@@ -30,6 +30,20 @@ def device_tables():
     return {t: load_tables(t, out=str(BUILD), jobs_count=jobs_count()) for t in ("nmos", "pmos")}
 
 
+@pytest.fixture(scope="session")
+def flavour_tables():
+    """Tables of lvt or slvt by flavour, from build/tables/TT/<flavour>, built there when absent."""
+    from utmost_fin.device.tables import load_tables
+    loaded = {}
+
+    def tables(flavour):
+        if flavour not in loaded:
+            loaded[flavour] = {t: load_tables(t, flavour=flavour, out=str(BUILD), jobs_count=jobs_count())
+                               for t in ("nmos", "pmos")}
+        return loaded[flavour]
+    return tables
+
+
 def fake_measured(cell, slews, loads, check_value=None):
     """A measured record of a cell with made-up values whose grid corners all differ."""
     from utmost_fin.cell.arcs import group_table

@@ -72,6 +72,22 @@ def test_every_command_checks_its_corner(tmp_path, capsys, command):
     assert error.startswith("utmost-fin: unknown corner 'nokit'")
 
 
+@pytest.mark.parametrize("command", sorted(COMMANDS))
+def test_every_command_checks_its_flavour(tmp_path, capsys, command):
+    code, error = refused(tmp_path, capsys, COMMANDS[command] + ["--flavour", "nokit"])
+
+    assert code == 1
+    assert error.startswith("utmost-fin: unknown flavour 'nokit' (kit asap7 has rvt, lvt, slvt")
+
+
+@pytest.mark.parametrize("name, key", [("L", "lvt"), ("SL", "slvt"), ("slvt", "slvt"), ("R", "rvt")])
+def test_flavour_names_of_the_kit(name, key):
+    from utmost_fin.cli import _check
+    args = _parser().parse_args(COMMANDS["tables"] + ["--flavour", name])
+    _check(args)
+    assert args.flavour == key
+
+
 # worker count
 
 @pytest.mark.parametrize("count", ["0", "-1", "x", "1.5"])

@@ -6,6 +6,8 @@ import numpy as np
 import pytest
 from scipy.interpolate import PchipInterpolator
 
+from utmost_fin import kit
+from utmost_fin.device import tables
 from utmost_fin.device.tables import (COLUMNS, Table, TableError, fit_line, length_grid,
                                       read_csv, write_csv)
 
@@ -243,3 +245,20 @@ def test_csv_with_falling_lengths_raises(tmp_path):
     with pytest.raises(TableError) as caught:
         read_csv(path, "on")
     assert str(path) in str(caught.value)
+
+
+# drawn L of a flavour
+
+@pytest.mark.parametrize("flavour, doctored_nm", [("lvt", 20.01), ("slvt", 19.99)])
+def test_flavour_netlist_with_another_drawn_length_fails(tmp_path, monkeypatch, flavour, doctored_nm):
+    kit_netlist = kit.cell_netlist
+    copy = tmp_path / kit_netlist(flavour).name
+    copy.write_text(kit_netlist(flavour).read_text().replace(" L=2e-08 ", f" L={doctored_nm}e-9 "))
+    monkeypatch.setattr(kit, "cell_netlist",
+                        lambda name="rvt": copy if name == flavour else kit_netlist(name))
+
+    with pytest.raises(TableError) as caught:
+        tables.build_tables("TT", "nmos", flavour, jobs_count=1, out=str(tmp_path / "out"))
+    assert f"drawn L is {doctored_nm:g} nm" in str(caught.value)
+    assert f"{kit_netlist('rvt').name} has 20 nm" in str(caught.value)
+    assert not (tmp_path / "out").exists()
