@@ -1,10 +1,13 @@
 """EGL report: per contour values, statistics and outputs."""
 
+import csv
+import json
 import math
+import shutil
 
 import pytest
 
-from conftest import CASES
+from conftest import BUILD, CASES
 from utmost_fin.device.contour import read_contour
 from utmost_fin.device.equivalent import equivalent
 from utmost_fin.report import egl
@@ -91,3 +94,50 @@ def test_family_contours_repeat():
     assert len({c.name for c in first}) == 18
     assert {(c.type, c.nfin) for c in first} == {(t, n) for t in ("nmos", "pmos") for n in (1, 2, 3)}
     assert {egl.family_of(c.name) for c in first} == {"near_rect", "neck", "bulge"}
+
+
+# flavours
+
+def test_family_contours_of_a_flavour_keep_their_shapes():
+    rvt = egl.family_contours(5, 2)
+    lvt = egl.family_contours(5, 2, "lvt")
+    assert {c.flavour for c in lvt} == {"lvt"}
+    assert [(c.name, c.type, c.fins) for c in lvt] == [(c.name, c.type, c.fins) for c in rvt]
+
+
+def test_markdown_names_the_flavour():
+    rvt = egl.markdown(hand_rows(), "test-run", {"nmos": "run-n", "pmos": "run-p"})
+    slvt = egl.markdown(hand_rows(), "test-run", {"nmos": "run-n", "pmos": "run-p"}, flavour="slvt")
+    assert rvt.startswith("# EGL errors by contour family (run test-run)")
+    assert slvt.startswith("# EGL errors by contour family, SLVT (run test-run)")
+    assert "`python -m utmost_fin.report.egl --flavour slvt`" in slvt
+    assert "egl_slvt.csv" in slvt and "egl.csv" not in slvt
+
+
+@pytest.mark.parametrize("option, flavour, names", [
+    ([], "rvt", ("egl.md", "egl.png", "egl.csv")),
+    (["--flavour", "L"], "lvt", ("egl_lvt.md", "egl_lvt.png", "egl_lvt.csv")),
+])
+def test_report_of_a_flavour(tmp_path, monkeypatch, device_tables, flavour_tables, option, flavour, names):
+    if flavour != "rvt":
+        flavour_tables(flavour)
+    shutil.copytree(BUILD / "tables" / "TT" / flavour, tmp_path / "tables" / "TT" / flavour)
+    monkeypatch.setattr(egl, "COUNT", 2)
+
+    assert egl.main([str(tmp_path)] + option) == 0
+    assert sorted(p.name for p in (tmp_path / "reports").iterdir()) == sorted(names)
+    text = (tmp_path / "reports" / names[0]).read_text()
+    for device_type in ("nmos", "pmos"):
+        record = json.loads((tmp_path / "tables" / "TT" / flavour / f"{device_type}.json").read_text())
+        assert record["flavour"] == flavour
+        assert f"{device_type} {record['run_id']}" in text
+    with open(tmp_path / "reports" / names[2], newline="") as handle:
+        assert len(list(csv.DictReader(handle))) == 6
+
+
+def test_report_refuses_an_unknown_flavour(tmp_path, capsys):
+    with pytest.raises(SystemExit) as caught:
+        egl.main([str(tmp_path), "--flavour", "nokit"])
+    assert caught.value.code == 2
+    assert "unknown flavour 'nokit'" in capsys.readouterr().err
+    assert list(tmp_path.iterdir()) == []

@@ -1,18 +1,27 @@
-"""Beta as measured: the two-count intercept against a quadratic fit over NFIN 1 to 4."""
+"""Beta as measured: the two-count intercept against a quadratic fit over NFIN 1 to 4
+(python -m utmost_fin.report.beta [build] [--flavour F])."""
 
+import argparse
+import json
+import sys
 from itertools import combinations
+from pathlib import Path
 
 import numpy as np
 
+from .. import kit
 from ..device.iv import rectangle_currents
+from ..device.tables import run_id as new_run_id
 
 NFINS = (1, 2, 3, 4)
+LENGTH = 20e-9
 
 
 def beta_report(device_type, length, flavour="rvt", corner="TT"):
     """Intercepts at one L: every fin pair's line, and the quadratic over NFIN 1 to 4."""
     currents = rectangle_currents(device_type, flavour, corner, [(length, n) for n in NFINS])
-    out = {"type": device_type, "l_nm": length * 1e9, "currents": {}, "pairs": {}, "quadratic": {}}
+    out = {"type": device_type, "flavour": flavour, "model": kit.model_name(device_type, flavour),
+           "corner": corner, "l_nm": length * 1e9, "currents": {}, "pairs": {}, "quadratic": {}}
     for index, quantity in enumerate(("on", "off")):
         values = np.array([c[index] for c in currents])
         out["currents"][quantity] = values.tolist()
@@ -31,8 +40,9 @@ def beta_report(device_type, length, flavour="rvt", corner="TT"):
     return out
 
 
-def markdown(reports, run_id):
-    lines = [f"# Beta as measured (run {run_id})", "",
+def markdown(reports, run_id, flavour="rvt"):
+    title = "" if flavour == "rvt" else f", {kit.LIBERTY_FLAVOUR[flavour]}"
+    lines = [f"# Beta as measured{title} (run {run_id})", "",
              "| type | L (nm) | quantity | beta/alpha, fins 2 and 4 | beta/alpha, fins 1 and 3 | "
              "quadratic beta/alpha over NFIN 1 to 4 | pair spread of beta (A) |",
              "|---|---|---|---|---|---|---|"]
@@ -45,3 +55,37 @@ def markdown(reports, run_id):
                          f"{ratio('1,3'):.3g} | {quad['beta_over_alpha']:.3g} | "
                          f"{quad['pair_beta_min_a']:.3g} to {quad['pair_beta_max_a']:.3g} |")
     return "\n".join(lines) + "\n"
+
+
+def output_name(flavour, extension):
+    """beta.md for RVT, beta_lvt.md and beta_slvt.md for the others."""
+    return f"beta.{extension}" if flavour == "rvt" else f"beta_{flavour}.{extension}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m utmost_fin.report.beta",
+                                     description="Beta as measured at the drawn L")
+    parser.add_argument("out", nargs="?", default="build", help="build folder (default: build)")
+    parser.add_argument("--flavour", default="rvt", help="rvt, lvt or slvt (or R, L, SL)")
+    parser.add_argument("--corner", default="TT")
+    options = parser.parse_args(sys.argv[1:] if argv is None else argv)
+    try:
+        flavour = kit.flavour_key(options.flavour)
+        kit.corner(options.corner, flavour)
+    except kit.KitError as error:
+        parser.error(str(error))
+
+    run_id = new_run_id()
+    reports = [beta_report(t, LENGTH, flavour, options.corner) for t in ("nmos", "pmos")]
+    target = Path(options.out) / "reports"
+    target.mkdir(parents=True, exist_ok=True)
+    (target / output_name(flavour, "md")).write_text(markdown(reports, run_id, flavour))
+    (target / output_name(flavour, "json")).write_text(
+        json.dumps({"run_id": run_id, "reports": reports}, indent=1) + "\n")
+    for extension in ("md", "json"):
+        print(f"wrote {target / output_name(flavour, extension)} (run {run_id})")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

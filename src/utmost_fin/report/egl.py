@@ -1,11 +1,13 @@
-"""EGL errors per contour and per family (python -m utmost_fin.report.egl [build])."""
+"""EGL errors per contour and per family (python -m utmost_fin.report.egl [build] [--flavour F])."""
 
+import argparse
 import csv
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from .. import kit
 from ..device import shapes
 from ..device import tables as device_tables
 from ..device.contour import TYPES
@@ -43,8 +45,9 @@ def egl_errors(contours, tables_by_type):
     return rows
 
 
-def family_contours(seed=SEED, count=COUNT):
-    """count contours per family, cycling type and then fin count (1 to 3), 5 slices a fin."""
+def family_contours(seed=SEED, count=COUNT, flavour="rvt"):
+    """count contours per family, cycling type and then fin count (1 to 3), 5 slices a fin.
+    The shapes do not depend on the flavour."""
     if count < 1:
         raise ValueError(f"family_contours needs a positive count, got {count}")
     contours = []
@@ -55,7 +58,8 @@ def family_contours(seed=SEED, count=COUNT):
             # One seed sequence per draw, so changing count never reshuffles earlier draws
             draw = int(np.random.SeedSequence([seed, f, i]).generate_state(1)[0])
             contours.append(shapes.generate(family, draw, nfin, SLICES, device_type,
-                                            name=f"{family}_{device_type}_f{nfin}_s{SLICES}_{i:03d}"))
+                                            name=f"{family}_{device_type}_f{nfin}_s{SLICES}_{i:03d}",
+                                            flavour=flavour))
     return contours
 
 
@@ -95,7 +99,7 @@ def spread(values):
 
 # Outputs
 
-def histograms(rows, path_png, run_id=None, families=shapes.FAMILIES):
+def histograms(rows, path_png, run_id=None, families=shapes.FAMILIES, flavour="rvt"):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -112,22 +116,33 @@ def histograms(rows, path_png, run_id=None, families=shapes.FAMILIES):
         axis.set_xlabel(f"{label} (%)")
         axis.set_ylabel("contours")
         axis.legend(fontsize=8)
-    figure.suptitle("EGL errors by contour family" + (f" (run {run_id})" if run_id else ""))
+    figure.suptitle(f"EGL errors by contour family{_title(flavour)}" + (f" (run {run_id})" if run_id else ""))
     figure.tight_layout()
     figure.savefig(path_png, dpi=90)
     plt.close(figure)
     return Path(path_png)
 
 
-def markdown(rows, run_id, tables_run_ids, families=shapes.FAMILIES, seed=None):
+def _title(flavour):
+    return "" if flavour == "rvt" else f", {kit.LIBERTY_FLAVOUR[flavour]}"
+
+
+def output_name(flavour, extension):
+    """egl.md for RVT, egl_lvt.md and egl_slvt.md for the others."""
+    return f"egl.{extension}" if flavour == "rvt" else f"egl_{flavour}.{extension}"
+
+
+def markdown(rows, run_id, tables_run_ids, families=shapes.FAMILIES, seed=None, flavour="rvt"):
     groups = by_family(rows, families)
     tables_text = ", ".join(f"{t} {tables_run_ids[t]}" for t in sorted(tables_run_ids))
-    lines = [f"# EGL errors by contour family (run {run_id})", "",
-             f"Written by `python -m utmost_fin.report.egl` (run {run_id}) with the tables of runs "
+    command = "python -m utmost_fin.report.egl" + ("" if flavour == "rvt" else f" --flavour {flavour}")
+    lines = [f"# EGL errors by contour family{_title(flavour)} (run {run_id})", "",
+             f"Written by `{command}` (run {run_id}) with the tables of runs "
              f"{tables_text}. {len(rows)} contours"
              + (f" drawn in memory from base seed {seed}" if seed is not None else "")
              + ". Every figure below is in percent and comes from this run; the per contour "
-               "values are in egl.csv and the histograms in egl.png.", ""]
+               f"values are in {output_name(flavour, 'csv')} and the histograms in "
+               f"{output_name(flavour, 'png')}.", ""]
     for key, label in ERRORS.items():
         lines += [f"## {label}", "",
                   "| family | type | count | median | 5th percentile | 95th percentile | worst |",
@@ -155,25 +170,32 @@ def write_csv(rows, path, run_id):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) > 1:
-        sys.exit("usage: python -m utmost_fin.report.egl [build]")
-    out = Path(argv[0] if argv else "build")
+    parser = argparse.ArgumentParser(prog="python -m utmost_fin.report.egl",
+                                     description="EGL errors by contour family")
+    parser.add_argument("out", nargs="?", default="build", help="build folder (default: build)")
+    parser.add_argument("--flavour", default="rvt", help="rvt, lvt or slvt (or R, L, SL)")
+    options = parser.parse_args(sys.argv[1:] if argv is None else argv)
+    try:
+        flavour = kit.flavour_key(options.flavour)
+    except kit.KitError as error:
+        parser.error(str(error))
+    out = Path(options.out)
     run_id = device_tables.run_id()
-    tables = {t: device_tables.load_tables(t, out=str(out)) for t in TYPES}
+    tables = {t: device_tables.load_tables(t, flavour=flavour, out=str(out)) for t in TYPES}
     tables_run_ids = {t: tables[t].record.get("run_id") for t in TYPES}
     for t, value in tables_run_ids.items():
         if not value:
             raise device_tables.TableError(f"{t} tables in {out}: record has no run id")
 
-    rows = egl_errors(family_contours(SEED, COUNT), tables)
+    rows = egl_errors(family_contours(SEED, COUNT, flavour), tables)
 
     target = out / "reports"
     target.mkdir(parents=True, exist_ok=True)
-    write_csv(rows, target / "egl.csv", run_id)
-    histograms(rows, target / "egl.png", run_id)
-    (target / "egl.md").write_text(markdown(rows, run_id, tables_run_ids, seed=SEED))
-    for name in ("egl.md", "egl.png", "egl.csv"):
+    names = {extension: output_name(flavour, extension) for extension in ("md", "png", "csv")}
+    write_csv(rows, target / names["csv"], run_id)
+    histograms(rows, target / names["png"], run_id, flavour=flavour)
+    (target / names["md"]).write_text(markdown(rows, run_id, tables_run_ids, seed=SEED, flavour=flavour))
+    for name in names.values():
         print(f"wrote {target / name}")
     return 0
 
