@@ -45,5 +45,9 @@ $bin/utmost-fin leakcheck --library build/lib/TT/utmost_fin_SEQ_RVT_TT.lib --job
 
 # short reports (copied to reports/ when they are committed)
 $bin/python -m utmost_fin.report.egl build
+for flavour in lvt slvt; do
+    $bin/python -m utmost_fin.report.egl build --flavour $flavour
+    $bin/python -m utmost_fin.report.beta build --flavour $flavour
+done
 $bin/python -m utmost_fin.report.summary build
 $bin/python -m utmost_fin.report.kit_offset build

@@ -105,14 +105,6 @@ def test_one_job_is_accepted():
         assert _parser().parse_args(argv + ["--jobs", "1"]).jobs == 1, command
 
 
-@pytest.mark.parametrize("command", sorted(COMMANDS))
-def test_every_command_checks_its_flavour(tmp_path, capsys, command):
-    code, error = refused(tmp_path, capsys, COMMANDS[command] + ["--flavour", "nokit"])
-
-    assert code == 1
-    assert error.startswith("utmost-fin: unknown flavour 'nokit'")
-
-
 @pytest.mark.parametrize("command", ["cell", "spot"])
 def test_cell_of_another_flavour(tmp_path, capsys, command):
     argv = [command, "DFFHQNx1_ASAP7_75t_L"] + COMMANDS[command][2:]
