@@ -424,8 +424,10 @@ class PinPulse:
     slew_ps: float
 
 
-# Pulsed pins, the level each pulses to and the side levels; every data level is
-# tried and the widest pulse goes into the table.
+# Pulsed pins, the level each pulses to and the side levels; every level of the pins not
+# named is tried and the widest pulse goes into the table. SETN's and RESETN's pulses
+# once held CLK low, and signoff found SETN's low pulse on DFFASRHQNx1_ASAP7_75t_L 2 ps too
+# short with CLK high.
 PULSES = kit.ByCell({
     "DFFHQNx1_ASAP7_75t_R": [("CLK", 1, {}), ("CLK", 0, {})],
     "DFFLQNx2_ASAP7_75t_R": [("CLK", 1, {}), ("CLK", 0, {})],
@@ -434,8 +436,7 @@ PULSES = kit.ByCell({
                           ("CLK", 1, {"ENA": 0, "SE": 1})],
     "SDFHx1_ASAP7_75t_R": [("CLK", 1, {"SE": 0, "SI": 0}), ("CLK", 0, {"SE": 0, "SI": 0})],
     "DFFASRHQNx1_ASAP7_75t_R": [("CLK", 1, {"SETN": 1, "RESETN": 1}), ("CLK", 0, {"SETN": 1, "RESETN": 1}),
-                                ("SETN", 0, {"RESETN": 1, "CLK": 0, "D": 0}),
-                                ("RESETN", 0, {"SETN": 1, "CLK": 0, "D": 1})],
+                                ("SETN", 0, {"RESETN": 1}), ("RESETN", 0, {"SETN": 1})],
 })
 
 

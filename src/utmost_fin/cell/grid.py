@@ -8,7 +8,8 @@ QUANTITIES = ("rise_delay_ps", "fall_delay_ps", "rise_slew_ps", "fall_slew_ps")
 # Bump when a deck, a measurement or a constraint setting changes, so cached results are not reused.
 # Version 12 starts each trial 20 ps after its op and ends each delay run when its own point settles.
 # Version 13 starts each delay run from the node voltages at the end of its edge's one write.
-MEASURE_VERSION = 13
+# Version 14 takes SETN's and RESETN's pulse widths over every level of CLK and D.
+MEASURE_VERSION = 14
 
 # Bump when only the leakage reading changes. A cached record of an older leakage version has
 # its leakage states measured again and keeps the rest. Version 2 counts the inputs held high.

@@ -1,5 +1,6 @@
 """Short accuracy summary of a build folder, for reports/ (python -m utmost_fin.report.summary)."""
 
+import argparse
 import json
 import sys
 from pathlib import Path
@@ -36,17 +37,20 @@ def _leakage_measured(record, kind):
     return cell_report.leakage_run(record["results"][kind])
 
 
-def summary(out="build", cases="tests/cases"):
+def summary(out="build", cases="tests/cases", flavour="rvt"):
     out = Path(out)
-    tables = {t: device_tables.load_tables(t, out=str(out), build=False) for t in ("nmos", "pmos")}
+    if flavour != "rvt":
+        cases = Path(cases) / flavour
+    tables = {t: device_tables.load_tables(t, flavour=flavour, out=str(out), build=False) for t in ("nmos", "pmos")}
     run_id_here = device_tables.run_id()
-    lines = ["# Accuracy summary at TT, RVT", "",
-             f"Written by `python -m utmost_fin.report.summary {out}` (run {run_id_here}) from the "
-             f"build folder `{out}/`.", ""]
+    option = "" if flavour == "rvt" else f" --flavour {flavour}"
+    lines = [f"# Accuracy summary at TT, {kit.LIBERTY_FLAVOUR[flavour]}", "",
+             f"Written by `python -m utmost_fin.report.summary {out}{option}` (run {run_id_here}) from "
+             f"the build folder `{out}/`.", ""]
 
     lines += ["## Device tables", "", "| type | run | unseen points, worst error |", "|---|---|---|"]
     for name, table in tables.items():
-        rows = device_tables.playback(table, jobs_count=1, out=str(out))
+        rows = device_tables.playback(table, flavour=flavour, jobs_count=1, out=str(out))
         worst = max(rows, key=lambda r: abs(r["error_pct"]))
         lines.append(f"| {name} | {table.record['run_id']} | {worst['error_pct']:+.2e}% "
                      f"({worst['quantity']}, {worst['l_nm']:.3f} nm, NFIN {worst['nfin']}) |")
@@ -66,7 +70,7 @@ def summary(out="build", cases="tests/cases"):
               f"| Ion with Loff (EGL) against Iest | {loff[4]:+.2f}% | {loff[0]} |"]
 
     lines += ["", "## Beta as measured at 20 nm", ""]
-    lines += beta.markdown([beta.beta_report(t, 20e-9) for t in ("nmos", "pmos")],
+    lines += beta.markdown([beta.beta_report(t, 20e-9, flavour) for t in ("nmos", "pmos")],
                            "of this summary").splitlines()[2:]
 
     lines += ["", "## Cell gates (equivalent against sliced, same deck)", "",
@@ -99,21 +103,23 @@ def summary(out="build", cases="tests/cases"):
                   "| cell | measured in run | states | median error | range | leakage groups |",
                   "|---|---|---|---|---|---|"]
         for cell, (run_id, ours) in sorted(cells_found.items()):
-            theirs = kit_compare.kit_leakage(kit.seq_liberty("TT"), cell)
+            theirs = kit_compare.kit_leakage(kit.seq_liberty("TT", flavour), cell)
             here = kit_compare.leakage_errors(ours, theirs)
-            verdict = kit_compare.cell_verdict(cell, ours, kit.seq_liberty("TT"), run_id)
+            verdict = kit_compare.cell_verdict(cell, ours, kit.seq_liberty("TT", flavour), run_id)
             signed = sorted(here.values())
             lines.append(f"| {cell} | {run_id} | {len(here)} | {verdict['median_pct']:.1f}% | "
                          f"{signed[0]:+.1f}% to {signed[-1]:+.1f}% | "
                          f"{'kept' if verdict['keeps'] else 'left out'} |")
-        inverter = kit_offset.inverter_leakage()
-        theirs = kit_compare.kit_leakage(kit.invbuf_liberty("TT"), "INVx1_ASAP7_75t_R")
+        inverter_cell = kit.flavour_cell("INVx1_ASAP7_75t_R", flavour)
+        inverter = kit_offset.cell_leakage(inverter_cell, {"(!A * Y)": {"A": 0}, "(A * !Y)": {"A": 1}})
+        theirs = kit_compare.kit_leakage(kit.invbuf_liberty("TT", flavour), inverter_cell)
         lines += ["", f"The kit's INVx1 in the same op, in the run of this summary ({run_id_here}):", "",
                   "| state | ours (pW) | kit (pW) | error |", "|---|---|---|---|"]
         for when, value in inverter.items():
             lines.append(f"| {when} | {value:.1f} | {theirs[when]:.1f} | {100 * (value / theirs[when] - 1):+.1f}% |")
 
-    check = out / "leakcheck" / "TT" / "utmost_fin_SEQ_RVT_TT.json"
+    from ..cell.liberty import library_name
+    check = out / "leakcheck" / "TT" / f"{library_name('TT', flavour)}.json"
     if check.is_file():
         record = json.loads(check.read_text())
         worst = record["worst"]
@@ -125,10 +131,10 @@ def summary(out="build", cases="tests/cases"):
                   f"worst {worst['error_pct']:+.3f}% ({worst['netlist']}, {worst['when']})."]
 
     from .. import paths
-    path = paths.compare_path(out=str(out))
+    path = paths.compare_path(out=str(out), flavour=flavour)
     lines += ["", "## Timed path (two DFFHQNx1 and the kit's INVx1)", "",
               f"Simulated and timed in the run of this summary ({run_id_here}), launch flop "
-              f"{paths.LAUNCH}.", "",
+              f"{paths.path_cells(flavour)[0]}.", "",
               "| edge at capture D | OpenSTA (ps) | ngspice (ps) | error |", "|---|---|---|---|"]
     for edge in paths.EDGES:
         lines.append(f"| {edge} | {path['sta'][f'arrival_{edge}_ps']:.2f} | "
@@ -137,11 +143,16 @@ def summary(out="build", cases="tests/cases"):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    out = argv[0] if argv else "build"
-    target = Path(argv[1]) if len(argv) > 1 else Path(out) / "reports" / "summary.md"
+    parser = argparse.ArgumentParser(prog="python -m utmost_fin.report.summary")
+    parser.add_argument("out", nargs="?", default="build")
+    parser.add_argument("target", nargs="?", help="default OUT/reports/summary.md")
+    parser.add_argument("--flavour", default="rvt")
+    args = parser.parse_args(sys.argv[1:] if argv is None else argv)
+    out = args.out
+    target = Path(args.target) if args.target else Path(out) / "reports" / "summary.md"
+    text = summary(out, flavour=kit.flavour_key(args.flavour))
     target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text(summary(out))
+    target.write_text(text)
     print(f"wrote {target}")
     return 0
 
