@@ -5,7 +5,7 @@ Each finding of the first release's design review has a row here, with the case
 that failed, how serious it was, what we changed and which test or run covers it.
 The second review of the plan (cases R1 to R5), the review of the kit leakage
 change (DR10 to DR14, and DR19), the repairs after a new user's run of the
-first release (F1 to F6) and the review of the next release (DR17) follow in
+first release (F1 to F6) and the review of the next release (DR17, DR18, and L1 from the L and SL release runs) follow in
 their own tables. Figures
 name the run that made them; the runs are listed in ``reports/summary.md``.
 
@@ -507,3 +507,30 @@ Review of the next release
        against one transient, stop time against full windows),
        ``tests/test_constraints.py`` (where a search starts),
        ``tests/test_progress.py`` (waiting jobs).
+   * - DR18
+     - One sample configuration for every flavour and corner would fail
+       signoff's ``liberty`` check at a corner that has no library holding
+       its cells.
+     - medium
+     - One signoff configuration per flavour:
+       ``signoff/release_tt_rvt.toml``, ``release_tt_lvt.toml`` and
+       ``release_tt_slvt.toml``, each run whole by the release run of its
+       library. CI builds neither the LVT nor the SLVT library and runs no
+       sample configuration for them. It measures DFFHQNx1 drawn and with
+       ``all=neck:7`` of each at spot's sample points against the committed
+       library, maps and times the counter on each, and times the two-flop
+       path in LVT.
+     - ``reports/releases/TT_lvt.md`` and ``TT_slvt.md`` (each ending in
+       SIGNOFF PASS); ``tests/test_flavours.py``.
+   * - L1
+     - Signoff found SETN's low pulse width on DFFASRHQNx1_ASAP7_75t_L
+       short in the first LVT release run: the table gave 22 ps at 5 ps,
+       and the cell still failed at 24 ps from CLK=1 D=0. Our SETN and
+       RESETN pulses were measured with CLK low only.
+     - medium
+     - Measurement version 14 takes SETN's and RESETN's pulse widths over
+       every level of CLK and D, and the table takes the widest. All three
+       TT libraries were built again with it. The LVT table now gives 29,
+       34 and 52 ps at 5, 20 and 80 ps.
+     - The release runs of version 14 (``reports/releases/``), each ending
+       in SIGNOFF PASS; ``tests/test_constraints.py``.

@@ -516,3 +516,11 @@ def test_a_waiting_series_keeps_its_wait_through_the_order(tmp_path):
     work = [(abs, (-1,)), (abs, (-2,)), (abs, (-3,)), None]
     after = {3: (1, lambda value: (abs, (-10 * value,)))}
     assert characterise._longest_first(work, owners, 1, str(tmp_path), after=after) == [1, 2, 3, 20]
+
+
+def test_set_and_reset_pulses_take_every_clock_and_data_level():
+    """Signoff found SETN's pulse on DFFASRHQNx1_ASAP7_75t_L too short with CLK high, where we
+    had measured it with CLK low only."""
+    for pin, other in (("SETN", "RESETN"), ("RESETN", "SETN")):
+        sides = {p.side for p in constraints.pin_pulses("DFFASRHQNx1_ASAP7_75t_L", (5.0,)) if p.pin == pin}
+        assert sides == {(("CLK", clock), ("D", data), (other, 1)) for clock in (0, 1) for data in (0, 1)}

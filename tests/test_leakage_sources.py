@@ -57,3 +57,67 @@ def test_one_state_against_a_hand_sum_of_the_source_currents():
     assert power == pytest.approx(hand, rel=1e-9)
     assert hand - supply > 0.01 * hand
     assert 0.7 * branches["vvss#branch"] * 1e12 == pytest.approx(hand, rel=0.01)
+
+
+class _OpEngine:
+    """Holds QN at the levels given, one op after another; records the commands."""
+
+    def __init__(self, levels):
+        self.levels, self.commands, self.ops = list(levels), [], 0
+
+    def load(self, deck):
+        pass
+
+    def command(self, text):
+        self.commands.append(text)
+
+    def op(self):
+        self.ops += 1
+        self.commands.append("op")
+
+    def vector(self, name):
+        if name == "qn":
+            return [self.levels[min(self.ops, len(self.levels)) - 1] - 0.7]
+        return [1e-12]
+
+
+def _state():
+    from utmost_fin.cell import states
+    return next(s for s in states.leakage_states("DFFHQNx1_ASAP7_75t_R") if s.outputs["QN"] == 1)
+
+
+@pytest.mark.parametrize("levels, solved", [([0.7], ["op"]), ([0.4, 0.7], ["op", "option klu", "op", "option sparse"])])
+def test_an_op_that_misses_its_state_is_solved_again_with_klu(monkeypatch, levels, solved):
+    from utmost_fin.cell import measure
+    engine = _OpEngine(levels)
+    monkeypatch.setattr(measure, "written_nodes", lambda *a: {})
+    monkeypatch.setattr(measure.jobs, "engine", lambda: engine)
+    _, held = measure.leakage_state(measure.Netlist("DFFHQNx1_ASAP7_75t_R", "x", ""), _state())
+    assert engine.commands == solved and held["QN"] == pytest.approx(0.7)
+
+
+@pytest.mark.parametrize("levels", [[0.4, 0.4], [0.4, 0.62]])
+def test_a_state_that_klu_does_not_hold_either_fails(monkeypatch, levels):
+    from utmost_fin.cell import measure
+    engine = _OpEngine(levels)
+    monkeypatch.setattr(measure, "written_nodes", lambda *a: {})
+    monkeypatch.setattr(measure.jobs, "engine", lambda: engine)
+    with pytest.raises(measure.MeasureError, match=f"QN settles at {levels[1]:.3f} V, not 0.7 V"):
+        measure.leakage_state(measure.Netlist("DFFHQNx1_ASAP7_75t_R", "x", ""), _state())
+    assert engine.commands[-1] == "option sparse"
+
+
+def test_sliced_scan_flop_in_slvt_holds_its_state():
+    """The case that needed KLU: the sliced SDFHx1_ASAP7_75t_SL with all=neck:7, against its
+    equivalent netlist, which holds the state under Sparse."""
+    from utmost_fin.cell import characterise as cells
+    from utmost_fin.cell import measure, states
+    from conftest import BUILD
+    cell = "SDFHx1_ASAP7_75t_SL"
+    _, _, variants = cells.build_variants(cell, [cells.parse_distortion("all=neck:7")], "TT", "slvt",
+                                          str(BUILD))
+    state = next(s for s in states.leakage_states(cell) if s.when == "(CLK * !D * !SE * SI * QN)")
+    sliced, held = measure.leakage_state(variants["sliced"].netlist, state)
+    equivalent, _ = measure.leakage_state(variants["equivalent"].netlist, state)
+    assert held["QN"] == pytest.approx(0.7, abs=0.001)
+    assert sliced == pytest.approx(equivalent, rel=0.001)

@@ -167,7 +167,7 @@ def written_edge(netlist, edge, corner="TT"):
 # no crossing before it, so the table does not depend on these figures, only the time taken
 # does (tests/test_arcs.py).
 SETTLED = 0.02
-HOLD = 50e-12
+HOLD = 20e-12
 
 
 def settled_after(time, values, level, band, after):

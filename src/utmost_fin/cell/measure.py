@@ -119,18 +119,40 @@ def leakage_state(netlist, state, corner="TT"):
                   sources="\n".join(held), nodesets="\n".join(nodesets))
     engine.load(deck)
     engine.op()
-    levels = {}
-    for pin, expected in state.outputs.items():
-        level = engine.vector(pin.lower())[0] + vdd
-        levels[pin] = level
-        target = expected * vdd
-        if abs(level - target) > 0.1 * vdd:
-            raise MeasureError(f"{netlist.name}: state {state.when} does not hold: {pin} settles "
-                               f"at {level:.3f} V, not {target:.1f} V")
+    if _missed_outputs(engine, state, vdd):
+        _op_with_klu(engine)
+    missed = _missed_outputs(engine, state, vdd)
+    if missed:
+        pin, level, target = missed[0]
+        raise MeasureError(f"{netlist.name}: state {state.when} does not hold: {pin} settles "
+                           f"at {level:.3f} V, not {target:.1f} V")
+    levels = {pin: engine.vector(pin.lower())[0] + vdd for pin in state.outputs}
     currents = {pin: -engine.vector(f"v{pin.lower()}#branch")[0] for pin in inputs}
     power = source_power(-engine.vector("vvdd#branch")[0], currents, state.inputs, vdd,
                          f"{netlist.name}: state {state.when}")
     return power, levels
+
+
+def _missed_outputs(engine, state, vdd):
+    """(pin, level, target) of each output that the op leaves more than 10% from its rail."""
+    missed = []
+    for pin, expected in state.outputs.items():
+        level = engine.vector(pin.lower())[0] + vdd
+        if abs(level - expected * vdd) > 0.1 * vdd:
+            missed.append((pin, level, expected * vdd))
+    return missed
+
+
+# The sliced SDFHx1_ASAP7_75t_SL__all_neck7 in (CLK * !D * !SE * SI * QN) converged with the
+# Sparse 1.3 solver to an op with QN at 0.40 V, from the same seeds under which the equivalent
+# netlist holds QN at the rail. KLU, with the same circuit and tolerances, holds the state,
+# so an op that misses its state is solved once more with KLU before it is an error.
+def _op_with_klu(engine):
+    engine.command("option klu")
+    try:
+        engine.op()
+    finally:
+        engine.command("option sparse")
 
 
 def source_power(vdd_current, input_currents, held, vdd, where="leakage"):

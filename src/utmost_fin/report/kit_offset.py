@@ -125,9 +125,12 @@ def markdown(rows, run_id):
     for library, errors in sorted(by_library.items()):
         lines.append(f"| {library} | {len(errors)} | {statistics.median(errors):+.1f}% | "
                      f"{min(errors):+.1f}% | {max(errors):+.1f}% |")
-    every = [row[5] for row in rows]
-    lines += ["", f"Over all {len(every)} states the median error is {statistics.median(every):+.1f}% "
-              f"and the median of the absolute errors {statistics.median(abs(e) for e in every):.1f}%."]
+    lines += ["", "| flavour | states | median error | median of the absolute errors |", "|---|---|---|---|"]
+    for flavour, name in kit.LIBERTY_FLAVOUR.items():
+        errors = [row[5] for row in rows if f"_{name}_" in row[0]]
+        if errors:
+            lines.append(f"| {name} | {len(errors)} | {statistics.median(errors):+.1f}% | "
+                         f"{statistics.median(abs(e) for e in errors):.1f}% |")
     return "\n".join(lines) + "\n"
 
 

@@ -88,7 +88,11 @@ idle, `.ci/run` took 1793 s at commit 2c7d340: set-up 54 s, sample 1200 s, pytes
 signoff 381 s, of which 99 s went to the eleven planted faults (its CI log, started at 00:29 UTC on
 2026-12-21, green). At commit d328cbc it took 2147 s (sample 1510 s, pytest 178 s, signoff 390 s).
 The sample gained from the shorter trials and delay runs of measurement version 12 (see Release
-time). Two runs of the same commit can differ by a few minutes.
+time). At commit 9874f9d (measurement version 13) it took 2034 s (set-up 70 s, sample 1215 s,
+pytest 179 s, signoff 570 s with 135 s of faults; CI log started at 03:11 UTC on 2026-12-21,
+green), but a release run held the other six cores for most of it, and signoff alone took half as
+long again as at 2c7d340, so that figure says little about version 13. Two runs of the same commit
+can differ by a few minutes.
 
 ## Cell replacement
 
@@ -139,7 +143,7 @@ and the edge must meet them as a running cell does. `tests/test_arcs.py` holds t
 transient through the write and on through the edge within 0.02 ps at two points, and
 `tests/test_cell_gates.py` holds the table at 80 ps and 11.52 fF to the second of three clock
 edges in one transient within 0.1%. A run stops once its output has stayed within 2% of its rail
-for 50 ps, from where the points before it settled, and runs again to `window_for(slew, load)`
+for 20 ps, from where the points before it settled, and runs again to `window_for(slew, load)`
 when it has not settled by then (the first point of each edge always runs that long). Where a
 run stops moves no crossing before it, so no table value depends on it.
 
@@ -230,6 +234,40 @@ netlist for the launching flop. A 4-bit counter (`sta/counter.v`) is mapped by Y
 without a warning; `tests/test_mapping.py` times it at a 40 ps clock and requires its
 register-to-register paths to fail setup there.
 
+## Flavours
+
+The kit's three threshold flavours run through the same flow: rvt, lvt and slvt, whose cells end
+in `_ASAP7_75t_R`, `_L` and `_SL`. A cell takes its netlist from its flavour's file
+(`asap7sc7p5t_28_L.sp`), its devices from that flavour's models (`nmos_lvt`, `pmos_lvt`), and its
+library header, units, thresholds and kit reference from the kit's SEQ Liberty of that flavour.
+The six cells' functions, states, arcs and constraints are the same in every flavour, so we keep
+them under the RVT names, and a cell of any flavour finds its entry there (`kit.ByCell`).
+
+Device tables are built per flavour (`utmost-fin tables --flavour L`) into
+`build/tables/TT/lvt/`. The drawn L of the six cells is read again from the flavour's netlist, and
+`tables` stops when it differs from the RVT netlist's. Contours carry their flavour.
+`tests/cases/lvt/` and `tests/cases/slvt/` hold the 36 family cases in those flavours (the RVT
+shapes, from the same generator), a cell refuses a contour of another flavour, and
+`all=FAMILY:SEED` draws its contours in the cell's flavour. The single-device contours of
+`tests/cases/` are RVT, so the L and SL releases hold the six cells drawn and with `all=neck:7`.
+
+`scripts/release.sh TT lvt` and `TT slvt` write `liberty/utmost_fin_SEQ_LVT_TT.lib` and
+`liberty/utmost_fin_SEQ_SLVT_TT.lib` and judge them with `signoff/release_tt_lvt.toml` and
+`signoff/release_tt_slvt.toml`. Their summaries are `reports/releases/TT_lvt.md` and
+`TT_slvt.md`, and their figures `reports/release_lvt.md` and `reports/release_slvt.md`:
+
+FLAVOUR_TABLE
+
+CI does not build these two libraries. It builds both flavours' tables, measures DFFHQNx1 drawn and
+with `all=neck:7` of each at spot's sample points and holds them to the committed library
+(`tests/test_flavours.py`, the same bounds as the carried RVT cells), maps the counter onto each
+library with Yosys and times it with OpenSTA (the kit's INVBUF and SIMPLE cells of the same
+flavour), times the two-flop path in LVT, and holds the `leakage_groups` rows of both libraries to
+the sets that their release runs left out (`reports/releases/TT_lvt_leakage_groups.json`). The
+unseen-points gate, the device gate over each flavour's cases, beta and the EGL lengths run in
+`tests/test_gates.py`, and `reports/egl_lvt.md`, `egl_slvt.md`, `beta_lvt.md` and `beta_slvt.md`
+are those reports (runs 20261221-032301-f3d0e3 to 20261221-032319-6c87f4).
+
 ## Sign-off
 
 `signoff` is a tool this project needs; it is on the machine and is not part of this repository.
@@ -256,15 +294,17 @@ Figures of the CI sample are in `reports/summary.md`, each with the run that mad
 | delay and slew tables against fresh ngspice | 5% or 2 ps | signoff `arcs` |
 | undistorted delays and slews against the kit | median 25% | signoff `reference` |
 
-Figures of the release library are in `reports/release.md` (run 20261221-025707-931985 read
-`build-release/TT_rvt/`, measurement version 13, leakage reading 2), and its release summary is
+Figures of the release library are in `reports/release.md` (run 20261221-043532-87335b read
+`build-release/TT_rvt/`, measurement version 14, leakage reading 2), and its release summary is
 `reports/releases/TT_rvt.md`: one run of `scripts/release.sh TT rvt` into an empty folder, by the
-release benchmark (cell runs 20261221-023318-8245d6 to 20261221-024238-36f960, second leakage
-simulation run 20261221-024914-613d7e), ending in `SIGNOFF PASS release_tt_rvt`. All six cells are
+release benchmark (cell runs 20261221-041149-242bbb to 20261221-042253-1898a4, second leakage
+simulation run 20261221-042859-1c6233), ending in `SIGNOFF PASS release_tt_rvt`. All six cells are
 in it, drawn and distorted, with their timing, constraints and pin capacitances, and without
 leakage groups (below). Every distorted variant passes the cell gate, with a worst leakage error of
 +0.58% (SDFHx1) and a worst arc error of -0.32% (ICGx2). Against the library of measurement version
-12 no value moved by more than 0.01 ps (Release time). Signoff had found SETN's removal on
+12 no delay or slew moved by more than 0.01 ps (Release time), and SETN's low pulse width on
+DFFASRHQNx1 grew from 27, 35 and 61 ps to 35, 41 and 65 ps at 5, 20 and 80 ps once CLK high was
+measured too (26 to 35 ps at 5 ps with all=neck:7, and RESETN's by at most 1 ps; see Flavours). Signoff had found SETN's removal on
 DFFASRHQNx1_ASAP7_75t_R__all_neck7 short when our trials started after a written transient (CI log
 of 02:03 UTC on 2026-12-20); from the op the table gives 33 ps there, and signoff's cell works at
 35 ps (CI log of 16:21 UTC on 2026-12-20, 2 cores, which ended in SIGNOFF PASS).
@@ -274,24 +314,26 @@ of 02:03 UTC on 2026-12-20); from the op the table gives 33 ps there, and signof
 `bench/release_time.py` times the release run of one library on 8 cores, into an empty folder.
 TT RVT, with every variant, gate and figure of the release, over three steps:
 
-| cell | 3c5f8a9 (s) | 9692a87 (s) | b1baab7 (s) | delay grid | constraint trials | pulse trials |
-|---|---|---|---|---|---|---|
-| SDFHx1 | 784 | 563 | 389 | 23% (1040 transients) | 43% (2000) | 4% (146) |
-| DFFASRHQNx1 | 1623 | 771 | 277 | 50% (2350) | 17% (680) | 6% (226) |
-| ICGx2 | 348 | 241 | 94 | 34% (923) | 35% (658) | 7% (148) |
-| DFFHQNx1, three variants | 227 | 154 | 89 | 26% (681) | 32% (580) | 14% (230) |
-| DFFLQNx2 | 136 | 80 | 52 | 23% (261) | 37% (338) | 15% (142) |
-| DHLx1 | 100 | 65 | 30 | 41% (520) | 34% (330) | 7% (76) |
-| signoff | not run | 144 | 152 | | | |
-| whole run | 3276 (54.6 min) | 2081 (34.7 min) | 1154 (19.2 min) | | | |
+| cell | 3c5f8a9 (s) | 9692a87 (s) | b1baab7 (s) | d5c5150 (s) | delay grid | constraint trials | pulse trials |
+|---|---|---|---|---|---|---|---|
+| SDFHx1 | 784 | 563 | 389 | 359 | 20% (1040 transients) | 44% (2000) | 4% (146) |
+| DFFASRHQNx1 | 1623 | 771 | 277 | 340 | 46% (2350) | 18% (680) | 13% (450) |
+| ICGx2 | 348 | 241 | 94 | 121 | 35% (923) | 32% (658) | 7% (148) |
+| DFFHQNx1, three variants | 227 | 154 | 89 | 97 | 27% (681) | 31% (580) | 14% (230) |
+| DFFLQNx2 | 136 | 80 | 52 | 52 | 23% (261) | 36% (338) | 17% (142) |
+| DHLx1 | 100 | 65 | 30 | 33 | 41% (520) | 33% (330) | 7% (76) |
+| signoff | not run | 144 | 152 | 142 | | | |
+| whole run | 3276 (54.6 min) | 2081 (34.7 min) | 1154 (19.2 min) | 1220 (20.3 min) | | | |
 
 The runs: 3c5f8a9 (the release script of then, without signoff) made cell runs
 20261220-221939-2b794e to 20261220-230033-a6c0e7, with three single-core probes of ours beside it
 for a few minutes; 9692a87 made 20261220-233235-8f9004 to 20261220-235442-dfa5ce; b1baab7 made
-20261221-023318-8245d6 to 20261221-024238-36f960, the committed library. The shares are of each
+20261221-023318-8245d6 to 20261221-024238-36f960; d5c5150 (measurement version 14) made
+20261221-041149-242bbb to 20261221-042253-1898a4, the committed library. The shares are of each
 cell's worker time in the last run; a delay transient is now one run of one point, where it was a
-write and a point before. Commit 20d076d, whose measurement is the same, took 964 s (16.1 min;
-cell runs 20261221-021547-0118ab to 20261221-022446-1e7b4a). Between those two runs the same job
+write and a point before. Version 14 doubled DFFASRHQNx1's pulse trials (SETN and RESETN over
+every level of CLK and D), and that run came to 20.3 minutes, over the target. Commit 20d076d, whose measurement is that of b1baab7, took 964 s (16.1 min;
+cell runs 20261221-021547-0118ab to 20261221-022446-1e7b4a). Between the runs of 20d076d and b1baab7 the same job
 kind of the same cell took 0.8 to 1.6 times the worker seconds (SDFHx1's delay edges 428 and 704,
 its capacitance runs 319 and 511), with nothing else running on the machine, so the machine's own
 speed moves the figure by a few minutes.
@@ -313,7 +355,7 @@ to -0.178%).
 Our leakage of a state is 0.7 V times the current that VDD and the inputs held high deliver,
 because that is how the kit's tables count it: on the kit's INVx1 with A high, our op meets the
 note's figure for the installed models only with the input's current added (38.8 pW in run
-20261221-025707-931985, where VDD alone gave 37.6 pW in run 20261220-181801-f77b8a). An input held low sits at VSS and delivers no power. The characterisation, the
+20261221-043532-87335b, where VDD alone gave 37.6 pW in run 20261220-181801-f77b8a). An input held low sits at VSS and delivers no power. The characterisation, the
 second leakage simulation and the kit comparison all read it this way, and
 `tests/test_leakage_sources.py` holds one DFFHQNx1 state to a hand sum of its source currents.
 
@@ -324,9 +366,10 @@ the note "The kit's leakage tables and the BSIM-CMG version" (section Cause) tra
 it: version 111 gives a triple-gate fin 1.3 to 1.8 times less current below threshold, and BSIM-CMG
 107 with the same cards meets the kit's INVx1 tables within 1.4%. On the kit's INVx1 our op gives
 35.4 and 38.8 pW where the kit has 53.3 and 49.0 pW (`reports/release.md`, run
-20261221-025707-931985). Over the 618 states of the kit's own INVBUF and SIMPLE cells (RVT, TT),
+20261221-043532-87335b). Over the 618 states of the kit's own INVBUF and SIMPLE cells (RVT, TT),
 which our method does not touch, an op of the kit's netlist gives a median of -24.0% against the
-kit's tables (`reports/kit_offset.md`, run 20261220-213321-4c2cf5). The on state does not show the
+kit's tables, and -32.7% and -32.2% over the same cells in LVT and SLVT (`reports/kit_offset.md`,
+run 20261221-044030-ea094f). The on state does not show the
 offset: signoff's `reference` check puts our undistorted delays and slews 3.7% from the kit's
 tables at the median (CI log of 07:00 UTC on 2026-12-20).
 
@@ -354,9 +397,9 @@ place. `utmost-fin leakcheck` simulates the lowest and the highest state of ever
 100 us, and the currents of VDD and the inputs held high are the means over its last tenth, read
 with VDD at 0 V and VSS at -0.7 V. No op and no `.nodeset` is used. It must agree with our figures
 within 2% or 0.5 pW, and the two states of every released cell are 21% or more apart (DHLx1 the
-closest, 122.5 and 148.4 pW in run 20261221-023548-9ae095), so a swap fails, as does a factor of
+closest, 122.5 and 148.4 pW in run 20261221-041430-282adf), so a swap fails, as does a factor of
 2. On the release library all 44 states agree, the worst by +0.28%
-(DFFLQNx2_ASAP7_75t_R__all_neck7, sliced, run 20261221-024914-613d7e).
+(DFFLQNx2_ASAP7_75t_R__all_neck7, sliced, run 20261221-042859-1c6233).
 
 Signoff's own leakage deck holds VDD at 0.7 V. With the groups put back in a scratch library, it
 read the sliced whole-cell variants from -4.5% to +12.4% off our Liberty, the worst on
