@@ -490,9 +490,12 @@ Review of the next release
        table has ended, and starts the capacitance ramps 20 ps after the
        op. No delay or slew moved by more than 0.01 ps, and no
        constraint, pin capacitance or leakage state moved. One library
-       takes 16.1 and 19.2 minutes against 20 in two runs of the same
-       measurement; the 7 x 7 tables of the next release are not timed
-       yet.
+       took 16.1 and 19.2 minutes against 20 in two runs of version 13.
+       Version 14 (L1) doubled DFFASRHQNx1's pulse trials, and its first
+       run took 20.3 minutes. A delay run now holds its settled output
+       for 20 ps, not 50, before it stops, which moved no value, and the
+       run of the final sources took 16.4 minutes. The 7 x 7 tables of
+       the next release are not timed yet.
      - ``bench/release_time.py`` on 8 cores: 54.6 minutes before (commit
        3c5f8a9, without signoff, cell runs 20261220-221939-2b794e to
        20261220-230033-a6c0e7), 34.7 minutes with version 12 (commit
@@ -500,9 +503,12 @@ Review of the next release
        20261220-235442-dfa5ce), and with version 13 16.1 minutes (commit
        20d076d, cell runs 20261221-021547-0118ab to
        20261221-022446-1e7b4a) and 19.2 minutes (commit b1baab7, cell
-       runs 20261221-023318-8245d6 to 20261221-024238-36f960, the
-       committed library, ``reports/releases/TT_rvt.md``), signoff
-       included; ``tests/test_release_run.py``,
+       runs 20261221-023318-8245d6 to 20261221-024238-36f960), with
+       version 14 20.3 minutes (commit d5c5150, cell runs
+       20261221-041149-242bbb to 20261221-042253-1898a4, the committed
+       library, ``reports/releases/TT_rvt.md``) and 16.4 minutes (commit
+       3be5773, cell runs 20261221-050127-17772a to
+       20261221-051035-e40f39, the same library), signoff included; ``tests/test_release_run.py``,
        ``tests/test_release_time.py``, ``tests/test_arcs.py`` (restart
        against one transient, stop time against full windows),
        ``tests/test_constraints.py`` (where a search starts),

@@ -76,8 +76,8 @@ The report on stdout is unchanged.
 
 `make test` builds the CI sample afresh (`scripts/sample.sh`: both tables, `MN7=bulge_end`,
 `MN11=short_three_fin`, the whole-cell case `all=neck:7` and drawn DFFLQNx2, spot runs of every
-carried cell and variant, the second leakage simulation of the built library, then the short
-reports), runs pytest, runs `signoff run signoff/utmost-fin.toml`, prints `signoff/pending` and
+carried cell and variant, the LVT and SLVT tables and spot runs (see Flavours), the second leakage
+simulation of the built library, then the short reports), runs pytest, runs `signoff run signoff/utmost-fin.toml`, prints `signoff/pending` and
 fails when an accuracy gate stands there or when its `leakage_groups` rows differ from the cells
 the build left out. Each stage prints its wall time. The CI sample leaves the EGL variants of its
 DFFHQNx1 builds unmeasured (`--no-egl`): nothing in CI reads them, and the release run measures
@@ -256,7 +256,38 @@ shapes, from the same generator), a cell refuses a contour of another flavour, a
 `signoff/release_tt_slvt.toml`. Their summaries are `reports/releases/TT_lvt.md` and
 `TT_slvt.md`, and their figures `reports/release_lvt.md` and `reports/release_slvt.md`:
 
-FLAVOUR_TABLE
+| figure | LVT | SLVT |
+|---|---|---|
+| unseen points, worst (nmos, pmos) | -3.98e-05%, +4.04e-05% | -3.50e-05%, +3.90e-05% |
+| device gate over 36 cases, worst Ion and Ioff | -3.6e-05%, -1.7e-05% | -3.5e-05%, -1.1e-05% |
+| signoff `reference`, median of 810 delays and slews | 2.99% (SDFHx1 furthest, 3.62%) | 2.30% (SDFHx1, 2.86%) |
+| drawn leakage against the kit, per cell median | 31.1% (ICGx2) to 32.8% (DFFASRHQNx1) | 30.7% (ICGx2) to 32.4% (DFFASRHQNx1) |
+| cell gate, worst leakage (largest shift, tolerance there) | +0.100%, SDFHx1 (261 pW, 119 pW) | +0.021%, DFFASRHQNx1 (3.1 nW, 1.29 nW) |
+| cell gate, worst delay or slew (largest shift, tolerance there) | -0.213%, DFFLQNx2 (2.22 ps, 4.2 ps) | -0.240%, DHLx1 (1.19 ps, 3.96 ps) |
+| two-flop path, OpenSTA against ngspice | +5.03% (rise), +3.46% (fall) | not timed |
+| second leakage simulation | 36 of 36 states, worst -0.020% | 36 of 36 states, worst -0.003% |
+| signoff | `SIGNOFF PASS release_tt_lvt: 4 passed` | `SIGNOFF PASS release_tt_slvt: 4 passed` |
+
+The cell runs are 20261221-034431-b08807 to 20261221-035959-eaeedb (LVT) and
+20261221-043215-7479d1 to 20261221-045300-c0afcf (SLVT, where the first five cells' records came
+from a run that stopped at SDFHx1; see the KLU note below), the second leakage simulations
+20261221-040849-2af13b and 20261221-045752-8d29e8. The device figures come from the tables runs
+20261221-032006-3a979f and 20261221-032011-53795a (LVT) and 20261221-032017-b79bf4 and
+20261221-032022-731638 (SLVT), with the gates of `tests/test_gates.py`; the release build's own
+LVT tables give the same unseen-point figures (`reports/release_lvt.md`, run
+20261221-044057-777bf9). No cell of either flavour meets the kit's
+leakage tables, for the reason of "Leakage against the kit", so all twelve cells keep their timing
+and lose their leakage groups, each with its row in `signoff/pending`.
+
+Two findings of these runs changed the method for every flavour. Signoff's first LVT run found
+SETN's low pulse width on DFFASRHQNx1_ASAP7_75t_L short (22 ps in the table at 5 ps, and the cell
+still failing at 24 ps with CLK high), because SETN's and RESETN's pulses were measured with CLK low
+only. Measurement version 14 takes them over every level of CLK and D, and the LVT table is now 29
+ps there. The sliced SDFHx1_ASAP7_75t_SL with `all=neck:7` in state (CLK * !D * !SE * SI * QN)
+converged with the Sparse solver to an op with QN at 0.40 V, where its equivalent netlist holds the
+rail; a leakage op that misses its state is now solved once more with KLU, with the same circuit
+and tolerances, which holds the state (15654.4 pW against the equivalent's 15656.1 pW in run
+20261221-045300-c0afcf).
 
 CI does not build these two libraries. It builds both flavours' tables, measures DFFHQNx1 drawn and
 with `all=neck:7` of each at spot's sample points and holds them to the committed library
@@ -290,6 +321,9 @@ Figures of the CI sample are in `reports/summary.md`, each with the run that mad
 | undistorted leakage against the kit, per cell | median 25% over the cell's states; a cell that misses loses its leakage groups and is listed | `tests/test_cell_gates.py` (accuracy gate) |
 | second leakage simulation, lowest and highest state of every cell and sliced variant | 2% or 0.5 pW | `utmost-fin leakcheck`, `tests/test_leakage_check.py` |
 | two-flop path, OpenSTA against ngspice | 10% | `tests/test_path.py` (accuracy gate) |
+| the same in LVT, launched by DFFHQNx1_ASAP7_75t_L__all_neck7 | 10% | `tests/test_flavours.py` (accuracy gate) |
+| unseen points and the device gate in LVT and SLVT | as in RVT | `tests/test_gates.py` |
+| DFFHQNx1 of LVT and SLVT, drawn and with all=neck:7, at sample points against the committed library | as the carried RVT cells, and the cell gate there | `tests/test_flavours.py` |
 | Liberty interpolation at grid-cell middles | 1.5% | `tests/test_cell_gates.py` |
 | delay and slew tables against fresh ngspice | 5% or 2 ps | signoff `arcs` |
 | undistorted delays and slews against the kit | median 25% | signoff `reference` |
@@ -314,29 +348,33 @@ of 02:03 UTC on 2026-12-20); from the op the table gives 33 ps there, and signof
 `bench/release_time.py` times the release run of one library on 8 cores, into an empty folder.
 TT RVT, with every variant, gate and figure of the release, over three steps:
 
-| cell | 3c5f8a9 (s) | 9692a87 (s) | b1baab7 (s) | d5c5150 (s) | delay grid | constraint trials | pulse trials |
-|---|---|---|---|---|---|---|---|
-| SDFHx1 | 784 | 563 | 389 | 359 | 20% (1040 transients) | 44% (2000) | 4% (146) |
-| DFFASRHQNx1 | 1623 | 771 | 277 | 340 | 46% (2350) | 18% (680) | 13% (450) |
-| ICGx2 | 348 | 241 | 94 | 121 | 35% (923) | 32% (658) | 7% (148) |
-| DFFHQNx1, three variants | 227 | 154 | 89 | 97 | 27% (681) | 31% (580) | 14% (230) |
-| DFFLQNx2 | 136 | 80 | 52 | 52 | 23% (261) | 36% (338) | 17% (142) |
-| DHLx1 | 100 | 65 | 30 | 33 | 41% (520) | 33% (330) | 7% (76) |
-| signoff | not run | 144 | 152 | 142 | | | |
-| whole run | 3276 (54.6 min) | 2081 (34.7 min) | 1154 (19.2 min) | 1220 (20.3 min) | | | |
+| cell | 3c5f8a9 (s) | 9692a87 (s) | b1baab7 (s) | d5c5150 (s) | 3be5773 (s) | delay grid | constraint trials | pulse trials |
+|---|---|---|---|---|---|---|---|---|
+| SDFHx1 | 784 | 563 | 389 | 359 | 285 | 20% (1040 transients) | 47% (2000) | 4% (146) |
+| DFFASRHQNx1 | 1623 | 771 | 277 | 340 | 295 | 45% (2350) | 18% (680) | 13% (450) |
+| ICGx2 | 348 | 241 | 94 | 121 | 92 | 31% (923) | 35% (658) | 6% (148) |
+| DFFHQNx1, three variants | 227 | 154 | 89 | 97 | 81 | 25% (681) | 34% (580) | 15% (230) |
+| DFFLQNx2 | 136 | 80 | 52 | 52 | 43 | 20% (261) | 41% (338) | 17% (142) |
+| DHLx1 | 100 | 65 | 30 | 33 | 22 | 40% (520) | 33% (330) | 8% (76) |
+| signoff | not run | 144 | 152 | 142 | 105 | | | |
+| whole run | 3276 (54.6 min) | 2081 (34.7 min) | 1154 (19.2 min) | 1220 (20.3 min) | 985 (16.4 min) | | | |
 
 The runs: 3c5f8a9 (the release script of then, without signoff) made cell runs
 20261220-221939-2b794e to 20261220-230033-a6c0e7, with three single-core probes of ours beside it
 for a few minutes; 9692a87 made 20261220-233235-8f9004 to 20261220-235442-dfa5ce; b1baab7 made
 20261221-023318-8245d6 to 20261221-024238-36f960; d5c5150 (measurement version 14) made
-20261221-041149-242bbb to 20261221-042253-1898a4, the committed library. The shares are of each
-cell's worker time in the last run; a delay transient is now one run of one point, where it was a
-write and a point before. Version 14 doubled DFFASRHQNx1's pulse trials (SETN and RESETN over
-every level of CLK and D), and that run came to 20.3 minutes, over the target. Commit 20d076d, whose measurement is that of b1baab7, took 964 s (16.1 min;
-cell runs 20261221-021547-0118ab to 20261221-022446-1e7b4a). Between the runs of 20d076d and b1baab7 the same job
-kind of the same cell took 0.8 to 1.6 times the worker seconds (SDFHx1's delay edges 428 and 704,
-its capacitance runs 319 and 511), with nothing else running on the machine, so the machine's own
-speed moves the figure by a few minutes.
+20261221-041149-242bbb to 20261221-042253-1898a4, the committed library; 3be5773 made
+20261221-050127-17772a to 20261221-051035-e40f39. The shares are of each cell's worker time in
+the last run; a delay transient is now one run of one point, where it was a write and a point
+before. Version 14 doubled DFFASRHQNx1's pulse trials (SETN and RESETN over every level of CLK and
+D), and its first run came to 20.3 minutes, over the target. At 3be5773 a delay run holds its
+settled output for 20 ps before it stops, where it held it for 50 ps, and the run took 16.4
+minutes. That library is the committed one but for its header, and it ended in `SIGNOFF PASS
+release_tt_rvt`. Commit 20d076d, whose measurement is that of b1baab7, took 964 s (16.1 min; cell
+runs 20261221-021547-0118ab to 20261221-022446-1e7b4a). Between the runs of 20d076d and b1baab7
+the same job kind of the same cell took 0.8 to 1.6 times the worker seconds (SDFHx1's delay edges
+428 and 704, its capacitance runs 319 and 511), with nothing else running on the machine, so the
+machine's own speed moves the figure by a few minutes.
 
 Measurement version 12 (9692a87) started each trial 20 ps after its op, where it came after 600 ps
 (200 ps for a pulse) of a circuit at rest, and ended each delay run when its own slew and load had
