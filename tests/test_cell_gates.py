@@ -99,7 +99,8 @@ def test_kit_leakage_rule_per_cell(outcomes):
     from utmost_fin.cell.liberty import LEFT_OUT_FILE, kit_cell, left_out_line
     from utmost_fin.cell.leakage_check import library_cells
 
-    cells_found = drawn_leakage()
+    # the other flavours' sample cells are judged against their own libraries (test_flavours.py)
+    cells_found = {cell: found for cell, found in drawn_leakage().items() if kit.cell_flavour(cell) == "rvt"}
     missing = set(cell_states.CELLS) - set(cells_found)
     assert not missing, f"cells without leakage: {sorted(missing)}"
     verdicts = {cell: kit_compare.cell_verdict(cell, ours, kit.seq_liberty("TT"), run_id)
@@ -120,7 +121,8 @@ def test_kit_leakage_rule_per_cell(outcomes):
     for name in library_cells(library):
         block = body.split(f"  cell ({name}) {{", 1)[1].split("\n  cell (", 1)[0]
         assert ("leakage_power" in block) is (kit_cell(name) not in misses), name
-    listed = {key.split(":")[2] for key in pending_keys("project:leakage_groups:")}
+    listed = {key.split(":")[2] for key in pending_keys("project:leakage_groups:")
+              if kit.cell_flavour(key.split(":")[2].split("/")[0]) == "rvt"}
     assert listed == {f"{cell}/tt" for cell in misses}
 
 

@@ -12,6 +12,7 @@ from utmost_fin.cell.leakage_check import library_cells
 from utmost_fin.cell.liberty import library_name
 from utmost_fin.cell.states import CELLS, leakage_states
 from utmost_fin.mapping import liberty_cells, map_counter, netlist_cells, time_counter
+from utmost_fin.report import kit_compare
 
 FLAVOURS = ("lvt", "slvt")
 REPORTS = ROOT / "reports" / "cells"
@@ -106,3 +107,23 @@ def test_two_flop_design_in_another_flavour(tmp_path):
     assert "_ASAP7_75t_R" not in design
     with pytest.raises(kit.KitError, match="unknown flavour 'nokit'"):
         paths.path_cells("nokit")
+
+
+@pytest.mark.parametrize("flavour", FLAVOURS)
+def test_kit_leakage_rule_of_the_sample_cell(flavour):
+    """Accuracy gate, per cell: the drawn flop measured here against the kit's tables of its
+    flavour gives the verdict that the release run wrote, and a cell that misses has no leakage
+    groups in the committed library."""
+    cell = kit.flavour_cell(SAMPLE, flavour)
+    measured = spot_record(cell)
+    verdict = kit_compare.cell_verdict(cell, measured["leakage_pw"], kit.seq_liberty("TT", flavour),
+                                       measured["run_id"])
+    record = json.loads((ROOT / "reports" / "releases" / f"TT_{flavour}_leakage_groups.json").read_text())
+    left_out = record["left_out"]
+    assert (cell in left_out) is (not verdict["keeps"]), (cell, verdict)
+    if cell in left_out:
+        assert verdict["median_pct"] == pytest.approx(left_out[cell]["median_pct"], abs=0.5)
+    body = release(flavour).read_text().split("*/", 1)[1]
+    for name in library_cells(release(flavour)):
+        block = body.split(f"  cell ({name}) {{", 1)[1].split("\n  cell (", 1)[0]
+        assert ("leakage_power" in block) is (name.split("__")[0] not in left_out), name
