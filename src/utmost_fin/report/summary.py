@@ -78,6 +78,8 @@ def summary(out="build", cases="tests/cases", flavour="rvt"):
               "|---|---|---|---|---|---|"]
     for path in sorted((out / "cells" / "TT").glob("*__*.json")):
         record = json.loads(path.read_text())
+        if kit.cell_flavour(record["cell"]) != flavour:
+            continue
         gates = record["gates"]
         shift = gates["shift"]
         lines.append(
@@ -86,14 +88,16 @@ def summary(out="build", cases="tests/cases", flavour="rvt"):
             f"{gates['worst_arcs'][4]:+.3f}% | {shift['arcs']['shift']:.3g} ps, "
             f"{shift['arcs']['tolerance']:.3g} ps |")
 
+    # a build of one flavour can hold spot runs of the others (the CI sample does)
     cells_found = {}
     for path in sorted((out / "cells" / "TT").glob("*.json")):
         record = json.loads(path.read_text())
-        cells_found[record["results"]["drawn"]["cell"]] = (_leakage_measured(record, "drawn"),
-                                                          record["results"]["drawn"]["leakage_pw"])
+        if kit.cell_flavour(record["cell"]) == flavour:
+            cells_found[record["results"]["drawn"]["cell"]] = (_leakage_measured(record, "drawn"),
+                                                              record["results"]["drawn"]["leakage_pw"])
     for path in sorted((out / "spot" / "TT").glob("*.json")):
         spot = json.loads(path.read_text())
-        if spot["name"] == spot["cell"]:
+        if spot["name"] == spot["cell"] and kit.cell_flavour(spot["cell"]) == flavour:
             cells_found.setdefault(spot["cell"], (f"{spot['run_id']} (spot)", spot["leakage_pw"]))
     if cells_found:
         lines += ["", "## Undistorted leakage against the kit", "",
