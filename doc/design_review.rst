@@ -494,7 +494,7 @@ Review of the next release
        Version 14 (L1) doubled DFFASRHQNx1's pulse trials, and its first
        run took 20.3 minutes. A delay run now holds its settled output
        for 20 ps, not 50, before it stops, which moved no value, and the
-       run of the final sources took 16.4 minutes. The 7 x 7 tables of
+       run at 3be5773, whose measurement code is the final one, took 16.4 minutes. The 7 x 7 tables of
        the next release are not timed yet.
      - ``bench/release_time.py`` on 8 cores: 54.6 minutes before (commit
        3c5f8a9, without signoff, cell runs 20261220-221939-2b794e to
