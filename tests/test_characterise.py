@@ -112,3 +112,23 @@ def test_a_cached_record_of_an_older_leakage_reading_measures_leakage_only(tmp_p
     assert (drawn["leakage_version"], drawn["leakage_measured_in_run"]) == (cells.LEAKAGE_VERSION, "r2")
     assert json.loads(path.read_text()) == drawn
     assert cells.measure_variants({"drawn": variant}, "TT", str(tmp_path), 1, "r3") == results
+
+
+def test_pin_capacitance_is_measured_on_the_liberty_variants_only(tmp_path, monkeypatch):
+    from utmost_fin.cell import measure
+    variants = {kind: cells.Variant(kind, CELL, measure.Netlist(CELL, CELL, f"* {kind}\n"))
+                for kind in ("drawn", "equivalent", "sliced", "egl_on")}
+    measured = []
+
+    def capacitance(netlist, pin, side, corner):
+        measured.append(netlist.text)
+        return (0.5, 0.5)
+    monkeypatch.setattr(cells, "_capacitance_job", capacitance)
+    monkeypatch.setattr(cells, "_edge_job", lambda *args: [])
+    monkeypatch.setattr(cells, "_series_job", lambda what, netlist, points, corner, guesses=None: [1.0] * len(points))
+    monkeypatch.setattr(cells, "_leakage_job", lambda netlist, when, corner: 1.0)
+    monkeypatch.setattr(cells.cell_arcs, "table_rows", lambda cell, edges: [])
+    results = cells.measure_variants(variants, "TT", str(tmp_path), 1, "r1")
+    assert set(measured) == {"* drawn\n", "* equivalent\n"}
+    assert results["sliced"]["capacitance_ff"] == results["egl_on"]["capacitance_ff"] == {}
+    assert set(results["drawn"]["capacitance_ff"]) == set(cells.cell_states.cell_pins(CELL)[0])

@@ -476,8 +476,16 @@ def test_second_time_step_too_small_runs_with_half_the_step(monkeypatch):
     assert engine.sent == ["load", "tran 2e-12", "load", constraints.GEAR, "tran 2e-12", "load", "tran 1e-12"]
 
 
-def test_third_time_step_too_small_fails(monkeypatch):
-    monkeypatch.setattr(constraints.jobs, "engine", lambda: StepEngine(3))
+def test_third_time_step_too_small_runs_with_more_iterations(monkeypatch):
+    engine = StepEngine(3, line="Error: Transient op failed, timestep too small")
+    monkeypatch.setattr(constraints.jobs, "engine", lambda: engine)
+    assert constraints._output_after(LATCH, DECK, 1e-10, 1, "TT", initial=0) is not None
+    assert engine.sent[-3:] == ["load", constraints.MORE_ITERATIONS, "tran 2e-12"]
+    assert constraints.MORE_ITERATIONS == "option itl1=1000"
+
+
+def test_fourth_time_step_too_small_fails(monkeypatch):
+    monkeypatch.setattr(constraints.jobs, "engine", lambda: StepEngine(4))
     with pytest.raises(SpiceError):
         constraints._output_after(LATCH, DECK, 1e-10, 1, "TT", initial=0)
 

@@ -96,15 +96,16 @@ def test_an_op_that_misses_its_state_is_solved_again_with_klu(monkeypatch, level
     assert engine.commands == solved and held["QN"] == pytest.approx(0.7)
 
 
-@pytest.mark.parametrize("levels", [[0.4, 0.4], [0.4, 0.62]])
-def test_a_state_that_klu_does_not_hold_either_fails(monkeypatch, levels):
+@pytest.mark.parametrize("levels", [[0.4, 0.4, 0.4], [0.4, 0.4, 0.62]])
+def test_a_state_that_no_start_holds_fails(monkeypatch, levels):
+    """The op from the nodes near a rail, with KLU, then from every written node: each misses."""
     from utmost_fin.cell import measure
     engine = _OpEngine(levels)
     monkeypatch.setattr(measure, "written_nodes", lambda *a: {})
     monkeypatch.setattr(measure.jobs, "engine", lambda: engine)
-    with pytest.raises(measure.MeasureError, match=f"QN settles at {levels[1]:.3f} V, not 0.7 V"):
+    with pytest.raises(measure.MeasureError, match=f"QN settles at {levels[2]:.3f} V, not 0.7 V"):
         measure.leakage_state(measure.Netlist("DFFHQNx1_ASAP7_75t_R", "x", ""), _state())
-    assert engine.commands[-1] == "option sparse"
+    assert engine.commands == ["op", "option klu", "op", "option sparse", "op"]
 
 
 def test_sliced_scan_flop_in_slvt_holds_its_state():

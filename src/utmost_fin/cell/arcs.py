@@ -13,6 +13,7 @@ import numpy as np
 
 from .. import jobs, kit
 from ..spice.deck import render
+from ..spice.engine import SpiceError
 from . import measure
 from . import states as cell_states
 
@@ -214,8 +215,11 @@ def measure_edge(netlist, edge, points, corner="TT"):
                       ports=measure._ports(netlist.cell), cell=netlist.name, vdd=vdd,
                       sources="\n".join(sources), loads=f"cload {edge.output} 0 1f\n{initial}")
         engine.load(deck)
-        last = None
+        last, fresh = None, False
         for load in loads_ff:
+            if fresh:
+                engine.load(deck)
+                fresh = False
             engine.command(f"alter cload={load * 1e-15!r}")
             longest = at + ramp + window_for(slew_ps, load)
             if before is not None and (before[0], load) in settling:
@@ -224,7 +228,8 @@ def measure_edge(netlist, edge, points, corner="TT"):
                 expected = None if last is None else 2 * last
             stop = longest if expected is None else min(longest, at + expected + HOLD)
             while True:
-                engine.tran(1e-12, stop, 0.0, min(2e-12, ramp / 4))
+                if _edge_tran(engine, deck, load, stop, min(2e-12, ramp / 4)):
+                    fresh = True
                 time = engine.vector("time")
                 settled = settled_after(time, engine.vector(edge.output.lower()), rail, SETTLED * vdd, at)
                 if (settled is not None and time[-1] - settled >= HOLD) or stop >= longest:
@@ -235,6 +240,27 @@ def measure_edge(netlist, edge, points, corner="TT"):
             rows.append(_edge_row(netlist, edge, slew_ps, load, vdd, at, engine))
         before = (slew_ps, ramp)
     return rows
+
+
+# At FF, DFFASRHQNx1's SETN rise -> QN rise with CLK, D and RESETN low stops at 5 ps with a
+# time step too small as SETN starts to rise. A delay run that stops so runs again from a fresh
+# load in the order that constraint trials take (constraints.RUNS); the points after it load the
+# deck afresh, so that no option of the retry carries over to them.
+def _edge_tran(engine, deck, load, stop, max_step):
+    """One delay run; True when it needed a retry."""
+    from .constraints import RUNS, MAX_STEP
+    for attempt, (option, step) in enumerate(RUNS):
+        if attempt:
+            engine.load(deck)
+            engine.command(f"alter cload={load * 1e-15!r}")
+            if option:
+                engine.command(option)
+        try:
+            engine.tran(1e-12, stop, 0.0, max_step * step / MAX_STEP)
+            return attempt > 0
+        except SpiceError as error:
+            if "timestep too small" not in (error.log or "").lower() or attempt == len(RUNS) - 1:
+                raise
 
 
 def _edge_row(netlist, edge, slew_ps, load, vdd, at, engine):

@@ -319,6 +319,10 @@ def measure_variants(variants, corner="TT", out="build", jobs_count=None, run_id
                 after[len(work)] = (waits, _WaitingSeries(what, variant.netlist, tuple(points), corner))
                 work.append(None)
                 owners.append((kind, "series", (what, points)))
+        # Pin capacitance goes into Liberty only; the sliced netlist of DFFASRHQNx1 with
+        # all=neck:7 at FF found no op for its RESETN capacitance run.
+        if kind not in LIBERTY_KINDS:
+            continue
         inputs, _ = cell_states.cell_pins(cell)
         for pin in inputs:
             for side in _side_states(cell, pin):

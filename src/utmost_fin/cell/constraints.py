@@ -61,7 +61,10 @@ def _output_after(netlist, deck, stop, final, corner, initial=None):
 # At 9 ps before the edge the same point stopped under both, and ran with a 1 ps maximum step.
 GEAR = "option method=gear"
 MAX_STEP = 2e-12
-RUNS = ((None, MAX_STEP), (GEAR, MAX_STEP), (None, MAX_STEP / 2))
+# The op at the start of a trial can stop after ngspice's 100 Newton iterations at FF, as the
+# write of a state can (measure.RETRY_ITERATIONS); the last run raises that limit.
+MORE_ITERATIONS = f"option itl1={measure.RETRY_ITERATIONS}"
+RUNS = ((None, MAX_STEP), (GEAR, MAX_STEP), (None, MAX_STEP / 2), (MORE_ITERATIONS, MAX_STEP))
 
 
 def _transient(deck, stop):

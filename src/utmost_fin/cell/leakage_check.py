@@ -16,6 +16,7 @@ import numpy as np
 from .. import jobs, kit
 from ..device.tables import write_json
 from ..spice.deck import render
+from ..spice.engine import SpiceError
 from . import characterise as cells
 from . import measure
 from . import states as cell_states
@@ -25,13 +26,13 @@ from .liberty import CELL_GROUP, kit_cell
 WRITE_STEP_S = 500e-12
 WRITE_EDGE_S = 20e-12
 WRITE_MAX_STEP_S = 2e-12
-HOLD_S = 100e-6
-HOLD_MAX_STEP_S = 1e-6
-HOLD_FIRST_STEP_S = 10e-12
+HOLD_S = measure.HOLD_S
+HOLD_MAX_STEP_S = measure.HOLD_MAX_STEP_S
+HOLD_FIRST_STEP_S = measure.HOLD_FIRST_STEP_S
 
 # Nodes between two off devices settle over microseconds. In a probe of DFFHQNx1's eight
 # states a 1 us hold still read up to 1.6% from the op, a 100 us hold within 0.06%.
-SETTLED_PCT = 0.25
+SETTLED_PCT = measure.HOLD_SETTLED_PCT
 
 # A state that moves by a factor of 2, or trades places with the other extreme, must
 # fail: the lowest and highest states of every released cell are 21% or more apart.
@@ -76,6 +77,20 @@ def write_deck(netlist, state, corner="TT"):
     return _deck(netlist, f"write {state.when}", sources, [], corner), len(vectors) * WRITE_STEP_S
 
 
+# The sliced DFFASRHQNx1 with all=neck:7 at FF stops in the op at the start of this write in
+# (CLK * D * RESETN * !SETN * !QN), with more iterations too, while the same write with VSS at
+# 0 V runs; where the first fails, the state is written so and its nodes moved down by Vdd.
+def ground_write_deck(netlist, state, corner="TT"):
+    """The write of write_deck with VSS at 0 V and VDD at the supply."""
+    point = kit.corner(corner)
+    inputs, _ = cell_states.cell_pins(netlist.cell)
+    vectors = list(state.writes) + [state.inputs]
+    sources = measure._vector_sources(inputs, vectors, point.vdd, step=WRITE_STEP_S, edge=WRITE_EDGE_S)
+    return render("cell_tran", title=f"{netlist.name} write {state.when}, VSS at 0 V", models=kit.model_file(corner),
+                  temp=point.temp, netlist=netlist.text, ports=measure._ports(netlist.cell), cell=netlist.name,
+                  vdd=point.vdd, sources="\n".join(sources), loads="")
+
+
 def hold_deck(netlist, state, nodes, corner="TT"):
     """Deck of the hold: inputs at their held levels, every node started where the write left it."""
     vdd = kit.corner(corner).vdd
@@ -88,19 +103,10 @@ def hold_deck(netlist, state, nodes, corner="TT"):
 def tail_mean(time, current, stop):
     """Mean of a current over the last tenth of a transient, and its drift from the tenth
     before, in %."""
-    time, current = np.asarray(time, dtype=float), np.asarray(current, dtype=float)
-    if len(time) < 2 or time[-1] < stop * (1 - 1e-9):
-        raise LeakageCheckError(f"the hold must run to {stop:g} s; it ends at "
-                                f"{time[-1] if len(time) else None!r}")
-
-    def mean(begin, end):
-        mask = (time >= begin) & (time <= end)
-        if mask.sum() < 2:
-            raise LeakageCheckError(f"the hold has {mask.sum()} points between {begin:g} and {end:g} s")
-        return float(np.trapezoid(current[mask], time[mask]) / (time[mask][-1] - time[mask][0]))
-
-    last, before = mean(0.9 * stop, stop), mean(0.8 * stop, 0.9 * stop)
-    return last, 100.0 * (last / before - 1.0)
+    try:
+        return measure.tail_mean(time, current, stop)
+    except measure.MeasureError as error:
+        raise LeakageCheckError(str(error)) from None
 
 
 def held_leakage(netlist, when, corner="TT"):
@@ -113,9 +119,13 @@ def held_leakage(netlist, when, corner="TT"):
     engine = jobs.engine()
 
     deck, stop = write_deck(netlist, state, corner)
-    engine.load(deck)
-    engine.tran(1e-12, stop, 0.0, WRITE_MAX_STEP_S)
-    nodes = {name: engine.vector(name)[-1] for name in engine.vectors()
+    shift = 0.0
+    try:
+        measure.load_and_run(engine, deck, lambda: engine.tran(1e-12, stop, 0.0, WRITE_MAX_STEP_S))
+    except SpiceError:
+        deck, shift = ground_write_deck(netlist, state, corner), -vdd
+        measure.load_and_run(engine, deck, lambda: engine.tran(1e-12, stop, 0.0, WRITE_MAX_STEP_S))
+    nodes = {name: engine.vector(name)[-1] + shift for name in engine.vectors()
              if "#" not in name and (name.startswith("xdut.") or name in {p.lower() for p in outputs})}
 
     engine.load(hold_deck(netlist, state, nodes, corner))

@@ -6,6 +6,7 @@ import numpy as np
 
 from .. import jobs, kit
 from ..spice.deck import render
+from ..spice.engine import SpiceError
 from . import states as cell_states
 
 STEP = 200e-12          # one write vector
@@ -14,6 +15,7 @@ EDGE = 10e-12           # input edges of the state-writing transient
 # Only nodes near a rail seed the leakage op. The middle node of an off stack sits
 # wherever the write left it, and seeding it made two SDFHx1 states flip in the op.
 RAIL_BAND = 0.05
+EVERY_NODE = 0.5
 
 
 class MeasureError(RuntimeError):
@@ -80,16 +82,37 @@ def write(netlist, vectors, corner="TT", what="state", loads=""):
                   models=kit.model_file(corner), temp=point.temp, netlist=netlist.text,
                   ports=_ports(netlist.cell), cell=netlist.name, vdd=point.vdd,
                   sources="\n".join(_vector_sources(inputs, list(vectors), point.vdd)), loads=loads)
-    engine.load(deck)
-    engine.tran(1e-12, len(vectors) * STEP, 0.0, 2e-12)
+    load_and_run(engine, deck, lambda: engine.tran(1e-12, len(vectors) * STEP, 0.0, 2e-12))
     return engine
+
+
+# Ops at FF stop after ngspice's 100 Newton iterations (itl1) and the gmin and source stepping
+# that follow: the op at the start of the write of the sliced DFFLQNx2 with all=neck:7 before
+# CLK fall -> QN rise ("Transient op failed"), the leakage op of the sliced ICGx2 with
+# all=neck:7 in (CLK * ENA * SE * !GCLK) ("singular matrix") and the op of one of its
+# capacitance runs. KLU and Gear fail there too, and 1000 iterations converge
+# (tests/test_corner_runs.py). A run that fails is therefore loaded again and run once more with
+# that limit; a run that passed before does not move.
+RETRY_ITERATIONS = 1000
+
+
+def load_and_run(engine, deck, analysis):
+    """Load the deck and run the analysis; when it fails, once more from a fresh load with the
+    Newton iteration limit at RETRY_ITERATIONS."""
+    engine.load(deck)
+    try:
+        analysis()
+    except SpiceError:
+        engine.load(deck)
+        engine.command(f"option itl1={RETRY_ITERATIONS}")
+        analysis()
 
 
 # Leakage
 
-def written_nodes(netlist, vectors, corner="TT", what="state"):
+def written_nodes(netlist, vectors, corner="TT", what="state", band=RAIL_BAND):
     """Node voltages at the end of a transient that steps through the vectors, for nodes
-    of the cell within RAIL_BAND of a rail: the .nodeset of an op that holds the state."""
+    of the cell within band of a rail: the .nodeset of an op that holds the state."""
     vdd = kit.corner(corner).vdd
     engine = write(netlist, vectors, corner, what)
     nodes = {}
@@ -97,7 +120,7 @@ def written_nodes(netlist, vectors, corner="TT", what="state"):
         if "#" in name or not name.startswith("xdut."):
             continue
         level = engine.vector(name)[-1]
-        if min(abs(level), abs(level - vdd)) <= RAIL_BAND * vdd:
+        if min(abs(level), abs(level - vdd)) <= band * vdd:
             nodes[name] = level
     return nodes
 
@@ -109,18 +132,31 @@ def leakage_state(netlist, state, corner="TT"):
     vdd = point.vdd
     engine = jobs.engine()
     inputs, outputs = cell_states.cell_pins(netlist.cell)
-    written = written_nodes(netlist, list(state.writes) + [state.inputs], corner, state.when)
-    nodesets = [f".nodeset v({name})={level - vdd:.9g}" for name, level in written.items()]
-
+    vectors = list(state.writes) + [state.inputs]
     held = [f"v{pin.lower()} {pin} 0 {state.inputs[pin] * vdd - vdd:.9g}" for pin in inputs]
-    deck = render("cell_leakage", title=f"{netlist.name} leakage {state.when}",
-                  models=kit.model_file(corner), temp=point.temp, netlist=netlist.text,
-                  ports=_ports(netlist.cell), cell=netlist.name, vss=-vdd,
-                  sources="\n".join(held), nodesets="\n".join(nodesets))
-    engine.load(deck)
-    engine.op()
-    if _missed_outputs(engine, state, vdd):
-        _op_with_klu(engine)
+
+    def deck(written):
+        nodesets = [f".nodeset v({name})={level - vdd:.9g}" for name, level in written.items()]
+        return render("cell_leakage", title=f"{netlist.name} leakage {state.when}",
+                      models=kit.model_file(corner), temp=point.temp, netlist=netlist.text,
+                      ports=_ports(netlist.cell), cell=netlist.name, vss=-vdd,
+                      sources="\n".join(held), nodesets="\n".join(nodesets))
+
+    # The op starts from the nodes near a rail, then with KLU, then from every written node,
+    # and last the state is held by a transient (_held_state). Each later start runs only
+    # where the ones before failed or missed the state, so no state that held before moves.
+    # The sliced ICGx2 with all=neck:7 at FF needed every node in (CLK * ENA * SE * !GCLK),
+    # where the first two starts left GCLK high.
+    written = written_nodes(netlist, vectors, corner, state.when, EVERY_NODE)
+    near = {name: level for name, level in written.items()
+            if min(abs(level), abs(level - vdd)) <= RAIL_BAND * vdd}
+    solved = solved_op(engine, deck(near))
+    if not solved or _missed_outputs(engine, state, vdd):
+        solved = op_with_klu(engine)
+    if not solved or _missed_outputs(engine, state, vdd):
+        solved = solved_op(engine, deck(written))
+    if not solved:
+        return _held_state(engine, netlist, state, corner, written)
     missed = _missed_outputs(engine, state, vdd)
     if missed:
         pin, level, target = missed[0]
@@ -133,11 +169,81 @@ def leakage_state(netlist, state, corner="TT"):
     return power, levels
 
 
+def solved_op(engine, deck):
+    """Whether the op of the deck converges, with more iterations where it first fails."""
+    try:
+        load_and_run(engine, deck, engine.op)
+        return True
+    except SpiceError:
+        return False
+
+
+# The sliced DFFASRHQNx1 with all=neck:7 at FF in (CLK * D * RESETN * !SETN * !QN) stops in every
+# op start above, with KLU and more iterations too, and so does a transient written with VDD at
+# 0 V. Where no op converges, the state is read as the second leakage simulation reads one: a
+# Gear transient from every written node (uic, so no op) holds the inputs for HOLD_S, and the
+# currents are the means over its last tenth. That case read 131.08 pW, and its equivalent
+# netlist 131.54 pW in the op and 131.61 pW held.
+HOLD_S = 100e-6
+HOLD_MAX_STEP_S = 1e-6
+HOLD_FIRST_STEP_S = 10e-12
+HOLD_SETTLED_PCT = 0.25
+
+
+def _held_state(engine, netlist, state, corner, written):
+    point = kit.corner(corner)
+    vdd = point.vdd
+    inputs, _ = cell_states.cell_pins(netlist.cell)
+    where = f"{netlist.name}: state {state.when}"
+    sources = [f"v{pin.lower()} {pin} 0 {state.inputs[pin] * vdd - vdd:.9g}" for pin in inputs]
+    nodes = {**written, **{pin.lower(): bit * vdd for pin, bit in state.outputs.items()}}
+    initial = [f".ic v({name})={level - vdd:.9g}" for name, level in sorted(nodes.items())]
+    engine.load(render("leakage_hold", title=f"{netlist.name} hold {state.when}", models=kit.model_file(corner),
+                       temp=point.temp, netlist=netlist.text, ports=_ports(netlist.cell), cell=netlist.name,
+                       vss=-vdd, sources="\n".join(sources), initial="\n".join(initial)))
+    engine.command(f"tran {HOLD_FIRST_STEP_S:.6g} {HOLD_S:.6g} 0 {HOLD_MAX_STEP_S:.6g} uic")
+    levels = {pin: engine.vector(pin.lower())[-1] + vdd for pin in state.outputs}
+    for pin, bit in state.outputs.items():
+        if abs(levels[pin] - bit * vdd) > 0.1 * vdd:
+            raise MeasureError(f"{where} does not hold in any op or in a hold: {pin} ends at "
+                               f"{levels[pin]:.3f} V, not {bit * vdd:.1f} V")
+    time = engine.vector("time")
+    vdd_current, drift = tail_mean(time, -np.asarray(engine.vector("vvdd#branch")), HOLD_S)
+    if abs(drift) > HOLD_SETTLED_PCT:
+        raise MeasureError(f"{where} has not settled in its hold: the current moved {drift:+.3f}%")
+    currents = {pin: tail_mean(time, -np.asarray(engine.vector(f"v{pin.lower()}#branch")), HOLD_S)[0]
+                for pin in inputs}
+    return source_power(vdd_current, currents, state.inputs, vdd, where), levels
+
+
+def tail_mean(time, current, stop):
+    """Mean of a current over the last tenth of a transient, and its drift from the tenth
+    before, in %."""
+    time, current = np.asarray(time, dtype=float), np.asarray(current, dtype=float)
+    if len(time) < 2 or time[-1] < stop * (1 - 1e-9):
+        raise MeasureError(f"the hold must run to {stop:g} s; it ends at "
+                           f"{time[-1] if len(time) else None!r}")
+
+    def mean(begin, end):
+        mask = (time >= begin) & (time <= end)
+        if mask.sum() < 2:
+            raise MeasureError(f"the hold has {mask.sum()} points between {begin:g} and {end:g} s")
+        return float(np.trapezoid(current[mask], time[mask]) / (time[mask][-1] - time[mask][0]))
+
+    last, before = mean(0.9 * stop, stop), mean(0.8 * stop, 0.9 * stop)
+    return last, 100.0 * (last / before - 1.0)
+
+
 def _missed_outputs(engine, state, vdd):
-    """(pin, level, target) of each output that the op leaves more than 10% from its rail."""
+    """(pin, level, target) of each output that the op leaves more than 10% from its rail;
+    every output, at no level, when the op failed."""
     missed = []
     for pin, expected in state.outputs.items():
-        level = engine.vector(pin.lower())[0] + vdd
+        try:
+            level = engine.vector(pin.lower())[0] + vdd
+        except SpiceError:
+            missed.append((pin, float("nan"), expected * vdd))
+            continue
         if abs(level - expected * vdd) > 0.1 * vdd:
             missed.append((pin, level, expected * vdd))
     return missed
@@ -147,10 +253,14 @@ def _missed_outputs(engine, state, vdd):
 # Sparse 1.3 solver to an op with QN at 0.40 V, from the same seeds under which the equivalent
 # netlist holds QN at the rail. KLU, with the same circuit and tolerances, holds the state,
 # so an op that misses its state is solved once more with KLU before it is an error.
-def _op_with_klu(engine):
+def op_with_klu(engine):
+    """The loaded circuit's op once more with KLU; whether it converged."""
     engine.command("option klu")
     try:
         engine.op()
+        return True
+    except SpiceError:
+        return False
     finally:
         engine.command("option sparse")
 
@@ -274,8 +384,7 @@ def _run_pin(netlist, pin, side, drive, title, stop, corner):
                   ports=_ports(netlist.cell), cell=netlist.name, vdd=point.vdd,
                   sources="\n".join(sources), loads="")
     engine = jobs.engine()
-    engine.load(deck)
-    engine.tran(0.5e-12, stop, 0.0, 1e-12)
+    load_and_run(engine, deck, lambda: engine.tran(0.5e-12, stop, 0.0, 1e-12))
     return engine
 
 

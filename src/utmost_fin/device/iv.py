@@ -1,6 +1,7 @@
 """Drain currents of rectangular and sliced devices, read at a drain held at 0 V."""
 
 import math
+from contextlib import contextmanager
 
 from .. import jobs, kit
 from ..spice.deck import render
@@ -48,15 +49,16 @@ def rectangle_currents(device_type, flavour, corner, points):
     vdd = kit.corner(corner).vdd
     engine.load(_deck(device_type, corner, [f"n1 d g s b {model} l=20n nfin=1"]))
     out = []
-    for quantity in QUANTITIES:
-        _set_bias(engine, device_type, quantity, vdd)
-        values = []
-        for length, nfin in points:
-            engine.command(f"alter n1 l={float(length)!r}")
-            engine.command(f"alter n1 nfin={float(nfin)!r}")
-            engine.op()
-            values.append(abs(engine.vector("vd#branch")[0]))
-        out.append(values)
+    with _without_transient_op(engine):
+        for quantity in QUANTITIES:
+            _set_bias(engine, device_type, quantity, vdd)
+            values = []
+            for length, nfin in points:
+                engine.command(f"alter n1 l={float(length)!r}")
+                engine.command(f"alter n1 nfin={float(nfin)!r}")
+                _op(engine)
+                values.append(abs(engine.vector("vd#branch")[0]))
+            out.append(values)
     return list(zip(*out))
 
 
@@ -64,11 +66,30 @@ def device_currents(device_type, flavour, corner, devices):
     """|Id| on and off of parallel devices given as (length, nfin) on shared nodes."""
     engine, vdd = _load_parallel(device_type, flavour, corner, devices)
     result = []
-    for quantity in QUANTITIES:
-        _set_bias(engine, device_type, quantity, vdd)
-        engine.op()
-        result.append(abs(engine.vector("vd#branch")[0]))
+    with _without_transient_op(engine):
+        for quantity in QUANTITIES:
+            _set_bias(engine, device_type, quantity, vdd)
+            _op(engine)
+            result.append(abs(engine.vector("vd#branch")[0]))
     return tuple(result)
+
+
+# ngspice's last way to an op, a transient to 10 us, ends nmos_rvt at FF, 24.5 nm and NFIN 2
+# (off) either at a current 0.25% above the line through NFIN 4 and 200 or not within minutes,
+# depending on the point before, after Newton, gmin and source stepping have failed. Device ops
+# therefore run without it (optran with no transient), and a failed op goes to KLU below, which
+# meets that line there. The transient way is put back for the cell decks that follow.
+TRANSIENT_OP_OFF = "optran 1 1 1 0 0 0"
+TRANSIENT_OP_ON = "optran 1 1 1 100n 10u 0"     # ngspice's default
+
+
+@contextmanager
+def _without_transient_op(engine):
+    engine.command(TRANSIENT_OP_OFF)
+    try:
+        yield
+    finally:
+        engine.command(TRANSIENT_OP_ON)
 
 
 # The sliced double_bulge_three_fin (nine slices on one source) has one bias, Vds 0.7 V and

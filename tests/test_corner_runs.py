@@ -1,0 +1,260 @@
+"""Runs that FF needed: the write and leakage ops that stop after ngspice's 100 Newton
+iterations, and device ops kept off ngspice's transient way to an op."""
+
+import pytest
+
+from utmost_fin.cell import arcs, measure, states
+from utmost_fin.cell.characterise import build_variants, parse_distortion
+from utmost_fin.device import iv
+from utmost_fin.spice.engine import SpiceError
+
+
+class _Engine:
+    """Fails its analysis the given number of times, then passes; records the commands."""
+
+    def __init__(self, failures):
+        self.failures = failures
+        self.commands = []
+
+    def load(self, deck):
+        self.commands.append("load")
+
+    def command(self, text):
+        self.commands.append(text)
+
+    def run(self):
+        self.commands.append("run")
+        if self.failures:
+            self.failures -= 1
+            raise SpiceError("Transient op failed", "", "")
+
+
+def test_a_run_that_passes_is_not_run_again():
+    engine = _Engine(0)
+    measure.load_and_run(engine, "deck", engine.run)
+    assert engine.commands == ["load", "run"]
+
+
+def test_a_failed_run_is_loaded_again_with_more_iterations():
+    engine = _Engine(1)
+    measure.load_and_run(engine, "deck", engine.run)
+    assert engine.commands == ["load", "run", "load", f"option itl1={measure.RETRY_ITERATIONS}", "run"]
+    assert measure.RETRY_ITERATIONS == 1000
+
+
+def test_a_run_that_fails_twice_is_an_error():
+    engine = _Engine(2)
+    with pytest.raises(SpiceError, match="Transient op failed"):
+        measure.load_and_run(engine, "deck", engine.run)
+
+
+@pytest.fixture(scope="module")
+def ff_variants(tmp_path_factory):
+    out = tmp_path_factory.mktemp("ff")
+    found = {}
+    for cell in ("DFFLQNx2_ASAP7_75t_R", "ICGx2_ASAP7_75t_R"):
+        _, _, variants = build_variants(cell, [parse_distortion("all=neck:7")], "FF", "rvt", str(out))
+        found[cell] = variants
+    return found
+
+
+def test_the_sliced_flop_is_written_at_ff(ff_variants):
+    """The write before CLK fall -> QN rise stopped in its op at FF; it must end with QN low."""
+    sliced = ff_variants["DFFLQNx2_ASAP7_75t_R"]["sliced"]
+    edge = next(e for e in arcs.edges("DFFLQNx2_ASAP7_75t_R") if e.output_rises)
+    nodes = arcs.written_edge(sliced.netlist, edge, "FF")
+    assert abs(nodes["qn"]) < 0.01
+
+
+def test_the_sliced_clock_gate_holds_its_state_at_ff(ff_variants):
+    """(CLK * ENA * SE * !GCLK) of the sliced ICGx2 at FF stopped in its leakage op or left GCLK
+    high; held, it leaks within the cell gate of its equivalent, measured in the same way."""
+    state = next(s for s in states.leakage_states("ICGx2_ASAP7_75t_R") if s.when == "(CLK * ENA * SE * !GCLK)")
+    sliced, levels = measure.leakage_state(ff_variants["ICGx2_ASAP7_75t_R"]["sliced"].netlist, state, "FF")
+    equivalent, _ = measure.leakage_state(ff_variants["ICGx2_ASAP7_75t_R"]["equivalent"].netlist, state, "FF")
+    assert levels["GCLK"] < 0.077
+    assert sliced == pytest.approx(equivalent, rel=0.05)
+    assert 100 < sliced < 250
+
+
+class _Missing:
+    """An engine whose every leakage op leaves the output at the wrong rail."""
+
+    def __init__(self, levels):
+        self.levels = list(levels)
+        self.decks = []
+        self.commands = []
+
+    def load(self, deck):
+        self.decks.append(deck)
+
+    def command(self, text):
+        self.commands.append(text)
+
+    def op(self):
+        self.level = self.levels.pop(0)
+
+    def vector(self, name):
+        if name == "gclk":
+            if self.level is None:
+                raise SpiceError("vector 'gclk' is not real", "", "")
+            return [self.level]
+        return [0.0]
+
+
+@pytest.mark.parametrize("levels, seeded", [
+    ([-0.0, -0.77], False),          # KLU holds it
+    ([-0.0, -0.0, -0.77], True),     # every written node holds it
+    ([None, -0.77], False),          # KLU holds it after a failed op
+])
+def test_the_leakage_op_tries_each_start_in_turn(monkeypatch, levels, seeded):
+    engine = _Missing(levels)
+    written = {"xdut.near": 0.01, "xdut.middle": 0.35}
+    monkeypatch.setattr(measure.jobs, "engine", lambda: engine)
+    monkeypatch.setattr(measure, "written_nodes", lambda *args: written)
+    state = next(s for s in states.leakage_states("ICGx2_ASAP7_75t_R") if s.when == "(CLK * ENA * SE * !GCLK)")
+    netlist = measure.Netlist("ICGx2_ASAP7_75t_R", "ICGx2_ASAP7_75t_R", "")
+    measure.leakage_state(netlist, state, "FF")
+    assert "option klu" in engine.commands
+    assert "v(xdut.middle)" not in engine.decks[0]
+    assert ("v(xdut.middle)" in engine.decks[-1]) is seeded
+
+
+def test_a_state_that_no_start_holds_is_an_error(monkeypatch):
+    engine = _Missing([-0.0, -0.0, -0.0])
+    monkeypatch.setattr(measure.jobs, "engine", lambda: engine)
+    monkeypatch.setattr(measure, "written_nodes", lambda *args: {"xdut.near": 0.01})
+    state = next(s for s in states.leakage_states("ICGx2_ASAP7_75t_R") if s.when == "(CLK * ENA * SE * !GCLK)")
+    netlist = measure.Netlist("ICGx2_ASAP7_75t_R", "ICGx2_ASAP7_75t_R", "")
+    with pytest.raises(measure.MeasureError, match=r"does not hold: GCLK settles at 0.770 V"):
+        measure.leakage_state(netlist, state, "FF")
+
+
+# device ops
+
+def test_ff_table_point_lies_on_the_line_of_more_fins():
+    """nmos_rvt at FF, 24.5 nm, off: NFIN 2 read 0.25% above half of NFIN 4 when ngspice took
+    its transient way to the op; each of NFIN 2, 4 and 200 must give the same current per fin."""
+    currents = iv.rectangle_currents("nmos", "rvt", "FF", [(24.4e-9, 2), (24.5e-9, 2), (24.5e-9, 4), (24.5e-9, 200)])
+    per_fin = [current[1] / nfin for current, nfin in zip(currents[1:], (2, 4, 200))]
+    assert per_fin[0] == pytest.approx(per_fin[1], rel=1e-5)
+    assert per_fin[0] == pytest.approx(per_fin[2], rel=1e-5)
+    assert 1.0e-11 < per_fin[0] < 2.0e-11
+
+
+def test_the_transient_way_is_put_back_after_device_ops():
+    class Engine:
+        def __init__(self):
+            self.commands = []
+
+        def command(self, text):
+            self.commands.append(text)
+
+    engine = Engine()
+    with pytest.raises(RuntimeError):
+        with iv._without_transient_op(engine):
+            raise RuntimeError("op failed")
+    assert engine.commands == [iv.TRANSIENT_OP_OFF, iv.TRANSIENT_OP_ON]
+
+
+# delay runs
+
+class _StepEngine:
+    """Stops its first 'fails' transients with the given log; records what it is sent."""
+
+    def __init__(self, fails, log="doAnalyses: TRAN:  Timestep too small; time = 2.39e-11"):
+        self.fails, self.log, self.sent = fails, log, []
+
+    def load(self, deck):
+        self.sent.append("load")
+
+    def command(self, text):
+        self.sent.append(text)
+
+    def tran(self, step, stop, start, max_step):
+        self.sent.append(f"tran {max_step:g}")
+        if self.fails:
+            self.fails -= 1
+            raise SpiceError("ngspice command 'tran' failed", "deck", self.log)
+
+
+def test_a_delay_run_that_passes_needs_no_retry():
+    engine = _StepEngine(0)
+    assert arcs._edge_tran(engine, "deck", 2.88, 1e-10, 1.25e-12) is False
+    assert engine.sent == ["tran 1.25e-12"]
+
+
+ALTER = f"alter cload={2.88 * 1e-15!r}"
+
+
+def test_a_delay_run_with_a_time_step_too_small_runs_again_from_a_fresh_load():
+    from utmost_fin.cell import constraints
+    engine = _StepEngine(3)
+    assert arcs._edge_tran(engine, "deck", 2.88, 1e-10, 1.25e-12) is True
+    assert engine.sent == ["tran 1.25e-12",
+                           "load", ALTER, constraints.GEAR, "tran 1.25e-12",
+                           "load", ALTER, "tran 6.25e-13",
+                           "load", ALTER, constraints.MORE_ITERATIONS, "tran 1.25e-12"]
+
+
+@pytest.mark.parametrize("fails, log", [(4, "Timestep too small"), (1, "Error: singular matrix")])
+def test_a_delay_run_that_fails_on_is_an_error(fails, log):
+    with pytest.raises(SpiceError):
+        arcs._edge_tran(_StepEngine(fails, log), "deck", 2.88, 1e-10, 1.25e-12)
+
+
+def test_a_state_that_no_op_reaches_is_read_from_a_hold(tmp_path):
+    """The sliced DFFASRHQNx1 with all=neck:7 at FF in (CLK * D * RESETN * !SETN * !QN) stops in
+    every op start (the release run's case). Held from its written nodes it leaks within the
+    cell gate of its equivalent's op."""
+    cell = "DFFASRHQNx1_ASAP7_75t_R"
+    _, _, variants = build_variants(cell, [parse_distortion("all=neck:7")], "FF", "rvt", str(tmp_path))
+    state = states.state_named(cell, "(CLK * D * RESETN * !SETN * !QN)")
+    sliced = variants["sliced"].netlist
+    written = measure.written_nodes(sliced, list(state.writes) + [state.inputs], "FF", state.when,
+                                    measure.EVERY_NODE)
+    held, levels = measure._held_state(measure.jobs.engine(), sliced, state, "FF", written)
+    equivalent, _ = measure.leakage_state(variants["equivalent"].netlist, state, "FF")
+    assert levels["QN"] < 0.077
+    assert held == pytest.approx(equivalent, rel=0.05)
+    assert 100 < held < 200
+
+
+class _Failing:
+    def __init__(self):
+        self.decks, self.commands = [], []
+
+    def load(self, deck):
+        self.decks.append(deck)
+
+    def command(self, text):
+        self.commands.append(text)
+
+    def op(self):
+        raise SpiceError("Transient op failed", "", "")
+
+    def tran(self, *args):
+        raise SpiceError("Transient op failed", "", "")
+
+
+def test_a_state_is_held_only_where_every_op_fails(monkeypatch):
+    engine = _Failing()
+    monkeypatch.setattr(measure.jobs, "engine", lambda: engine)
+    monkeypatch.setattr(measure, "written_nodes", lambda *args: {"xdut.near": 0.01, "xdut.middle": 0.35})
+    monkeypatch.setattr(measure, "_held_state", lambda *args: (123.0, {"GCLK": 0.0}))
+    state = next(s for s in states.leakage_states("ICGx2_ASAP7_75t_R") if s.when == "(CLK * ENA * SE * !GCLK)")
+    netlist = measure.Netlist("ICGx2_ASAP7_75t_R", "ICGx2_ASAP7_75t_R", "")
+    assert measure.leakage_state(netlist, state, "FF") == (123.0, {"GCLK": 0.0})
+    assert len(engine.decks) == 4 and "option klu" in engine.commands
+    assert "v(xdut.middle)" not in engine.decks[0] and "v(xdut.middle)" in engine.decks[-1]
+
+
+def test_the_second_simulation_writes_with_vss_at_0_v_where_its_write_fails(monkeypatch):
+    from utmost_fin.cell import leakage_check
+    engine = _Failing()
+    monkeypatch.setattr(leakage_check.jobs, "engine", lambda: engine)
+    netlist = measure.Netlist("DHLx1_ASAP7_75t_R", "DHLx1_ASAP7_75t_R", "")
+    with pytest.raises(SpiceError):
+        leakage_check.held_leakage(netlist, states.leakage_states("DHLx1_ASAP7_75t_R")[0].when, "FF")
+    assert [deck.splitlines()[0].endswith("VSS at 0 V") for deck in engine.decks] == [False, False, True, True]
+    assert "vvdd VDD 0 0.77" in engine.decks[-1]
