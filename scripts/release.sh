@@ -1,25 +1,34 @@
 #!/usr/bin/env bash
 # One release library, by corner and flavour, into its own folder: device tables, the six cells
-# drawn and distorted, the library, the second leakage simulation and signoff with the library's
-# own configuration. A library whose committed summary records a passing signoff of the current
-# sources is not built again (FORCE=1 builds it anyway). On a pass the library and its cell
-# reports are copied to liberty/ and reports/cells/, unless COMMIT=0.
+# drawn and distorted, the library and the second leakage simulation. Signoff judges every
+# library of a flavour in one run of the flavour's configuration, so it runs once the libraries
+# of all the configuration's corners are in their folders, and writes the summary of each. A
+# library whose committed summary records a passing signoff of the current sources is not built
+# again (FORCE=1 builds it anyway). On a pass the libraries and their cell reports are copied to
+# liberty/ and reports/cells/, unless COMMIT=0.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 corner=${1:-TT}
 flavour=${2:-rvt}
 bin=.venv/bin
 jobs=${JOBS:-$(nproc)}
+corner=$($bin/python -c "from utmost_fin import kit; kit.corner('${corner^^}', '$flavour'); print('${corner^^}')")
 out=${OUT:-build-release/${corner}_${flavour}}
-config=signoff/release_${corner,,}_${flavour}.toml
+config=signoff/release_${flavour}.toml
+[ -f "$config" ] || config=signoff/release_${corner,,}_${flavour}.toml
 summary=reports/releases/${corner}_${flavour}.md
 [ "${COMMIT:-1}" = 0 ] && summary=$out/summary.md
 
 if [ ! -f "$config" ]; then
-    echo "release.sh: no signoff configuration $config for $corner $flavour" >&2
+    echo "release.sh: no signoff configuration for $corner $flavour (signoff/release_$flavour.toml)" >&2
     exit 1
 fi
-suffix=$($bin/python -c "from utmost_fin import kit; kit.corner('$corner', '$flavour'); print(kit.FLAVOURS['$flavour'])")
+read -r -a corners <<< "$($bin/python -m utmost_fin.release corners "$config")"
+if [[ " ${corners[*]} " != *" $corner "* ]]; then
+    echo "release.sh: $config has no corner $corner (it has ${corners[*]})" >&2
+    exit 1
+fi
+suffix=$($bin/python -c "from utmost_fin import kit; print(kit.FLAVOURS['$flavour'])")
 stamp=$($bin/python -m utmost_fin.release stamp "$corner" "$flavour" "$config")
 if [ "${FORCE:-0}" != 1 ] && $bin/python -m utmost_fin.release current "$summary" "$stamp"; then
     echo "release.sh: $summary records a passing signoff of sources $stamp; nothing to build"
@@ -42,26 +51,71 @@ done
 
 # the library of every record in the out folder; a cell that signoff finds to miss is left out
 # here with --leave-out CELL and listed by name in signoff/pending
-lib=$out/lib/$corner/$($bin/python -c "from utmost_fin.cell.liberty import library_name; print(library_name('$corner', '$flavour'))").lib
+name=$($bin/python -c "from utmost_fin.cell.liberty import library_name; print(library_name('$corner', '$flavour'))")
+lib=$out/lib/$corner/$name.lib
 $bin/utmost-fin library --corner "$corner" --flavour "$flavour" --out "$out" --reports "$out/cells"
 $bin/utmost-fin leakcheck --library "$lib" "${common[@]}" --reports "$out/cells"
 
+# the folders of the configuration's corners: this one's, and the others' as their own runs left them
+folders=()
+defines=()
+waiting=()
+for other in "${corners[@]}"; do
+    folder=build-release/${other}_${flavour}
+    [ "$other" = "$corner" ] && folder=$out
+    other_name=$($bin/python -c "from utmost_fin.cell.liberty import library_name; print(library_name('$other', '$flavour'))")
+    [ -f "$folder/lib/$other/$other_name.lib" ] && [ -f "$folder/leakcheck/$other/$other_name.json" ] \
+        || waiting+=("$other")
+    folders+=("$folder")
+    defines+=(-D "out_${other,,}=$folder")
+done
+if [ ${#waiting[@]} -gt 0 ]; then
+    echo "release.sh: $lib is built; signoff of $config waits for the libraries of ${waiting[*]}" \
+         "(scripts/release.sh CORNER $flavour)"
+    exit 0
+fi
+# signoff reads each sliced netlist from the first corner's folder
+for folder in "${folders[@]:1}"; do
+    for sliced in "${folders[0]}"/netlists/*/*.sliced.sp; do
+        other=$(ls "$folder"/netlists/*/"$(basename "$sliced")" 2>/dev/null | head -n 1)
+        if [ -z "$other" ] || ! cmp -s "$sliced" "$other"; then
+            echo "release.sh: $(basename "$sliced") differs between ${folders[0]} and $folder" >&2
+            exit 1
+        fi
+    done
+done
+
 started=$SECONDS
-signoff run "$config" -D out="$out" | tee "$out/signoff.log" || true
+signoff run "$config" "${defines[@]}" | tee "$out/signoff.log" || true
 echo "release.sh: signoff took $((SECONDS - started)) s"
-$bin/python -m utmost_fin.release summary "$corner" "$flavour" "$out" "$stamp" "$out/signoff.log" "$config" "$summary"
-if ! tail -n 1 "$out/signoff.log" | grep -q "^SIGNOFF PASS"; then
-    echo "release.sh: signoff did not pass; $lib is not copied" >&2
+passed=0
+tail -n 1 "$out/signoff.log" | grep -q "^SIGNOFF PASS" && passed=1
+for index in "${!corners[@]}"; do
+    other=${corners[$index]}
+    folder=${folders[$index]}
+    target=reports/releases/${other}_${flavour}.md
+    [ "${COMMIT:-1}" = 0 ] && target=$folder/summary.md
+    [ "$folder" = "$out" ] || cp "$out/signoff.log" "$folder/signoff.log"
+    $bin/python -m utmost_fin.release summary "$other" "$flavour" "$folder" \
+        "$($bin/python -m utmost_fin.release stamp "$other" "$flavour" "$config")" "$out/signoff.log" "$config" "$target"
+done
+if [ $passed = 0 ]; then
+    echo "release.sh: signoff did not pass; no library of $config is copied" >&2
     exit 1
 fi
 if [ "${COMMIT:-1}" != 0 ]; then
-    cp "$lib" liberty/
-    mkdir -p "reports/cells/$corner/leakage"
-    rm -f "reports/cells/$corner/"*_ASAP7_75t_${suffix}{,__*}.md "reports/cells/$corner/leakage/"*_ASAP7_75t_${suffix}{,__*}.json
-    cp "$out/cells/$corner/"*.md "reports/cells/$corner/"
-    cp "$out/cells/$corner/leakage/"*.json "reports/cells/$corner/leakage/"
-    # CI holds the leakage_groups rows of a library it does not build to this set
-    [ "$flavour" = rvt ] || $bin/python -m utmost_fin.release left-out "$out/lib/$corner/leakage_groups.json" \
-        "reports/releases/${corner}_${flavour}_leakage_groups.json"
-    echo "release.sh: copied $lib to liberty/ and its cell reports to reports/cells/$corner/"
+    for index in "${!corners[@]}"; do
+        other=${corners[$index]}
+        folder=${folders[$index]}
+        other_name=$($bin/python -c "from utmost_fin.cell.liberty import library_name; print(library_name('$other', '$flavour'))")
+        cp "$folder/lib/$other/$other_name.lib" liberty/
+        mkdir -p "reports/cells/$other/leakage"
+        rm -f "reports/cells/$other/"*_ASAP7_75t_${suffix}{,__*}.md "reports/cells/$other/leakage/"*_ASAP7_75t_${suffix}{,__*}.json
+        cp "$folder/cells/$other/"*.md "reports/cells/$other/"
+        cp "$folder/cells/$other/leakage/"*.json "reports/cells/$other/leakage/"
+        # CI holds the leakage_groups rows of a library it does not build to this set
+        [ "$flavour-$other" = rvt-TT ] || $bin/python -m utmost_fin.release left-out \
+            "$folder/lib/$other/leakage_groups.json" "reports/releases/${other}_${flavour}_leakage_groups.json"
+        echo "release.sh: copied $other_name.lib to liberty/ and its cell reports to reports/cells/$other/"
+    done
 fi

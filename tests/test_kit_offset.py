@@ -53,14 +53,44 @@ def test_inverter_of_each_flavour_meets_the_note(flavour, low, high):
     assert ours["(A * !Y)"] == pytest.approx(high, rel=0.001)
 
 
-def test_offsets_read_each_flavour_of_the_kit(monkeypatch):
-    """Every flavour's INVBUF and SIMPLE libraries are read, each cell from its own flavour."""
+# Listed misses: with A low our op reads 37.17 pW at FF and 268.3 pW at SS, 3.7% and 0.6% above
+# the note, while A high meets it within 0.01%. The hand sum below (the three-fin nmos off at
+# the corner's full supply) puts A low within 1% of our op at both corners.
+NOTE_MISS = "our op reads A low 3.7% (FF) and 0.6% (SS) above the note; the hand sum agrees with our op"
+
+
+@pytest.mark.parametrize("corner,when,value", [
+    ("FF", "(A * !Y)", 14.57), ("SS", "(A * !Y)", 806.7),
+    pytest.param("FF", "(!A * Y)", 35.86, marks=pytest.mark.xfail(strict=True, reason=NOTE_MISS)),
+    pytest.param("SS", "(!A * Y)", 266.8, marks=pytest.mark.xfail(strict=True, reason=NOTE_MISS)),
+])
+def test_inverter_at_the_other_corners_meets_the_note(corner, when, value):
+    """The same note gives the RVT INVx1 at FF and SS from each corner's model file, inputs counted."""
+    from utmost_fin.report.kit_offset import inverter_leakage
+    assert inverter_leakage(corner)[when] == pytest.approx(value, rel=0.002)
+
+
+@pytest.mark.parametrize("corner", ["FF", "SS"])
+def test_inverter_at_the_other_corners_against_its_off_device(corner):
+    """As the hand sum at TT, at the corner's own supply: a factor of 0.7 / 0.77 or 0.63 / 0.7 fails."""
+    from utmost_fin.device.iv import device_currents
+    from utmost_fin.report.kit_offset import inverter_leakage
+    off = device_currents("nmos", "rvt", corner, [(20e-9, 3)])[1]
+    assert inverter_leakage(corner)["(!A * Y)"] == pytest.approx(off * kit.corner(corner).vdd * 1e12, rel=0.02)
+
+
+def test_offsets_read_each_flavour_and_corner_of_the_kit(monkeypatch):
+    """Every pair's INVBUF and SIMPLE libraries are read, each cell from its own flavour and at
+    its own corner."""
     from utmost_fin.report import kit_offset
     seen = []
     monkeypatch.setattr(kit_offset.jobs, "run", lambda function, work, **_: [
-        (seen.append(name), {when: 1.0 for when in states})[1] for name, states in work])
-    rows = kit_offset.offsets(flavours=("lvt", "slvt"))
+        (seen.append((name, corner)), {when: 1.0 for when in states})[1] for name, states, corner in work])
+    pairs = (("lvt", "TT"), ("slvt", "TT"), ("rvt", "SS"))
+    rows = kit_offset.offsets(pairs=pairs)
     libraries = {row[0] for row in rows}
-    assert libraries == {kit.invbuf_liberty("TT", f).name for f in ("lvt", "slvt")} | {
-        kit.simple_liberty("TT", f).name for f in ("lvt", "slvt")}
-    assert {kit.cell_flavour(name) for name in seen} == {"lvt", "slvt"}
+    assert libraries == {kit.invbuf_liberty(c, f).name for f, c in pairs} | {
+        kit.simple_liberty(c, f).name for f, c in pairs}
+    assert {(kit.cell_flavour(name), corner) for name, corner in seen} == set(pairs)
+    text = kit_offset.markdown(rows, "run")
+    assert "| RVT | SS | 618 |" in text and "| LVT | TT | 618 |" in text and "| RVT | TT |" not in text

@@ -10,7 +10,7 @@ from utmost_fin import release
 def tree(root):
     for name, text in {"src/utmost_fin/a.py": "x = 1\n", "scripts/release.sh": "echo\n",
                        "signoff/utmost-fin.limits.toml": "kind = 'models'\n",
-                       "signoff/release_tt_rvt.toml": "name = 'r'\n", "tests/cases/c.json": "{}\n"}.items():
+                       "signoff/release_rvt.toml": "name = 'r'\n", "tests/cases/c.json": "{}\n"}.items():
         (root / name).parent.mkdir(parents=True, exist_ok=True)
         (root / name).write_text(text)
     return root
@@ -18,19 +18,19 @@ def tree(root):
 
 def test_the_stamp_follows_every_source_and_the_configuration(tmp_path):
     root = tree(tmp_path)
-    first = release.stamp("TT", "rvt", "signoff/release_tt_rvt.toml", root)
-    assert release.stamp("TT", "rvt", "signoff/release_tt_rvt.toml", root) == first
-    for name in ("src/utmost_fin/a.py", "signoff/release_tt_rvt.toml", "tests/cases/c.json"):
+    first = release.stamp("TT", "rvt", "signoff/release_rvt.toml", root)
+    assert release.stamp("TT", "rvt", "signoff/release_rvt.toml", root) == first
+    for name in ("src/utmost_fin/a.py", "signoff/release_rvt.toml", "tests/cases/c.json"):
         text = (root / name).read_text()
         (root / name).write_text(text + "#\n")
-        assert release.stamp("TT", "rvt", "signoff/release_tt_rvt.toml", root) != first, name
+        assert release.stamp("TT", "rvt", "signoff/release_rvt.toml", root) != first, name
         (root / name).write_text(text)
-    assert release.stamp("TT", "rvt", "signoff/release_tt_rvt.toml", root) == first
+    assert release.stamp("TT", "rvt", "signoff/release_rvt.toml", root) == first
 
 
 def test_a_missing_configuration_fails(tmp_path):
-    with pytest.raises(release.ReleaseError, match="release_tt_rvt.toml: missing"):
-        release.stamp("TT", "rvt", "signoff/release_tt_rvt.toml", tree(tmp_path / "x").parent / "y")
+    with pytest.raises(release.ReleaseError, match="release_rvt.toml: missing"):
+        release.stamp("TT", "rvt", "signoff/release_rvt.toml", tree(tmp_path / "x").parent / "y")
 
 
 @pytest.mark.parametrize("stamp,verdict,current", [("abc", "SIGNOFF PASS utmost-fin: 4 passed", True),
@@ -53,8 +53,8 @@ def test_a_garbled_summary_fails(tmp_path):
 
 def test_the_verdict_is_the_last_line_of_signoff(tmp_path):
     log = tmp_path / "signoff.log"
-    log.write_text("PASS  arcs  1 of 1\nSIGNOFF PASS release_tt_rvt: 4 passed\n\n")
-    assert release.verdict_line(log) == "SIGNOFF PASS release_tt_rvt: 4 passed"
+    log.write_text("PASS  arcs  1 of 1\nSIGNOFF PASS release_rvt: 4 passed\n\n")
+    assert release.verdict_line(log) == "SIGNOFF PASS release_rvt: 4 passed"
     log.write_text("PASS  arcs  1 of 1\nTraceback (most recent call last):\n")
     with pytest.raises(release.ReleaseError, match="not a signoff verdict"):
         release.verdict_line(log)
@@ -74,9 +74,9 @@ def test_the_summary_names_the_runs_the_verdict_and_the_second_leakage_simulatio
         "run_id": "r3", "rows": [{}] * 4, "misses": 0, "limit_pct": 2.0, "limit_pw": 0.5,
         "worst": {"error_pct": 0.28, "netlist": "X (sliced)", "when": "(CLK)"}}))
     log = out / "signoff.log"
-    log.write_text("SIGNOFF PASS release_tt_rvt: 4 passed\n")
-    text = release.summary("TT", "rvt", out, "abc", log, "signoff/release_tt_rvt.toml")
-    assert "Sources: `abc`\nVerdict: `SIGNOFF PASS release_tt_rvt: 4 passed`" in text
+    log.write_text("SIGNOFF PASS release_rvt: 4 passed\n")
+    text = release.summary("TT", "rvt", out, "abc", log, "signoff/release_rvt.toml")
+    assert "Sources: `abc`\nVerdict: `SIGNOFF PASS release_rvt: 4 passed`" in text
     assert "| DHLx1_ASAP7_75t_R__all_neck7 | r1 | `cell DHLx1_ASAP7_75t_R__all_neck7` |" in text
     assert "(run r3): 4 of 4 states within 2% or 0.5 pW, worst +0.280% (X (sliced), (CLK))" in text
     path = tmp_path / "TT_rvt.md"
@@ -84,7 +84,7 @@ def test_the_summary_names_the_runs_the_verdict_and_the_second_leakage_simulatio
     assert release.current(path, "abc")
     (out / "leakcheck" / "TT" / "utmost_fin_SEQ_RVT_TT.json").unlink()
     with pytest.raises(release.ReleaseError, match="release run ends with utmost-fin leakcheck"):
-        release.summary("TT", "rvt", out, "abc", log, "signoff/release_tt_rvt.toml")
+        release.summary("TT", "rvt", out, "abc", log, "signoff/release_rvt.toml")
 
 
 def test_left_out_set_is_copied_with_its_writer(tmp_path):
@@ -106,3 +106,22 @@ def test_left_out_set_that_is_missing_or_garbled_fails(tmp_path, text):
     with pytest.raises(release.ReleaseError, match="not a set of left-out cells"):
         release.left_out(source, tmp_path / "target.json")
     assert not (tmp_path / "target.json").exists()
+
+
+def test_the_rvt_configuration_judges_three_corners():
+    assert release.config_corners(release.ROOT / "signoff" / "release_rvt.toml") == ["TT", "FF", "SS"]
+
+
+@pytest.mark.parametrize("text, message", [
+    ('[[corner]]\nname = "tt"\n[[corner]]\nname = "xx"\n', "corner 'xx' is none of the kit's"),
+    ('[[corner]]\nname = "ff"\n[[corner]]\nname = "ff"\n', "empty or repeated"),
+    ('name = "r"\n', "no \\[\\[corner\\]\\] names"),
+    ('[[corner]\nname = "tt"\n', "no \\[\\[corner\\]\\] names"),
+])
+def test_a_configuration_without_kit_corners_fails(tmp_path, text, message):
+    path = tmp_path / "release_rvt.toml"
+    path.write_text(text)
+    with pytest.raises(release.ReleaseError, match=message):
+        release.config_corners(path)
+    with pytest.raises(release.ReleaseError, match="no \\[\\[corner\\]\\] names"):
+        release.config_corners(tmp_path / "none.toml")

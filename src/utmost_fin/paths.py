@@ -20,14 +20,18 @@ LAUNCH_BASE = "DFFHQNx1_ASAP7_75t_R"
 INVERTER = "INVx1_ASAP7_75t_R"
 CAPTURE = "DFFHQNx1_ASAP7_75t_R"
 
-# Only rvt has the single-device variants; the other flavours launch from their whole-cell one.
-LAUNCH_VARIANT = {"rvt": "bulge_end", "lvt": "all_neck7", "slvt": "all_neck7"}
+# The path at TT in rvt launches from a single-device variant; every other flavour and corner
+# launches from the whole-cell variant, which CI measures there.
+LAUNCH_VARIANT = "bulge_end"
+WHOLE_CELL_VARIANT = "all_neck7"
 
 
-def path_cells(flavour="rvt"):
-    """Launch, inverter and capture cells of the two-flop path in a flavour."""
+def path_cells(flavour="rvt", corner="TT"):
+    """Launch, inverter and capture cells of the two-flop path in a flavour and corner."""
     capture = kit.flavour_cell(CAPTURE, flavour)
-    return f"{capture}__{LAUNCH_VARIANT[flavour]}", kit.flavour_cell(INVERTER, flavour), capture
+    kit.corner(corner, flavour)
+    variant = LAUNCH_VARIANT if (flavour, corner) == ("rvt", "TT") else WHOLE_CELL_VARIANT
+    return f"{capture}__{variant}", kit.flavour_cell(INVERTER, flavour), capture
 
 GATE_PCT = 10.0
 EDGES = ("rise", "fall")
@@ -123,15 +127,15 @@ def _liberties(library, corner, flavour="rvt"):
         raise PathError(str(error)) from None
 
 
-def two_flop_verilog(flavour="rvt", out="build"):
-    """sta/two_flop.v, with the cells of the flavour in another flavour's copy under out."""
+def two_flop_verilog(flavour="rvt", out="build", corner="TT"):
+    """sta/two_flop.v, or a copy under out with the cells of another flavour or corner."""
     design = STA_FOLDER / "two_flop.v"
-    if flavour == "rvt":
+    if (flavour, corner) == ("rvt", "TT"):
         return design
     text = design.read_text()
-    for rvt, ours in zip(path_cells("rvt"), path_cells(flavour)):
+    for rvt, ours in zip(path_cells("rvt"), path_cells(flavour, corner)):
         text = re.sub(rf"^(\s*){re.escape(rvt)} ", rf"\g<1>{ours} ", text, flags=re.M)
-    target = Path(out).resolve() / "sta" / f"two_flop_{flavour}.v"
+    target = Path(out).resolve() / "sta" / f"two_flop_{flavour}_{corner}.v"
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(text)
     return target
@@ -142,7 +146,7 @@ def _two_flop(library, period_ps, clock_slew_ps, corner, flavour="rvt", out="bui
     script = STA_FOLDER / "two_flop.tcl"
     return script, run_sta(script, {"UTMOST_FIN_LIBRARY": library.resolve(),
                                     "UTMOST_FIN_KIT_LIBRARY": kit_library,
-                                    "UTMOST_FIN_VERILOG": two_flop_verilog(flavour, out),
+                                    "UTMOST_FIN_VERILOG": two_flop_verilog(flavour, out, corner),
                                     "UTMOST_FIN_PERIOD_PS": period_ps,
                                     "UTMOST_FIN_CLOCK_SLEW_PS": clock_slew_ps})
 
@@ -204,7 +208,7 @@ vdin DIN 0 {data}
 
 def launch_netlist(corner="TT", out="build", flavour="rvt"):
     """The sliced launch flop, its parasitic subcircuits renamed apart from the drawn ones."""
-    launch, _, base = path_cells(flavour)
+    launch, _, base = path_cells(flavour, corner)
     path = Path(out) / "netlists" / corner / f"{launch}.sliced.sp"
     if not path.is_file():
         raise PathError(f"sliced netlist missing: {path}")
@@ -239,7 +243,7 @@ def spice_arrivals(corner="TT", clock_slew_ps=20, period_ps=1000, out="build", f
         data += [(moment, captured[k - 1] * vdd), (moment + EDGE, captured[k] * vdd)]
 
     cells = kit.cell_netlist(flavour)
-    launch, inverter, capture = path_cells(flavour)
+    launch, inverter, capture = path_cells(flavour, corner)
     deck = DECK.format(launch=launch, inverter=inverter, capture=capture,
                        models=kit.model_file(corner), temp=point.temp,
                        netlists="\n".join([launch_netlist(corner, out, flavour),

@@ -9,6 +9,7 @@ import hashlib
 import json
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 from . import kit
@@ -46,6 +47,22 @@ def stamp(corner, flavour, config, root=ROOT):
     for path in kit_files:
         digest.update(f"{path.name}\0{kit.sha256(path)}".encode())
     return digest.hexdigest()[:16]
+
+
+def config_corners(config):
+    """The kit corners of a release configuration, in its order (TT, FF, SS)."""
+    try:
+        entries = tomllib.loads(Path(config).read_text())["corner"]
+        names = [entry["name"].upper() for entry in entries]
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, AttributeError) as error:
+        raise ReleaseError(f"{config}: no [[corner]] names to read ({error!r})") from None
+    for name in names:
+        if name not in kit.CORNERS:
+            raise ReleaseError(f"{config}: corner '{name.lower()}' is none of the kit's "
+                               f"({', '.join(c.lower() for c in kit.CORNERS)})")
+    if not names or len(set(names)) != len(names):
+        raise ReleaseError(f"{config}: corners {names} are empty or repeated")
+    return names
 
 
 def summary_path(corner, flavour, root=ROOT):
@@ -123,6 +140,9 @@ def main(argv=None):
         if argv[:1] == ["stamp"] and len(argv) == 4:
             print(stamp(*argv[1:]))
             return 0
+        if argv[:1] == ["corners"] and len(argv) == 2:
+            print(" ".join(config_corners(argv[1])))
+            return 0
         if argv[:1] == ["current"] and len(argv) == 3:
             return 0 if current(argv[1], argv[2]) else 1
         if argv[:1] == ["summary"] and len(argv) == 8:
@@ -135,14 +155,18 @@ def main(argv=None):
             temporary.replace(target)
             print(f"wrote {target}")
             return 0
+        if argv[:1] == ["sample"] and len(argv) >= 4:
+            print(f"wrote {liberty.sample_library(argv[1], argv[3:], argv[2])}")
+            return 0
         if argv[:1] == ["left-out"] and len(argv) == 3:
             print(f"wrote {left_out(*argv[1:])}")
             return 0
-    except (ReleaseError, kit.KitError, OSError) as error:
+    except (ReleaseError, kit.KitError, liberty.LibertyError, OSError) as error:
         print(f"release: {error}", file=sys.stderr)
         return 2
-    print("usage: python -m utmost_fin.release stamp CORNER FLAVOUR CONFIG | current SUMMARY STAMP | "
-          "summary CORNER FLAVOUR OUT STAMP SIGNOFF_LOG CONFIG TARGET | left-out SOURCE TARGET",
+    print("usage: python -m utmost_fin.release stamp CORNER FLAVOUR CONFIG | corners CONFIG | current SUMMARY STAMP | "
+          "summary CORNER FLAVOUR OUT STAMP SIGNOFF_LOG CONFIG TARGET | left-out SOURCE TARGET | "
+          "sample LIBRARY TARGET CELL...",
           file=sys.stderr)
     return 2
 

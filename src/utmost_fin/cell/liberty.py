@@ -343,6 +343,31 @@ def carried_cells(path, built):
     return cells
 
 
+def sample_library(source, cells, target):
+    """A library of a few cells of a committed library, with its header, so that a signoff
+    configuration judges those cells only."""
+    source, target = Path(source), Path(target)
+    try:
+        text = source.read_text()
+    except OSError as error:
+        raise LibertyError(f"{source}: cannot read the committed library ({error.strerror})") from None
+    first = CELL_GROUP.search(text)
+    if not first or not text.rstrip().endswith("}"):
+        raise LibertyError(f"{source}: no cell group, or the library group is not closed")
+    groups = carried_cells(source, set())
+    missing = [name for name in cells if name not in groups]
+    if missing or not cells:
+        raise LibertyError(f"{source}: no cell {', '.join(missing) or '(none asked for)'} to sample")
+    header = text[:first.start()].replace(
+        "*/\n", f"   Sample of {source.name} for CI, cells {', '.join(cells)}\n"
+                 "   (utmost_fin.cell.liberty.sample_library).\n*/\n", 1)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    temporary = target.with_suffix(".tmp")
+    temporary.write_text(header + "\n".join(groups[name] for name in cells) + "\n}\n")
+    temporary.replace(target)
+    return target
+
+
 def kit_cell(name):
     """The kit cell of a library cell name: the drawn cell itself, or a variant's stem."""
     return name.split("__", 1)[0]

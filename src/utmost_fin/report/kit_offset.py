@@ -76,11 +76,14 @@ def cell_leakage(cell, states, corner="TT"):
     out = {}
     for when, levels in states.items():
         sources = [f"v{pin.lower()} {pin} 0 {levels[pin] * vdd - vdd:.6g}" for pin in levels]
-        engine.load("\n".join([f"* {cell} leakage {when}", f".include {kit.model_file(corner)}",
-                               f".option gmin=1e-18 abstol=1e-13 temp={point.temp} tnom=25",
-                               extracted.text(), f"xdut {' '.join(ports)} {cell}",
-                               f"vvss VSS 0 {-vdd}", "vvdd VDD 0 0", *sources, ".end"]))
-        engine.op()
+        deck = "\n".join([f"* {cell} leakage {when}", f".include {kit.model_file(corner)}",
+                          f".option gmin=1e-18 abstol=1e-13 temp={point.temp} tnom=25",
+                          extracted.text(), f"xdut {' '.join(ports)} {cell}",
+                          f"vvss VSS 0 {-vdd}", "vvdd VDD 0 0", *sources, ".end"])
+        # HB4xp67 at FF in (!A * !Y) needs more Newton iterations, as cell ops there do
+        if not measure.solved_op(engine, deck) and not measure.op_with_klu(engine):
+            raise OffsetError(f"{cell}: the op of {when} at {corner} converges neither with "
+                              f"{measure.RETRY_ITERATIONS} iterations nor with KLU")
         currents = {pin: -engine.vector(f"v{pin.lower()}#branch")[0] for pin in levels}
         out[when] = measure.source_power(-engine.vector("vvdd#branch")[0], currents, levels, vdd,
                                          f"{cell}: state {when}")
@@ -92,21 +95,26 @@ def inverter_leakage(corner="TT"):
     return cell_leakage("INVx1_ASAP7_75t_R", {"(!A * Y)": {"A": 0}, "(A * !Y)": {"A": 1}}, corner)
 
 
-def _job(cell, states):
-    return cell_leakage(cell, states)
+def _job(cell, states, corner):
+    return cell_leakage(cell, states, corner)
 
 
-def offsets(out="build", jobs_count=None, flavours=tuple(kit.FLAVOURS)):
-    """(library, cell, when, ours, kit's, error) of every state of the INVBUF and SIMPLE cells."""
+# every flavour at TT, and the corners of each flavour's release libraries
+PAIRS = (("rvt", "TT"), ("lvt", "TT"), ("slvt", "TT"), ("rvt", "FF"), ("rvt", "SS"))
+
+
+def offsets(out="build", jobs_count=None, pairs=PAIRS):
+    """(library, cell, when, ours, kit's, error) of every state of the INVBUF and SIMPLE cells
+    of each (flavour, corner)."""
     work, tables = [], []
-    for flavour in flavours:
-        for path in (kit.invbuf_liberty("TT", flavour), kit.simple_liberty("TT", flavour)):
+    for flavour, corner in pairs:
+        for path in (kit.invbuf_liberty(corner, flavour), kit.simple_liberty(corner, flavour)):
             cells = combinational_cells(path)
             for name, (inputs, states) in sorted(cells.items()):
-                work.append((name, {when: input_levels(when, inputs) for when in states}))
+                work.append((name, {when: input_levels(when, inputs) for when in states}, corner))
                 tables.append((path.name, states))
     rows = []
-    for (name, _), (library, theirs), ours in zip(work, tables, jobs.run(_job, work, jobs=jobs_count, out=out)):
+    for (name, _, _), (library, theirs), ours in zip(work, tables, jobs.run(_job, work, jobs=jobs_count, out=out)):
         for when, error in kit_compare.leakage_errors(ours, theirs).items():
             rows.append((library, name, when, ours[when], theirs[when], error))
     return rows
@@ -118,19 +126,22 @@ def markdown(rows, run_id):
         by_library.setdefault(library, []).append(error)
     lines = ["# Kit leakage tables against the kit's models in ngspice", "",
              f"Written by `python -m utmost_fin.report.kit_offset` (run {run_id}). Each state of each "
-             "combinational cell of the kit's INVBUF and SIMPLE Liberty (TT, each flavour) is an op of the kit's "
-             "own netlist, VDD held at 0 V and VSS at -0.7 V, as in our cell leakage deck. The leakage "
-             "is 0.7 V times the current that VDD and the inputs held high deliver, as the kit counts it.", "",
+             "combinational cell of the kit's INVBUF and SIMPLE Liberty (each flavour at TT, and RVT at FF and "
+             "SS) is an op of the kit's own netlist at the corner's supply and temperature, VDD held at 0 V "
+             "and VSS at -Vdd, as in our cell leakage deck. The leakage is Vdd times the current that VDD and "
+             "the inputs held high deliver, as the kit counts it.", "",
              "| library | states | median error | lowest | highest |", "|---|---|---|---|---|"]
     for library, errors in sorted(by_library.items()):
         lines.append(f"| {library} | {len(errors)} | {statistics.median(errors):+.1f}% | "
                      f"{min(errors):+.1f}% | {max(errors):+.1f}% |")
-    lines += ["", "| flavour | states | median error | median of the absolute errors |", "|---|---|---|---|"]
-    for flavour, name in kit.LIBERTY_FLAVOUR.items():
-        errors = [row[5] for row in rows if f"_{name}_" in row[0]]
-        if errors:
-            lines.append(f"| {name} | {len(errors)} | {statistics.median(errors):+.1f}% | "
-                         f"{statistics.median(abs(e) for e in errors):.1f}% |")
+    lines += ["", "| flavour | corner | states | median error | median of the absolute errors |",
+              "|---|---|---|---|---|"]
+    for corner in kit.CORNERS:
+        for name in kit.LIBERTY_FLAVOUR.values():
+            errors = [row[5] for row in rows if f"_{name}_{corner}_" in row[0]]
+            if errors:
+                lines.append(f"| {name} | {corner} | {len(errors)} | {statistics.median(errors):+.1f}% | "
+                             f"{statistics.median(abs(e) for e in errors):.1f}% |")
     return "\n".join(lines) + "\n"
 
 

@@ -12,14 +12,14 @@ from ..device import tables as device_tables
 from ..report import beta, kit_compare, kit_offset
 
 
-def _device_gate(cases, tables):
+def _device_gate(cases, tables, corner="TT"):
     rows = []
     for case in sorted(Path(cases).glob("*.json")):
         shape = contour.read_contour(case)
         result = equivalent.equivalent(shape, tables[shape.type])
         slices = [(length, share) for _, length, share in shape.slices()]
-        sliced = iv.device_currents(shape.type, shape.flavour, "TT", slices)
-        single = iv.device_currents(shape.type, shape.flavour, "TT", [(result.le_m, result.nfin_e)])
+        sliced = iv.device_currents(shape.type, shape.flavour, corner, slices)
+        single = iv.device_currents(shape.type, shape.flavour, corner, [(result.le_m, result.nfin_e)])
         rows.append((shape.name, 100 * (single[0] / sliced[0] - 1), 100 * (single[1] / sliced[1] - 1),
                      result.lon_ioff_error_pct, result.loff_ion_error_pct))
     return rows
@@ -37,25 +37,25 @@ def _leakage_measured(record, kind):
     return cell_report.leakage_run(record["results"][kind])
 
 
-def summary(out="build", cases="tests/cases", flavour="rvt"):
+def summary(out="build", cases="tests/cases", flavour="rvt", corner="TT"):
     out = Path(out)
     if flavour != "rvt":
         cases = Path(cases) / flavour
-    tables = {t: device_tables.load_tables(t, flavour=flavour, out=str(out), build=False) for t in ("nmos", "pmos")}
+    tables = {t: device_tables.load_tables(t, corner, flavour, out=str(out), build=False) for t in ("nmos", "pmos")}
     run_id_here = device_tables.run_id()
-    option = "" if flavour == "rvt" else f" --flavour {flavour}"
-    lines = [f"# Accuracy summary at TT, {kit.LIBERTY_FLAVOUR[flavour]}", "",
+    option = ("" if flavour == "rvt" else f" --flavour {flavour}") + ("" if corner == "TT" else f" --corner {corner}")
+    lines = [f"# Accuracy summary at {corner}, {kit.LIBERTY_FLAVOUR[flavour]}", "",
              f"Written by `python -m utmost_fin.report.summary {out}{option}` (run {run_id_here}) from "
              f"the build folder `{out}/`.", ""]
 
     lines += ["## Device tables", "", "| type | run | unseen points, worst error |", "|---|---|---|"]
     for name, table in tables.items():
-        rows = device_tables.playback(table, flavour=flavour, jobs_count=1, out=str(out))
+        rows = device_tables.playback(table, corner, flavour=flavour, jobs_count=1, out=str(out))
         worst = max(rows, key=lambda r: abs(r["error_pct"]))
         lines.append(f"| {name} | {table.record['run_id']} | {worst['error_pct']:+.2e}% "
                      f"({worst['quantity']}, {worst['l_nm']:.3f} nm, NFIN {worst['nfin']}) |")
 
-    gate = _device_gate(cases, tables)
+    gate = _device_gate(cases, tables, corner)
     on = max(gate, key=lambda r: abs(r[1]))
     off = max(gate, key=lambda r: abs(r[2]))
     lon = max(gate, key=lambda r: abs(r[3]))
@@ -70,13 +70,13 @@ def summary(out="build", cases="tests/cases", flavour="rvt"):
               f"| Ion with Loff (EGL) against Iest | {loff[4]:+.2f}% | {loff[0]} |"]
 
     lines += ["", "## Beta as measured at 20 nm", ""]
-    lines += beta.markdown([beta.beta_report(t, 20e-9, flavour) for t in ("nmos", "pmos")],
+    lines += beta.markdown([beta.beta_report(t, 20e-9, flavour, corner) for t in ("nmos", "pmos")],
                            "of this summary").splitlines()[2:]
 
     lines += ["", "## Cell gates (equivalent against sliced, same deck)", "",
               "| cell | measured in run | leakage worst | shift, tolerance | arcs worst | shift, tolerance |",
               "|---|---|---|---|---|---|"]
-    for path in sorted((out / "cells" / "TT").glob("*__*.json")):
+    for path in sorted((out / "cells" / corner).glob("*__*.json")):
         record = json.loads(path.read_text())
         if kit.cell_flavour(record["cell"]) != flavour:
             continue
@@ -90,12 +90,12 @@ def summary(out="build", cases="tests/cases", flavour="rvt"):
 
     # a build of one flavour can hold spot runs of the others (the CI sample does)
     cells_found = {}
-    for path in sorted((out / "cells" / "TT").glob("*.json")):
+    for path in sorted((out / "cells" / corner).glob("*.json")):
         record = json.loads(path.read_text())
         if kit.cell_flavour(record["cell"]) == flavour:
             cells_found[record["results"]["drawn"]["cell"]] = (_leakage_measured(record, "drawn"),
                                                               record["results"]["drawn"]["leakage_pw"])
-    for path in sorted((out / "spot" / "TT").glob("*.json")):
+    for path in sorted((out / "spot" / corner).glob("*.json")):
         spot = json.loads(path.read_text())
         if spot["name"] == spot["cell"] and kit.cell_flavour(spot["cell"]) == flavour:
             cells_found.setdefault(spot["cell"], (f"{spot['run_id']} (spot)", spot["leakage_pw"]))
@@ -107,23 +107,23 @@ def summary(out="build", cases="tests/cases", flavour="rvt"):
                   "| cell | measured in run | states | median error | range | leakage groups |",
                   "|---|---|---|---|---|---|"]
         for cell, (run_id, ours) in sorted(cells_found.items()):
-            theirs = kit_compare.kit_leakage(kit.seq_liberty("TT", flavour), cell)
+            theirs = kit_compare.kit_leakage(kit.seq_liberty(corner, flavour), cell)
             here = kit_compare.leakage_errors(ours, theirs)
-            verdict = kit_compare.cell_verdict(cell, ours, kit.seq_liberty("TT", flavour), run_id)
+            verdict = kit_compare.cell_verdict(cell, ours, kit.seq_liberty(corner, flavour), run_id, corner)
             signed = sorted(here.values())
             lines.append(f"| {cell} | {run_id} | {len(here)} | {verdict['median_pct']:.1f}% | "
                          f"{signed[0]:+.1f}% to {signed[-1]:+.1f}% | "
                          f"{'kept' if verdict['keeps'] else 'left out'} |")
         inverter_cell = kit.flavour_cell("INVx1_ASAP7_75t_R", flavour)
-        inverter = kit_offset.cell_leakage(inverter_cell, {"(!A * Y)": {"A": 0}, "(A * !Y)": {"A": 1}})
-        theirs = kit_compare.kit_leakage(kit.invbuf_liberty("TT", flavour), inverter_cell)
+        inverter = kit_offset.cell_leakage(inverter_cell, {"(!A * Y)": {"A": 0}, "(A * !Y)": {"A": 1}}, corner)
+        theirs = kit_compare.kit_leakage(kit.invbuf_liberty(corner, flavour), inverter_cell)
         lines += ["", f"The kit's INVx1 in the same op, in the run of this summary ({run_id_here}):", "",
                   "| state | ours (pW) | kit (pW) | error |", "|---|---|---|---|"]
         for when, value in inverter.items():
             lines.append(f"| {when} | {value:.1f} | {theirs[when]:.1f} | {100 * (value / theirs[when] - 1):+.1f}% |")
 
     from ..cell.liberty import library_name
-    check = out / "leakcheck" / "TT" / f"{library_name('TT', flavour)}.json"
+    check = out / "leakcheck" / corner / f"{library_name(corner, flavour)}.json"
     if check.is_file():
         record = json.loads(check.read_text())
         worst = record["worst"]
@@ -135,10 +135,10 @@ def summary(out="build", cases="tests/cases", flavour="rvt"):
                   f"worst {worst['error_pct']:+.3f}% ({worst['netlist']}, {worst['when']})."]
 
     from .. import paths
-    path = paths.compare_path(out=str(out), flavour=flavour)
+    path = paths.compare_path(corner=corner, out=str(out), flavour=flavour)
     lines += ["", "## Timed path (two DFFHQNx1 and the kit's INVx1)", "",
               f"Simulated and timed in the run of this summary ({run_id_here}), launch flop "
-              f"{paths.path_cells(flavour)[0]}.", "",
+              f"{paths.path_cells(flavour, corner)[0]}.", "",
               "| edge at capture D | OpenSTA (ps) | ngspice (ps) | error |", "|---|---|---|---|"]
     for edge in paths.EDGES:
         lines.append(f"| {edge} | {path['sta'][f'arrival_{edge}_ps']:.2f} | "
@@ -151,10 +151,13 @@ def main(argv=None):
     parser.add_argument("out", nargs="?", default="build")
     parser.add_argument("target", nargs="?", help="default OUT/reports/summary.md")
     parser.add_argument("--flavour", default="rvt")
+    parser.add_argument("--corner", default="TT")
     args = parser.parse_args(sys.argv[1:] if argv is None else argv)
     out = args.out
     target = Path(args.target) if args.target else Path(out) / "reports" / "summary.md"
-    text = summary(out, flavour=kit.flavour_key(args.flavour))
+    flavour = kit.flavour_key(args.flavour)
+    kit.corner(args.corner, flavour)
+    text = summary(out, flavour=flavour, corner=args.corner)
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(text)
     print(f"wrote {target}")

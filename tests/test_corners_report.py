@@ -1,0 +1,98 @@
+"""The corner transfer report: its second solutions, the device gate and the verdict."""
+
+import numpy as np
+import pytest
+
+from utmost_fin.device.tables import Table
+from utmost_fin.report import corners
+
+LENGTHS = np.arange(16.0, 28.01, 0.25) * 1e-9
+
+
+def tables(off_alpha):
+    """A table pair whose on current falls with L as 1/L, and whose off current is given."""
+    on = Table("on", LENGTHS, 1e-12 / LENGTHS, np.zeros_like(LENGTHS), np.zeros_like(LENGTHS))
+    off = Table("off", LENGTHS, off_alpha, np.zeros_like(LENGTHS), np.zeros_like(LENGTHS))
+    return {"on": on, "off": off}
+
+
+def test_one_solution_where_the_ratio_is_monotonic():
+    pair = tables(1e-11 * np.exp(-(LENGTHS - 16e-9) / 4e-9))
+    target = (float(pair["on"].current(20e-9, 2.0)), float(pair["off"].current(20e-9, 2.0)))
+    found = corners.roots(pair, *target)
+    assert len(found) == 1 and found[0] == pytest.approx(20e-9, abs=2e-12)
+    assert corners.ratio_peak(pair) is None
+
+
+def test_two_solutions_past_a_peak_of_the_ratio():
+    """alpha_on / alpha_off = 1 / (1 + ((L - 24 nm) / 3 nm)^2) peaks at 24 nm."""
+    off = 1e-12 * (1.0 + ((LENGTHS - 24e-9) / 3e-9) ** 2) / LENGTHS
+    pair = tables(off)
+    assert corners.ratio_peak(pair) == pytest.approx(24e-9)
+    target = (float(pair["on"].current(22e-9, 1.5)), float(pair["off"].current(22e-9, 1.5)))
+    found = corners.roots(pair, *target)
+    assert len(found) == 2
+    assert found[0] == pytest.approx(22e-9, abs=2e-12) and found[1] == pytest.approx(26e-9, abs=2e-12)
+
+
+@pytest.mark.parametrize("current, reference, quantity, passes", [
+    (1.0499, 1.0, "on", True), (1.0501, 1.0, "on", False), (0.9501, 1.0, "on", True), (0.9499, 1.0, "on", False),
+    (104.9e-12, 100e-12, "off", True), (105.1e-12, 100e-12, "off", False),
+    (1.99e-12, 1e-12, "off", True), (2.01e-12, 1e-12, "off", False),    # the 1 pA floor
+])
+def test_device_gate_just_inside_and_past_each_limit(current, reference, quantity, passes):
+    error, ok = corners.device_error(current, reference, quantity)
+    assert ok is passes
+    assert error == pytest.approx(100 * (current / reference - 1))
+
+
+def _row(case, ff_on, ss_off, le=(20.0, 20.1, 19.9)):
+    row = {"case": case, "type": "nmos", "fins": 1, "corners": {}}
+    for corner, length in zip(("TT", "FF", "SS"), le):
+        row["corners"][corner] = {"le_nm": length, "nfin_e": 1.0, "roots_nm": [length]}
+    for corner in ("FF", "SS"):
+        on = ff_on if corner == "FF" else 0.1
+        off = ss_off if corner == "SS" else 0.1
+        row["corners"][corner]["tt_equivalent"] = {"on": (on, abs(on) <= 5), "off": (off, abs(off) <= 5)}
+        row["corners"][corner]["own_equivalent"] = {"on": (0.0, True), "off": (0.0, True)}
+    return row
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_verdict_names_the_worst_case_in_either_order(order):
+    rows = [_row("first", -0.4, 0.9), _row("second", 0.7, -0.2)]
+    text = corners.markdown([rows[i] for i in order], {}, "run", "command", {"nmos TT": "r"}, {("TT", "nmos"): None})
+    assert "FF on +0.70% (second)" in text and "SS off +0.90% (first)" in text
+    assert "would pass the claim gate at every corner" in text
+
+
+def test_verdict_lists_a_case_that_misses():
+    rows = [_row("first", -0.4, 0.9), _row("second", 5.6, -0.2, le=(20.0, 20.6, 19.6))]
+    text = corners.markdown(rows, {}, "run", "command", {"nmos TT": "r"}, {("FF", "nmos"): 27e-9})
+    assert "misses the device gate in 1 of 4 case-corners: second at FF" in text
+    assert "would not pass the claim gate at every corner" in text
+    assert "Le moves by at most 0.600 nm" in text
+    assert "peaks at 27.00 nm" in text
+
+
+def test_no_case_is_an_error(tmp_path):
+    with pytest.raises(corners.CornerError, match="no contour cases"):
+        corners.case_rows(tmp_path, "rvt", {})
+
+
+def _cell(passes):
+    row = ("arcs", "CLK>QN:rising_edge fall_delay_ps at 5 ps, 0.72 fF", 1.0, 1.0, -5.2 if not passes else -0.2, passes)
+    found = {"rows": 108, "pass": passes, "leakage": ("leakage", "(CLK * D * QN)", 1, 1, 0.1, True),
+             "arcs": row, "misses": [] if passes else [row]}
+    return {"name": "DFFHQNx1_ASAP7_75t_R__all_neck7", "runs": ["run"], "tt_equivalent": found,
+            "corner_equivalent": {**found, "pass": True, "misses": []}}
+
+
+def test_a_cell_that_misses_at_one_corner_fails_the_verdict():
+    rows = [_row("first", -0.4, 0.9)]
+    text = corners.markdown(rows, {"FF": _cell(True), "SS": _cell(False)}, "run", "command", {"nmos TT": "r"},
+                            {("TT", "nmos"): None})
+    assert "At FF the TT equivalents of DFFHQNx1_ASAP7_75t_R__all_neck7 pass the cell gate" in text
+    assert "At SS the TT equivalents of DFFHQNx1_ASAP7_75t_R__all_neck7 miss at 1 of 108 points" in text
+    assert "would not pass the claim gate at every corner" in text
+    assert "| SS | TT equivalent | run | 108 |" in text and "| MISS |" in text
