@@ -258,3 +258,27 @@ def test_the_second_simulation_writes_with_vss_at_0_v_where_its_write_fails(monk
         leakage_check.held_leakage(netlist, states.leakage_states("DHLx1_ASAP7_75t_R")[0].when, "FF")
     assert [deck.splitlines()[0].endswith("VSS at 0 V") for deck in engine.decks] == [False, False, True, True]
     assert "vvdd VDD 0 0.77" in engine.decks[-1]
+
+
+def test_a_write_with_no_op_starts_without_one(tmp_path):
+    """The sliced SDFHx1 with all=neck:7 at FF found no op at the start of this write, with more
+    iterations too; started without one it leaves QN low, as the edge needs."""
+    cell = "SDFHx1_ASAP7_75t_R"
+    _, _, variants = build_variants(cell, [parse_distortion("all=neck:7")], "FF", "rvt", str(tmp_path))
+    edge = next(e for e in arcs.edges(cell) if e.label == "CLK rise -> QN rise (D=0 SE=0 SI=0 stored=1)")
+    assert abs(arcs.written_edge(variants["sliced"].netlist, edge, "FF")["qn"]) < 0.01
+
+
+def test_a_write_that_fails_twice_starts_without_an_op(monkeypatch):
+    class Engine(_Failing):
+        def tran(self, step, stop, start=0.0, maxstep=None, uic=False):
+            self.commands.append(f"tran uic={uic}")
+            if not uic:
+                raise SpiceError("Transient op failed", "", "")
+    engine = Engine()
+    monkeypatch.setattr(measure.jobs, "engine", lambda: engine)
+    netlist = measure.Netlist("DHLx1_ASAP7_75t_R", "DHLx1_ASAP7_75t_R", "")
+    assert measure.write(netlist, [{"CLK": 1, "D": 0}, {"CLK": 0, "D": 0}], "FF") is engine
+    assert engine.commands == ["tran uic=False", f"option itl1={measure.RETRY_ITERATIONS}", "tran uic=False",
+                               "tran uic=True"]
+    assert len(engine.decks) == 3

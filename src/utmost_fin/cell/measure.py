@@ -82,7 +82,15 @@ def write(netlist, vectors, corner="TT", what="state", loads=""):
                   models=kit.model_file(corner), temp=point.temp, netlist=netlist.text,
                   ports=_ports(netlist.cell), cell=netlist.name, vdd=point.vdd,
                   sources="\n".join(_vector_sources(inputs, list(vectors), point.vdd)), loads=loads)
-    load_and_run(engine, deck, lambda: engine.tran(1e-12, len(vectors) * STEP, 0.0, 2e-12))
+    try:
+        load_and_run(engine, deck, lambda: engine.tran(1e-12, len(vectors) * STEP, 0.0, 2e-12))
+    except SpiceError:
+        # The sliced SDFHx1 with all=neck:7 at FF found no op at the start of the write before
+        # CLK rise -> QN rise (D=0 SE=0 SI=0 stored=1), with more iterations too. Such a write
+        # starts without an op (uic): every node at 0 V and the sources at their first levels.
+        # The write runs a full clock cycle, and each user checks the state it leaves.
+        engine.load(deck)
+        engine.tran(1e-12, len(vectors) * STEP, 0.0, 2e-12, uic=True)
     return engine
 
 

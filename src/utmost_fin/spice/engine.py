@@ -183,10 +183,12 @@ class Engine:
     def op(self):
         self.command("op")
 
-    def tran(self, step, stop, start=0.0, maxstep=None):
+    def tran(self, step, stop, start=0.0, maxstep=None, uic=False):
         line = f"tran {step:.6g} {stop:.6g} {start:.6g}"
         if maxstep:
             line += f" {maxstep:.6g}"
+        if uic:
+            line += " uic"
         self.command(line, recovered=RECOVERED_IN_TRAN)
         try:
             reached(self.vector("time"), float(f"{stop:.6g}"), f"'{line}'")
