@@ -120,14 +120,27 @@ def test_the_leakage_op_tries_each_start_in_turn(monkeypatch, levels, seeded):
     assert ("v(xdut.middle)" in engine.decks[-1]) is seeded
 
 
-def test_a_state_that_no_start_holds_is_an_error(monkeypatch):
+def test_a_state_that_no_op_holds_goes_to_the_hold(monkeypatch):
     engine = _Missing([-0.0, -0.0, -0.0])
     monkeypatch.setattr(measure.jobs, "engine", lambda: engine)
     monkeypatch.setattr(measure, "written_nodes", lambda *args: {"xdut.near": 0.01})
+    monkeypatch.setattr(measure, "_held_state", lambda *args: (190.0, {"GCLK": 0.0}))
     state = next(s for s in states.leakage_states("ICGx2_ASAP7_75t_R") if s.when == "(CLK * ENA * SE * !GCLK)")
     netlist = measure.Netlist("ICGx2_ASAP7_75t_R", "ICGx2_ASAP7_75t_R", "")
-    with pytest.raises(measure.MeasureError, match=r"does not hold: GCLK settles at 0.770 V"):
-        measure.leakage_state(netlist, state, "FF")
+    assert measure.leakage_state(netlist, state, "FF") == (190.0, {"GCLK": 0.0})
+    assert len(engine.decks) == 2 and "option klu" in engine.commands
+
+
+def test_a_hold_whose_output_leaves_its_rail_is_an_error(tmp_path):
+    """DHLx1 closed with Q written high, held and read as the state with Q low."""
+    cell = "DHLx1_ASAP7_75t_R"
+    _, _, variants = build_variants(cell, [], "FF", "rvt", str(tmp_path))
+    state = states.state_named(cell, "(!CLK * D * Q)")
+    written = measure.written_nodes(variants["drawn"].netlist, list(state.writes) + [state.inputs], "FF",
+                                    state.when, measure.EVERY_NODE)
+    wrong = states.state_named(cell, "(!CLK * D * !Q)")
+    with pytest.raises(measure.MeasureError, match="does not hold in any op or in a hold: Q ends at"):
+        measure._held_state(measure.jobs.engine(), variants["drawn"].netlist, wrong, "FF", written)
 
 
 # device ops

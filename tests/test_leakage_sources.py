@@ -98,14 +98,20 @@ def test_an_op_that_misses_its_state_is_solved_again_with_klu(monkeypatch, level
 
 @pytest.mark.parametrize("levels", [[0.4, 0.4, 0.4], [0.4, 0.4, 0.62]])
 def test_a_state_that_no_start_holds_fails(monkeypatch, levels):
-    """The op from the nodes near a rail, with KLU, then from every written node: each misses."""
+    """The op from the nodes near a rail, with KLU, then from every written node: each misses,
+    and so does the hold that comes last."""
     from utmost_fin.cell import measure
     engine = _OpEngine(levels)
+
+    def held(*args):
+        engine.commands.append("hold")
+        raise measure.MeasureError("x: state does not hold in any op or in a hold: QN ends at 0.000 V")
     monkeypatch.setattr(measure, "written_nodes", lambda *a: {})
     monkeypatch.setattr(measure.jobs, "engine", lambda: engine)
-    with pytest.raises(measure.MeasureError, match=f"QN settles at {levels[2]:.3f} V, not 0.7 V"):
+    monkeypatch.setattr(measure, "_held_state", held)
+    with pytest.raises(measure.MeasureError, match="does not hold in any op or in a hold"):
         measure.leakage_state(measure.Netlist("DFFHQNx1_ASAP7_75t_R", "x", ""), _state())
-    assert engine.commands == ["op", "option klu", "op", "option sparse", "op"]
+    assert engine.commands == ["op", "option klu", "op", "option sparse", "op", "hold"]
 
 
 def test_sliced_scan_flop_in_slvt_holds_its_state():

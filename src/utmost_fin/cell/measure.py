@@ -151,8 +151,9 @@ def leakage_state(netlist, state, corner="TT"):
                       sources="\n".join(held), nodesets="\n".join(nodesets))
 
     # The op starts from the nodes near a rail, then with KLU, then from every written node,
-    # and last the state is held by a transient (_held_state). Each later start runs only
-    # where the ones before failed or missed the state, so no state that held before moves.
+    # and last the state is held by a transient (_held_state), which fails if it does not
+    # hold either. Each later start runs only where the ones before failed or missed the
+    # state, so no state that held before moves.
     # The sliced ICGx2 with all=neck:7 at FF needed every node in (CLK * ENA * SE * !GCLK),
     # where the first two starts left GCLK high.
     written = written_nodes(netlist, vectors, corner, state.when, EVERY_NODE)
@@ -163,13 +164,8 @@ def leakage_state(netlist, state, corner="TT"):
         solved = op_with_klu(engine)
     if not solved or _missed_outputs(engine, state, vdd):
         solved = solved_op(engine, deck(written))
-    if not solved:
+    if not solved or _missed_outputs(engine, state, vdd):
         return _held_state(engine, netlist, state, corner, written)
-    missed = _missed_outputs(engine, state, vdd)
-    if missed:
-        pin, level, target = missed[0]
-        raise MeasureError(f"{netlist.name}: state {state.when} does not hold: {pin} settles "
-                           f"at {level:.3f} V, not {target:.1f} V")
     levels = {pin: engine.vector(pin.lower())[0] + vdd for pin in state.outputs}
     currents = {pin: -engine.vector(f"v{pin.lower()}#branch")[0] for pin in inputs}
     power = source_power(-engine.vector("vvdd#branch")[0], currents, state.inputs, vdd,
@@ -188,10 +184,12 @@ def solved_op(engine, deck):
 
 # The sliced DFFASRHQNx1 with all=neck:7 at FF in (CLK * D * RESETN * !SETN * !QN) stops in every
 # op start above, with KLU and more iterations too, and so does a transient written with VDD at
-# 0 V. Where no op converges, the state is read as the second leakage simulation reads one: a
-# Gear transient from every written node (uic, so no op) holds the inputs for HOLD_S, and the
-# currents are the means over its last tenth. That case read 131.08 pW, and its equivalent
-# netlist 131.54 pW in the op and 131.61 pW held.
+# 0 V; the sliced SDFHx1 with all=neck:7 at FF in (!CLK * !D * !SE * SI * QN) converges in every
+# start to the other stored level, although its write leaves QN high. Where no op holds the
+# state, it is read as the second leakage simulation reads one: a Gear transient from every
+# written node (uic, so no op) holds the inputs for HOLD_S, the outputs must stay at their rails
+# and the currents are the means over its last tenth. The first case read 131.08 pW, and its
+# equivalent netlist 131.54 pW in the op and 131.61 pW held.
 HOLD_S = 100e-6
 HOLD_MAX_STEP_S = 1e-6
 HOLD_FIRST_STEP_S = 10e-12
