@@ -5,7 +5,8 @@ Each finding of the first release's design review has a row here, with the case
 that failed, how serious it was, what we changed and which test or run covers it.
 The second review of the plan (cases R1 to R5), the review of the kit leakage
 change (DR10 to DR14, and DR19), the repairs after a new user's run of the
-first release (F1 to F6) and the review of the next release (DR17, DR18, and L1 from the L and SL release runs) follow in
+first release (F1 to F6) and the review of the next release (DR17, DR18, L1 from the L and SL
+release runs, and C1 to C7 from the FF and SS release runs) follow in
 their own tables. Figures
 name the run that made them; the runs are listed in ``reports/summary.md``.
 
@@ -518,16 +519,115 @@ Review of the next release
        signoff's ``liberty`` check at a corner that has no library holding
        its cells.
      - medium
-     - One signoff configuration per flavour:
-       ``signoff/release_tt_rvt.toml``, ``release_tt_lvt.toml`` and
-       ``release_tt_slvt.toml``, each run whole by the release run of its
-       library. CI builds neither the LVT nor the SLVT library and runs no
-       sample configuration for them. It measures DFFHQNx1 drawn and with
-       ``all=neck:7`` of each at spot's sample points against the committed
-       library, maps and times the counter on each, and times the two-flop
-       path in LVT.
-     - ``reports/releases/TT_lvt.md`` and ``TT_slvt.md`` (each ending in
-       SIGNOFF PASS); ``tests/test_flavours.py``.
+     - One signoff configuration per flavour, holding that flavour's
+       corners. ``signoff/release_rvt.toml`` judges the RVT libraries of TT,
+       FF and SS in one run: ``scripts/release.sh CORNER rvt`` builds its
+       corner's library and runs signoff once every corner of the
+       configuration has its library, then writes each corner's summary.
+       ``release_tt_lvt.toml`` and ``release_tt_slvt.toml`` hold TT only
+       until their FF and SS libraries are built. CI runs
+       ``signoff/sample_rvt.toml`` whole, at ff and ss, on sample libraries
+       that hold DFFHQNx1 drawn and with ``all=neck:7`` written from the
+       committed FF and SS libraries (DR21), beside
+       ``signoff/utmost-fin.toml`` at tt. For LVT and SLVT CI measures the
+       same two cells at spot's sample points against the committed
+       library, and runs no signoff configuration.
+     - ``reports/releases/TT_rvt.md``, ``FF_rvt.md`` and ``SS_rvt.md``, one
+       run of ``release_rvt.toml`` ending in SIGNOFF PASS; CI's first run with ``sample_rvt.toml``,
+       on a fresh clone on 2 cores (the closing note of this landing gives
+       its stage times); ``tests/test_corners.py``, ``tests/test_flavours.py``.
+   * - C1
+     - At FF, ngspice's op stopped after its 100 Newton iterations and the
+       gmin and source stepping that follow, in the write of the sliced
+       DFFLQNx2 with ``all=neck:7`` before CLK fall to QN rise ("Transient
+       op failed"), in the leakage op of the sliced ICGx2 with
+       ``all=neck:7`` in (CLK * ENA * SE * !GCLK) (singular matrix), in
+       one of its capacitance runs, and in the kit offset op of the kit's
+       HB4xp67 in (!A * !Y). KLU and Gear failed in the first two.
+     - medium
+     - A write, leakage op, capacitance run or kit offset op that fails is
+       loaded again and run once more with ``itl1=1000``
+       (``measure.load_and_run``), and a constraint trial gets that as its
+       fourth run. A run that passed before does not move.
+     - ``tests/test_corner_runs.py`` (both cases at FF, and the retry on a
+       stand-in engine); the FF release run.
+   * - C2
+     - The same ICGx2 state at FF then converged with GCLK high, from the
+       nodes within 5% of a rail and again with KLU, although the write
+       left GCLK low.
+     - medium
+     - The leakage op tries a third start, seeded with every node of the
+       written state, where the first two miss the state; a state that
+       still does not hold is an error.
+     - ``tests/test_corner_runs.py``: the sliced ICGx2 holds the state at
+       FF within the cell gate of its equivalent, and a state that no start
+       holds fails; ``tests/test_leakage_sources.py``.
+   * - C5
+     - The sliced DFFASRHQNx1 with ``all=neck:7`` at FF in (CLK * D * RESETN
+       * !SETN * !QN) stopped in every op start (near-rail seeds, more
+       iterations, KLU, every written node), and so did the second leakage
+       simulation's write with VDD at 0 V. The sliced SDFHx1 with
+       ``all=neck:7`` at FF in (!CLK * !D * !SE * SI * QN) converged in every
+       start to QN low, although its write left QN high.
+     - medium
+     - Where no op holds the state, it is read as the second leakage
+       simulation reads one: a Gear transient from every written node
+       (``uic``) holds the inputs for 100 us and the currents are the means
+       over its last tenth, which must have settled within 0.25%, with each
+       output within 10% of its rail. The first state read 131.08 pW against
+       131.54 pW for its equivalent's op, the second 190.96 pW against
+       191.20 pW. The second
+       leakage simulation writes such a state with VSS at 0 V and moves its
+       nodes down by Vdd before the hold (131.12 pW there).
+     - ``tests/test_corner_runs.py`` (the first state against its
+       equivalent, a hold whose output leaves its rail, the order of the
+       starts); the FF release run.
+   * - C7
+     - The sliced SDFHx1 with ``all=neck:7`` at FF found no op at the start
+       of the write before CLK rise to QN rise (D=0 SE=0 SI=0, stored 1),
+       with more iterations too.
+     - medium
+     - A write whose op fails twice starts without one (``uic``): every
+       node at 0 V and the sources at their first levels. The write runs a
+       full clock cycle, and each user checks the state it leaves (the
+       edge's output level, the leakage op's outputs, the trial's op).
+     - ``tests/test_corner_runs.py`` (that write leaves QN low, and the
+       order of the three runs on a stand-in engine); the FF release run.
+   * - C6
+     - The sliced DFFASRHQNx1 with ``all=neck:7`` at FF found no op for a
+       capacitance run of RESETN, with more iterations too.
+     - low
+     - Pin capacitance is measured on the variants that go into Liberty
+       (drawn and equivalent) only. Nothing read the sliced or EGL
+       variants' capacitance.
+     - ``tests/test_characterise.py``; the FF release run.
+   * - C3
+     - nmos_rvt at FF, 24.5 nm and NFIN 2 (off) failed Newton, gmin and
+       source stepping, and ngspice's transient way to the op then either
+       gave 0.25% above the line through NFIN 4 and 200 or ran for
+       minutes, depending on the point before. The glitch made
+       alpha_on/alpha_off non-monotonic below its real peak and gave
+       bulge_nmos_f1_s1 two false solutions beside its own.
+     - medium
+     - Device ops run without the transient way (``optran 1 1 1 0 0 0``),
+       and a failed op is solved with KLU, which meets the line there. The
+       TT and SS tables did not move by a bit. The FF nmos ratio still
+       peaks at 27.0 nm, inside the span, which ``reports/corners.md``
+       states with the cases that would have a second solution (none).
+     - ``tests/test_corner_runs.py``: NFIN 2, 4 and 200 give one current
+       per fin within 1e-5 at that point; ``tests/test_corners_report.py``
+       for the second solutions.
+   * - C4
+     - At FF a delay run of the drawn DFFASRHQNx1 (SETN rise to QN rise
+       with CLK, D and RESETN low, 5 ps) stopped on a time step too small
+       as SETN began to rise, after other jobs in the same worker; alone it
+       ran.
+     - medium
+     - A delay run that stops so runs again from a fresh load in the order
+       of the constraint trials (Gear, half the step, more iterations), and
+       the next point of its edge loads the deck afresh.
+     - ``tests/test_corner_runs.py`` (the retries on a stand-in engine);
+       the FF release run.
    * - L1
      - Signoff found SETN's low pulse width on DFFASRHQNx1_ASAP7_75t_L
        short in the first LVT release run: the table gave 22 ps at 5 ps,

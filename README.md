@@ -3,8 +3,8 @@
 utmost-fin replaces a non-rectangular FinFET gate with one rectangular device, a length Le and a
 real-valued fin count NFINe, and carries it up to cell leakage and delay in Liberty. The usual
 practice models such a gate with two lengths, Lon for timing and Loff for leakage. We test whether
-one device can stand in for the gate in both the on and the off state, on the ASAP7 kit at the
-typical corner, RVT.
+one device can stand in for the gate in both the on and the off state, on the ASAP7 kit: RVT at
+the TT, FF and SS corners, and LVT and SLVT at TT.
 
 The method follows "Fast and simple modeling of non-rectangular transistors" (Wuu, Pikus and
 Marek-Sadowska, Proc. SPIE 7122), sections 3.1 and 3.2, with the fin as the unit of width:
@@ -76,10 +76,12 @@ The report on stdout is unchanged.
 
 `make test` builds the CI sample afresh (`scripts/sample.sh`: both tables, `MN7=bulge_end`,
 `MN11=short_three_fin`, the whole-cell case `all=neck:7` and drawn DFFLQNx2, spot runs of every
-carried cell and variant, the LVT and SLVT tables and spot runs (see Flavours), the second leakage
-simulation of the built library, then the short reports), runs pytest, runs `signoff run signoff/utmost-fin.toml`, prints `signoff/pending` and
-fails when an accuracy gate stands there or when its `leakage_groups` rows differ from the cells
-the build left out. Each stage prints its wall time. The CI sample leaves the EGL variants of its
+carried cell and variant, the LVT and SLVT tables and spot runs (see Flavours), the FF and SS
+tables, spot runs and sample libraries (see Corners), the second leakage simulation of the built
+library, then the short reports), runs pytest, runs `signoff run signoff/utmost-fin.toml` and
+`signoff run signoff/sample_rvt.toml`, prints `signoff/pending` and fails when an accuracy gate
+stands there or when its `leakage_groups` rows differ from the cells the build and the committed
+release runs left out. Each stage prints its wall time. The CI sample leaves the EGL variants of its
 DFFHQNx1 builds unmeasured (`--no-egl`): nothing in CI reads them, and the release run measures
 them for the committed cell reports.
 
@@ -198,10 +200,11 @@ in.
 
 The release library, `liberty/utmost_fin_SEQ_RVT_TT.lib`, is written by `scripts/release.sh TT
 rvt`, which characterises all of the above into `build-release/TT_rvt/`, writes the library, runs
-the second leakage simulation and then signoff with the library's own configuration
-(`signoff/release_tt_rvt.toml`). It writes `reports/releases/TT_rvt.md` with the runs, the verdict
-and a stamp of the sources (our code, decks, contours, the configuration and the kit files), and
-on a pass copies the library and its cell reports into `liberty/` and `reports/cells/TT/`. A
+the second leakage simulation and then signoff with the flavour's configuration
+(`signoff/release_rvt.toml`, which holds the FF and SS libraries too; see Corners). It writes
+`reports/releases/TT_rvt.md` with the runs, the verdict and a stamp of the sources (our code,
+decks, contours, the configuration and the kit files), and on a pass copies the library and its
+cell reports into `liberty/` and `reports/cells/TT/`. A
 library whose summary records a pass of the current stamp is not built again, so the libraries of
 the next release can be built one at a time over several sessions. `bench/release_time.py` runs the
 script into an empty folder and prints its wall time, each cell's share, and per cell the share of
@@ -299,6 +302,113 @@ unseen-points gate, the device gate over each flavour's cases, beta and the EGL 
 `tests/test_gates.py`, and `reports/egl_lvt.md`, `egl_slvt.md`, `beta_lvt.md` and `beta_slvt.md`
 are those reports (runs 20261221-032301-f3d0e3 to 20261221-032319-6c87f4).
 
+## Corners
+
+The kit's fast and slow corners run through the same flow as TT. FF takes `7nm_FF.pm` at 0.77 V
+and 0 C, SS takes `7nm_SS.pm` at 0.63 V and 100 C, and each reads its supply, temperature and
+header from the kit's SEQ Liberty of that corner, which is also its reference. Every command takes
+`--corner FF` or `--corner SS`, and tables, netlists, cell records and libraries go under the
+corner's name (`build/tables/FF/rvt/`, `build/lib/SS/`). Le and NFINe are solved at each corner
+from that corner's tables. A sliced netlist holds the contour's own lengths, so it is the same file
+at every corner.
+
+`scripts/release.sh FF rvt` and `SS rvt` write `liberty/utmost_fin_SEQ_RVT_FF.lib` and
+`liberty/utmost_fin_SEQ_RVT_SS.lib`, with the same cells and variants as TT. Signoff judges every
+cell of a configuration at every corner of it, so the three RVT libraries share one configuration,
+`signoff/release_rvt.toml`. `release.sh` builds the library of its own corner and then, once every
+corner of the configuration has its library under `build-release/`, runs signoff once, writes the
+summary of each corner (`reports/releases/FF_rvt.md`) and on a pass copies every library. A corner
+whose library is missing leaves the run with "signoff ... waits for the libraries of SS". It also
+checks that each corner wrote the same sliced netlists, since signoff reads them from the first
+corner's folder.
+
+The three RVT libraries, each from its own build folder, with their summaries in
+`reports/releases/` and their figures in `reports/release.md`, `reports/release_ff.md` and
+`reports/release_ss.md`:
+
+| figure | TT | FF | SS |
+|---|---|---|---|
+| signoff `reference`, median of delays and slews | 3.73% | 2.50% | 5.66% |
+| drawn leakage against the kit, per cell median | 25.6% (ICGx2) to 27.5% (DHLx1), groups left out | 18.7% (DFFASRHQNx1) to 20.4% (DHLx1), kept | 22.6% (ICGx2) to 24.1% (DFFASRHQNx1, DFFLQNx2), kept |
+| cell gate, worst leakage (largest shift, tolerance there) | +0.58%, SDFHx1 (23.5 pW, 13 pW) | -2.25%, SDFHx1 (13 pW, 8.1 pW) | +0.035%, DFFASRHQNx1 (367 pW, 226 pW) |
+| cell gate, worst delay or slew (largest shift, tolerance there) | -0.32%, ICGx2 (0.96 ps, 2.51 ps) | -0.43%, DFFLQNx2 (2.06 ps, 3.9 ps) | -0.18%, ICGx2 (1.63 ps, 4.37 ps) |
+| two-flop path, OpenSTA against ngspice | +5.59% rise, +4.19% fall (launch bulge_end) | +4.77%, +3.70% (launch all_neck7) | +5.70%, +4.29% (launch all_neck7) |
+| second leakage simulation | 44 of 44 states, worst +0.28% | 44 of 44, worst -0.15% | 44 of 44, worst +0.03% |
+| release build on 7 workers, without signoff | 14.9 min | not timed as one run | 15.4 min |
+
+One signoff run of `signoff/release_rvt.toml` judged the three libraries at tt, ff and ss (995
+`arcs` items, 223 s on 8 cores) and ended in `SIGNOFF PASS release_rvt: 5 passed`. Its first run
+failed one item, the sliced DFFASRHQNx1 with `all=neck:7` at ff, whose op stopped in signoff's own
+deck as it had in ours (C1 below); the configuration now runs every simulation with `itl1=1000`,
+under which that item passes, and a run that converged within 100 iterations cannot move. The TT cell runs are 20261221-091418-9e6fd5 to 20261221-092338-1939e8 and
+the second leakage simulation 20261221-092831-d18d33, with the same library values as the TT
+library before, but for its header. The SS cell runs are 20261221-085848-498218 to
+20261221-090837-7cb1ab (leakage simulation 20261221-091340-0ce33e). The FF library was built over
+several runs while the failures below were mended, and each cell's measuring run is in its
+summary and in `reports/release_ff.md` (leakage simulation 20261221-111822-336315). The FF figure of
+-2.25% is SDFHx1's (CLK * !D * !SE * SI * QN), 158.3 pW against 162.0 pW for the sliced cell. The
+SS build and the TT build ran while probes of ours used the eighth core. At FF and SS every cell
+keeps its leakage groups, so the `leakage_groups` rows stand for TT alone, and at FF and SS
+signoff's `arcs` check compares our leakage too. The SS medians lie within 1 point of the limit, so a small move of the model or of
+our reading would put SS cells into `signoff/pending` too.
+
+The FF runs found seven failures that TT and SS never showed, most of them only in some orders of
+jobs in a worker, and each now has its repair (`doc/design_review.rst`, C1 to C7). An op that stops after
+ngspice's 100 Newton iterations (the write of the sliced DFFLQNx2 with `all=neck:7`, a leakage op
+and a capacitance run of the sliced ICGx2, the kit offset op of HB4xp67) is loaded again and run
+with `itl1=1000`, and a
+constraint trial gets that as its fourth run. A leakage op that misses its state from the nodes
+near a rail and again with KLU starts a third time from every written node, which held ICGx2's
+(CLK * ENA * SE * !GCLK) there. Where no op holds the state, as for the sliced DFFASRHQNx1 with
+`all=neck:7` in (CLK * D * RESETN * !SETN * !QN), where no op converges, and the sliced SDFHx1 with
+`all=neck:7` in (!CLK * !D * !SE * SI * QN), where every op finds QN low, the state is held for 100
+us by a transient from every written node and read at its end, as the second leakage simulation
+reads its states (131.08 and 190.96 pW, where the equivalents' ops give 131.54 and 191.20 pW). A
+hold whose outputs leave their rails is an error. The second leakage simulation could not write that
+state with VDD at 0 V either, so a write that fails there runs with VSS at 0 V, and its nodes are
+moved down by Vdd before the hold (131.12 pW). The same sliced netlist found no op for a
+capacitance run of RESETN, and pin capacitance is now measured only on the variants that go into
+Liberty (drawn and equivalent), since nothing read the others'. A write whose op fails with more
+iterations too (the sliced SDFHx1 with `all=neck:7` before CLK rise -> QN rise) starts without an
+op, every node at 0 V, and the state it leaves is checked by whatever uses it. A delay run that stops on a time step too small runs again as a
+trial does (DFFASRHQNx1's SETN rise at 5 ps). Device ops run without ngspice's transient way to
+an op, and a failed op is solved with KLU: nmos_rvt at 24.5 nm, NFIN 2, read 0.25% high at FF
+through that way, and the TT and SS tables did not move by a bit. None of these repairs moves a
+run that passed before, so the measurement version stays at 14.
+
+At FF, nmos_rvt's alpha_on/alpha_off peaks at 27.0 nm inside the table span, so a contour whose
+current ratio lies above the ratio at 28 nm would have two equivalents. No committed case comes
+near it, and `reports/corners.md` lists the solutions of every case at every corner.
+
+### Corner transfer
+
+`python -m utmost_fin.report.corners` writes `reports/corners.md`: Le and NFINe of every committed
+contour case at TT, FF and SS, and the Ion and Ioff error of the TT equivalent used unchanged at FF
+and at SS against the sliced device there. For DFFHQNx1 with `all=neck:7` it puts the TT
+equivalents into the FF and SS netlists and holds them against the sliced cell at that corner, in
+every leakage state and every point of the delay and slew grid, beside the corner's own
+equivalents.
+
+In run 20261221-093443-ce06a2, over the 42 committed cases, Le moves by at most 0.240 nm and
+NFINe by at most 0.21% from TT to FF or SS, and the TT equivalent meets the device gate at both
+corners in every case, the worst being Ioff of bulge_nmos_f2_s1 (-0.53% at FF, +0.88% at SS). The
+TT equivalents of DFFHQNx1 with `all=neck:7` pass the cell gate at FF and at SS in all 108 points
+(cell runs of 20261221-093018-d166a2), with a worst leakage error of -0.21% at FF and +0.18% at SS
+and a worst arc error of -0.18%, about as close as each corner's own equivalents (+0.21% and
+-0.22% at FF). For these cases, then, one equivalent per device solved at TT would serve all three
+corners. Each library is still built from equivalents solved at its own corner, which costs
+nothing but a table per corner.
+
+CI does not build the FF and SS libraries. It builds the four tables, measures DFFHQNx1 drawn and
+with `all=neck:7` at spot's sample points at each corner and holds them to the committed library
+(`tests/test_corners.py`, the bounds of the carried TT cells), writes a sample library of those two
+cells from each committed library (`python -m utmost_fin.release sample`) and runs
+`signoff/sample_rvt.toml` whole at ff and ss, so that signoff judges four cell-corners rather than
+the 28 of the full libraries (DR21). It also maps the counter and times it on each library, times
+the two-flop path at each corner from the whole-cell variant, holds the `leakage_groups` rows of
+both libraries to the sets that their release runs wrote, and checks that every committed library
+has a release summary that ends in `SIGNOFF PASS` of the configuration it names.
+
 ## Sign-off
 
 `signoff` is a tool this project needs; it is on the machine and is not part of this repository.
@@ -322,11 +432,15 @@ Figures of the CI sample are in `reports/summary.md`, each with the run that mad
 | second leakage simulation, lowest and highest state of every cell and sliced variant | 2% or 0.5 pW | `utmost-fin leakcheck`, `tests/test_leakage_check.py` |
 | two-flop path, OpenSTA against ngspice | 10% | `tests/test_path.py` (accuracy gate) |
 | the same in LVT, launched by DFFHQNx1_ASAP7_75t_L__all_neck7 | 10% | `tests/test_flavours.py` (accuracy gate) |
+| the same at FF and SS, launched by DFFHQNx1_ASAP7_75t_R__all_neck7 | 10% | `tests/test_corners.py` (accuracy gate) |
+| DFFHQNx1 at FF and SS, drawn and with all=neck:7, at sample points against the committed libraries | as the carried RVT cells, and the cell gate there | `tests/test_corners.py` |
+| undistorted leakage of the sample flop against the kit at FF and SS | median 25%, the verdict of the release run | `tests/test_corners.py` (accuracy gate) |
+| TT equivalent used at FF and SS, every committed case and DFFHQNx1 with all=neck:7 | the device and cell gates | `reports/corners.md` (a report; it gates nothing) |
 | unseen points and the device gate in LVT and SLVT | as in RVT | `tests/test_gates.py` |
 | DFFHQNx1 of LVT and SLVT, drawn and with all=neck:7, at sample points against the committed library | as the carried RVT cells, and the cell gate there | `tests/test_flavours.py` |
 | Liberty interpolation at grid-cell middles | 1.5% | `tests/test_cell_gates.py` |
-| delay and slew tables against fresh ngspice | 5% or 2 ps | signoff `arcs` |
-| undistorted delays and slews against the kit | median 25% | signoff `reference` |
+| delay and slew tables against fresh ngspice | 5% or 2 ps | signoff `arcs` (at tt, and at ff and ss for the sample cells) |
+| undistorted delays and slews against the kit | median 25% | signoff `reference` (the same corners) |
 
 Figures of the release library are in `reports/release.md` (run 20261221-043532-87335b read
 `build-release/TT_rvt/`, measurement version 14, leakage reading 2), and its release summary is
@@ -407,18 +521,22 @@ it: version 111 gives a triple-gate fin 1.3 to 1.8 times less current below thre
 20261221-043532-87335b). Over the 618 states of the kit's own INVBUF and SIMPLE cells (RVT, TT),
 which our method does not touch, an op of the kit's netlist gives a median of -24.0% against the
 kit's tables, and -32.7% and -32.2% over the same cells in LVT and SLVT (`reports/kit_offset.md`,
-run 20261221-044030-ea094f). The on state does not show the
+run 20261221-044030-ea094f, and the same figures again in run 20261221-102224-40a0de). The on
+state does not show the
 offset: signoff's `reference` check puts our undistorted delays and slews 3.7% from the kit's
 tables at the median (CI log of 07:00 UTC on 2026-12-20).
 
 The kit leakage rule is therefore taken per cell: the median error over the cell's drawn states
 must be 25% at most. A cell that misses keeps its timing, constraints and pin capacitances, and
 its `leakage_power` groups and `cell_leakage_power` are left out of the library, in the drawn cell
-and every variant. In the release library all six cells miss (medians from 25.6% for ICGx2 to
+and every variant. In the TT release library all six cells miss (medians from 25.6% for ICGx2 to
 27.5% for DHLx1, `reports/release.md`, each with its measuring run), so no cell of it carries
-leakage. With the installed OSDI at 111 the TT rows are expected to stand, and since no release is
-cut while a row stands in `signoff/pending`, the model version is the one reason that the release
-is blocked. Our header has no `default_cell_leakage_power`, because the kit's header sets
+leakage. At FF and SS every cell meets the rule and keeps its groups, at FF with medians of about
+20% and at SS of 22.6 to 24.1%, close under the limit (`reports/release_ff.md`,
+`reports/release_ss.md`). The kit's own INVBUF and SIMPLE cells read -21.4% at FF and -23.9% at
+SS over their 618 states (`reports/kit_offset.md`, run 20261221-102224-40a0de). With the
+installed OSDI at 111 the TT rows are expected to stand, and since no release is cut while a row
+stands in `signoff/pending`, the model version is the one reason that the release is blocked. Our header has no `default_cell_leakage_power`, because the kit's header sets
 it to 0 and OpenSTA would read a cell without groups as leaking nothing. One comment line of the
 header names the cells and why, `utmost-fin cell` and `utmost-fin library` print it, and each
 build writes the set to `build/lib/TT/leakage_groups.json`. Each of these cells stands in

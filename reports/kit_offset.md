@@ -1,18 +1,24 @@
 # Kit leakage tables against the kit's models in ngspice
 
-Written by `python -m utmost_fin.report.kit_offset` (run 20261221-044030-ea094f). Each state of each combinational cell of the kit's INVBUF and SIMPLE Liberty (TT, each flavour) is an op of the kit's own netlist, VDD held at 0 V and VSS at -0.7 V, as in our cell leakage deck. The leakage is 0.7 V times the current that VDD and the inputs held high deliver, as the kit counts it.
+Written by `python -m utmost_fin.report.kit_offset` (run 20261221-102224-40a0de). Each state of each combinational cell of the kit's INVBUF and SIMPLE Liberty (each flavour at TT, and RVT at FF and SS) is an op of the kit's own netlist at the corner's supply and temperature, VDD held at 0 V and VSS at -Vdd, as in our cell leakage deck. The leakage is Vdd times the current that VDD and the inputs held high deliver, as the kit counts it.
 
 | library | states | median error | lowest | highest |
 |---|---|---|---|---|
 | asap7sc7p5t_INVBUF_LVT_TT_nldm_220122.lib.gz | 74 | -32.7% | -44.0% | -20.6% |
+| asap7sc7p5t_INVBUF_RVT_FF_nldm_220122.lib.gz | 74 | -19.6% | -25.1% | -13.7% |
+| asap7sc7p5t_INVBUF_RVT_SS_nldm_220122.lib.gz | 74 | -24.4% | -40.8% | -16.1% |
 | asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz | 74 | -27.5% | -33.6% | -18.5% |
 | asap7sc7p5t_INVBUF_SLVT_TT_nldm_220122.lib.gz | 74 | -32.2% | -43.9% | -20.4% |
 | asap7sc7p5t_SIMPLE_LVT_TT_nldm_211120.lib.gz | 544 | -32.7% | -44.0% | -14.4% |
+| asap7sc7p5t_SIMPLE_RVT_FF_nldm_211120.lib.gz | 544 | -21.4% | -49.8% | -1.3% |
+| asap7sc7p5t_SIMPLE_RVT_SS_nldm_211120.lib.gz | 544 | -23.9% | -40.8% | -12.9% |
 | asap7sc7p5t_SIMPLE_RVT_TT_nldm_211120.lib.gz | 544 | -22.3% | -35.6% | -4.7% |
 | asap7sc7p5t_SIMPLE_SLVT_TT_nldm_211120.lib.gz | 544 | -32.2% | -43.9% | -14.0% |
 
-| flavour | states | median error | median of the absolute errors |
-|---|---|---|---|
-| RVT | 618 | -24.0% | 24.0% |
-| LVT | 618 | -32.7% | 32.7% |
-| SLVT | 618 | -32.2% | 32.2% |
+| flavour | corner | states | median error | median of the absolute errors |
+|---|---|---|---|---|
+| RVT | TT | 618 | -24.0% | 24.0% |
+| LVT | TT | 618 | -32.7% | 32.7% |
+| SLVT | TT | 618 | -32.2% | 32.2% |
+| RVT | FF | 618 | -21.4% | 21.4% |
+| RVT | SS | 618 | -23.9% | 23.9% |

@@ -1,6 +1,6 @@
 # DFFHQNx1_ASAP7_75t_R__bulge_end at TT
 
-Run 20261221-041149-242bbb: `utmost-fin cell DFFHQNx1_ASAP7_75t_R --distort MN7=bulge_end.json --corner TT --flavour rvt --jobs 8 --out build-release/TT_rvt`
+Run 20261221-091418-9e6fd5: `utmost-fin cell DFFHQNx1_ASAP7_75t_R --distort MN7=bulge_end.json --corner TT --flavour rvt --jobs 7 --out build-release/TT_rvt`
 
 - MN7 = bulge_end: Le 20.946 nm, NFINe 0.9940, Lon 21.399 nm, Loff 21.030 nm
 

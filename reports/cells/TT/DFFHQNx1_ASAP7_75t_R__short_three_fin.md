@@ -1,6 +1,6 @@
 # DFFHQNx1_ASAP7_75t_R__short_three_fin at TT
 
-Run 20261221-041234-3f8571: `utmost-fin cell DFFHQNx1_ASAP7_75t_R --distort MN11=short_three_fin.json --corner TT --flavour rvt --jobs 8 --out build-release/TT_rvt`
+Run 20261221-091456-c9a22f: `utmost-fin cell DFFHQNx1_ASAP7_75t_R --distort MN11=short_three_fin.json --corner TT --flavour rvt --jobs 7 --out build-release/TT_rvt`
 
 - MN11 = short_three_fin: Le 17.129 nm, NFINe 2.9999, Lon 17.133 nm, Loff 17.130 nm
 

@@ -1,6 +1,6 @@
 # DHLx1_ASAP7_75t_R__all_neck7 at TT
 
-Run 20261221-041430-282adf: `utmost-fin cell DHLx1_ASAP7_75t_R --distort all=neck:7 --corner TT --flavour rvt --jobs 8 --out build-release/TT_rvt`
+Run 20261221-091631-52cf34: `utmost-fin cell DHLx1_ASAP7_75t_R --distort all=neck:7 --corner TT --flavour rvt --jobs 7 --out build-release/TT_rvt`
 
 - M0 = neck7_M0: Le 18.978 nm, NFINe 1.9962, Lon 19.115 nm, Loff 18.997 nm
 - M1 = neck7_M1: Le 18.765 nm, NFINe 1.9966, Lon 18.887 nm, Loff 18.781 nm

@@ -1,0 +1,21 @@
+# Release library utmost_fin_SEQ_RVT_SS
+
+Written by `scripts/release.sh SS rvt` from the build folder `SS_rvt/`.
+
+Sources: `459f381fe763558a`
+Verdict: `SIGNOFF PASS release_rvt: 5 passed; not applicable: spec, rebuilt, goals, faults`
+
+Signoff ran `signoff/release_rvt.toml`. The cells and the runs that built them:
+
+| cell record | run | command |
+|---|---|---|
+| DFFASRHQNx1_ASAP7_75t_R__all_neck7 | 20261221-090330-bf3b0d | `utmost-fin cell DFFASRHQNx1_ASAP7_75t_R --distort all=neck:7 --corner SS --flavour rvt --jobs 7 --out build-release/SS_rvt` |
+| DFFHQNx1_ASAP7_75t_R__all_neck7 | 20261221-085950-003d68 | `utmost-fin cell DFFHQNx1_ASAP7_75t_R --distort all=neck:7 --corner SS --flavour rvt --jobs 7 --out build-release/SS_rvt` |
+| DFFHQNx1_ASAP7_75t_R__bulge_end | 20261221-085848-498218 | `utmost-fin cell DFFHQNx1_ASAP7_75t_R --distort MN7=bulge_end.json --corner SS --flavour rvt --jobs 7 --out build-release/SS_rvt` |
+| DFFHQNx1_ASAP7_75t_R__short_three_fin | 20261221-085927-c637b0 | `utmost-fin cell DFFHQNx1_ASAP7_75t_R --distort MN11=short_three_fin.json --corner SS --flavour rvt --jobs 7 --out build-release/SS_rvt` |
+| DFFLQNx2_ASAP7_75t_R__all_neck7 | 20261221-090019-def0a6 | `utmost-fin cell DFFLQNx2_ASAP7_75t_R --distort all=neck:7 --corner SS --flavour rvt --jobs 7 --out build-release/SS_rvt` |
+| DHLx1_ASAP7_75t_R__all_neck7 | 20261221-090111-c4223b | `utmost-fin cell DHLx1_ASAP7_75t_R --distort all=neck:7 --corner SS --flavour rvt --jobs 7 --out build-release/SS_rvt` |
+| ICGx2_ASAP7_75t_R__all_neck7 | 20261221-090142-b1a841 | `utmost-fin cell ICGx2_ASAP7_75t_R --distort all=neck:7 --corner SS --flavour rvt --jobs 7 --out build-release/SS_rvt` |
+| SDFHx1_ASAP7_75t_R__all_neck7 | 20261221-090837-7cb1ab | `utmost-fin cell SDFHx1_ASAP7_75t_R --distort all=neck:7 --corner SS --flavour rvt --jobs 7 --out build-release/SS_rvt` |
+
+Second leakage simulation (run 20261221-091340-0ce33e): 44 of 44 states within 2% or 0.5 pW, worst +0.031% (DFFLQNx2_ASAP7_75t_R__all_neck7 (sliced), (!CLK * !D * QN)).
