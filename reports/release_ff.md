@@ -1,17 +1,17 @@
 # Accuracy summary at FF, RVT
 
-Written by `python -m utmost_fin.report.summary build-release/FF_rvt --corner FF` (run 20261221-110856-b76d4a) from the build folder `build-release/FF_rvt/`.
+Written by `python -m utmost_fin.report.summary build-release/FF_rvt --corner FF` (run 20261221-112451-163891) from the build folder `build-release/FF_rvt/`.
 
 ## Device tables
 
 | type | run | unseen points, worst error |
 |---|---|---|
-| nmos | 20261221-105934-4352da | +1.01e-03% (off, 27.953 nm, NFIN 1) |
-| pmos | 20261221-105937-1aa262 | +5.36e-05% (on, 16.343 nm, NFIN 1) |
+| nmos | 20261221-111808-d72250 | +1.01e-03% (off, 27.953 nm, NFIN 1) |
+| pmos | 20261221-111810-fd884d | +5.36e-05% (on, 16.343 nm, NFIN 1) |
 
 ## Equivalent device against sliced
 
-42 committed cases, tables of runs 20261221-105934-4352da and 20261221-105937-1aa262.
+42 committed cases, tables of runs 20261221-111808-d72250 and 20261221-111810-fd884d.
 
 | figure | worst | case |
 |---|---|---|
@@ -55,7 +55,7 @@ Each cell's median error over its drawn states is held to 25%. A cell over it ke
 | ICGx2_ASAP7_75t_R | 20261221-085403-e3f510 | 12 | 20.2% | -23.0% to -16.8% | kept |
 | SDFHx1_ASAP7_75t_R | 20261221-105953-2c2b68 | 32 | 20.0% | -21.3% to -17.5% | kept |
 
-The kit's INVx1 in the same op, in the run of this summary (20261221-110856-b76d4a):
+The kit's INVx1 in the same op, in the run of this summary (20261221-112451-163891):
 
 | state | ours (pW) | kit (pW) | error |
 |---|---|---|---|
@@ -64,11 +64,11 @@ The kit's INVx1 in the same op, in the run of this summary (20261221-110856-b76d
 
 ## Second leakage simulation
 
-The lowest and the highest state of every cell of the library and of each variant's sliced netlist, held by a 100 us transient and read at its end (run 20261221-110733-145f4f): 44 of 44 states within 2% or 0.5 pW, worst -0.146% (DFFASRHQNx1_ASAP7_75t_R (drawn), (CLK * D * RESETN * !SETN * !QN)).
+The lowest and the highest state of every cell of the library and of each variant's sliced netlist, held by a 100 us transient and read at its end (run 20261221-111822-336315): 44 of 44 states within 2% or 0.5 pW, worst -0.146% (DFFASRHQNx1_ASAP7_75t_R (drawn), (CLK * D * RESETN * !SETN * !QN)).
 
 ## Timed path (two DFFHQNx1 and the kit's INVx1)
 
-Simulated and timed in the run of this summary (20261221-110856-b76d4a), launch flop DFFHQNx1_ASAP7_75t_R__all_neck7.
+Simulated and timed in the run of this summary (20261221-112451-163891), launch flop DFFHQNx1_ASAP7_75t_R__all_neck7.
 
 | edge at capture D | OpenSTA (ps) | ngspice (ps) | error |
 |---|---|---|---|
