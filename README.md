@@ -304,13 +304,13 @@ are those reports (runs 20261221-032301-f3d0e3 to 20261221-032319-6c87f4).
 
 ## Corners
 
-The kit's fast and slow corners run through the same flow as TT. FF takes `7nm_FF.pm` at 0.77 V
-and 0 C, SS takes `7nm_SS.pm` at 0.63 V and 100 C, and each reads its supply, temperature and
-header from the kit's SEQ Liberty of that corner, which is also its reference. Every command takes
+The kit's fast and slow corners run through the same flow as TT. FF takes `7nm_FF.pm` at 0.77 V and
+0 C, SS takes `7nm_SS.pm` at 0.63 V and 100 C, and each reads its supply, temperature and header
+from the kit's SEQ Liberty of that corner, which is also its reference. Every command takes
 `--corner FF` or `--corner SS`, and tables, netlists, cell records and libraries go under the
-corner's name (`build/tables/FF/rvt/`, `build/lib/SS/`). Le and NFINe are solved at each corner
-from that corner's tables. A sliced netlist holds the contour's own lengths, so it is the same file
-at every corner.
+corner's name (`build/tables/FF/rvt/`, `build/lib/SS/`). Le and NFINe are solved at each corner from
+that corner's tables. A sliced netlist holds the contour's own lengths, so it is the same file at
+every corner.
 
 `scripts/release.sh FF rvt` and `SS rvt` write `liberty/utmost_fin_SEQ_RVT_FF.lib` and
 `liberty/utmost_fin_SEQ_RVT_SS.lib`, with the same cells and variants as TT. Signoff judges every
@@ -322,9 +322,8 @@ whose library is missing leaves the run with "signoff ... waits for the librarie
 checks that each corner wrote the same sliced netlists, since signoff reads them from the first
 corner's folder.
 
-The three RVT libraries, each from its own build folder, with their summaries in
-`reports/releases/` and their figures in `reports/release.md`, `reports/release_ff.md` and
-`reports/release_ss.md`:
+The three RVT libraries, each from its own build folder, with their summaries in `reports/releases/`
+and their figures in `reports/release.md`, `reports/release_ff.md` and `reports/release_ss.md`:
 
 | figure | TT | FF | SS |
 |---|---|---|---|
@@ -340,64 +339,63 @@ One signoff run of `signoff/release_rvt.toml` judged the three libraries at tt, 
 `arcs` items, 223 s on 8 cores) and ended in `SIGNOFF PASS release_rvt: 5 passed`. Its first run
 failed one item, the sliced DFFASRHQNx1 with `all=neck:7` at ff, whose op stopped in signoff's own
 deck as it had in ours (C1 below); the configuration now runs every simulation with `itl1=1000`,
-under which that item passes, and a run that converged within 100 iterations cannot move. The TT cell runs are 20261221-091418-9e6fd5 to 20261221-092338-1939e8 and
-the second leakage simulation 20261221-092831-d18d33, with the same library values as the TT
-library before, but for its header. The SS cell runs are 20261221-085848-498218 to
-20261221-090837-7cb1ab (leakage simulation 20261221-091340-0ce33e). The FF library was built over
-several runs while the failures below were mended, and each cell's measuring run is in its
-summary and in `reports/release_ff.md` (leakage simulation 20261221-111822-336315). The FF figure of
--2.25% is SDFHx1's (CLK * !D * !SE * SI * QN), 158.3 pW against 162.0 pW for the sliced cell. The
-SS build and the TT build ran while probes of ours used the eighth core. At FF and SS every cell
-keeps its leakage groups, so the `leakage_groups` rows stand for TT alone, and at FF and SS
-signoff's `arcs` check compares our leakage too. The SS medians lie within 1 point of the limit, so a small move of the model or of
-our reading would put SS cells into `signoff/pending` too.
+under which that item passes, and a run that converged within 100 iterations cannot move. The TT
+cell runs are 20261221-091418-9e6fd5 to 20261221-092338-1939e8 and the second leakage simulation
+20261221-092831-d18d33, with the same library values as the TT library before, but for its header.
+The SS cell runs are 20261221-085848-498218 to 20261221-090837-7cb1ab (leakage simulation
+20261221-091340-0ce33e). The FF library was built over several runs while the failures below were
+mended, and each cell's measuring run is in its summary and in `reports/release_ff.md` (leakage
+simulation 20261221-111822-336315). The FF figure of -2.25% is SDFHx1's (CLK * !D * !SE * SI * QN),
+158.3 pW against 162.0 pW for the sliced cell. The SS build and the TT build ran while probes of
+ours used the eighth core. At FF and SS every cell keeps its leakage groups, so the `leakage_groups`
+rows stand for TT alone, and at FF and SS signoff's `arcs` check compares our leakage too. The SS
+medians lie 0.9 to 2.4 points under the limit, so a small move of the model or of our reading would
+put SS cells into `signoff/pending` too.
 
 The FF runs found seven failures that TT and SS never showed, most of them only in some orders of
-jobs in a worker, and each now has its repair (`doc/design_review.rst`, C1 to C7). An op that stops after
-ngspice's 100 Newton iterations (the write of the sliced DFFLQNx2 with `all=neck:7`, a leakage op
-and a capacitance run of the sliced ICGx2, the kit offset op of HB4xp67) is loaded again and run
-with `itl1=1000`, and a
-constraint trial gets that as its fourth run. A leakage op that misses its state from the nodes
-near a rail and again with KLU starts a third time from every written node, which held ICGx2's
-(CLK * ENA * SE * !GCLK) there. Where no op holds the state, as for the sliced DFFASRHQNx1 with
-`all=neck:7` in (CLK * D * RESETN * !SETN * !QN), where no op converges, and the sliced SDFHx1 with
-`all=neck:7` in (!CLK * !D * !SE * SI * QN), where every op finds QN low, the state is held for 100
-us by a transient from every written node and read at its end, as the second leakage simulation
-reads its states (131.08 and 190.96 pW, where the equivalents' ops give 131.54 and 191.20 pW). A
-hold whose outputs leave their rails is an error. The second leakage simulation could not write that
-state with VDD at 0 V either, so a write that fails there runs with VSS at 0 V, and its nodes are
-moved down by Vdd before the hold (131.12 pW). The same sliced netlist found no op for a
-capacitance run of RESETN, and pin capacitance is now measured only on the variants that go into
-Liberty (drawn and equivalent), since nothing read the others'. A write whose op fails with more
-iterations too (the sliced SDFHx1 with `all=neck:7` before CLK rise -> QN rise) starts without an
-op, every node at 0 V, and the state it leaves is checked by whatever uses it. A delay run that stops on a time step too small runs again as a
-trial does (DFFASRHQNx1's SETN rise at 5 ps). Device ops run without ngspice's transient way to
-an op, and a failed op is solved with KLU: nmos_rvt at 24.5 nm, NFIN 2, read 0.25% high at FF
-through that way, and the TT and SS tables did not move by a bit. None of these repairs moves a
-run that passed before, so the measurement version stays at 14.
+jobs in a worker, and each now has its repair (`doc/design_review.rst`, C1 to C7). An op that stops
+after ngspice's 100 Newton iterations (the write of the sliced DFFLQNx2 with `all=neck:7`, a leakage
+op and a capacitance run of the sliced ICGx2, the kit offset op of HB4xp67) is loaded again and run
+with `itl1=1000`, and a constraint trial gets that as its fourth run. A leakage op that misses its
+state from the nodes near a rail and again with KLU starts a third time from every written node,
+which held ICGx2's (CLK * ENA * SE * !GCLK) there. Where no op holds the state, as for the sliced
+DFFASRHQNx1 with `all=neck:7` in (CLK * D * RESETN * !SETN * !QN), where no op converges, and the
+sliced SDFHx1 with `all=neck:7` in (!CLK * !D * !SE * SI * QN), where every op finds QN low, the
+state is held for 100 us by a transient from every written node and read at its end, as the second
+leakage simulation reads its states (131.08 and 190.96 pW, where the equivalents' ops give 131.54
+and 191.20 pW). A hold whose outputs leave their rails is an error. The second leakage simulation
+could not write that state with VDD at 0 V either, so a write that fails there runs with VSS at 0 V,
+and its nodes are moved down by Vdd before the hold (131.12 pW). The same sliced netlist found no op
+for a capacitance run of RESETN, and pin capacitance is now measured only on the variants that go
+into Liberty (drawn and equivalent), since nothing read the others'. A write whose op fails with
+more iterations too (the sliced SDFHx1 with `all=neck:7` before CLK rise -> QN rise) starts without
+an op, every node at 0 V, and the state it leaves is checked by whatever uses it. A delay run that
+stops on a time step too small runs again as a trial does (DFFASRHQNx1's SETN rise at 5 ps). Device
+ops run without ngspice's transient way to an op, and a failed op is solved with KLU: nmos_rvt at
+24.5 nm, NFIN 2, read 0.25% high at FF through that way, and the TT and SS tables did not move by a
+bit. None of these repairs moves a run that passed before, so the measurement version stays at 14.
 
 At FF, nmos_rvt's alpha_on/alpha_off peaks at 27.0 nm inside the table span, so a contour whose
-current ratio lies above the ratio at 28 nm would have two equivalents. No committed case comes
-near it, and `reports/corners.md` lists the solutions of every case at every corner.
+current ratio lies above the ratio at 28 nm would have two equivalents. No committed case comes near
+it, and `reports/corners.md` lists the solutions of every case at every corner.
 
 ### Corner transfer
 
 `python -m utmost_fin.report.corners` writes `reports/corners.md`: Le and NFINe of every committed
 contour case at TT, FF and SS, and the Ion and Ioff error of the TT equivalent used unchanged at FF
-and at SS against the sliced device there. For DFFHQNx1 with `all=neck:7` it puts the TT
-equivalents into the FF and SS netlists and holds them against the sliced cell at that corner, in
-every leakage state and every point of the delay and slew grid, beside the corner's own
-equivalents.
+and at SS against the sliced device there. For DFFHQNx1 with `all=neck:7` it puts the TT equivalents
+into the FF and SS netlists and holds them against the sliced cell at that corner, in every leakage
+state and every point of the delay and slew grid, beside the corner's own equivalents.
 
-In run 20261221-093443-ce06a2, over the 42 committed cases, Le moves by at most 0.240 nm and
-NFINe by at most 0.21% from TT to FF or SS, and the TT equivalent meets the device gate at both
-corners in every case, the worst being Ioff of bulge_nmos_f2_s1 (-0.53% at FF, +0.88% at SS). The
-TT equivalents of DFFHQNx1 with `all=neck:7` pass the cell gate at FF and at SS in all 108 points
-(cell runs of 20261221-093018-d166a2), with a worst leakage error of -0.21% at FF and +0.18% at SS
-and a worst arc error of -0.18%, about as close as each corner's own equivalents (+0.21% and
--0.22% at FF). For these cases, then, one equivalent per device solved at TT would serve all three
-corners. Each library is still built from equivalents solved at its own corner, which costs
-nothing but a table per corner.
+In run 20261221-093443-ce06a2, over the 42 committed cases, Le moves by at most 0.240 nm and NFINe
+by at most 0.21% from TT to FF or SS, and the TT equivalent meets the device gate at both corners in
+every case, the worst being Ioff of bulge_nmos_f2_s1 (-0.53% at FF, +0.88% at SS). The TT
+equivalents of DFFHQNx1 with `all=neck:7` pass the cell gate at FF and at SS in all 108 points (cell
+runs of 20261221-093018-d166a2), with a worst leakage error of -0.21% at FF and +0.18% at SS and a
+worst arc error of -0.18%, about as close as each corner's own equivalents (+0.21% and -0.22% at
+FF). For these cases, then, one equivalent per device solved at TT would serve all three corners.
+Each library is still built from equivalents solved at its own corner, which costs nothing but a
+table per corner.
 
 CI does not build the FF and SS libraries. It builds the four tables, measures DFFHQNx1 drawn and
 with `all=neck:7` at spot's sample points at each corner and holds them to the committed library
@@ -442,11 +440,13 @@ Figures of the CI sample are in `reports/summary.md`, each with the run that mad
 | delay and slew tables against fresh ngspice | 5% or 2 ps | signoff `arcs` (at tt, and at ff and ss for the sample cells) |
 | undistorted delays and slews against the kit | median 25% | signoff `reference` (the same corners) |
 
-Figures of the release library are in `reports/release.md` (run 20261221-043532-87335b read
+Figures of the release library are in `reports/release.md` (run 20261221-110856-921773 read
 `build-release/TT_rvt/`, measurement version 14, leakage reading 2), and its release summary is
-`reports/releases/TT_rvt.md`: one run of `scripts/release.sh TT rvt` into an empty folder, by the
-release benchmark (cell runs 20261221-041149-242bbb to 20261221-042253-1898a4, second leakage
-simulation run 20261221-042859-1c6233), ending in `SIGNOFF PASS release_tt_rvt`. All six cells are
+`reports/releases/TT_rvt.md`: one run of `scripts/release.sh TT rvt` into an empty folder (cell
+runs 20261221-091418-9e6fd5 to 20261221-092338-1939e8, second leakage simulation run
+20261221-092831-d18d33), signed off with FF and SS in `SIGNOFF PASS release_rvt` (see Corners).
+The library before it, from the release benchmark's run (cell runs 20261221-041149-242bbb to
+20261221-042253-1898a4, `SIGNOFF PASS release_tt_rvt`), had the same values. All six cells are
 in it, drawn and distorted, with their timing, constraints and pin capacitances, and without
 leakage groups (below). Every distorted variant passes the cell gate, with a worst leakage error of
 +0.58% (SDFHx1) and a worst arc error of -0.32% (ICGx2). Against the library of measurement version
@@ -504,10 +504,10 @@ to -0.178%).
 
 ### Leakage against the kit
 
-Our leakage of a state is 0.7 V times the current that VDD and the inputs held high deliver,
+Our leakage of a state is Vdd (0.7 V at TT) times the current that VDD and the inputs held high deliver,
 because that is how the kit's tables count it: on the kit's INVx1 with A high, our op meets the
-note's figure for the installed models only with the input's current added (38.8 pW in run
-20261221-043532-87335b, where VDD alone gave 37.6 pW in run 20261220-181801-f77b8a). An input held low sits at VSS and delivers no power. The characterisation, the
+note's figure for the installed models only with the input's current added (38.8 pW in runs
+20261221-043532-87335b and 20261221-110856-921773, where VDD alone gave 37.6 pW in run 20261220-181801-f77b8a). An input held low sits at VSS and delivers no power. The characterisation, the
 second leakage simulation and the kit comparison all read it this way, and
 `tests/test_leakage_sources.py` holds one DFFHQNx1 state to a hand sum of its source currents.
 
