@@ -534,8 +534,9 @@ Review of the next release
        library, and runs no signoff configuration.
      - ``reports/releases/TT_rvt.md``, ``FF_rvt.md`` and ``SS_rvt.md``, one
        run of ``release_rvt.toml`` ending in SIGNOFF PASS; CI's first run with ``sample_rvt.toml``,
-       on a fresh clone on 2 cores (the closing note of this landing gives
-       its stage times); ``tests/test_corners.py``, ``tests/test_flavours.py``.
+       on a fresh clone of ab01512 on 2 cores, green in 1199 s, the sample
+       configuration's stage 52 s (``SIGNOFF PASS sample_rvt``);
+       ``tests/test_corners.py``, ``tests/test_flavours.py``.
    * - C1
      - At FF, ngspice's op stopped after its 100 Newton iterations and the
        gmin and source stepping that follow, in the write of the sliced

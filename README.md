@@ -94,7 +94,11 @@ time). At commit 9874f9d (measurement version 13) it took 2034 s (set-up 70 s, s
 pytest 179 s, signoff 570 s with 135 s of faults; CI log started at 03:11 UTC on 2026-12-21,
 green), but a release run held the other six cores for most of it, and signoff alone took half as
 long again as at 2c7d340, so that figure says little about version 13. Two runs of the same commit
-can differ by a few minutes.
+can differ by a few minutes. At commit ab01512, with the FF and SS samples and their signoff
+configuration, it took 1199 s (set-up 41 s, sample 685 s, pytest 194 s with 872 passed and 2
+listed misses, signoff 227 s with the faults, signoff of the FF and SS samples 52 s; CI log
+started at 11:25 UTC on 2026-12-21, green). For its first five minutes probes of ours ran on
+three of the other cores.
 
 ## Cell replacement
 
