@@ -9,6 +9,7 @@ from conftest import BUILD, jobs_count
 from utmost_fin import jobs
 from utmost_fin.cell import characterise as cells
 from utmost_fin.cell import leakage_check as check
+from utmost_fin.cell import measure
 from utmost_fin.cell import states as cell_states
 from utmost_fin.cell.leakage_check import LeakageCheckError, compare, extremes, tail_mean, within
 
@@ -105,7 +106,7 @@ def test_hold_with_too_few_points_fails():
 def test_hold_deck_reads_at_ground_and_holds_the_inputs():
     _, _, variants = cells.build_variants(CELL, [], out=str(BUILD))
     state = next(s for s in cell_states.leakage_states(CELL) if s.when == "(CLK * D * !QN)")
-    deck = check.hold_deck(variants["drawn"].netlist, state, {"xdut.n1": -0.1})
+    deck = measure.hold_deck(variants["drawn"].netlist, state, {"xdut.n1": -0.1})
     assert "vvdd VDD 0 0\n" in deck and "vvss VSS 0 -0.7\n" in deck
     assert "vclk CLK 0 0\n" in deck and "vd D 0 0\n" in deck
     assert ".ic v(xdut.n1)=-0.1" in deck and ".nodeset" not in deck

@@ -14,6 +14,7 @@ import numpy as np
 from .. import jobs, kit
 from ..spice.deck import render
 from ..spice.engine import SpiceError
+from . import constraints
 from . import measure
 from . import states as cell_states
 
@@ -248,18 +249,17 @@ def measure_edge(netlist, edge, points, corner="TT"):
 # deck afresh, so that no option of the retry carries over to them.
 def _edge_tran(engine, deck, load, stop, max_step):
     """One delay run; True when it needed a retry."""
-    from .constraints import RUNS, MAX_STEP
-    for attempt, (option, step) in enumerate(RUNS):
+    for attempt, (option, step) in enumerate(constraints.RUNS):
         if attempt:
             engine.load(deck)
             engine.command(f"alter cload={load * 1e-15!r}")
             if option:
                 engine.command(option)
         try:
-            engine.tran(1e-12, stop, 0.0, max_step * step / MAX_STEP)
+            engine.tran(1e-12, stop, 0.0, max_step * step / constraints.MAX_STEP)
             return attempt > 0
         except SpiceError as error:
-            if "timestep too small" not in (error.log or "").lower() or attempt == len(RUNS) - 1:
+            if "timestep too small" not in (error.log or "").lower() or attempt == len(constraints.RUNS) - 1:
                 raise
 
 

@@ -27,8 +27,6 @@ WRITE_STEP_S = 500e-12
 WRITE_EDGE_S = 20e-12
 WRITE_MAX_STEP_S = 2e-12
 HOLD_S = measure.HOLD_S
-HOLD_MAX_STEP_S = measure.HOLD_MAX_STEP_S
-HOLD_FIRST_STEP_S = measure.HOLD_FIRST_STEP_S
 
 # Nodes between two off devices settle over microseconds. In a probe of DFFHQNx1's eight
 # states a 1 us hold still read up to 1.6% from the op, a 100 us hold within 0.06%.
@@ -91,15 +89,6 @@ def ground_write_deck(netlist, state, corner="TT"):
                   vdd=point.vdd, sources="\n".join(sources), loads="")
 
 
-def hold_deck(netlist, state, nodes, corner="TT"):
-    """Deck of the hold: inputs at their held levels, every node started where the write left it."""
-    vdd = kit.corner(corner).vdd
-    inputs, _ = cell_states.cell_pins(netlist.cell)
-    sources = [f"v{pin.lower()} {pin} 0 {state.inputs[pin] * vdd - vdd:.9g}" for pin in inputs]
-    initial = [f".ic v({name})={level:.9g}" for name, level in sorted(nodes.items())]
-    return _deck(netlist, f"hold {state.when}", sources, initial, corner)
-
-
 def tail_mean(time, current, stop):
     """Mean of a current over the last tenth of a transient, and its drift from the tenth
     before, in %."""
@@ -128,17 +117,13 @@ def held_leakage(netlist, when, corner="TT"):
     nodes = {name: engine.vector(name)[-1] + shift for name in engine.vectors()
              if "#" not in name and (name.startswith("xdut.") or name in {p.lower() for p in outputs})}
 
-    engine.load(hold_deck(netlist, state, nodes, corner))
-    engine.command(f"tran {HOLD_FIRST_STEP_S:.6g} {HOLD_S:.6g} 0 {HOLD_MAX_STEP_S:.6g} uic")
     where = f"{netlist.name}: state {when}"
-    held_outputs(where, state.outputs, {pin: engine.vector(pin.lower())[-1] + vdd for pin in state.outputs},
-                 vdd)
-    time = engine.vector("time")
-    current, drift = tail_mean(time, -np.asarray(engine.vector("vvdd#branch")), HOLD_S)
+    try:
+        levels, (current, drift), currents = measure.hold_state(engine, netlist, state, nodes, corner)
+    except measure.MeasureError as error:
+        raise LeakageCheckError(f"{where}: {error}") from None
+    held_outputs(where, state.outputs, levels, vdd)
     settled(where, drift)
-    inputs, _ = cell_states.cell_pins(netlist.cell)
-    currents = {pin: tail_mean(time, -np.asarray(engine.vector(f"v{pin.lower()}#branch")), HOLD_S)[0]
-                for pin in inputs}
     return measure.source_power(current, currents, state.inputs, vdd, where)
 
 

@@ -196,29 +196,47 @@ HOLD_FIRST_STEP_S = 10e-12
 HOLD_SETTLED_PCT = 0.25
 
 
-def _held_state(engine, netlist, state, corner, written):
+def hold_deck(netlist, state, nodes, corner="TT"):
+    """Deck of a hold: inputs at their held levels, every node started where it is given, with
+    VDD at 0 V and VSS at -Vdd."""
     point = kit.corner(corner)
     vdd = point.vdd
     inputs, _ = cell_states.cell_pins(netlist.cell)
-    where = f"{netlist.name}: state {state.when}"
     sources = [f"v{pin.lower()} {pin} 0 {state.inputs[pin] * vdd - vdd:.9g}" for pin in inputs]
-    nodes = {**written, **{pin.lower(): bit * vdd for pin, bit in state.outputs.items()}}
-    initial = [f".ic v({name})={level - vdd:.9g}" for name, level in sorted(nodes.items())]
-    engine.load(render("leakage_hold", title=f"{netlist.name} hold {state.when}", models=kit.model_file(corner),
-                       temp=point.temp, netlist=netlist.text, ports=_ports(netlist.cell), cell=netlist.name,
-                       vss=-vdd, sources="\n".join(sources), initial="\n".join(initial)))
+    initial = [f".ic v({name})={level:.9g}" for name, level in sorted(nodes.items())]
+    return render("leakage_hold", title=f"{netlist.name} hold {state.when}", models=kit.model_file(corner),
+                  temp=point.temp, netlist=netlist.text, ports=_ports(netlist.cell), cell=netlist.name,
+                  vss=-vdd, sources="\n".join(sources), initial="\n".join(initial))
+
+
+def hold_state(engine, netlist, state, nodes, corner="TT"):
+    """Hold the state for HOLD_S from the given node voltages (uic, so no op): the outputs'
+    levels at the end, the mean VDD current over the last tenth with its drift in %, and the
+    inputs' mean currents."""
+    vdd = kit.corner(corner).vdd
+    inputs, _ = cell_states.cell_pins(netlist.cell)
+    engine.load(hold_deck(netlist, state, nodes, corner))
     engine.command(f"tran {HOLD_FIRST_STEP_S:.6g} {HOLD_S:.6g} 0 {HOLD_MAX_STEP_S:.6g} uic")
     levels = {pin: engine.vector(pin.lower())[-1] + vdd for pin in state.outputs}
+    time = engine.vector("time")
+    vdd_current = tail_mean(time, -np.asarray(engine.vector("vvdd#branch")), HOLD_S)
+    currents = {pin: tail_mean(time, -np.asarray(engine.vector(f"v{pin.lower()}#branch")), HOLD_S)[0]
+                for pin in inputs}
+    return levels, vdd_current, currents
+
+
+def _held_state(engine, netlist, state, corner, written):
+    vdd = kit.corner(corner).vdd
+    where = f"{netlist.name}: state {state.when}"
+    nodes = {**written, **{pin.lower(): bit * vdd for pin, bit in state.outputs.items()}}
+    levels, (vdd_current, drift), currents = hold_state(
+        engine, netlist, state, {name: level - vdd for name, level in nodes.items()}, corner)
     for pin, bit in state.outputs.items():
         if abs(levels[pin] - bit * vdd) > 0.1 * vdd:
             raise MeasureError(f"{where} does not hold in any op or in a hold: {pin} ends at "
                                f"{levels[pin]:.3f} V, not {bit * vdd:.1f} V")
-    time = engine.vector("time")
-    vdd_current, drift = tail_mean(time, -np.asarray(engine.vector("vvdd#branch")), HOLD_S)
     if abs(drift) > HOLD_SETTLED_PCT:
         raise MeasureError(f"{where} has not settled in its hold: the current moved {drift:+.3f}%")
-    currents = {pin: tail_mean(time, -np.asarray(engine.vector(f"v{pin.lower()}#branch")), HOLD_S)[0]
-                for pin in inputs}
     return source_power(vdd_current, currents, state.inputs, vdd, where), levels
 
 
