@@ -339,8 +339,13 @@ and their figures in `reports/release.md`, `reports/release_ff.md` and `reports/
 | second leakage simulation | 44 of 44 states, worst +0.28% | 44 of 44, worst -0.15% | 44 of 44, worst +0.03% |
 | release build on 7 workers, without signoff | 14.9 min | not timed as one run | 15.4 min |
 
-One signoff run of `signoff/release_rvt.toml` judged the three libraries at tt, ff and ss (995
-`arcs` items, 223 s on 8 cores) and ended in `SIGNOFF PASS release_rvt: 5 passed`. Its first run
+One signoff run of `signoff/release_rvt.toml`, started by `scripts/release.sh FF rvt` at 11:18 UTC on
+2026-12-21, judged the three libraries at tt, ff and ss (995 `arcs` items, 223 s on 8 cores) and
+ended in `SIGNOFF PASS release_rvt: 5 passed`; the `reference` medians above are its figures.
+Commit 22e2ddf, after it, moved the hold of a written state into one function shared by the
+characterisation and the second leakage simulation; the held values of the FF cases did not move
+(131.08 and 131.12 pW again), but the summaries' source stamps are of the commit before, so
+`release.sh` would build the three libraries again. Its first run
 failed one item, the sliced DFFASRHQNx1 with `all=neck:7` at ff, whose op stopped in signoff's own
 deck as it had in ours (C1 below); the configuration now runs every simulation with `itl1=1000`,
 under which that item passes, and a run that converged within 100 iterations cannot move. The TT
