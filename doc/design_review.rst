@@ -5,7 +5,8 @@ Each finding of the first release's design review has a row here, with the case
 that failed, how serious it was, what we changed and which test or run covers it.
 The second review of the plan (cases R1 to R5), the review of the kit leakage
 change (DR10 to DR14, and DR19), the repairs after a new user's run of the
-first release (F1 to F6) and the review of the next release (DR17, DR18, L1 from the L and SL
+first release (F1 to F6), the repairs after the flavours and the faster release
+were tried (F7 to F18), and the review of the next release (DR17, DR18, L1 from the L and SL
 release runs, and C1 to C7 from the FF and SS release runs) follow in
 their own tables. Figures
 name the run that made them; the runs are listed in ``reports/summary.md``.
@@ -171,10 +172,19 @@ Second review of the plan
        ``::test_missing_setup_check_raises``, ``tests/test_mapping.py`` (the
        mapped counter fails setup at 40 ps),
        ``tests/test_cell_gates.py::test_setup_table_entry_against_trials`` and
-       ``tests/test_constraints.py``; signoff ``arcs`` simulates every setup,
-       hold, recovery, removal and pulse width at one grid point; planted faults
-       ``swapped_constraint_edges``, ``swapped_pulse_levels`` and
-       ``swapped_check_slews``. DHLx1 gets the high pulse only: the latch stores
+       ``tests/test_constraints.py``; signoff ``arcs`` simulates the setup,
+       hold, recovery, removal and pulse widths at one grid point, all but
+       ICGx2's CLK high pulse and DFFASRHQNx1's SETN-to-QN rise, which its
+       note leaves out (pending rows ``project:icg_high_pulse_simulated`` and
+       ``project:asr_setn_rise_simulated``, held by
+       ``tests/test_unsimulated_arcs.py``). The planted faults
+       ``swapped_constraint_edges`` and ``swapped_pulse_levels`` are caught by
+       ``tests/test_written_tables.py::test_written_constraint_tables_follow_the_records``,
+       which holds the written tables to the measurement records (DR13).
+       Signoff's ``arcs`` adds the rule itself: its own trials, on the
+       unpatched library, against our tables. ``swapped_check_slews`` is
+       caught by the spot run of DHLx1 against the committed library
+       (``tests/test_release.py``). DHLx1 gets the high pulse only: the latch stores
        at the end of its open phase, and the kit's table has the high pulse
        only as well.
    * - R2
@@ -182,17 +192,22 @@ Second review of the plan
      - Held for the plan. Fixed. The release library holds all six cells, drawn
        and with a whole-cell distortion, from ``scripts/release.sh``. CI builds
        the DFFHQNx1 cases and DFFLQNx2 drawn whole, and carries the other cells
-       over from the committed library; ``utmost-fin spot`` measures their
-       leakage states, every arc at one grid point and the first constraint
-       table of each pin again. Signoff simulates every cell of the built
-       library, and the kit leakage rule is taken per cell over its drawn
-       states (DR10).
-     - ``tests/test_release.py``, ``tests/test_spot.py``,
+       over from the committed library. ``utmost-fin spot`` measures their
+       leakage states, every arc at two grid points (20 ps and 2.88 fF, and
+       the grid's corner at 80 ps and 11.52 fF, ``spot.GRID_POINTS``) and the
+       first constraint of each pin at one slew pair again. For a carried
+       variant it measures the equivalent and the sliced netlist at the same
+       points, which gives the cell gate there. Signoff simulates every cell
+       of the built library, and the kit leakage rule is taken per cell over
+       its drawn states (DR10).
+     - ``tests/test_release.py`` (each carried cell against its sample points,
+       and ``::test_carried_variant_at_its_sample_points``, the cell gate of
+       each carried variant at them), ``tests/test_spot.py``,
        ``tests/test_cell_gates.py::test_kit_leakage_rule_per_cell``;
        signoff ``liberty``, ``arcs`` and ``reference`` on all 14 cells; planted
-       faults ``carried_cell_dropped`` and ``swapped_check_slews``; pending row
-       ``project:cell_gate_ci_carried_flops`` for the variants whose cell gate
-       runs in ``scripts/release.sh`` only
+       faults ``carried_cell_dropped`` and ``swapped_check_slews``. The cell
+       gate over the whole grid of the carried variants runs in
+       ``scripts/release.sh`` only.
    * - R3
      - Latch D-to-Q and set/reset-to-output arcs are missing.
      - Held for the plan. Fixed. ``cell/arcs.py`` derives the arcs from each
@@ -428,9 +443,9 @@ with contours from families that our generator does not use, gave these rows.
        jobs. ``cell``, ``spot`` and ``leakcheck`` print it. Results are
        collected as they finish, and the first job that fails cancels the
        ones not started.
-     - ``tests/test_progress.py``: 40 jobs give 20 lines and 41 jobs start
-       at 7%, kinds are counted apart, the lines come as the jobs finish,
-       results keep their order, a failure raises.
+     - ``tests/test_progress.py`` (since F16 the lines follow the expected
+       time, not the jobs): kinds are counted apart, results keep their
+       order, a failure raises.
    * - F5
      - Our leakage read I(VDD) alone, while the kit's tables count the
        inputs held high too (INVx1 with A high meets the kit only with the
@@ -460,6 +475,214 @@ with contours from families that our generator does not use, gave these rows.
      - ``tests/test_imports.py``: no import circle in the package, imports
        inside functions counted, on a planted three-module circle and a
        module that does not parse.
+
+Repairs after the flavours and the faster release were tried
+-------------------------------------------------------------
+
+A new user's run of the L and SL flavours and of the faster release run,
+from a fresh clone, with 136 bad inputs, 90 contours from families our
+generator does not use and SDFHx1_ASAP7_75t_L with all 32 devices distorted,
+gave these rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F7
+     - ``utmost-fin equiv lvt_contour.json --flavour SL`` exited 0 with the
+       LVT tables, its record held no flavour, and an rvt and an lvt contour
+       of the same name both wrote ``build/equiv/TT/<name>.json``.
+     - medium
+     - A contour whose flavour is not ``--flavour``'s is refused before
+       anything is written, with the file and the field named, as ``cell``
+       refuses it. The record holds the run, command, contour, flavour and
+       corner, and goes to ``build/equiv/<corner>/<flavour>/<name>.json``.
+     - ``tests/test_inputs.py::test_an_lvt_contour_under_another_flavour``
+       and ``::test_equiv_records_of_two_flavours_are_kept_apart`` (the
+       same name in rvt and lvt gives two records with their flavours and
+       different Le).
+   * - F8
+     - The cache key of a cell record hashed the netlist, the model card and
+       the measurement version, but not the OSDI or the ngspice library, so
+       a new ``bsimcmg.osdi`` would have been served from the cache. The
+       hold after a settled delay edge went from 50 to 20 ps at measurement
+       version 14 without a new version.
+     - high
+     - The key holds the model card, the OSDI and the ngspice library by
+       content (``kit.libngspice()`` finds the file that the dynamic loader
+       maps), and so does the release stamp. The version stays at 14: where
+       a delay run stops moves no crossing before it, which
+       ``tests/test_arcs.py::test_where_a_run_stops_moves_no_value`` holds
+       by running the same edge with a hold of 1 s against the short runs
+       (equal delays and slews). A garbled cache record is an error that
+       names it.
+     - ``tests/test_characterise.py::test_a_changed_model_or_engine_file_misses_the_cache``
+       (OSDI, ngspice library and model card each change the key) and
+       ``::test_a_garbled_cache_record_is_an_error_naming_it``.
+   * - F9
+     - ``cell ... --carry missing.lib`` ran the whole cell (247 s on one
+       core) before it said that the library was missing, and ``spot
+       --against`` a missing, cut or other-flavour library measured first.
+     - medium
+     - Every file a command reads is opened and parsed before its first
+       job: the contour and its flavour, the libraries of ``--carry``,
+       ``--against`` and ``--library`` (parsed whole with liberty-parser,
+       their library group named for the corner and flavour), the committed
+       cell reports that the carried cells and the spot comparison need, the
+       cell records under ``--out`` and the table records.
+     - ``tests/test_inputs.py``: a missing, cut, other-flavour and folder
+       library for each of the three options, a carried cell without its
+       committed report, each refused with nothing written under ``--out``.
+   * - F10
+     - Tracebacks on an ``--out`` that is a file, lies under one, or cannot
+       take a file, or whose ``equiv`` folder is a file; on a truncated or
+       non-object cell, cache or table record; on a contour of 100k nested
+       brackets; on ``tables --l-span 0.8:inf`` and ``0.8:1e9`` (a 596 GiB
+       allocation); on ``cell --name`` of 300 characters; on ``cell --carry``
+       a folder; and on ``scripts/release.sh tt RVT`` and ``nokit`` (``tt
+       rvt`` itself reached the configuration check at the commit before).
+     - medium
+     - ``--out`` and every folder that the command writes under it are made
+       and tried with a probe file before the first job. Records are read
+       by one reader that names the file and what is wrong. The span must be
+       finite, within 0.5 to 3 times the drawn L (``--help`` says so), and
+       ``--name`` at most 60 characters. ``release.sh`` normalises its
+       corner and flavour once (``python -m utmost_fin.release names``) and
+       takes the default only for a missing argument, where an empty one
+       started a whole TT build. An error ends the command with one
+       ``utmost-fin:`` line and exit 1.
+     - ``tests/test_inputs.py`` (every command with each kind of bad
+       folder; a read-only folder is raised where the probe file is made,
+       since CI runs as root and chmod does not stop root), garbled records
+       for ``cell``, ``library`` and ``equiv``; ``tests/test_tables.py``
+       (spans just past each limit, the widest taken);
+       ``tests/test_release_script.py`` (``tt rvt``, ``tt RVT``, ``Tt R``
+       and no arguments give the same configuration as ``TT rvt``;
+       ``nokit`` and an empty corner exit 1 with nothing built).
+   * - F11
+     - ``utmost-fin library --out <empty folder>`` wrote a library of 0
+       cells and said that every cell keeps its leakage groups, exit 0.
+       ``leakcheck --library`` a Liberty file cut at 60% passed 6 of 6,
+       because the cell names were found by a pattern.
+     - medium
+     - A library of no cell is an error. ``leakcheck`` parses the library
+       whole before anything is simulated.
+     - ``tests/test_inputs.py::test_a_library_of_no_cell_is_an_error``,
+       ``tests/test_leakage_check.py::test_a_cut_library_fails_before_anything_is_simulated``
+       and ``::test_a_library_of_another_flavour_fails``.
+   * - F12
+     - Ctrl-C during ``cell`` or ``spot`` with ``--jobs 1`` printed
+       "Exception ignored on calling ctypes callback" and the run went on.
+     - medium
+     - The engine holds SIGINT back while it is inside libngspice, which
+       cannot be stopped within an analysis, and raises it once ngspice
+       returns; callbacks keep what they raise, and the three callbacks that
+       nothing used are no longer registered. Pool workers take SIGINT only
+       inside a job. On Ctrl-C the main process sets a stop event, passes
+       SIGINT to the workers, cancels the jobs not started and shuts the
+       pool down, and the command exits 130. Reports and records are written
+       to a temporary file and renamed.
+     - ``tests/test_interrupt.py``: SIGINT from inside ngspice with one
+       worker and with two, SIGINT to the main process alone (the one case
+       that the old pool let run to its end), the workers' signal states, a
+       failing callback and SIGINT while ignored.
+   * - F13
+     - ``reports/releases/TT_slvt.md`` named runs 045246 to 045257 as the
+       runs that built the cells, while five of the six were measured in
+       043215 to 043613, a run that stopped; the summary printed each
+       record's own run, which may only have read its results from the
+       cache.
+     - medium
+     - The summary has a table of each cell and variant with the run that
+       measured it, and the run that measured its leakage where that
+       differs; the old table now says that it lists the runs that wrote the
+       records. A record without its measuring run is an error. The RVT
+       summaries got the table from their build folders' records; the LVT
+       and SLVT build folders are not on the machine, so theirs comes with
+       their next release run (pending row
+       ``project:release_summary_runs_lvt_slvt``).
+     - ``tests/test_release_run.py::test_each_cell_and_variant_names_its_own_measuring_run``,
+       ``::test_leakage_measured_again_is_named_beside_the_timing_run``,
+       ``::test_a_drawn_cell_read_by_two_records_is_listed_once_per_measuring_run``
+       and ``::test_a_record_without_its_measuring_run_fails``.
+   * - F14
+     - Row R2 cited the pending row ``project:cell_gate_ci_carried_flops``,
+       which is gone, and said that spot measures every arc at one grid
+       point; row R1 said that signoff's ``arcs`` simulates every pulse
+       width, against the row ``project:icg_high_pulse_simulated``, and did
+       not say which test catches the swapped constraint edges and pulse
+       levels. ``tests/faults/halved_leakage.patch`` applied only with fuzz 2
+       at an offset of 9 lines.
+     - low
+     - R1 and R2 say what runs now. The patch was written again against
+       today's source.
+     - ``tests/test_fault_patches.py``: every planted fault takes ``git
+       apply --check`` and starts with its deliberate-bug line, every patch
+       is a signoff fault, and a patch of lines that are gone fails.
+   * - F15
+     - The README did not say what the machine must hold, how a bare
+       contour name is found, or why the leakage groups are left out, which
+       ``make run`` prints.
+     - low
+     - The README says so near its top.
+     - The README's sections "What the machine must hold" and its first
+       section.
+   * - F16
+     - ``cell`` on one core printed its first progress line after 101 s,
+       and "23%" of the jobs came at 65% of the time.
+     - low
+     - A first line when the jobs start, with their count by kind, then at
+       most one line every 5% of the expected time, with the time so far
+       and the time left: each kind's mean seconds per job so far times its
+       jobs left, summed and divided by the workers. A kind with none done
+       takes the mean of all done. The last line is at 100%, and no earlier
+       line rounds up to it.
+     - ``tests/test_progress.py``: the first line before any job, a run
+       of no job, steps just under and just over 5%, two kinds of unequal
+       means in both orders, a kind with none done, the workers sharing the
+       time left, and bad seconds, worker counts, units and job indices.
+   * - F17
+     - DFFHQNx1 with every device long and tapered (``tests/cases/long_taper``,
+       each device from +5% of the drawn L at one end of its gate to +30% at
+       the other, the long end picked per device by seed 15): the sliced
+       netlist's leakage op in (CLK * !D * !QN) finds QN at 0.700 V from the
+       nodes near a rail and again with KLU, although the write leaves QN
+       low. The error named only the subcircuit, which every variant shares.
+     - high
+     - The start from every written node (C2) holds QN at 0 V: 129.32 pW
+       against the equivalent's 129.46 pW (run 20261221-130740-33427f). A
+       state that no op or hold keeps is still an error, and the errors of
+       leakage, holds, delay runs and capacitance now name the variant, for
+       example ``DFFHQNx1_ASAP7_75t_R__long_taper (sliced)``. The contours
+       come from ``python -m utmost_fin.device.taper tests/cases/long_taper``.
+     - ``tests/test_long_taper.py::test_sliced_cell_holds_the_state_that_the_first_starts_flip``
+       (the near-rail start and KLU still leave QN high, then the state
+       holds and agrees with the equivalent within the leakage gate);
+       ``tests/test_measure.py`` (the hold's limits just inside and just
+       past, each failure naming the variant).
+   * - F18
+     - No whole-cell case moved an arc past the cell gate's tolerance
+       (``all=neck:7`` 4.0 ps against 6.0 ps, SDFHx1_ASAP7_75t_L 1.6 ps
+       against 4.0 ps), so the arc gate could not fail, and the drawn-L
+       fault failed on leakage only.
+     - medium
+     - The long tapered case is in the CI sample, in its own folder so that
+       it stays out of the library that signoff compares with the release.
+       It moves CLK to QN (rise delay at 80 ps and 11.52 fF) by 9.61 ps
+       against a tolerance of 6.43 ps, and its equivalent stays within
+       0.56% of the sliced cell; its report shows the shift beside the
+       tolerance. ``largest_shift`` refuses records of different points,
+       as ``compare`` does.
+     - ``tests/test_long_taper.py::test_long_taper_moves_arcs_past_their_tolerance``
+       (the shift first), ``::test_long_taper_passes_the_cell_gate``; planted
+       fault ``drawn_length_arcs`` (the equivalent at drawn L misses the
+       sliced cell by -7.13% there); ``tests/test_measure.py`` (largest
+       shift in both orders, and records of different points).
 
 Review of the next release
 --------------------------

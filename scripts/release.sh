@@ -5,34 +5,46 @@
 # of all the configuration's corners are in their folders, and writes the summary of each. A
 # library whose committed summary records a passing signoff of the current sources is not built
 # again (FORCE=1 builds it anyway). On a pass the libraries and their cell reports are copied to
-# liberty/ and reports/cells/, unless COMMIT=0.
+# liberty/ and reports/cells/, unless COMMIT=0. DRY_RUN=1 stops after the configuration check.
 set -euo pipefail
 cd "$(dirname "$0")/.."
-corner=${1:-TT}
-flavour=${2:-rvt}
 bin=.venv/bin
 jobs=${JOBS:-$(nproc)}
-corner=$($bin/python -c "from utmost_fin import kit; kit.corner('${corner^^}', '$flavour'); print('${corner^^}')")
+
+# corner and flavour as the kit spells them, checked before anything is built
+names=$($bin/python -m utmost_fin.release names "${1-TT}" "${2-rvt}") || exit 1
+read -r corner flavour <<< "$names"
+signoff_corner=${corner,,}
 out=${OUT:-build-release/${corner}_${flavour}}
 config=signoff/release_${flavour}.toml
-[ -f "$config" ] || config=signoff/release_${corner,,}_${flavour}.toml
+[ -f "$config" ] || config=signoff/release_${signoff_corner}_${flavour}.toml
 summary=reports/releases/${corner}_${flavour}.md
 [ "${COMMIT:-1}" = 0 ] && summary=$out/summary.md
 
+# configuration check
 if [ ! -f "$config" ]; then
-    echo "release.sh: no signoff configuration for $corner $flavour (signoff/release_$flavour.toml)" >&2
+    echo "release.sh: no signoff configuration for $corner $flavour (signoff/release_$flavour.toml" \
+         "or signoff/release_${signoff_corner}_$flavour.toml)" >&2
     exit 1
 fi
-read -r -a corners <<< "$($bin/python -m utmost_fin.release corners "$config")"
+listed=$($bin/python -m utmost_fin.release corners "$config") || exit 1
+read -r -a corners <<< "$listed"
 if [[ " ${corners[*]} " != *" $corner "* ]]; then
     echo "release.sh: $config has no corner $corner (it has ${corners[*]})" >&2
     exit 1
 fi
+if [ "${DRY_RUN:-0}" = 1 ]; then
+    echo "release.sh: dry run of $corner $flavour: $config judges ${corners[*]}, folder $out, summary $summary"
+    exit 0
+fi
 suffix=$($bin/python -c "from utmost_fin import kit; print(kit.FLAVOURS['$flavour'])")
 stamp=$($bin/python -m utmost_fin.release stamp "$corner" "$flavour" "$config")
-if [ "${FORCE:-0}" != 1 ] && $bin/python -m utmost_fin.release current "$summary" "$stamp"; then
-    echo "release.sh: $summary records a passing signoff of sources $stamp; nothing to build"
-    exit 0
+if [ "${FORCE:-0}" != 1 ]; then
+    state=$($bin/python -m utmost_fin.release current "$summary" "$stamp") || exit 1
+    if [ "$state" = current ]; then
+        echo "release.sh: $summary records a passing signoff of sources $stamp; nothing to build"
+        exit 0
+    fi
 fi
 
 common=(--corner "$corner" --flavour "$flavour" --jobs "$jobs" --out "$out")
@@ -96,8 +108,9 @@ for index in "${!corners[@]}"; do
     target=reports/releases/${other}_${flavour}.md
     [ "${COMMIT:-1}" = 0 ] && target=$folder/summary.md
     [ "$folder" = "$out" ] || cp "$out/signoff.log" "$folder/signoff.log"
-    $bin/python -m utmost_fin.release summary "$other" "$flavour" "$folder" \
-        "$($bin/python -m utmost_fin.release stamp "$other" "$flavour" "$config")" "$out/signoff.log" "$config" "$target"
+    other_stamp=$($bin/python -m utmost_fin.release stamp "$other" "$flavour" "$config")
+    $bin/python -m utmost_fin.release summary "$other" "$flavour" "$folder" "$other_stamp" "$out/signoff.log" \
+        "$config" "$target"
 done
 if [ $passed = 0 ]; then
     echo "release.sh: signoff did not pass; no library of $config is copied" >&2

@@ -1,11 +1,11 @@
 #!/usr/bin/env bash
 # The fixed CI sample: device tables, DFFHQNx1 drawn with three distorted variants and DFFLQNx2
-# drawn, built whole. The other cells of the release library are carried over from its committed
-# file; their sliced netlists are written for signoff, their sample points are measured again,
-# and each carried variant gets the cell gate at those points. The EGL variants are left
-# unmeasured: nothing in CI reads them, and the release run measures them for the committed
-# cell reports. The other flavours and corners are sampled at fixed points against their
-# committed libraries.
+# drawn, built whole, and DFFHQNx1 with every device long and tapered in its own folder. The
+# other cells of the release library are carried over from its committed file; their sliced
+# netlists are written for signoff, their sample points are measured again, and each carried
+# variant gets the cell gate at those points. The EGL variants are left unmeasured: nothing in
+# CI reads them, and the release run measures them for the committed cell reports. The other
+# flavours and corners are sampled at fixed points against their committed libraries.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 bin=.venv/bin
@@ -18,6 +18,18 @@ $bin/utmost-fin equiv tests/cases/neck_right.json --jobs "$jobs"
 $bin/utmost-fin cell DFFHQNx1_ASAP7_75t_R --distort MN7=bulge_end.json --jobs "$jobs" --carry $release --no-egl
 $bin/utmost-fin cell DFFHQNx1_ASAP7_75t_R --distort MN11=short_three_fin.json --jobs "$jobs" --carry $release --no-egl
 $bin/utmost-fin cell DFFHQNx1_ASAP7_75t_R --distort all=neck:7 --jobs "$jobs" --carry $release --no-egl
+
+# The long tapered case moves the arcs past the gate's tolerance. It is built in its own
+# folder, so it stays out of build/lib/TT, which signoff compares with the release library.
+# The folder starts with copies of the TT tables and of the cache, which holds the drawn cell.
+long_taper=build/long_taper
+rm -rf $long_taper
+mkdir -p $long_taper/tables/TT $long_taper/cells/TT
+cp -r build/tables/TT/rvt $long_taper/tables/TT/
+cp -r build/cells/TT/cache $long_taper/cells/TT/
+distortions=$($bin/python -m utmost_fin.device.taper tests/cases/long_taper --distortions)
+$bin/utmost-fin cell DFFHQNx1_ASAP7_75t_R $distortions --name long_taper --out $long_taper --jobs "$jobs" --no-egl
+
 $bin/utmost-fin cell DFFLQNx2_ASAP7_75t_R --jobs "$jobs" --carry $release
 
 # carried cells: sample points of every one; a variant's spot writes its netlists, the

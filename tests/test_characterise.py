@@ -132,3 +132,34 @@ def test_pin_capacitance_is_measured_on_the_liberty_variants_only(tmp_path, monk
     assert set(measured) == {"* drawn\n", "* equivalent\n"}
     assert results["sliced"]["capacitance_ff"] == results["egl_on"]["capacitance_ff"] == {}
     assert set(results["drawn"]["capacitance_ff"]) == set(cells.cell_states.cell_pins(CELL)[0])
+
+
+@pytest.mark.parametrize("changed", ["osdi", "libngspice", "model_file"])
+def test_a_changed_model_or_engine_file_misses_the_cache(monkeypatch, changed):
+    """The cache key holds every file that can move a measured value, by content."""
+    from utmost_fin.cell import measure
+    netlist = measure.Netlist(CELL, CELL, "* drawn\n")
+    before = cells._cache_key(netlist, "TT")
+    target = str(getattr(cells.kit, changed)(*(("TT",) if changed == "model_file" else ())))
+    digest = cells.kit.sha256
+    monkeypatch.setattr(cells.kit, "sha256",
+                        lambda path: "0" * 64 if str(path) == target else digest(path))
+    assert cells._cache_key(netlist, "TT") != before
+
+
+@pytest.mark.parametrize("text,says", [('{"name": "x", "leak', "not whole JSON"),
+                                       ("[1, 2]", "must be a JSON object"),
+                                       ('{"name": "x"}', "has no field leakage_pw"),
+                                       ("[" * 100000 + "]" * 100000, "nested too deeply")])
+def test_a_garbled_cache_record_is_an_error_naming_it(tmp_path, monkeypatch, text, says):
+    from utmost_fin.cell import measure
+    netlist = measure.Netlist(CELL, CELL, "* drawn\n")
+    cache = tmp_path / "cells" / "TT" / "cache"
+    cache.mkdir(parents=True)
+    path = cache / f"{cells._cache_key(netlist, 'TT')}.json"
+    path.write_text(text)
+    monkeypatch.setattr(cells, "_leakage_job", lambda *args: pytest.fail("nothing may be measured"))
+    with pytest.raises(cells.CellError, match=says) as error:
+        cells.measure_variants({"drawn": cells.Variant("drawn", CELL, netlist)}, "TT", str(tmp_path), 1, "r1")
+    assert str(path) in str(error.value)
+    assert path.read_text() == text

@@ -15,6 +15,7 @@ from utmost_fin.cell.leakage_check import LeakageCheckError, compare, extremes, 
 
 CELL = "DFFHQNx1_ASAP7_75t_R"
 LIBRARY = BUILD / "lib" / "TT" / "utmost_fin_SEQ_RVT_TT.lib"
+COMMITTED = BUILD.parent / "liberty" / "utmost_fin_SEQ_RVT_TT.lib"
 
 
 # picks
@@ -184,12 +185,30 @@ def test_worst_row_of_nothing_fails():
 def test_library_without_cells_fails(tmp_path):
     path = tmp_path / "x.lib"
     path.write_text("library (x) {\n}\n")
-    with pytest.raises(LeakageCheckError, match="no cell groups"):
+    with pytest.raises(LeakageCheckError, match="no cell group"):
         check.library_cells(path)
     with pytest.raises(LeakageCheckError, match="no such library"):
         check.library_cells(tmp_path / "none.lib")
-    with pytest.raises(LeakageCheckError, match="cannot read the library"):
+    with pytest.raises(LeakageCheckError, match="is a folder"):
         check.library_cells(tmp_path)
+
+
+def test_a_cut_library_fails_before_anything_is_simulated(tmp_path):
+    """Cut at 60%, the second cell is not closed; the cell names were once found by a pattern
+    and all six passed."""
+    text = COMMITTED.read_text()
+    path = tmp_path / "cut.lib"
+    path.write_text(text[:int(0.6 * len(text))])
+    with pytest.raises(LeakageCheckError, match="does not parse"):
+        check.library_cells(path)
+    with pytest.raises(LeakageCheckError, match="does not parse"):
+        check.check_library(path, out=str(tmp_path / "out"), jobs_count=1)
+    assert not (tmp_path / "out" / "runs").exists()
+
+
+def test_a_library_of_another_flavour_fails(tmp_path):
+    with pytest.raises(LeakageCheckError, match="is not the lvt library at TT"):
+        check.library_cells(COMMITTED, "TT", "lvt")
 
 
 def test_variant_without_its_sliced_netlist_fails(tmp_path):

@@ -2,7 +2,9 @@
 
 import pytest
 
-from utmost_fin.cell.characterise import CellError, leakage_error, time_error, worst
+from utmost_fin.cell import measure
+from utmost_fin.cell import states as cell_states
+from utmost_fin.cell.characterise import CellError, largest_shift, leakage_error, time_error, worst
 from utmost_fin.cell.measure import MeasureError, crossing
 
 TIMES = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0]
@@ -154,8 +156,106 @@ class _WriteEngine:
 
 
 def test_written_nodes_keep_cell_nodes_within_5_percent_of_a_rail(monkeypatch):
-    from utmost_fin.cell import measure
     monkeypatch.setattr(measure.jobs, "engine", lambda: _WriteEngine())
     netlist = measure.Netlist("DHLx1_ASAP7_75t_R", "DHLx1_ASAP7_75t_R", "")
     writes = [{"CLK": 1, "D": 0}, {"CLK": 0, "D": 0}]
     assert measure.written_nodes(netlist, writes, "TT") == {"xdut.low_in": 0.0349, "xdut.high_in": 0.6651}
+
+
+# variant named in errors
+
+def _sliced(kind="sliced"):
+    return measure.Netlist("DFFHQNx1_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R__t", "", kind)
+
+
+def _state():
+    return cell_states.state_named("DFFHQNx1_ASAP7_75t_R", "(CLK * !D * !QN)")
+
+
+@pytest.mark.parametrize("kind, label", [("sliced", "DFFHQNx1_ASAP7_75t_R__t (sliced)"),
+                                         ("equivalent", "DFFHQNx1_ASAP7_75t_R__t (equivalent)"),
+                                         (None, "DFFHQNx1_ASAP7_75t_R__t")])
+def test_label_names_the_variant_where_it_is_known(kind, label):
+    assert _sliced(kind).label == label
+
+
+@pytest.mark.parametrize("qn, drift, message", [
+    (0.069, 0.0, None),
+    (0.0, 0.249, None),
+    (0.0, -0.249, None),
+    (0.071, 0.0, r"\(sliced\): state \(CLK \* !D \* !QN\) does not hold in any op or in a hold: "
+                 r"QN ends at 0.071 V, not 0.0 V"),
+    (0.0, 0.251, r"\(sliced\): state \(CLK \* !D \* !QN\) has not settled in its hold"),
+    (0.0, -0.251, r"\(sliced\): state \(CLK \* !D \* !QN\) has not settled in its hold"),
+])
+def test_a_hold_that_misses_names_the_variant(monkeypatch, qn, drift, message):
+    """QN must end within 10% of Vdd (70 mV at TT) of its rail and the current within 0.25%."""
+    monkeypatch.setattr(measure, "hold_state",
+                        lambda *args: ({"QN": qn}, (100e-12, drift), {"CLK": 0.0, "D": 0.0}))
+    if message is None:
+        power, levels = measure._held_state(None, _sliced(), _state(), "TT", {})
+        assert power == pytest.approx(70.0) and levels == {"QN": qn}
+    else:
+        with pytest.raises(MeasureError, match=message):
+            measure._held_state(None, _sliced(), _state(), "TT", {})
+
+
+class _FlippedEngine:
+    """Every leakage op of this stand-in leaves QN at VDD."""
+
+    def load(self, deck):
+        pass
+
+    def command(self, text):
+        pass
+
+    def op(self):
+        pass
+
+    def vector(self, name):
+        return {"qn": [0.0]}[name]
+
+
+def test_a_state_that_no_start_holds_names_the_variant(monkeypatch):
+    monkeypatch.setattr(measure.jobs, "engine", _FlippedEngine)
+    monkeypatch.setattr(measure, "written_nodes", lambda *args: {"xdut.near": 0.01})
+    monkeypatch.setattr(measure, "hold_state",
+                        lambda *args: ({"QN": 0.7}, (100e-12, 0.0), {"CLK": 0.0, "D": 0.0}))
+    with pytest.raises(MeasureError, match=r"^DFFHQNx1_ASAP7_75t_R__t \(sliced\): state \(CLK \* !D \* !QN\) "
+                                           r"does not hold in any op or in a hold: QN ends at 0.700 V"):
+        measure.leakage_state(_sliced(), _state())
+
+
+# largest shift that the distortion causes
+
+def _record(leakage, delays):
+    return {"leakage_pw": dict(leakage),
+            "arcs": [{"group": "CLK>QN:rising_edge", "slew_ps": slew, "load_ff": load, "rise_delay_ps": value}
+                     for (slew, load), value in delays]}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_largest_shift_picks_the_largest_in_both_orders(reverse):
+    order = (lambda pairs: list(reversed(pairs))) if reverse else list
+    drawn = _record(order([("a", 100.0), ("b", 50.0)]), order([((5.0, 0.72), 20.0), ((80.0, 11.52), 100.0)]))
+    sliced = _record(order([("a", 97.0), ("b", 56.0)]), order([((5.0, 0.72), 23.0), ((80.0, 11.52), 110.0)]))
+    shift = largest_shift(sliced, drawn)
+    assert shift["leakage"] == {"shift": pytest.approx(6.0), "tolerance": pytest.approx(2.8),
+                                "unit": "pW", "at": "b"}
+    assert shift["arcs"] == {"shift": pytest.approx(10.0), "tolerance": pytest.approx(5.5), "unit": "ps",
+                             "at": "CLK>QN:rising_edge rise_delay_ps at 80 ps, 11.52 fF"}
+
+
+def test_largest_shift_tolerance_has_its_floors():
+    """5% of the sliced value, at least 1 pW and 2 ps."""
+    shift = largest_shift(_record([("a", 10.0)], [((5.0, 0.72), 20.0)]),
+                          _record([("a", 12.0)], [((5.0, 0.72), 21.0)]))
+    assert shift["leakage"]["tolerance"] == 1.0 and shift["arcs"]["tolerance"] == 2.0
+
+
+@pytest.mark.parametrize("sliced_points", [[(5.0, 0.72)], [(5.0, 0.72), (80.0, 11.52), (10.0, 0.72)]])
+def test_largest_shift_refuses_records_of_different_points(sliced_points):
+    drawn = _record([("a", 10.0)], [((5.0, 0.72), 20.0), ((80.0, 11.52), 100.0)])
+    sliced = _record([("a", 10.0)], [(point, 30.0) for point in sliced_points])
+    with pytest.raises(CellError, match="arc points"):
+        largest_shift(sliced, drawn)

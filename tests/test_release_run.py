@@ -1,16 +1,22 @@
 """Bookkeeping of the release run by library: source stamp, summary and verdict."""
 
 import json
+import re
 
 import pytest
 
 from utmost_fin import release
+from utmost_fin.cell.grid import LEAKAGE_VERSION
+
+ROOT = release.ROOT
+VARIANT_KINDS = ("equivalent", "sliced", "egl_on", "egl_off")
 
 
 def tree(root):
     for name, text in {"src/utmost_fin/a.py": "x = 1\n", "scripts/release.sh": "echo\n",
                        "signoff/utmost-fin.limits.toml": "kind = 'models'\n",
-                       "signoff/release_rvt.toml": "name = 'r'\n", "tests/cases/c.json": "{}\n"}.items():
+                       "signoff/release_rvt.toml": "[[corner]]\nname = 'tt'\n",
+                       "tests/cases/c.json": "{}\n"}.items():
         (root / name).parent.mkdir(parents=True, exist_ok=True)
         (root / name).write_text(text)
     return root
@@ -31,6 +37,15 @@ def test_the_stamp_follows_every_source_and_the_configuration(tmp_path):
 def test_a_missing_configuration_fails(tmp_path):
     with pytest.raises(release.ReleaseError, match="release_rvt.toml: missing"):
         release.stamp("TT", "rvt", "signoff/release_rvt.toml", tree(tmp_path / "x").parent / "y")
+
+
+def test_a_configuration_without_the_corner_has_no_stamp(tmp_path):
+    root = tree(tmp_path)
+    with pytest.raises(release.ReleaseError, match="no \\[\\[corner\\]\\] named 'ff'"):
+        release.stamp("FF", "rvt", "signoff/release_rvt.toml", root)
+    (root / "signoff" / "release_rvt.toml").write_text("[[corner]\nname = 'tt'\n")
+    with pytest.raises(release.ReleaseError, match="no \\[\\[corner\\]\\] names"):
+        release.stamp("TT", "rvt", "signoff/release_rvt.toml", root)
 
 
 @pytest.mark.parametrize("stamp,verdict,current", [("abc", "SIGNOFF PASS utmost-fin: 4 passed", True),
@@ -63,21 +78,44 @@ def test_the_verdict_is_the_last_line_of_signoff(tmp_path):
         release.verdict_line(log)
 
 
-def test_the_summary_names_the_runs_the_verdict_and_the_second_leakage_simulation(tmp_path):
-    import json
+def measured(name, run, leakage=None):
+    return {"name": name, "measured_in_run": run, "leakage_version": LEAKAGE_VERSION,
+            "leakage_measured_in_run": leakage or run}
+
+
+def cell_record(folder, name, run, drawn_run, variant_run, leakage_run=None):
+    """A cell record whose drawn cell and variant were measured in their own runs, and read
+    again by the run that wrote the record."""
+    results = {"drawn": measured(name.split("__")[0], drawn_run)}
+    results |= {kind: measured(name, variant_run, leakage_run) for kind in VARIANT_KINDS}
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.json"
+    path.write_text(json.dumps({"run_id": run, "command": f"cell {name}", "results": results}))
+    return path
+
+
+def release_folder(tmp_path, cells):
     out = tmp_path / "TT_rvt"
-    (out / "cells" / "TT").mkdir(parents=True)
+    for name, runs in cells.items():
+        cell_record(out / "cells" / "TT", name, *runs)
     (out / "leakcheck" / "TT").mkdir(parents=True)
-    for name, run in (("DHLx1_ASAP7_75t_R__all_neck7", "r1"), ("ICGx2_ASAP7_75t_R__all_neck7", "r2")):
-        (out / "cells" / "TT" / f"{name}.json").write_text(json.dumps({"run_id": run, "command": f"cell {name}"}))
     (out / "leakcheck" / "TT" / "utmost_fin_SEQ_RVT_TT.json").write_text(json.dumps({
         "run_id": "r3", "rows": [{}] * 4, "misses": 0, "limit_pct": 2.0, "limit_pw": 0.5,
         "worst": {"error_pct": 0.28, "netlist": "X (sliced)", "when": "(CLK)"}}))
     log = out / "signoff.log"
     log.write_text("SIGNOFF PASS release_rvt: 4 passed\n")
+    return out, log
+
+
+DHL = "DHLx1_ASAP7_75t_R__all_neck7"
+ICG = "ICGx2_ASAP7_75t_R__all_neck7"
+
+
+def test_the_summary_names_the_runs_the_verdict_and_the_second_leakage_simulation(tmp_path):
+    out, log = release_folder(tmp_path, {DHL: ("r1", "r1", "r1"), ICG: ("r2", "r2", "r2")})
     text = release.summary("TT", "rvt", out, "abc", log, "signoff/release_rvt.toml")
     assert "Sources: `abc`\nVerdict: `SIGNOFF PASS release_rvt: 4 passed`" in text
-    assert "| DHLx1_ASAP7_75t_R__all_neck7 | r1 | `cell DHLx1_ASAP7_75t_R__all_neck7` |" in text
+    assert f"| {DHL} | r1 | `cell {DHL}` |" in text
     assert "(run r3): 4 of 4 states within 2% or 0.5 pW, worst +0.280% (X (sliced), (CLK))" in text
     path = tmp_path / "TT_rvt.md"
     path.write_text(text)
@@ -85,6 +123,208 @@ def test_the_summary_names_the_runs_the_verdict_and_the_second_leakage_simulatio
     (out / "leakcheck" / "TT" / "utmost_fin_SEQ_RVT_TT.json").unlink()
     with pytest.raises(release.ReleaseError, match="release run ends with utmost-fin leakcheck"):
         release.summary("TT", "rvt", out, "abc", log, "signoff/release_rvt.toml")
+
+
+@pytest.mark.parametrize("first,second", [("r1", "r2"), ("r2", "r1")])
+def test_each_cell_and_variant_names_its_own_measuring_run(tmp_path, first, second):
+    """Both records were written by r9, which read every result from the cache."""
+    out, log = release_folder(tmp_path, {DHL: ("r9", first, first), ICG: ("r9", second, second)})
+    text = release.summary("TT", "rvt", out, "abc", log, "signoff/release_rvt.toml")
+    table = text[text.index("| cell or variant |"):text.index("Second leakage")]
+    assert f"| DHLx1_ASAP7_75t_R | drawn | {first} | same |" in table
+    assert f"| {DHL} | equivalent, sliced, egl_on, egl_off | {first} | same |" in table
+    assert f"| ICGx2_ASAP7_75t_R | drawn | {second} | same |" in table
+    assert f"| {ICG} | equivalent, sliced, egl_on, egl_off | {second} | same |" in table
+    assert "r9" not in table
+    assert table.index("DHLx1_ASAP7_75t_R |") < table.index(DHL) < table.index("ICGx2_ASAP7_75t_R |")
+
+
+@pytest.mark.parametrize("timing,leakage", [("r1", "r2"), ("r2", "r1")])
+def test_leakage_measured_again_is_named_beside_the_timing_run(tmp_path, timing, leakage):
+    out, log = release_folder(tmp_path, {DHL: ("r9", "r0", timing, leakage)})
+    text = release.summary("TT", "rvt", out, "abc", log, "signoff/release_rvt.toml")
+    assert f"| {DHL} | equivalent, sliced, egl_on, egl_off | {timing} | {leakage} |" in text
+
+
+def test_a_drawn_cell_read_by_two_records_is_listed_once_per_measuring_run(tmp_path):
+    cells = tmp_path / "TT_rvt" / "cells" / "TT"
+    records = [(path, json.loads(path.read_text())) for path in (
+        cell_record(cells, "DFFHQNx1_ASAP7_75t_R__all_neck7", "r9", "r1", "r2"),
+        cell_record(cells, "DFFHQNx1_ASAP7_75t_R__bulge_end", "r9", "r1", "r3"))]
+    assert [line for line in release.measured_table(records) if "| drawn |" in line] == [
+        "| DFFHQNx1_ASAP7_75t_R | drawn | r1 | same |"]
+    cell_record(cells, "DFFHQNx1_ASAP7_75t_R__short_three_fin", "r9", "r4", "r5")
+    records = [(path, json.loads(path.read_text())) for path in sorted(cells.glob("*.json"))]
+    assert [line for line in release.measured_table(records) if "| drawn |" in line] == [
+        "| DFFHQNx1_ASAP7_75t_R | drawn | r1 | same |", "| DFFHQNx1_ASAP7_75t_R | drawn | r4 | same |"]
+
+
+@pytest.mark.parametrize("change,message", [
+    (lambda record: record["results"]["sliced"].pop("measured_in_run"), "results.sliced.measured_in_run is None"),
+    (lambda record: record["results"]["drawn"].update(measured_in_run=""), "results.drawn.measured_in_run is ''"),
+    (lambda record: record["results"]["equivalent"].pop("name"), "results.equivalent.name is None"),
+    (lambda record: record["results"]["egl_on"].pop("leakage_measured_in_run"), "no run named for its leakage"),
+    (lambda record: record["results"]["egl_off"].update(leakage_version=1), "leakage of reading version 1"),
+    (lambda record: record["results"].update(drawn="r1"), "results.drawn is not a set of results"),
+    (lambda record: record.pop("results"), "not a cell record"),
+])
+def test_a_record_without_its_measuring_run_fails(tmp_path, change, message):
+    out, log = release_folder(tmp_path, {DHL: ("r1", "r1", "r1")})
+    path = out / "cells" / "TT" / f"{DHL}.json"
+    record = json.loads(path.read_text())
+    change(record)
+    path.write_text(json.dumps(record))
+    with pytest.raises(release.ReleaseError, match=f"{DHL}.json.*{message}"):
+        release.summary("TT", "rvt", out, "abc", log, "signoff/release_rvt.toml")
+
+
+@pytest.mark.parametrize("text", ["{", "[]", '{"run_id": "r1"}'])
+def test_a_garbled_cell_record_fails(tmp_path, text):
+    out, log = release_folder(tmp_path, {DHL: ("r1", "r1", "r1")})
+    (out / "cells" / "TT" / f"{DHL}.json").write_text(text)
+    with pytest.raises(release.ReleaseError, match=f"{DHL}.json: not a cell record"):
+        release.summary("TT", "rvt", out, "abc", log, "signoff/release_rvt.toml")
+
+
+def test_a_garbled_second_leakage_simulation_fails(tmp_path):
+    out, log = release_folder(tmp_path, {DHL: ("r1", "r1", "r1")})
+    (out / "leakcheck" / "TT" / "utmost_fin_SEQ_RVT_TT.json").write_text('{"run_id": "r3"}')
+    with pytest.raises(release.ReleaseError, match="SEQ_RVT_TT.json: not a second leakage simulation"):
+        release.summary("TT", "rvt", out, "abc", log, "signoff/release_rvt.toml")
+
+
+def test_a_failed_write_keeps_the_earlier_file(tmp_path, monkeypatch):
+    target = tmp_path / "TT_rvt.md"
+    release.write_file(target, "first\n")
+    assert target.read_text() == "first\n"
+
+    def refuse(self, other):
+        raise OSError(28, "No space left on device")
+    monkeypatch.setattr(type(target), "replace", refuse)
+    with pytest.raises(OSError):
+        release.write_file(target, "second\n")
+    assert target.read_text() == "first\n"
+    assert [path.name for path in tmp_path.iterdir()] == ["TT_rvt.md"]
+
+
+@pytest.mark.parametrize("corner,flavour,names", [("tt", "rvt", "TT rvt"), ("TT", "RVT", "TT rvt"),
+                                                  ("Ff", "R", "FF rvt"), ("tt", "SL", "TT slvt")])
+def test_corner_and_flavour_are_taken_in_either_case(corner, flavour, names):
+    assert " ".join(release.release_names(corner, flavour)) == names
+
+
+@pytest.mark.parametrize("corner,flavour,message", [("nokit", "rvt", "corner 'nokit' is none of the kit's"),
+                                                    ("tt", "nokit", "flavour 'nokit' is none of the kit's"),
+                                                    ("", "rvt", "corner '' is none"),
+                                                    ("tt", "", "flavour '' is none")])
+def test_a_corner_or_flavour_outside_the_kit_fails(corner, flavour, message):
+    with pytest.raises(release.ReleaseError, match=message):
+        release.release_names(corner, flavour)
+
+
+def run_main(capsys, *argv):
+    status = release.main(list(argv))
+    captured = capsys.readouterr()
+    return status, captured.out, captured.err
+
+
+def test_command_names(capsys):
+    assert run_main(capsys, "names", "tt", "rvt") == (0, "TT rvt\n", "")
+    status, _, error = run_main(capsys, "names", "nokit", "rvt")
+    assert status == 1 and error.startswith("utmost-fin: corner 'nokit'")
+
+
+def test_command_stamp(tmp_path, capsys):
+    status, out, _ = run_main(capsys, "stamp", "tt", "rvt", "signoff/release_rvt.toml")
+    assert status == 0 and re.fullmatch(r"[0-9a-f]{16}\n", out)
+    status, _, error = run_main(capsys, "stamp", "TT", "rvt", str(tmp_path / "none.toml"))
+    assert status == 1 and error.startswith("utmost-fin: ") and "none.toml: missing" in error
+    garbled = tmp_path / "release_rvt.toml"
+    garbled.write_text("[[corner]\n")
+    status, _, error = run_main(capsys, "stamp", "TT", "rvt", str(garbled))
+    assert status == 1 and "release_rvt.toml: no [[corner]] names" in error
+
+
+def test_command_corners(tmp_path, capsys):
+    assert run_main(capsys, "corners", str(ROOT / "signoff" / "release_rvt.toml")) == (0, "TT FF SS\n", "")
+    status, _, error = run_main(capsys, "corners", str(tmp_path / "none.toml"))
+    assert status == 1 and "none.toml: no [[corner]] names" in error
+    (tmp_path / "bad.toml").write_text("corner = 3\n")
+    status, _, error = run_main(capsys, "corners", str(tmp_path / "bad.toml"))
+    assert status == 1 and "bad.toml: no [[corner]] names" in error
+
+
+def test_command_current(tmp_path, capsys):
+    path = tmp_path / "TT_rvt.md"
+    assert run_main(capsys, "current", str(path), "abc") == (0, "missing\n", "")
+    path.write_text("Sources: `abc`\nVerdict: `SIGNOFF PASS release_rvt: 4 passed`\n")
+    assert run_main(capsys, "current", str(path), "abc") == (0, "current\n", "")
+    assert run_main(capsys, "current", str(path), "abd") == (0, "outdated\n", "")
+    path.write_text("Sources: `abc`\n")
+    status, _, error = run_main(capsys, "current", str(path), "abc")
+    assert status == 1 and "TT_rvt.md: not a release summary" in error
+
+
+def test_command_summary(tmp_path, capsys):
+    out, log = release_folder(tmp_path, {DHL: ("r9", "r1", "r1"), ICG: ("r9", "r2", "r2")})
+    target = tmp_path / "reports" / "TT_rvt.md"
+    arguments = ["summary", "tt", "rvt", str(out), "abc", str(log), "signoff/release_rvt.toml", str(target)]
+    assert run_main(capsys, *arguments) == (0, f"wrote {target}\n", "")
+    written = target.read_text()
+    assert f"| {ICG} | equivalent, sliced, egl_on, egl_off | r2 | same |" in written
+
+    (out / "cells" / "TT" / f"{DHL}.json").write_text('{"run_id": ')
+    status, _, error = run_main(capsys, *arguments)
+    assert status == 1 and f"utmost-fin: {out}/cells/TT/{DHL}.json: not a cell record" in error
+    assert target.read_text() == written
+
+    (out / "cells" / "TT" / f"{DHL}.json").unlink()
+    (out / "cells" / "TT" / f"{ICG}.json").unlink()
+    status, _, error = run_main(capsys, *arguments)
+    assert status == 1 and f"{out}/cells/TT: no cell records" in error
+    assert target.read_text() == written
+
+
+def test_command_summary_without_a_signoff_log(tmp_path, capsys):
+    out, _ = release_folder(tmp_path, {DHL: ("r1", "r1", "r1")})
+    target = tmp_path / "TT_rvt.md"
+    status, _, error = run_main(capsys, "summary", "TT", "rvt", str(out), "abc", str(tmp_path / "none.log"),
+                                "signoff/release_rvt.toml", str(target))
+    assert status == 1 and "none.log: cannot read the signoff log" in error
+    assert not target.exists()
+
+
+def test_command_sample(tmp_path, capsys):
+    target = tmp_path / "sample" / "utmost_fin_SEQ_RVT_TT.lib"
+    library = ROOT / "liberty" / "utmost_fin_SEQ_RVT_TT.lib"
+    assert run_main(capsys, "sample", str(library), str(target), "DHLx1_ASAP7_75t_R") == (0, f"wrote {target}\n", "")
+    assert "cell (DHLx1_ASAP7_75t_R)" in target.read_text()
+    status, _, error = run_main(capsys, "sample", str(tmp_path / "none.lib"), str(target), "DHLx1_ASAP7_75t_R")
+    assert status == 1 and "none.lib: cannot read the committed library" in error
+    (tmp_path / "bad.lib").write_text("library (x) {\n  cell (DHLx1_ASAP7_75t_R) {\n")
+    status, _, error = run_main(capsys, "sample", str(tmp_path / "bad.lib"), str(target), "DHLx1_ASAP7_75t_R")
+    assert status == 1 and "bad.lib: no cell group, or the library group is not closed" in error
+
+
+def test_command_left_out(tmp_path, capsys):
+    source = tmp_path / "leakage_groups.json"
+    target = tmp_path / "TT_lvt_leakage_groups.json"
+    status, _, error = run_main(capsys, "left-out", str(source), str(target))
+    assert status == 1 and "leakage_groups.json: not a set of left-out cells" in error
+    source.write_text("{")
+    assert run_main(capsys, "left-out", str(source), str(target))[0] == 1
+    source.write_text(json.dumps({"corner": "TT", "left_out": {}}))
+    assert run_main(capsys, "left-out", str(source), str(target)) == (0, f"wrote {target}\n", "")
+    assert json.loads(target.read_text())["left_out"] == {}
+
+
+@pytest.mark.parametrize("argv", [[], ["nokit"], ["summary", "TT"], ["sample", "a.lib", "b.lib"],
+                                  ["stamp", "TT", "rvt"], ["corners"], ["left-out", "a"]])
+def test_wrong_arguments_end_in_the_parser(argv, capsys):
+    with pytest.raises(SystemExit) as stop:
+        release.main(argv)
+    assert stop.value.code == 2
+    assert "usage: python -m utmost_fin.release" in capsys.readouterr().err
 
 
 def test_left_out_set_is_copied_with_its_writer(tmp_path):

@@ -192,6 +192,17 @@ def test_length_grid():
     assert np.diff(grid) == pytest.approx(np.full(48, 0.25e-9), rel=1e-9)
 
 
+@pytest.mark.parametrize("span", [(0.8, float("inf")), (0.8, 1e9), (float("nan"), 1.4), (0.49, 1.4),
+                                  (0.8, 3.01), (1.4, 0.8), (1.0, 1.0)])
+def test_a_span_past_its_limits_is_refused_before_any_allocation(span):
+    with pytest.raises(TableError, match="--l-span needs 0.5 <= LOW < HIGH <= 3"):
+        length_grid(20e-9, span)
+
+
+def test_the_widest_span_is_taken():
+    assert len(length_grid(20e-9, (0.5, 3.0))) == 201
+
+
 # CSV
 
 def write(path, lines):

@@ -8,12 +8,14 @@ from pathlib import Path
 
 
 def _span(text):
+    from .device.tables import span_problem
     try:
         low, high = (float(v) for v in text.split(":"))
     except ValueError:
         raise argparse.ArgumentTypeError(f"--l-span '{text}': expected LOW:HIGH, e.g. 0.8:1.4") from None
-    if not 0 < low < high:
-        raise argparse.ArgumentTypeError(f"--l-span '{text}': needs 0 < LOW < HIGH")
+    problem = span_problem((low, high))
+    if problem:
+        raise argparse.ArgumentTypeError(f"--l-span '{text}': {problem}")
     return low, high
 
 
@@ -44,7 +46,9 @@ def _parser():
 
     tables = commands.add_parser("tables", parents=[common], help="rectangular device tables")
     tables.add_argument("--type", required=True, choices=("nmos", "pmos"))
-    tables.add_argument("--l-span", type=_span, default=(0.8, 1.4))
+    tables.add_argument("--l-span", type=_span, default=(0.8, 1.4), metavar="LOW:HIGH",
+                        help="lengths swept, as multiples of the drawn L (default 0.8:1.4, "
+                             "within 0.5:3)")
     tables.add_argument("--nfin", type=_nfins, default=(2, 4))
 
     equiv = commands.add_parser("equiv", parents=[common], help="equivalent device of a contour")
@@ -92,10 +96,11 @@ def main(argv=None):
     command = "utmost-fin " + " ".join(shlex.quote(a) for a in argv)
     try:
         _check(args)
+        _prepare(args)
         if args.command == "tables":
             return _tables(args, command)
         if args.command == "equiv":
-            return _equiv(args)
+            return _equiv(args, command)
         if args.command == "spot":
             return _spot(args, command)
         if args.command == "library":
@@ -109,6 +114,10 @@ def main(argv=None):
         if args.command == "leakcheck":
             return _leakcheck(args, command)
         return _cell(args, command)
+    except KeyboardInterrupt:
+        print("utmost-fin: interrupted; the jobs not started were cancelled and nothing "
+              "half-written was kept", file=sys.stderr)
+        return 130
     except Exception as error:  # every failure ends the command with its message
         from .cell.characterise import CellError
         from .cell.liberty import LibertyError
@@ -122,14 +131,19 @@ def main(argv=None):
         from .device.contour import ContourError
         from .device.equivalent import EquivalentError
         from .device.tables import TableError
+        from .files import RecordError
         from .kit import KitError
         from .spice.engine import SpiceError
         from .spice.netlist import NetlistError
         known = (CellError, LibertyError, MeasureError, ContourError, EquivalentError,
                  TableError, KitError, SpiceError, NetlistError, ArcError, ConstraintError, SpotError,
-                 ReportError, LeakageCheckError, KitCompareError)
+                 ReportError, LeakageCheckError, KitCompareError, RecordError)
         if isinstance(error, known):
             print(f"utmost-fin: {error}", file=sys.stderr)
+            return 1
+        if isinstance(error, OSError):
+            where = f"{error.filename}: " if error.filename else ""
+            print(f"utmost-fin: {where}{error.strerror or error}", file=sys.stderr)
             return 1
         raise
 
@@ -151,6 +165,72 @@ def _check(args):
                                          f"give --flavour {cell_flavour(args.cell)}")
         if args.command == "cell" and args.name:
             characterise._tag((), args.name)
+    if args.command == "equiv":
+        _equiv_contour(args)
+    if args.command == "cell":
+        from .cell.characterise import parse_distortion
+        from .cell.characterise import variant_name
+        from .cell.liberty import collect
+        args.distortions = [parse_distortion(text) for text in args.distort]
+        if not args.netlists_only:
+            collect(args.corner, args.out, skip={variant_name(args.cell, args.distortions, args.name)})
+        if args.carry:
+            _carried_figures(args)
+    if args.command == "spot":
+        _spot_committed(args)
+    if args.command == "leakcheck":
+        from .cell.leakage_check import library_cells
+        library_cells(args.library, args.corner, args.flavour)
+
+
+# Folders that each command writes under --out, made and tried before the first job
+OUT_FOLDERS = {
+    "tables": ("tables/{corner}/{flavour}", "runs"),
+    "equiv": ("equiv/{corner}/{flavour}", "tables/{corner}/{flavour}", "runs"),
+    "cell": ("netlists/{corner}", "cells/{corner}/cache", "cells/{corner}/leakage", "lib/{corner}",
+             "tables/{corner}/{flavour}", "runs"),
+    "library": ("lib/{corner}",),
+    "leakcheck": ("leakcheck/{corner}", "netlists/{corner}", "runs"),
+    "spot": ("spot/{corner}", "netlists/{corner}", "tables/{corner}/{flavour}", "runs"),
+}
+
+
+def _prepare(args):
+    from .files import writable_folder
+    writable_folder(args.out)
+    for folder in OUT_FOLDERS[args.command]:
+        writable_folder(Path(args.out) / folder.format(corner=args.corner, flavour=args.flavour))
+
+
+def _equiv_contour(args):
+    from .device.contour import ContourError, read_contour
+    args.contour_read = read_contour(args.contour)
+    if args.contour_read.flavour != args.flavour:
+        raise ContourError(f"{args.contour}: flavour: the contour is drawn in {args.contour_read.flavour} "
+                           f"and --flavour is {args.flavour}; give --flavour {args.contour_read.flavour}")
+
+
+def _carried_figures(args):
+    """The library to carry cells from, parsed whole, and the release run's leakage figures of
+    each of its kit cells, which the written library's header and leakage rule need."""
+    from .cell.cell_report import Figures
+    from .cell.liberty import carried_cells, kit_cell, read_library
+    names = read_library(args.carry, args.corner, args.flavour, "--carry")
+    carried_cells(args.carry, set())
+    figures = Figures(None, args.corner, args.reports)
+    for cell in sorted({kit_cell(name) for name in names} - {args.cell}):
+        figures.get(cell, "drawn")
+
+
+def _spot_committed(args):
+    """The committed figures that the fresh points are compared with, read before any is measured."""
+    from .cell import spot
+    from .cell.characterise import parse_distortion
+    from .cell.liberty import read_library
+    read_library(args.against, args.corner, args.flavour, "--against")
+    args.distortion = parse_distortion(args.distort) if args.distort else None
+    args.name = spot.spot_name(args.cell, args.distortion)
+    args.committed = spot.committed_points(args.against, args.cell, args.name, args.reports, args.corner)
 
 
 def _tables(args, command):
@@ -168,19 +248,19 @@ def _tables(args, command):
     return 0
 
 
-def _equiv(args):
-    from .device.contour import read_contour
+def _equiv(args, command):
     from .device.equivalent import equivalent
     from .device.iv import device_currents, transfer_sweep
-    from .device.tables import load_tables, write_json
+    from .device.tables import load_tables, run_id, write_json
 
-    contour = read_contour(args.contour)
+    contour = args.contour_read
     tables = load_tables(contour.type, args.corner, contour.flavour, out=args.out, jobs_count=args.jobs)
     result = equivalent(contour, tables)
     slices = [(length, share) for _, length, share in contour.slices()]
     sliced = device_currents(contour.type, contour.flavour, args.corner, slices)
     single = device_currents(contour.type, contour.flavour, args.corner, [(result.le_m, result.nfin_e)])
-    record = result.as_dict()
+    record = {"run_id": run_id(), "command": command, "contour": str(args.contour),
+              "flavour": contour.flavour, "corner": args.corner, **result.as_dict()}
     record["sliced_on_a"], record["sliced_off_a"] = sliced
     record["equivalent_on_a"], record["equivalent_off_a"] = single
     record["gate_on_error_pct"] = 100.0 * (single[0] / sliced[0] - 1.0)
@@ -199,8 +279,7 @@ def _equiv(args):
                                   [(result.le_m, result.nfin_e)], vds)
         worst = max(abs(m / t - 1.0) for m, t in zip(model, truth))
         record[f"sweep_worst_error_pct_vds_{vds:g}"] = 100.0 * worst
-    target = Path(args.out) / "equiv" / args.corner
-    target.mkdir(parents=True, exist_ok=True)
+    target = Path(args.out) / "equiv" / args.corner / contour.flavour
     write_json(target / f"{contour.name}.json", record)
     print(f"  Ids-Vgs sweep, worst: {record[f'sweep_worst_error_pct_vds_{vdd:g}']:.3f}% at Vds {vdd:g} V, "
           f"{record['sweep_worst_error_pct_vds_0.05']:.3f}% at 50 mV")
@@ -209,10 +288,8 @@ def _equiv(args):
 
 
 def _cell(args, command):
-    from .cell.characterise import build_variants, characterise, parse_distortion
-    distortions = []
-    for text in args.distort:
-        distortions.append(parse_distortion(text))
+    from .cell.characterise import build_variants, characterise
+    distortions = args.distortions
     if args.netlists_only:
         _, _, variants = build_variants(args.cell, distortions, args.corner, args.flavour, args.out, args.name)
         for variant in variants.values():
@@ -241,15 +318,13 @@ def _leakcheck(args, command):
 
 def _spot(args, command):
     from .cell import spot
-    from .cell.characterise import parse_distortion
     from .device.tables import run_id
-    distortion = parse_distortion(args.distort) if args.distort else None
+    distortion = args.distortion
     path = spot.measure_spot(args.cell, args.corner, args.flavour, args.out, args.jobs, run_id(),
                              distortion)
     measured = json.loads(path.read_text())
     fresh = measured if distortion is None else measured["equivalent"]
-    rows = spot.compare(fresh, spot.committed_points(args.against, args.cell, measured["name"],
-                                                             args.reports, args.corner))
+    rows = spot.compare(fresh, args.committed)
     misses = [row for row in rows if not row[4]]
     print(f"{measured['name']}: {len(rows) - len(misses)} of {len(rows)} sample points agree with "
           f"{args.against}")

@@ -141,6 +141,28 @@ def corner(name="TT", flavour="rvt"):
     return Corner(name, values["nom_voltage"], values["nom_temperature"], path)
 
 
+def libngspice():
+    """The file of the ngspice shared library that the engine loads (UTMOST_FIN_LIBNGSPICE, or
+    libngspice.so.0 found by the dynamic loader)."""
+    import ctypes
+
+    from .spice.engine import LIBRARY
+
+    if os.sep in LIBRARY:
+        return _exists(Path(LIBRARY))
+    try:
+        ctypes.CDLL(LIBRARY)
+    except OSError as error:
+        raise KitError(f"the ngspice library {LIBRARY} does not load ({error}); "
+                       "set UTMOST_FIN_LIBNGSPICE to its path") from None
+    with open("/proc/self/maps") as maps:
+        for line in maps:
+            path = line.split()[-1]
+            if os.path.basename(path).startswith(LIBRARY):
+                return Path(os.path.realpath(path))
+    raise KitError(f"the ngspice library {LIBRARY} loads, but its file is not in this process's maps")
+
+
 def sha256(path):
     digest = hashlib.sha256()
     with open(path, "rb") as handle:

@@ -5,6 +5,7 @@ everything the library is made from, skips the library when its committed summar
 same hash and a passing verdict (`current`), and writes the summary after signoff (`summary`).
 """
 
+import argparse
 import hashlib
 import json
 import re
@@ -13,7 +14,8 @@ import tomllib
 from pathlib import Path
 
 from . import kit
-from .cell import liberty
+from .files import write_text
+from .cell import cell_report, liberty
 
 ROOT = Path(__file__).resolve().parents[2]
 SUMMARIES = Path("reports") / "releases"
@@ -28,6 +30,28 @@ class ReleaseError(ValueError):
     pass
 
 
+def write_file(target, text):
+    """Write text whole into target, making its folder; a failed write leaves any earlier file."""
+    target = Path(target)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    return write_text(target, text)
+
+
+def release_names(corner, flavour):
+    """The kit's corner (TT) and our flavour (rvt) of a release run, from either case or from
+    the flavour's cell suffix (R, L, SL)."""
+    name = corner.upper()
+    if name not in kit.CORNERS:
+        raise ReleaseError(f"corner '{corner}' is none of the kit's "
+                           f"({', '.join(c.lower() for c in kit.CORNERS)})")
+    known = {key: key for key in kit.FLAVOURS} | {suffix.lower(): key for key, suffix in kit.FLAVOURS.items()}
+    if flavour.lower() not in known:
+        raise ReleaseError(f"flavour '{flavour}' is none of the kit's ({', '.join(kit.FLAVOURS)})")
+    key = known[flavour.lower()]
+    kit.corner(name, key)
+    return name, key
+
+
 def source_files(config, root=ROOT):
     files = {path for pattern in SOURCES for path in Path(root).glob(pattern) if path.is_file()}
     files.add(Path(root) / config)
@@ -35,15 +59,20 @@ def source_files(config, root=ROOT):
 
 
 def stamp(corner, flavour, config, root=ROOT):
-    """sha256 over the sources, the library's signoff configuration and the kit files it reads."""
+    """sha256 over the sources, the library's signoff configuration, the kit files it reads and
+    the ngspice library."""
     digest = hashlib.sha256()
     kit_files = [kit.model_file(corner), kit.cell_netlist(flavour), kit.seq_liberty(corner, flavour),
-                 kit.cell_lef(flavour), kit.osdi()]
+                 kit.cell_lef(flavour), kit.osdi(), kit.libngspice()]
     for path in source_files(config, root):
         if not path.is_file():
             raise ReleaseError(f"{path}: missing")
-        digest.update(f"{path.relative_to(root)}\0".encode())
+        # a configuration outside the tree is named by its whole path
+        name = path.relative_to(root) if path.is_relative_to(root) else path
+        digest.update(f"{name}\0".encode())
         digest.update(hashlib.sha256(path.read_bytes()).hexdigest().encode())
+    if corner not in config_corners(Path(root) / config):
+        raise ReleaseError(f"{config}: no [[corner]] named '{corner.lower()}'")
     for path in kit_files:
         digest.update(f"{path.name}\0{kit.sha256(path)}".encode())
     return digest.hexdigest()[:16]
@@ -84,91 +113,160 @@ def current(path, source_stamp):
 
 def verdict_line(log):
     """The last line of a signoff run, which must be its verdict."""
-    lines = [line.strip() for line in Path(log).read_text().splitlines() if line.strip()]
+    try:
+        text = Path(log).read_text()
+    except OSError as error:
+        raise ReleaseError(f"{log}: cannot read the signoff log ({error.strerror})") from None
+    lines = [line.strip() for line in text.splitlines() if line.strip()]
     if not lines or not lines[-1].startswith("SIGNOFF "):
         raise ReleaseError(f"{log}: the last line is not a signoff verdict: "
                            f"{lines[-1] if lines else 'empty'!r}")
     return lines[-1]
 
 
+def read_record(path):
+    try:
+        record = json.loads(Path(path).read_text())
+        record["run_id"], record["command"], record["results"].items()
+    except (OSError, json.JSONDecodeError, KeyError, TypeError, AttributeError) as error:
+        raise ReleaseError(f"{path}: not a cell record ({error!r})") from None
+    return record
+
+
+def measured_runs(records):
+    """{(variant, measured_in_run, leakage run): [kinds]} over (path, record) pairs. A record
+    can carry results that an earlier run measured and this one read from the cache, so its
+    own run_id does not say who measured them."""
+    runs = {}
+    for path, record in records:
+        for kind, measured in record["results"].items():
+            field = f"{path}: results.{kind}"
+            if not isinstance(measured, dict):
+                raise ReleaseError(f"{field} is not a set of results")
+            name, run = measured.get("name"), measured.get("measured_in_run")
+            if not isinstance(name, str) or not name:
+                raise ReleaseError(f"{field}.name is {name!r}")
+            if not isinstance(run, str) or not run:
+                raise ReleaseError(f"{field}.measured_in_run is {run!r}")
+            try:
+                leakage = cell_report.leakage_run(measured, field)
+            except cell_report.ReportError as error:
+                raise ReleaseError(str(error)) from None
+            kinds = runs.setdefault((name, run, leakage), [])
+            if kind not in kinds:
+                kinds.append(kind)
+    return runs
+
+
+def measured_table(records):
+    lines = ["| cell or variant | results | measured in run | leakage measured in run |", "|---|---|---|---|"]
+    for (name, run, leakage), kinds in sorted(measured_runs(records).items()):
+        lines.append(f"| {name} | {', '.join(kinds)} | {run} | {'same' if leakage == run else leakage} |")
+    return lines
+
+
 def summary(corner, flavour, out, source_stamp, signoff_log, config):
     """Markdown of one release library: its runs, the second leakage simulation and the verdict."""
     out = Path(out)
     name = liberty.library_name(corner, flavour)
-    records = sorted((out / "cells" / corner).glob("*.json"))
-    if not records:
+    paths = sorted((out / "cells" / corner).glob("*.json"))
+    if not paths:
         raise ReleaseError(f"{out}/cells/{corner}: no cell records")
+    records = [(path, read_record(path)) for path in paths]
     check = out / "leakcheck" / corner / f"{name}.json"
     if not check.is_file():
         raise ReleaseError(f"{check}: missing; the release run ends with utmost-fin leakcheck")
-    leakage = json.loads(check.read_text())
+    try:
+        leakage = json.loads(check.read_text())
+        worst = leakage["worst"]
+        checked = (f"Second leakage simulation (run {leakage['run_id']}): "
+                   f"{len(leakage['rows']) - leakage['misses']} of {len(leakage['rows'])} states within "
+                   f"{leakage['limit_pct']:g}% or {leakage['limit_pw']:g} pW, worst {worst['error_pct']:+.3f}% "
+                   f"({worst['netlist']}, {worst['when']}).")
+    except (OSError, json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+        raise ReleaseError(f"{check}: not a second leakage simulation ({error!r})") from None
+
     lines = [f"# Release library {name}", "",
              f"Written by `scripts/release.sh {corner} {flavour}` from the build folder `{out.name}/`.", "",
              f"Sources: `{source_stamp}`", f"Verdict: `{verdict_line(signoff_log)}`", "",
-             f"Signoff ran `{config}`. The cells and the runs that built them:", "",
+             f"Signoff ran `{config}`. The cell records and the runs that wrote them:", "",
              "| cell record | run | command |", "|---|---|---|"]
-    for path in records:
-        record = json.loads(path.read_text())
+    for path, record in records:
         lines.append(f"| {path.stem} | {record['run_id']} | `{record['command']}` |")
-    worst = leakage["worst"]
-    lines += ["", f"Second leakage simulation (run {leakage['run_id']}): {len(leakage['rows']) - leakage['misses']} "
-              f"of {len(leakage['rows'])} states within {leakage['limit_pct']:g}% or {leakage['limit_pw']:g} pW, "
-              f"worst {worst['error_pct']:+.3f}% ({worst['netlist']}, {worst['when']})."]
+    lines += ["", "A cell run reads a variant from the cache when an earlier run measured it, so the "
+              "run of a record need not be the one that measured it. The runs that measured each "
+              "cell and variant:", ""]
+    lines += measured_table(records)
+    lines += ["", checked]
     return "\n".join(lines) + "\n"
 
 
 def left_out(source, target):
     """The set of cells whose leakage groups a release build left out, copied for CI with the
     name of what wrote it."""
-    source, target = Path(source), Path(target)
+    source = Path(source)
     try:
         record = json.loads(source.read_text())
         record["corner"], record["left_out"]
     except (OSError, json.JSONDecodeError, KeyError, TypeError) as error:
         raise ReleaseError(f"{source}: not a set of left-out cells ({error})") from None
     record = {"written_by": f"scripts/release.sh, from {source}", **record}
-    target.parent.mkdir(parents=True, exist_ok=True)
-    temporary = target.with_suffix(".tmp")
-    temporary.write_text(json.dumps(record, indent=2) + "\n")
-    temporary.replace(target)
-    return target
+    return write_file(target, json.dumps(record, indent=2) + "\n")
+
+
+def _parser():
+    parser = argparse.ArgumentParser(prog="python -m utmost_fin.release")
+    commands = parser.add_subparsers(dest="command", required=True)
+    names = commands.add_parser("names", help="the corner and flavour of a release run as the kit spells them")
+    names.add_argument("corner")
+    names.add_argument("flavour")
+    source = commands.add_parser("stamp", help="hash of the sources of one library")
+    source.add_argument("corner")
+    source.add_argument("flavour")
+    source.add_argument("config")
+    corners = commands.add_parser("corners", help="the corners of a signoff configuration")
+    corners.add_argument("config")
+    state = commands.add_parser("current", help="whether a summary records a pass of these sources")
+    state.add_argument("summary")
+    state.add_argument("stamp")
+    written = commands.add_parser("summary", help="the release summary of one library")
+    for name in ("corner", "flavour", "out", "stamp", "signoff_log", "config", "target"):
+        written.add_argument(name)
+    sample = commands.add_parser("sample", help="a few cells of a committed library, for CI")
+    sample.add_argument("library")
+    sample.add_argument("target")
+    sample.add_argument("cells", nargs="+", metavar="cell")
+    groups = commands.add_parser("left-out", help="copy a build's set of left-out cells")
+    groups.add_argument("source")
+    groups.add_argument("target")
+    return parser
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
+    args = _parser().parse_args(sys.argv[1:] if argv is None else argv)
     try:
-        if argv[:1] == ["stamp"] and len(argv) == 4:
-            print(stamp(*argv[1:]))
-            return 0
-        if argv[:1] == ["corners"] and len(argv) == 2:
-            print(" ".join(config_corners(argv[1])))
-            return 0
-        if argv[:1] == ["current"] and len(argv) == 3:
-            return 0 if current(argv[1], argv[2]) else 1
-        if argv[:1] == ["summary"] and len(argv) == 8:
-            corner, flavour, out, source_stamp, log, config, target = argv[1:]
-            text = summary(corner, flavour, out, source_stamp, log, config)
-            target = Path(target)
-            target.parent.mkdir(parents=True, exist_ok=True)
-            temporary = target.with_suffix(".tmp")
-            temporary.write_text(text)
-            temporary.replace(target)
-            print(f"wrote {target}")
-            return 0
-        if argv[:1] == ["sample"] and len(argv) >= 4:
-            print(f"wrote {liberty.sample_library(argv[1], argv[3:], argv[2])}")
-            return 0
-        if argv[:1] == ["left-out"] and len(argv) == 3:
-            print(f"wrote {left_out(*argv[1:])}")
-            return 0
+        if args.command == "names":
+            print(" ".join(release_names(args.corner, args.flavour)))
+        elif args.command == "stamp":
+            print(stamp(*release_names(args.corner, args.flavour), args.config))
+        elif args.command == "corners":
+            print(" ".join(config_corners(args.config)))
+        elif args.command == "current":
+            # a missing summary is a library not yet released, not an error
+            found = Path(args.summary).is_file()
+            print("current" if current(args.summary, args.stamp) else "outdated" if found else "missing")
+        elif args.command == "summary":
+            corner, flavour = release_names(args.corner, args.flavour)
+            text = summary(corner, flavour, args.out, args.stamp, args.signoff_log, args.config)
+            print(f"wrote {write_file(args.target, text)}")
+        elif args.command == "sample":
+            print(f"wrote {liberty.sample_library(args.library, args.cells, args.target)}")
+        else:
+            print(f"wrote {left_out(args.source, args.target)}")
     except (ReleaseError, kit.KitError, liberty.LibertyError, OSError) as error:
-        print(f"release: {error}", file=sys.stderr)
-        return 2
-    print("usage: python -m utmost_fin.release stamp CORNER FLAVOUR CONFIG | corners CONFIG | current SUMMARY STAMP | "
-          "summary CORNER FLAVOUR OUT STAMP SIGNOFF_LOG CONFIG TARGET | left-out SOURCE TARGET | "
-          "sample LIBRARY TARGET CELL...",
-          file=sys.stderr)
-    return 2
+        print(f"utmost-fin: {error}", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":

@@ -6,10 +6,10 @@ committed as reports/cells/<corner>/leakage/<name>.json: the library does not ho
 leakage of a cell that misses the kit rule, and a carried cell is compared with them.
 """
 
-import json
 from pathlib import Path
 
 from .. import kit
+from ..files import RecordError, read_json
 from ..device.tables import write_json
 from ..report import kit_compare
 from .grid import LEAKAGE_VERSION
@@ -104,8 +104,13 @@ class Figures:
         self.reports = Path(reports) / corner / "leakage"
         self.found = {}
         for path in sorted((Path(out) / "cells" / corner).glob("*.json") if out else []):
-            record = json.loads(path.read_text())
-            for kind, measured in record.get("results", {}).items():
+            try:
+                record = read_json(path, "cell record", ("results",))
+            except RecordError as error:
+                raise ReportError(str(error)) from None
+            if not isinstance(record["results"], dict):
+                raise ReportError(f"{path}: results must be an object")
+            for kind, measured in record["results"].items():
                 try:
                     run, stale = leakage_run(measured, f"{path} ({measured['name']}, {kind})"), None
                 except ReportError as error:
@@ -113,7 +118,7 @@ class Figures:
                 self._add(measured["name"], kind, measured["leakage_pw"], run, str(path), stale)
         for path in sorted(self.reports.glob("*.json")):
             try:
-                summary = json.loads(path.read_text())
+                summary = read_json(path, "cell leakage report")
                 for kind, variant in summary["variants"].items():
                     stale = None
                     if variant.get("leakage_version", 1) != LEAKAGE_VERSION:
@@ -122,8 +127,8 @@ class Figures:
                                  "release library again")
                     self._add(variant["name"], kind, variant["leakage_pw"], variant["measured_in_run"],
                               str(path), stale)
-            except (json.JSONDecodeError, KeyError, TypeError, AttributeError) as error:
-                raise ReportError(f"{path}: not a cell leakage report ({error!r})") from None
+            except (RecordError, KeyError, TypeError, AttributeError) as error:
+                raise ReportError(f"{path}: not a cell leakage report ({error})") from None
 
     def _add(self, name, kind, leakage, run, source, stale=None):
         if not isinstance(leakage, dict) or not leakage:

@@ -9,6 +9,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import jobs, kit
+from ..files import RecordError, read_json, write_text
 from ..device import contour as contours
 from ..device import equivalent as equivalents
 from ..device import tables as device_tables
@@ -87,11 +88,29 @@ def _tag(distortions, name):
     if name:
         if not re.fullmatch(r"\w+", name, re.ASCII):
             raise CellError(f"--name '{name}': use letters, digits and underscores only")
+        if len(name) > contours.NAME_LENGTH:
+            raise CellError(f"--name '{name[:20]}...': {len(name)} characters, at most "
+                            f"{contours.NAME_LENGTH} as for a contour name")
         return name
     tag = "_".join(d.contour.name for d in distortions)
-    if len(tag) > 60:
+    if len(tag) > contours.NAME_LENGTH:
         raise CellError(f"the tag '{tag[:60]}...' is too long; give one with --name")
     return tag
+
+
+def variant_name(cell, distortions, name=None):
+    """The name that build_variants gives the distorted cell, from parsed distortions."""
+    if not distortions:
+        return cell
+    if name:
+        return f"{cell}__{_tag((), name)}"
+    whole = [shape for key, shape in distortions if key == "all"]
+    if whole:
+        return f"{cell}__all_{whole[0][0]}{whole[0][1]}"
+    tag = "_".join(contour.name for _, contour in distortions)
+    if len(tag) > contours.NAME_LENGTH:
+        raise CellError(f"the tag '{tag[:60]}...' is too long; give one with --name")
+    return f"{cell}__{tag}"
 
 
 def build_variants(cell, distortions, corner="TT", flavour="rvt", out="build", name=None):
@@ -150,7 +169,7 @@ def build_variants(cell, distortions, corner="TT", flavour="rvt", out="build", n
         temporary = path.with_suffix(".tmp")
         temporary.write_text(header + text)
         temporary.replace(path)
-        variants[kind] = Variant(kind, subckt, measure.Netlist(cell, subckt, text), path)
+        variants[kind] = Variant(kind, subckt, measure.Netlist(cell, subckt, text, kind), path)
     return resolved, distorted, variants
 
 
@@ -265,12 +284,15 @@ def _side_states(cell, pin):
     return sides
 
 
+# Everything that can move a measured value: the measurement version, the grid, the netlist,
+# and the model card, OSDI and ngspice library files by content.
 def _cache_key(netlist, corner):
     digest = hashlib.sha256()
     digest.update(f"{MEASURE_VERSION}|{corner}|{SLEWS_PS}|{LOADS_FF}|{CONSTRAINT_SLEWS_PS}|"
                   f"{netlist.name}|".encode())
     digest.update(netlist.text.encode())
-    digest.update(kit.sha256(kit.model_file(corner)).encode())
+    for path in (kit.model_file(corner), kit.osdi(), kit.libngspice()):
+        digest.update(kit.sha256(path).encode())
     return digest.hexdigest()[:16]
 
 
@@ -278,31 +300,56 @@ def measure_variants(variants, corner="TT", out="build", jobs_count=None, run_id
     """Leakage in every state, the arc grid and pin capacitance of each variant."""
     cache = Path(out) / "cells" / corner / "cache"
     cache.mkdir(parents=True, exist_ok=True)
+    results, pending, stale = _cached(variants, corner, cache)
+    work, owners, after = _plan(pending, stale, results, corner)
+    title = max((variant.name for variant in variants.values()), key=len, default="")
+    outputs = _longest_first(work, owners, jobs_count, out, title, after)
+    owners, outputs = _unseries(owners, outputs)
+
+    for kind, _, path in stale:
+        results[kind]["leakage_pw"] = {key: value for (owner, what, key), value in zip(owners, outputs)
+                                       if owner == kind and what == "leakage"}
+        results[kind]["leakage_version"] = LEAKAGE_VERSION
+        results[kind]["leakage_measured_in_run"] = run_id
+        results[kind] = _write_cached(path, results[kind])
+    for kind, variant, path in pending:
+        mine = [(key[1:], value) for key, value in zip(owners, outputs) if key[0] == kind]
+        results[kind] = _write_cached(path, _record(kind, variant, mine, run_id))
+    return results
+
+
+def _cached(variants, corner, cache):
+    """Records found in the cache, the variants to measure, and the cached records of an
+    older leakage reading, which get their leakage measured again."""
     results, pending, stale = {}, [], []
     for kind, variant in variants.items():
         path = cache / f"{_cache_key(variant.netlist, corner)}.json"
-        if path.is_file():
-            results[kind] = json.loads(path.read_text())
-            if results[kind].get("leakage_version", 1) != LEAKAGE_VERSION:
-                stale.append((kind, variant, path))
-        else:
+        if not path.exists():
             pending.append((kind, variant, path))
+            continue
+        try:
+            results[kind] = read_json(path, f"cached record of {variant.name} ({kind})",
+                                      ("name", "leakage_pw", "arcs"))
+        except RecordError as error:
+            raise CellError(f"{error}; remove it to measure the variant again") from None
+        if results[kind].get("leakage_version", 1) != LEAKAGE_VERSION:
+            stale.append((kind, variant, path))
+    return results, pending, stale
 
-    # leakage only, for cached records of an older leakage reading
+
+def _plan(pending, stale, results, corner):
+    """Jobs, their owners (kind, what, key) and the jobs that wait for another."""
     work, owners = [], []
     for kind, variant, _ in stale:
-        for state in cell_states.leakage_states(variant.netlist.cell):
-            work.append((_leakage_job, (variant.netlist, state.when, corner)))
-            owners.append((kind, "leakage", state.when))
+        _leakage_work(work, owners, kind, variant.netlist, corner)
+
     # A distorted variant's searches start from the drawn cell's values at the same points,
     # which are a few picoseconds away; with the drawn cell measured in this run, each waits
     # for the drawn cell's search of the same points.
     after, drawn_series = {}, {}
     for kind, variant, _ in pending:
         cell = variant.netlist.cell
-        for state in cell_states.leakage_states(cell):
-            work.append((_leakage_job, (variant.netlist, state.when, corner)))
-            owners.append((kind, "leakage", state.when))
+        _leakage_work(work, owners, kind, variant.netlist, corner)
         for edge in cell_arcs.edges(cell):
             work.append((_edge_job, (variant.netlist, edge, cell_arcs.grid(SLEWS_PS, LOADS_FF), corner)))
             owners.append((kind, "edge", edge.label))
@@ -319,66 +366,62 @@ def measure_variants(variants, corner="TT", out="build", jobs_count=None, run_id
                 after[len(work)] = (waits, _WaitingSeries(what, variant.netlist, tuple(points), corner))
                 work.append(None)
                 owners.append((kind, "series", (what, points)))
+
         # Pin capacitance goes into Liberty only; the sliced netlist of DFFASRHQNx1 with
         # all=neck:7 at FF found no op for its RESETN capacitance run.
-        if kind not in LIBERTY_KINDS:
-            continue
-        inputs, _ = cell_states.cell_pins(cell)
-        for pin in inputs:
-            for side in _side_states(cell, pin):
-                work.append((_capacitance_job, (variant.netlist, pin, side, corner)))
-                owners.append((kind, "capacitance", (pin, json.dumps(side, sort_keys=True))))
-    title = max((variant.name for variant in variants.values()), key=len, default="")
-    outputs = _longest_first(work, owners, jobs_count, out, title, after)
-    owners, outputs = _unseries(owners, outputs)
+        if kind in LIBERTY_KINDS:
+            inputs, _ = cell_states.cell_pins(cell)
+            for pin in inputs:
+                for side in _side_states(cell, pin):
+                    work.append((_capacitance_job, (variant.netlist, pin, side, corner)))
+                    owners.append((kind, "capacitance", (pin, json.dumps(side, sort_keys=True))))
+    return work, owners, after
 
-    for kind, variant, path in stale:
-        measured = results[kind]
-        measured["leakage_pw"] = {key: value for (owner, what, key), value in zip(owners, outputs)
-                                  if owner == kind and what == "leakage"}
-        measured["leakage_version"] = LEAKAGE_VERSION
-        measured["leakage_measured_in_run"] = run_id
-        _write_cached(path, measured)
-        results[kind] = json.loads(path.read_text())
 
-    for kind, variant, path in pending:
-        measured = {"name": variant.name, "cell": variant.netlist.cell, "kind": kind,
-                    "measured_in_run": run_id, "leakage_version": LEAKAGE_VERSION,
-                    "leakage_measured_in_run": run_id,
-                    "leakage_pw": {}, "arcs": [], "groups": cell_arcs.group_table(variant.netlist.cell),
-                    "capacitance_ff": {}, "checks": [], "pin_pulses": []}
-        edges = {}
-        for (owner, what, key), value in zip(owners, outputs):
-            if owner != kind:
-                continue
-            if what == "leakage":
-                measured["leakage_pw"][key] = value
-            elif what == "check":
-                measured["checks"].append({
-                    "kind": key.kind, "pin": key.pin, "edge": "rise" if key.pin_rises else "fall",
-                    "side": dict(key.side), "data_slew_ps": key.data_slew_ps,
-                    "clock_slew_ps": key.clock_slew_ps, "value_ps": value})
-            elif what == "pin_pulse":
-                measured["pin_pulses"].append({"pin": key.pin, "high": key.high, "side": dict(key.side),
-                                               "slew_ps": key.slew_ps, "value_ps": value})
-            elif what == "edge":
-                edges.setdefault(key, []).extend(value)
-            else:
-                pin, side = key
-                entry = measured["capacitance_ff"].setdefault(pin, {"rise": 0.0, "fall": 0.0, "sides": {}})
-                entry["sides"][side] = list(value)
-                entry["rise"] = max(entry["rise"], value[0])
-                entry["fall"] = max(entry["fall"], value[1])
-        measured["arcs"] = cell_arcs.table_rows(variant.netlist.cell, edges)
-        _write_cached(path, measured)
-        results[kind] = json.loads(path.read_text())
-    return results
+def _leakage_work(work, owners, kind, netlist, corner):
+    for state in cell_states.leakage_states(netlist.cell):
+        work.append((_leakage_job, (netlist, state.when, corner)))
+        owners.append((kind, "leakage", state.when))
+
+
+def _record(kind, variant, values, run_id):
+    """The cached record of one variant from its (what, key) and value pairs."""
+    measured = {"name": variant.name, "cell": variant.netlist.cell, "kind": kind,
+                "measured_in_run": run_id, "leakage_version": LEAKAGE_VERSION,
+                "leakage_measured_in_run": run_id,
+                "leakage_pw": {}, "arcs": [], "groups": cell_arcs.group_table(variant.netlist.cell),
+                "capacitance_ff": {}, "checks": [], "pin_pulses": []}
+    edges = {}
+    for (what, key), value in values:
+        if what == "leakage":
+            measured["leakage_pw"][key] = value
+        elif what == "check":
+            measured["checks"].append({
+                "kind": key.kind, "pin": key.pin, "edge": "rise" if key.pin_rises else "fall",
+                "side": dict(key.side), "data_slew_ps": key.data_slew_ps,
+                "clock_slew_ps": key.clock_slew_ps, "value_ps": value})
+        elif what == "pin_pulse":
+            measured["pin_pulses"].append({"pin": key.pin, "high": key.high, "side": dict(key.side),
+                                           "slew_ps": key.slew_ps, "value_ps": value})
+        elif what == "edge":
+            edges.setdefault(key, []).extend(value)
+        else:
+            pin, side = key
+            entry = measured["capacitance_ff"].setdefault(pin, {"rise": 0.0, "fall": 0.0, "sides": {}})
+            entry["sides"][side] = list(value)
+            entry["rise"] = max(entry["rise"], value[0])
+            entry["fall"] = max(entry["fall"], value[1])
+    measured["arcs"] = cell_arcs.table_rows(variant.netlist.cell, edges)
+    return measured
 
 
 def _write_cached(path, measured):
+    """Write the record whole and give it back as it reads from the file."""
+    text = json.dumps(_plain(measured), indent=1)
     temporary = path.with_suffix(".tmp")
-    temporary.write_text(json.dumps(_plain(measured), indent=1))
+    temporary.write_text(text)
     temporary.replace(path)
+    return json.loads(text)
 
 
 def _dispatch(function, arguments):
@@ -470,16 +513,25 @@ def _point_name(key):
     return f"{key[0]} {key[3]} at {key[1]:g} ps, {key[2]:g} fF"
 
 
+def _same_points(candidate, truth):
+    """The arc points of both records, which must hold the same points and states."""
+    names = f"{candidate.get('name', 'the candidate')} and {truth.get('name', 'the reference')}"
+    if set(candidate["leakage_pw"]) != set(truth["leakage_pw"]):
+        raise CellError(f"{names} hold different leakage states: "
+                        f"{sorted(set(candidate['leakage_pw']) ^ set(truth['leakage_pw']))[:3]}")
+    mine, theirs = arc_points(candidate), arc_points(truth)
+    if set(mine) != set(theirs):
+        raise CellError(f"{names} hold different arc points: {sorted(set(mine) ^ set(theirs))[:3]}")
+    return mine, theirs
+
+
 def compare(candidate, truth):
     """Worst leakage and timing errors of candidate against truth, point by point."""
+    mine, theirs = _same_points(candidate, truth)
     rows = []
     for when, reference in truth["leakage_pw"].items():
         error, ok = leakage_error(candidate["leakage_pw"][when], reference)
         rows.append(("leakage", when, candidate["leakage_pw"][when], reference, error, ok))
-    mine, theirs = arc_points(candidate), arc_points(truth)
-    if set(mine) != set(theirs):
-        raise CellError(f"{candidate['name']} and {truth['name']} hold different arc points: "
-                        f"{sorted(set(mine) ^ set(theirs))[:3]}")
     for key, reference in theirs.items():
         error, ok = time_error(mine[key], reference)
         rows.append(("arcs", _point_name(key), mine[key], reference, error, ok))
@@ -495,13 +547,13 @@ def worst(rows, group):
 
 def largest_shift(sliced, drawn):
     """Largest shift that the distortion causes, per gate, with the tolerance there."""
+    mine, theirs = _same_points(sliced, drawn)
     out = {}
     for when, reference in drawn["leakage_pw"].items():
         shift = abs(sliced["leakage_pw"][when] - reference)
         allowed = max(abs(sliced["leakage_pw"][when]) * LEAKAGE_PCT / 100, LEAKAGE_PW)
         if "leakage" not in out or shift > out["leakage"]["shift"]:
             out["leakage"] = {"shift": shift, "tolerance": allowed, "unit": "pW", "at": when}
-    mine, theirs = arc_points(sliced), arc_points(drawn)
     for key, reference in theirs.items():
         shift = abs(mine[key] - reference)
         allowed = max(abs(mine[key]) * TIME_PCT / 100, TIME_PS)
@@ -592,7 +644,7 @@ def _write_report(outcome, record, leakage, path):
                          f"not gated |")
         if not g["pass"]:
             lines += ["", f"{outcome.name} misses the cell gate and is left out of the library."]
-    path.write_text("\n".join(lines) + "\n\n" + cell_report.markdown(leakage))
+    write_text(path, "\n".join(lines) + "\n\n" + cell_report.markdown(leakage))
 
 
 def _arc_middle_job(netlist, slew, loads):

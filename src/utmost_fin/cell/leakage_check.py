@@ -15,13 +15,14 @@ import numpy as np
 
 from .. import jobs, kit
 from ..device.tables import write_json
+from ..files import write_text
 from ..spice.deck import render
 from ..spice.engine import SpiceError
 from . import characterise as cells
 from . import measure
 from . import states as cell_states
 from .cell_report import Figures
-from .liberty import CELL_GROUP, kit_cell
+from .liberty import LibertyError, kit_cell, read_library
 
 WRITE_STEP_S = 500e-12
 WRITE_EDGE_S = 20e-12
@@ -190,18 +191,12 @@ def check(netlists, figures, corner="TT", out="build", jobs_count=None):
 
 # Every cell of a written library
 
-def library_cells(path):
-    """Cell names of a written library, in file order."""
+def library_cells(path, corner=None, flavour=None):
+    """Cell names of a written library, in file order; the library is parsed whole."""
     try:
-        text = Path(path).read_text()
-    except FileNotFoundError:
-        raise LeakageCheckError(f"{path}: no such library") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise LeakageCheckError(f"{path}: cannot read the library: {error}") from None
-    names = CELL_GROUP.findall(text)
-    if not names:
-        raise LeakageCheckError(f"{path}: no cell groups")
-    return names
+        return read_library(path, corner, flavour, "--library")
+    except LibertyError as error:
+        raise LeakageCheckError(str(error)) from None
 
 
 def _netlist(out, corner, name, kind, flavour):
@@ -213,7 +208,7 @@ def _netlist(out, corner, name, kind, flavour):
     if not path.is_file():
         raise LeakageCheckError(f"{path}: no {kind} netlist of {name}; write it with "
                                 f"'utmost-fin cell {cell} --distort ... --netlists-only'")
-    return measure.Netlist(cell, name, path.read_text())
+    return measure.Netlist(cell, name, path.read_text(), kind)
 
 
 def worst_row(rows):
@@ -231,7 +226,7 @@ def check_library(library, corner="TT", flavour="rvt", out="build", jobs_count=N
     """
     figures = Figures(out, corner, reports)
     netlists, ours, sources = {}, {}, {}
-    for name in library_cells(library):
+    for name in library_cells(library, corner, flavour):
         for kind in (("drawn",) if "__" not in name else ("equivalent", "sliced")):
             key = f"{name} ({kind})"
             netlists[key] = _netlist(out, corner, name, kind, flavour)
@@ -264,5 +259,5 @@ def check_library(library, corner="TT", flavour="rvt", out="build", jobs_count=N
     worst_error = "none" if worst["error_pct"] is None else f"{worst['error_pct']:+.3f}%"
     lines += ["", f"Worst: {worst_error} ({worst['netlist']}, {worst['when']}); "
               f"{len(misses)} of {len(rows)} states miss."]
-    path.with_suffix(".md").write_text("\n".join(lines) + "\n")
+    write_text(path.with_suffix(".md"), "\n".join(lines) + "\n")
     return path, misses

@@ -1,11 +1,11 @@
 """Liberty writer: the kit's header, our own templates and cell groups."""
 
-import json
 import re
 from pathlib import Path
 
 from .. import kit
 from ..device.tables import write_json
+from ..files import RecordError, read_json
 from ..report import kit_compare
 from . import cell_report
 from . import states as cell_states
@@ -73,6 +73,35 @@ class LibertyError(ValueError):
 
 def library_name(corner, flavour):
     return f"utmost_fin_SEQ_{flavour.upper()}_{corner}"
+
+
+def read_library(path, corner=None, flavour=None, what="library"):
+    """Cell names of one of our libraries, parsed whole; with corner and flavour, the library
+    group must be theirs. what names the option in errors."""
+    from liberty.parser import parse_liberty
+
+    path = Path(path)
+    if path.is_dir():
+        raise LibertyError(f"{what} {path}: is a folder, not a Liberty file")
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise LibertyError(f"{what} {path}: no such library") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise LibertyError(f"{what} {path}: cannot read the library ({error})") from None
+    try:
+        library = parse_liberty(text)
+    except Exception as error:  # the parser raises its own and lark's types
+        first = str(error).strip().splitlines()[0] if str(error).strip() else type(error).__name__
+        raise LibertyError(f"{what} {path}: Liberty does not parse ({first})") from None
+    name = str(library.args[0]).strip('"') if library.args else ""
+    if corner and flavour and name != library_name(corner, flavour):
+        raise LibertyError(f"{what} {path}: library ({name}) is not the {flavour} library at {corner} "
+                           f"({library_name(corner, flavour)})")
+    cells = [str(group.args[0]).strip('"') for group in library.get_groups("cell")]
+    if not cells:
+        raise LibertyError(f"{what} {path}: no cell group")
+    return cells
 
 
 def read_header(path):
@@ -281,13 +310,19 @@ def _origin(measured, record):
     return f"{measured['measured_in_run']} (read again by {record['run_id']}, {record['command']})"
 
 
-def collect(corner, out):
-    """Measured variants that go into the library: drawn cells and gated distortions."""
+def collect(corner, out, skip=()):
+    """Measured variants that go into the library: drawn cells and gated distortions. The
+    records of the names in skip are not read."""
     folder = Path(out) / "cells" / corner
     cells, left_out = {}, []
     for path in sorted(folder.glob("*.json")):
-        record = json.loads(path.read_text())
-        if "results" not in record:
+        if path.stem in skip:
+            continue
+        try:
+            record = read_json(path, "cell record")
+        except RecordError as error:
+            raise LibertyError(str(error)) from None
+        if not isinstance(record.get("results"), dict):
             raise LibertyError(f"{path}: not a cell record (no results)")
         if record.get("measure_version") != MEASURE_VERSION:
             raise LibertyError(f"{path}: made by measurement version {record.get('measure_version')}, "
@@ -426,6 +461,9 @@ def write_library(corner, flavour, out, run_id, slews=None, loads=None, carry=No
     for name in leave_out:
         del cells[name]
     carried = carried_cells(carry, set(cells)) if carry else {}
+    if not cells and not carried:
+        raise LibertyError(f"{Path(out) / 'cells' / corner}: no cell record to write a library from"
+                           + (" once the cells left out are taken away" if leave_out else ""))
     verdicts = leakage_verdicts({kit_cell(n) for n in set(cells) | set(carried)}, corner, flavour, out,
                                 reports)
     for cell_name, text in carried.items():

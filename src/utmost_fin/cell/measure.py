@@ -28,6 +28,13 @@ class Netlist:
     cell: str           # kit cell (function, ports)
     name: str           # subcircuit name in text
     text: str
+    kind: str | None = None     # drawn, equivalent, sliced, egl_on or egl_off, where known
+
+    @property
+    def label(self):
+        """The name in errors. Every variant of a distorted cell defines the same subcircuit
+        name, so the kind goes beside it."""
+        return f"{self.name} ({self.kind})" if self.kind else self.name
 
 
 def _pwl(points):
@@ -123,53 +130,58 @@ def written_nodes(netlist, vectors, corner="TT", what="state", band=RAIL_BAND):
     of the cell within band of a rail: the .nodeset of an op that holds the state."""
     vdd = kit.corner(corner).vdd
     engine = write(netlist, vectors, corner, what)
-    nodes = {}
-    for name in engine.vectors():
-        if "#" in name or not name.startswith("xdut."):
-            continue
-        level = engine.vector(name)[-1]
-        if min(abs(level), abs(level - vdd)) <= band * vdd:
-            nodes[name] = level
-    return nodes
+    nodes = {name: engine.vector(name)[-1] for name in engine.vectors()
+             if "#" not in name and name.startswith("xdut.")}
+    return near_rail(nodes, vdd, band)
+
+
+def near_rail(nodes, vdd, band=RAIL_BAND):
+    """The nodes within band of a rail."""
+    return {name: level for name, level in nodes.items()
+            if min(abs(level), abs(level - vdd)) <= band * vdd}
+
+
+def leakage_deck(netlist, state, nodes, corner="TT"):
+    """Deck of a leakage op with the inputs held, VDD at 0 V, VSS at -Vdd and every given node
+    seeded by .nodeset."""
+    point = kit.corner(corner)
+    vdd = point.vdd
+    inputs, _ = cell_states.cell_pins(netlist.cell)
+    held = [f"v{pin.lower()} {pin} 0 {state.inputs[pin] * vdd - vdd:.9g}" for pin in inputs]
+    nodesets = [f".nodeset v({name})={level - vdd:.9g}" for name, level in nodes.items()]
+    return render("cell_leakage", title=f"{netlist.name} leakage {state.when}",
+                  models=kit.model_file(corner), temp=point.temp, netlist=netlist.text,
+                  ports=_ports(netlist.cell), cell=netlist.name, vss=-vdd,
+                  sources="\n".join(held), nodesets="\n".join(nodesets))
 
 
 def leakage_state(netlist, state, corner="TT"):
     """Leakage of one state in pW, VDD and the inputs held high counted, with the settled
     output levels."""
-    point = kit.corner(corner)
-    vdd = point.vdd
+    vdd = kit.corner(corner).vdd
     engine = jobs.engine()
-    inputs, outputs = cell_states.cell_pins(netlist.cell)
+    inputs, _ = cell_states.cell_pins(netlist.cell)
     vectors = list(state.writes) + [state.inputs]
-    held = [f"v{pin.lower()} {pin} 0 {state.inputs[pin] * vdd - vdd:.9g}" for pin in inputs]
-
-    def deck(written):
-        nodesets = [f".nodeset v({name})={level - vdd:.9g}" for name, level in written.items()]
-        return render("cell_leakage", title=f"{netlist.name} leakage {state.when}",
-                      models=kit.model_file(corner), temp=point.temp, netlist=netlist.text,
-                      ports=_ports(netlist.cell), cell=netlist.name, vss=-vdd,
-                      sources="\n".join(held), nodesets="\n".join(nodesets))
 
     # The op starts from the nodes near a rail, then with KLU, then from every written node,
     # and last the state is held by a transient (_held_state), which fails if it does not
     # hold either. Each later start runs only where the ones before failed or missed the
     # state, so no state that held before moves.
     # The sliced ICGx2 with all=neck:7 at FF needed every node in (CLK * ENA * SE * !GCLK),
-    # where the first two starts left GCLK high.
+    # where the first two starts left GCLK high, and so did the sliced DFFHQNx1 with the
+    # long_taper contours at TT in (CLK * !D * !QN), where they left QN high.
     written = written_nodes(netlist, vectors, corner, state.when, EVERY_NODE)
-    near = {name: level for name, level in written.items()
-            if min(abs(level), abs(level - vdd)) <= RAIL_BAND * vdd}
-    solved = solved_op(engine, deck(near))
+    solved = solved_op(engine, leakage_deck(netlist, state, near_rail(written, vdd), corner))
     if not solved or _missed_outputs(engine, state, vdd):
         solved = op_with_klu(engine)
     if not solved or _missed_outputs(engine, state, vdd):
-        solved = solved_op(engine, deck(written))
+        solved = solved_op(engine, leakage_deck(netlist, state, written, corner))
     if not solved or _missed_outputs(engine, state, vdd):
         return _held_state(engine, netlist, state, corner, written)
     levels = {pin: engine.vector(pin.lower())[0] + vdd for pin in state.outputs}
     currents = {pin: -engine.vector(f"v{pin.lower()}#branch")[0] for pin in inputs}
     power = source_power(-engine.vector("vvdd#branch")[0], currents, state.inputs, vdd,
-                         f"{netlist.name}: state {state.when}")
+                         f"{netlist.label}: state {state.when}")
     return power, levels
 
 
@@ -227,7 +239,7 @@ def hold_state(engine, netlist, state, nodes, corner="TT"):
 
 def _held_state(engine, netlist, state, corner, written):
     vdd = kit.corner(corner).vdd
-    where = f"{netlist.name}: state {state.when}"
+    where = f"{netlist.label}: state {state.when}"
     nodes = {**written, **{pin.lower(): bit * vdd for pin, bit in state.outputs.items()}}
     levels, (vdd_current, drift), currents = hold_state(
         engine, netlist, state, {name: level - vdd for name, level in nodes.items()}, corner)
@@ -386,7 +398,7 @@ def clock_to_output(netlist, slew_ps, loads_ff, period, corner="TT", first_edge=
             t10 = crossing(time, out, 0.1 * vdd if output_rises else 0.9 * vdd, at, output_rises)
             t90 = crossing(time, out, 0.9 * vdd if output_rises else 0.1 * vdd, at, output_rises)
             if t_half - at > 0.7 * period:
-                raise MeasureError(f"{netlist.name}: output edge {k} is late; period too short")
+                raise MeasureError(f"{netlist.label}: output edge {k} is late; period too short")
             sense = "rise" if output_rises else "fall"
             key = f"first_{sense}" if k == 0 else sense
             result[f"{key}_delay_ps"] = (t_half - t_clock) * 1e12
@@ -460,7 +472,7 @@ def pin_capacitance_rc(netlist, pin, side, corner="TT", resistance=5e3):
         charge = float(np.trapezoid(current[mask], time[mask]))
         swing = float(node[mask][-1] - node[mask][0])
         if abs(swing) < 0.98 * vdd:
-            raise MeasureError(f"{netlist.name}: {pin} swung only {swing:.3f} V through "
+            raise MeasureError(f"{netlist.label}: {pin} swung only {swing:.3f} V through "
                                f"{resistance:g} Ohm; the window is too short")
         return charge / swing
 

@@ -11,7 +11,7 @@ measured at the same points, which gives the cell gate there.
 import json
 from pathlib import Path
 
-from .. import jobs, kit
+from .. import kit
 from . import arcs as cell_arcs
 from . import constraints
 from . import measure
@@ -73,6 +73,13 @@ def _collect(cell, owners, values):
     return spot
 
 
+def spot_name(cell, distortion=None):
+    """The library name of the drawn cell, or of its variant with one distortion, as
+    characterise names it."""
+    from .characterise import variant_name
+    return variant_name(cell, [distortion] if distortion else [])
+
+
 def measure_spot(cell, corner="TT", flavour="rvt", out="build", jobs_count=None, run_id=None,
                  distortion=None):
     """Sample points of the drawn cell, or of a distorted variant's equivalent and sliced netlists.
@@ -83,10 +90,12 @@ def measure_spot(cell, corner="TT", flavour="rvt", out="build", jobs_count=None,
     from . import characterise as cells
 
     if distortion is None:
-        netlists = {"drawn": measure.Netlist(cell, cell, _drawn_text(cell, flavour))}
+        netlists = {"drawn": measure.Netlist(cell, cell, _drawn_text(cell, flavour), "drawn")}
         name = cell
     else:
         _, name, variants = cells.build_variants(cell, [distortion], corner, flavour, out)
+        if name != spot_name(cell, distortion):
+            raise SpotError(f"{cell}: the variant is named {name}, not {spot_name(cell, distortion)}")
         netlists = {kind: variants[kind].netlist for kind in ("equivalent", "sliced")}
     work, owners, spans = [], [], {}
     for kind, netlist in netlists.items():

@@ -117,6 +117,8 @@ def read_contour(path):
         data = json.loads(path.read_text(encoding="utf-8"))
     except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
         raise ContourError(f"{path}: cannot read contour: {error}") from error
+    except RecursionError:
+        raise ContourError(f"{path}: cannot read contour: nested too deeply") from None
     return parse_contour(data, str(path))
 
 

@@ -13,10 +13,13 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 
 from .. import jobs, kit
+from ..files import RecordError, read_json
 from ..spice import netlist
 from .iv import QUANTITIES, rectangle_currents
 
 GRID_STEP = 0.25e-9
+# The table span is a multiple of the drawn L; 0.5 to 3 is 10 to 60 nm at 20 nm, 201 lengths
+L_SPAN_LIMITS = (0.5, 3.0)
 RELEASE_CELLS = ("DFFHQNx1_ASAP7_75t_R", "DFFLQNx2_ASAP7_75t_R", "DHLx1_ASAP7_75t_R",
                  "ICGx2_ASAP7_75t_R", "SDFHx1_ASAP7_75t_R", "DFFASRHQNx1_ASAP7_75t_R")
 COLUMNS = ("l_nm", "alpha_a", "beta_a", "residual_a")
@@ -86,7 +89,20 @@ class DeviceTables:
         return {"on": self.on, "off": self.off}[quantity]
 
 
+def span_problem(span):
+    """What keeps (low, high) from being a table span, or None."""
+    low, high = span
+    lowest, highest = L_SPAN_LIMITS
+    if not (math.isfinite(low) and math.isfinite(high)) or not lowest <= low < high <= highest:
+        return (f"needs {lowest:g} <= LOW < HIGH <= {highest:g}, multiples of the drawn L, "
+                f"got {low:g}:{high:g}")
+    return None
+
+
 def length_grid(drawn, span, step=GRID_STEP):
+    problem = span_problem(span)
+    if problem:
+        raise TableError(f"--l-span {problem}")
     low, high = span
     count = int(round((high - low) * drawn / step)) + 1
     return np.round(low * drawn + step * np.arange(count), 15)
@@ -217,12 +233,15 @@ def load_tables(device_type, corner="TT", flavour="rvt", out="build", build=True
     """Read the tables of a type, building them on the default grid when absent."""
     target = folder(out, corner, flavour)
     files = [target / f"{device_type}_{q}.csv" for q in QUANTITIES]
+    record_path = target / f"{device_type}.json"
+    try:
+        record = read_json(record_path, "table record") if record_path.exists() else {}
+    except RecordError as error:
+        raise TableError(f"{error}; remove the tables of {device_type} to build them again") from None
     if not all(f.is_file() for f in files):
         if not build:
             raise TableError(f"no tables for {device_type} in {target}")
         return build_tables(corner, device_type, flavour, jobs_count=jobs_count, out=out)
-    record_path = target / f"{device_type}.json"
-    record = json.loads(record_path.read_text()) if record_path.is_file() else {}
     return DeviceTables(device_type, read_csv(files[0], "on"), read_csv(files[1], "off"), record)
 
 

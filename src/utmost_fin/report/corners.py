@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import jobs, kit
+from .. import kit
 from ..cell import characterise
 from ..device import contour, equivalent, iv
 from ..device import tables as device_tables

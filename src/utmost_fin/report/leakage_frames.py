@@ -223,7 +223,7 @@ def _netlist(out, corner, variant):
     if not path.is_file():
         raise FramesError(f"{path}: no sliced netlist of {variant}; write it with 'utmost-fin cell "
                           f"{variant.split('__')[0]} --distort ... --netlists-only'")
-    return measure.Netlist(variant.split("__")[0], variant, path.read_text())
+    return measure.Netlist(variant.split("__")[0], variant, path.read_text(), "sliced")
 
 
 def _job(netlist, when, corner):

@@ -5,11 +5,17 @@ import json
 import sys
 from pathlib import Path
 
-from .. import kit
+from .. import kit, paths
 from ..cell import cell_report
+from ..cell.liberty import library_name
 from ..device import contour, equivalent, iv
 from ..device import tables as device_tables
+from ..release import write_file
 from ..report import beta, kit_compare, kit_offset
+
+
+class SummaryError(ValueError):
+    pass
 
 
 def _device_gate(cases, tables, corner="TT"):
@@ -37,112 +43,193 @@ def _leakage_measured(record, kind):
     return cell_report.leakage_run(record["results"][kind])
 
 
+def _records(out, corner, flavour):
+    """(path, record) of every cell record of the folder in this flavour, by name."""
+    records = []
+    for path in sorted((Path(out) / "cells" / corner).glob("*.json")):
+        try:
+            record = json.loads(path.read_text())
+            cell = record["cell"]
+            if not isinstance(record["results"], dict):
+                raise TypeError("results is not an object")
+            mine = kit.cell_flavour(cell) == flavour
+        except (OSError, json.JSONDecodeError, KeyError, TypeError, kit.KitError) as error:
+            raise SummaryError(f"{path}: not a cell record ({error!r})") from None
+        if mine:
+            records.append((path, record))
+    return records
+
+
+def _field(path, step):
+    """step() on one record, where a missing or misshapen field is an error naming the record."""
+    try:
+        return step()
+    except KeyError as error:
+        raise SummaryError(f"{path}: no field {error} for the summary") from None
+    except (IndexError, TypeError) as error:
+        raise SummaryError(f"{path}: a field of the wrong shape for the summary ({error})") from None
+    except cell_report.ReportError as error:
+        raise SummaryError(f"{path}: {error}") from None
+
+
+def _header(out, corner, flavour, run_id_here):
+    option = ("" if flavour == "rvt" else f" --flavour {flavour}") + ("" if corner == "TT" else f" --corner {corner}")
+    return [f"# Accuracy summary at {corner}, {kit.LIBERTY_FLAVOUR[flavour]}", "",
+            f"Written by `python -m utmost_fin.report.summary {out}{option}` (run {run_id_here}) from "
+            f"the build folder `{out}/`.", ""]
+
+
+def _device_lines(tables, out, corner, flavour):
+    lines = ["## Device tables", "", "| type | run | unseen points, worst error |", "|---|---|---|"]
+    for name, table in tables.items():
+        rows = device_tables.playback(table, corner, flavour=flavour, jobs_count=1, out=str(out))
+        worst = max(rows, key=lambda r: abs(r["error_pct"]))
+        lines.append(f"| {name} | {table.record['run_id']} | {worst['error_pct']:+.2e}% "
+                     f"({worst['quantity']}, {worst['l_nm']:.3f} nm, NFIN {worst['nfin']}) |")
+    return lines
+
+
+def _equivalent_lines(cases, tables, corner):
+    gate = _device_gate(cases, tables, corner)
+    on = max(gate, key=lambda r: abs(r[1]))
+    off = max(gate, key=lambda r: abs(r[2]))
+    lon = max(gate, key=lambda r: abs(r[3]))
+    loff = max(gate, key=lambda r: abs(r[4]))
+    return ["", "## Equivalent device against sliced", "",
+            f"{len(gate)} committed cases, tables of runs {tables['nmos'].record['run_id']} and "
+            f"{tables['pmos'].record['run_id']}.", "",
+            "| figure | worst | case |", "|---|---|---|",
+            f"| Ion, equivalent against sliced | {on[1]:+.4f}% | {on[0]} |",
+            f"| Ioff, equivalent against sliced | {off[2]:+.4f}% | {off[0]} |",
+            f"| Ioff with Lon (EGL) against Iest | {lon[3]:+.2f}% | {lon[0]} |",
+            f"| Ion with Loff (EGL) against Iest | {loff[4]:+.2f}% | {loff[0]} |"]
+
+
+def _beta_lines(corner, flavour):
+    return ["", "## Beta as measured at 20 nm", ""] + beta.markdown(
+        [beta.beta_report(t, 20e-9, flavour, corner) for t in ("nmos", "pmos")],
+        "of this summary").splitlines()[2:]
+
+
+def _gate_row(record):
+    gates = record["gates"]
+    shift = gates["shift"]
+    return (f"| {record['name']} | {_measured(record, 'equivalent', 'sliced')} | {gates['worst_leakage'][4]:+.3f}% | "
+            f"{shift['leakage']['shift']:.3g} pW, {shift['leakage']['tolerance']:.3g} pW | "
+            f"{gates['worst_arcs'][4]:+.3f}% | {shift['arcs']['shift']:.3g} ps, "
+            f"{shift['arcs']['tolerance']:.3g} ps |")
+
+
+def _gate_lines(records):
+    lines = ["", "## Cell gates (equivalent against sliced, same deck)", "",
+             "| cell | measured in run | leakage worst | shift, tolerance | arcs worst | shift, tolerance |",
+             "|---|---|---|---|---|---|"]
+    for path, record in records:
+        if "__" in path.stem:
+            lines.append(_field(path, lambda: _gate_row(record)))
+    return lines
+
+
+def _drawn_leakage(records, out, corner, flavour):
+    """cell -> (run, leakage by state) of every drawn cell, from its record or else its spot run."""
+    found = {}
+    for path, record in records:
+        drawn = _field(path, lambda: record["results"]["drawn"])
+        found[_field(path, lambda: drawn["cell"])] = _field(
+            path, lambda: (_leakage_measured(record, "drawn"), drawn["leakage_pw"]))
+
+    # a build of one flavour can hold spot runs of the others (the CI sample does)
+    for path in sorted((Path(out) / "spot" / corner).glob("*.json")):
+        try:
+            spot = json.loads(path.read_text())
+            if spot["name"] == spot["cell"] and kit.cell_flavour(spot["cell"]) == flavour:
+                found.setdefault(spot["cell"], (f"{spot['run_id']} (spot)", spot["leakage_pw"]))
+        except (OSError, json.JSONDecodeError, KeyError, TypeError, kit.KitError) as error:
+            raise SummaryError(f"{path}: not a spot record ({error!r})") from None
+    return found
+
+
+def _kit_leakage_lines(cells_found, corner, flavour, run_id_here):
+    lines = ["", "## Undistorted leakage against the kit", "",
+             f"Each cell's median error over its drawn states is held to "
+             f"{kit_compare.LEAKAGE_LIMIT_PCT:g}%. A cell over it keeps its timing, and its leakage "
+             "groups are left out of the library, in the drawn cell and every variant.", "",
+             "| cell | measured in run | states | median error | range | leakage groups |",
+             "|---|---|---|---|---|---|"]
+    for cell, (run_id, ours) in sorted(cells_found.items()):
+        theirs = kit_compare.kit_leakage(kit.seq_liberty(corner, flavour), cell)
+        here = kit_compare.leakage_errors(ours, theirs)
+        verdict = kit_compare.cell_verdict(cell, ours, kit.seq_liberty(corner, flavour), run_id, corner)
+        signed = sorted(here.values())
+        lines.append(f"| {cell} | {run_id} | {len(here)} | {verdict['median_pct']:.1f}% | "
+                     f"{signed[0]:+.1f}% to {signed[-1]:+.1f}% | "
+                     f"{'kept' if verdict['keeps'] else 'left out'} |")
+
+    inverter_cell = kit.flavour_cell("INVx1_ASAP7_75t_R", flavour)
+    inverter = kit_offset.cell_leakage(inverter_cell, {"(!A * Y)": {"A": 0}, "(A * !Y)": {"A": 1}}, corner)
+    theirs = kit_compare.kit_leakage(kit.invbuf_liberty(corner, flavour), inverter_cell)
+    lines += ["", f"The kit's INVx1 in the same op, in the run of this summary ({run_id_here}):", "",
+              "| state | ours (pW) | kit (pW) | error |", "|---|---|---|---|"]
+    for when, value in inverter.items():
+        lines.append(f"| {when} | {value:.1f} | {theirs[when]:.1f} | {100 * (value / theirs[when] - 1):+.1f}% |")
+    return lines
+
+
+def _leakcheck_lines(out, corner, flavour):
+    check = Path(out) / "leakcheck" / corner / f"{library_name(corner, flavour)}.json"
+    if not check.is_file():
+        return []
+    try:
+        record = json.loads(check.read_text())
+        worst = record["worst"]
+        return ["", "## Second leakage simulation", "",
+                f"The lowest and the highest state of every cell of the library and of each variant's "
+                f"sliced netlist, held by a {record['hold_s'] * 1e6:g} us transient and read at its end "
+                f"(run {record['run_id']}): {len(record['rows']) - record['misses']} of "
+                f"{len(record['rows'])} states within {record['limit_pct']:g}% or {record['limit_pw']:g} pW, "
+                f"worst {worst['error_pct']:+.3f}% ({worst['netlist']}, {worst['when']})."]
+    except (OSError, json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+        raise SummaryError(f"{check}: not a second leakage simulation ({error!r})") from None
+
+
+def _path_lines(out, corner, flavour, run_id_here):
+    path = paths.compare_path(corner=corner, out=str(out), flavour=flavour)
+    lines = ["", "## Timed path (two DFFHQNx1 and the kit's INVx1)", "",
+             f"Simulated and timed in the run of this summary ({run_id_here}), launch flop "
+             f"{paths.path_cells(flavour, corner)[0]}.", "",
+             "| edge at capture D | OpenSTA (ps) | ngspice (ps) | error |", "|---|---|---|---|"]
+    for edge in paths.EDGES:
+        lines.append(f"| {edge} | {path['sta'][f'arrival_{edge}_ps']:.2f} | "
+                     f"{path['spice'][f'arrival_{edge}_ps']:.2f} | {path['error_pct'][edge]:+.2f}% |")
+    return lines
+
+
 def summary(out="build", cases="tests/cases", flavour="rvt", corner="TT"):
     out = Path(out)
     if flavour != "rvt":
         cases = Path(cases) / flavour
     tables = {t: device_tables.load_tables(t, corner, flavour, out=str(out), build=False) for t in ("nmos", "pmos")}
     run_id_here = device_tables.run_id()
-    option = ("" if flavour == "rvt" else f" --flavour {flavour}") + ("" if corner == "TT" else f" --corner {corner}")
-    lines = [f"# Accuracy summary at {corner}, {kit.LIBERTY_FLAVOUR[flavour]}", "",
-             f"Written by `python -m utmost_fin.report.summary {out}{option}` (run {run_id_here}) from "
-             f"the build folder `{out}/`.", ""]
 
-    lines += ["## Device tables", "", "| type | run | unseen points, worst error |", "|---|---|---|"]
-    for name, table in tables.items():
-        rows = device_tables.playback(table, corner, flavour=flavour, jobs_count=1, out=str(out))
-        worst = max(rows, key=lambda r: abs(r["error_pct"]))
-        lines.append(f"| {name} | {table.record['run_id']} | {worst['error_pct']:+.2e}% "
-                     f"({worst['quantity']}, {worst['l_nm']:.3f} nm, NFIN {worst['nfin']}) |")
+    # records first, so that a bad one stops the summary before any simulation
+    records = _records(out, corner, flavour)
+    gates = _gate_lines(records)
+    cells_found = _drawn_leakage(records, out, corner, flavour)
+    checked = _leakcheck_lines(out, corner, flavour)
 
-    gate = _device_gate(cases, tables, corner)
-    on = max(gate, key=lambda r: abs(r[1]))
-    off = max(gate, key=lambda r: abs(r[2]))
-    lon = max(gate, key=lambda r: abs(r[3]))
-    loff = max(gate, key=lambda r: abs(r[4]))
-    lines += ["", "## Equivalent device against sliced", "",
-              f"{len(gate)} committed cases, tables of runs {tables['nmos'].record['run_id']} and "
-              f"{tables['pmos'].record['run_id']}.", "",
-              "| figure | worst | case |", "|---|---|---|",
-              f"| Ion, equivalent against sliced | {on[1]:+.4f}% | {on[0]} |",
-              f"| Ioff, equivalent against sliced | {off[2]:+.4f}% | {off[0]} |",
-              f"| Ioff with Lon (EGL) against Iest | {lon[3]:+.2f}% | {lon[0]} |",
-              f"| Ion with Loff (EGL) against Iest | {loff[4]:+.2f}% | {loff[0]} |"]
+    # device figures
+    lines = _header(out, corner, flavour, run_id_here)
+    lines += _device_lines(tables, out, corner, flavour)
+    lines += _equivalent_lines(cases, tables, corner)
+    lines += _beta_lines(corner, flavour)
 
-    lines += ["", "## Beta as measured at 20 nm", ""]
-    lines += beta.markdown([beta.beta_report(t, 20e-9, flavour, corner) for t in ("nmos", "pmos")],
-                           "of this summary").splitlines()[2:]
-
-    lines += ["", "## Cell gates (equivalent against sliced, same deck)", "",
-              "| cell | measured in run | leakage worst | shift, tolerance | arcs worst | shift, tolerance |",
-              "|---|---|---|---|---|---|"]
-    for path in sorted((out / "cells" / corner).glob("*__*.json")):
-        record = json.loads(path.read_text())
-        if kit.cell_flavour(record["cell"]) != flavour:
-            continue
-        gates = record["gates"]
-        shift = gates["shift"]
-        lines.append(
-            f"| {record['name']} | {_measured(record, 'equivalent', 'sliced')} | {gates['worst_leakage'][4]:+.3f}% | "
-            f"{shift['leakage']['shift']:.3g} pW, {shift['leakage']['tolerance']:.3g} pW | "
-            f"{gates['worst_arcs'][4]:+.3f}% | {shift['arcs']['shift']:.3g} ps, "
-            f"{shift['arcs']['tolerance']:.3g} ps |")
-
-    # a build of one flavour can hold spot runs of the others (the CI sample does)
-    cells_found = {}
-    for path in sorted((out / "cells" / corner).glob("*.json")):
-        record = json.loads(path.read_text())
-        if kit.cell_flavour(record["cell"]) == flavour:
-            cells_found[record["results"]["drawn"]["cell"]] = (_leakage_measured(record, "drawn"),
-                                                              record["results"]["drawn"]["leakage_pw"])
-    for path in sorted((out / "spot" / corner).glob("*.json")):
-        spot = json.loads(path.read_text())
-        if spot["name"] == spot["cell"] and kit.cell_flavour(spot["cell"]) == flavour:
-            cells_found.setdefault(spot["cell"], (f"{spot['run_id']} (spot)", spot["leakage_pw"]))
+    # cell figures
+    lines += gates
     if cells_found:
-        lines += ["", "## Undistorted leakage against the kit", "",
-                  f"Each cell's median error over its drawn states is held to "
-                  f"{kit_compare.LEAKAGE_LIMIT_PCT:g}%. A cell over it keeps its timing, and its leakage "
-                  "groups are left out of the library, in the drawn cell and every variant.", "",
-                  "| cell | measured in run | states | median error | range | leakage groups |",
-                  "|---|---|---|---|---|---|"]
-        for cell, (run_id, ours) in sorted(cells_found.items()):
-            theirs = kit_compare.kit_leakage(kit.seq_liberty(corner, flavour), cell)
-            here = kit_compare.leakage_errors(ours, theirs)
-            verdict = kit_compare.cell_verdict(cell, ours, kit.seq_liberty(corner, flavour), run_id, corner)
-            signed = sorted(here.values())
-            lines.append(f"| {cell} | {run_id} | {len(here)} | {verdict['median_pct']:.1f}% | "
-                         f"{signed[0]:+.1f}% to {signed[-1]:+.1f}% | "
-                         f"{'kept' if verdict['keeps'] else 'left out'} |")
-        inverter_cell = kit.flavour_cell("INVx1_ASAP7_75t_R", flavour)
-        inverter = kit_offset.cell_leakage(inverter_cell, {"(!A * Y)": {"A": 0}, "(A * !Y)": {"A": 1}}, corner)
-        theirs = kit_compare.kit_leakage(kit.invbuf_liberty(corner, flavour), inverter_cell)
-        lines += ["", f"The kit's INVx1 in the same op, in the run of this summary ({run_id_here}):", "",
-                  "| state | ours (pW) | kit (pW) | error |", "|---|---|---|---|"]
-        for when, value in inverter.items():
-            lines.append(f"| {when} | {value:.1f} | {theirs[when]:.1f} | {100 * (value / theirs[when] - 1):+.1f}% |")
+        lines += _kit_leakage_lines(cells_found, corner, flavour, run_id_here)
+    lines += checked
 
-    from ..cell.liberty import library_name
-    check = out / "leakcheck" / corner / f"{library_name(corner, flavour)}.json"
-    if check.is_file():
-        record = json.loads(check.read_text())
-        worst = record["worst"]
-        lines += ["", "## Second leakage simulation", "",
-                  f"The lowest and the highest state of every cell of the library and of each variant's "
-                  f"sliced netlist, held by a {record['hold_s'] * 1e6:g} us transient and read at its end "
-                  f"(run {record['run_id']}): {len(record['rows']) - record['misses']} of "
-                  f"{len(record['rows'])} states within {record['limit_pct']:g}% or {record['limit_pw']:g} pW, "
-                  f"worst {worst['error_pct']:+.3f}% ({worst['netlist']}, {worst['when']})."]
-
-    from .. import paths
-    path = paths.compare_path(corner=corner, out=str(out), flavour=flavour)
-    lines += ["", "## Timed path (two DFFHQNx1 and the kit's INVx1)", "",
-              f"Simulated and timed in the run of this summary ({run_id_here}), launch flop "
-              f"{paths.path_cells(flavour, corner)[0]}.", "",
-              "| edge at capture D | OpenSTA (ps) | ngspice (ps) | error |", "|---|---|---|---|"]
-    for edge in paths.EDGES:
-        lines.append(f"| {edge} | {path['sta'][f'arrival_{edge}_ps']:.2f} | "
-                     f"{path['spice'][f'arrival_{edge}_ps']:.2f} | {path['error_pct'][edge]:+.2f}% |")
+    lines += _path_lines(out, corner, flavour, run_id_here)
     return "\n".join(lines) + "\n"
 
 
@@ -155,12 +242,15 @@ def main(argv=None):
     args = parser.parse_args(sys.argv[1:] if argv is None else argv)
     out = args.out
     target = Path(args.target) if args.target else Path(out) / "reports" / "summary.md"
-    flavour = kit.flavour_key(args.flavour)
-    kit.corner(args.corner, flavour)
-    text = summary(out, flavour=flavour, corner=args.corner)
-    target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text(text)
-    print(f"wrote {target}")
+    try:
+        flavour = kit.flavour_key(args.flavour)
+        kit.corner(args.corner, flavour)
+        text = summary(out, flavour=flavour, corner=args.corner)
+        print(f"wrote {write_file(target, text)}")
+    except (SummaryError, kit.KitError, device_tables.TableError, contour.ContourError,
+            kit_compare.KitCompareError, OSError) as error:
+        print(f"utmost-fin: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -3,6 +3,8 @@
 import ctypes
 import os
 import re
+import signal
+import threading
 from ctypes import (CFUNCTYPE, POINTER, Structure, c_bool, c_char_p, c_double,
                     c_int, c_short, c_void_p)
 
@@ -44,11 +46,7 @@ class _VectorInfo(Structure):
 
 
 _SendChar = CFUNCTYPE(c_int, c_char_p, c_int, c_void_p)
-_SendStat = CFUNCTYPE(c_int, c_char_p, c_int, c_void_p)
 _ControlledExit = CFUNCTYPE(c_int, c_int, c_bool, c_bool, c_int, c_void_p)
-_SendData = CFUNCTYPE(c_int, c_void_p, c_int, c_int, c_void_p)
-_SendInitData = CFUNCTYPE(c_int, c_void_p, c_int, c_void_p)
-_BGThreadRunning = CFUNCTYPE(c_int, c_bool, c_int, c_void_p)
 
 
 # In a transient, ngspice meets a singular matrix at a time point now and then (a slice
@@ -88,10 +86,12 @@ class Engine:
         self._lib = ctypes.CDLL(LIBRARY)
         self._lines = []
         self._exited = False
-        self._callbacks = (
-            _SendChar(self._on_char), _SendStat(lambda *a: 0),
-            _ControlledExit(self._on_exit), _SendData(lambda *a: 0),
-            _SendInitData(lambda *a: 0), _BGThreadRunning(lambda *a: 0))
+        self._failure = None
+
+        # Status, data and thread callbacks stay NULL: we read vectors after each run, and
+        # every Python callback is one more place where ctypes would drop an exception.
+        self._callbacks = (_SendChar(self._guard("_on_char")),
+                           _ControlledExit(self._guard("_on_exit")))
         self._lib.ngSpice_Init.argtypes = [c_void_p] * 7
         self._lib.ngSpice_Command.argtypes = [c_char_p]
         self._lib.ngSpice_Circ.argtypes = [POINTER(c_char_p)]
@@ -100,14 +100,52 @@ class Engine:
         self._lib.ngSpice_AllVecs.argtypes = [c_char_p]
         self._lib.ngSpice_AllVecs.restype = POINTER(c_char_p)
         self._lib.ngSpice_CurPlot.restype = c_char_p
-        ptrs = [ctypes.cast(cb, c_void_p) for cb in self._callbacks]
-        self._lib.ngSpice_Init(*ptrs, None)
+        char, stopped = (ctypes.cast(callback, c_void_p) for callback in self._callbacks)
+        self._call(self._lib.ngSpice_Init, char, None, stopped, None, None, None, None)
         self.osdi = osdi
         self.analyses = {}
         self.command(f"osdi {osdi}")
         self.command("set num_threads=1")
         self.deck = ""
         Engine._instance = self
+
+    def _guard(self, name):
+        """A callback for libngspice that keeps what it raises for _call.
+
+        The method is looked up at each call, so a test can put its own on the instance."""
+        def callback(*args):
+            try:
+                return getattr(self, name)(*args)
+            except BaseException as error:
+                if self._failure is None:
+                    self._failure = error
+                return 0
+        return callback
+
+    def _call(self, function, *args):
+        """Call into libngspice with Ctrl-C held back until it returns.
+
+        A foreground run of ngspice cannot be stopped from here, and a KeyboardInterrupt raised
+        inside a ctypes callback is printed and dropped. So SIGINT only sets a flag during the
+        call, and is raised again once ngspice is back: the analysis under way finishes first."""
+        held = []
+        previous = None
+        if threading.current_thread() is threading.main_thread():
+            previous = signal.getsignal(signal.SIGINT)
+            if previous is not None:
+                signal.signal(signal.SIGINT, lambda number, frame: held.append(number))
+        self._failure = None
+        try:
+            result = function(*args)
+        finally:
+            if previous is not None:
+                signal.signal(signal.SIGINT, previous)
+        if held:
+            signal.raise_signal(signal.SIGINT)
+        if self._failure is not None:
+            failure, self._failure = self._failure, None
+            raise failure
+        return result
 
     def _on_char(self, text, ident, user):
         self._lines.append(text.decode(errors="replace"))
@@ -134,7 +172,7 @@ class Engine:
         if word in ANALYSES:
             self.analyses[word] = self.analyses.get(word, 0) + 1
         self._lines = []
-        status = self._lib.ngSpice_Command(text.encode())
+        status = self._call(self._lib.ngSpice_Command, text.encode())
         if status != 0:
             raise SpiceError(f"ngspice command '{text}' returned {status}",
                              self.deck, self.log())
@@ -142,8 +180,8 @@ class Engine:
 
     def load(self, deck):
         """Send a circuit, replacing the one loaded before."""
-        self._lib.ngSpice_Command(b"destroy all")
-        self._lib.ngSpice_Command(b"remcirc")
+        self._call(self._lib.ngSpice_Command, b"destroy all")
+        self._call(self._lib.ngSpice_Command, b"remcirc")
         self.deck = deck
         self._lines = []
         lines = deck.splitlines()
@@ -152,7 +190,7 @@ class Engine:
         array = (c_char_p * (len(lines) + 1))()
         array[:-1] = [line.encode() for line in lines]
         array[-1] = None
-        status = self._lib.ngSpice_Circ(array)
+        status = self._call(self._lib.ngSpice_Circ, array)
         if status != 0:
             raise SpiceError(f"ngspice could not load the circuit ({status})",
                              deck, self.log())
@@ -160,7 +198,7 @@ class Engine:
 
     def vector(self, name):
         """A real vector of the current plot, as a list of floats."""
-        info = self._lib.ngGet_Vec_Info(name.encode())
+        info = self._call(self._lib.ngGet_Vec_Info, name.encode())
         if not info:
             raise SpiceError(f"no vector '{name}' in the current plot",
                              self.deck, self.log())
@@ -171,8 +209,8 @@ class Engine:
 
     def vectors(self):
         """Names of every vector of the current plot."""
-        plot = self._lib.ngSpice_CurPlot()
-        names = self._lib.ngSpice_AllVecs(plot)
+        plot = self._call(self._lib.ngSpice_CurPlot)
+        names = self._call(self._lib.ngSpice_AllVecs, plot)
         out = []
         i = 0
         while names[i]:

@@ -33,6 +33,27 @@ All numbers come from our own ngspice runs (ngspice 45 through libngspice, BSIM-
 kit's Liberty is read only for its header and as the reference our undistorted cells are compared
 with.
 
+The libraries hold timing, constraints and pin capacitance for every cell, but at TT they hold no
+leakage groups. Our drawn cells' leakage misses the kit's own tables by a median of 26 to 33% per
+cell, against a limit of 25%, because the kit's model cards were written for BSIM-CMG 107 and the
+installed OSDI is 111, which gives less current below threshold. A cell that misses loses its
+leakage groups, in its drawn cell and every variant, and stands in `signoff/pending`; `make run`
+prints the cells it left out. The FF and SS libraries keep theirs (see Leakage against the kit).
+
+## What the machine must hold
+
+| what | where | default |
+|---|---|---|
+| the ASAP7 kit (`models/ngspice/7nm_TT.pm`, `models/osdi/bsimcmg.osdi`, `netlist/asap7sc7p5t_28_R.sp`) | `$PDK_ROOT/asap7` | `/opt/pdk` |
+| the flow's platform (the kit's Liberty and LEF) | `$FLOW_HOME/platforms/asap7` | `/opt/orfs/flow` |
+| the ngspice shared library, 45 or later, with OSDI | `UTMOST_FIN_LIBNGSPICE`, a file or a name the dynamic loader finds | `libngspice.so.0` |
+| OpenSTA, Yosys and signoff | on `PATH` as `sta`, `yosys` and `signoff` | |
+
+`make run` and `make test` install the Python packages into `.venv`; nothing else is installed by
+them. A command stops with an error naming the file when one of these is missing. A bare contour
+name in `--distort MN7=bulge_end.json` is looked up in `tests/cases/` of the current folder when no
+such file is there, so run the commands from the repository's top folder or give a path.
+
 ## Commands
 
     make run     # sets up, then the main job on the defaults
@@ -44,7 +65,7 @@ runs:
 | command | call | writes |
 |---|---|---|
 | `utmost-fin tables --corner TT --type nmos --l-span 0.8:1.4 --nfin 2,4` (and `--type pmos`) | `build_tables()` | `build/tables/TT/rvt/nmos_on.csv`, `nmos_off.csv` (`l_nm, alpha_a, beta_a, residual_a`), `nmos.json` (run id, command, kit file hashes), `nmos.png` (alpha and beta against L) |
-| `utmost-fin equiv tests/cases/neck_right.json` | `equivalent(contour)` | Le, NFINe, Iest on and off, Lon, Loff and the EGL errors as text, and `build/equiv/TT/neck_right.json` with the device gate and the Ids-Vgs sweep comparison |
+| `utmost-fin equiv tests/cases/neck_right.json` | `equivalent(contour)` | Le, NFINe, Iest on and off, Lon, Loff and the EGL errors as text, and `build/equiv/TT/rvt/neck_right.json` (run, flavour, corner) with the device gate and the Ids-Vgs sweep comparison |
 | `utmost-fin cell DFFHQNx1_ASAP7_75t_R --distort MN7=bulge_end.json` | `characterise(cell, distortions)` | `build/netlists/TT/` (drawn, equivalent, sliced, egl_on and egl_off netlists), `build/cells/TT/<cell>__<tag>.json` and `.md` (measurements, gates, largest shift beside each tolerance), `build/lib/TT/utmost_fin_SEQ_RVT_TT.lib` |
 
 Two more commands serve the release library and CI:
@@ -65,17 +86,36 @@ order. `bench/engine_speed.py` prints the engine's speed (it gates nothing).
 
 The corner (TT, FF or SS), the flavour (rvt, lvt or slvt, or the kit's cell suffix R, L or SL) and
 the cell, whose suffix must be the flavour's, are checked against the kit before anything is
-written, and `--jobs` must be a positive count. The long commands (`cell`,
-`spot`, `leakcheck`) print their progress to stderr, at most one line every 5% of their jobs, with
-the jobs done by kind (leakage states, delay edges, constraint tables, capacitance runs) and the
-time so far. Run 20261220-213416-6fdd83, which measured the leakage states alone, printed this:
+written, and `--jobs` must be a positive count. Every file a command reads is opened and parsed
+before its first job: a contour (whose flavour must be `--flavour`'s, for `equiv` as for `cell`),
+the libraries of `--carry`, `--against` and `--library` (parsed whole, and named for the corner and
+flavour), the committed cell reports that a carried cell or a spot run needs, the cell records
+under `--out` and the table records. `--out` and the folders a command writes under it must take
+a file. A failure is one `utmost-fin:` line that names the file and field, with exit 1.
 
-    utmost-fin DFFHQNx1_ASAP7_75t_R__bulge_end: 20 of 40 jobs (50%) after 3 s: leakage states 20 of 40
+The long commands (`cell`, `spot`, `leakcheck`) print their progress to stderr. The first line
+comes when the jobs start and gives their count by kind (leakage states, delay edges, constraint
+tables and points, pulse tables, capacitance runs, held states). After that a line comes at most
+once every 5% of the expected run time, with the time so far and an estimate of the time left, and
+the last line comes at 100%. The estimate takes each kind's mean seconds per job so far, multiplies
+it by that kind's jobs still to run, and divides the sum by the number of workers. A kind with no
+job done yet takes the mean of all jobs done, so the first lines of a `cell` run overestimate: its
+constraint searches run first and take longest. Run 20261221-130156-6fe345 (`utmost-fin spot
+DFFHQNx1_ASAP7_75t_R --against liberty/utmost_fin_SEQ_RVT_TT.lib --jobs 2`, into its own folder)
+printed this:
 
-The report on stdout is unchanged.
+    utmost-fin spot DFFHQNx1_ASAP7_75t_R: 0 of 11 jobs: constraint points 0 of 1, delay edges 0 of 2, leakage states 0 of 8
+    utmost-fin spot DFFHQNx1_ASAP7_75t_R: 1 of 11 jobs (9%) after 1 s, about 6 s left: constraint points 0 of 1, delay edges 1 of 2, leakage states 0 of 8
+    utmost-fin spot DFFHQNx1_ASAP7_75t_R: 5 of 11 jobs (45%) after 4 s, about 2 s left: constraint points 1 of 1, delay edges 2 of 2, leakage states 2 of 8
+    utmost-fin spot DFFHQNx1_ASAP7_75t_R: 11 of 11 jobs (100%) after 6 s: constraint points 1 of 1, delay edges 2 of 2, leakage states 8 of 8
+
+The report on stdout is unchanged. Ctrl-C ends a run with exit status 130. ngspice cannot be
+stopped inside an analysis, so the interrupt takes effect when the analysis under way returns, and
+jobs not yet started never start.
 
 `make test` builds the CI sample afresh (`scripts/sample.sh`: both tables, `MN7=bulge_end`,
-`MN11=short_three_fin`, the whole-cell case `all=neck:7` and drawn DFFLQNx2, spot runs of every
+`MN11=short_three_fin`, the whole-cell case `all=neck:7`, the long tapered DFFHQNx1 in
+`build/long_taper` and drawn DFFLQNx2, spot runs of every
 carried cell and variant, the LVT and SLVT tables and spot runs (see Flavours), the FF and SS
 tables, spot runs and sample libraries (see Corners), the second leakage simulation of the built
 library, then the short reports), runs pytest, runs `signoff run signoff/utmost-fin.toml` and
@@ -120,6 +160,17 @@ and the field:
 necks, bulges) with fixed seeds. `--distort all=FAMILY:SEED` gives every device of the cell its
 own contour from that family (three slices per fin), which is what a cell looks like after
 lithography.
+
+`python -m utmost_fin.device.taper tests/cases/long_taper` writes the long tapered case of
+DFFHQNx1: every device's slices run from 5% over the drawn length at one end of the gate to 30%
+at the other, and a fixed seed picks the long end of each device. It moves CLK to QN by 9.61 ps
+against a tolerance of 6.43 ps (rise delay at 80 ps and 11.52 fF), so the arc gate can fail on it,
+and its equivalent stays within 0.56% of the sliced cell (run 20261221-130740-33427f). Its sliced
+netlist also needs the leakage op's start from every written node in (CLK * !D * !QN), where the
+start from the nodes near a rail and KLU both flip QN high. The CI sample builds it in
+`build/long_taper`, which starts with copies of the TT tables and the cell cache, so it never
+enters the library that signoff compares with the release, and the planted fault that leaves the
+distorted devices at drawn L fails on its arcs (`drawn_length_arcs`) as well as on leakage.
 
 ## Cells
 
@@ -431,7 +482,7 @@ Figures of the CI sample are in `reports/summary.md`, each with the run that mad
 |---|---|---|
 | table prediction at unseen L and NFIN | worst 5% | `tests/test_gates.py` (accuracy gate) |
 | equivalent device against sliced, every committed case | Ion 5%, Ioff 5% or 1 pA | `tests/test_gates.py` |
-| equivalent cell against sliced, same deck, every grid point and state | delay and slew 5% or 2 ps, leakage 5% or 1 pW | `tests/test_cell_gates.py` |
+| equivalent cell against sliced, same deck, every grid point and state | delay and slew 5% or 2 ps, leakage 5% or 1 pW | `tests/test_cell_gates.py`, `tests/test_long_taper.py` |
 | the same for each carried variant, every state and two grid points per arc | as above | `tests/test_release.py` |
 | one constraint point from the op, in a new worker and after other jobs | 0.5 ps | `tests/test_constraint_start.py` |
 | constraint and pulse tables of the built library against their records | equal | `tests/test_written_tables.py` |
@@ -591,3 +642,27 @@ Each has its row in `doc/design_review.rst` (F1 to F6) with the test that covers
 | progress | `cell`, `spot` and `leakcheck` print their progress to stderr |
 | leakage | the inputs held high are counted, as the kit counts them; a cached record of the older reading has its leakage states measured again and keeps the rest (the release library's leakage came from runs 20261220-213022-2ddf56 to 20261220-213416-6fdd83, each named in `reports/release.md`) |
 | imports | no two modules import each other (the grid constants are in `cell/grid.py`, INVx1's leakage op in `report/kit_offset.py`) |
+
+## Changes after the flavours and the faster release were tried
+
+A new user's run of the L and SL flavours and of the faster release run gave twelve repairs, each
+with its row in `doc/design_review.rst` (F7 to F18) and the test that covers it.
+
+| change | what a user sees now |
+|---|---|
+| `equiv` and flavours | a contour of another flavour than `--flavour` is refused; the record holds its flavour and goes to `build/equiv/<corner>/<flavour>/<name>.json` |
+| the cache of cell records | its key holds the model card, the OSDI and the ngspice library by content, so a new `bsimcmg.osdi` is measured again; the release stamp holds the ngspice library too |
+| inputs | every file a command reads is opened and parsed before its first job (see Commands) |
+| bad folders and records | one `utmost-fin:` line naming the file, exit 1, for an `--out` that is a file or takes no file, a garbled record, a contour nested too deeply, `--l-span` outside 0.5 to 3 times the drawn L, a `--name` over 60 characters and a folder given as a library |
+| checks that read nothing | `library` of no cell and `leakcheck` of a cut library fail |
+| Ctrl-C | ends the run with exit 130 once the analysis under way returns (ngspice cannot be stopped within one); jobs not started never start, and no half-written report is left |
+| release summaries | each cell and variant with the run that measured it, beside the runs that wrote the records |
+| `scripts/release.sh` | takes its corner and flavour in either case (`tt rvt` is `TT rvt`); `DRY_RUN=1` stops after the configuration check and prints the configuration, corners, folder and summary it would use |
+| progress | a first line when the jobs start, with their count by kind, then a line at most every 5% of the expected time with the time left |
+| the sliced reference's leakage op | a state held from every written node where the near-rail start and KLU flip it; errors name the variant (`... (sliced)`) |
+| an arc case that can fail | DFFHQNx1 with every device long and tapered, in the CI sample (see Cell replacement) |
+
+The measurement version stays at 14. The hold of a settled delay run went from 50 to 20 ps after
+version 14 was set, but where a run stops moves no crossing before it:
+`tests/test_arcs.py::test_where_a_run_stops_moves_no_value` runs an edge with runs that stop once
+the output has settled and with runs to the full window, and the delays and slews are equal.
