@@ -657,8 +657,9 @@ gave these rows.
      - The start from every written node (C2) holds QN at 0 V: 129.32 pW
        against the equivalent's 129.46 pW (run 20261221-130740-33427f). A
        state that no op or hold keeps is still an error, and the errors of
-       leakage, holds, delay runs and capacitance now name the variant, for
-       example ``DFFHQNx1_ASAP7_75t_R__long_taper (sliced)``. The contours
+       leakage, holds, writes, delay runs, constraint searches, capacitance
+       and the second leakage simulation now name the variant, for example
+       ``DFFHQNx1_ASAP7_75t_R__long_taper (sliced)``. The contours
        come from ``python -m utmost_fin.device.taper tests/cases/long_taper``.
      - ``tests/test_long_taper.py::test_sliced_cell_holds_the_state_that_the_first_starts_flip``
        (the near-rail start and KLU still leave QN high, then the state

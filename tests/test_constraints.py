@@ -6,7 +6,7 @@ from utmost_fin.cell import constraints
 from utmost_fin.cell.constraints import ConstraintError, constraint
 
 TRIAL = SimpleNamespace(kind="setup", pin="D")
-CELL = SimpleNamespace(name="nokit_cell")
+CELL = SimpleNamespace(name="nokit_cell", label="nokit_cell (sliced)")
 
 
 def fake(edge, slope=1.0, reference=50.0):
@@ -49,7 +49,7 @@ def test_bracket_that_always_passes_raises():
 
 
 def test_wide_margin_failure_raises():
-    with pytest.raises(ConstraintError, match="fails even at"):
+    with pytest.raises(ConstraintError, match=r"^nokit_cell \(sliced\): .* fails even at"):
         constraint(CELL, TRIAL, run=lambda *args: None)
 
 

@@ -154,7 +154,7 @@ def written_edge(netlist, edge, corner="TT"):
     before = 0.0 if edge.output_rises else vdd
     if level is None or abs(level - before) > 0.1 * vdd:
         shown = "no level" if level is None else f"{level:.3f} V"
-        raise ArcError(f"{netlist.name}: the write before {edge.label} leaves {edge.output} at "
+        raise ArcError(f"{netlist.label}: the write before {edge.label} leaves {edge.output} at "
                        f"{shown}, not {before:.1f} V")
     return nodes
 
@@ -268,7 +268,7 @@ def _edge_row(netlist, edge, slew_ps, load, vdd, at, engine):
     related = engine.vector(edge.related.lower())
     out = engine.vector(edge.output.lower())
     rises = edge.output_rises
-    where = f"{netlist.name}: {edge.label} at {slew_ps:g} ps, {load:g} fF"
+    where = f"{netlist.label}: {edge.label} at {slew_ps:g} ps, {load:g} fF"
     if abs(out[0] - (0.0 if rises else vdd)) > 0.1 * vdd:
         raise ArcError(f"{where}: output starts at {out[0]:.3f} V")
     low, high = (0.1 * vdd, 0.9 * vdd) if rises else (0.9 * vdd, 0.1 * vdd)

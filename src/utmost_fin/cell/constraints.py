@@ -48,7 +48,7 @@ def _output_after(netlist, deck, stop, final, corner, initial=None):
     time = engine.vector("time")
     out = engine.vector(spec["output"].lower())
     if initial is not None and abs(out[0] - initial * vdd) > 0.1 * vdd:
-        raise ConstraintError(f"{netlist.name}: the start of '{deck.splitlines()[0].lstrip('* ')}' holds "
+        raise ConstraintError(f"{netlist.label}: the start of '{deck.splitlines()[0].lstrip('* ')}' holds "
                               f"{spec['output']} at {out[0]:.3f} V, not {initial * vdd:.1f} V")
     if abs(out[-1] - final * vdd) > 0.1 * vdd:
         return None
@@ -93,7 +93,7 @@ def constraint(netlist, spec_trial, run, corner="TT", bracket=BRACKET_PS, resolu
     """
     reference = run(netlist, spec_trial, WIDE_PS, corner)
     if reference is None:
-        raise ConstraintError(f"{netlist.name}: {spec_trial} fails even at {WIDE_PS} ps")
+        raise ConstraintError(f"{netlist.label}: {spec_trial} fails even at {WIDE_PS} ps")
     limit = reference * (1 + PUSHOUT)
 
     def passes(interval):
@@ -103,11 +103,11 @@ def constraint(netlist, spec_trial, run, corner="TT", bracket=BRACKET_PS, resolu
     low, high = bracket
     if guess is None:
         if not passes(high):
-            raise ConstraintError(f"{netlist.name}: {spec_trial} fails at {high} ps")
+            raise ConstraintError(f"{netlist.label}: {spec_trial} fails at {high} ps")
         if passes(low):
-            raise ConstraintError(f"{netlist.name}: {spec_trial} passes at {low} ps; widen the bracket")
+            raise ConstraintError(f"{netlist.label}: {spec_trial} passes at {low} ps; widen the bracket")
     else:
-        low, high = _bracket_from(passes, guess, bracket, resolution, f"{netlist.name}: {spec_trial}")
+        low, high = _bracket_from(passes, guess, bracket, resolution, f"{netlist.label}: {spec_trial}")
     steps = 0
     while round((high - low) / resolution) > 1:
         middle = low + resolution * (round((high - low) / resolution) // 2)
@@ -117,7 +117,7 @@ def constraint(netlist, spec_trial, run, corner="TT", bracket=BRACKET_PS, resolu
             low = middle
         steps += 1
         if steps > 20:
-            raise ConstraintError(f"{netlist.name}: {spec_trial} did not converge in 20 steps")
+            raise ConstraintError(f"{netlist.label}: {spec_trial} did not converge in 20 steps")
     return high
 
 

@@ -103,7 +103,7 @@ def held_leakage(netlist, when, corner="TT"):
     """Leakage in pW of one state at the end of the hold."""
     state = cell_states.state_named(netlist.cell, when)
     if state is None:
-        raise LeakageCheckError(f"{netlist.name}: no state {when}")
+        raise LeakageCheckError(f"{netlist.label}: no state {when}")
     vdd = kit.corner(corner).vdd
     _, outputs = cell_states.cell_pins(netlist.cell)
     engine = jobs.engine()
@@ -118,7 +118,7 @@ def held_leakage(netlist, when, corner="TT"):
     nodes = {name: engine.vector(name)[-1] + shift for name in engine.vectors()
              if "#" not in name and (name.startswith("xdut.") or name in {p.lower() for p in outputs})}
 
-    where = f"{netlist.name}: state {when}"
+    where = f"{netlist.label}: state {when}"
     try:
         levels, (current, drift), currents = measure.hold_state(engine, netlist, state, nodes, corner)
     except measure.MeasureError as error:
