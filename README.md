@@ -125,20 +125,13 @@ release runs left out. Each stage prints its wall time. The CI sample leaves the
 DFFHQNx1 builds unmeasured (`--no-egl`): nothing in CI reads them, and the release run measures
 them for the committed cell reports.
 
-On 2 cores (`taskset -c 0,1`), from a fresh clone with an empty HOME and the other six cores
-idle, `.ci/run` took 1793 s at commit 2c7d340: set-up 54 s, sample 1200 s, pytest 158 s and
-signoff 381 s, of which 99 s went to the eleven planted faults (its CI log, started at 00:29 UTC on
-2026-12-21, green). At commit d328cbc it took 2147 s (sample 1510 s, pytest 178 s, signoff 390 s).
-The sample gained from the shorter trials and delay runs of measurement version 12 (see Release
-time). At commit 9874f9d (measurement version 13) it took 2034 s (set-up 70 s, sample 1215 s,
-pytest 179 s, signoff 570 s with 135 s of faults; CI log started at 03:11 UTC on 2026-12-21,
-green), but a release run held the other six cores for most of it, and signoff alone took half as
-long again as at 2c7d340, so that figure says little about version 13. Two runs of the same commit
-can differ by a few minutes. At commit ab01512, with the FF and SS samples and their signoff
-configuration, it took 1199 s (set-up 41 s, sample 685 s, pytest 194 s with 872 passed and 2
-listed misses, signoff 227 s with the faults, signoff of the FF and SS samples 52 s; CI log
-started at 11:25 UTC on 2026-12-21, green). For its first five minutes probes of ours ran on
-three of the other cores.
+On 2 cores (`taskset -c 0,1`), from a fresh clone with an empty HOME, `.ci/run` took 1716 s at
+commit e634703: set-up 45 s, sample 954 s, pytest 298 s (1088 passed and 2 listed misses), signoff
+321 s with 95 s of the twelve planted faults, and signoff of the FF and SS samples 98 s (its CI
+log, started at 13:49 UTC on 2026-12-21, green). The other six cores ran short tests of ours for
+part of it. The long tapered DFFHQNx1 and the tests of bad inputs added about 150 s to the sample
+and 80 s to pytest against commit 22e2ddf, which took 1417 s (sample 803 s, pytest 214 s, signoff
+295 s, samples 55 s). Two runs of the same commit can differ by a few minutes.
 
 ## Cell replacement
 
