@@ -676,13 +676,14 @@ gave these rows.
        it stays out of the library that signoff compares with the release.
        It moves CLK to QN (rise delay at 80 ps and 11.52 fF) by 9.61 ps
        against a tolerance of 6.43 ps, and its equivalent stays within
-       0.56% of the sliced cell; its report shows the shift beside the
-       tolerance. ``largest_shift`` refuses records of different points,
+       0.56% of the sliced cell (run 20261221-130740-33427f); its report
+       shows the shift beside the tolerance. ``largest_shift`` refuses records of different points,
        as ``compare`` does.
      - ``tests/test_long_taper.py::test_long_taper_moves_arcs_past_their_tolerance``
        (the shift first), ``::test_long_taper_passes_the_cell_gate``; planted
-       fault ``drawn_length_arcs`` (the equivalent at drawn L misses the
-       sliced cell by -7.13% there); ``tests/test_measure.py`` (largest
+       fault ``drawn_length_arcs`` (the equivalent at drawn L missed the
+       sliced cell by -7.13% there, in a scratch copy with the patch
+       applied); ``tests/test_measure.py`` (largest
        shift in both orders, and records of different points).
 
 Review of the next release

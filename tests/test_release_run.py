@@ -5,7 +5,7 @@ import re
 
 import pytest
 
-from utmost_fin import release
+from utmost_fin import files, release
 from utmost_fin.cell.grid import LEAKAGE_VERSION
 
 ROOT = release.ROOT
@@ -195,14 +195,14 @@ def test_a_garbled_second_leakage_simulation_fails(tmp_path):
 
 def test_a_failed_write_keeps_the_earlier_file(tmp_path, monkeypatch):
     target = tmp_path / "TT_rvt.md"
-    release.write_file(target, "first\n")
+    files.write_text(target, "first\n")
     assert target.read_text() == "first\n"
 
     def refuse(self, other):
         raise OSError(28, "No space left on device")
     monkeypatch.setattr(type(target), "replace", refuse)
     with pytest.raises(OSError):
-        release.write_file(target, "second\n")
+        files.write_text(target, "second\n")
     assert target.read_text() == "first\n"
     assert [path.name for path in tmp_path.iterdir()] == ["TT_rvt.md"]
 

@@ -168,8 +168,7 @@ def _check(args):
     if args.command == "equiv":
         _equiv_contour(args)
     if args.command == "cell":
-        from .cell.characterise import parse_distortion
-        from .cell.characterise import variant_name
+        from .cell.characterise import parse_distortion, variant_name
         from .cell.liberty import collect
         args.distortions = [parse_distortion(text) for text in args.distort]
         if not args.netlists_only:
@@ -225,11 +224,11 @@ def _carried_figures(args):
 def _spot_committed(args):
     """The committed figures that the fresh points are compared with, read before any is measured."""
     from .cell import spot
-    from .cell.characterise import parse_distortion
+    from .cell.characterise import parse_distortion, variant_name
     from .cell.liberty import read_library
     read_library(args.against, args.corner, args.flavour, "--against")
     args.distortion = parse_distortion(args.distort) if args.distort else None
-    args.name = spot.spot_name(args.cell, args.distortion)
+    args.name = variant_name(args.cell, [args.distortion] if args.distortion else [])
     args.committed = spot.committed_points(args.against, args.cell, args.name, args.reports, args.corner)
 
 

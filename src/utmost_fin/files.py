@@ -52,8 +52,10 @@ def writable_folder(path, option="--out"):
 
 
 def write_text(path, text):
-    """Write a file whole: a temporary file beside it, then a rename over it."""
+    """Write a file whole, making its folder: a temporary file beside it, then a rename over
+    it, so that a failed write leaves any earlier file."""
     path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
     temporary = path.with_name(f".{path.name}.tmp")
     try:
         temporary.write_text(text)

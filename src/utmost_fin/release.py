@@ -14,7 +14,7 @@ import tomllib
 from pathlib import Path
 
 from . import kit
-from .files import write_text
+from .files import RecordError, read_json, write_text
 from .cell import cell_report, liberty
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -28,13 +28,6 @@ SOURCES = ("src/utmost_fin/**/*.py", "src/utmost_fin/spice/decks/*.sp", "tests/c
 
 class ReleaseError(ValueError):
     pass
-
-
-def write_file(target, text):
-    """Write text whole into target, making its folder; a failed write leaves any earlier file."""
-    target = Path(target)
-    target.parent.mkdir(parents=True, exist_ok=True)
-    return write_text(target, text)
 
 
 def release_names(corner, flavour):
@@ -124,12 +117,17 @@ def verdict_line(log):
     return lines[-1]
 
 
-def read_record(path):
+def _read(path, what, keys=()):
     try:
-        record = json.loads(Path(path).read_text())
-        record["run_id"], record["command"], record["results"].items()
-    except (OSError, json.JSONDecodeError, KeyError, TypeError, AttributeError) as error:
-        raise ReleaseError(f"{path}: not a cell record ({error!r})") from None
+        return read_json(path, what, keys)
+    except RecordError as error:
+        raise ReleaseError(f"{path}: not a {what} ({error})") from None
+
+
+def read_record(path):
+    record = _read(path, "cell record", ("run_id", "command", "results"))
+    if not isinstance(record["results"], dict):
+        raise ReleaseError(f"{path}: not a cell record (results is not an object)")
     return record
 
 
@@ -176,14 +174,14 @@ def summary(corner, flavour, out, source_stamp, signoff_log, config):
     check = out / "leakcheck" / corner / f"{name}.json"
     if not check.is_file():
         raise ReleaseError(f"{check}: missing; the release run ends with utmost-fin leakcheck")
+    leakage = _read(check, "second leakage simulation")
     try:
-        leakage = json.loads(check.read_text())
         worst = leakage["worst"]
         checked = (f"Second leakage simulation (run {leakage['run_id']}): "
                    f"{len(leakage['rows']) - leakage['misses']} of {len(leakage['rows'])} states within "
                    f"{leakage['limit_pct']:g}% or {leakage['limit_pw']:g} pW, worst {worst['error_pct']:+.3f}% "
                    f"({worst['netlist']}, {worst['when']}).")
-    except (OSError, json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+    except (KeyError, TypeError, ValueError) as error:
         raise ReleaseError(f"{check}: not a second leakage simulation ({error!r})") from None
 
     lines = [f"# Release library {name}", "",
@@ -204,14 +202,9 @@ def summary(corner, flavour, out, source_stamp, signoff_log, config):
 def left_out(source, target):
     """The set of cells whose leakage groups a release build left out, copied for CI with the
     name of what wrote it."""
-    source = Path(source)
-    try:
-        record = json.loads(source.read_text())
-        record["corner"], record["left_out"]
-    except (OSError, json.JSONDecodeError, KeyError, TypeError) as error:
-        raise ReleaseError(f"{source}: not a set of left-out cells ({error})") from None
+    record = _read(source, "set of left-out cells", ("corner", "left_out"))
     record = {"written_by": f"scripts/release.sh, from {source}", **record}
-    return write_file(target, json.dumps(record, indent=2) + "\n")
+    return write_text(target, json.dumps(record, indent=2) + "\n")
 
 
 def _parser():
@@ -258,7 +251,7 @@ def main(argv=None):
         elif args.command == "summary":
             corner, flavour = release_names(args.corner, args.flavour)
             text = summary(corner, flavour, args.out, args.stamp, args.signoff_log, args.config)
-            print(f"wrote {write_file(args.target, text)}")
+            print(f"wrote {write_text(args.target, text)}")
         elif args.command == "sample":
             print(f"wrote {liberty.sample_library(args.library, args.cells, args.target)}")
         else:

@@ -418,9 +418,7 @@ def _record(kind, variant, values, run_id):
 def _write_cached(path, measured):
     """Write the record whole and give it back as it reads from the file."""
     text = json.dumps(_plain(measured), indent=1)
-    temporary = path.with_suffix(".tmp")
-    temporary.write_text(text)
-    temporary.replace(path)
+    write_text(path, text)
     return json.loads(text)
 
 

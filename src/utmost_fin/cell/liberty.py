@@ -75,9 +75,9 @@ def library_name(corner, flavour):
     return f"utmost_fin_SEQ_{flavour.upper()}_{corner}"
 
 
-def read_library(path, corner=None, flavour=None, what="library"):
-    """Cell names of one of our libraries, parsed whole; with corner and flavour, the library
-    group must be theirs. what names the option in errors."""
+def parse_library(path, corner=None, flavour=None, what="library"):
+    """A Liberty file parsed whole, as its library group; with corner and flavour, the group
+    must be our library of them. what names the option in errors."""
     from liberty.parser import parse_liberty
 
     path = Path(path)
@@ -98,6 +98,12 @@ def read_library(path, corner=None, flavour=None, what="library"):
     if corner and flavour and name != library_name(corner, flavour):
         raise LibertyError(f"{what} {path}: library ({name}) is not the {flavour} library at {corner} "
                            f"({library_name(corner, flavour)})")
+    return library
+
+
+def read_library(path, corner=None, flavour=None, what="library"):
+    """Cell names of one of our libraries, parsed whole (parse_library)."""
+    library = parse_library(path, corner, flavour, what)
     cells = [str(group.args[0]).strip('"') for group in library.get_groups("cell")]
     if not cells:
         raise LibertyError(f"{what} {path}: no cell group")

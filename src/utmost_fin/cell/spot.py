@@ -73,13 +73,6 @@ def _collect(cell, owners, values):
     return spot
 
 
-def spot_name(cell, distortion=None):
-    """The library name of the drawn cell, or of its variant with one distortion, as
-    characterise names it."""
-    from .characterise import variant_name
-    return variant_name(cell, [distortion] if distortion else [])
-
-
 def measure_spot(cell, corner="TT", flavour="rvt", out="build", jobs_count=None, run_id=None,
                  distortion=None):
     """Sample points of the drawn cell, or of a distorted variant's equivalent and sliced netlists.
@@ -94,8 +87,8 @@ def measure_spot(cell, corner="TT", flavour="rvt", out="build", jobs_count=None,
         name = cell
     else:
         _, name, variants = cells.build_variants(cell, [distortion], corner, flavour, out)
-        if name != spot_name(cell, distortion):
-            raise SpotError(f"{cell}: the variant is named {name}, not {spot_name(cell, distortion)}")
+        if name != cells.variant_name(cell, [distortion]):
+            raise SpotError(f"{cell}: the variant is named {name}, not {cells.variant_name(cell, [distortion])}")
         netlists = {kind: variants[kind].netlist for kind in ("equivalent", "sliced")}
     work, owners, spans = [], [], {}
     for kind, netlist in netlists.items():
@@ -128,13 +121,11 @@ def _drawn_text(cell, flavour):
 # Committed tables
 
 def _cell_group(path, cell):
-    from liberty.parser import parse_liberty
+    from .liberty import LibertyError, parse_library
     try:
-        library = parse_liberty(Path(path).read_text())
-    except FileNotFoundError:
-        raise SpotError(f"{path}: no such library") from None
-    except Exception as error:
-        raise SpotError(f"{path}: Liberty does not parse: {error}") from None
+        library = parse_library(path, what="--against")
+    except LibertyError as error:
+        raise SpotError(str(error)) from None
     for group in library.get_groups("cell"):
         if str(group.args[0]).strip('"') == cell:
             return group

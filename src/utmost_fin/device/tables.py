@@ -13,7 +13,7 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 
 from .. import jobs, kit
-from ..files import RecordError, read_json
+from ..files import RecordError, read_json, write_text
 from ..spice import netlist
 from .iv import QUANTITIES, rectangle_currents
 
@@ -246,10 +246,7 @@ def load_tables(device_type, corner="TT", flavour="rvt", out="build", build=True
 
 
 def write_json(path, data):
-    path = Path(path)
-    temporary = path.with_suffix(".tmp")
-    temporary.write_text(json.dumps(data, indent=2) + "\n")
-    temporary.replace(path)
+    write_text(path, json.dumps(data, indent=2) + "\n")
 
 
 def plot(tables, path, title):

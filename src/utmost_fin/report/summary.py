@@ -1,16 +1,15 @@
 """Short accuracy summary of a build folder, for reports/ (python -m utmost_fin.report.summary)."""
 
 import argparse
-import json
 import sys
 from pathlib import Path
 
 from .. import kit, paths
+from ..files import RecordError, read_json, write_text
 from ..cell import cell_report
 from ..cell.liberty import library_name
 from ..device import contour, equivalent, iv
 from ..device import tables as device_tables
-from ..release import write_file
 from ..report import beta, kit_compare, kit_offset
 
 
@@ -43,17 +42,24 @@ def _leakage_measured(record, kind):
     return cell_report.leakage_run(record["results"][kind])
 
 
+def _read(path, what):
+    try:
+        return read_json(path, what)
+    except RecordError as error:
+        raise SummaryError(f"{path}: not a {what} ({error})") from None
+
+
 def _records(out, corner, flavour):
     """(path, record) of every cell record of the folder in this flavour, by name."""
     records = []
     for path in sorted((Path(out) / "cells" / corner).glob("*.json")):
+        record = _read(path, "cell record")
         try:
-            record = json.loads(path.read_text())
             cell = record["cell"]
             if not isinstance(record["results"], dict):
                 raise TypeError("results is not an object")
             mine = kit.cell_flavour(cell) == flavour
-        except (OSError, json.JSONDecodeError, KeyError, TypeError, kit.KitError) as error:
+        except (KeyError, TypeError, kit.KitError) as error:
             raise SummaryError(f"{path}: not a cell record ({error!r})") from None
         if mine:
             records.append((path, record))
@@ -140,11 +146,11 @@ def _drawn_leakage(records, out, corner, flavour):
 
     # a build of one flavour can hold spot runs of the others (the CI sample does)
     for path in sorted((Path(out) / "spot" / corner).glob("*.json")):
+        spot = _read(path, "spot record")
         try:
-            spot = json.loads(path.read_text())
             if spot["name"] == spot["cell"] and kit.cell_flavour(spot["cell"]) == flavour:
                 found.setdefault(spot["cell"], (f"{spot['run_id']} (spot)", spot["leakage_pw"]))
-        except (OSError, json.JSONDecodeError, KeyError, TypeError, kit.KitError) as error:
+        except (KeyError, TypeError, kit.KitError) as error:
             raise SummaryError(f"{path}: not a spot record ({error!r})") from None
     return found
 
@@ -179,8 +185,8 @@ def _leakcheck_lines(out, corner, flavour):
     check = Path(out) / "leakcheck" / corner / f"{library_name(corner, flavour)}.json"
     if not check.is_file():
         return []
+    record = _read(check, "second leakage simulation")
     try:
-        record = json.loads(check.read_text())
         worst = record["worst"]
         return ["", "## Second leakage simulation", "",
                 f"The lowest and the highest state of every cell of the library and of each variant's "
@@ -188,7 +194,7 @@ def _leakcheck_lines(out, corner, flavour):
                 f"(run {record['run_id']}): {len(record['rows']) - record['misses']} of "
                 f"{len(record['rows'])} states within {record['limit_pct']:g}% or {record['limit_pw']:g} pW, "
                 f"worst {worst['error_pct']:+.3f}% ({worst['netlist']}, {worst['when']})."]
-    except (OSError, json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+    except (KeyError, TypeError, ValueError) as error:
         raise SummaryError(f"{check}: not a second leakage simulation ({error!r})") from None
 
 
@@ -246,7 +252,7 @@ def main(argv=None):
         flavour = kit.flavour_key(args.flavour)
         kit.corner(args.corner, flavour)
         text = summary(out, flavour=flavour, corner=args.corner)
-        print(f"wrote {write_file(target, text)}")
+        print(f"wrote {write_text(target, text)}")
     except (SummaryError, kit.KitError, device_tables.TableError, contour.ContourError,
             kit_compare.KitCompareError, OSError) as error:
         print(f"utmost-fin: {error}", file=sys.stderr)
