@@ -14,17 +14,14 @@ jobs=${JOBS:-$(nproc)}
 # corner and flavour as the kit spells them, checked before anything is built
 names=$($bin/python -m utmost_fin.release names "${1-TT}" "${2-rvt}") || exit 1
 read -r corner flavour <<< "$names"
-signoff_corner=${corner,,}
 out=${OUT:-build-release/${corner}_${flavour}}
 config=signoff/release_${flavour}.toml
-[ -f "$config" ] || config=signoff/release_${signoff_corner}_${flavour}.toml
 summary=reports/releases/${corner}_${flavour}.md
 [ "${COMMIT:-1}" = 0 ] && summary=$out/summary.md
 
 # configuration check
 if [ ! -f "$config" ]; then
-    echo "release.sh: no signoff configuration for $corner $flavour (signoff/release_$flavour.toml" \
-         "or signoff/release_${signoff_corner}_$flavour.toml)" >&2
+    echo "release.sh: no signoff configuration for $corner $flavour ($config)" >&2
     exit 1
 fi
 listed=$($bin/python -m utmost_fin.release corners "$config") || exit 1

@@ -13,7 +13,13 @@ VARIANT_KINDS = ("equivalent", "sliced", "egl_on", "egl_off")
 
 
 def tree(root):
-    for name, text in {"src/utmost_fin/a.py": "x = 1\n", "scripts/release.sh": "echo\n",
+    for name, text in {"src/utmost_fin/__init__.py": "", "src/utmost_fin/a.py": "x = 1\n",
+                       "src/utmost_fin/cli.py": "from . import a\n\ndef main():\n    from .cell import b\n",
+                       "src/utmost_fin/release.py": "import utmost_fin.a\n",
+                       "src/utmost_fin/cell/__init__.py": "", "src/utmost_fin/cell/b.py": "y = 2\n",
+                       "src/utmost_fin/report/__init__.py": "",
+                       "src/utmost_fin/report/corners.py": "from ..cell import b\n",
+                       "scripts/release.sh": "echo\n",
                        "signoff/utmost-fin.limits.toml": "kind = 'models'\n",
                        "signoff/release_rvt.toml": "[[corner]]\nname = 'tt'\n",
                        "tests/cases/c.json": "{}\n"}.items():
@@ -26,12 +32,46 @@ def test_the_stamp_follows_every_source_and_the_configuration(tmp_path):
     root = tree(tmp_path)
     first = release.stamp("TT", "rvt", "signoff/release_rvt.toml", root)
     assert release.stamp("TT", "rvt", "signoff/release_rvt.toml", root) == first
-    for name in ("src/utmost_fin/a.py", "signoff/release_rvt.toml", "tests/cases/c.json"):
+    for name in ("src/utmost_fin/a.py", "src/utmost_fin/cell/b.py", "src/utmost_fin/cell/__init__.py",
+                 "signoff/release_rvt.toml", "tests/cases/c.json"):
         text = (root / name).read_text()
         (root / name).write_text(text + "#\n")
         assert release.stamp("TT", "rvt", "signoff/release_rvt.toml", root) != first, name
         (root / name).write_text(text)
     assert release.stamp("TT", "rvt", "signoff/release_rvt.toml", root) == first
+
+
+def test_a_module_no_release_command_imports_leaves_the_stamp(tmp_path):
+    root = tree(tmp_path)
+    first = release.stamp("TT", "rvt", "signoff/release_rvt.toml", root)
+    (root / "src/utmost_fin/report/corners.py").write_text("from ..cell import b\nz = 3\n")
+    (root / "src/utmost_fin/report/new.py").write_text("w = 4\n")
+    assert release.stamp("TT", "rvt", "signoff/release_rvt.toml", root) == first
+    # once the command line imports it, it counts
+    (root / "src/utmost_fin/cli.py").write_text("from . import a\nfrom .report import new\n")
+    second = release.stamp("TT", "rvt", "signoff/release_rvt.toml", root)
+    assert second != first
+    (root / "src/utmost_fin/report/new.py").write_text("w = 5\n")
+    assert release.stamp("TT", "rvt", "signoff/release_rvt.toml", root) != second
+
+
+def test_the_installed_release_is_built_from_the_measuring_modules():
+    names = {path.relative_to(ROOT).as_posix() for path in release.built_from()}
+    for name in ("cli.py", "release.py", "cell/measure.py", "cell/liberty.py", "spice/engine.py",
+                 "device/equivalent.py", "report/kit_compare.py", "__init__.py"):
+        assert f"src/utmost_fin/{name}" in names
+    for name in ("report/corners.py", "paths.py", "mapping.py"):
+        assert f"src/utmost_fin/{name}" not in names
+
+
+def test_a_missing_or_garbled_release_module_has_no_stamp(tmp_path):
+    root = tree(tmp_path)
+    (root / "src/utmost_fin/cell/b.py").write_text("def (:\n")
+    with pytest.raises(release.ReleaseError, match="b.py: not Python"):
+        release.stamp("TT", "rvt", "signoff/release_rvt.toml", root)
+    (root / "src/utmost_fin/cli.py").unlink()
+    with pytest.raises(release.ReleaseError, match="no module utmost_fin.cli"):
+        release.stamp("TT", "rvt", "signoff/release_rvt.toml", root)
 
 
 def test_a_missing_configuration_fails(tmp_path):

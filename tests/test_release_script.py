@@ -37,10 +37,26 @@ def test_any_spelling_reaches_the_same_configuration_check(upper, arguments):
     assert not (folder / "out").exists()
 
 
-def test_a_corner_configuration_is_found_from_the_lower_case_name(tmp_path):
-    run = release_sh(tmp_path, "TT", "slvt")
+@pytest.mark.parametrize("flavour", ["lvt", "slvt"])
+@pytest.mark.parametrize("corner", ["TT", "FF", "SS"])
+def test_every_corner_of_a_flavour_is_judged_by_the_flavour_configuration(tmp_path, corner, flavour):
+    run = release_sh(tmp_path, corner, flavour)
     assert run.returncode == 0, run.stderr
-    assert "signoff/release_tt_slvt.toml judges TT," in run.stdout
+    assert f"signoff/release_{flavour}.toml judges TT FF SS," in run.stdout
+
+
+def test_a_flavour_without_its_configuration_stops(tmp_path):
+    # a copy of the script beside an empty signoff folder, with the project's environment
+    (tmp_path / "scripts").mkdir()
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "scripts" / "release.sh").write_text((ROOT / "scripts" / "release.sh").read_text())
+    (tmp_path / ".venv").symlink_to(ROOT / ".venv")
+    environment = dict(os.environ, OUT=str(tmp_path / "out"), COMMIT="0", JOBS="1", DRY_RUN="1")
+    run = subprocess.run(["bash", str(tmp_path / "scripts" / "release.sh"), "ss", "slvt"], cwd=tmp_path,
+                         env=environment, capture_output=True, text=True)
+    assert run.returncode == 1
+    assert run.stderr == "release.sh: no signoff configuration for SS slvt (signoff/release_slvt.toml)\n"
+    assert not (tmp_path / "out").exists()
 
 
 @pytest.mark.parametrize("arguments,message", [
@@ -48,7 +64,6 @@ def test_a_corner_configuration_is_found_from_the_lower_case_name(tmp_path):
     (("tt", "nokit"), "utmost-fin: flavour 'nokit' is none of the kit's (rvt, lvt, slvt)"),
     (("", "rvt"), "utmost-fin: corner '' is none of the kit's"),
     (("tt", ""), "utmost-fin: flavour '' is none of the kit's"),
-    (("ss", "slvt"), "release.sh: no signoff configuration for SS slvt"),
 ])
 def test_a_bad_argument_stops_before_anything_is_built(tmp_path, arguments, message):
     run = release_sh(tmp_path, *arguments)

@@ -6,6 +6,7 @@ same hash and a passing verdict (`current`), and writes the summary after signof
 """
 
 import argparse
+import ast
 import hashlib
 import json
 import re
@@ -21,9 +22,11 @@ ROOT = Path(__file__).resolve().parents[2]
 SUMMARIES = Path("reports") / "releases"
 PASS = "SIGNOFF PASS"
 
-# what a library is made from, besides the kit's files
-SOURCES = ("src/utmost_fin/**/*.py", "src/utmost_fin/spice/decks/*.sp", "tests/cases/*.json",
-           "scripts/release.sh", "signoff/utmost-fin.limits.toml")
+# what a library is made from, besides the kit's files and the Python modules of `built_from`
+SOURCES = ("src/utmost_fin/spice/decks/*.sp", "tests/cases/*.json", "scripts/release.sh",
+           "signoff/utmost-fin.limits.toml")
+# the modules the release run starts from: the command line (utmost-fin) and this one
+RELEASE_MODULES = ("utmost_fin.cli", "utmost_fin.release")
 
 
 class ReleaseError(ValueError):
@@ -45,8 +48,63 @@ def release_names(corner, flavour):
     return name, key
 
 
+def _module_imports(name, path, known):
+    """The utmost_fin modules that one module imports, anywhere in its text (a function's own
+    imports count)."""
+    package = name if path.name == "__init__.py" else name.rpartition(".")[0]
+    found = set()
+    for node in ast.walk(ast.parse(path.read_text(), filename=str(path))):
+        if isinstance(node, ast.Import):
+            found.update(alias.name for alias in node.names if alias.name in known)
+        elif isinstance(node, ast.ImportFrom):
+            if node.level:
+                parts = package.split(".")
+                base = ".".join(parts[:len(parts) - node.level + 1])
+                module = f"{base}.{node.module}" if node.module else base
+            else:
+                module = node.module or ""
+            for alias in node.names:
+                if f"{module}.{alias.name}" in known:
+                    found.add(f"{module}.{alias.name}")
+                elif module in known:
+                    found.add(module)
+    return found
+
+
+def built_from(root=ROOT):
+    """The Python files a release library is made from: the modules that the command line and
+    this module import, and those they import, with the packages that hold them. Modules that only
+    write reports from build folders (report.corners, paths, mapping) are not among them, so a
+    change there leaves a committed library current."""
+    package = Path(root) / "src" / "utmost_fin"
+    known = {}
+    for path in package.rglob("*.py"):
+        parts = ("utmost_fin",) + path.relative_to(package).with_suffix("").parts
+        known[".".join(parts[:-1] if parts[-1] == "__init__" else parts)] = path
+    missing = [name for name in RELEASE_MODULES if name not in known]
+    if missing:
+        raise ReleaseError(f"{package}: no module {', '.join(missing)}")
+    reached, todo = set(), list(RELEASE_MODULES)
+    while todo:
+        name = todo.pop()
+        if name in reached:
+            continue
+        reached.add(name)
+        try:
+            todo.extend(_module_imports(name, known[name], known))
+        except SyntaxError as error:
+            raise ReleaseError(f"{known[name]}: not Python ({error.msg}, line {error.lineno})") from None
+        # a module is loaded with every package above it
+        parts = name.split(".")
+        todo.extend(".".join(parts[:end]) for end in range(1, len(parts)) if ".".join(parts[:end]) in known)
+    return {known[name] for name in reached}
+
+
 def source_files(config, root=ROOT):
+    if not (Path(root) / config).is_file():
+        raise ReleaseError(f"{Path(root) / config}: missing")
     files = {path for pattern in SOURCES for path in Path(root).glob(pattern) if path.is_file()}
+    files |= built_from(root)
     files.add(Path(root) / config)
     return sorted(files)
 
