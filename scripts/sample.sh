@@ -5,7 +5,8 @@
 # netlists are written for signoff, their sample points are measured again, and each carried
 # variant gets the cell gate at those points. The EGL variants are left unmeasured: nothing in
 # CI reads them, and the release run measures them for the committed cell reports. The other
-# flavours and corners are sampled at fixed points against their committed libraries.
+# eight libraries of the nine (three corners, three flavours) are sampled at fixed points against
+# their committed files.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 bin=.venv/bin
@@ -41,30 +42,25 @@ for cell in DFFLQNx2 DHLx1 ICGx2 DFFASRHQNx1 SDFHx1; do
     $bin/utmost-fin spot ${cell}_ASAP7_75t_R --distort all=neck:7 --against $release --jobs "$jobs"
 done
 
-# the other flavours' committed libraries: DFFHQNx1 drawn and with all=neck:7 at sample points
-for flavour in lvt slvt; do
+# every other committed library (RVT at FF and SS, LVT and SLVT at TT, FF and SS): the flavour's
+# tables at the corner, DFFHQNx1 drawn and with all=neck:7 at sample points against the committed
+# library, and the sample library of those two cells that signoff/sample_<flavour>.toml reads
+for flavour in rvt lvt slvt; do
     suffix=$($bin/python -c "from utmost_fin import kit; print(kit.FLAVOURS['$flavour'])")
-    library=liberty/$($bin/python -c "from utmost_fin.cell.liberty import library_name; print(library_name('TT', '$flavour'))").lib
-    for type in nmos pmos; do
-        $bin/utmost-fin tables --corner TT --flavour $flavour --type $type --l-span 0.8:1.4 --nfin 2,4 --jobs "$jobs"
+    for corner in TT FF SS; do
+        [ "$flavour-$corner" = rvt-TT ] && continue
+        library=liberty/$($bin/python -c "from utmost_fin.cell.liberty import library_name; print(library_name('$corner', '$flavour'))").lib
+        for type in nmos pmos; do
+            $bin/utmost-fin tables --corner $corner --flavour $flavour --type $type --l-span 0.8:1.4 --nfin 2,4 \
+                --jobs "$jobs"
+        done
+        $bin/utmost-fin spot DFFHQNx1_ASAP7_75t_$suffix --corner $corner --flavour $flavour --against "$library" \
+            --jobs "$jobs"
+        $bin/utmost-fin spot DFFHQNx1_ASAP7_75t_$suffix --corner $corner --flavour $flavour --distort all=neck:7 \
+            --against "$library" --jobs "$jobs"
+        $bin/python -m utmost_fin.release sample "$library" "build/sample/$corner/$(basename "$library")" \
+            DFFHQNx1_ASAP7_75t_$suffix DFFHQNx1_ASAP7_75t_${suffix}__all_neck7
     done
-    $bin/utmost-fin spot DFFHQNx1_ASAP7_75t_$suffix --flavour $flavour --against "$library" --jobs "$jobs"
-    $bin/utmost-fin spot DFFHQNx1_ASAP7_75t_$suffix --flavour $flavour --distort all=neck:7 --against "$library" \
-        --jobs "$jobs"
-done
-
-# RVT at FF and SS: DFFHQNx1 drawn and with all=neck:7 of the committed libraries at sample
-# points, and the sample libraries of those two cells that signoff/sample_rvt.toml reads
-for corner in FF SS; do
-    library=liberty/$($bin/python -c "from utmost_fin.cell.liberty import library_name; print(library_name('$corner', 'rvt'))").lib
-    for type in nmos pmos; do
-        $bin/utmost-fin tables --corner $corner --type $type --l-span 0.8:1.4 --nfin 2,4 --jobs "$jobs"
-    done
-    $bin/utmost-fin spot DFFHQNx1_ASAP7_75t_R --corner $corner --against "$library" --jobs "$jobs"
-    $bin/utmost-fin spot DFFHQNx1_ASAP7_75t_R --corner $corner --distort all=neck:7 --against "$library" \
-        --jobs "$jobs"
-    $bin/python -m utmost_fin.release sample "$library" "build/sample/$corner/$(basename "$library")" \
-        DFFHQNx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R__all_neck7
 done
 
 # second leakage simulation: every cell of the built library and each variant's sliced netlist

@@ -19,14 +19,20 @@ stage() {
 stage sample bash scripts/sample.sh || status=1
 stage pytest $bin/python -m pytest -q -p no:cacheprovider tests || status=1
 stage signoff signoff run signoff/utmost-fin.toml || status=1
-stage signoff_samples signoff run signoff/sample_rvt.toml || status=1
+# the samples of the eight libraries that CI does not build, one configuration per flavour (DR18, DR21)
+for flavour in rvt lvt slvt; do
+    stage signoff_samples_$flavour signoff run signoff/sample_$flavour.toml || status=1
+done
 
 echo "=== signoff/pending"
 cat signoff/pending
-stage pending $bin/python scripts/check_pending.py signoff/pending \
-    --left-out build/lib/TT/leakage_groups.json --left-out reports/releases/TT_lvt_leakage_groups.json \
-    --left-out reports/releases/TT_slvt_leakage_groups.json --left-out reports/releases/FF_rvt_leakage_groups.json \
-    --left-out reports/releases/SS_rvt_leakage_groups.json || status=1
+# the leakage_groups rows of each library against the set its build left out: TT RVT's from this
+# build, the others' from their release runs
+left_out=(--left-out build/lib/TT/leakage_groups.json)
+for library in FF_rvt SS_rvt TT_lvt FF_lvt SS_lvt TT_slvt FF_slvt SS_slvt; do
+    left_out+=(--left-out "reports/releases/${library}_leakage_groups.json")
+done
+stage pending $bin/python scripts/check_pending.py signoff/pending "${left_out[@]}" || status=1
 
 echo "=== test.sh: exit $status"
 exit $status

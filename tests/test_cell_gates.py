@@ -99,7 +99,7 @@ def test_kit_leakage_rule_per_cell(outcomes):
     from utmost_fin.cell.liberty import LEFT_OUT_FILE, kit_cell, left_out_line
     from utmost_fin.cell.leakage_check import library_cells
 
-    # the other flavours' sample cells are judged against their own libraries (test_flavours.py)
+    # the other flavours' sample cells are judged against their own libraries (tests/test_libraries.py)
     cells_found = {cell: found for cell, found in drawn_leakage().items() if kit.cell_flavour(cell) == "rvt"}
     missing = set(cell_states.CELLS) - set(cells_found)
     assert not missing, f"cells without leakage: {sorted(missing)}"

@@ -46,6 +46,10 @@ def test_device_gate_just_inside_and_past_each_limit(current, reference, quantit
     assert error == pytest.approx(100 * (current / reference - 1))
 
 
+def report(rows, cell, peaks, flavour="rvt"):
+    return corners.markdown({flavour: (rows, cell, {"nmos TT": "r"}, peaks)}, "run", "command")
+
+
 def _row(case, ff_on, ss_off, le=(20.0, 20.1, 19.9)):
     row = {"case": case, "type": "nmos", "fins": 1, "corners": {}}
     for corner, length in zip(("TT", "FF", "SS"), le):
@@ -61,14 +65,14 @@ def _row(case, ff_on, ss_off, le=(20.0, 20.1, 19.9)):
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_verdict_names_the_worst_case_in_either_order(order):
     rows = [_row("first", -0.4, 0.9), _row("second", 0.7, -0.2)]
-    text = corners.markdown([rows[i] for i in order], {}, "run", "command", {"nmos TT": "r"}, {("TT", "nmos"): None})
+    text = report([rows[i] for i in order], {}, {("TT", "nmos"): None})
     assert "FF on +0.70% (second)" in text and "SS off +0.90% (first)" in text
     assert "would pass the claim gate at every corner" in text
 
 
 def test_verdict_lists_a_case_that_misses():
     rows = [_row("first", -0.4, 0.9), _row("second", 5.6, -0.2, le=(20.0, 20.6, 19.6))]
-    text = corners.markdown(rows, {}, "run", "command", {"nmos TT": "r"}, {("FF", "nmos"): 27e-9})
+    text = report(rows, {}, {("FF", "nmos"): 27e-9})
     assert "misses the device gate in 1 of 4 case-corners: second at FF" in text
     assert "would not pass the claim gate at every corner" in text
     assert "Le moves by at most 0.600 nm" in text
@@ -90,9 +94,34 @@ def _cell(passes):
 
 def test_a_cell_that_misses_at_one_corner_fails_the_verdict():
     rows = [_row("first", -0.4, 0.9)]
-    text = corners.markdown(rows, {"FF": _cell(True), "SS": _cell(False)}, "run", "command", {"nmos TT": "r"},
-                            {("TT", "nmos"): None})
+    text = report(rows, {"FF": _cell(True), "SS": _cell(False)}, {("TT", "nmos"): None})
     assert "At FF the TT equivalents of DFFHQNx1_ASAP7_75t_R__all_neck7 pass the cell gate" in text
     assert "At SS the TT equivalents of DFFHQNx1_ASAP7_75t_R__all_neck7 miss at 1 of 108 points" in text
     assert "would not pass the claim gate at every corner" in text
     assert "| SS | TT equivalent | run | 108 |" in text and "| MISS |" in text
+
+
+@pytest.mark.parametrize("order", [("rvt", "lvt", "slvt"), ("slvt", "lvt", "rvt")])
+def test_the_verdict_names_the_flavour_that_misses_in_any_order(order):
+    """Each flavour gets its verdict and its own sections; a miss in one of them fails the whole."""
+    parts = {"rvt": ([_row("first", -0.4, 0.9)], {"FF": _cell(True), "SS": _cell(True)}),
+             "lvt": ([_row("first", -0.4, 0.9)], {"FF": _cell(True), "SS": _cell(False)}),
+             "slvt": ([_row("first", -0.4, 0.9)], {"FF": _cell(True), "SS": _cell(True)})}
+    results = {flavour: (*parts[flavour], {"nmos TT": "r"}, {("TT", "nmos"): None}) for flavour in order}
+    text = corners.markdown(results, "run", "command")
+    assert "would not pass the claim gate at every corner in LVT;" in text
+    for name in ("RVT", "LVT", "SLVT"):
+        assert f"\n## {name}\n" in text and f"\n{name}: over the 1 committed cases" in text
+    passing = {flavour: results[flavour] for flavour in order if flavour != "lvt"}
+    text = corners.markdown(passing, "run", "command")
+    assert "would pass the claim gate at every corner for these cases, in " in text
+    assert "## LVT" not in text and "LVT:" not in text.replace("SLVT:", "")
+
+
+def test_no_flavour_or_a_flavour_named_twice_is_an_error(capsys):
+    with pytest.raises(corners.CornerError, match="no flavour"):
+        corners.markdown({}, "run", "command")
+    assert corners.main(["build", "/dev/null", "--flavour", "lvt,L", "--no-cell"]) == 2
+    assert "a flavour is named twice" in capsys.readouterr().err
+    assert corners.main(["build", "/dev/null", "--flavour", "nokit", "--no-cell"]) == 2
+    assert "unknown flavour 'nokit'" in capsys.readouterr().err

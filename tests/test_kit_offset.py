@@ -94,3 +94,12 @@ def test_offsets_read_each_flavour_and_corner_of_the_kit(monkeypatch):
     assert {(kit.cell_flavour(name), corner) for name, corner in seen} == set(pairs)
     text = kit_offset.markdown(rows, "run")
     assert "| RVT | SS | 618 |" in text and "| LVT | TT | 618 |" in text and "| RVT | TT |" not in text
+
+
+@pytest.mark.parametrize("count", ["0", "-1", "two"])
+def test_a_bad_job_count_stops_before_any_op(count, tmp_path, capsys):
+    from utmost_fin.report import kit_offset
+    with pytest.raises(SystemExit) as stop:
+        kit_offset.main([str(tmp_path), "--jobs", count])
+    assert stop.value.code == 2 and "--jobs" in capsys.readouterr().err
+    assert not any(tmp_path.iterdir())

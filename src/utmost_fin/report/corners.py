@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import kit
+from ..files import write_text
 from ..cell import characterise
 from ..device import contour, equivalent, iv
 from ..device import tables as device_tables
@@ -136,16 +137,10 @@ def _gate(entry):
     return f"{on[0]:+.2f}% / {off[0]:+.2f}%" + ("" if on[1] and off[1] else " MISS")
 
 
-def markdown(rows, cell, run_id, command, table_runs, peaks, flavour="rvt"):
-    lines = [f"# Corner transfer, {kit.LIBERTY_FLAVOUR[flavour]}", "",
-             f"Written by `{command}` (run {run_id}). The device tables are those of runs "
-             + ", ".join(f"{key} {value}" for key, value in sorted(table_runs.items())) + ".", "",
-             "Le and NFINe are solved at each corner from that corner's tables. The TT equivalent is "
-             "the device solved at TT and simulated unchanged at FF or SS, which is what one "
-             "equivalent per device would give a library of every corner. Its errors, Ion / Ioff, "
-             f"are against the sliced device at that corner, and the device gate is Ion {ION_PCT:g}%, "
-             f"Ioff {IOFF_PCT:g}% or {IOFF_A * 1e12:g} pA.", ""]
-
+def flavour_part(rows, cell, table_runs, peaks, flavour):
+    """The verdict paragraph of one flavour, whether its TT equivalents pass everywhere, and its
+    own sections (tables, devices, cell)."""
+    name = kit.LIBERTY_FLAVOUR[flavour]
     carried_misses = [(r["case"], c) for r in rows for c in OTHER_CORNERS
                       if not all(ok for _, ok in r["corners"][c]["tt_equivalent"].values())]
     own_misses = [(r["case"], c) for r in rows for c in OTHER_CORNERS
@@ -161,8 +156,7 @@ def markdown(rows, cell, run_id, command, table_runs, peaks, flavour="rvt"):
     nfin_moves = [abs(r["corners"][c]["nfin_e"] / r["corners"]["TT"]["nfin_e"] - 1) * 100
                   for r in rows for c in OTHER_CORNERS]
 
-    lines += ["## Verdict", ""]
-    verdict = (f"Over the {len(rows)} committed cases, Le moves by at most {max(le_moves):.3f} nm and "
+    verdict = (f"{name}: over the {len(rows)} committed cases, Le moves by at most {max(le_moves):.3f} nm and "
                f"NFINe by at most {max(nfin_moves):.2f}% from TT to FF or SS. ")
     if carried_misses:
         verdict += (f"The TT equivalent misses the device gate in {len(carried_misses)} of "
@@ -175,24 +169,18 @@ def markdown(rows, cell, run_id, command, table_runs, peaks, flavour="rvt"):
     if own_misses:
         verdict += ("The corner's own equivalent misses in "
                     + ", ".join(f"{case} at {corner}" for case, corner in own_misses) + ". ")
-    lines.append(verdict)
-    cell_lines = []
     for corner, entry in sorted(cell.items()):
         carried = entry["tt_equivalent"]
         state = "pass" if carried["pass"] else f"miss at {len(carried['misses'])} of {carried['rows']} points"
-        cell_lines.append(f"At {corner} the TT equivalents of {entry['name']} {state} the cell gate, worst "
-                          f"leakage {carried['leakage'][4]:+.3f}% ({carried['leakage'][1]}) and worst arc "
-                          f"{carried['arcs'][4]:+.3f}% ({carried['arcs'][1]}).")
-    if cell_lines:
-        lines += ["", " ".join(cell_lines)]
+        verdict += (f"At {corner} the TT equivalents of {entry['name']} {state} the cell gate, worst "
+                    f"leakage {carried['leakage'][4]:+.3f}% ({carried['leakage'][1]}) and worst arc "
+                    f"{carried['arcs'][4]:+.3f}% ({carried['arcs'][1]}). ")
     every = not carried_misses and all(entry["tt_equivalent"]["pass"] for entry in cell.values())
-    lines += ["", ("So one equivalent per device, solved at TT, would pass the claim gate at every corner "
-                   "for these cases." if every else
-                   "So one equivalent per device, solved at TT, would not pass the claim gate at every "
-                   "corner; the cases and points above are where it fails."),
-              "Each library is still built from equivalents solved at its own corner."]
 
-    lines += ["", "## Tables", ""]
+    lines = ["", f"## {name}", "",
+             "The device tables are those of runs "
+             + ", ".join(f"{key} {value}" for key, value in sorted(table_runs.items())) + ".",
+             "", "### Tables", ""]
     for (corner, device_type), peak in sorted(peaks.items()):
         if peak is not None:
             lines.append(f"- {device_type} at {corner}: alpha_on/alpha_off is not monotonic in L and peaks "
@@ -208,7 +196,7 @@ def markdown(rows, cell, run_id, command, table_runs, peaks, flavour="rvt"):
         lines.append("- No committed case has a second solution at any corner (every solve has one root "
                      "in the span).")
 
-    lines += ["", "## Devices", "",
+    lines += ["", "### Devices", "",
               "| case | type | fins | Le TT / FF / SS (nm) | NFINe TT / FF / SS | TT equivalent at FF | "
               "TT equivalent at SS | own equivalent at FF | own equivalent at SS |",
               "|---|---|---|---|---|---|---|---|---|"]
@@ -222,7 +210,7 @@ def markdown(rows, cell, run_id, command, table_runs, peaks, flavour="rvt"):
             + " | ".join(_gate(c[k]["own_equivalent"]) for k in OTHER_CORNERS) + " |")
 
     if cell:
-        lines += ["", "## Cell", "",
+        lines += ["", "### Cell", "",
                   "The same deck on each netlist at the corner: every leakage state and every point of the "
                   "delay and slew grid. The cell gate is leakage 5% or 1 pW, delay and slew 5% or 2 ps.", "",
                   "| corner | variant | measured in runs | points | worst leakage | worst arc | result |",
@@ -234,43 +222,78 @@ def markdown(rows, cell, run_id, command, table_runs, peaks, flavour="rvt"):
                     f"| {corner} | {label} | {', '.join(entry['runs'])} | {found['rows']} | "
                     f"{found['leakage'][4]:+.3f}% ({found['leakage'][1]}) | "
                     f"{found['arcs'][4]:+.3f}% ({found['arcs'][1]}) | {'pass' if found['pass'] else 'MISS'} |")
-    return "\n".join(lines) + "\n"
+    return verdict.rstrip(), every, lines
+
+
+def markdown(results, run_id, command):
+    """The report over every flavour: results maps a flavour to (rows, cell, table_runs, peaks)."""
+    if not results:
+        raise CornerError("no flavour to report")
+    names = [kit.LIBERTY_FLAVOUR[flavour] for flavour in results]
+    lines = [f"# Corner transfer, {', '.join(names)}", "",
+             f"Written by `{command}` (run {run_id}).", "",
+             "Le and NFINe are solved at each corner from that corner's tables. The TT equivalent is "
+             "the device solved at TT and simulated unchanged at FF or SS, which is what one "
+             "equivalent per device would give a library of every corner. Its errors, Ion / Ioff, "
+             f"are against the sliced device at that corner, and the device gate is Ion {ION_PCT:g}%, "
+             f"Ioff {IOFF_PCT:g}% or {IOFF_A * 1e12:g} pA.", "", "## Verdict", ""]
+    sections, failing = [], []
+    for flavour, (rows, cell, table_runs, peaks) in results.items():
+        verdict, every, body = flavour_part(rows, cell, table_runs, peaks, flavour)
+        lines += [verdict, ""]
+        sections += body
+        if not every:
+            failing.append(kit.LIBERTY_FLAVOUR[flavour])
+    if failing:
+        lines.append("So one equivalent per device, solved at TT, would not pass the claim gate at every "
+                     f"corner in {', '.join(failing)}; the cases and points above are where it fails.")
+    else:
+        lines.append("So one equivalent per device, solved at TT, would pass the claim gate at every corner "
+                     f"for these cases, in {', '.join(names)}.")
+    lines.append("Each library is still built from equivalents solved at its own corner.")
+    return "\n".join(lines + sections) + "\n"
+
+
+def flavour_results(flavour, out, cases_folder, jobs_count, run_id, with_cell=True):
+    """(rows, cell, table_runs, peaks) of one flavour."""
+    cases = Path(cases_folder) if flavour == "rvt" else Path(cases_folder) / flavour
+    tables, table_runs, peaks = {}, {}, {}
+    for corner in kit.CORNERS:
+        for device_type in ("nmos", "pmos"):
+            loaded = device_tables.load_tables(device_type, corner, flavour, out=out, jobs_count=jobs_count)
+            tables[(corner, device_type)] = {"on": loaded.on, "off": loaded.off}
+            table_runs[f"{device_type} {corner}"] = loaded.record.get("run_id", "unrecorded")
+            peaks[(corner, device_type)] = ratio_peak(tables[(corner, device_type)])
+    rows = case_rows(cases, flavour, tables)
+    cell = cell_transfer(kit.flavour_cell(CELL, flavour), WHOLE_CELL, flavour, out, jobs_count,
+                         run_id) if with_cell else {}
+    return rows, cell, table_runs, peaks
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m utmost_fin.report.corners")
     parser.add_argument("out", nargs="?", default="build")
     parser.add_argument("target", nargs="?", help="default OUT/reports/corners.md")
-    parser.add_argument("--flavour", default="rvt")
-    parser.add_argument("--cases", default="tests/cases")
+    parser.add_argument("--flavour", default="rvt,lvt,slvt", help="one flavour or several, comma-separated")
+    parser.add_argument("--cases", default="tests/cases", help="rvt cases; a flavour's are in its own folder")
     parser.add_argument("--jobs", type=int, default=None)
     parser.add_argument("--no-cell", action="store_true", help="the devices only")
     args = parser.parse_args(sys.argv[1:] if argv is None else argv)
-    flavour = kit.flavour_key(args.flavour)
-    cases = Path(args.cases) if flavour == "rvt" else Path(args.cases) / flavour
     target = Path(args.target) if args.target else Path(args.out) / "reports" / "corners.md"
     command = "python -m utmost_fin.report.corners " + " ".join(sys.argv[1:] if argv is None else argv)
     run_id = device_tables.run_id()
     try:
-        tables, table_runs, peaks = {}, {}, {}
-        for corner in kit.CORNERS:
-            for device_type in ("nmos", "pmos"):
-                loaded = device_tables.load_tables(device_type, corner, flavour, out=args.out,
-                                                   jobs_count=args.jobs)
-                tables[(corner, device_type)] = {"on": loaded.on, "off": loaded.off}
-                table_runs[f"{device_type} {corner}"] = loaded.record.get("run_id", "unrecorded")
-                peaks[(corner, device_type)] = ratio_peak(tables[(corner, device_type)])
-        rows = case_rows(cases, flavour, tables)
-        cell = {} if args.no_cell else cell_transfer(kit.flavour_cell(CELL, flavour), WHOLE_CELL, flavour,
-                                                     args.out, args.jobs, run_id)
+        flavours = [kit.flavour_key(name) for name in args.flavour.split(",")]
+        if len(set(flavours)) != len(flavours):
+            raise CornerError(f"--flavour {args.flavour}: a flavour is named twice")
+        results = {flavour: flavour_results(flavour, args.out, args.cases, args.jobs, run_id, not args.no_cell)
+                   for flavour in flavours}
+        text = markdown(results, run_id, command)
     except (CornerError, kit.KitError, device_tables.TableError, contour.ContourError,
             equivalent.EquivalentError, characterise.CellError) as error:
         print(f"corners: {error}", file=sys.stderr)
         return 2
-    target.parent.mkdir(parents=True, exist_ok=True)
-    temporary = target.with_suffix(".tmp")
-    temporary.write_text(markdown(rows, cell, run_id, command, table_runs, peaks, flavour))
-    temporary.replace(target)
+    write_text(target, text)
     print(f"wrote {target}")
     return 0
 

@@ -5,6 +5,7 @@ cells are the kit's, undistorted and untouched by our method, so the offset seen
 here is between the kit's tables and its models as ngspice runs them.
 """
 
+import argparse
 import gzip
 import re
 import statistics
@@ -12,6 +13,7 @@ import sys
 from pathlib import Path
 
 from .. import jobs, kit
+from ..files import write_text
 from ..cell import measure
 from ..spice import netlist as netlists
 from . import kit_compare
@@ -99,8 +101,8 @@ def _job(cell, states, corner):
     return cell_leakage(cell, states, corner)
 
 
-# every flavour at TT, and the corners of each flavour's release libraries
-PAIRS = (("rvt", "TT"), ("lvt", "TT"), ("slvt", "TT"), ("rvt", "FF"), ("rvt", "SS"))
+# every flavour at every corner: the nine release libraries
+PAIRS = tuple((flavour, corner) for corner in kit.CORNERS for flavour in kit.FLAVOURS)
 
 
 def offsets(out="build", jobs_count=None, pairs=PAIRS):
@@ -126,8 +128,8 @@ def markdown(rows, run_id):
         by_library.setdefault(library, []).append(error)
     lines = ["# Kit leakage tables against the kit's models in ngspice", "",
              f"Written by `python -m utmost_fin.report.kit_offset` (run {run_id}). Each state of each "
-             "combinational cell of the kit's INVBUF and SIMPLE Liberty (each flavour at TT, and RVT at FF and "
-             "SS) is an op of the kit's own netlist at the corner's supply and temperature, VDD held at 0 V "
+             "combinational cell of the kit's INVBUF and SIMPLE Liberty (each flavour at TT, FF and SS) is "
+             "an op of the kit's own netlist at the corner's supply and temperature, VDD held at 0 V "
              "and VSS at -Vdd, as in our cell leakage deck. The leakage is Vdd times the current that VDD and "
              "the inputs held high deliver, as the kit counts it.", "",
              "| library | states | median error | lowest | highest |", "|---|---|---|---|---|"]
@@ -147,12 +149,16 @@ def markdown(rows, run_id):
 
 def main(argv=None):
     from ..device.tables import run_id
-    argv = sys.argv[1:] if argv is None else argv
-    out = argv[0] if argv else "build"
-    target = Path(argv[1]) if len(argv) > 1 else Path(out) / "reports" / "kit_offset.md"
-    rows = offsets(out)
-    target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text(markdown(rows, run_id()))
+    parser = argparse.ArgumentParser(prog="python -m utmost_fin.report.kit_offset")
+    parser.add_argument("out", nargs="?", default="build")
+    parser.add_argument("target", nargs="?", help="default OUT/reports/kit_offset.md")
+    parser.add_argument("--jobs", type=int, default=None, help="workers (default: the cores)")
+    args = parser.parse_args(sys.argv[1:] if argv is None else argv)
+    if args.jobs is not None and args.jobs < 1:
+        parser.error(f"--jobs {args.jobs}: a positive count")
+    target = Path(args.target) if args.target else Path(args.out) / "reports" / "kit_offset.md"
+    rows = offsets(args.out, args.jobs)
+    write_text(target, markdown(rows, run_id()))
     print(f"wrote {target}")
     return 0
 

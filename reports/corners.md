@@ -1,24 +1,30 @@
-# Corner transfer, RVT
+# Corner transfer, RVT, LVT, SLVT
 
-Written by `python -m utmost_fin.report.corners build reports/corners.md --jobs 1` (run 20261221-093443-ce06a2). The device tables are those of runs nmos FF 20261221-093019-6d1ce1, nmos SS 20261221-093021-23a20b, nmos TT 20261221-081253-d8ae32, pmos FF 20261221-093021-a81e54, pmos SS 20261221-093022-9f2241, pmos TT 20261221-081255-82ad7d.
+Written by `python -m utmost_fin.report.corners build-corners reports/corners.md --jobs 1` (run 20261221-155440-fcc248).
 
 Le and NFINe are solved at each corner from that corner's tables. The TT equivalent is the device solved at TT and simulated unchanged at FF or SS, which is what one equivalent per device would give a library of every corner. Its errors, Ion / Ioff, are against the sliced device at that corner, and the device gate is Ion 5%, Ioff 5% or 1 pA.
 
 ## Verdict
 
-Over the 42 committed cases, Le moves by at most 0.240 nm and NFINe by at most 0.21% from TT to FF or SS. The TT equivalent meets the device gate at FF and at SS in every case, the worst FF off -0.53% (bulge_nmos_f2_s1), FF on -0.09% (bulge_pmos_f2_s1), SS off +0.88% (bulge_nmos_f2_s1), SS on +0.14% (bulge_nmos_f2_s1). 
+RVT: over the 42 committed cases, Le moves by at most 0.240 nm and NFINe by at most 0.21% from TT to FF or SS. The TT equivalent meets the device gate at FF and at SS in every case, the worst FF off -0.53% (bulge_nmos_f2_s1), FF on -0.09% (bulge_pmos_f2_s1), SS off +0.88% (bulge_nmos_f2_s1), SS on +0.14% (bulge_nmos_f2_s1). At FF the TT equivalents of DFFHQNx1_ASAP7_75t_R__all_neck7 pass the cell gate, worst leakage -0.212% ((!CLK * D * !QN)) and worst arc -0.175% (CLK>QN:rising_edge fall_delay_ps at 5 ps, 0.72 fF). At SS the TT equivalents of DFFHQNx1_ASAP7_75t_R__all_neck7 pass the cell gate, worst leakage +0.176% ((CLK * !D * QN)) and worst arc -0.181% (CLK>QN:rising_edge fall_delay_ps at 5 ps, 0.72 fF).
 
-At FF the TT equivalents of DFFHQNx1_ASAP7_75t_R__all_neck7 pass the cell gate, worst leakage -0.212% ((!CLK * D * !QN)) and worst arc -0.175% (CLK>QN:rising_edge fall_delay_ps at 5 ps, 0.72 fF). At SS the TT equivalents of DFFHQNx1_ASAP7_75t_R__all_neck7 pass the cell gate, worst leakage +0.176% ((CLK * !D * QN)) and worst arc -0.181% (CLK>QN:rising_edge fall_delay_ps at 5 ps, 0.72 fF).
+LVT: over the 36 committed cases, Le moves by at most 0.057 nm and NFINe by at most 0.03% from TT to FF or SS. The TT equivalent meets the device gate at FF and at SS in every case, the worst FF off -0.50% (bulge_pmos_f2_s1), FF on -0.08% (bulge_pmos_f2_s1), SS off +0.47% (bulge_nmos_f2_s1), SS on +0.08% (bulge_pmos_f2_s1). At FF the TT equivalents of DFFHQNx1_ASAP7_75t_L__all_neck7 pass the cell gate, worst leakage -0.245% ((CLK * !D * !QN)) and worst arc -0.168% (CLK>QN:rising_edge fall_delay_ps at 80 ps, 0.72 fF). At SS the TT equivalents of DFFHQNx1_ASAP7_75t_L__all_neck7 pass the cell gate, worst leakage +0.152% ((!CLK * !D * !QN)) and worst arc -0.171% (CLK>QN:rising_edge fall_delay_ps at 5 ps, 0.72 fF).
 
-So one equivalent per device, solved at TT, would pass the claim gate at every corner for these cases.
+SLVT: over the 36 committed cases, Le moves by at most 0.054 nm and NFINe by at most 0.05% from TT to FF or SS. The TT equivalent meets the device gate at FF and at SS in every case, the worst FF off -0.51% (bulge_pmos_f2_s1), FF on -0.07% (bulge_pmos_f2_s1), SS off +0.39% (bulge_nmos_f2_s1), SS on +0.07% (bulge_pmos_f2_s1). At FF the TT equivalents of DFFHQNx1_ASAP7_75t_SL__all_neck7 pass the cell gate, worst leakage -0.250% ((CLK * !D * !QN)) and worst arc -0.166% (CLK>QN:rising_edge fall_delay_ps at 5 ps, 0.72 fF). At SS the TT equivalents of DFFHQNx1_ASAP7_75t_SL__all_neck7 pass the cell gate, worst leakage +0.144% ((!CLK * !D * !QN)) and worst arc -0.156% (CLK>QN:rising_edge fall_delay_ps at 5 ps, 0.72 fF).
+
+So one equivalent per device, solved at TT, would pass the claim gate at every corner for these cases, in RVT, LVT, SLVT.
 Each library is still built from equivalents solved at its own corner.
 
-## Tables
+## RVT
+
+The device tables are those of runs nmos FF 20261221-155130-5cce53, nmos SS 20261221-155132-bef5ed, nmos TT 20261221-155128-eb4b4e, pmos FF 20261221-155131-a55959, pmos SS 20261221-155133-268d6b, pmos TT 20261221-155130-4ae4f8.
+
+### Tables
 
 - nmos at FF: alpha_on/alpha_off is not monotonic in L and peaks at 27.00 nm inside the span, so a contour whose current ratio lies above the ratio at the span's end has two solutions.
 - No committed case has a second solution at any corner (every solve has one root in the span).
 
-## Devices
+### Devices
 
 | case | type | fins | Le TT / FF / SS (nm) | NFINe TT / FF / SS | TT equivalent at FF | TT equivalent at SS | own equivalent at FF | own equivalent at SS |
 |---|---|---|---|---|---|---|---|---|
@@ -65,13 +71,135 @@ Each library is still built from equivalents solved at its own corner.
 | pmos_neck_two_fin | pmos | 2 | 18.714 / 18.694 / 18.735 | 1.9937 / 1.9937 / 1.9942 | -0.05% / -0.35% | +0.04% / +0.17% | -0.00% / +0.00% | -0.00% / -0.00% |
 | short_three_fin | nmos | 3 | 17.129 / 17.129 / 17.130 | 2.9999 / 2.9998 / 2.9999 | -0.00% / -0.01% | +0.00% / +0.01% | -0.00% / -0.00% | -0.00% / -0.00% |
 
-## Cell
+### Cell
 
 The same deck on each netlist at the corner: every leakage state and every point of the delay and slew grid. The cell gate is leakage 5% or 1 pW, delay and slew 5% or 2 ps.
 
 | corner | variant | measured in runs | points | worst leakage | worst arc | result |
 |---|---|---|---|---|---|---|
-| FF | TT equivalent | 20261221-093018-d166a2 | 108 | -0.212% ((!CLK * D * !QN)) | -0.175% (CLK>QN:rising_edge fall_delay_ps at 5 ps, 0.72 fF) | pass |
-| FF | FF equivalent | 20261221-093018-d166a2 | 108 | +0.209% ((CLK * !D * QN)) | -0.223% (CLK>QN:rising_edge fall_delay_ps at 5 ps, 0.72 fF) | pass |
-| SS | TT equivalent | 20261221-093018-d166a2 | 108 | +0.176% ((CLK * !D * QN)) | -0.181% (CLK>QN:rising_edge fall_delay_ps at 5 ps, 0.72 fF) | pass |
-| SS | SS equivalent | 20261221-093018-d166a2 | 108 | +0.012% ((CLK * !D * QN)) | -0.134% (CLK>QN:rising_edge fall_delay_ps at 5 ps, 0.72 fF) | pass |
+| FF | TT equivalent | 20261221-155128-93232e | 108 | -0.212% ((!CLK * D * !QN)) | -0.175% (CLK>QN:rising_edge fall_delay_ps at 5 ps, 0.72 fF) | pass |
+| FF | FF equivalent | 20261221-155128-93232e | 108 | +0.209% ((CLK * !D * QN)) | -0.223% (CLK>QN:rising_edge fall_delay_ps at 5 ps, 0.72 fF) | pass |
+| SS | TT equivalent | 20261221-155128-93232e | 108 | +0.176% ((CLK * !D * QN)) | -0.181% (CLK>QN:rising_edge fall_delay_ps at 5 ps, 0.72 fF) | pass |
+| SS | SS equivalent | 20261221-155128-93232e | 108 | +0.012% ((CLK * !D * QN)) | -0.134% (CLK>QN:rising_edge fall_delay_ps at 5 ps, 0.72 fF) | pass |
+
+## LVT
+
+The device tables are those of runs nmos FF 20261221-154626-e846ca, nmos SS 20261221-154627-407339, nmos TT 20261221-154625-741c90, pmos FF 20261221-154627-6396f1, pmos SS 20261221-154628-b3a91f, pmos TT 20261221-154626-ea57b3.
+
+### Tables
+
+- alpha_on/alpha_off is monotonic in L for both types at every corner.
+- No committed case has a second solution at any corner (every solve has one root in the span).
+
+### Devices
+
+| case | type | fins | Le TT / FF / SS (nm) | NFINe TT / FF / SS | TT equivalent at FF | TT equivalent at SS | own equivalent at FF | own equivalent at SS |
+|---|---|---|---|---|---|---|---|---|
+| bulge_nmos_f1_s1 | nmos | 1 | 24.174 / 24.174 / 24.174 | 1.0000 / 1.0000 / 1.0000 | +0.00% / -0.00% | +0.00% / -0.00% | -0.00% / -0.00% | -0.00% / +0.00% |
+| bulge_nmos_f1_s5 | nmos | 1 | 21.143 / 21.116 / 21.175 | 0.9968 / 0.9966 / 0.9968 | -0.01% / -0.28% | +0.04% / +0.28% | -0.00% / -0.00% | -0.00% / +0.00% |
+| bulge_nmos_f2_s1 | nmos | 2 | 21.598 / 21.548 / 21.655 | 1.9891 / 1.9885 / 1.9893 | -0.02% / -0.48% | +0.07% / +0.47% | -0.00% / -0.00% | -0.00% / -0.00% |
+| bulge_nmos_f2_s5 | nmos | 2 | 20.916 / 20.885 / 20.953 | 1.9916 / 1.9912 / 1.9915 | -0.02% / -0.34% | +0.05% / +0.34% | -0.00% / +0.00% | -0.00% / +0.00% |
+| bulge_nmos_f3_s1 | nmos | 3 | 21.442 / 21.405 / 21.486 | 2.9865 / 2.9858 / 2.9865 | -0.02% / -0.37% | +0.06% / +0.37% | -0.00% / +0.00% | -0.00% / +0.00% |
+| bulge_nmos_f3_s5 | nmos | 3 | 20.951 / 20.939 / 20.964 | 2.9962 / 2.9959 / 2.9962 | -0.01% / -0.12% | +0.02% / +0.12% | -0.00% / +0.00% | -0.00% / +0.00% |
+| bulge_pmos_f1_s1 | pmos | 1 | 25.657 / 25.657 / 25.657 | 1.0000 / 1.0000 / 1.0000 | -0.00% / +0.00% | +0.00% / -0.00% | -0.00% / +0.00% | +0.00% / +0.00% |
+| bulge_pmos_f1_s5 | pmos | 1 | 21.437 / 21.409 / 21.469 | 0.9947 / 0.9949 / 0.9949 | -0.07% / -0.38% | +0.06% / +0.22% | -0.00% / +0.00% | -0.00% / -0.00% |
+| bulge_pmos_f2_s1 | pmos | 2 | 21.454 / 21.416 / 21.495 | 1.9872 / 1.9875 / 1.9878 | -0.08% / -0.50% | +0.08% / +0.28% | -0.00% / +0.00% | -0.00% / -0.00% |
+| bulge_pmos_f2_s5 | pmos | 2 | 20.826 / 20.812 / 20.842 | 1.9949 / 1.9950 / 1.9951 | -0.03% / -0.21% | +0.03% / +0.11% | -0.00% / -0.00% | -0.00% / +0.00% |
+| bulge_pmos_f3_s1 | pmos | 3 | 20.912 / 20.889 / 20.938 | 2.9873 / 2.9877 / 2.9878 | -0.06% / -0.33% | +0.05% / +0.18% | -0.00% / -0.00% | -0.00% / -0.00% |
+| bulge_pmos_f3_s5 | pmos | 3 | 20.520 / 20.510 / 20.532 | 2.9945 / 2.9947 / 2.9948 | -0.02% / -0.15% | +0.02% / +0.08% | -0.00% / -0.00% | -0.00% / +0.00% |
+| near_rect_nmos_f1_s1 | nmos | 1 | 20.346 / 20.346 / 20.346 | 1.0000 / 1.0000 / 1.0000 | +0.00% / +0.00% | +0.00% / -0.00% | +0.00% / -0.00% | +0.00% / +0.00% |
+| near_rect_nmos_f1_s5 | nmos | 1 | 20.389 / 20.388 / 20.390 | 0.9999 / 0.9999 / 0.9999 | -0.00% / -0.01% | +0.00% / +0.01% | -0.00% / +0.00% | -0.00% / +0.00% |
+| near_rect_nmos_f2_s1 | nmos | 2 | 20.206 / 20.206 / 20.206 | 2.0000 / 2.0000 / 2.0000 | -0.00% / -0.00% | +0.00% / +0.00% | -0.00% / +0.00% | -0.00% / +0.00% |
+| near_rect_nmos_f2_s5 | nmos | 2 | 20.324 / 20.323 / 20.324 | 1.9999 / 1.9999 / 1.9999 | -0.00% / -0.01% | +0.00% / +0.01% | -0.00% / -0.00% | -0.00% / -0.00% |
+| near_rect_nmos_f3_s1 | nmos | 3 | 20.345 / 20.345 / 20.345 | 2.9999 / 2.9999 / 2.9999 | -0.00% / -0.00% | +0.00% / +0.00% | -0.00% / -0.00% | -0.00% / -0.00% |
+| near_rect_nmos_f3_s5 | nmos | 3 | 20.265 / 20.265 / 20.266 | 2.9998 / 2.9998 / 2.9998 | -0.00% / -0.01% | +0.00% / +0.01% | -0.00% / -0.00% | -0.00% / -0.00% |
+| near_rect_pmos_f1_s1 | pmos | 1 | 20.215 / 20.215 / 20.215 | 1.0000 / 1.0000 / 1.0000 | +0.00% / +0.00% | +0.00% / +0.00% | -0.00% / +0.00% | -0.00% / +0.00% |
+| near_rect_pmos_f1_s5 | pmos | 1 | 20.364 / 20.364 / 20.365 | 0.9999 / 0.9999 / 0.9999 | -0.00% / -0.01% | +0.00% / +0.00% | -0.00% / +0.00% | -0.00% / -0.00% |
+| near_rect_pmos_f2_s1 | pmos | 2 | 20.274 / 20.274 / 20.274 | 1.9999 / 1.9999 / 1.9999 | -0.00% / -0.00% | +0.00% / +0.00% | -0.00% / -0.00% | -0.00% / +0.00% |
+| near_rect_pmos_f2_s5 | pmos | 2 | 20.384 / 20.384 / 20.385 | 1.9999 / 1.9999 / 1.9999 | -0.00% / -0.01% | +0.00% / +0.00% | -0.00% / +0.00% | -0.00% / -0.00% |
+| near_rect_pmos_f3_s1 | pmos | 3 | 20.245 / 20.245 / 20.246 | 2.9996 / 2.9996 / 2.9996 | -0.00% / -0.01% | +0.00% / +0.01% | -0.00% / -0.00% | -0.00% / +0.00% |
+| near_rect_pmos_f3_s5 | pmos | 3 | 20.326 / 20.325 / 20.327 | 2.9997 / 2.9997 / 2.9997 | -0.00% / -0.01% | +0.00% / +0.00% | -0.00% / -0.00% | -0.00% / +0.00% |
+| neck_nmos_f1_s1 | nmos | 1 | 17.515 / 17.515 / 17.515 | 1.0000 / 1.0000 / 1.0000 | -0.00% / +0.00% | -0.00% / -0.00% | -0.00% / -0.00% | -0.00% / -0.00% |
+| neck_nmos_f1_s5 | nmos | 1 | 18.815 / 18.797 / 18.835 | 0.9984 / 0.9983 / 0.9984 | -0.01% / -0.25% | +0.02% / +0.22% | -0.00% / -0.00% | -0.00% / -0.00% |
+| neck_nmos_f2_s1 | nmos | 2 | 19.020 / 19.008 / 19.035 | 1.9976 / 1.9974 / 1.9977 | -0.01% / -0.17% | +0.02% / +0.15% | -0.00% / -0.00% | -0.00% / -0.00% |
+| neck_nmos_f2_s5 | nmos | 2 | 19.363 / 19.359 / 19.368 | 1.9993 / 1.9992 / 1.9993 | -0.00% / -0.05% | +0.01% / +0.05% | -0.00% / -0.00% | -0.00% / -0.00% |
+| neck_nmos_f3_s1 | nmos | 3 | 19.071 / 19.062 / 19.082 | 2.9975 / 2.9973 / 2.9976 | -0.00% / -0.13% | +0.01% / +0.11% | -0.00% / -0.00% | -0.00% / -0.00% |
+| neck_nmos_f3_s5 | nmos | 3 | 19.021 / 19.002 / 19.042 | 2.9952 / 2.9948 / 2.9954 | -0.01% / -0.25% | +0.02% / +0.22% | -0.00% / -0.00% | -0.00% / -0.00% |
+| neck_pmos_f1_s1 | pmos | 1 | 18.317 / 18.317 / 18.317 | 1.0000 / 1.0000 / 1.0000 | -0.00% / +0.00% | -0.00% / -0.00% | -0.00% / +0.00% | +0.00% / -0.00% |
+| neck_pmos_f1_s5 | pmos | 1 | 18.747 / 18.723 / 18.772 | 0.9967 / 0.9968 / 0.9970 | -0.05% / -0.41% | +0.04% / +0.20% | -0.00% / +0.00% | -0.00% / +0.00% |
+| neck_pmos_f2_s1 | pmos | 2 | 18.817 / 18.804 / 18.830 | 1.9964 / 1.9965 / 1.9967 | -0.03% / -0.21% | +0.02% / +0.11% | -0.00% / -0.00% | -0.00% / +0.00% |
+| neck_pmos_f2_s5 | pmos | 2 | 18.865 / 18.842 / 18.889 | 1.9938 / 1.9938 / 1.9943 | -0.05% / -0.40% | +0.04% / +0.20% | -0.00% / -0.00% | -0.00% / -0.00% |
+| neck_pmos_f3_s1 | pmos | 3 | 18.976 / 18.965 / 18.987 | 2.9955 / 2.9955 / 2.9958 | -0.02% / -0.18% | +0.02% / +0.09% | -0.00% / +0.00% | -0.00% / -0.00% |
+| neck_pmos_f3_s5 | pmos | 3 | 18.460 / 18.439 / 18.482 | 2.9911 / 2.9912 / 2.9918 | -0.04% / -0.38% | +0.04% / +0.19% | -0.00% / +0.00% | -0.00% / -0.00% |
+
+### Cell
+
+The same deck on each netlist at the corner: every leakage state and every point of the delay and slew grid. The cell gate is leakage 5% or 1 pW, delay and slew 5% or 2 ps.
+
+| corner | variant | measured in runs | points | worst leakage | worst arc | result |
+|---|---|---|---|---|---|---|
+| FF | TT equivalent | 20261221-154624-6ecc3c | 108 | -0.245% ((CLK * !D * !QN)) | -0.168% (CLK>QN:rising_edge fall_delay_ps at 80 ps, 0.72 fF) | pass |
+| FF | FF equivalent | 20261221-154624-6ecc3c | 108 | +0.046% ((!CLK * !D * !QN)) | -0.198% (CLK>QN:rising_edge fall_delay_ps at 5 ps, 0.72 fF) | pass |
+| SS | TT equivalent | 20261221-154624-6ecc3c | 108 | +0.152% ((!CLK * !D * !QN)) | -0.171% (CLK>QN:rising_edge fall_delay_ps at 5 ps, 0.72 fF) | pass |
+| SS | SS equivalent | 20261221-154624-6ecc3c | 108 | +0.005% ((!CLK * !D * QN)) | -0.132% (CLK>QN:rising_edge fall_delay_ps at 5 ps, 0.72 fF) | pass |
+
+## SLVT
+
+The device tables are those of runs nmos FF 20261221-154859-dd8348, nmos SS 20261221-154901-9e1adf, nmos TT 20261221-154857-1cfbfe, pmos FF 20261221-154900-7128b4, pmos SS 20261221-154902-60ef84, pmos TT 20261221-154859-223489.
+
+### Tables
+
+- alpha_on/alpha_off is monotonic in L for both types at every corner.
+- No committed case has a second solution at any corner (every solve has one root in the span).
+
+### Devices
+
+| case | type | fins | Le TT / FF / SS (nm) | NFINe TT / FF / SS | TT equivalent at FF | TT equivalent at SS | own equivalent at FF | own equivalent at SS |
+|---|---|---|---|---|---|---|---|---|
+| bulge_nmos_f1_s1 | nmos | 1 | 24.174 / 24.174 / 24.174 | 1.0000 / 1.0000 / 1.0000 | -0.00% / +0.00% | -0.00% / +0.00% | -0.00% / +0.00% | -0.00% / +0.00% |
+| bulge_nmos_f1_s5 | nmos | 1 | 21.160 / 21.136 / 21.191 | 0.9971 / 0.9968 / 0.9973 | +0.00% / -0.25% | +0.02% / +0.23% | -0.00% / +0.00% | -0.00% / +0.00% |
+| bulge_nmos_f2_s1 | nmos | 2 | 21.629 / 21.585 / 21.683 | 1.9903 / 1.9893 / 1.9909 | +0.00% / -0.42% | +0.03% / +0.39% | -0.00% / -0.00% | -0.00% / -0.00% |
+| bulge_nmos_f2_s5 | nmos | 2 | 20.937 / 20.908 / 20.973 | 1.9924 / 1.9917 / 1.9927 | +0.00% / -0.30% | +0.03% / +0.28% | -0.00% / +0.00% | -0.00% / +0.00% |
+| bulge_nmos_f3_s1 | nmos | 3 | 21.466 / 21.433 / 21.508 | 2.9878 / 2.9867 / 2.9885 | +0.00% / -0.33% | +0.03% / +0.31% | -0.00% / +0.00% | -0.00% / +0.00% |
+| bulge_nmos_f3_s5 | nmos | 3 | 20.958 / 20.947 / 20.971 | 2.9966 / 2.9962 / 2.9968 | +0.00% / -0.11% | +0.01% / +0.10% | -0.00% / +0.00% | -0.00% / +0.00% |
+| bulge_pmos_f1_s1 | pmos | 1 | 25.657 / 25.657 / 25.657 | 1.0000 / 1.0000 / 1.0000 | +0.00% / +0.00% | +0.00% / -0.00% | +0.00% / +0.00% | -0.00% / +0.00% |
+| bulge_pmos_f1_s5 | pmos | 1 | 21.445 / 21.415 / 21.479 | 0.9952 / 0.9953 / 0.9954 | -0.06% / -0.39% | +0.06% / +0.22% | -0.00% / +0.00% | -0.00% / -0.00% |
+| bulge_pmos_f2_s1 | pmos | 2 | 21.464 / 21.424 / 21.507 | 1.9883 / 1.9884 / 1.9889 | -0.07% / -0.51% | +0.07% / +0.28% | -0.00% / +0.00% | -0.00% / -0.00% |
+| bulge_pmos_f2_s5 | pmos | 2 | 20.830 / 20.815 / 20.847 | 1.9953 / 1.9954 / 1.9956 | -0.03% / -0.21% | +0.03% / +0.12% | -0.00% / -0.00% | -0.00% / +0.00% |
+| bulge_pmos_f3_s1 | pmos | 3 | 20.918 / 20.893 / 20.946 | 2.9884 / 2.9886 / 2.9890 | -0.05% / -0.34% | +0.05% / +0.19% | -0.00% / -0.00% | -0.00% / -0.00% |
+| bulge_pmos_f3_s5 | pmos | 3 | 20.523 / 20.512 / 20.535 | 2.9950 / 2.9951 / 2.9952 | -0.02% / -0.15% | +0.02% / +0.09% | -0.00% / -0.00% | -0.00% / +0.00% |
+| near_rect_nmos_f1_s1 | nmos | 1 | 20.346 / 20.346 / 20.346 | 1.0000 / 1.0000 / 1.0000 | +0.00% / +0.00% | +0.00% / +0.00% | +0.00% / -0.00% | -0.00% / -0.00% |
+| near_rect_nmos_f1_s5 | nmos | 1 | 20.390 / 20.389 / 20.391 | 0.9999 / 0.9999 / 0.9999 | +0.00% / -0.01% | +0.00% / +0.01% | -0.00% / +0.00% | -0.00% / +0.00% |
+| near_rect_nmos_f2_s1 | nmos | 2 | 20.206 / 20.206 / 20.206 | 2.0000 / 2.0000 / 2.0000 | -0.00% / -0.00% | +0.00% / +0.00% | -0.00% / +0.00% | -0.00% / +0.00% |
+| near_rect_nmos_f2_s5 | nmos | 2 | 20.324 / 20.323 / 20.325 | 1.9999 / 1.9999 / 1.9999 | +0.00% / -0.01% | +0.00% / +0.01% | -0.00% / -0.00% | -0.00% / -0.00% |
+| near_rect_nmos_f3_s1 | nmos | 3 | 20.345 / 20.345 / 20.346 | 2.9999 / 2.9999 / 2.9999 | -0.00% / -0.00% | +0.00% / +0.00% | -0.00% / -0.00% | -0.00% / -0.00% |
+| near_rect_nmos_f3_s5 | nmos | 3 | 20.266 / 20.265 / 20.266 | 2.9999 / 2.9998 / 2.9999 | -0.00% / -0.01% | +0.00% / +0.00% | -0.00% / -0.00% | -0.00% / -0.00% |
+| near_rect_pmos_f1_s1 | pmos | 1 | 20.215 / 20.215 / 20.215 | 1.0000 / 1.0000 / 1.0000 | +0.00% / -0.00% | +0.00% / +0.00% | +0.00% / -0.00% | -0.00% / +0.00% |
+| near_rect_pmos_f1_s5 | pmos | 1 | 20.365 / 20.364 / 20.365 | 0.9999 / 0.9999 / 0.9999 | -0.00% / -0.01% | +0.00% / +0.00% | -0.00% / +0.00% | -0.00% / -0.00% |
+| near_rect_pmos_f2_s1 | pmos | 2 | 20.274 / 20.274 / 20.274 | 1.9999 / 1.9999 / 1.9999 | -0.00% / -0.00% | +0.00% / +0.00% | -0.00% / -0.00% | -0.00% / +0.00% |
+| near_rect_pmos_f2_s5 | pmos | 2 | 20.384 / 20.384 / 20.385 | 1.9999 / 1.9999 / 1.9999 | -0.00% / -0.01% | +0.00% / +0.00% | -0.00% / +0.00% | -0.00% / -0.00% |
+| near_rect_pmos_f3_s1 | pmos | 3 | 20.246 / 20.245 / 20.247 | 2.9997 / 2.9997 / 2.9997 | -0.00% / -0.01% | +0.00% / +0.01% | -0.00% / -0.00% | -0.00% / +0.00% |
+| near_rect_pmos_f3_s5 | pmos | 3 | 20.326 / 20.326 / 20.327 | 2.9997 / 2.9997 / 2.9998 | -0.00% / -0.01% | +0.00% / +0.00% | -0.00% / -0.00% | -0.00% / +0.00% |
+| neck_nmos_f1_s1 | nmos | 1 | 17.515 / 17.515 / 17.515 | 1.0000 / 1.0000 / 1.0000 | +0.00% / -0.00% | -0.00% / +0.00% | +0.00% / -0.00% | -0.00% / +0.00% |
+| neck_nmos_f1_s5 | nmos | 1 | 18.825 / 18.809 / 18.844 | 0.9986 / 0.9984 / 0.9987 | +0.00% / -0.22% | +0.01% / +0.18% | -0.00% / -0.00% | -0.00% / -0.00% |
+| neck_nmos_f2_s1 | nmos | 2 | 19.027 / 19.016 / 19.041 | 1.9979 / 1.9976 / 1.9981 | +0.00% / -0.15% | +0.01% / +0.13% | -0.00% / -0.00% | -0.00% / -0.00% |
+| neck_nmos_f2_s5 | nmos | 2 | 19.365 / 19.362 / 19.370 | 1.9993 / 1.9993 / 1.9994 | +0.00% / -0.05% | +0.00% / +0.04% | -0.00% / -0.00% | -0.00% / -0.00% |
+| neck_nmos_f3_s1 | nmos | 3 | 19.076 / 19.068 / 19.086 | 2.9978 / 2.9975 / 2.9980 | +0.00% / -0.11% | +0.01% / +0.09% | -0.00% / -0.00% | -0.00% / -0.00% |
+| neck_nmos_f3_s5 | nmos | 3 | 19.031 / 19.014 / 19.050 | 2.9958 / 2.9952 / 2.9962 | +0.00% / -0.22% | +0.01% / +0.18% | -0.00% / -0.00% | -0.00% / -0.00% |
+| neck_pmos_f1_s1 | pmos | 1 | 18.317 / 18.317 / 18.317 | 1.0000 / 1.0000 / 1.0000 | -0.00% / +0.00% | -0.00% / -0.00% | -0.00% / -0.00% | +0.00% / +0.00% |
+| neck_pmos_f1_s5 | pmos | 1 | 18.752 / 18.728 / 18.778 | 0.9971 / 0.9970 / 0.9973 | -0.04% / -0.41% | +0.04% / +0.21% | -0.00% / +0.00% | -0.00% / +0.00% |
+| neck_pmos_f2_s1 | pmos | 2 | 18.819 / 18.806 / 18.833 | 1.9968 / 1.9968 / 1.9970 | -0.02% / -0.21% | +0.02% / +0.11% | -0.00% / -0.00% | -0.00% / +0.00% |
+| neck_pmos_f2_s5 | pmos | 2 | 18.870 / 18.846 / 18.895 | 1.9944 / 1.9943 / 1.9949 | -0.04% / -0.40% | +0.04% / +0.20% | -0.00% / -0.00% | -0.00% / -0.00% |
+| neck_pmos_f3_s1 | pmos | 3 | 18.978 / 18.967 / 18.990 | 2.9959 / 2.9959 / 2.9963 | -0.02% / -0.18% | +0.02% / +0.09% | -0.00% / +0.00% | -0.00% / -0.00% |
+| neck_pmos_f3_s5 | pmos | 3 | 18.465 / 18.443 / 18.488 | 2.9920 / 2.9920 / 2.9927 | -0.04% / -0.38% | +0.04% / +0.19% | -0.00% / +0.00% | -0.00% / -0.00% |
+
+### Cell
+
+The same deck on each netlist at the corner: every leakage state and every point of the delay and slew grid. The cell gate is leakage 5% or 1 pW, delay and slew 5% or 2 ps.
+
+| corner | variant | measured in runs | points | worst leakage | worst arc | result |
+|---|---|---|---|---|---|---|
+| FF | TT equivalent | 20261221-154856-f895ce | 108 | -0.250% ((CLK * !D * !QN)) | -0.166% (CLK>QN:rising_edge fall_delay_ps at 5 ps, 0.72 fF) | pass |
+| FF | FF equivalent | 20261221-154856-f895ce | 108 | +0.018% ((CLK * D * !QN)) | -0.192% (CLK>QN:rising_edge rise_delay_ps at 5 ps, 0.72 fF) | pass |
+| SS | TT equivalent | 20261221-154856-f895ce | 108 | +0.144% ((!CLK * !D * !QN)) | -0.156% (CLK>QN:rising_edge fall_delay_ps at 5 ps, 0.72 fF) | pass |
+| SS | SS equivalent | 20261221-154856-f895ce | 108 | +0.006% ((CLK * !D * QN)) | -0.123% (CLK>QN:rising_edge fall_delay_ps at 5 ps, 0.72 fF) | pass |
