@@ -1,6 +1,6 @@
 # SDFHx1_ASAP7_75t_L__all_neck7 at TT
 
-Run 20261221-035959-eaeedb: `utmost-fin cell SDFHx1_ASAP7_75t_L --distort all=neck:7 --corner TT --flavour lvt --jobs 6 --out build-release/TT_lvt`
+Run 20261221-155256-542c76: `utmost-fin cell SDFHx1_ASAP7_75t_L --distort all=neck:7 --corner TT --flavour lvt --jobs 7 --out build-release/TT_lvt`
 
 - M0 = neck7_M0: Le 18.994 nm, NFINe 1.9971, Lon 19.117 nm, Loff 19.005 nm
 - M1 = neck7_M1: Le 18.779 nm, NFINe 1.9974, Lon 18.889 nm, Loff 18.788 nm
