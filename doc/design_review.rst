@@ -6,7 +6,7 @@ that failed, how serious it was, what we changed and which test or run covers it
 The second review of the plan (cases R1 to R5), the review of the kit leakage
 change (DR10 to DR14, and DR19), the repairs after a new user's run of the
 first release (F1 to F6), the repairs after the flavours and the faster release
-were tried (F7 to F18), and the review of the next release (DR17, DR18, L1 from the L and SL
+were tried (F7 to F18), and the review of the next release (DR17, DR18, DR21, L1 from the L and SL
 release runs, and C1 to C7 from the FF and SS release runs) follow in
 their own tables. Figures
 name the run that made them; the runs are listed in ``reports/summary.md``.
@@ -515,12 +515,15 @@ gave these rows.
      - high
      - The key holds the model card, the OSDI and the ngspice library by
        content (``kit.libngspice()`` finds the file that the dynamic loader
-       maps), and so does the release stamp. The version stays at 14: where
-       a delay run stops moves no crossing before it, which
-       ``tests/test_arcs.py::test_where_a_run_stops_moves_no_value`` holds
-       by running the same edge with a hold of 1 s against the short runs
-       (equal delays and slews). A garbled cache record is an error that
-       names it.
+       maps), and so does the release stamp. The version stays at 14.
+       ``tests/test_arcs.py::test_where_a_run_stops_moves_no_value`` runs
+       a DHLx1 edge with a hold of 1 s against the short runs and finds
+       equal delays and slews, but a run that stops before 100 ps starts
+       on ngspice's finer first step, which moved 6 LVT and 7 SLVT values
+       by at most 1.2% when those libraries were built again (the listed
+       miss ``test_where_a_run_stops_moves_no_value_of_a_fast_lvt_edge``,
+       pending row ``project:delay_stop_first_step``). A garbled cache
+       record is an error that names it.
      - ``tests/test_characterise.py::test_a_changed_model_or_engine_file_misses_the_cache``
        (OSDI, ngspice library and model card each change the key) and
        ``::test_a_garbled_cache_record_is_an_error_naming_it``.
@@ -749,19 +752,37 @@ Review of the next release
        FF and SS in one run: ``scripts/release.sh CORNER rvt`` builds its
        corner's library and runs signoff once every corner of the
        configuration has its library, then writes each corner's summary.
-       ``release_tt_lvt.toml`` and ``release_tt_slvt.toml`` hold TT only
-       until their FF and SS libraries are built. CI runs
-       ``signoff/sample_rvt.toml`` whole, at ff and ss, on sample libraries
-       that hold DFFHQNx1 drawn and with ``all=neck:7`` written from the
-       committed FF and SS libraries (DR21), beside
-       ``signoff/utmost-fin.toml`` at tt. For LVT and SLVT CI measures the
-       same two cells at spot's sample points against the committed
-       library, and runs no signoff configuration.
+       ``release_lvt.toml`` and ``release_slvt.toml`` hold TT, FF and SS in
+       the same way (the TT-only configurations of the first LVT and SLVT
+       libraries are gone). CI runs ``signoff/sample_rvt.toml`` at ff and
+       ss, and ``sample_lvt.toml`` and ``sample_slvt.toml`` at tt, ff and
+       ss, each whole, on sample libraries (DR21), beside
+       ``signoff/utmost-fin.toml`` at tt.
      - ``reports/releases/TT_rvt.md``, ``FF_rvt.md`` and ``SS_rvt.md``, one
-       run of ``release_rvt.toml`` ending in SIGNOFF PASS; CI's first run with ``sample_rvt.toml``,
-       on a fresh clone of ab01512 on 2 cores, green in 1199 s, the sample
-       configuration's stage 52 s (``SIGNOFF PASS sample_rvt``);
-       ``tests/test_corners.py``, ``tests/test_flavours.py``.
+       run of ``release_rvt.toml`` ending in SIGNOFF PASS; the three LVT
+       and the three SLVT summaries, one run of ``release_lvt.toml`` and
+       one of ``release_slvt.toml``, each ending in SIGNOFF PASS; CI's
+       first run with ``sample_rvt.toml``, on a fresh clone of ab01512 on
+       2 cores, green in 1199 s, the sample configuration's stage 52 s
+       (``SIGNOFF PASS sample_rvt``); ``tests/test_libraries.py``,
+       ``tests/test_release_script.py`` (every corner of a flavour reaches
+       the flavour's configuration).
+   * - DR21
+     - Sample configurations that read the committed libraries would make
+       signoff judge about 100 cell-corners in CI, some 26 minutes on 2
+       cores.
+     - high
+     - Each flavour's sample configuration reads a sample library per
+       corner that holds only DFFHQNx1 drawn and with ``all=neck:7``,
+       written by ``python -m utmost_fin.release sample`` from the
+       committed library: 4 cell-corners for RVT (ff, ss) and 6 each for
+       LVT and SLVT (tt, ff, ss). The whole libraries are judged by their
+       release runs, and ``tests/test_libraries.py`` requires a release
+       summary ending in SIGNOFF PASS of its flavour's configuration for
+       each of the nine.
+     - ``tests/test_libraries.py`` (the sample library holds the
+       committed text of the two cells; each sample configuration reads
+       its flavour's sample libraries); @@CI@@
    * - C1
      - At FF, ngspice's op stopped after its 100 Newton iterations and the
        gmin and source stepping that follow, in the write of the sliced

@@ -215,6 +215,27 @@ def test_where_a_run_stops_moves_no_value(monkeypatch):
     assert len(short_stops) >= len(points) and sum(short_stops) < 0.8 * sum(full_stops)
 
 
+# Listed miss: ngspice takes its first time step as min(stop / 100, step) / 10, so a run that
+# stops before 100 ps starts on a finer step and follows another step sequence. The LVT ICGx2
+# GCLK rise at 20 ps and 0.72 fF then reads 6.8035 ps of slew where the full window reads
+# 6.7221 ps, and the TT LVT and SLVT libraries of 2026-12-21 hold such values (signoff/pending,
+# project:delay_stop_first_step).
+STOP_MISS = "a run that stops before 100 ps moves its own crossings through ngspice's first time step"
+
+
+@pytest.mark.xfail(strict=True, reason=STOP_MISS)
+def test_where_a_run_stops_moves_no_value_of_a_fast_lvt_edge(monkeypatch):
+    cell = "ICGx2_ASAP7_75t_L"
+    netlist = measure.Netlist(cell, cell, netlists.extract_cell(kit.cell_netlist("lvt"), cell).text(cell, {}))
+    edge = next(e for e in arcs.edges(cell) if e.label == "CLK rise -> GCLK rise (ENA=1 SE=1)")
+    points = [(10.0, 0.72), (20.0, 0.72)]
+    short = arcs.measure_edge(netlist, edge, points)
+    monkeypatch.setattr(arcs, "HOLD", 1.0)
+    full = arcs.measure_edge(netlist, edge, points)
+    assert full[1]["transition_ps"] == pytest.approx(6.7221, abs=1e-4)
+    assert short == full
+
+
 def test_a_run_that_has_not_settled_runs_again_to_its_window(monkeypatch):
     cell = "DHLx1_ASAP7_75t_R"
     netlist = _netlist(cell)

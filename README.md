@@ -3,8 +3,8 @@
 utmost-fin replaces a non-rectangular FinFET gate with one rectangular device, a length Le and a
 real-valued fin count NFINe, and carries it up to cell leakage and delay in Liberty. The usual
 practice models such a gate with two lengths, Lon for timing and Loff for leakage. We test whether
-one device can stand in for the gate in both the on and the off state, on the ASAP7 kit: RVT at
-the TT, FF and SS corners, and LVT and SLVT at TT.
+one device can stand in for the gate in both the on and the off state, on the ASAP7 kit: the RVT,
+LVT and SLVT flavours, each at the TT, FF and SS corners, nine libraries in all.
 
 The method follows "Fast and simple modeling of non-rectangular transistors" (Wuu, Pikus and
 Marek-Sadowska, Proc. SPIE 7122), sections 3.1 and 3.2, with the fin as the unit of width:
@@ -33,12 +33,14 @@ All numbers come from our own ngspice runs (ngspice 45 through libngspice, BSIM-
 kit's Liberty is read only for its header and as the reference our undistorted cells are compared
 with.
 
-The libraries hold timing, constraints and pin capacitance for every cell, but at TT they hold no
-leakage groups. Our drawn cells' leakage misses the kit's own tables by a median of 26 to 33% per
-cell, against a limit of 25%, because the kit's model cards were written for BSIM-CMG 107 and the
-installed OSDI is 111, which gives less current below threshold. A cell that misses loses its
-leakage groups, in its drawn cell and every variant, and stands in `signoff/pending`; `make run`
-prints the cells it left out. The FF and SS libraries keep theirs (see Leakage against the kit).
+The libraries hold timing, constraints and pin capacitance for every cell, but many hold no
+leakage groups. Our drawn cells' leakage reads below the kit's own tables, because the kit's model
+cards were written for BSIM-CMG 107 and the installed OSDI is 111, which gives less current below
+threshold. A cell whose median over its states misses by more than 25% loses its leakage groups,
+in its drawn cell and every variant, and stands in `signoff/pending`; `make run` prints the cells
+it left out. At TT every cell of every flavour misses (26 to 33%), and so does every LVT and SLVT
+cell at FF (34 to 38%). The RVT cells keep theirs at FF and SS, and at SS the LVT and SLVT cells
+lie on either side of the limit (see Leakage against the kit and The nine libraries).
 
 ## What the machine must hold
 
@@ -482,16 +484,14 @@ Figures of the CI sample are in `reports/summary.md`, each with the run that mad
 | undistorted leakage against the kit, per cell | median 25% over the cell's states; a cell that misses loses its leakage groups and is listed | `tests/test_cell_gates.py` (accuracy gate) |
 | second leakage simulation, lowest and highest state of every cell and sliced variant | 2% or 0.5 pW | `utmost-fin leakcheck`, `tests/test_leakage_check.py` |
 | two-flop path, OpenSTA against ngspice | 10% | `tests/test_path.py` (accuracy gate) |
-| the same in LVT, launched by DFFHQNx1_ASAP7_75t_L__all_neck7 | 10% | `tests/test_flavours.py` (accuracy gate) |
-| the same at FF and SS, launched by DFFHQNx1_ASAP7_75t_R__all_neck7 | 10% | `tests/test_corners.py` (accuracy gate) |
-| DFFHQNx1 at FF and SS, drawn and with all=neck:7, at sample points against the committed libraries | as the carried RVT cells, and the cell gate there | `tests/test_corners.py` |
-| undistorted leakage of the sample flop against the kit at FF and SS | median 25%, the verdict of the release run | `tests/test_corners.py` (accuracy gate) |
-| TT equivalent used at FF and SS, every committed case and DFFHQNx1 with all=neck:7 | the device and cell gates | `reports/corners.md` (a report; it gates nothing) |
+| the same on each of the other eight libraries, launched by DFFHQNx1 with all=neck:7 of the flavour | 10% | `tests/test_libraries.py` (accuracy gate) |
+| DFFHQNx1 of each of the other eight libraries, drawn and with all=neck:7, at sample points against the committed library | as the carried RVT cells, and the cell gate there | `tests/test_libraries.py` |
+| undistorted leakage of the sample flop against the kit, each of the other eight libraries | median 25%, the verdict of the release run | `tests/test_libraries.py` (accuracy gate) |
+| TT equivalent used at FF and SS, every committed case of each flavour and DFFHQNx1 with all=neck:7 | the device and cell gates | `reports/corners.md` (a report; it gates nothing) |
 | unseen points and the device gate in LVT and SLVT | as in RVT | `tests/test_gates.py` |
-| DFFHQNx1 of LVT and SLVT, drawn and with all=neck:7, at sample points against the committed library | as the carried RVT cells, and the cell gate there | `tests/test_flavours.py` |
 | Liberty interpolation at grid-cell middles | 1.5% | `tests/test_cell_gates.py` |
-| delay and slew tables against fresh ngspice | 5% or 2 ps | signoff `arcs` (at tt, and at ff and ss for the sample cells) |
-| undistorted delays and slews against the kit | median 25% | signoff `reference` (the same corners) |
+| delay and slew tables against fresh ngspice | 5% or 2 ps | signoff `arcs` (the TT RVT library, and the sample cells of the other eight) |
+| undistorted delays and slews against the kit | median 25% | signoff `reference` (the same libraries) |
 
 Figures of the release library are in `reports/release.md` (run 20261221-110856-921773 read
 `build-release/TT_rvt/`, measurement version 14, leakage reading 2), and its release summary is
@@ -656,6 +656,16 @@ with its row in `doc/design_review.rst` (F7 to F18) and the test that covers it.
 | an arc case that can fail | DFFHQNx1 with every device long and tapered, in the CI sample (see Cell replacement) |
 
 The measurement version stays at 14. The hold of a settled delay run went from 50 to 20 ps after
-version 14 was set, but where a run stops moves no crossing before it:
-`tests/test_arcs.py::test_where_a_run_stops_moves_no_value` runs an edge with runs that stop once
-the output has settled and with runs to the full window, and the delays and slews are equal.
+version 14 was set, and `tests/test_arcs.py::test_where_a_run_stops_moves_no_value` finds the
+same delays and slews for DHLx1 with runs that stop once the output has settled and with runs to
+the full window. That does not hold for every edge. ngspice takes its first time step as the
+smaller of a hundredth of the stop time and the step we pass (1 ps), divided by ten, so a run that
+stops before 100 ps starts on a finer step and follows another step sequence. When the LVT and
+SLVT libraries were built again at TT (see The nine libraries), 6 of their delays and slews in LVT
+and 7 in SLVT moved against the libraries of the same version built before the change, by at most
+1.2%: ICGx2_ASAP7_75t_L's GCLK rise slew at 20 ps and 0.72 fF reads 6.8035 ps where the full
+window and the 50 ps hold read 6.7221 ps. ICGx2_ASAP7_75t_R's 100 delays and slews read the same
+with either hold, and the other RVT cells were not run both ways. That
+case is a listed miss (`test_where_a_run_stops_moves_no_value_of_a_fast_lvt_edge`) and stands in
+`signoff/pending` as `project:delay_stop_first_step`, to be mended with the delay windows of the
+full tables, which build every library again.
