@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from utmost_fin import kit
+from utmost_fin import kit, mapping
 from utmost_fin.mapping import (MappingError, liberty_cells, map_counter, netlist_cells,
                                 parse_stat, time_counter)
 
@@ -125,3 +125,58 @@ def test_missing_liberty_names_file(tmp_path):
         map_counter(tmp_path / "nowhere.lib", out=str(tmp_path))
     with pytest.raises(MappingError, match="nowhere.lib"):
         time_counter(tmp_path / "nowhere.lib", tmp_path / "counter_mapped.v", 1000)
+
+
+# The command over committed libraries
+
+SLOW = ROOT / "liberty" / "utmost_fin_SEQ_SLVT_SS.lib"
+
+
+def test_library_point_reads_the_corner_and_flavour_from_the_library_name():
+    assert mapping.library_point(SLOW) == ("SS", "slvt")
+    assert mapping.library_point(COMMITTED) == ("TT", "rvt")
+
+
+@pytest.mark.parametrize("text,message", [
+    ("library (nokit_SEQ_RVT_TT) {\n}\n", "none of ours"),
+    ("library (utmost_fin_SEQ_RVT_XX) {\n}\n", "none of ours"),
+    ("library (utmost_fin_SEQ_HVT_TT) {\n}\n", "none of ours"),
+    ("cell (DFFHQNx1_ASAP7_75t_R) {\n}\n", "no library group"),
+])
+def test_a_library_that_is_not_ours_fails_naming_the_file(tmp_path, text, message):
+    path = tmp_path / "other.lib"
+    path.write_text(text)
+    with pytest.raises(MappingError, match=f"other.lib.*{message}"):
+        mapping.library_point(path)
+
+
+def test_command_writes_nothing_when_a_library_is_bad(tmp_path, capsys):
+    report = tmp_path / "counter.md"
+    report.write_text("earlier\n")
+    status = mapping.main([str(SLOW), str(tmp_path / "nowhere.lib"), "--out", str(tmp_path),
+                           "--markdown", str(report)])
+    assert status == 2 and "nowhere.lib" in capsys.readouterr().err
+    assert report.read_text() == "earlier\n"
+    assert not (tmp_path / "SS").exists(), "the first library is not mapped before the second is read"
+
+
+def test_command_refuses_a_period_of_zero():
+    with pytest.raises(SystemExit):
+        mapping.main([str(SLOW), "--period", "0"])
+
+
+def test_command_slack_moves_by_the_period_step(tmp_path, capsys):
+    """Hand calculation: the register paths' arrival and required time less the period do not
+    depend on the period, so 500 ps more clock gives 500 ps more setup slack."""
+    rows = {}
+    for period in (1000, 1500):
+        rows[period] = mapping.counter_rows([SLOW], period, tmp_path / str(period))[0]
+    assert rows[1000]["flop_cells"] == f"{STATE_BITS} DFFHQNx1_ASAP7_75t_SL"
+    assert rows[1500]["register_setup_slack_ps"] - rows[1000]["register_setup_slack_ps"] == \
+        pytest.approx(500, abs=0.01)
+    assert rows[1500]["register_hold_slack_ps"] == pytest.approx(rows[1000]["register_hold_slack_ps"], abs=0.01)
+    report = tmp_path / "counter.md"
+    assert mapping.main([str(SLOW), "--out", str(tmp_path / "cmd"), "--markdown", str(report)]) == 0
+    text = report.read_text()
+    assert "| utmost_fin_SEQ_SLVT_SS.lib | 4 DFFHQNx1_ASAP7_75t_SL |" in text
+    assert f"{rows[1000]['register_setup_slack_ps']:.1f}" in text

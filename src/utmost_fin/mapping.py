@@ -1,12 +1,16 @@
 """A small counter mapped by Yosys onto our flops and timed by OpenSTA."""
 
+import argparse
 import gzip
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 from . import kit
+from .device.tables import run_id
+from .files import write_text
 from .paths import STA_FOLDER, PathError, parse_figures, run_sta
 
 YOSYS_TIMEOUT = 600
@@ -276,3 +280,92 @@ def time_counter(library, netlist, period_ps, corner="TT", flavour="rvt"):
     if missing:
         raise MappingError(f"{TIMING_SCRIPT.name}: no figure {', '.join(missing)}")
     return figures
+
+
+# Command
+
+_LIBRARY_GROUP = re.compile(r"^\s*library\s*\(\s*\"?(\w+)\"?\s*\)")
+_OUR_NAME = re.compile(r"^utmost_fin_SEQ_([A-Z]+)_([A-Z]+)$")
+
+
+def library_point(path):
+    """(corner, flavour) of one of our libraries, from its library group's name."""
+    path = Path(path)
+    if not path.is_file():
+        raise MappingError(f"Liberty file missing: {path}")
+    opener = gzip.open if path.suffix == ".gz" else open
+    with opener(path, "rt", errors="replace") as handle:
+        for line in handle:
+            found = _LIBRARY_GROUP.match(line)
+            if found:
+                break
+        else:
+            raise MappingError(f"{path}: no library group")
+    name = found.group(1)
+    ours = _OUR_NAME.match(name)
+    flavours = {key.upper(): key for key in kit.FLAVOURS}
+    if not ours or ours.group(1) not in flavours or ours.group(2) not in kit.CORNERS:
+        raise MappingError(f"{path}: library {name} is none of ours (utmost_fin_SEQ_<flavour>_<corner>, "
+                           f"flavour {', '.join(flavours)}, corner {', '.join(kit.CORNERS)})")
+    return ours.group(2), flavours[ours.group(1)]
+
+
+def counter_rows(libraries, period_ps, out):
+    """One row of figures per library: mapped flops and cells, and the counter's slacks."""
+    rows = []
+    for library in libraries:
+        corner, flavour = library_point(library)
+        mapped = map_counter(library, out=str(Path(out) / corner), corner=corner, flavour=flavour)
+        figures = time_counter(library, mapped["netlist"], period_ps, corner=corner, flavour=flavour)
+        if figures["our_flops"] != mapped["flops"]:
+            raise MappingError(f"{library}: Yosys mapped {mapped['flops']} of our flops, OpenSTA "
+                               f"timed {figures['our_flops']:g}")
+        rows.append({**figures, "library": Path(library).name, "corner": corner, "flavour": flavour,
+                     "flop_cells": ", ".join(f"{n} {name}" for name, n in sorted(mapped["our_cells"].items())),
+                     "kit_cells": sum(mapped["kit_cells"].values())})
+    return rows
+
+
+def counter_table(rows, period_ps, run):
+    lines = [f"The 4-bit counter (sta/counter.v) mapped by Yosys and timed by OpenSTA at a "
+             f"{period_ps:g} ps clock, run {run}.", "",
+             "| library | our flops | kit cells | register setup slack (ps) | register hold slack "
+             "(ps) | max_transition, max_capacitance violations |",
+             "|---|---|---|---|---|---|"]
+    for row in rows:
+        lines.append(f"| {row['library']} | {row['flop_cells']} | {row['kit_cells']} | "
+                     f"{row['register_setup_slack_ps']:.1f} | {row['register_hold_slack_ps']:.1f} | "
+                     f"{row['max_slew_violations']:g}, {row['max_capacitance_violations']:g} |")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m utmost_fin.mapping",
+                                     description="The counter mapped and timed on our libraries")
+    parser.add_argument("libraries", nargs="+", metavar="LIBRARY",
+                        help="our Liberty; its library name gives the corner and flavour")
+    parser.add_argument("--period", type=float, default=1000.0, help="ps")
+    parser.add_argument("--out", default="build/counter", help="folder of the mapped netlists")
+    parser.add_argument("--markdown", help="also write the table to this file")
+    options = parser.parse_args(argv)
+    if options.period <= 0:
+        parser.error(f"--period must be above 0 ps, not {options.period:g}")
+    run = run_id()
+    try:
+        for library in options.libraries:
+            library_point(library)
+        text = counter_table(counter_rows(options.libraries, options.period, options.out),
+                             options.period, run)
+        if options.markdown:
+            write_text(options.markdown, f"# Mapped counter\n\nWritten by `python -m utmost_fin.mapping "
+                                         f"{' '.join(argv if argv is not None else sys.argv[1:])}`.\n\n"
+                                         + text)
+    except (MappingError, PathError, kit.KitError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    print(text, end="")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -39,7 +39,7 @@ cards were written for BSIM-CMG 107 and the installed OSDI is 111, which gives l
 threshold. A cell whose median over its states misses by more than 25% loses its leakage groups,
 in its drawn cell and every variant, and stands in `signoff/pending`; `make run` prints the cells
 it left out. At TT every cell of every flavour misses (26 to 33%), and so does every LVT and SLVT
-cell at FF (34 to 38%). The RVT cells keep theirs at FF and SS, and at SS the LVT and SLVT cells
+cell at FF (34 to 37%). The RVT cells keep theirs at FF and SS, and at SS the LVT and SLVT cells
 lie on either side of the limit (see Leakage against the kit and The nine libraries).
 
 ## What the machine must hold
@@ -118,10 +118,10 @@ jobs not yet started never start.
 `make test` builds the CI sample afresh (`scripts/sample.sh`: both tables, `MN7=bulge_end`,
 `MN11=short_three_fin`, the whole-cell case `all=neck:7`, the long tapered DFFHQNx1 in
 `build/long_taper` and drawn DFFLQNx2, spot runs of every
-carried cell and variant, the LVT and SLVT tables and spot runs (see Flavours), the FF and SS
-tables, spot runs and sample libraries (see Corners), the second leakage simulation of the built
-library, then the short reports), runs pytest, runs `signoff run signoff/utmost-fin.toml` and
-`signoff run signoff/sample_rvt.toml`, prints `signoff/pending` and fails when an accuracy gate
+carried cell and variant, the tables, spot runs and sample library of every other corner and
+flavour (see Corners), the second leakage simulation of the built library, then the short
+reports), runs pytest, runs `signoff run signoff/utmost-fin.toml` and the sample configuration of
+each flavour (`signoff/sample_rvt.toml`, `sample_lvt.toml`, `sample_slvt.toml`), prints `signoff/pending` and fails when an accuracy gate
 stands there or when its `leakage_groups` rows differ from the cells the build and the committed
 release runs left out. Each stage prints its wall time. The CI sample leaves the EGL variants of its
 DFFHQNx1 builds unmeasured (`--no-egl`): nothing in CI reads them, and the release run measures
@@ -285,7 +285,10 @@ between them (`sta/two_flop.v`) is timed by OpenSTA and simulated in ngspice wit
 netlist for the launching flop. A 4-bit counter (`sta/counter.v`) is mapped by Yosys with
 `dfflibmap` on our Liberty and `abc` on the kit's combinational Liberty, and OpenSTA times it
 without a warning; `tests/test_mapping.py` times it at a 40 ps clock and requires its
-register-to-register paths to fail setup there.
+register-to-register paths to fail setup there. `python -m utmost_fin.mapping LIB...` maps and times it on each
+of our libraries given, taking the corner and flavour from the library's name, and prints the flops
+it mapped, the register setup and hold slacks and the `max_transition` and `max_capacitance`
+violations (`--markdown FILE` writes the table too; `reports/counter.md` holds the nine).
 
 ## Flavours
 
@@ -304,53 +307,26 @@ shapes, from the same generator), a cell refuses a contour of another flavour, a
 `all=FAMILY:SEED` draws its contours in the cell's flavour. The single-device contours of
 `tests/cases/` are RVT, so the L and SL releases hold the six cells drawn and with `all=neck:7`.
 
-`scripts/release.sh TT lvt` and `TT slvt` write `liberty/utmost_fin_SEQ_LVT_TT.lib` and
-`liberty/utmost_fin_SEQ_SLVT_TT.lib` and judge them with `signoff/release_tt_lvt.toml` and
-`signoff/release_tt_slvt.toml`. Their summaries are `reports/releases/TT_lvt.md` and
-`TT_slvt.md`, and their figures `reports/release_lvt.md` and `reports/release_slvt.md`:
+The device figures of both flavours at TT come from the tables runs 20261221-032006-3a979f and
+20261221-032011-53795a (LVT) and 20261221-032017-b79bf4 and 20261221-032022-731638 (SLVT), with
+the gates of `tests/test_gates.py`: at unseen points the worst errors are -3.98e-05% (nmos) and
++4.04e-05% (pmos) in LVT and -3.50e-05% and +3.90e-05% in SLVT, and over the 36 cases of each
+flavour the equivalent device meets the sliced one within -3.6e-05% (Ion) and -1.7e-05% (Ioff) in
+LVT and -3.5e-05% and -1.1e-05% in SLVT. The libraries of both flavours, at TT, FF and SS, are in
+The nine libraries (Corners). The unseen-points gate, the device gate over each flavour's cases,
+beta and the EGL lengths run in `tests/test_gates.py`, and `reports/egl_lvt.md`, `egl_slvt.md`,
+`beta_lvt.md` and `beta_slvt.md` are those reports (runs 20261221-032301-f3d0e3 to
+20261221-032319-6c87f4).
 
-| figure | LVT | SLVT |
-|---|---|---|
-| unseen points, worst (nmos, pmos) | -3.98e-05%, +4.04e-05% | -3.50e-05%, +3.90e-05% |
-| device gate over 36 cases, worst Ion and Ioff | -3.6e-05%, -1.7e-05% | -3.5e-05%, -1.1e-05% |
-| signoff `reference`, median of 810 delays and slews | 2.99% (SDFHx1 furthest, 3.62%) | 2.30% (SDFHx1, 2.86%) |
-| drawn leakage against the kit, per cell median | 31.1% (ICGx2) to 32.8% (DFFASRHQNx1) | 30.7% (ICGx2) to 32.4% (DFFASRHQNx1) |
-| cell gate, worst leakage (largest shift, tolerance there) | +0.100%, SDFHx1 (261 pW, 119 pW) | +0.021%, DFFASRHQNx1 (3.1 nW, 1.29 nW) |
-| cell gate, worst delay or slew (largest shift, tolerance there) | -0.213%, DFFLQNx2 (2.22 ps, 4.2 ps) | -0.240%, DHLx1 (1.19 ps, 3.96 ps) |
-| two-flop path, OpenSTA against ngspice | +5.03% (rise), +3.46% (fall) | not timed |
-| second leakage simulation | 36 of 36 states, worst -0.020% | 36 of 36 states, worst -0.003% |
-| signoff | `SIGNOFF PASS release_tt_lvt: 4 passed` | `SIGNOFF PASS release_tt_slvt: 4 passed` |
-
-The cell runs are 20261221-034431-b08807 to 20261221-035959-eaeedb (LVT) and
-20261221-043215-7479d1 to 20261221-045300-c0afcf (SLVT, where the first five cells' records came
-from a run that stopped at SDFHx1; see the KLU note below), the second leakage simulations
-20261221-040849-2af13b and 20261221-045752-8d29e8. The device figures come from the tables runs
-20261221-032006-3a979f and 20261221-032011-53795a (LVT) and 20261221-032017-b79bf4 and
-20261221-032022-731638 (SLVT), with the gates of `tests/test_gates.py`; the release build's own
-LVT tables give the same unseen-point figures (`reports/release_lvt.md`, run
-20261221-044057-777bf9). No cell of either flavour meets the kit's
-leakage tables, for the reason of "Leakage against the kit", so all twelve cells keep their timing
-and lose their leakage groups, each with its row in `signoff/pending`.
-
-Two findings of these runs changed the method for every flavour. Signoff's first LVT run found
-SETN's low pulse width on DFFASRHQNx1_ASAP7_75t_L short (22 ps in the table at 5 ps, and the cell
-still failing at 24 ps with CLK high), because SETN's and RESETN's pulses were measured with CLK low
-only. Measurement version 14 takes them over every level of CLK and D, and the LVT table is now 29
-ps there. The sliced SDFHx1_ASAP7_75t_SL with `all=neck:7` in state (CLK * !D * !SE * SI * QN)
-converged with the Sparse solver to an op with QN at 0.40 V, where its equivalent netlist holds the
-rail; a leakage op that misses its state is now solved once more with KLU, with the same circuit
-and tolerances, which holds the state (15654.4 pW against the equivalent's 15656.1 pW in run
-20261221-045300-c0afcf).
-
-CI does not build these two libraries. It builds both flavours' tables, measures DFFHQNx1 drawn and
-with `all=neck:7` of each at spot's sample points and holds them to the committed library
-(`tests/test_flavours.py`, the same bounds as the carried RVT cells), maps the counter onto each
-library with Yosys and times it with OpenSTA (the kit's INVBUF and SIMPLE cells of the same
-flavour), times the two-flop path in LVT, and holds the `leakage_groups` rows of both libraries to
-the sets that their release runs left out (`reports/releases/TT_lvt_leakage_groups.json`). The
-unseen-points gate, the device gate over each flavour's cases, beta and the EGL lengths run in
-`tests/test_gates.py`, and `reports/egl_lvt.md`, `egl_slvt.md`, `beta_lvt.md` and `beta_slvt.md`
-are those reports (runs 20261221-032301-f3d0e3 to 20261221-032319-6c87f4).
+Two findings of the first TT runs in these flavours changed the method for every flavour.
+Signoff's first LVT run found SETN's low pulse width on DFFASRHQNx1_ASAP7_75t_L short (22 ps in the
+table at 5 ps, and the cell still failing at 24 ps with CLK high), because SETN's and RESETN's
+pulses were measured with CLK low only. Measurement version 14 takes them over every level of CLK
+and D, and the LVT table is now 29 ps there. The sliced SDFHx1_ASAP7_75t_SL with `all=neck:7` in
+state (CLK * !D * !SE * SI * QN) converged with the Sparse solver to an op with QN at 0.40 V, where
+its equivalent netlist holds the rail; a leakage op that misses its state is now solved once more
+with KLU, with the same circuit and tolerances, which holds the state (15654.4 pW against the
+equivalent's 15656.1 pW in run 20261221-045300-c0afcf).
 
 ## Corners
 
@@ -362,50 +338,108 @@ corner's name (`build/tables/FF/rvt/`, `build/lib/SS/`). Le and NFINe are solved
 that corner's tables. A sliced netlist holds the contour's own lengths, so it is the same file at
 every corner.
 
-`scripts/release.sh FF rvt` and `SS rvt` write `liberty/utmost_fin_SEQ_RVT_FF.lib` and
-`liberty/utmost_fin_SEQ_RVT_SS.lib`, with the same cells and variants as TT. Signoff judges every
-cell of a configuration at every corner of it, so the three RVT libraries share one configuration,
-`signoff/release_rvt.toml`. `release.sh` builds the library of its own corner and then, once every
-corner of the configuration has its library under `build-release/`, runs signoff once, writes the
-summary of each corner (`reports/releases/FF_rvt.md`) and on a pass copies every library. A corner
-whose library is missing leaves the run with "signoff ... waits for the libraries of SS". It also
-checks that each corner wrote the same sliced netlists, since signoff reads them from the first
-corner's folder.
+`scripts/release.sh CORNER FLAVOUR` writes the library of one corner and flavour, such as
+`liberty/utmost_fin_SEQ_LVT_SS.lib` for `SS lvt`, with the same cells and variants as TT in that
+flavour: the six cells drawn and with `all=neck:7`, and in RVT also DFFHQNx1's two single-device
+cases. Signoff judges every cell of a configuration at every corner of it, so the three libraries
+of a flavour share one configuration, `signoff/release_rvt.toml`, `release_lvt.toml` or
+`release_slvt.toml`. `release.sh` builds the library of its own corner and then, once every corner
+of the configuration has its library under `build-release/`, runs signoff once, writes the summary
+of each corner (`reports/releases/FF_lvt.md`) and on a pass copies every library. A corner whose
+library is missing leaves the run with "signoff ... waits for the libraries of SS". It also checks
+that each corner wrote the same sliced netlists, since signoff reads them from the first corner's
+folder.
 
-The three RVT libraries, each from its own build folder, with their summaries in `reports/releases/`
-and their figures in `reports/release.md`, `reports/release_ff.md` and `reports/release_ss.md`:
+### The nine libraries
 
-| figure | TT | FF | SS |
-|---|---|---|---|
-| signoff `reference`, median of delays and slews | 3.73% | 2.50% | 5.66% |
-| drawn leakage against the kit, per cell median | 25.6% (ICGx2) to 27.5% (DHLx1), groups left out | 18.7% (DFFASRHQNx1) to 20.4% (DHLx1), kept | 22.6% (ICGx2) to 24.1% (DFFASRHQNx1, DFFLQNx2), kept |
-| cell gate, worst leakage (largest shift, tolerance there) | +0.58%, SDFHx1 (23.5 pW, 13 pW) | -2.25%, SDFHx1 (13 pW, 8.1 pW) | +0.035%, DFFASRHQNx1 (367 pW, 226 pW) |
-| cell gate, worst delay or slew (largest shift, tolerance there) | -0.32%, ICGx2 (0.96 ps, 2.51 ps) | -0.43%, DFFLQNx2 (2.06 ps, 3.9 ps) | -0.18%, ICGx2 (1.63 ps, 4.37 ps) |
-| two-flop path, OpenSTA against ngspice | +5.59% rise, +4.19% fall (launch bulge_end) | +4.77%, +3.70% (launch all_neck7) | +5.70%, +4.29% (launch all_neck7) |
-| second leakage simulation | 44 of 44 states, worst +0.28% | 44 of 44, worst -0.15% | 44 of 44, worst +0.03% |
-| release build on 7 workers, without signoff | 14.9 min | not timed as one run | 15.4 min |
+Each library comes from its own build folder. Its release summary is in `reports/releases/`
+(`SS_slvt.md`), its figures in `reports/release.md` (TT RVT), `release_ff.md`, `release_ss.md`,
+`release_lvt.md`, `release_ff_lvt.md` and so on, and the counter's figures of all nine in
+`reports/counter.md` (run 20261221-170416-40b597, `python -m utmost_fin.mapping` over the committed
+libraries). The cell gate is the equivalent against the sliced netlist in the same deck, and each
+worst error has the largest shift and the tolerance there beside it. The path is the two-flop
+path, OpenSTA against ngspice, launched by DFFHQNx1 with `all=neck:7` (TT RVT: `MN7=bulge_end`).
+The counter is mapped by Yosys onto DFFHQNx1 and timed by OpenSTA at a 1 ns clock, with no
+`max_transition` or `max_capacitance` violation on any library. Build time is one run of
+`release.sh` on 7 workers of the 8 cores, without signoff.
 
-One signoff run of `signoff/release_rvt.toml`, started by `scripts/release.sh FF rvt` at 11:18 UTC on
-2026-12-21, judged the three libraries at tt, ff and ss (995 `arcs` items, 223 s on 8 cores) and
-ended in `SIGNOFF PASS release_rvt: 5 passed`; the `reference` medians above are its figures.
-Commit 22e2ddf, after it, moved the hold of a written state into one function shared by the
-characterisation and the second leakage simulation; the held values of the FF cases did not move
-(131.08 and 131.12 pW again), but the summaries' source stamps are of the commit before, so
-`release.sh` would build the three libraries again. Its first run
-failed one item, the sliced DFFASRHQNx1 with `all=neck:7` at ff, whose op stopped in signoff's own
-deck as it had in ours (C1 below); the configuration now runs every simulation with `itl1=1000`,
-under which that item passes, and a run that converged within 100 iterations cannot move. The TT
-cell runs are 20261221-091418-9e6fd5 to 20261221-092338-1939e8 and the second leakage simulation
-20261221-092831-d18d33, with the same library values as the TT library before, but for its header.
-The SS cell runs are 20261221-085848-498218 to 20261221-090837-7cb1ab (leakage simulation
-20261221-091340-0ce33e). The FF library was built over several runs while the failures below were
-mended, and each cell's measuring run is in its summary and in `reports/release_ff.md` (leakage
-simulation 20261221-111822-336315). The FF figure of -2.25% is SDFHx1's (CLK * !D * !SE * SI * QN),
-158.3 pW against 162.0 pW for the sliced cell. The SS build and the TT build ran while probes of
-ours used the eighth core. At FF and SS every cell keeps its leakage groups, so the `leakage_groups`
-rows stand for TT alone, and at FF and SS signoff's `arcs` check compares our leakage too. The SS
-medians lie 0.9 to 2.4 points under the limit, so a small move of the model or of our reading would
-put SS cells into `signoff/pending` too.
+| library | signoff `reference` median | cell gate, worst leakage | cell gate, worst delay or slew | path rise, fall | counter setup slack | second leakage simulation | build | verdict |
+|---|---|---|---|---|---|---|---|---|
+| RVT TT | 3.73% | +0.584%, SDFHx1 (23.5 pW, 13 pW) | -0.317%, ICGx2 (0.962 ps, 2.51 ps) | +5.59%, +4.19% | 853.0 ps | 44 of 44, worst +0.281% | 14.9 min | PASS release_rvt; leakage groups 6 of 6 out |
+| RVT FF | 2.50% | -2.248%, SDFHx1 (13 pW, 8.1 pW) | -0.434%, DFFLQNx2 (2.06 ps, 3.9 ps) | +4.77%, +3.70% | 896.4 ps | 44 of 44, worst -0.146% | not timed as one run | PASS release_rvt; leakage groups kept |
+| RVT SS | 5.66% | +0.035%, DFFASRHQNx1 (367 pW, 226 pW) | -0.176%, ICGx2 (1.63 ps, 4.37 ps) | +5.70%, +4.29% | 772.1 ps | 44 of 44, worst +0.031% | 15.4 min | PASS release_rvt; leakage groups kept |
+| LVT TT | 2.99% | +0.100%, SDFHx1 (261 pW, 119 pW) | -0.213%, DFFLQNx2 (2.22 ps, 4.2 ps) | +5.03%, +3.46% | 889.4 ps | 36 of 36, worst -0.020% | 11.9 min | PASS release_lvt; leakage groups 6 of 6 out |
+| LVT FF | 2.15% | +0.199%, DFFASRHQNx1 (196 pW, 67.2 pW) | -0.614%, ICGx2 (0.555 ps, 2 ps) | +4.57%, +3.24% | 917.5 ps | 36 of 36, worst +0.031% | 9.3 min | PASS release_lvt; leakage groups 6 of 6 out |
+| LVT SS | 4.63% | +0.014%, DFFASRHQNx1 (2.42e+03 pW, 1.36e+03 pW) | -0.149%, DHLx1 (3.12 ps, 6.91 ps) | +5.34%, +3.73% | 838.9 ps | 36 of 36, worst +0.006% | 10.5 min | PASS release_lvt; leakage groups 2 of 6 out |
+| SLVT TT | 2.30% | +0.021%, DFFASRHQNx1 (3.1e+03 pW, 1.29e+03 pW) | -0.240%, DHLx1 (1.19 ps, 3.96 ps) | +4.74%, +2.92% | 909.5 ps | 36 of 36, worst -0.003% | 8.4 min | PASS release_slvt; leakage groups 6 of 6 out |
+| SLVT FF | 1.57% | +0.039%, SDFHx1 (1.95e+03 pW, 762 pW) | +0.781%, DHLx1 (0.779 ps, 2.3 ps) | +4.25%, +2.76% | 928.2 ps | 36 of 36, worst -0.009% | 8.5 min | PASS release_slvt; leakage groups 6 of 6 out |
+| SLVT SS | 3.63% | +0.009%, DFFASRHQNx1 (1.46e+04 pW, 9.43e+03 pW) | -0.164%, DFFLQNx2 (2.57 ps, 4.7 ps) | +5.12%, +2.96% | 872.8 ps | 36 of 36, worst -0.001% | 9.3 min (second build) | PASS release_slvt; leakage groups kept |
+
+The kit leakage median of each cell over its drawn states (limit 25%); "out" marks a cell whose
+leakage groups are left out of the library, in the drawn cell and every variant, and which stands
+in `signoff/pending` as `project:leakage_groups:<cell>/<corner>`:
+
+| cell | RVT TT | RVT FF | RVT SS | LVT TT | LVT FF | LVT SS | SLVT TT | SLVT FF | SLVT SS |
+|---|---|---|---|---|---|---|---|---|---|
+| DFFHQNx1 | 27.3%, out | 19.96% | 23.90% | 32.63%, out | 35.88%, out | 24.88% | 32.15%, out | 36.48%, out | 24.56% |
+| DFFLQNx2 | 27.3%, out | 19.92% | 24.07% | 32.64%, out | 35.85%, out | 25.03%, out | 32.18%, out | 36.46%, out | 24.74% |
+| DHLx1 | 27.5%, out | 20.40% | 23.98% | 32.74%, out | 36.07%, out | 24.98% | 32.25%, out | 36.61%, out | 24.78% |
+| ICGx2 | 25.6%, out | 20.16% | 22.64% | 31.15%, out | 34.24%, out | 23.55% | 30.70%, out | 35.19%, out | 23.28% |
+| SDFHx1 | 26.9%, out | 19.98% | 23.32% | 31.92%, out | 35.39%, out | 24.29% | 31.48%, out | 35.89%, out | 23.99% |
+| DFFASRHQNx1 | 26.5%, out | 18.70% | 24.13% | 32.80%, out | 35.33%, out | 25.16%, out | 32.42%, out | 36.60%, out | 24.85% |
+
+The runs. RVT: one signoff run of `signoff/release_rvt.toml`, started by `scripts/release.sh FF
+rvt` at 11:18 UTC on 2026-12-21, judged the three libraries (995 `arcs` items, 223 s on 8 cores).
+LVT: one run of `release_lvt.toml`, started by `scripts/release.sh SS lvt`, judged TT, FF and SS
+in 252 s on 8 cores. SLVT: one run of `release_slvt.toml`, started by `scripts/release.sh SS
+slvt`, ended in `SIGNOFF PASS release_slvt: 5 passed`, as each SLVT summary records; its log was in
+the build folders, which the machine's restart at 17:00 UTC took. A second run of the same
+configuration at 17:13 UTC read the three committed SLVT libraries and the sliced netlists of a
+second SS build (834 `arcs` items, 283 s on 8 cores) and ended in `SIGNOFF PASS release_slvt: 5
+passed` too, and the SLVT `reference` medians above are its figures. That
+second SS build (17:02 to 17:12 UTC, cell runs 20261221-170249-b75d1f to 20261221-170823-e0b2d0)
+wrote a library that is the committed one byte for byte but for the run ids of its header, and
+`reports/release_ss_slvt.md` reads it. The cell runs of the libraries:
+
+| library | cell runs | second leakage simulation |
+|---|---|---|
+| TT RVT | 20261221-091418-9e6fd5 to 20261221-092338-1939e8 | 20261221-092831-d18d33 |
+| FF RVT | over several runs, each in `reports/release_ff.md` | 20261221-111822-336315 |
+| SS RVT | 20261221-085848-498218 to 20261221-090837-7cb1ab | 20261221-091340-0ce33e |
+| TT LVT | 20261221-154608-e0b6b7 to 20261221-155256-542c76 | 20261221-155721-f67213 |
+| FF LVT | 20261221-155801-062d07 to 20261221-160334-e5ecde | 20261221-160643-927693 |
+| SS LVT | 20261221-160718-867871 to 20261221-161321-0986c6 | 20261221-161706-81ffd2 |
+| TT SLVT | 20261221-162155-0a92ec to 20261221-162642-32d9a2 | 20261221-162948-c9ade0 |
+| FF SLVT | 20261221-163019-0350e3 to 20261221-163503-92fbe5 | 20261221-163820-b6288e |
+| SS SLVT | 20261221-163846-80c251 to 20261221-164411-d88e66 | 20261221-164704-5dd618 |
+
+The LVT and SLVT libraries were built one after the other on 2026-12-21, with probes of ours on the
+eighth core; the SS LVT time is the run's 879 s less its signoff. The LVT and SLVT TT libraries were
+built for this release again, over the first ones of that morning, because the sources had moved
+(the hold of a settled delay run, 50 to 20 ps; see the end of this file). The RVT summaries'
+source stamps are of commits before the release stamp came to cover only the modules that the
+release commands import, so `release.sh` would build the three RVT libraries again; their values
+would not move.
+
+Every library passes its signoff, the claim gate in every variant, state and grid point, the
+second leakage simulation and the 10% path gate. What is not met is the kit leakage rule: at TT
+every cell of every flavour misses it, and at FF every LVT and SLVT cell, by 34 to 37%, because the
+installed BSIM-CMG 111 gives less current below threshold than the cards' version 107 (Leakage
+against the kit). At FF, RVT's cells read about 20% and keep their groups. At SS the kit's own
+combinational cells read -24.9% in LVT and -24.5% in SLVT (`reports/kit_offset.md`), so our cells
+lie at the limit itself: in LVT DFFASRHQNx1 (25.16%) and DFFLQNx2 (25.03%) miss while DHLx1
+(24.98%) and DFFHQNx1 (24.88%) meet it, and in SLVT every cell meets it by 0.15 to 1.7 points.
+A small move of the model or of our reading would move SS cells across the limit either way. At
+FF and SS signoff's `arcs` check compares our leakage where the groups are kept.
+
+In RVT, commit 22e2ddf, after the signoff run, moved the hold of a written state into one function
+shared by the characterisation and the second leakage simulation; the held values of the FF cases
+did not move (131.08 and 131.12 pW again). The first RVT signoff run failed one item, the sliced
+DFFASRHQNx1 with `all=neck:7` at ff, whose op stopped in signoff's own deck as it had in ours (C1
+below); every release configuration now runs every simulation with `itl1=1000`, under which that
+item passes, and a run that converged within 100 iterations cannot move. The RVT TT library has the
+same values as the TT library before it, but for its header. The RVT FF figure of -2.25% is
+SDFHx1's (CLK * !D * !SE * SI * QN), 158.3 pW against 162.0 pW for the sliced cell.
 
 The FF runs found seven failures that TT and SS never showed, most of them only in some orders of
 jobs in a worker, and each now has its repair (`doc/design_review.rst`, C1 to C7). An op that stops
@@ -430,37 +464,46 @@ ops run without ngspice's transient way to an op, and a failed op is solved with
 24.5 nm, NFIN 2, read 0.25% high at FF through that way, and the TT and SS tables did not move by a
 bit. None of these repairs moves a run that passed before, so the measurement version stays at 14.
 
-At FF, nmos_rvt's alpha_on/alpha_off peaks at 27.0 nm inside the table span, so a contour whose
-current ratio lies above the ratio at 28 nm would have two equivalents. No committed case comes near
-it, and `reports/corners.md` lists the solutions of every case at every corner.
-
 ### Corner transfer
 
-`python -m utmost_fin.report.corners` writes `reports/corners.md`: Le and NFINe of every committed
-contour case at TT, FF and SS, and the Ion and Ioff error of the TT equivalent used unchanged at FF
-and at SS against the sliced device there. For DFFHQNx1 with `all=neck:7` it puts the TT equivalents
-into the FF and SS netlists and holds them against the sliced cell at that corner, in every leakage
-state and every point of the delay and slew grid, beside the corner's own equivalents.
+`python -m utmost_fin.report.corners` writes `reports/corners.md`: for each flavour (`--flavour
+rvt,lvt,slvt`), Le and NFINe of every committed contour case of the flavour at TT, FF and SS, and
+the Ion and Ioff error of the TT equivalent used unchanged at FF and at SS against the sliced
+device there. For DFFHQNx1 with `all=neck:7` of each flavour it puts the TT equivalents into the
+FF and SS netlists and holds them against the sliced cell at that corner, in every leakage state
+and every point of the delay and slew grid, beside the corner's own equivalents.
 
-In run 20261221-093443-ce06a2, over the 42 committed cases, Le moves by at most 0.240 nm and NFINe
-by at most 0.21% from TT to FF or SS, and the TT equivalent meets the device gate at both corners in
-every case, the worst being Ioff of bulge_nmos_f2_s1 (-0.53% at FF, +0.88% at SS). The TT
-equivalents of DFFHQNx1 with `all=neck:7` pass the cell gate at FF and at SS in all 108 points (cell
-runs of 20261221-093018-d166a2), with a worst leakage error of -0.21% at FF and +0.18% at SS and a
-worst arc error of -0.18%, about as close as each corner's own equivalents (+0.21% and -0.22% at
-FF). For these cases, then, one equivalent per device solved at TT would serve all three corners.
-Each library is still built from equivalents solved at its own corner, which costs nothing but a
-table per corner.
+In run 20261221-155440-fcc248 (device tables and cell runs of 20261221-154624-6ecc3c to
+20261221-155133-268d6b, each named in the report), the TT equivalent meets the device gate at FF
+and at SS in every case of every flavour, and the TT equivalents of DFFHQNx1 with `all=neck:7`
+pass the cell gate at FF and at SS in all 108 points in each flavour:
 
-CI does not build the FF and SS libraries. It builds the four tables, measures DFFHQNx1 drawn and
-with `all=neck:7` at spot's sample points at each corner and holds them to the committed library
-(`tests/test_corners.py`, the bounds of the carried TT cells), writes a sample library of those two
-cells from each committed library (`python -m utmost_fin.release sample`) and runs
-`signoff/sample_rvt.toml` whole at ff and ss, so that signoff judges four cell-corners rather than
-the 28 of the full libraries (DR21). It also maps the counter and times it on each library, times
-the two-flop path at each corner from the whole-cell variant, holds the `leakage_groups` rows of
-both libraries to the sets that their release runs wrote, and checks that every committed library
-has a release summary that ends in `SIGNOFF PASS` of the configuration it names.
+| flavour | cases | Le moves, TT to FF or SS | NFINe moves | worst device error of the TT equivalent | worst cell error of the TT equivalents, leakage and arc |
+|---|---|---|---|---|---|
+| RVT | 42 | 0.240 nm | 0.21% | Ioff of bulge_nmos_f2_s1, -0.53% at FF, +0.88% at SS | -0.212% and -0.175% at FF, +0.176% and -0.181% at SS |
+| LVT | 36 | 0.057 nm | 0.03% | Ioff of bulge_pmos_f2_s1 at FF (-0.50%), of bulge_nmos_f2_s1 at SS (+0.47%) | -0.245% and -0.168% at FF, +0.152% and -0.171% at SS |
+| SLVT | 36 | 0.054 nm | 0.05% | Ioff of bulge_pmos_f2_s1 at FF (-0.51%), of bulge_nmos_f2_s1 at SS (+0.39%) | -0.250% and -0.166% at FF, +0.144% and -0.156% at SS |
+
+The TT equivalents are about as close as each corner's own (RVT +0.21% and -0.22% at FF). For
+these cases, then, one equivalent per device solved at TT would serve all three corners in every
+flavour. Each library is still built from equivalents solved at its own corner, which costs
+nothing but a table per corner. At FF, nmos_rvt's alpha_on/alpha_off peaks at 27.0 nm inside the
+table span, so a contour whose current ratio lies above the ratio at 28 nm would have two
+equivalents; no committed case comes near it, and the ratio is monotonic in LVT and SLVT at every
+corner.
+
+CI builds only the TT RVT library. For each of the other eight it builds the tables of that corner
+and flavour, measures DFFHQNx1 drawn and with `all=neck:7` at spot's sample points (every leakage
+state, two grid points per arc, one constraint point per pin) and holds them to the committed
+library (`tests/test_libraries.py`, the bounds of the carried TT RVT cells), writes a sample
+library of those two cells from each committed library (`python -m utmost_fin.release sample`)
+and runs each flavour's sample configuration whole (`signoff/sample_rvt.toml` at ff and ss,
+`sample_lvt.toml` and `sample_slvt.toml` at tt, ff and ss), so that signoff judges 16
+cell-corners rather than the hundred or so of the full libraries (DR21). It also maps the counter
+and times it on each library, times the two-flop path at each from the whole-cell variant, holds
+the `leakage_groups` rows of every library to the sets that their release runs wrote
+(`reports/releases/SS_lvt_leakage_groups.json`), and checks that every committed library has a
+release summary that ends in `SIGNOFF PASS` of the configuration it names.
 
 ## Sign-off
 
@@ -582,21 +625,25 @@ tables at the median (CI log of 07:00 UTC on 2026-12-20).
 The kit leakage rule is therefore taken per cell: the median error over the cell's drawn states
 must be 25% at most. A cell that misses keeps its timing, constraints and pin capacitances, and
 its `leakage_power` groups and `cell_leakage_power` are left out of the library, in the drawn cell
-and every variant. In the TT release library all six cells miss (medians from 25.6% for ICGx2 to
-27.5% for DHLx1, `reports/release.md`, each with its measuring run), so no cell of it carries
-leakage. At FF and SS every cell meets the rule and keeps its groups, at FF with medians of about
-20% and at SS of 22.6 to 24.1%, close under the limit (`reports/release_ff.md`,
-`reports/release_ss.md`). The kit's own INVBUF and SIMPLE cells read -21.4% at FF and -23.9% at
-SS over their 618 states (`reports/kit_offset.md`, run 20261221-102224-40a0de). With the
-installed OSDI at 111 the TT rows are expected to stand, and since no release is cut while a row
-stands in `signoff/pending`, the model version is the one reason that the release is blocked. Our header has no `default_cell_leakage_power`, because the kit's header sets
+and every variant. At TT every cell of every flavour misses (RVT 25.6% for ICGx2 to 27.5% for
+DHLx1, LVT 31.2 to 32.8%, SLVT 30.7 to 32.4%), and at FF every LVT and SLVT cell (34.2 to 36.6%),
+so none of these carries leakage. RVT's cells meet the rule at FF (about 20%) and at SS (22.6 to
+24.1%), and at SS the LVT and SLVT cells lie at the limit itself: two LVT cells miss by 0.03 and
+0.16 points and the rest meet it (table of The nine libraries, each median with its measuring run
+in the release summaries and `reports/release*.md`). The kit's own INVBUF and SIMPLE cells, which
+our method does not touch, read offsets of the same size over their 618 states at each corner: -21.4% (FF)
+and -23.9% (SS) in RVT, -33.4% and -24.9% in LVT, -36.6% and -24.5% in SLVT (`reports/kit_offset.md`,
+run 20261221-155851-aae1cf). With the installed OSDI at 111 these rows are expected to stand, and
+since no release is cut while a row stands in `signoff/pending`, the model version blocks the
+release, beside the other rows there. Our header has no `default_cell_leakage_power`, because the kit's header sets
 it to 0 and OpenSTA would read a cell without groups as leaking nothing. One comment line of the
 header names the cells and why, `utmost-fin cell` and `utmost-fin library` print it, and each
-build writes the set to `build/lib/TT/leakage_groups.json`. Each of these cells stands in
-`signoff/pending` as `project:leakage_groups:<cell>/tt`, and CI fails when the rows and the
-build's set differ either way. Leakage is still measured in every state, the cell gate still
+build writes the set to `build/lib/<corner>/leakage_groups.json`, which a release run copies to
+`reports/releases/` (`SS_lvt_leakage_groups.json`). Each of these cells stands in
+`signoff/pending` as `project:leakage_groups:<cell>/<corner>`, and CI fails when the rows and the
+sets of the CI build and the release runs differ either way. Leakage is still measured in every state, the cell gate still
 compares equivalent and sliced leakage, and every cell report holds the drawn, equivalent,
-sliced and kit leakage per state (`reports/cells/TT/`, from the release run).
+sliced and kit leakage per state (`reports/cells/<corner>/`, from the release runs).
 
 With the groups left out, signoff compares no leakage for these cells: its `arcs` check wrote no
 leakage item and no note for them (298 items in the CI log of 12:11 UTC on 2026-12-20, 8 cores,

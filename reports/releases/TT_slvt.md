@@ -2,18 +2,35 @@
 
 Written by `scripts/release.sh TT slvt` from the build folder `TT_slvt/`.
 
-Sources: `ba7fa89dabe4a697`
-Verdict: `SIGNOFF PASS release_tt_slvt: 4 passed; not applicable: lock, spec, rebuilt, goals, faults`
+Sources: `a8803890b9abfc37`
+Verdict: `SIGNOFF PASS release_slvt: 5 passed; not applicable: spec, rebuilt, goals, faults`
 
-Signoff ran `signoff/release_tt_slvt.toml`. The cells and the runs that built them:
+Signoff ran `signoff/release_slvt.toml`. The cell records and the runs that wrote them:
 
 | cell record | run | command |
 |---|---|---|
-| DFFASRHQNx1_ASAP7_75t_SL__all_neck7 | 20261221-045257-a617c9 | `utmost-fin cell DFFASRHQNx1_ASAP7_75t_SL --distort all=neck:7 --corner TT --flavour slvt --jobs 8 --out build-release/TT_slvt` |
-| DFFHQNx1_ASAP7_75t_SL__all_neck7 | 20261221-045246-57dbc0 | `utmost-fin cell DFFHQNx1_ASAP7_75t_SL --distort all=neck:7 --corner TT --flavour slvt --jobs 8 --out build-release/TT_slvt` |
-| DFFLQNx2_ASAP7_75t_SL__all_neck7 | 20261221-045250-8e090e | `utmost-fin cell DFFLQNx2_ASAP7_75t_SL --distort all=neck:7 --corner TT --flavour slvt --jobs 8 --out build-release/TT_slvt` |
-| DHLx1_ASAP7_75t_SL__all_neck7 | 20261221-045252-922921 | `utmost-fin cell DHLx1_ASAP7_75t_SL --distort all=neck:7 --corner TT --flavour slvt --jobs 8 --out build-release/TT_slvt` |
-| ICGx2_ASAP7_75t_SL__all_neck7 | 20261221-045254-b33a20 | `utmost-fin cell ICGx2_ASAP7_75t_SL --distort all=neck:7 --corner TT --flavour slvt --jobs 8 --out build-release/TT_slvt` |
-| SDFHx1_ASAP7_75t_SL__all_neck7 | 20261221-045300-c0afcf | `utmost-fin cell SDFHx1_ASAP7_75t_SL --distort all=neck:7 --corner TT --flavour slvt --jobs 8 --out build-release/TT_slvt` |
+| DFFASRHQNx1_ASAP7_75t_SL__all_neck7 | 20261221-162404-3d9ec9 | `utmost-fin cell DFFASRHQNx1_ASAP7_75t_SL --distort all=neck:7 --corner TT --flavour slvt --jobs 7 --out build-release/TT_slvt` |
+| DFFHQNx1_ASAP7_75t_SL__all_neck7 | 20261221-162155-0a92ec | `utmost-fin cell DFFHQNx1_ASAP7_75t_SL --distort all=neck:7 --corner TT --flavour slvt --jobs 7 --out build-release/TT_slvt` |
+| DFFLQNx2_ASAP7_75t_SL__all_neck7 | 20261221-162219-332e2d | `utmost-fin cell DFFLQNx2_ASAP7_75t_SL --distort all=neck:7 --corner TT --flavour slvt --jobs 7 --out build-release/TT_slvt` |
+| DHLx1_ASAP7_75t_SL__all_neck7 | 20261221-162247-62e20d | `utmost-fin cell DHLx1_ASAP7_75t_SL --distort all=neck:7 --corner TT --flavour slvt --jobs 7 --out build-release/TT_slvt` |
+| ICGx2_ASAP7_75t_SL__all_neck7 | 20261221-162308-c16baa | `utmost-fin cell ICGx2_ASAP7_75t_SL --distort all=neck:7 --corner TT --flavour slvt --jobs 7 --out build-release/TT_slvt` |
+| SDFHx1_ASAP7_75t_SL__all_neck7 | 20261221-162642-32d9a2 | `utmost-fin cell SDFHx1_ASAP7_75t_SL --distort all=neck:7 --corner TT --flavour slvt --jobs 7 --out build-release/TT_slvt` |
 
-Second leakage simulation (run 20261221-045752-8d29e8): 36 of 36 states within 2% or 0.5 pW, worst -0.003% (DFFASRHQNx1_ASAP7_75t_SL__all_neck7 (sliced), (CLK * !D * !RESETN * SETN * QN)).
+A cell run reads a variant from the cache when an earlier run measured it, so the run of a record need not be the one that measured it. The runs that measured each cell and variant:
+
+| cell or variant | results | measured in run | leakage measured in run |
+|---|---|---|---|
+| DFFASRHQNx1_ASAP7_75t_SL | drawn | 20261221-162404-3d9ec9 | same |
+| DFFASRHQNx1_ASAP7_75t_SL__all_neck7 | equivalent, sliced, egl_on, egl_off | 20261221-162404-3d9ec9 | same |
+| DFFHQNx1_ASAP7_75t_SL | drawn | 20261221-162155-0a92ec | same |
+| DFFHQNx1_ASAP7_75t_SL__all_neck7 | equivalent, sliced, egl_on, egl_off | 20261221-162155-0a92ec | same |
+| DFFLQNx2_ASAP7_75t_SL | drawn | 20261221-162219-332e2d | same |
+| DFFLQNx2_ASAP7_75t_SL__all_neck7 | equivalent, sliced, egl_on, egl_off | 20261221-162219-332e2d | same |
+| DHLx1_ASAP7_75t_SL | drawn | 20261221-162247-62e20d | same |
+| DHLx1_ASAP7_75t_SL__all_neck7 | equivalent, sliced, egl_on, egl_off | 20261221-162247-62e20d | same |
+| ICGx2_ASAP7_75t_SL | drawn | 20261221-162308-c16baa | same |
+| ICGx2_ASAP7_75t_SL__all_neck7 | equivalent, sliced, egl_on, egl_off | 20261221-162308-c16baa | same |
+| SDFHx1_ASAP7_75t_SL | drawn | 20261221-162642-32d9a2 | same |
+| SDFHx1_ASAP7_75t_SL__all_neck7 | equivalent, sliced, egl_on, egl_off | 20261221-162642-32d9a2 | same |
+
+Second leakage simulation (run 20261221-162948-c9ade0): 36 of 36 states within 2% or 0.5 pW, worst -0.003% (DFFASRHQNx1_ASAP7_75t_SL__all_neck7 (sliced), (CLK * !D * !RESETN * SETN * QN)).

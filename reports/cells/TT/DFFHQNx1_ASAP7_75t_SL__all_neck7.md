@@ -1,6 +1,6 @@
 # DFFHQNx1_ASAP7_75t_SL__all_neck7 at TT
 
-Run 20261221-045246-57dbc0: `utmost-fin cell DFFHQNx1_ASAP7_75t_SL --distort all=neck:7 --corner TT --flavour slvt --jobs 8 --out build-release/TT_slvt`
+Run 20261221-162155-0a92ec: `utmost-fin cell DFFHQNx1_ASAP7_75t_SL --distort all=neck:7 --corner TT --flavour slvt --jobs 7 --out build-release/TT_slvt`
 
 - M0 = neck7_M0: Le 19.003 nm, NFINe 1.9974, Lon 19.118 nm, Loff 19.014 nm
 - M1 = neck7_M1: Le 18.787 nm, NFINe 1.9977, Lon 18.890 nm, Loff 18.796 nm
