@@ -55,13 +55,18 @@ class MappingError(RuntimeError):
 
 # Liberty and netlist
 
-def liberty_cells(path):
-    """Cell names of a Liberty file, gzipped or not."""
+def open_liberty(path):
+    """A Liberty file opened for reading, gzipped or not; a missing one is an error."""
     path = Path(path)
     if not path.is_file():
         raise MappingError(f"Liberty file missing: {path}")
     opener = gzip.open if path.suffix == ".gz" else open
-    with opener(path, "rt", errors="replace") as handle:
+    return opener(path, "rt", errors="replace")
+
+
+def liberty_cells(path):
+    """Cell names of a Liberty file, gzipped or not."""
+    with open_liberty(path) as handle:
         names = [match.group(1) for match in map(_CELL.match, handle) if match]
     if not names:
         raise MappingError(f"{path}: no cell groups")
@@ -290,11 +295,7 @@ _OUR_NAME = re.compile(r"^utmost_fin_SEQ_([A-Z]+)_([A-Z]+)$")
 
 def library_point(path):
     """(corner, flavour) of one of our libraries, from its library group's name."""
-    path = Path(path)
-    if not path.is_file():
-        raise MappingError(f"Liberty file missing: {path}")
-    opener = gzip.open if path.suffix == ".gz" else open
-    with opener(path, "rt", errors="replace") as handle:
+    with open_liberty(path) as handle:
         for line in handle:
             found = _LIBRARY_GROUP.match(line)
             if found:
