@@ -782,7 +782,10 @@ Review of the next release
        each of the nine.
      - ``tests/test_libraries.py`` (the sample library holds the
        committed text of the two cells; each sample configuration reads
-       its flavour's sample libraries); @@CI@@
+       its flavour's sample libraries); CI on a fresh clone of c27ad15 on
+       2 cores, green in 2007 s, the three sample configurations' stages
+       64, 81 and 103 s (SIGNOFF PASS sample_rvt, sample_lvt and
+       sample_slvt).
    * - C1
      - At FF, ngspice's op stopped after its 100 Newton iterations and the
        gmin and source stepping that follow, in the write of the sliced

@@ -127,13 +127,13 @@ release runs left out. Each stage prints its wall time. The CI sample leaves the
 DFFHQNx1 builds unmeasured (`--no-egl`): nothing in CI reads them, and the release run measures
 them for the committed cell reports.
 
-On 2 cores (`taskset -c 0,1`), from a fresh clone with an empty HOME, `.ci/run` took 1716 s at
-commit e634703: set-up 45 s, sample 954 s, pytest 298 s (1088 passed and 2 listed misses), signoff
-321 s with 95 s of the twelve planted faults, and signoff of the FF and SS samples 98 s (its CI
-log, started at 13:49 UTC on 2026-12-21, green). The other six cores ran short tests of ours for
-part of it. The long tapered DFFHQNx1 and the tests of bad inputs added about 150 s to the sample
-and 80 s to pytest against commit 22e2ddf, which took 1417 s (sample 803 s, pytest 214 s, signoff
-295 s, samples 55 s). Two runs of the same commit can differ by a few minutes.
+On 2 cores (`taskset -c 0,1`), from a fresh clone with an empty HOME, `.ci/run` took 2007 s at
+commit c27ad15: set-up 49 s, sample 1050 s, pytest 323 s (1149 passed and 3 listed misses),
+signoff 337 s with the twelve planted faults, and the sample configurations 248 s (RVT 64 s, LVT
+81 s, SLVT 103 s; its CI log, started at 17:19 UTC on 2026-12-21, green). Nothing else of ours ran
+on the machine meanwhile. Against commit e634703, which took 1716 s (sample 954 s, pytest 298 s,
+signoff 321 s, RVT samples 98 s), the LVT and SLVT samples at FF and SS and their sample
+configurations added about 100 s to the sample and 150 s to the signoff of the samples. Two runs of the same commit can differ by a few minutes.
 
 ## Cell replacement
 
@@ -415,11 +415,12 @@ wrote a library that is the committed one byte for byte but for the run ids of i
 
 The LVT and SLVT libraries were built one after the other on 2026-12-21, with probes of ours on the
 eighth core; the SS LVT time is the run's 879 s less its signoff. The LVT and SLVT TT libraries were
-built for this release again, over the first ones of that morning, because the sources had moved
-(the hold of a settled delay run, 50 to 20 ps; see the end of this file). The RVT summaries'
+built again for this release, over the first ones of that morning, because their sources had moved
+since; 6 LVT and 7 SLVT values moved with the hold of a settled delay run, 50 to 20 ps (see the end
+of this file). The RVT summaries'
 source stamps are of commits before the release stamp came to cover only the modules that the
-release commands import, so `release.sh` would build the three RVT libraries again; their values
-would not move.
+release commands import, so `release.sh` would build the three RVT libraries again; that build has
+not been run.
 
 Every library passes its signoff, the claim gate in every variant, state and grid point, the
 second leakage simulation and the 10% path gate. What is not met is the kit leakage rule: at TT
