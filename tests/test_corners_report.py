@@ -125,3 +125,21 @@ def test_no_flavour_or_a_flavour_named_twice_is_an_error(capsys):
     assert "a flavour is named twice" in capsys.readouterr().err
     assert corners.main(["build", "/dev/null", "--flavour", "nokit", "--no-cell"]) == 2
     assert "unknown flavour 'nokit'" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("record", ['{"command": "tables"}', '{"run_id": ""}', None])
+def test_a_table_without_its_run_is_an_error(tmp_path, record):
+    """The report names the run of every table, so a record without one, or no record, fails and
+    names the file."""
+    from utmost_fin.device import tables as device_tables
+    for corner in ("TT", "FF", "SS"):
+        folder = device_tables.folder(tmp_path, corner, "rvt")
+        folder.mkdir(parents=True)
+        for device_type in ("nmos", "pmos"):
+            for quantity in ("on", "off"):
+                (folder / f"{device_type}_{quantity}.csv").write_text(
+                    ",".join(device_tables.COLUMNS) + "\n20.0,1e-06,1e-08,0\n24.0,8e-07,1e-08,0\n")
+            if record is not None:
+                (folder / f"{device_type}.json").write_text(record)
+    with pytest.raises(corners.CornerError, match=r"TT/rvt/nmos\.json: no run_id"):
+        corners.flavour_results("rvt", tmp_path, tmp_path / "cases", 1, "run", with_cell=False)

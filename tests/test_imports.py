@@ -3,40 +3,23 @@
 Imports inside functions count: they hid both circles that the package had.
 """
 
-import ast
 from pathlib import Path
 
 import pytest
+
+from utmost_fin.release import _module_imports
 
 PACKAGE = Path(__file__).resolve().parents[1] / "src" / "utmost_fin"
 
 
 def module_graph(root, package="utmost_fin"):
-    """Module name -> the package's modules that it imports anywhere in its text."""
+    """Module name -> the package's modules that it imports anywhere in its text, read by the
+    same walk as the release stamp's (release._module_imports)."""
     modules = {}
     for path in sorted(Path(root).rglob("*.py")):
         parts = (package,) + path.relative_to(root).with_suffix("").parts
-        name = ".".join(parts[:-1] if parts[-1] == "__init__" else parts)
-        modules[name] = path
-    graph = {}
-    for name, path in modules.items():
-        here = name if path.name == "__init__.py" else name.rsplit(".", 1)[0]
-        found = set()
-        for node in ast.walk(ast.parse(path.read_text(), str(path))):
-            if isinstance(node, ast.ImportFrom):
-                base = node.module or ""
-                if node.level:
-                    stem = here.rsplit(".", node.level - 1)[0] if node.level > 1 else here
-                    base = f"{stem}.{node.module}" if node.module else stem
-                for alias in node.names:
-                    if f"{base}.{alias.name}" in modules:
-                        found.add(f"{base}.{alias.name}")
-                    elif base in modules:
-                        found.add(base)
-            elif isinstance(node, ast.Import):
-                found |= {alias.name for alias in node.names if alias.name in modules}
-        graph[name] = found - {name}
-    return graph
+        modules[".".join(parts[:-1] if parts[-1] == "__init__" else parts)] = path
+    return {name: _module_imports(name, path, modules) - {name} for name, path in modules.items()}
 
 
 def circles(graph):

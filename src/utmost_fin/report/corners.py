@@ -262,7 +262,11 @@ def flavour_results(flavour, out, cases_folder, jobs_count, run_id, with_cell=Tr
         for device_type in ("nmos", "pmos"):
             loaded = device_tables.load_tables(device_type, corner, flavour, out=out, jobs_count=jobs_count)
             tables[(corner, device_type)] = {"on": loaded.on, "off": loaded.off}
-            table_runs[f"{device_type} {corner}"] = loaded.record.get("run_id", "unrecorded")
+            run = loaded.record.get("run_id")
+            if not isinstance(run, str) or not run:
+                record = device_tables.folder(out, corner, flavour) / f"{device_type}.json"
+                raise CornerError(f"{record}: no run_id; the report names the run of every table")
+            table_runs[f"{device_type} {corner}"] = run
             peaks[(corner, device_type)] = ratio_peak(tables[(corner, device_type)])
     rows = case_rows(cases, flavour, tables)
     cell = cell_transfer(kit.flavour_cell(CELL, flavour), WHOLE_CELL, flavour, out, jobs_count,
