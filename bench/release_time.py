@@ -13,6 +13,8 @@ import sys
 import time
 from pathlib import Path
 
+from utmost_fin.files import filed
+
 ROOT = Path(__file__).resolve().parents[1]
 
 # progress kinds of the jobs, as the benchmark groups them
@@ -98,9 +100,9 @@ def table(cells, wall, signoff=None):
     return "\n".join(lines)
 
 
-def run_ids(out, corner="TT"):
+def run_ids(out, corner="TT", flavour="rvt"):
     return {path.stem: json.loads(path.read_text())["run_id"]
-            for path in sorted((Path(out) / "cells" / corner).glob("*.json"))}
+            for path in sorted(filed(out, "cells", corner, flavour).glob("*.json"))}
 
 
 def main(argv=None):
@@ -130,7 +132,7 @@ def main(argv=None):
         raise SystemExit(f"release_time: {args.script} exited {status} after {wall:.0f} s; see {out}/release.log")
     print(table(summarise(read_timing(timing), wall), wall, signoff_seconds(out / "release.log")))
     print(f"\n{args.jobs} workers; cell runs: " + ", ".join(f"{name} {run}"
-                                                           for name, run in run_ids(out, args.corner).items()))
+                                                           for name, run in run_ids(out, args.corner, args.flavour).items()))
     return 0
 
 

@@ -7,8 +7,8 @@ The second review of the plan (cases R1 to R5), the review of the kit leakage
 change (DR10 to DR14, and DR19), the repairs after a new user's run of the
 first release (F1 to F6), the repairs after the flavours and the faster release
 were tried (F7 to F18), and the review of the next release (DR17, DR18, DR21, L1 from the L and SL
-release runs, and C1 to C7 from the FF and SS release runs) follow in
-their own tables. Figures
+release runs, and C1 to C7 from the FF and SS release runs) and the review of the corner
+landings (P1 to P10, with DR26) follow in their own tables. Figures
 name the run that made them; the runs are listed in ``reports/summary.md``.
 
 First review
@@ -890,3 +890,135 @@ Review of the next release
        34 and 52 ps at 5, 20 and 80 ps.
      - The release runs of version 14 (``reports/releases/``), each ending
        in SIGNOFF PASS; ``tests/test_constraints.py``.
+
+Review of the corner landings
+-----------------------------
+
+A review of the FF and SS landings and of the repairs F7 to F18, by reading the change, by running
+the commands as a new user would and by 296 bad inputs, found the faults below (P1 to P10). They
+were repaired before any library is built on the full tables, because those builds carry their
+records (DR25).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - ``scripts/release.sh`` built its own corner, then signed off the
+       other corners' folders as they stood and wrote every summary with
+       today's stamp. ``reports/releases/TT_rvt.md`` and ``SS_rvt.md``
+       carry the stamp of ab01512 and say ``release.sh TT rvt`` and
+       ``SS rvt`` wrote them, while the FF run did, from libraries of cell
+       runs before ``cell/measure.py`` changed in deac070, 3ea7078 and
+       6cae1f5.
+     - high
+     - A build folder records the stamp and the command of its build in
+       ``build.json`` when the build begins, and marks it built at its end,
+       which fails if the sources moved meanwhile. A summary takes the stamp
+       and command from that record, and ``release summary`` refuses a
+       folder whose record names other sources than today's, naming the
+       folder and both stamps. ``release.sh`` empties and rebuilds its own
+       corner's folder when it is stale and refuses another corner's. The
+       two RVT summaries say who wrote them and whose stamp they carry.
+     - ``tests/test_release_run.py::test_a_folder_built_from_other_sources_is_refused_by_the_summary``,
+       ``::test_a_build_records_its_sources_and_command_when_it_begins_and_ends``,
+       ``::test_sources_that_change_during_a_build_are_refused_at_its_end``,
+       ``::test_command_state_begin_and_built``.
+   * - P2
+     - ``reports/release_ss_slvt.md`` lists the runs of a second SS build
+       while ``liberty/utmost_fin_SEQ_SLVT_SS.lib`` names the cell runs of
+       the first, and the README's SLVT SS row joined the second build's
+       figures to the first signoff run's verdict.
+     - medium
+     - The library's header lists every cell record it was written from,
+       with its run (``Cell records read``), and ``release summary``
+       refuses a folder whose records are not exactly those. The SLVT SS
+       report and row say which build each figure comes from, until the
+       full-tables rebuild replaces both.
+     - ``tests/test_release_run.py::test_cell_records_of_another_build_are_refused``
+       (a record the header does not name, a run that differs, a named record
+       that is missing), ``::test_a_library_whose_header_names_no_records_is_refused``.
+   * - P4
+     - The cache key left out what a variant's kind measures. The corner
+       report's ``corner_equivalent`` is the FF library's ``equivalent``
+       netlist, so a ``cell`` run after the report took a cached record
+       without ``capacitance_ff`` and ``checks``; a cached record without
+       ``pin_pulses`` gave a library without CLK's ``min_pulse_width``
+       group, with exit 0.
+     - high
+     - The key holds the kind, the corner, the flavour and the set of
+       measurements the kind needs (drawn and equivalent: leakage, delay
+       grid, constraints, pulse widths and pin capacitance; the others
+       leakage and the delay grid). A cached record that lacks any of them,
+       or holds one empty where the cell has some, is measured again. The
+       writer refuses a record without the constraints or pulse widths that
+       its cell has.
+     - ``tests/test_filed_records.py::test_a_cached_record_without_a_measurement_its_kind_needs_is_measured_again``
+       (capacitance, checks, pulse widths), ``::test_the_cache_key_holds_the_kind_corner_and_flavour``,
+       ``::test_what_each_kind_needs``.
+   * - P5
+     - Records were filed by corner only. After ``make run`` an LVT
+       ``cell`` into the same ``--out`` simulated for 145 s and then stopped
+       on the RVT records, a record saying FF or lvt inside ``cells/TT``
+       went into the TT RVT library, SS SLVT tables copied into
+       ``tables/TT/rvt`` were used (Ioff estimate 2.5e-8 A where 5.8e-11 A
+       is right), and a missing ``nmos.json`` went unnoticed.
+     - high
+     - Everything under ``--out`` is filed by corner and flavour (tables,
+       equivalents, netlists, cell records and their cache, libraries,
+       spot and second leakage records, sample libraries). Every cell record,
+       cached record and table record read is checked against the corner,
+       flavour and kind of its folder and command before the first job, and
+       a table without its record is an error.
+     - ``tests/test_filed_records.py::test_rvt_then_lvt_into_one_out_both_write_their_libraries``,
+       ``::test_a_cell_record_of_another_corner_or_flavour_in_the_folder_fails``,
+       ``::test_a_result_of_another_kind_or_cell_fails``,
+       ``::test_tables_of_another_corner_and_flavour_fail``,
+       ``::test_tables_without_their_record_fail``,
+       ``::test_a_cached_record_of_another_kind_corner_or_flavour_fails``.
+   * - P6
+     - NaN or -1e9 in a cell record or its cache went into the library
+       with exit 0, and ``--carry`` copied "abc", "nan" or -1e30 from a
+       carried cell verbatim.
+     - high
+     - The writer takes only finite numbers from a record, a NaN on one
+       side of a constraint included (``max`` would drop it), and every
+       library's text is parsed and checked before it replaces the file: a
+       value that is not a finite number, or a delay, slew, capacitance,
+       leakage or pulse width below zero, is an error naming the cell, the
+       group and the index. Setup, hold, recovery and removal may be
+       negative. ``--carry`` checks the carried library so before the first
+       job.
+     - ``tests/test_liberty_numbers.py`` (each kind of value, just past
+       zero, a carried attribute and table value, and the earlier library
+       kept).
+   * - P7
+     - ``python -m utmost_fin.release sample ... x/keep.lib`` destroyed a
+       file ``x/keep.tmp`` of the user's, and a target that was a folder
+       left ``folder.tmp`` behind. The library, netlist, table and spot
+       writers named their temporary files so, and the table PNG,
+       ``paths.py``, ``mapping.py`` and the report modules wrote their final
+       files directly.
+     - medium
+     - One writer (``files.write_bytes`` and ``write_text``) writes a
+       temporary file of a name no other file has in the target's folder,
+       renames it over the target and removes it when the write fails; a
+       target that is a folder is refused. Every file the package writes
+       goes through it, figures and CSV included; the one exception is the
+       timing log that ``UTMOST_FIN_TIMING`` names, to which each run
+       appends a line.
+     - ``tests/test_files.py`` (``keep.tmp`` survives, a folder target
+       leaves nothing, a failed write or rename keeps the earlier file, and a
+       search of the package for writes outside the writer).
+   * - P8
+     - The note "The kit's leakage tables and the BSIM-CMG version" gave
+       35.86 and 266.8 pW for INVx1 with A low at FF and SS, where the
+       project's deck reads 37.17 and 268.3 pW; the note now gives those.
+     - low
+     - The test follows the note, and its two listed misses are gone.
+     - ``tests/test_kit_offset.py::test_inverter_at_the_other_corners_meets_the_note``.

@@ -21,13 +21,13 @@ $bin/utmost-fin cell DFFHQNx1_ASAP7_75t_R --distort MN11=short_three_fin.json --
 $bin/utmost-fin cell DFFHQNx1_ASAP7_75t_R --distort all=neck:7 --jobs "$jobs" --carry $release --no-egl
 
 # The long tapered case moves the arcs past the gate's tolerance. It is built in its own
-# folder, so it stays out of build/lib/TT, which signoff compares with the release library.
+# folder, so it stays out of build/lib/TT/rvt, which signoff compares with the release library.
 # The folder starts with copies of the TT tables and of the cache, which holds the drawn cell.
 long_taper=build/long_taper
 rm -rf $long_taper
-mkdir -p $long_taper/tables/TT $long_taper/cells/TT
+mkdir -p $long_taper/tables/TT $long_taper/cells/TT/rvt
 cp -r build/tables/TT/rvt $long_taper/tables/TT/
-cp -r build/cells/TT/cache $long_taper/cells/TT/
+cp -r build/cells/TT/rvt/cache $long_taper/cells/TT/rvt/
 distortions=$($bin/python -m utmost_fin.device.taper tests/cases/long_taper --distortions)
 $bin/utmost-fin cell DFFHQNx1_ASAP7_75t_R $distortions --name long_taper --out $long_taper --jobs "$jobs" --no-egl
 
@@ -58,13 +58,13 @@ for flavour in rvt lvt slvt; do
             --jobs "$jobs"
         $bin/utmost-fin spot DFFHQNx1_ASAP7_75t_$suffix --corner $corner --flavour $flavour --distort all=neck:7 \
             --against "$library" --jobs "$jobs"
-        $bin/python -m utmost_fin.release sample "$library" "build/sample/$corner/$(basename "$library")" \
+        $bin/python -m utmost_fin.release sample "$library" "build/sample/$corner/$flavour/$(basename "$library")" \
             DFFHQNx1_ASAP7_75t_$suffix DFFHQNx1_ASAP7_75t_${suffix}__all_neck7
     done
 done
 
 # second leakage simulation: every cell of the built library and each variant's sliced netlist
-$bin/utmost-fin leakcheck --library build/lib/TT/utmost_fin_SEQ_RVT_TT.lib --jobs "$jobs"
+$bin/utmost-fin leakcheck --library build/lib/TT/rvt/utmost_fin_SEQ_RVT_TT.lib --jobs "$jobs"
 
 # short reports (copied to reports/ when they are committed)
 $bin/python -m utmost_fin.report.egl build

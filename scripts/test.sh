@@ -28,7 +28,7 @@ echo "=== signoff/pending"
 cat signoff/pending
 # the leakage_groups rows of each library against the set its build left out: TT RVT's from this
 # build, the others' from their release runs
-left_out=(--left-out build/lib/TT/leakage_groups.json)
+left_out=(--left-out build/lib/TT/rvt/leakage_groups.json)
 for library in FF_rvt SS_rvt TT_lvt FF_lvt SS_lvt TT_slvt FF_slvt SS_slvt; do
     left_out+=(--left-out "reports/releases/${library}_leakage_groups.json")
 done

@@ -44,10 +44,12 @@ def flavour_tables():
     return tables
 
 
-def fake_measured(cell, slews, loads, check_value=None):
-    """A measured record of a cell with made-up values whose grid corners all differ."""
+def fake_measured(cell, slews, loads, check_value=None, pulse_value=None, constraint_slews=None):
+    """A measured record of a cell with made-up values whose grid corners all differ; with
+    check_value and pulse_value, its constraints and pulse widths at constraint_slews (by
+    default the slews)."""
     from utmost_fin.cell.arcs import group_table
-    from utmost_fin.cell.constraints import checks
+    from utmost_fin.cell.constraints import checks, pin_pulses
     from utmost_fin.cell.states import cell_pins, leakage_states
 
     groups = group_table(cell)
@@ -68,5 +70,8 @@ def fake_measured(cell, slews, loads, check_value=None):
         measured["checks"] = [{"kind": c.kind, "pin": c.pin, "edge": "rise" if c.pin_rises else "fall",
                                "side": dict(c.side), "data_slew_ps": c.data_slew_ps,
                                "clock_slew_ps": c.clock_slew_ps, "value_ps": check_value}
-                              for c in checks(cell, slews)]
+                              for c in checks(cell, constraint_slews or slews)]
+    if pulse_value is not None:
+        measured["pin_pulses"] = [{"pin": p.pin, "high": p.high, "side": dict(p.side), "slew_ps": p.slew_ps,
+                                   "value_ps": pulse_value} for p in pin_pulses(cell, constraint_slews or slews)]
     return measured

@@ -20,12 +20,12 @@ def run_sample(text):
     """The sample's record as make sample left it, or a fresh characterisation."""
     distortion = cells.parse_distortion(text, CASES)
     _, name, _ = cells.build_variants(CELL, [distortion], out=str(BUILD))
-    path = BUILD / "cells" / "TT" / f"{name}.json"
+    path = BUILD / "cells" / "TT" / "rvt" / f"{name}.json"
     if path.is_file():
         record = json.loads(path.read_text())
         if record.get("measure_version") == cells.MEASURE_VERSION:
             return SimpleNamespace(name=name, gates=record["gates"], report=path.with_suffix(".md"),
-                                   library=BUILD / "lib" / "TT" / "utmost_fin_SEQ_RVT_TT.lib")
+                                   library=BUILD / "lib" / "TT" / "rvt" / "utmost_fin_SEQ_RVT_TT.lib")
     return cells.characterise(CELL, [distortion], out=str(BUILD), jobs_count=jobs_count(),
                               command=f"pytest: cell {CELL} --distort {text}")
 
@@ -81,11 +81,11 @@ def test_drawn_length_fault_case():
 def drawn_leakage():
     """Leakage of every undistorted cell of the build: characterised whole, or measured by spot."""
     cells_found = {}
-    for path in sorted((BUILD / "cells" / "TT").glob("*.json")):
+    for path in sorted((BUILD / "cells" / "TT" / "rvt").glob("*.json")):
         record = json.loads(path.read_text())
         drawn = record["results"]["drawn"]
         cells_found[drawn["cell"]] = (drawn["leakage_measured_in_run"], drawn["leakage_pw"])
-    for path in sorted((BUILD / "spot" / "TT").glob("*.json")):
+    for path in sorted((BUILD / "spot" / "TT" / "rvt").glob("*.json")):
         spot = json.loads(path.read_text())
         if spot["name"] == spot["cell"]:
             cells_found.setdefault(spot["cell"], (spot["run_id"], spot["leakage_pw"]))
@@ -111,7 +111,7 @@ def test_kit_leakage_rule_per_cell(outcomes):
     print(f"worst cell {worst}: {verdicts[worst]['median_pct']:.1f}%")
 
     misses = {cell for cell, verdict in verdicts.items() if not verdict["keeps"]}
-    library = BUILD / "lib" / "TT" / "utmost_fin_SEQ_RVT_TT.lib"
+    library = BUILD / "lib" / "TT" / "rvt" / "utmost_fin_SEQ_RVT_TT.lib"
     written = json.loads((library.parent / LEFT_OUT_FILE).read_text())
     assert set(written["left_out"]) == misses
     text = library.read_text()
@@ -133,7 +133,7 @@ def test_pin_capacitance_against_resistor_charge(outcomes, pin, side, tells_swap
     D's rise and fall differ by about 3%, so a swapped edge fails too. CLK's differ by
     0.23%, which this bound cannot separate (pending row project:capacitance_clk_swap).
     """
-    record = json.loads((BUILD / "cells" / "TT" / f"{CELL}__bulge_end.json").read_text())
+    record = json.loads((BUILD / "cells" / "TT" / "rvt" / f"{CELL}__bulge_end.json").read_text())
     drawn = record["results"]["drawn"]["capacitance_ff"][pin]["sides"][json.dumps(side)]
     _, _, variants = cells.build_variants(CELL, [], out=str(BUILD))
     rise, fall = measure.pin_capacitance_rc(variants["drawn"].netlist, pin, side)
@@ -149,7 +149,7 @@ def test_slowest_point_measures_settled_edges():
     row = measure.clock_to_output(variants["drawn"].netlist, 80.0, [11.52], period, first_edge=True)[0]
     assert row["fall_delay_ps"] > 0 and row["rise_delay_ps"] > 0
     # the first edge after the start is measured too, and reported, but never tabled
-    record = json.loads((BUILD / "cells" / "TT" / f"{CELL}__bulge_end.json").read_text())
+    record = json.loads((BUILD / "cells" / "TT" / "rvt" / f"{CELL}__bulge_end.json").read_text())
     tabled = [r for r in record["results"]["drawn"]["arcs"] if r["slew_ps"] == 80.0 and r["load_ff"] == 11.52
               and r["group"] == "CLK>QN:rising_edge"]
     assert tabled and "first_fall_delay_ps" not in tabled[0]
@@ -165,10 +165,10 @@ def test_interpolation_at_grid_cell_middles(outcomes, name, kind):
     from utmost_fin.cell import interpolation
 
     record_name = name if kind == "equivalent" else f"{CELL}__bulge_end"
-    record = json.loads((BUILD / "cells" / "TT" / f"{record_name}.json").read_text())
+    record = json.loads((BUILD / "cells" / "TT" / "rvt" / f"{record_name}.json").read_text())
     measured = record["results"][kind]
     netlist = measure.Netlist(CELL, measured["name"],
-                              (BUILD / "netlists" / "TT" / (f"{name}.{kind}.sp" if kind != "drawn"
+                              (BUILD / "netlists" / "TT" / "rvt" / (f"{name}.{kind}.sp" if kind != "drawn"
                                                             else f"{CELL}.sp")).read_text())
     slews, loads = list(cells.SLEWS_PS), list(cells.LOADS_FF)
     middle = interpolation.middles(slews)
@@ -188,7 +188,7 @@ def test_setup_table_entry_against_trials(outcomes):
     """At one grid point the flop stores D at the tabled setup and loses it 1 ps earlier."""
     from utmost_fin.cell import constraints
 
-    record = json.loads((BUILD / "cells" / "TT" / f"{CELL}__bulge_end.json").read_text())
+    record = json.loads((BUILD / "cells" / "TT" / "rvt" / f"{CELL}__bulge_end.json").read_text())
     rows = record["results"]["drawn"]["checks"]
     entry = next(r for r in rows if r["kind"] == "setup" and r["pin"] == "D" and r["edge"] == "rise"
                  and r["data_slew_ps"] == 20.0 and r["clock_slew_ps"] == 20.0)

@@ -81,7 +81,7 @@ def test_egl_variants_are_measured_unless_left_out(device_tables, monkeypatch, e
     with pytest.raises(Measured) as measured:
         cells.characterise(CELL, [cells.parse_distortion("MN7=bulge_end.json", CASES)], out=str(BUILD), egl=egl)
     assert measured.value.args[0] == kinds
-    assert (BUILD / "netlists" / "TT" / f"{CELL}__bulge_end.egl_on.sp").is_file()
+    assert (BUILD / "netlists" / "TT" / "rvt" / f"{CELL}__bulge_end.egl_on.sp").is_file()
 
 
 def test_a_cached_record_of_an_older_leakage_reading_measures_leakage_only(tmp_path, monkeypatch):
@@ -90,11 +90,13 @@ def test_a_cached_record_of_an_older_leakage_reading_measures_leakage_only(tmp_p
     from utmost_fin.cell import measure
     netlist = measure.Netlist(CELL, CELL, "* drawn\n")
     variant = cells.Variant("drawn", CELL, netlist)
-    cache = tmp_path / "cells" / "TT" / "cache"
+    cache = tmp_path / "cells" / "TT" / "rvt" / "cache"
     cache.mkdir(parents=True)
-    old = {"name": CELL, "cell": CELL, "kind": "drawn", "measured_in_run": "r1", "arcs": ["kept"],
-           "checks": ["kept"], "leakage_pw": {"(CLK * D * QN)": 1.0}}
-    path = cache / f"{cells._cache_key(netlist, 'TT')}.json"
+    inputs = cells.cell_states.cell_pins(CELL)[0]
+    old = {"name": CELL, "cell": CELL, "kind": "drawn", "corner": "TT", "flavour": "rvt",
+           "measured_in_run": "r1", "arcs": ["kept"], "checks": ["kept"], "pin_pulses": ["kept"],
+           "capacitance_ff": {pin: "kept" for pin in inputs}, "leakage_pw": {"(CLK * D * QN)": 1.0}}
+    path = cache / f"{cells._cache_key(netlist, 'TT', 'drawn', 'rvt')}.json"
     path.write_text(json.dumps(old))
 
     def no_other_job(*args):
@@ -139,24 +141,24 @@ def test_a_changed_model_or_engine_file_misses_the_cache(monkeypatch, changed):
     """The cache key holds every file that can move a measured value, by content."""
     from utmost_fin.cell import measure
     netlist = measure.Netlist(CELL, CELL, "* drawn\n")
-    before = cells._cache_key(netlist, "TT")
+    before = cells._cache_key(netlist, "TT", "drawn", "rvt")
     target = str(getattr(cells.kit, changed)(*(("TT",) if changed == "model_file" else ())))
     digest = cells.kit.sha256
     monkeypatch.setattr(cells.kit, "sha256",
                         lambda path: "0" * 64 if str(path) == target else digest(path))
-    assert cells._cache_key(netlist, "TT") != before
+    assert cells._cache_key(netlist, "TT", "drawn", "rvt") != before
 
 
 @pytest.mark.parametrize("text,says", [('{"name": "x", "leak', "not whole JSON"),
                                        ("[1, 2]", "must be a JSON object"),
-                                       ('{"name": "x"}', "has no field leakage_pw"),
+                                       ('{"name": "x"}', "name is 'x' where this run measures"),
                                        ("[" * 100000 + "]" * 100000, "nested too deeply")])
 def test_a_garbled_cache_record_is_an_error_naming_it(tmp_path, monkeypatch, text, says):
     from utmost_fin.cell import measure
     netlist = measure.Netlist(CELL, CELL, "* drawn\n")
-    cache = tmp_path / "cells" / "TT" / "cache"
+    cache = tmp_path / "cells" / "TT" / "rvt" / "cache"
     cache.mkdir(parents=True)
-    path = cache / f"{cells._cache_key(netlist, 'TT')}.json"
+    path = cache / f"{cells._cache_key(netlist, 'TT', 'drawn', 'rvt')}.json"
     path.write_text(text)
     monkeypatch.setattr(cells, "_leakage_job", lambda *args: pytest.fail("nothing may be measured"))
     with pytest.raises(cells.CellError, match=says) as error:

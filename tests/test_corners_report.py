@@ -1,5 +1,7 @@
 """The corner transfer report: its second solutions, the device gate and the verdict."""
 
+import json
+
 import numpy as np
 import pytest
 
@@ -127,10 +129,11 @@ def test_no_flavour_or_a_flavour_named_twice_is_an_error(capsys):
     assert "unknown flavour 'nokit'" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("record", ['{"command": "tables"}', '{"run_id": ""}', None])
+@pytest.mark.parametrize("record", [{"command": "tables"}, {"run_id": ""}, None])
 def test_a_table_without_its_run_is_an_error(tmp_path, record):
-    """The report names the run of every table, so a record without one, or no record, fails and
-    names the file."""
+    """The report names the run of every table, so a record without one fails and names the
+    file; tables without their record are refused when they are read."""
+    from utmost_fin import kit
     from utmost_fin.device import tables as device_tables
     for corner in ("TT", "FF", "SS"):
         folder = device_tables.folder(tmp_path, corner, "rvt")
@@ -140,6 +143,10 @@ def test_a_table_without_its_run_is_an_error(tmp_path, record):
                 (folder / f"{device_type}_{quantity}.csv").write_text(
                     ",".join(device_tables.COLUMNS) + "\n20.0,1e-06,1e-08,0\n24.0,8e-07,1e-08,0\n")
             if record is not None:
-                (folder / f"{device_type}.json").write_text(record)
-    with pytest.raises(corners.CornerError, match=r"TT/rvt/nmos\.json: no run_id"):
+                (folder / f"{device_type}.json").write_text(json.dumps({
+                    **record, "corner": corner, "flavour": "rvt", "type": device_type,
+                    "model": kit.model_name(device_type, "rvt")}))
+    error, says = (corners.CornerError, r"TT/rvt/nmos\.json: no run_id") if record is not None else (
+        device_tables.TableError, r"TT/rvt/nmos\.json: no such table record")
+    with pytest.raises(error, match=says):
         corners.flavour_results("rvt", tmp_path, tmp_path / "cases", 1, "run", with_cell=False)

@@ -92,7 +92,7 @@ def test_out_that_takes_no_file(tmp_path, capsys, monkeypatch, command):
                                        ('{"name": "x"}', "not a cell record")])
 @pytest.mark.parametrize("command", [["library"], ["cell", CELL]])
 def test_a_garbled_cell_record_is_refused_before_anything_is_simulated(tmp_path, capsys, text, says, command):
-    record = tmp_path / "out" / "cells" / "TT" / "X.json"
+    record = tmp_path / "out" / "cells" / "TT" / "rvt" / "X.json"
     record.parent.mkdir(parents=True)
     record.write_text(text)
     code, error = run(command, tmp_path / "out", capsys)
@@ -202,7 +202,7 @@ def test_carried_cells_need_their_committed_reports(tmp_path, capsys):
 def test_a_library_of_no_cell_is_an_error(tmp_path, capsys):
     code, error = run(["library"], tmp_path / "out", capsys)
     assert code == 1
-    assert error.startswith(f"utmost-fin: {tmp_path / 'out' / 'cells' / 'TT'}: no cell record")
+    assert error.startswith(f"utmost-fin: {tmp_path / 'out' / 'cells' / 'TT' / 'rvt'}: no cell record")
     assert written(tmp_path) == []
 
 

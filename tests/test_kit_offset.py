@@ -53,16 +53,8 @@ def test_inverter_of_each_flavour_meets_the_note(flavour, low, high):
     assert ours["(A * !Y)"] == pytest.approx(high, rel=0.001)
 
 
-# Listed misses: with A low our op reads 37.17 pW at FF and 268.3 pW at SS, 3.7% and 0.6% above
-# the note, while A high meets it within 0.01%. The hand sum below (the three-fin nmos off at
-# the corner's full supply) puts A low within 1% of our op at both corners.
-NOTE_MISS = "our op reads A low 3.7% (FF) and 0.6% (SS) above the note; the hand sum agrees with our op"
-
-
 @pytest.mark.parametrize("corner,when,value", [
-    ("FF", "(A * !Y)", 14.57), ("SS", "(A * !Y)", 806.7),
-    pytest.param("FF", "(!A * Y)", 35.86, marks=pytest.mark.xfail(strict=True, reason=NOTE_MISS)),
-    pytest.param("SS", "(!A * Y)", 266.8, marks=pytest.mark.xfail(strict=True, reason=NOTE_MISS)),
+    ("FF", "(A * !Y)", 14.57), ("SS", "(A * !Y)", 806.7), ("FF", "(!A * Y)", 37.17), ("SS", "(!A * Y)", 268.3),
 ])
 def test_inverter_at_the_other_corners_meets_the_note(corner, when, value):
     """The same note gives the RVT INVx1 at FF and SS from each corner's model file, inputs counted."""

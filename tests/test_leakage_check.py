@@ -14,7 +14,7 @@ from utmost_fin.cell import states as cell_states
 from utmost_fin.cell.leakage_check import LeakageCheckError, compare, extremes, tail_mean, within
 
 CELL = "DFFHQNx1_ASAP7_75t_R"
-LIBRARY = BUILD / "lib" / "TT" / "utmost_fin_SEQ_RVT_TT.lib"
+LIBRARY = BUILD / "lib" / "TT" / "rvt" / "utmost_fin_SEQ_RVT_TT.lib"
 COMMITTED = BUILD.parent / "liberty" / "utmost_fin_SEQ_RVT_TT.lib"
 
 
@@ -134,8 +134,8 @@ def test_second_leakage_simulation_of_the_built_library():
     """Every cell of the built library and the sliced netlist of each variant, as make sample
     ran it (utmost-fin leakcheck)."""
     from utmost_fin.cell.leakage_check import library_cells
-    record = json.loads((BUILD / "leakcheck" / "TT" / "utmost_fin_SEQ_RVT_TT.json").read_text())
-    assert record["library"].endswith("lib/TT/utmost_fin_SEQ_RVT_TT.lib")
+    record = json.loads((BUILD / "leakcheck" / "TT" / "rvt" / "utmost_fin_SEQ_RVT_TT.json").read_text())
+    assert record["library"].endswith("lib/TT/rvt/utmost_fin_SEQ_RVT_TT.lib")
     expected = set()
     for name in library_cells(LIBRARY):
         expected |= {f"{name} (drawn)"} if "__" not in name else {f"{name} (equivalent)", f"{name} (sliced)"}

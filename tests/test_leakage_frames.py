@@ -283,13 +283,13 @@ def test_variant_without_its_sliced_netlist_fails(tmp_path):
 def test_ground_frame_reads_the_cell_report_and_the_hold():
     """The sliced DFFHQNx1 whole-cell variant in one state: our ground-frame op reads the
     committed cell report's sliced figure, and the hold agrees with it."""
-    path = BUILD / "netlists" / "TT" / f"{VARIANT}.sliced.sp"
+    path = BUILD / "netlists" / "TT" / "rvt" / f"{VARIANT}.sliced.sp"
     if not path.is_file():
         pytest.fail(f"{path}: missing; write it with 'utmost-fin cell {CELL} --distort all=neck:7 "
                     "--netlists-only'")
     readings = jobs.run(frames._job, [(frames._netlist(str(BUILD), "TT", VARIANT), WHEN, "TT")], jobs=1,
                         out=str(BUILD))[0]
-    sliced, _, _ = Figures(None, "TT", ROOT / "reports" / "cells").get(VARIANT, "sliced")
+    sliced, _, _ = Figures(None, "TT", "rvt", ROOT / "reports" / "cells").get(VARIANT, "sliced")
     assert readings["ground/ours/sparse"]["all_pw"] == pytest.approx(sliced[WHEN], rel=1e-3)
     assert readings["held"]["all_pw"] == pytest.approx(sliced[WHEN], rel=0.02)
     storage = frames.storage_levels(CELL, readings["held"]["nodes"])

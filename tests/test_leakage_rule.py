@@ -128,13 +128,15 @@ def test_left_out_line_names_each_cell_and_why():
 
 def record(out, leakage, name=CELL):
     """A cell record of the drawn cell alone, as characterise writes it."""
-    measured = {**fake_measured(CELL, (5.0, 10.0, 20.0, 40.0, 80.0), (0.72, 1.44, 2.88, 5.76, 11.52)),
+    measured = {**fake_measured(CELL, (5.0, 10.0, 20.0, 40.0, 80.0), (0.72, 1.44, 2.88, 5.76, 11.52),
+                                check_value=12.0, pulse_value=30.0, constraint_slews=(5.0, 20.0, 80.0)),
                 "name": name, "kind": "drawn", "measured_in_run": "r1", "leakage_pw": leakage,
                 "leakage_version": LEAKAGE_VERSION, "leakage_measured_in_run": "r1"}
-    folder = out / "cells" / "TT"
+    folder = out / "cells" / "TT" / "rvt"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.json").write_text(json.dumps({
         "run_id": "r1", "command": "pytest", "name": name, "measure_version": MEASURE_VERSION,
+        "corner": "TT", "flavour": "rvt", "cell": CELL,
         "results": {"drawn": measured}, "gate_pass": True}))
 
 
@@ -200,14 +202,14 @@ def test_garbled_committed_report_fails(tmp_path):
     folder.mkdir(parents=True)
     (folder / "x.json").write_text('{"variants": ')
     with pytest.raises(cell_report.ReportError, match="x.json: not a cell leakage report"):
-        cell_report.Figures(None, "TT", tmp_path)
+        cell_report.Figures(None, "TT", "rvt", tmp_path)
 
 
 def test_committed_report_of_an_older_leakage_reading_fails(tmp_path):
     summary = {"name": CELL, "variants": {"drawn": {"name": CELL, "measured_in_run": "r0",
                                                     "leakage_pw": {"(CLK * D * !QN)": 1.0}}}}
     cell_report.write(summary, tmp_path / "TT" / "leakage" / f"{CELL}.json")
-    figures = cell_report.Figures(None, "TT", tmp_path)
+    figures = cell_report.Figures(None, "TT", "rvt", tmp_path)
     with pytest.raises(cell_report.ReportError, match="reading version 1, now 2"):
         figures.get(CELL, "drawn")
 

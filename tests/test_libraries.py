@@ -35,7 +35,7 @@ def sample_cells(flavour):
 
 
 def spot_record(corner, name):
-    path = BUILD / "spot" / corner / f"{name}.json"
+    path = BUILD / "spot" / corner / kit.cell_flavour(name.split("__")[0]) / f"{name}.json"
     if not path.is_file():
         pytest.fail(f"{path} is missing; scripts/sample.sh measures it")
     return json.loads(path.read_text())
@@ -90,7 +90,7 @@ def test_whole_cell_variant_at_its_sample_points(corner, flavour):
 
 @pytest.mark.parametrize("corner,flavour", LIBRARIES, ids=IDS)
 def test_committed_reports_hold_every_released_cell(corner, flavour):
-    figures = Figures(None, corner, REPORTS)
+    figures = Figures(None, corner, flavour, REPORTS)
     for name in library_cells(release_library(corner, flavour)):
         for kind in (("drawn",) if "__" not in name else ("equivalent", "sliced")):
             leakage, run, _ = figures.get(name, kind)
@@ -101,7 +101,7 @@ def test_committed_reports_hold_every_released_cell(corner, flavour):
 def test_sample_library_holds_the_committed_groups_of_the_sample_cells(corner, flavour):
     """What signoff/sample_<flavour>.toml judges is the committed library's text of the two cells."""
     committed = release_library(corner, flavour).read_text()
-    sample = BUILD / "sample" / corner / release_library(corner, flavour).name
+    sample = BUILD / "sample" / corner / flavour / release_library(corner, flavour).name
     assert library_cells(sample) == list(sample_cells(flavour))
     text = sample.read_text()
     for name in sample_cells(flavour):
@@ -119,7 +119,7 @@ def test_each_sample_configuration_reads_the_sample_libraries_of_its_flavour(fla
     corners = [corner for corner, f in LIBRARIES if f == flavour]
     assert [entry["name"] for entry in config["corner"]] == [c.lower() for c in corners]
     for entry, corner in zip(config["corner"], corners):
-        assert entry["lib"] == [f"$sample/{corner}/{library_name(corner, flavour)}.lib"]
+        assert entry["lib"] == [f"$sample/{corner}/{flavour}/{library_name(corner, flavour)}.lib"]
         point = kit.corner(corner, flavour)
         assert (entry["vdd"], entry["temp"]) == (point.vdd, point.temp)
     assert config["library"]["cells"] == list(sample_cells(flavour))
@@ -147,7 +147,7 @@ def test_timed_path_within_10_percent(corner, flavour):
     this build's spot run wrote."""
     launch, _, _ = paths.path_cells(flavour, corner)
     assert launch == sample_cells(flavour)[1]
-    assert (BUILD / "netlists" / corner / f"{launch}.sliced.sp").is_file(), "the variant's spot writes it"
+    assert (BUILD / "netlists" / corner / flavour / f"{launch}.sliced.sp").is_file(), "the variant's spot writes it"
     comparison = paths.compare_path(release_library(corner, flavour), corner=corner, out=str(BUILD),
                                     flavour=flavour)
     print(paths.table(comparison))

@@ -15,7 +15,7 @@ from utmost_fin.device.contour import ContourError, read_contour
 
 CELL = taper.CELL
 FOLDER = CASES / taper.NAME
-OUT = BUILD / taper.NAME        # its own folder, so the cell stays out of build/lib/TT
+OUT = BUILD / taper.NAME        # its own folder, so the cell stays out of build/lib/TT/rvt
 FLIPPING = "(CLK * !D * !QN)"
 
 
@@ -32,7 +32,7 @@ def variants():
 @pytest.fixture(scope="module")
 def sample():
     """The record and report that scripts/sample.sh left, or a fresh characterisation."""
-    path = OUT / "cells" / "TT" / f"{CELL}__{taper.NAME}.json"
+    path = OUT / "cells" / "TT" / "rvt" / f"{CELL}__{taper.NAME}.json"
     if path.is_file():
         record = json.loads(path.read_text())
         if record.get("measure_version") == cells.MEASURE_VERSION:
@@ -151,7 +151,7 @@ def test_long_taper_passes_the_cell_gate(sample, group):
     assert shift["shift"] > shift["tolerance"], shift
     misses = [row for row in record["gates"]["rows"] if row[0] == group and not row[5]]
     assert not misses, f"equivalent misses sliced: {misses[:3]}"
-    library = (OUT / "lib" / "TT" / "utmost_fin_SEQ_RVT_TT.lib").read_text()
+    library = (OUT / "lib" / "TT" / "rvt" / "utmost_fin_SEQ_RVT_TT.lib").read_text()
     assert f"cell ({record['name']})" in library
 
 

@@ -10,7 +10,7 @@ from utmost_fin.mapping import (MappingError, liberty_cells, map_counter, netlis
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build"
-LIBRARY = BUILD / "lib" / "TT" / "utmost_fin_SEQ_RVT_TT.lib"
+LIBRARY = BUILD / "lib" / "TT" / "rvt" / "utmost_fin_SEQ_RVT_TT.lib"
 COMMITTED = ROOT / "liberty" / "utmost_fin_SEQ_RVT_TT.lib"
 STATE_BITS = 4
 SHORT_PERIOD_PS = 40

@@ -11,8 +11,8 @@ from utmost_fin.paths import (LAUNCH, PathError, compare_path, parse_checks, par
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build"
-LIBRARY = BUILD / "lib" / "TT" / "utmost_fin_SEQ_RVT_TT.lib"
-SLICED = BUILD / "netlists" / "TT" / f"{LAUNCH}.sliced.sp"
+LIBRARY = BUILD / "lib" / "TT" / "rvt" / "utmost_fin_SEQ_RVT_TT.lib"
+SLICED = BUILD / "netlists" / "TT" / "rvt" / f"{LAUNCH}.sliced.sp"
 
 
 @functools.cache

@@ -13,12 +13,12 @@ from utmost_fin.cell.states import CELLS, leakage_states
 
 RELEASE = ROOT / "liberty" / "utmost_fin_SEQ_RVT_TT.lib"
 REPORTS = ROOT / "reports" / "cells"
-BUILT = BUILD / "lib" / "TT" / "utmost_fin_SEQ_RVT_TT.lib"
+BUILT = BUILD / "lib" / "TT" / "rvt" / "utmost_fin_SEQ_RVT_TT.lib"
 
 
 def built_records():
     return {json.loads(p.read_text())["results"]["drawn"]["cell"]
-            for p in (BUILD / "cells" / "TT").glob("*.json")}
+            for p in (BUILD / "cells" / "TT" / "rvt").glob("*.json")}
 
 
 def test_every_cell_of_the_release_is_in_the_built_library():
@@ -35,7 +35,7 @@ def test_every_cell_of_the_release_is_in_the_built_library():
 
 @pytest.mark.parametrize("cell", sorted(set(CELLS) - {"DFFHQNx1_ASAP7_75t_R", "DFFLQNx2_ASAP7_75t_R"}))
 def test_carried_cell_agrees_with_its_sample_points(cell):
-    path = BUILD / "spot" / "TT" / f"{cell}.json"
+    path = BUILD / "spot" / "TT" / "rvt" / f"{cell}.json"
     assert cell not in built_records(), f"{cell} is built whole here; its spot is not needed"
     assert cell in carried_cells(RELEASE, built_records()), f"{cell} is not carried from {RELEASE}"
     measured = json.loads(path.read_text())
@@ -53,7 +53,7 @@ CARRIED_VARIANTS = ["DFFLQNx2_ASAP7_75t_R", "DHLx1_ASAP7_75t_R", "ICGx2_ASAP7_75
 def test_every_released_variant_is_gated_here():
     """Each distorted variant of the release is built whole in CI or measured at sample points."""
     built = set()
-    for path in (BUILD / "cells" / "TT").glob("*.json"):
+    for path in (BUILD / "cells" / "TT" / "rvt").glob("*.json"):
         results = json.loads(path.read_text())["results"]
         built |= {results[kind]["name"] for kind in LIBERTY_KINDS if kind in results}
     carried = {name for name in carried_cells(RELEASE, built) if "__" in name}
@@ -67,7 +67,7 @@ def test_carried_variant_at_its_sample_points(cell):
     """The equivalent netlist against the committed tables, and the cell gate against the sliced
     one: every leakage state and every arc at spot's grid points, the largest slew and load among them."""
     name = f"{cell}__all_neck7"
-    measured = json.loads((BUILD / "spot" / "TT" / f"{name}.json").read_text())
+    measured = json.loads((BUILD / "spot" / "TT" / "rvt" / f"{name}.json").read_text())
     assert name in carried_cells(RELEASE, built_records())
     assert {tuple(point) for point in measured["grid_points"]} == set(spot.GRID_POINTS)
     rows = spot.compare(measured["equivalent"], spot.committed_points(RELEASE, cell, name, REPORTS))
@@ -100,7 +100,7 @@ def test_committed_reports_hold_every_released_cell():
     equivalent and sliced, with the kit's table beside the drawn one."""
     from utmost_fin.cell.cell_report import Figures
     from utmost_fin.cell.leakage_check import library_cells
-    figures = Figures(None, "TT", REPORTS)
+    figures = Figures(None, "TT", "rvt", REPORTS)
     for name in library_cells(RELEASE):
         for kind in (("drawn",) if "__" not in name else ("equivalent", "sliced")):
             leakage, run, _ = figures.get(name, kind)

@@ -4,6 +4,7 @@ Every case runs with DRY_RUN=1, so that a broken check ends at the dry-run stop 
 starting a release build. The argument check comes before that stop.
 """
 
+import json
 import os
 import subprocess
 
@@ -71,3 +72,83 @@ def test_a_bad_argument_stops_before_anything_is_built(tmp_path, arguments, mess
     assert run.stderr.startswith(message), run.stderr
     assert run.stdout == ""
     assert not (tmp_path / "out").exists()
+
+
+# the build folders' own records, past the dry run; nothing is simulated
+
+def project_copy(tmp_path):
+    """The script beside the project's configurations, with the project's Python, and with a
+    stand-in utmost-fin that fails at once where a build would begin."""
+    (tmp_path / "scripts").mkdir()
+    (tmp_path / "scripts" / "release.sh").write_text((ROOT / "scripts" / "release.sh").read_text())
+    (tmp_path / "signoff").symlink_to(ROOT / "signoff")
+    (tmp_path / ".venv" / "bin").mkdir(parents=True)
+    python = tmp_path / ".venv" / "bin" / "python"
+    python.write_text(f"#!/bin/sh\nexec {ROOT / '.venv' / 'bin' / 'python'} \"$@\"\n")
+    python.chmod(0o755)
+    stand_in = tmp_path / ".venv" / "bin" / "utmost-fin"
+    stand_in.write_text("#!/bin/sh\necho \"utmost-fin stand-in: $*\" >&2\nexit 3\n")
+    stand_in.chmod(0o755)
+
+
+def record(folder, corner, stamp, state="built"):
+    from utmost_fin.cell.liberty import library_name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "build.json").write_text(json.dumps({"corner": corner, "flavour": "rvt", "stamp": stamp,
+                                                   "command": f"scripts/release.sh {corner} rvt",
+                                                   "state": state}))
+    for what, suffix in (("lib", "lib"), ("leakcheck", "json")):
+        path = folder / what / corner / "rvt" / f"{library_name(corner, 'rvt')}.{suffix}"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("built\n")
+
+
+def run_script(tmp_path, *arguments):
+    environment = dict(os.environ, COMMIT="0", JOBS="1")
+    for name in ("FORCE", "DRY_RUN", "OUT"):
+        environment.pop(name, None)
+    return subprocess.run(["bash", str(tmp_path / "scripts" / "release.sh"), *arguments], cwd=tmp_path,
+                          env=environment, capture_output=True, text=True)
+
+
+def today(corner):
+    from utmost_fin import release
+    return release.stamp(corner, "rvt", "signoff/release_rvt.toml")
+
+
+def test_another_corners_folder_of_other_sources_is_refused(tmp_path):
+    project_copy(tmp_path)
+    record(tmp_path / "build-release" / "TT_rvt", "TT", today("TT"))
+    record(tmp_path / "build-release" / "FF_rvt", "FF", "0123456789abcdef")
+    run = run_script(tmp_path, "TT", "rvt")
+    assert run.returncode == 1, run.stderr
+    assert "it is not built again" in run.stdout
+    assert (f"release.sh: build-release/FF_rvt: built from sources 0123456789abcdef by `scripts/release.sh FF "
+            f"rvt`, and today's sources are {today('FF')}; build it again with scripts/release.sh FF rvt") in run.stderr
+    assert "stand-in" not in run.stderr
+
+
+def test_a_corner_not_yet_built_waits(tmp_path):
+    project_copy(tmp_path)
+    record(tmp_path / "build-release" / "TT_rvt", "TT", today("TT"))
+    record(tmp_path / "build-release" / "SS_rvt", "SS", today("SS"), state="building")
+    run = run_script(tmp_path, "TT", "rvt")
+    assert run.returncode == 0, run.stderr
+    assert "signoff of signoff/release_rvt.toml waits for the libraries of FF SS" in run.stdout
+
+
+def test_its_own_folder_of_other_sources_is_emptied_and_built_again(tmp_path):
+    project_copy(tmp_path)
+    folder = tmp_path / "build-release" / "TT_rvt"
+    record(folder, "TT", "0123456789abcdef")
+    (folder / "cells" / "TT" / "rvt").mkdir(parents=True)
+    (folder / "cells" / "TT" / "rvt" / "old.json").write_text("{}\n")
+    run = run_script(tmp_path, "TT", "rvt")
+    assert run.returncode == 3, run.stderr
+    assert "built from sources 0123456789abcdef" in run.stdout and "it is built again from nothing" in run.stdout
+    assert "emptied cells, lib, leakcheck of build-release/TT_rvt" in run.stdout
+    assert run.stderr.startswith("utmost-fin stand-in: tables --type nmos")
+    assert not (folder / "cells").exists() and not (folder / "lib").exists()
+    written = json.loads((folder / "build.json").read_text())
+    assert (written["stamp"], written["state"], written["command"]) == (today("TT"), "building",
+                                                                      "scripts/release.sh TT rvt")

@@ -16,7 +16,7 @@ LOADS = (0.72, 2.88, 11.52)
 
 
 def measured(cell=CELL):
-    return {**fake_measured(cell, SLEWS, LOADS, check_value=12.0), "name": cell}
+    return {**fake_measured(cell, SLEWS, LOADS, check_value=12.0, pulse_value=30.0), "name": cell}
 
 
 def library(tmp_path, version=MEASURE_VERSION, leakage=LEAKAGE_VERSION):

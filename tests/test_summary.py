@@ -11,9 +11,10 @@ DFF = "DFFHQNx1_ASAP7_75t_R"
 DHL = "DHLx1_ASAP7_75t_R"
 
 
-def measured(name, run, leakage=None, leakage_pw=None):
-    return {"name": name, "cell": name.split("__")[0], "measured_in_run": run, "leakage_version": LEAKAGE_VERSION,
-            "leakage_measured_in_run": leakage or run, "leakage_pw": leakage_pw or {"(CLK)": 1.0}}
+def measured(name, run, leakage=None, leakage_pw=None, kind="drawn"):
+    return {"name": name, "cell": name.split("__")[0], "kind": kind, "measured_in_run": run,
+            "leakage_version": LEAKAGE_VERSION, "leakage_measured_in_run": leakage or run,
+            "leakage_pw": leakage_pw or {"(CLK)": 1.0}}
 
 
 def gates(leakage_pct=0.5, arcs_pct=-0.25):
@@ -21,30 +22,43 @@ def gates(leakage_pct=0.5, arcs_pct=-0.25):
             "shift": {"leakage": {"shift": 12.0, "tolerance": 9.5}, "arcs": {"shift": 2.25, "tolerance": 4.5}}}
 
 
-def write_record(out, name, equivalent_run="r1", sliced_run="r1", leakage_run=None, corner="TT"):
+def write_record(out, name, equivalent_run="r1", sliced_run="r1", leakage_run=None, corner="TT", flavour="rvt"):
     cell = name.split("__")[0]
-    record = {"cell": cell, "name": name, "gates": gates(),
+    record = {"cell": cell, "name": name, "corner": corner, "flavour": flavour, "gates": gates(),
               "results": {"drawn": measured(cell, "r0"),
-                          "equivalent": measured(name, equivalent_run, leakage_run),
-                          "sliced": measured(name, sliced_run, leakage_run)}}
-    folder = out / "cells" / corner
+                          "equivalent": measured(name, equivalent_run, leakage_run, kind="equivalent"),
+                          "sliced": measured(name, sliced_run, leakage_run, kind="sliced")}}
+    folder = out / "cells" / corner / flavour
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.json").write_text(json.dumps(record))
     return folder / f"{name}.json"
 
 
-def test_records_of_other_flavours_are_left_out(tmp_path):
+def test_records_are_read_from_their_own_corner_and_flavour(tmp_path):
     write_record(tmp_path, f"{DHL}__all_neck7")
-    write_record(tmp_path, "DHLx1_ASAP7_75t_L__all_neck7")
+    write_record(tmp_path, "DHLx1_ASAP7_75t_L__all_neck7", flavour="lvt")
     assert [path.stem for path, _ in summary._records(tmp_path, "TT", "rvt")] == [f"{DHL}__all_neck7"]
     assert [path.stem for path, _ in summary._records(tmp_path, "TT", "lvt")] == ["DHLx1_ASAP7_75t_L__all_neck7"]
     assert summary._records(tmp_path, "FF", "rvt") == []
 
 
+@pytest.mark.parametrize("field,value,message", [("flavour", "lvt", "flavour is 'lvt'"),
+                                                 ("corner", "FF", "corner is 'FF'"),
+                                                 ("cell", "DHLx1_ASAP7_75t_L", "cell is 'DHLx1_ASAP7_75t_L'")])
+def test_a_record_of_another_corner_or_flavour_in_the_folder_fails(tmp_path, field, value, message):
+    path = write_record(tmp_path, f"{DHL}__all_neck7")
+    record = json.loads(path.read_text())
+    record[field] = value
+    path.write_text(json.dumps(record))
+    with pytest.raises(summary.SummaryError, match=f"{DHL}__all_neck7.json: {message}"):
+        summary._records(tmp_path, "TT", "rvt")
+
+
 @pytest.mark.parametrize("text,message", [("{", "not a cell record"), ("[]", "not a cell record"),
-                                          ('{"results": {}}', "not a cell record .*'cell'"),
-                                          ('{"cell": "DHLx1", "results": {}}', "not a cell record .*flavour"),
-                                          ('{"cell": "DHLx1_ASAP7_75t_R", "results": []}', "not a cell record .*results is not")])
+                                          ('{"results": {}}', "corner is None"),
+                                          ('{"corner": "TT", "flavour": "rvt", "cell": "DHLx1", "results": {}}',
+                                           "cell is 'DHLx1', not a cell of flavour rvt"),
+                                          ('{"cell": "DHLx1_ASAP7_75t_R", "results": []}', "not a cell record")])
 def test_a_garbled_cell_record_fails(tmp_path, text, message):
     path = write_record(tmp_path, f"{DHL}__all_neck7")
     path.write_text(text)
@@ -93,11 +107,11 @@ def test_an_old_leakage_reading_fails(tmp_path):
         gate_lines_of_changed_record(tmp_path, older)
 
 
-def write_spot(out, name, run, flavour_cell=None):
-    folder = out / "spot" / "TT"
+def write_spot(out, name, run, flavour_cell=None, flavour="rvt"):
+    folder = out / "spot" / "TT" / flavour
     folder.mkdir(parents=True, exist_ok=True)
     cell = flavour_cell or name
-    (folder / f"{name}.json").write_text(json.dumps({"name": name, "cell": cell, "run_id": run,
+    (folder / f"{name}.json").write_text(json.dumps({"name": name, "cell": cell, "corner": "TT", "run_id": run,
                                                      "leakage_pw": {"(CLK)": 2.0}}))
     return folder / f"{name}.json"
 
@@ -107,9 +121,15 @@ def test_drawn_leakage_comes_from_the_record_before_a_spot(tmp_path):
     write_spot(tmp_path, DHL, "s1")
     write_spot(tmp_path, DFF, "s2")
     write_spot(tmp_path, f"{DFF}__all_neck7", "s3", DFF)
-    write_spot(tmp_path, "DFFHQNx1_ASAP7_75t_L", "s4")
+    write_spot(tmp_path, "DFFHQNx1_ASAP7_75t_L", "s4", flavour="lvt")
     found = summary._drawn_leakage(summary._records(tmp_path, "TT", "rvt"), tmp_path, "TT", "rvt")
     assert found == {DHL: ("r0", {"(CLK)": 1.0}), DFF: ("s2 (spot)", {"(CLK)": 2.0})}
+
+
+def test_a_spot_record_of_another_flavour_in_the_folder_fails(tmp_path):
+    write_spot(tmp_path, "DFFHQNx1_ASAP7_75t_L", "s4")
+    with pytest.raises(summary.SummaryError, match="DFFHQNx1_ASAP7_75t_L.json: cell DFFHQNx1_ASAP7_75t_L"):
+        summary._drawn_leakage([], tmp_path, "TT", "rvt")
 
 
 @pytest.mark.parametrize("text", ["{", '{"name": "x"}', '{"name": "x", "cell": "x"}'])
@@ -121,7 +141,7 @@ def test_a_garbled_spot_record_fails(tmp_path, text):
 
 def test_the_second_leakage_simulation_is_optional_but_whole(tmp_path):
     assert summary._leakcheck_lines(tmp_path, "TT", "rvt") == []
-    check = tmp_path / "leakcheck" / "TT" / "utmost_fin_SEQ_RVT_TT.json"
+    check = tmp_path / "leakcheck" / "TT" / "rvt" / "utmost_fin_SEQ_RVT_TT.json"
     check.parent.mkdir(parents=True)
     record = {"run_id": "r5", "hold_s": 1e-4, "rows": [{}] * 4, "misses": 1, "limit_pct": 2.0,
               "limit_pw": 0.5, "worst": {"error_pct": -2.5, "netlist": "X (sliced)", "when": "(CLK)"}}

@@ -1,6 +1,6 @@
 """Constraint and pulse-width tables of the built library against the records they were written from.
 
-Each cell built here has its measurements in build/cells/TT/<name>.json. A setup, hold,
+Each cell built here has its measurements in build/cells/TT/rvt/<name>.json. A setup, hold,
 recovery or removal value goes under the constraint table of its pin's edge (rise_constraint
 for the rising pin), a high pulse under min_pulse_width's rise_constraint and a low one under
 fall_constraint; where sides differ, the largest is written.
@@ -15,12 +15,12 @@ from utmost_fin.cell import spot
 from utmost_fin.cell.characterise import LIBERTY_KINDS
 from utmost_fin.cell.constraints import CHECKS, active_edge
 
-LIBRARY = BUILD / "lib" / "TT" / "utmost_fin_SEQ_RVT_TT.lib"
+LIBRARY = BUILD / "lib" / "TT" / "rvt" / "utmost_fin_SEQ_RVT_TT.lib"
 
 
 def records():
     out = {}
-    for path in sorted((BUILD / "cells" / "TT").glob("*.json")):
+    for path in sorted((BUILD / "cells" / "TT" / "rvt").glob("*.json")):
         record = json.loads(path.read_text())
         for kind in LIBERTY_KINDS:
             if kind in record["results"]:

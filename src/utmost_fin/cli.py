@@ -172,7 +172,8 @@ def _check(args):
         from .cell.liberty import collect
         args.distortions = [parse_distortion(text) for text in args.distort]
         if not args.netlists_only:
-            collect(args.corner, args.out, skip={variant_name(args.cell, args.distortions, args.name)})
+            collect(args.corner, args.flavour, args.out,
+                    skip={variant_name(args.cell, args.distortions, args.name)})
         if args.carry:
             _carried_figures(args)
     if args.command == "spot":
@@ -186,11 +187,11 @@ def _check(args):
 OUT_FOLDERS = {
     "tables": ("tables/{corner}/{flavour}", "runs"),
     "equiv": ("equiv/{corner}/{flavour}", "tables/{corner}/{flavour}", "runs"),
-    "cell": ("netlists/{corner}", "cells/{corner}/cache", "cells/{corner}/leakage", "lib/{corner}",
-             "tables/{corner}/{flavour}", "runs"),
-    "library": ("lib/{corner}",),
-    "leakcheck": ("leakcheck/{corner}", "netlists/{corner}", "runs"),
-    "spot": ("spot/{corner}", "netlists/{corner}", "tables/{corner}/{flavour}", "runs"),
+    "cell": ("netlists/{corner}/{flavour}", "cells/{corner}/{flavour}/cache", "cells/{corner}/{flavour}/leakage",
+             "lib/{corner}/{flavour}", "tables/{corner}/{flavour}", "runs"),
+    "library": ("lib/{corner}/{flavour}",),
+    "leakcheck": ("leakcheck/{corner}/{flavour}", "netlists/{corner}/{flavour}", "runs"),
+    "spot": ("spot/{corner}/{flavour}", "netlists/{corner}/{flavour}", "tables/{corner}/{flavour}", "runs"),
 }
 
 
@@ -214,9 +215,9 @@ def _carried_figures(args):
     each of its kit cells, which the written library's header and leakage rule need."""
     from .cell.cell_report import Figures
     from .cell.liberty import carried_cells, kit_cell, read_library
-    names = read_library(args.carry, args.corner, args.flavour, "--carry")
+    names = read_library(args.carry, args.corner, args.flavour, "--carry", numbers=True)
     carried_cells(args.carry, set())
-    figures = Figures(None, args.corner, args.reports)
+    figures = Figures(None, args.corner, args.flavour, args.reports)
     for cell in sorted({kit_cell(name) for name in names} - {args.cell}):
         figures.get(cell, "drawn")
 
@@ -251,6 +252,7 @@ def _equiv(args, command):
     from .device.equivalent import equivalent
     from .device.iv import device_currents, transfer_sweep
     from .device.tables import load_tables, run_id, write_json
+    from .files import filed
 
     contour = args.contour_read
     tables = load_tables(contour.type, args.corner, contour.flavour, out=args.out, jobs_count=args.jobs)
@@ -278,7 +280,7 @@ def _equiv(args, command):
                                   [(result.le_m, result.nfin_e)], vds)
         worst = max(abs(m / t - 1.0) for m, t in zip(model, truth))
         record[f"sweep_worst_error_pct_vds_{vds:g}"] = 100.0 * worst
-    target = Path(args.out) / "equiv" / args.corner / contour.flavour
+    target = filed(args.out, "equiv", args.corner, contour.flavour)
     write_json(target / f"{contour.name}.json", record)
     print(f"  Ids-Vgs sweep, worst: {record[f'sweep_worst_error_pct_vds_{vdd:g}']:.3f}% at Vds {vdd:g} V, "
           f"{record['sweep_worst_error_pct_vds_0.05']:.3f}% at 50 mV")

@@ -1,5 +1,7 @@
 """Records and output folders: read whole or refused, written whole or not at all."""
 
+import csv
+import io
 import json
 import os
 import tempfile
@@ -51,16 +53,55 @@ def writable_folder(path, option="--out"):
     return path
 
 
-def write_text(path, text):
-    """Write a file whole, making its folder: a temporary file beside it, then a rename over
-    it, so that a failed write leaves any earlier file."""
+def _umask():
+    mask = os.umask(0)
+    os.umask(mask)
+    return mask
+
+
+def write_bytes(path, data):
+    """Write a file whole, making its folder. The data go to a temporary file of a name that no
+    other file has, in the target's folder, which is then renamed over the target, so a failed
+    write leaves any earlier file and no temporary one."""
     path = Path(path)
+    if path.is_dir():
+        raise RecordError(f"{path}: is a folder; cannot write a file there")
     path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(f".{path.name}.tmp")
+    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".part")
     try:
-        temporary.write_text(text)
-        temporary.replace(path)
+        with os.fdopen(handle, "wb") as stream:
+            stream.write(data)
+        os.chmod(temporary, 0o666 & ~_umask())
+        os.replace(temporary, path)
     except BaseException:
-        temporary.unlink(missing_ok=True)
+        Path(temporary).unlink(missing_ok=True)
         raise
     return path
+
+
+def write_text(path, text):
+    """write_bytes of a text in UTF-8."""
+    return write_bytes(path, text.encode("utf-8"))
+
+
+def filed(out, what, corner, flavour):
+    """The folder of one kind of output under --out (cells, netlists, lib, leakcheck, spot, equiv,
+    tables). Everything is filed by corner and flavour, so that runs of two flavours or corners
+    can share one --out."""
+    return Path(out) / what / corner / flavour
+
+
+def write_figure(figure, path, **options):
+    """A matplotlib figure as a file, through write_bytes."""
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format=Path(path).suffix.lstrip(".") or "png", **options)
+    return write_bytes(path, buffer.getvalue())
+
+
+def csv_text(header, rows):
+    """Rows as CSV text, for write_text."""
+    buffer = io.StringIO(newline="")
+    writer = csv.writer(buffer)
+    writer.writerow(header)
+    writer.writerows(rows)
+    return buffer.getvalue()

@@ -10,7 +10,7 @@ from pathlib import Path
 
 from . import kit
 from .device.tables import run_id
-from .files import write_text
+from .files import filed, write_text
 from .paths import STA_FOLDER, PathError, parse_figures, run_sta
 
 YOSYS_TIMEOUT = 600
@@ -126,7 +126,7 @@ def run_yosys(script, commands):
         raise MappingError(f"{script}: 'yosys' is not on PATH") from None
     except subprocess.TimeoutExpired:
         raise MappingError(f"{script}: yosys ran past {YOSYS_TIMEOUT} s") from None
-    Path(script).with_suffix(".log").write_text(done.stdout)
+    write_text(Path(script).with_suffix(".log"), done.stdout)
 
     # Yosys numbers each top-level command in order, so a section number is
     # the script line of the command that is running.
@@ -226,13 +226,12 @@ def map_counter(library, out="build", corner="TT", flavour="rvt"):
         raise MappingError(f"design missing: {DESIGN}")
 
     # script
-    folder = (Path(out) / "mapping" / ("" if flavour == "rvt" else flavour)).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
+    folder = filed(out, "mapping", corner, flavour).resolve()
     script = folder / "map_counter.ys"
     netlist = folder / "counter_mapped.v"
     netlist.unlink(missing_ok=True)
     commands = script_lines(library, libraries, netlist, flavour)
-    script.write_text("\n".join(commands) + "\n")
+    write_text(script, "\n".join(commands) + "\n")
 
     # run and read back
     lines = run_yosys(script, len(commands))
@@ -316,7 +315,7 @@ def counter_rows(libraries, period_ps, out):
     rows = []
     for library in libraries:
         corner, flavour = library_point(library)
-        mapped = map_counter(library, out=str(Path(out) / corner), corner=corner, flavour=flavour)
+        mapped = map_counter(library, out=out, corner=corner, flavour=flavour)
         figures = time_counter(library, mapped["netlist"], period_ps, corner=corner, flavour=flavour)
         if figures["our_flops"] != mapped["flops"]:
             raise MappingError(f"{library}: Yosys mapped {mapped['flops']} of our flops, OpenSTA "

@@ -10,6 +10,7 @@ from pathlib import Path
 from . import jobs, kit
 from .cell.liberty import library_name
 from .cell.measure import EDGE, MeasureError, _pwl, crossing
+from .files import filed, write_text
 from .spice import netlist as netlists
 
 STA_FOLDER = Path(__file__).resolve().parents[2] / "sta"
@@ -48,7 +49,7 @@ class PathError(RuntimeError):
 
 
 def default_library(corner="TT", flavour="rvt", out="build"):
-    return Path(out) / "lib" / corner / f"{library_name(corner, flavour)}.lib"
+    return filed(out, "lib", corner, flavour) / f"{library_name(corner, flavour)}.lib"
 
 
 # OpenSTA
@@ -135,10 +136,7 @@ def two_flop_verilog(flavour="rvt", out="build", corner="TT"):
     text = design.read_text()
     for rvt, ours in zip(path_cells("rvt"), path_cells(flavour, corner)):
         text = re.sub(rf"^(\s*){re.escape(rvt)} ", rf"\g<1>{ours} ", text, flags=re.M)
-    target = Path(out).resolve() / "sta" / f"two_flop_{flavour}_{corner}.v"
-    target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text(text)
-    return target
+    return write_text(Path(out).resolve() / "sta" / f"two_flop_{flavour}_{corner}.v", text)
 
 
 def _two_flop(library, period_ps, clock_slew_ps, corner, flavour="rvt", out="build"):
@@ -209,7 +207,7 @@ vdin DIN 0 {data}
 def launch_netlist(corner="TT", out="build", flavour="rvt"):
     """The sliced launch flop, its parasitic subcircuits renamed apart from the drawn ones."""
     launch, _, base = path_cells(flavour, corner)
-    path = Path(out) / "netlists" / corner / f"{launch}.sliced.sp"
+    path = filed(out, "netlists", corner, flavour) / f"{launch}.sliced.sp"
     if not path.is_file():
         raise PathError(f"sliced netlist missing: {path}")
     text = path.read_text()

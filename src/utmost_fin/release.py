@@ -1,8 +1,10 @@
 """Bookkeeping of the release run: the sources a library was built from and its summary.
 
-scripts/release.sh builds one library per corner and flavour. It asks `stamp` for a hash of
-everything the library is made from, skips the library when its committed summary holds the
-same hash and a passing verdict (`current`), and writes the summary after signoff (`summary`).
+scripts/release.sh builds one library per corner and flavour, each in its own build folder. It
+asks `stamp` for a hash of everything the library is made from and skips the library when its
+committed summary holds the same hash and a passing verdict (`current`). The folder keeps its own
+record of the stamp and the command that built it (`begin`, `built`, `state`), and the summary
+written after signoff (`summary`) takes the stamp and command from that record.
 """
 
 import argparse
@@ -10,12 +12,14 @@ import ast
 import hashlib
 import json
 import re
+import shutil
 import sys
+import time
 import tomllib
 from pathlib import Path
 
 from . import kit
-from .files import RecordError, read_json, write_text
+from .files import RecordError, filed, read_json, write_text
 from .cell import cell_report, liberty
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -162,6 +166,131 @@ def current(path, source_stamp):
     return found.group(1) == source_stamp and verdict.group(1).startswith(PASS)
 
 
+# The build folder's own record
+
+BUILD_RECORD = "build.json"
+# what a build writes into its folder, besides its record and signoff's log
+BUILD_FOLDERS = ("tables", "equiv", "netlists", "cells", "lib", "leakcheck", "spot", "runs")
+
+
+def build_record_path(folder):
+    return Path(folder) / BUILD_RECORD
+
+
+def read_build_record(folder, corner, flavour):
+    """The record of a build folder, which must be of the corner and flavour asked for; None
+    where the folder has none."""
+    path = build_record_path(folder)
+    if not path.exists():
+        return None
+    record = _read(path, "build record", ("corner", "flavour", "stamp", "command", "state"))
+    for field_name, value in (("corner", corner), ("flavour", flavour)):
+        if record[field_name] != value:
+            raise ReleaseError(f"{path}: {field_name} is {record[field_name]!r}, not {value!r}")
+    if record["state"] not in ("building", "built"):
+        raise ReleaseError(f"{path}: state is {record['state']!r}, neither building nor built")
+    return record
+
+
+def folder_state(corner, flavour, folder, config, root=ROOT):
+    """(state, record, today's stamp) of a build folder: 'built' or 'building' from today's
+    sources, 'stale' when its record names other sources or a folder with content has no record,
+    or 'empty'."""
+    today = stamp(corner, flavour, config, root)
+    folder = Path(folder)
+    record = read_build_record(folder, corner, flavour)
+    if record is None:
+        used = any((folder / name).exists() for name in BUILD_FOLDERS)
+        return ("stale" if used else "empty"), None, today
+    if record["stamp"] != today:
+        return "stale", record, today
+    return record["state"], record, today
+
+
+def stale_message(folder, record, today):
+    if record is None:
+        return f"{folder}: holds no build record, so its sources are not known (today's are {today})"
+    return (f"{folder}: built from sources {record['stamp']} by `{record['command']}`, and today's "
+            f"sources are {today}")
+
+
+def begin(corner, flavour, folder, config, command, empty=False, root=ROOT):
+    """Record that a build of today's sources starts in the folder. A folder built from other
+    sources is refused, or with empty its build outputs are removed first, so that nothing of it
+    is stamped afresh. Returns the record's path and what was removed."""
+    folder = Path(folder)
+    state, record, today = folder_state(corner, flavour, folder, config, root)
+    removed = []
+    if state == "stale":
+        if not empty:
+            raise ReleaseError(f"{stale_message(folder, record, today)}; empty it to build it again")
+        for name in BUILD_FOLDERS:
+            if (folder / name).exists():
+                shutil.rmtree(folder / name)
+                removed.append(name)
+        build_record_path(folder).unlink(missing_ok=True)
+        record = None
+    started = record["started"] if record and "started" in record else _now()
+    path = write_text(build_record_path(folder), json.dumps({
+        "corner": corner, "flavour": flavour, "stamp": today, "command": command, "state": "building",
+        "started": started}, indent=2) + "\n")
+    return path, removed
+
+
+def built(corner, flavour, folder, config, root=ROOT):
+    """Record that the folder's library is built: the sources must still be the ones the build
+    started from, and the library and its second leakage simulation must be there."""
+    folder = Path(folder)
+    state, record, today = folder_state(corner, flavour, folder, config, root)
+    if record is None or record["state"] != "building":
+        raise ReleaseError(f"{build_record_path(folder)}: no build under way to finish (state {state})")
+    if state == "stale":
+        raise ReleaseError(f"{folder}: the sources changed during the build (it began with "
+                           f"{record['stamp']}, today's are {today}); build it again")
+    library, _ = library_files(corner, flavour, folder)
+    return write_text(build_record_path(folder), json.dumps({
+        **record, "state": "built", "finished": _now(), "library": str(library),
+        "library_run": library_runs(library)[0]}, indent=2) + "\n")
+
+
+def _now():
+    return time.strftime("%Y-%m-%dT%H:%M:%SZ", time.gmtime())
+
+
+def library_files(corner, flavour, folder):
+    """The library of a build folder and its second leakage simulation, both of which must exist."""
+    name = liberty.library_name(corner, flavour)
+    library = filed(folder, "lib", corner, flavour) / f"{name}.lib"
+    check = filed(folder, "leakcheck", corner, flavour) / f"{name}.json"
+    if not library.is_file():
+        raise ReleaseError(f"{library}: missing; the release run writes it with utmost-fin library")
+    if not check.is_file():
+        raise ReleaseError(f"{check}: missing; the release run ends with utmost-fin leakcheck")
+    return library, check
+
+
+def library_runs(library):
+    """The library's own run and {cell record: run} from its header comment."""
+    try:
+        text = Path(library).read_text()
+    except OSError as error:
+        raise ReleaseError(f"{library}: cannot read the library ({error.strerror})") from None
+    head = text[:text.find("library (")] if "library (" in text else ""
+    own = re.search(r"^/\* Written by utmost-fin .*, run (\S+)\.$", head, re.M)
+    if not own or liberty.RECORDS_LINE not in head:
+        raise ReleaseError(f"{library}: the header names no run of its own or no cell records "
+                           f"('{liberty.RECORDS_LINE}')")
+    records = {}
+    for line in head[head.index(liberty.RECORDS_LINE) + len(liberty.RECORDS_LINE):].splitlines()[1:]:
+        found = re.fullmatch(r"\s+(\w+) (\S+)", line)
+        if not found:
+            break
+        records[found.group(1)] = found.group(2)
+    if not records:
+        raise ReleaseError(f"{library}: the header lists no cell record under '{liberty.RECORDS_LINE}'")
+    return own.group(1), records
+
+
 def verdict_line(log):
     """The last line of a signoff run, which must be its verdict."""
     try:
@@ -221,17 +350,32 @@ def measured_table(records):
     return lines
 
 
-def summary(corner, flavour, out, source_stamp, signoff_log, config):
-    """Markdown of one release library: its runs, the second leakage simulation and the verdict."""
+def summary(corner, flavour, out, signoff_log, config, signed_by=None, root=ROOT):
+    """Markdown of one release library: the build that wrote it, its runs, the second leakage
+    simulation and the verdict. The stamp and command are the folder's own record, which must be
+    of today's sources, and the cell records must be exactly those that the library's header names."""
     out = Path(out)
     name = liberty.library_name(corner, flavour)
-    paths = sorted((out / "cells" / corner).glob("*.json"))
+    state, build, today = folder_state(corner, flavour, out, config, root)
+    if state == "stale":
+        raise ReleaseError(f"{stale_message(out, build, today)}; build it again with "
+                           f"scripts/release.sh {corner} {flavour}")
+    if state != "built":
+        raise ReleaseError(f"{build_record_path(out)}: the build is {state}, not built")
+    library, check = library_files(corner, flavour, out)
+    library_run, named = library_runs(library)
+    folder = filed(out, "cells", corner, flavour)
+    paths = sorted(folder.glob("*.json"))
     if not paths:
-        raise ReleaseError(f"{out}/cells/{corner}: no cell records")
+        raise ReleaseError(f"{folder}: no cell records")
     records = [(path, read_record(path)) for path in paths]
-    check = out / "leakcheck" / corner / f"{name}.json"
-    if not check.is_file():
-        raise ReleaseError(f"{check}: missing; the release run ends with utmost-fin leakcheck")
+    found = {path.stem: record["run_id"] for path, record in records}
+    strays = [f"{stem} (run {run})" for stem, run in sorted(found.items()) if named.get(stem) != run]
+    unheld = [f"{stem} (run {run})" for stem, run in sorted(named.items()) if found.get(stem) != run]
+    if strays or unheld:
+        raise ReleaseError(f"{folder}: the cell records are not those that {library.name} was written from"
+                           + (f"; records the header does not name: {', '.join(strays)}" if strays else "")
+                           + (f"; named in the header with no such record: {', '.join(unheld)}" if unheld else ""))
     leakage = _read(check, "second leakage simulation")
     try:
         worst = leakage["worst"]
@@ -243,9 +387,11 @@ def summary(corner, flavour, out, source_stamp, signoff_log, config):
         raise ReleaseError(f"{check}: not a second leakage simulation ({error!r})") from None
 
     lines = [f"# Release library {name}", "",
-             f"Written by `scripts/release.sh {corner} {flavour}` from the build folder `{out.name}/`.", "",
-             f"Sources: `{source_stamp}`", f"Verdict: `{verdict_line(signoff_log)}`", "",
-             f"Signoff ran `{config}`. The cell records and the runs that wrote them:", "",
+             f"Built by `{build['command']}` in the build folder `{out.name}/` ({build['started']} to "
+             f"{build['finished']}), library run {library_run}.", "",
+             f"Sources: `{build['stamp']}`", f"Verdict: `{verdict_line(signoff_log)}`", "",
+             f"Signoff ran `{config}`" + (f", started by `{signed_by}`" if signed_by else "")
+             + ". The cell records and the runs that wrote them:", "",
              "| cell record | run | command |", "|---|---|---|"]
     for path, record in records:
         lines.append(f"| {path.stem} | {record['run_id']} | `{record['command']}` |")
@@ -280,9 +426,21 @@ def _parser():
     state = commands.add_parser("current", help="whether a summary records a pass of these sources")
     state.add_argument("summary")
     state.add_argument("stamp")
+    for verb, text in (("state", "built, building, stale or empty: the state of a build folder"),
+                       ("begin", "record that a build of today's sources starts in a folder"),
+                       ("built", "record that a folder's library is built from today's sources")):
+        folder = commands.add_parser(verb, help=text)
+        for name in ("corner", "flavour", "folder", "config"):
+            folder.add_argument(name)
+        if verb == "begin":
+            folder.add_argument("build_command", metavar="command")
+            folder.add_argument("--empty-stale", action="store_true",
+                                help="remove the build outputs of a folder built from other sources")
     written = commands.add_parser("summary", help="the release summary of one library")
-    for name in ("corner", "flavour", "out", "stamp", "signoff_log", "config", "target"):
+    for name in ("corner", "flavour", "out", "signoff_log", "config", "target"):
         written.add_argument(name)
+    written.add_argument("--signed-by", default=None, metavar="COMMAND",
+                         help="the command that ran signoff, where it is not the one that built the folder")
     sample = commands.add_parser("sample", help="a few cells of a committed library, for CI")
     sample.add_argument("library")
     sample.add_argument("target")
@@ -306,15 +464,27 @@ def main(argv=None):
             # a missing summary is a library not yet released, not an error
             found = Path(args.summary).is_file()
             print("current" if current(args.summary, args.stamp) else "outdated" if found else "missing")
+        elif args.command == "state":
+            state, record, today = folder_state(*release_names(args.corner, args.flavour), args.folder,
+                                                args.config)
+            print(state if state != "stale" else f"stale {stale_message(args.folder, record, today)}")
+        elif args.command == "begin":
+            path, removed = begin(*release_names(args.corner, args.flavour), args.folder, args.config,
+                                  args.build_command, args.empty_stale)
+            if removed:
+                print(f"emptied {', '.join(removed)} of {args.folder}, which were built from other sources")
+            print(f"wrote {path}")
+        elif args.command == "built":
+            print(f"wrote {built(*release_names(args.corner, args.flavour), args.folder, args.config)}")
         elif args.command == "summary":
             corner, flavour = release_names(args.corner, args.flavour)
-            text = summary(corner, flavour, args.out, args.stamp, args.signoff_log, args.config)
+            text = summary(corner, flavour, args.out, args.signoff_log, args.config, args.signed_by)
             print(f"wrote {write_text(args.target, text)}")
         elif args.command == "sample":
             print(f"wrote {liberty.sample_library(args.library, args.cells, args.target)}")
         else:
             print(f"wrote {left_out(args.source, args.target)}")
-    except (ReleaseError, kit.KitError, liberty.LibertyError, OSError) as error:
+    except (ReleaseError, RecordError, kit.KitError, liberty.LibertyError, OSError) as error:
         print(f"utmost-fin: {error}", file=sys.stderr)
         return 1
     return 0

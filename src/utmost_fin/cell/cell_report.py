@@ -1,7 +1,7 @@
 """Leakage of each cell report, and the committed reports of the release run.
 
-A build keeps its measurements in build/cells/<corner>/<name>.json. Its leakage
-figures also go to build/cells/<corner>/leakage/<name>.json, and the release run's are
+A build keeps its measurements in build/cells/<corner>/<flavour>/<name>.json. Its leakage
+figures also go to build/cells/<corner>/<flavour>/leakage/<name>.json, and the release run's are
 committed as reports/cells/<corner>/leakage/<name>.json: the library does not hold the
 leakage of a cell that misses the kit rule, and a carried cell is compared with them.
 """
@@ -9,13 +9,14 @@ leakage of a cell that misses the kit rule, and a carried cell is compared with 
 from pathlib import Path
 
 from .. import kit
-from ..files import RecordError, read_json
+from ..files import RecordError, filed, read_json
 from ..device.tables import write_json
 from ..report import kit_compare
-from .grid import LEAKAGE_VERSION
+from . import states as cell_states
+from .grid import LEAKAGE_VERSION, VARIANTS
 
 REPORTS = Path("reports") / "cells"
-KINDS = ("drawn", "equivalent", "sliced", "egl_on", "egl_off")
+KINDS = VARIANTS
 
 
 class ReportError(ValueError):
@@ -93,23 +94,49 @@ def write(summary, path):
     return path
 
 
+def check_record(path, record, corner, flavour):
+    """A cell record must be of the corner and flavour of its folder, and each of its results
+    of the kind it is filed under."""
+    if not isinstance(record.get("results"), dict):
+        raise ReportError(f"{path}: not a cell record (no results)")
+    for field_name, value in (("corner", corner), ("flavour", flavour)):
+        if record.get(field_name) != value:
+            raise ReportError(f"{path}: {field_name} is {record.get(field_name)!r}, but the record lies "
+                               f"in the folder of {corner} {flavour}")
+    cell = record.get("cell")
+    if not isinstance(cell, str) or cell not in cell_states.CELLS or kit.cell_flavour(cell) != flavour:
+        raise ReportError(f"{path}: cell is {cell!r}, not a cell of flavour {flavour}")
+    for kind, measured in record["results"].items():
+        if kind not in KINDS:
+            raise ReportError(f"{path}: results.{kind} is no kind of variant ({', '.join(KINDS)})")
+        if not isinstance(measured, dict):
+            raise ReportError(f"{path}: results.{kind} is not a set of results")
+        for field_name, value in (("kind", kind), ("cell", cell)):
+            if measured.get(field_name) != value:
+                raise ReportError(f"{path}: results.{kind}.{field_name} is {measured.get(field_name)!r}, "
+                                   f"not {value!r}")
+        for field_name in ("corner", "flavour"):
+            if field_name in measured and measured[field_name] != record[field_name]:
+                raise ReportError(f"{path}: results.{kind}.{field_name} is {measured[field_name]!r}, "
+                                   f"not {record[field_name]!r}")
+
+
 class Figures:
     """Leakage figures by released name and variant kind, from a build and the committed reports.
 
     A build's own records come first; the committed reports serve the carried cells.
     """
 
-    def __init__(self, out="build", corner="TT", reports=REPORTS):
+    def __init__(self, out="build", corner="TT", flavour="rvt", reports=REPORTS):
         self.corner = corner
         self.reports = Path(reports) / corner / "leakage"
         self.found = {}
-        for path in sorted((Path(out) / "cells" / corner).glob("*.json") if out else []):
+        for path in sorted(filed(out, "cells", corner, flavour).glob("*.json") if out else []):
             try:
                 record = read_json(path, "cell record", ("results",))
             except RecordError as error:
                 raise ReportError(str(error)) from None
-            if not isinstance(record["results"], dict):
-                raise ReportError(f"{path}: results must be an object")
+            check_record(path, record, corner, flavour)
             for kind, measured in record["results"].items():
                 try:
                     run, stale = leakage_run(measured, f"{path} ({measured['name']}, {kind})"), None

@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import jobs, kit
-from ..files import RecordError, read_json, write_text
+from ..files import RecordError, filed, read_json, write_text
 from ..device import contour as contours
 from ..device import equivalent as equivalents
 from ..device import tables as device_tables
@@ -19,11 +19,9 @@ from . import cell_report
 from . import constraints as constraint_checks
 from . import measure
 from . import states as cell_states
-from .grid import (CONSTRAINT_SLEWS_PS, LEAKAGE_VERSION, LOADS_FF, MEASURE_VERSION, QUANTITIES,
-                   SLEWS_PS)
+from .grid import (CONSTRAINT_SLEWS_PS, LEAKAGE_VERSION, LIBERTY_KINDS, LOADS_FF, MEASURE_VERSION,
+                   QUANTITIES, SLEWS_PS, VARIANTS)
 
-LIBERTY_KINDS = ("drawn", "equivalent")     # variants that are written to Liberty
-VARIANTS = ("drawn", "equivalent", "sliced", "egl_on", "egl_off")
 EGL_KINDS = ("egl_on", "egl_off")
 
 # Cell gate: equivalent against sliced with the same deck
@@ -157,8 +155,7 @@ def build_variants(cell, distortions, corner="TT", flavour="rvt", out="build", n
         replacements["egl_on"][item.device] = [(instance, result.lon_m, result.nfin_printed)]
         replacements["egl_off"][item.device] = [(instance, result.loff_m, result.nfin_printed)]
 
-    folder = Path(out) / "netlists" / corner
-    folder.mkdir(parents=True, exist_ok=True)
+    folder = filed(out, "netlists", corner, flavour)
     variants = {}
     for kind in (VARIANTS if resolved else ("drawn",)):
         subckt = cell if kind == "drawn" else distorted
@@ -166,9 +163,7 @@ def build_variants(cell, distortions, corner="TT", flavour="rvt", out="build", n
         header = (f"* {subckt} ({kind}), written by utmost-fin from {kit.cell_netlist(flavour).name}\n"
                   f"* devices in OSDI form; resistors below {netlists.RESISTOR_FLOOR} Ohm raised to it\n")
         path = folder / (f"{cell}.sp" if kind == "drawn" else f"{distorted}.{kind}.sp")
-        temporary = path.with_suffix(".tmp")
-        temporary.write_text(header + text)
-        temporary.replace(path)
+        write_text(path, header + text)
         variants[kind] = Variant(kind, subckt, measure.Netlist(cell, subckt, text, kind), path)
     return resolved, distorted, variants
 
@@ -284,23 +279,43 @@ def _side_states(cell, pin):
     return sides
 
 
-# Everything that can move a measured value: the measurement version, the grid, the netlist,
-# and the model card, OSDI and ngspice library files by content.
-def _cache_key(netlist, corner):
+# What each kind of variant measures. The variants that go into Liberty get constraints, pulse
+# widths and pin capacitance besides; the others leakage and the delay grid only.
+MEASUREMENTS = ("leakage_pw", "arcs", "checks", "pin_pulses", "capacitance_ff")
+OTHER_MEASUREMENTS = ("leakage_pw", "arcs")
+
+
+def measurements(kind):
+    return MEASUREMENTS if kind in LIBERTY_KINDS else OTHER_MEASUREMENTS
+
+
+# Everything that can move a measured value or what is measured: the measurement version, the
+# grid, the kind's measurements, the corner and flavour, the netlist, and the model card, OSDI and
+# ngspice library files by content.
+def _cache_key(netlist, corner, kind, flavour):
     digest = hashlib.sha256()
-    digest.update(f"{MEASURE_VERSION}|{corner}|{SLEWS_PS}|{LOADS_FF}|{CONSTRAINT_SLEWS_PS}|"
-                  f"{netlist.name}|".encode())
+    digest.update(f"{MEASURE_VERSION}|{corner}|{flavour}|{kind}|{','.join(measurements(kind))}|"
+                  f"{SLEWS_PS}|{LOADS_FF}|{CONSTRAINT_SLEWS_PS}|{netlist.name}|".encode())
     digest.update(netlist.text.encode())
     for path in (kit.model_file(corner), kit.osdi(), kit.libngspice()):
         digest.update(kit.sha256(path).encode())
     return digest.hexdigest()[:16]
 
 
+def variants_flavour(variants):
+    """The one flavour of a set of variants, from their kit cells."""
+    found = {kit.cell_flavour(variant.netlist.cell) for variant in variants.values()}
+    if len(found) != 1:
+        raise CellError(f"variants of more than one flavour, or none: {sorted(found)}")
+    return found.pop()
+
+
 def measure_variants(variants, corner="TT", out="build", jobs_count=None, run_id=None):
     """Leakage in every state, the arc grid and pin capacitance of each variant."""
-    cache = Path(out) / "cells" / corner / "cache"
+    flavour = variants_flavour(variants)
+    cache = filed(out, "cells", corner, flavour) / "cache"
     cache.mkdir(parents=True, exist_ok=True)
-    results, pending, stale = _cached(variants, corner, cache)
+    results, pending, stale = _cached(variants, corner, flavour, cache)
     work, owners, after = _plan(pending, stale, results, corner)
     title = max((variant.name for variant in variants.values()), key=len, default="")
     outputs = _longest_first(work, owners, jobs_count, out, title, after)
@@ -314,27 +329,63 @@ def measure_variants(variants, corner="TT", out="build", jobs_count=None, run_id
         results[kind] = _write_cached(path, results[kind])
     for kind, variant, path in pending:
         mine = [(key[1:], value) for key, value in zip(owners, outputs) if key[0] == kind]
-        results[kind] = _write_cached(path, _record(kind, variant, mine, run_id))
+        results[kind] = _write_cached(path, _record(kind, variant, mine, run_id, corner, flavour))
     return results
 
 
-def _cached(variants, corner, cache):
+def _cached(variants, corner, flavour, cache):
     """Records found in the cache, the variants to measure, and the cached records of an
-    older leakage reading, which get their leakage measured again."""
+    older leakage reading, which get their leakage measured again. A cached record that lacks a
+    measurement its kind needs is measured again whole; one of another cell, kind, corner or
+    flavour than its key says is an error."""
     results, pending, stale = {}, [], []
     for kind, variant in variants.items():
-        path = cache / f"{_cache_key(variant.netlist, corner)}.json"
+        path = cache / f"{_cache_key(variant.netlist, corner, kind, flavour)}.json"
         if not path.exists():
             pending.append((kind, variant, path))
             continue
         try:
-            results[kind] = read_json(path, f"cached record of {variant.name} ({kind})",
-                                      ("name", "leakage_pw", "arcs"))
+            found = read_json(path, f"cached record of {variant.name} ({kind})", ("name",))
         except RecordError as error:
             raise CellError(f"{error}; remove it to measure the variant again") from None
-        if results[kind].get("leakage_version", 1) != LEAKAGE_VERSION:
+        expected = {"name": variant.name, "cell": variant.netlist.cell, "kind": kind, "corner": corner,
+                    "flavour": flavour}
+        for field_name, value in expected.items():
+            if found.get(field_name) != value:
+                raise CellError(f"{path}: {field_name} is {found.get(field_name)!r} where this run "
+                                f"measures {value!r}; remove it to measure the variant again")
+        # an older leakage reading has its leakage measured again and keeps the rest
+        older = found.get("leakage_version", 1) != LEAKAGE_VERSION
+        if [name for name in lacking(found, kind) if not (older and name == "leakage_pw")]:
+            pending.append((kind, variant, path))
+            continue
+        results[kind] = found
+        if older:
             stale.append((kind, variant, path))
     return results, pending, stale
+
+
+def lacking(measured, kind):
+    """The measurements that a kind needs and a record lacks or holds empty where the cell has
+    some (every leakage state, every arc, every constraint and pulse series, every input pin)."""
+    cell = measured.get("cell")
+    if cell not in cell_states.CELLS:
+        return list(measurements(kind))
+    inputs, _ = cell_states.cell_pins(cell)
+    needed = {"leakage_pw": bool(cell_states.leakage_states(cell)), "arcs": bool(cell_arcs.edges(cell)),
+              "checks": any(what == "check" for what, _ in constraint_series(cell, CONSTRAINT_SLEWS_PS)),
+              "pin_pulses": any(what == "pin_pulse" for what, _ in constraint_series(cell, CONSTRAINT_SLEWS_PS)),
+              "capacitance_ff": bool(inputs)}
+    missing = []
+    for name in measurements(kind):
+        value = measured.get(name)
+        if not isinstance(value, (dict, list)) or (needed[name] and not value):
+            missing.append(name)
+        elif name == "capacitance_ff" and set(value) != set(inputs):
+            missing.append(name)
+        elif name == "leakage_pw" and set(value) != {s.when for s in cell_states.leakage_states(cell)}:
+            missing.append(name)
+    return missing
 
 
 def _plan(pending, stale, results, corner):
@@ -384,9 +435,10 @@ def _leakage_work(work, owners, kind, netlist, corner):
         owners.append((kind, "leakage", state.when))
 
 
-def _record(kind, variant, values, run_id):
+def _record(kind, variant, values, run_id, corner, flavour):
     """The cached record of one variant from its (what, key) and value pairs."""
-    measured = {"name": variant.name, "cell": variant.netlist.cell, "kind": kind,
+    measured = {"name": variant.name, "cell": variant.netlist.cell, "kind": kind, "corner": corner,
+                "flavour": flavour, "measurements": list(measurements(kind)),
                 "measured_in_run": run_id, "leakage_version": LEAKAGE_VERSION,
                 "leakage_measured_in_run": run_id,
                 "leakage_pw": {}, "arcs": [], "groups": cell_arcs.group_table(variant.netlist.cell),
@@ -604,7 +656,7 @@ def characterise(cell, distortions=(), corner="TT", flavour="rvt", out="build", 
         "measure_version": MEASURE_VERSION,
         "leakage_version": LEAKAGE_VERSION,
     }
-    folder = Path(out) / "cells" / corner
+    folder = filed(out, "cells", corner, flavour)
     record_path = folder / f"{distorted}.json"
     device_tables.write_json(record_path, _plain({**record, "results": results,
                                                   "gates": {k: v for k, v in outcome.gates.items()}}))

@@ -5,6 +5,10 @@ LOADS_FF = (0.72, 1.44, 2.88, 5.76, 11.52)
 CONSTRAINT_SLEWS_PS = (5.0, 20.0, 80.0)     # pin and clock transition of setup and hold
 QUANTITIES = ("rise_delay_ps", "fall_delay_ps", "rise_slew_ps", "fall_slew_ps")
 
+# the variants of a cell; the first two are written to Liberty
+VARIANTS = ("drawn", "equivalent", "sliced", "egl_on", "egl_off")
+LIBERTY_KINDS = VARIANTS[:2]
+
 # Bump when a deck, a measurement or a constraint setting changes, so cached results are not reused.
 # Version 12 starts each trial 20 ps after its op and ends each delay run when its own point settles.
 # Version 13 starts each delay run from the node voltages at the end of its edge's one write.

@@ -15,7 +15,7 @@ import numpy as np
 
 from .. import jobs, kit
 from ..device.tables import write_json
-from ..files import write_text
+from ..files import filed, write_text
 from ..spice.deck import render
 from ..spice.engine import SpiceError
 from . import characterise as cells
@@ -204,7 +204,7 @@ def _netlist(out, corner, name, kind, flavour):
     if kind == "drawn":
         _, _, variants = cells.build_variants(cell, [], corner, flavour, out)
         return variants["drawn"].netlist
-    path = Path(out) / "netlists" / corner / f"{name}.{kind}.sp"
+    path = filed(out, "netlists", corner, flavour) / f"{name}.{kind}.sp"
     if not path.is_file():
         raise LeakageCheckError(f"{path}: no {kind} netlist of {name}; write it with "
                                 f"'utmost-fin cell {cell} --distort ... --netlists-only'")
@@ -224,7 +224,7 @@ def check_library(library, corner="TT", flavour="rvt", out="build", jobs_count=N
 
     Writes out/leakcheck/<corner>/<library>.json and .md; returns the JSON path and the misses.
     """
-    figures = Figures(out, corner, reports)
+    figures = Figures(out, corner, flavour, reports)
     netlists, ours, sources = {}, {}, {}
     for name in library_cells(library, corner, flavour):
         for kind in (("drawn",) if "__" not in name else ("equivalent", "sliced")):
@@ -237,10 +237,10 @@ def check_library(library, corner="TT", flavour="rvt", out="build", jobs_count=N
             for key, table in results.items() for when, theirs, held, error, ok in table]
     misses = [row for row in rows if not row["ok"]]
     worst = worst_row(rows)
-    folder = Path(out) / "leakcheck" / corner
-    folder.mkdir(parents=True, exist_ok=True)
+    folder = filed(out, "leakcheck", corner, flavour)
     stem = Path(library).stem
     record = {"run_id": run_id, "command": command, "library": str(library), "corner": corner,
+              "flavour": flavour,
               "limit_pct": LIMIT_PCT, "limit_pw": LIMIT_PW, "hold_s": HOLD_S, "rows": rows,
               "worst": worst, "misses": len(misses)}
     path = folder / f"{stem}.json"

@@ -1,11 +1,12 @@
 """Liberty writer: the kit's header, our own templates and cell groups."""
 
+import math
 import re
 from pathlib import Path
 
 from .. import kit
 from ..device.tables import write_json
-from ..files import RecordError, read_json
+from ..files import RecordError, filed, read_json, write_text
 from ..report import kit_compare
 from . import cell_report
 from . import states as cell_states
@@ -75,6 +76,18 @@ def library_name(corner, flavour):
     return f"utmost_fin_SEQ_{flavour.upper()}_{corner}"
 
 
+def check_text(text, what):
+    """A library's text parsed whole and its numbers checked (check_numbers), before it is written."""
+    from liberty.parser import parse_liberty
+
+    try:
+        library = parse_liberty(text)
+    except Exception as error:  # the parser raises its own and lark's types
+        first = str(error).strip().splitlines()[0] if str(error).strip() else type(error).__name__
+        raise LibertyError(f"{what}: Liberty does not parse ({first})") from None
+    check_numbers(library, what)
+
+
 def parse_library(path, corner=None, flavour=None, what="library"):
     """A Liberty file parsed whole, as its library group; with corner and flavour, the group
     must be our library of them. what names the option in errors."""
@@ -101,12 +114,74 @@ def parse_library(path, corner=None, flavour=None, what="library"):
     return library
 
 
-def read_library(path, corner=None, flavour=None, what="library"):
-    """Cell names of one of our libraries, parsed whole (parse_library)."""
+# Attributes that hold one number, and the checks whose tables may go below zero
+NUMBER_ATTRIBUTES = ("area", "capacitance", "rise_capacitance", "fall_capacitance", "max_transition",
+                     "max_capacitance", "cell_leakage_power", "value")
+SIGNED_CHECKS = ("setup_", "hold_", "recovery_", "removal_")
+
+
+def _token(text):
+    text = str(text).strip().strip('"').strip()
+    try:
+        value = float(text)
+    except ValueError:
+        return None
+    return value if math.isfinite(value) else None
+
+
+def _where(path):
+    return ", ".join(f"{name} {arg}".strip() for name, arg in path)
+
+
+def check_numbers(library, what="library"):
+    """Every number of every cell of a parsed library must be finite, and only a setup, hold,
+    recovery or removal table may hold a value below zero. An error names the cell, the group
+    and the index of the value."""
+
+    def walk(group, path, signed):
+        label = ", ".join(str(arg).strip('"') for arg in group.args)
+        found = {attribute.name: str(attribute.value).strip('"') for attribute in group.attributes
+                 if attribute.name in ("timing_type", "related_pin")}
+        timing_type = found.get("timing_type", "")
+        if group.group_name == "timing":
+            label = " ".join(found[name] for name in ("related_pin", "timing_type") if name in found)
+        here = path + [(group.group_name, label)]
+        may_go_below = signed or timing_type.startswith(SIGNED_CHECKS)
+        for attribute in group.attributes:
+            if attribute.name in NUMBER_ATTRIBUTES:
+                value = _token(attribute.value)
+                if value is None:
+                    raise LibertyError(f"{what}: {_where(here)}: {attribute.name} is "
+                                       f"{str(attribute.value)!r}, not a finite number")
+                if value < 0:
+                    raise LibertyError(f"{what}: {_where(here)}: {attribute.name} is {value:g}, below zero")
+            elif attribute.name == "values":
+                rows = attribute.value if isinstance(attribute.value, list) else [attribute.value]
+                for i, row in enumerate(rows):
+                    for j, item in enumerate(str(row).strip('"').split(",")):
+                        value = _token(item)
+                        if value is None:
+                            raise LibertyError(f"{what}: {_where(here)}: values[{i}][{j}] is "
+                                               f"{item.strip()!r}, not a finite number")
+                        if value < 0 and not (may_go_below and group.group_name.endswith("_constraint")):
+                            raise LibertyError(f"{what}: {_where(here)}: values[{i}][{j}] is {value:g}, "
+                                               "below zero")
+        for child in group.groups:
+            walk(child, here, may_go_below)
+
+    for cell in library.get_groups("cell"):
+        walk(cell, [], False)
+
+
+def read_library(path, corner=None, flavour=None, what="library", numbers=False):
+    """Cell names of one of our libraries, parsed whole (parse_library); with numbers, every
+    number of its cells checked too (check_numbers)."""
     library = parse_library(path, corner, flavour, what)
     cells = [str(group.args[0]).strip('"') for group in library.get_groups("cell")]
     if not cells:
         raise LibertyError(f"{what} {path}: no cell group")
+    if numbers:
+        check_numbers(library, f"{what} {path}")
     return cells
 
 
@@ -136,31 +211,41 @@ def cell_area(lef, cell):
     return float(match.group(1)) * float(match.group(2))
 
 
-def _values(rows):
-    body = ", \\\n".join('            "' + ", ".join(f"{v:.5g}" for v in row) + '"' for row in rows)
+def number(value, where):
+    """A value of a record as a float; anything but a finite int or float is an error. Its sign
+    is checked on the written text (check_numbers)."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise LibertyError(f"{where}: {value!r} is not a finite number")
+    return float(value)
+
+
+def _values(rows, where):
+    body = ", \\\n".join('            "' + ", ".join(f"{number(v, where):.5g}" for v in row) + '"'
+                           for row in rows)
     return f"values ( \\\n{body} \\\n          );"
 
 
-def _table(kind, template, slews, loads, grid):
+def _table(kind, template, slews, loads, grid, where=""):
     index_1 = ", ".join(f"{v:g}" for v in slews)
     index_2 = ", ".join(f"{v:g}" for v in loads)
     rows = [[grid[(s, l)] for l in loads] for s in slews]
     return (f"        {kind} ({template}) {{\n"
             f"          index_1 (\"{index_1}\");\n"
             f"          index_2 (\"{index_2}\");\n"
-            f"          {_values(rows)}\n"
+            f"          {_values(rows, f'{where} {kind}')}\n"
             f"        }}")
 
 
-def _constraint_group(name, what, kind, senses, grid, clock, suffix, slews):
+def _constraint_group(name, pin, kind, senses, grid, clock, suffix, slews):
     """One timing group of constraint tables from grid[(kind, sense, data slew, clock slew)]."""
     tables = []
     for sense in senses:
         missing = [(d, c) for d in slews for c in slews if (kind, sense, d, c) not in grid]
         if missing:
-            raise LibertyError(f"{name}: {what} {sense} has no value at {missing[:3]}")
+            raise LibertyError(f"{name}: {kind} of {pin} {sense} has no value at {missing[:3]}")
         values = {(d, c): grid[(kind, sense, d, c)] for d in slews for c in slews}
-        tables.append(_table(f"{sense}_constraint", CONSTRAINT_TEMPLATE, slews, slews, values))
+        tables.append(_table(f"{sense}_constraint", CONSTRAINT_TEMPLATE, slews, slews, values,
+                             f"{name}: pin {pin} {kind}_{suffix}"))
     return (f"      timing () {{\n        related_pin : \"{clock}\";\n"
             f"        timing_type : {kind}_{suffix};\n" + "\n".join(tables) + "\n      }\n")
 
@@ -175,12 +260,14 @@ def check_groups(measured, pin, slews):
         if row["pin"] != pin:
             continue
         key = (row["kind"], row["edge"], row["data_slew_ps"], row["clock_slew_ps"])
-        grid[key] = max(grid.get(key, float("-inf")), row["value_ps"])
+        value = number(row["value_ps"], f"{measured['name']}: pin {pin} {row['kind']} {row['edge']} at "
+                                        f"{row['data_slew_ps']:g} and {row['clock_slew_ps']:g} ps")
+        grid[key] = max(grid.get(key, float("-inf")), value)
     if not grid:
         return []
     kinds, edges = check_kinds(measured["cell"], pin)
     senses = ["rise" if rises else "fall" for rises in edges]
-    return [_constraint_group(measured["name"], f"{kind} of {pin}", kind, senses, grid,
+    return [_constraint_group(measured["name"], pin, kind, senses, grid,
                               FUNCTION[measured["cell"]]["clock"], suffix, slews) for kind in kinds]
 
 
@@ -206,7 +293,9 @@ def pin_pulse_group(measured, pin, slews):
     for row in measured["pin_pulses"]:
         if row["pin"] == pin:
             key = (row["high"], row["slew_ps"])
-            widest[key] = max(widest.get(key, float("-inf")), row["value_ps"])
+            value = number(row["value_ps"], f"{measured['name']}: pin {pin} min_pulse_width "
+                                            f"{'high' if row['high'] else 'low'} at {row['slew_ps']:g} ps")
+            widest[key] = max(widest.get(key, float("-inf")), value)
     if not widest:
         return ""
     tables = {}
@@ -234,6 +323,15 @@ def cell_group(measured, area, slews, loads, template, constraint_slews=None, le
     if set(leakage) != expected:
         raise LibertyError(f"{measured['name']}: leakage states {sorted(set(leakage) ^ expected)} "
                            f"are missing or unknown")
+    leakage = {when: number(value, f"{measured['name']}: leakage_power when {when}")
+               for when, value in leakage.items()}
+    # a record without its constraints or pulse widths would give a cell without those groups
+    if constraint_slews:
+        from .constraints import checks, pin_pulses
+        for needed, field_name in ((checks, "checks"), (pin_pulses, "pin_pulses")):
+            if needed(cell, constraint_slews) and not measured.get(field_name):
+                raise LibertyError(f"{measured['name']}: the record has no {field_name}, which "
+                                   f"{cell} has; measure the cell again")
     lines = [f"  cell ({measured['name']}) {{",
              f"    area : {area:.6g};",
              "    pg_pin (VDD) {\n      pg_type : primary_power;\n      voltage_name : \"VDD\";\n    }",
@@ -247,7 +345,11 @@ def cell_group(measured, area, slews, loads, template, constraint_slews=None, le
     lines.append("    " + function["group"])
     extra = function.get("pin_attributes", {})
     for pin in inputs:
-        cap = measured["capacitance_ff"][pin]
+        if pin not in measured.get("capacitance_ff", {}):
+            raise LibertyError(f"{measured['name']}: the record has no capacitance of pin {pin}")
+        cap = {edge: number(measured["capacitance_ff"][pin].get(edge), f"{measured['name']}: pin {pin} "
+                                                                         f"{edge}_capacitance")
+               for edge in ("rise", "fall")}
         timing = ""
         if constraint_slews and measured.get("checks"):
             timing = "".join(check_groups(measured, pin, constraint_slews))
@@ -298,7 +400,8 @@ def _output_pins(measured, function, slews, loads, template):
                     missing = [(s, l) for s in slews for l in loads if (s, l) not in grid]
                     if missing:
                         raise LibertyError(f"{measured['name']}: {key} {quantity} has no value at {missing[:3]}")
-                    tables.append(_table(table, template, slews, loads, grid))
+                    tables.append(_table(table, template, slews, loads, grid,
+                                         f"{measured['name']}: pin {pin} timing {key}"))
             text += (f"      timing () {{\n        related_pin : \"{group['related']}\";\n"
                      f"        timing_type : {group['timing_type']};\n"
                      f"        timing_sense : {group['timing_sense']};\n"
@@ -316,11 +419,12 @@ def _origin(measured, record):
     return f"{measured['measured_in_run']} (read again by {record['run_id']}, {record['command']})"
 
 
-def collect(corner, out, skip=()):
-    """Measured variants that go into the library: drawn cells and gated distortions. The
-    records of the names in skip are not read."""
-    folder = Path(out) / "cells" / corner
-    cells, left_out = {}, []
+def collect(corner, flavour, out, skip=()):
+    """Measured variants that go into the library (drawn cells and gated distortions), the
+    variants left out by the cell gate, and {record: run} of every record read. The records of
+    the names in skip are not read; every other record is checked against its folder."""
+    folder = filed(out, "cells", corner, flavour)
+    cells, left_out, records = {}, [], {}
     for path in sorted(folder.glob("*.json")):
         if path.stem in skip:
             continue
@@ -333,6 +437,13 @@ def collect(corner, out, skip=()):
         if record.get("measure_version") != MEASURE_VERSION:
             raise LibertyError(f"{path}: made by measurement version {record.get('measure_version')}, "
                                f"now {MEASURE_VERSION}; run '{record.get('command')}' again or remove it")
+        try:
+            cell_report.check_record(path, record, corner, flavour)
+        except cell_report.ReportError as error:
+            raise LibertyError(str(error)) from None
+        if not isinstance(record.get("run_id"), str) or not record["run_id"]:
+            raise LibertyError(f"{path}: run_id is {record.get('run_id')!r}")
+        records[path.stem] = record["run_id"]
         results = record["results"]
         if "drawn" in results:
             cells[results["drawn"]["name"]] = (results["drawn"], _origin(results["drawn"], record))
@@ -342,10 +453,11 @@ def collect(corner, out, skip=()):
                                                         _origin(results["equivalent"], record))
             else:
                 left_out.append(record["name"])
-    return cells, left_out
+    return cells, left_out, records
 
 
 VERSION_LINE = "Measurement version {}, leakage reading {}."
+RECORDS_LINE = "Cell records read (record, run):"
 
 
 def version_line():
@@ -402,11 +514,9 @@ def sample_library(source, cells, target):
     header = text[:first.start()].replace(
         "*/\n", f"   Sample of {source.name} for CI, cells {', '.join(cells)}\n"
                  "   (utmost_fin.cell.liberty.sample_library).\n*/\n", 1)
-    target.parent.mkdir(parents=True, exist_ok=True)
-    temporary = target.with_suffix(".tmp")
-    temporary.write_text(header + "\n".join(groups[name] for name in cells) + "\n}\n")
-    temporary.replace(target)
-    return target
+    text = header + "\n".join(groups[name] for name in cells) + "\n}\n"
+    check_text(text, f"{target} (not written; cells of {source})")
+    return write_text(target, text)
 
 
 def kit_cell(name):
@@ -417,7 +527,7 @@ def kit_cell(name):
 def leakage_verdicts(cells, corner, flavour, out, reports=cell_report.REPORTS):
     """The kit leakage rule on the drawn leakage of each kit cell, from this build's records
     or, for a carried cell, from the release run's committed report."""
-    figures = cell_report.Figures(out, corner, reports)
+    figures = cell_report.Figures(out, corner, flavour, reports)
     verdicts = {}
     for cell in sorted(cells):
         leakage, run, _ = figures.get(cell, "drawn")
@@ -460,7 +570,7 @@ def write_library(corner, flavour, out, run_id, slews=None, loads=None, carry=No
     """
     slews = slews or SLEWS_PS
     loads = loads or LOADS_FF
-    cells, left_out = collect(corner, out)
+    cells, left_out, records = collect(corner, flavour, out)
     unknown = sorted(set(leave_out) - set(cells))
     if unknown:
         raise LibertyError(f"cannot leave out {', '.join(unknown)}: not measured in {out}")
@@ -468,7 +578,7 @@ def write_library(corner, flavour, out, run_id, slews=None, loads=None, carry=No
         del cells[name]
     carried = carried_cells(carry, set(cells)) if carry else {}
     if not cells and not carried:
-        raise LibertyError(f"{Path(out) / 'cells' / corner}: no cell record to write a library from"
+        raise LibertyError(f"{filed(out, 'cells', corner, flavour)}: no cell record to write a library from"
                            + (" once the cells left out are taken away" if leave_out else ""))
     verdicts = leakage_verdicts({kit_cell(n) for n in set(cells) | set(carried)}, corner, flavour, out,
                                 reports)
@@ -487,6 +597,8 @@ def write_library(corner, flavour, out, run_id, slews=None, loads=None, carry=No
     text = [f"/* Written by utmost-fin (src/utmost_fin/cell/liberty.py), run {run_id}.",
             "   Cells measured in runs:",
             *[f"     {run}" for run in runs],
+            f"   {RECORDS_LINE}",
+            *[f"     {stem} {run}" for stem, run in sorted(records.items())],
             f"   Header units and thresholds read from {kit.seq_liberty(corner, flavour).name};",
             "   every table value is from our own ngspice runs.",
             (f"   Left out (cell gate missed): {', '.join(left_out)}." if left_out else
@@ -529,10 +641,10 @@ def write_library(corner, flavour, out, run_id, slews=None, loads=None, carry=No
         text.append(cell_group(measured, area, slews, loads, template, CONSTRAINT_SLEWS_PS,
                                leakage_groups=verdicts[measured["cell"]]["keeps"]))
     text.append("}")
-    path = Path(out) / "lib" / corner / f"{name}.lib"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_suffix(".tmp")
-    temporary.write_text("\n".join(text) + "\n")
-    temporary.replace(path)
+    path = filed(out, "lib", corner, flavour) / f"{name}.lib"
+    text = "\n".join(text) + "\n"
+    check_text(text, f"{path} (not written; carried cells from {carry})" if carried else
+               f"{path} (not written)")
+    write_text(path, text)
     write_left_out(path.parent / LEFT_OUT_FILE, name, corner, verdicts)
     return path, leakage_line

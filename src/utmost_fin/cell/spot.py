@@ -12,6 +12,7 @@ import json
 from pathlib import Path
 
 from .. import kit
+from ..files import filed, write_text
 from . import arcs as cell_arcs
 from . import constraints
 from . import measure
@@ -98,19 +99,15 @@ def measure_spot(cell, corner="TT", flavour="rvt", out="build", jobs_count=None,
         owners += owners_here
     values = cells._longest_first(work, owners, jobs_count, out, f"spot {name}")
 
-    spot = {"cell": cell, "name": name, "corner": corner, "run_id": run_id,
+    spot = {"cell": cell, "name": name, "corner": corner, "flavour": flavour, "run_id": run_id,
             "grid_points": [list(point) for point in GRID_POINTS],
             "data_slew_ps": DATA_SLEW_PS, "clock_slew_ps": CLOCK_SLEW_PS}
     for kind, (start, end) in spans.items():
         spot[kind] = _collect(cell, owners[start:end], values[start:end])
     if distortion is None:
         spot.update(spot.pop("drawn"))
-    path = Path(out) / "spot" / corner / f"{name}.json"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_suffix(".tmp")
-    temporary.write_text(json.dumps(spot, indent=1, default=float))
-    temporary.replace(path)
-    return path
+    return write_text(filed(out, "spot", corner, flavour) / f"{name}.json",
+                      json.dumps(spot, indent=1, default=float))
 
 
 def _drawn_text(cell, flavour):
@@ -160,7 +157,8 @@ def committed_points(path, cell, name=None, reports=None, corner="TT"):
     group = _cell_group(path, name or cell)
     kind = "drawn" if name in (None, cell) else "equivalent"
     try:
-        leakage, _, source = Figures(None, corner, reports or REPORTS).get(name or cell, kind)
+        figures = Figures(None, corner, kit.cell_flavour(cell), reports or REPORTS)
+        leakage, _, source = figures.get(name or cell, kind)
     except ReportError as error:
         raise SpotError(str(error)) from None
     out = {"leakage_pw": dict(leakage), "arcs": {}, "checks": {}}

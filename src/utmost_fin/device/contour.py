@@ -2,10 +2,11 @@
 
 import json
 import math
-import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
+
+from ..files import write_text
 
 UNITS = {"nm": 1e-9, "um": 1e-6}
 DIGITS = {"nm": 4, "um": 7}
@@ -144,15 +145,7 @@ def contour_text(contour, unit="nm", notes=None):
 
 def write_contour(contour, path, unit="nm", notes=None):
     path = Path(path)
-    text = contour_text(contour, unit, notes)
-    temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
-    try:
-        with open(temporary, "w", encoding="utf-8", newline="\n") as stream:
-            stream.write(text)
-        os.replace(temporary, path)
-    except BaseException:
-        temporary.unlink(missing_ok=True)
-        raise
+    write_text(path, contour_text(contour, unit, notes))
 
 
 def rectangle(length_m, nfin, type="nmos", flavour="rvt", name=None):

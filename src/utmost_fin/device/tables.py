@@ -13,7 +13,7 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 
 from .. import jobs, kit
-from ..files import RecordError, read_json, write_text
+from ..files import RecordError, csv_text, read_json, write_figure, write_text
 from ..spice import netlist
 from .iv import QUANTITIES, rectangle_currents
 
@@ -195,14 +195,9 @@ def run_id():
 
 
 def write_csv(table, path):
-    path = Path(path)
-    temporary = path.with_suffix(".tmp")
-    with open(temporary, "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(COLUMNS)
-        for row in zip(table.lengths, table.alpha, table.beta, table.residual):
-            writer.writerow([f"{row[0] * 1e9:.4f}", f"{row[1]:.9e}", f"{row[2]:.9e}", f"{row[3]:.3e}"])
-    temporary.replace(path)
+    write_text(path, csv_text(COLUMNS, [
+        [f"{row[0] * 1e9:.4f}", f"{row[1]:.9e}", f"{row[2]:.9e}", f"{row[3]:.3e}"]
+        for row in zip(table.lengths, table.alpha, table.beta, table.residual)]))
 
 
 def read_csv(path, quantity):
@@ -230,18 +225,25 @@ def read_csv(path, quantity):
 
 
 def load_tables(device_type, corner="TT", flavour="rvt", out="build", build=True, jobs_count=None):
-    """Read the tables of a type, building them on the default grid when absent."""
+    """Read the tables of a type, building them on the default grid when absent. The record
+    beside the CSVs must be there and name the corner, flavour and type of its folder."""
     target = folder(out, corner, flavour)
     files = [target / f"{device_type}_{q}.csv" for q in QUANTITIES]
     record_path = target / f"{device_type}.json"
-    try:
-        record = read_json(record_path, "table record") if record_path.exists() else {}
-    except RecordError as error:
-        raise TableError(f"{error}; remove the tables of {device_type} to build them again") from None
-    if not all(f.is_file() for f in files):
+    if not any(f.exists() for f in files + [record_path]):
         if not build:
             raise TableError(f"no tables for {device_type} in {target}")
         return build_tables(corner, device_type, flavour, jobs_count=jobs_count, out=out)
+    try:
+        record = read_json(record_path, "table record")
+    except RecordError as error:
+        raise TableError(f"{error}; remove the tables of {device_type} to build them again") from None
+    expected = {"corner": corner, "flavour": flavour, "type": device_type,
+                "model": kit.model_name(device_type, flavour)}
+    for field_name, value in expected.items():
+        if record.get(field_name) != value:
+            raise TableError(f"{record_path}: {field_name} is {record.get(field_name)!r}, but the tables "
+                             f"lie in the folder of {value!r}; build them again with utmost-fin tables")
     return DeviceTables(device_type, read_csv(files[0], "on"), read_csv(files[1], "off"), record)
 
 
@@ -267,7 +269,7 @@ def plot(tables, path, title):
             axes[0][column].set_yscale("log")
     figure.suptitle(title)
     figure.tight_layout()
-    figure.savefig(path, dpi=90)
+    write_figure(figure, path, dpi=90)
     plt.close(figure)
 
 

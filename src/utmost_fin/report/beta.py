@@ -12,6 +12,7 @@ import numpy as np
 from .. import kit
 from ..device.iv import rectangle_currents
 from ..device.tables import run_id as new_run_id
+from ..files import write_text
 
 NFINS = (1, 2, 3, 4)
 LENGTH = 20e-9
@@ -78,10 +79,9 @@ def main(argv=None):
     run_id = new_run_id()
     reports = [beta_report(t, LENGTH, flavour, options.corner) for t in ("nmos", "pmos")]
     target = Path(options.out) / "reports"
-    target.mkdir(parents=True, exist_ok=True)
-    (target / output_name(flavour, "md")).write_text(markdown(reports, run_id, flavour))
-    (target / output_name(flavour, "json")).write_text(
-        json.dumps({"run_id": run_id, "reports": reports}, indent=1) + "\n")
+    write_text(target / output_name(flavour, "md"), markdown(reports, run_id, flavour))
+    write_text(target / output_name(flavour, "json"), json.dumps({"run_id": run_id, "reports": reports},
+                                                                 indent=1) + "\n")
     for extension in ("md", "json"):
         print(f"wrote {target / output_name(flavour, extension)} (run {run_id})")
     return 0

@@ -19,6 +19,7 @@ from ..cell import constraints
 from ..cell import measure
 from ..cell import states as cell_states
 from ..device.tables import run_id, write_json
+from ..files import filed, write_text
 from ..spice.deck import render
 from ..spice.engine import RECOVERED_IN_TRAN, reached
 
@@ -185,7 +186,7 @@ def differing(after, op, floor=NODE_FLOOR_V):
 
 def _netlist(out, kind, corner="TT"):
     name = f"{CELL}__{VARIANT}"
-    path = Path(out) / "netlists" / corner / f"{name}.{kind}.sp"
+    path = filed(out, "netlists", corner, "rvt") / f"{name}.{kind}.sp"
     if not path.is_file():
         raise StartError(f"{path}: no netlist; run utmost-fin cell {CELL} --distort all=neck:7 --netlists-only")
     return measure.Netlist(CELL, name, path.read_text())
@@ -260,9 +261,8 @@ def main(argv=None):
     target = Path(argv[1]) if len(argv) > 1 else Path(out) / "reports" / "constraint_start.md"
     run = run_id()
     result = measure_starts(out)
-    target.parent.mkdir(parents=True, exist_ok=True)
     write_json(target.with_suffix(".json"), {"run_id": run, **result})
-    target.write_text(markdown(result, run))
+    write_text(target, markdown(result, run))
     print(f"wrote {target}")
 
 

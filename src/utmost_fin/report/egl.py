@@ -1,7 +1,6 @@
 """EGL errors per contour and per family (python -m utmost_fin.report.egl [build] [--flavour F])."""
 
 import argparse
-import csv
 import sys
 from pathlib import Path
 
@@ -12,6 +11,7 @@ from ..device import shapes
 from ..device import tables as device_tables
 from ..device.contour import TYPES
 from ..device.equivalent import equivalent
+from ..files import csv_text, write_figure, write_text
 
 SEED = 7
 COUNT = 60
@@ -118,7 +118,7 @@ def histograms(rows, path_png, run_id=None, families=shapes.FAMILIES, flavour="r
         axis.legend(fontsize=8)
     figure.suptitle(f"EGL errors by contour family{_title(flavour)}" + (f" (run {run_id})" if run_id else ""))
     figure.tight_layout()
-    figure.savefig(path_png, dpi=90)
+    write_figure(figure, path_png, dpi=90)
     plt.close(figure)
     return Path(path_png)
 
@@ -160,13 +160,10 @@ def markdown(rows, run_id, tables_run_ids, families=shapes.FAMILIES, seed=None, 
 
 
 def write_csv(rows, path, run_id):
-    with open(path, "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(COLUMNS)
-        for row in rows:
-            writer.writerow([row["contour"], row["family"], row["type"], row["nfin"],
-                             f"{row['lon_ioff_error_pct']:.6e}", f"{row['loff_ion_error_pct']:.6e}",
-                             f"{row['le_nm']:.6f}", f"{row['nfin_e']:.6f}", run_id])
+    write_text(path, csv_text(COLUMNS, [
+        [row["contour"], row["family"], row["type"], row["nfin"], f"{row['lon_ioff_error_pct']:.6e}",
+         f"{row['loff_ion_error_pct']:.6e}", f"{row['le_nm']:.6f}", f"{row['nfin_e']:.6f}", run_id]
+        for row in rows]))
 
 
 def main(argv=None):
@@ -190,11 +187,10 @@ def main(argv=None):
     rows = egl_errors(family_contours(SEED, COUNT, flavour), tables)
 
     target = out / "reports"
-    target.mkdir(parents=True, exist_ok=True)
     names = {extension: output_name(flavour, extension) for extension in ("md", "png", "csv")}
     write_csv(rows, target / names["csv"], run_id)
     histograms(rows, target / names["png"], run_id, flavour=flavour)
-    (target / names["md"]).write_text(markdown(rows, run_id, tables_run_ids, seed=SEED, flavour=flavour))
+    write_text(target / names["md"], markdown(rows, run_id, tables_run_ids, seed=SEED, flavour=flavour))
     for name in names.values():
         print(f"wrote {target / name}")
     return 0

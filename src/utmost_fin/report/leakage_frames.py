@@ -15,6 +15,7 @@ from ..cell import states as cell_states
 from ..cell.cell_report import REPORTS, Figures
 from ..device.tables import run_id as new_run_id
 from ..device.tables import write_json
+from ..files import filed, write_text
 from ..spice.deck import render
 from ..spice.engine import SpiceError
 
@@ -218,8 +219,8 @@ def measure_case(netlist, when, corner="TT"):
     return readings
 
 
-def _netlist(out, corner, variant):
-    path = Path(out) / "netlists" / corner / f"{variant}.sliced.sp"
+def _netlist(out, corner, variant, flavour="rvt"):
+    path = filed(out, "netlists", corner, flavour) / f"{variant}.sliced.sp"
     if not path.is_file():
         raise FramesError(f"{path}: no sliced netlist of {variant}; write it with 'utmost-fin cell "
                           f"{variant.split('__')[0]} --distort ... --netlists-only'")
@@ -357,9 +358,9 @@ def markdown(record):
 
 
 def build(cases_path=CASES, out="build", corner="TT", reports=REPORTS, report=REPORT, jobs_count=None,
-          run_id=None, command=None):
+          run_id=None, command=None, flavour="rvt"):
     run, cases = read_cases(cases_path)
-    figures = Figures(out, corner, reports)
+    figures = Figures(out, corner, flavour, reports)
     liberty, sliced = {}, {}
     for case in cases:
         for kind, table in (("equivalent", liberty), ("sliced", sliced)):
@@ -367,7 +368,7 @@ def build(cases_path=CASES, out="build", corner="TT", reports=REPORTS, report=RE
             if case["when"] not in values:
                 raise FramesError(f"{source}: {case['variant']} ({kind}) has no state {case['when']}")
             table[_case_key(case)] = values[case["when"]]
-    work = [(_netlist(out, corner, case["variant"]), case["when"], corner) for case in cases]
+    work = [(_netlist(out, corner, case["variant"], flavour), case["when"], corner) for case in cases]
     results = jobs.run(_job, work, jobs=jobs_count, out=out)
 
     rows = []
@@ -388,9 +389,8 @@ def build(cases_path=CASES, out="build", corner="TT", reports=REPORTS, report=RE
               "signoff_run": run, "worst": {"variant": worst["variant"], "when": worst["when"]},
               "cases": rows}
     report = Path(report)
-    report.parent.mkdir(parents=True, exist_ok=True)
     write_json(report.with_suffix(".json"), record)
-    report.write_text(markdown(record) + "\n")
+    write_text(report, markdown(record) + "\n")
     return report
 
 

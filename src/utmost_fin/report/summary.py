@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from .. import kit, paths
-from ..files import RecordError, read_json, write_text
+from ..files import RecordError, filed, read_json, write_text
 from ..cell import cell_report
 from ..cell.liberty import library_name
 from ..device import contour, equivalent, iv
@@ -50,19 +50,15 @@ def _read(path, what):
 
 
 def _records(out, corner, flavour):
-    """(path, record) of every cell record of the folder in this flavour, by name."""
+    """(path, record) of every cell record of the corner and flavour, by name."""
     records = []
-    for path in sorted((Path(out) / "cells" / corner).glob("*.json")):
+    for path in sorted(filed(out, "cells", corner, flavour).glob("*.json")):
         record = _read(path, "cell record")
         try:
-            cell = record["cell"]
-            if not isinstance(record["results"], dict):
-                raise TypeError("results is not an object")
-            mine = kit.cell_flavour(cell) == flavour
-        except (KeyError, TypeError, kit.KitError) as error:
-            raise SummaryError(f"{path}: not a cell record ({error!r})") from None
-        if mine:
-            records.append((path, record))
+            cell_report.check_record(path, record, corner, flavour)
+        except cell_report.ReportError as error:
+            raise SummaryError(str(error)) from None
+        records.append((path, record))
     return records
 
 
@@ -144,11 +140,13 @@ def _drawn_leakage(records, out, corner, flavour):
         found[_field(path, lambda: drawn["cell"])] = _field(
             path, lambda: (_leakage_measured(record, "drawn"), drawn["leakage_pw"]))
 
-    # a build of one flavour can hold spot runs of the others (the CI sample does)
-    for path in sorted((Path(out) / "spot" / corner).glob("*.json")):
+    for path in sorted(filed(out, "spot", corner, flavour).glob("*.json")):
         spot = _read(path, "spot record")
         try:
-            if spot["name"] == spot["cell"] and kit.cell_flavour(spot["cell"]) == flavour:
+            if kit.cell_flavour(spot["cell"]) != flavour or spot.get("corner") != corner:
+                raise SummaryError(f"{path}: cell {spot['cell']} at {spot.get('corner')!r} is not of "
+                                   f"the folder's {corner} {flavour}")
+            if spot["name"] == spot["cell"]:
                 found.setdefault(spot["cell"], (f"{spot['run_id']} (spot)", spot["leakage_pw"]))
         except (KeyError, TypeError, kit.KitError) as error:
             raise SummaryError(f"{path}: not a spot record ({error!r})") from None
@@ -182,7 +180,7 @@ def _kit_leakage_lines(cells_found, corner, flavour, run_id_here):
 
 
 def _leakcheck_lines(out, corner, flavour):
-    check = Path(out) / "leakcheck" / corner / f"{library_name(corner, flavour)}.json"
+    check = filed(out, "leakcheck", corner, flavour) / f"{library_name(corner, flavour)}.json"
     if not check.is_file():
         return []
     record = _read(check, "second leakage simulation")

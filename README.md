@@ -68,7 +68,7 @@ runs:
 |---|---|---|
 | `utmost-fin tables --corner TT --type nmos --l-span 0.8:1.4 --nfin 2,4` (and `--type pmos`) | `build_tables()` | `build/tables/TT/rvt/nmos_on.csv`, `nmos_off.csv` (`l_nm, alpha_a, beta_a, residual_a`), `nmos.json` (run id, command, kit file hashes), `nmos.png` (alpha and beta against L) |
 | `utmost-fin equiv tests/cases/neck_right.json` | `equivalent(contour)` | Le, NFINe, Iest on and off, Lon, Loff and the EGL errors as text, and `build/equiv/TT/rvt/neck_right.json` (run, flavour, corner) with the device gate and the Ids-Vgs sweep comparison |
-| `utmost-fin cell DFFHQNx1_ASAP7_75t_R --distort MN7=bulge_end.json` | `characterise(cell, distortions)` | `build/netlists/TT/` (drawn, equivalent, sliced, egl_on and egl_off netlists), `build/cells/TT/<cell>__<tag>.json` and `.md` (measurements, gates, largest shift beside each tolerance), `build/lib/TT/utmost_fin_SEQ_RVT_TT.lib` |
+| `utmost-fin cell DFFHQNx1_ASAP7_75t_R --distort MN7=bulge_end.json` | `characterise(cell, distortions)` | `build/netlists/TT/rvt/` (drawn, equivalent, sliced, egl_on and egl_off netlists), `build/cells/TT/rvt/<cell>__<tag>.json` and `.md` (measurements, gates, largest shift beside each tolerance), `build/lib/TT/rvt/utmost_fin_SEQ_RVT_TT.lib` |
 
 Two more commands serve the release library and CI:
 
@@ -77,8 +77,8 @@ Two more commands serve the release library and CI:
 | `utmost-fin cell CELL ... --carry liberty/utmost_fin_SEQ_RVT_TT.lib` | as `cell`, and puts the committed library's cells that were not built here into the library |
 | `utmost-fin cell CELL --distort all=neck:7 --netlists-only` | the variants' netlists, with no simulation |
 | `utmost-fin cell CELL --distort ... --no-egl` | as `cell`, with the EGL variants' netlists written but not measured |
-| `utmost-fin spot CELL --against LIB [--distort ...]` | `build/spot/TT/<name>.json`: the cell's sample points measured again, and for a distorted variant the cell gate at those points |
-| `utmost-fin leakcheck --library LIB` | `build/leakcheck/TT/<library>.json` and `.md`: the second leakage simulation of every cell of the library and each variant's sliced netlist |
+| `utmost-fin spot CELL --against LIB [--distort ...]` | `build/spot/TT/rvt/<name>.json`: the cell's sample points measured again, and for a distorted variant the cell gate at those points |
+| `utmost-fin leakcheck --library LIB` | `build/leakcheck/TT/rvt/<library>.json` and `.md`: the second leakage simulation of every cell of the library and each variant's sliced netlist |
 
 Every command takes `--jobs N` (default: the cores) and `--out DIR` (default `build`). Each worker
 has its own run folder, `build/runs/w<N>/`, and one libngspice, which loads the OSDI library once.
@@ -94,6 +94,27 @@ the libraries of `--carry`, `--against` and `--library` (parsed whole, and named
 flavour), the committed cell reports that a carried cell or a spot run needs, the cell records
 under `--out` and the table records. `--out` and the folders a command writes under it must take
 a file. A failure is one `utmost-fin:` line that names the file and field, with exit 1.
+
+Everything a command writes under `--out` is filed by corner and flavour (`build/cells/FF/lvt/`,
+`build/netlists/TT/rvt/`, `build/lib/SS/slvt/`), so runs of every corner and flavour can share one
+folder. Each record read back must be of the corner and flavour of its folder, and each result in
+it of the variant kind it is filed under: a cell record, a cached record (whose cell, kind, corner
+and flavour must be those of its key), and the record beside a table's CSVs (its corner, flavour,
+type and model), which must be there. A mismatch is an error that names the file and the field,
+before the first job. The key of a cached record holds what its kind measures: the drawn and
+equivalent variants, which go into Liberty, get constraints, pulse widths and pin capacitance
+besides leakage and the delay grid, the others do not, and a cached record that lacks any of its
+kind's measurements is measured again.
+
+The Liberty writer takes only finite numbers from a record, and the written text of every library
+is parsed and checked before it replaces the file: every number must be finite, and only a setup,
+hold, recovery or removal table may go below zero. A carried library is checked the same way before
+the first job. An error names the cell, the group and the index (`cell DFFHQNx1_ASAP7_75t_R, pin
+QN, timing CLK rising_edge, cell_rise delay_template_5x5: values[1][2] is -2, below zero`). Every
+file the project writes goes through one writer (`files.write_bytes`), which writes a temporary
+file of a name no other file has in the target's folder, renames it over the target and removes
+it when the write fails, so no file of the user's is overwritten and a failed write leaves the
+earlier file.
 
 The long commands (`cell`, `spot`, `leakcheck`) print their progress to stderr. The first line
 comes when the jobs start and gives their count by kind (leakage states, delay edges, constraint
@@ -251,12 +272,19 @@ in.
 The release library, `liberty/utmost_fin_SEQ_RVT_TT.lib`, is written by `scripts/release.sh TT
 rvt`, which characterises all of the above into `build-release/TT_rvt/`, writes the library, runs
 the second leakage simulation and then signoff with the flavour's configuration
-(`signoff/release_rvt.toml`, which holds the FF and SS libraries too; see Corners). It writes
-`reports/releases/TT_rvt.md` with the runs, the verdict and a stamp of the sources (our code,
-decks, contours, the configuration and the kit files), and on a pass copies the library and its
-cell reports into `liberty/` and `reports/cells/TT/`. A
-library whose summary records a pass of the current stamp is not built again, so the libraries of
-the next release can be built one at a time over several sessions. `bench/release_time.py` runs the
+(`signoff/release_rvt.toml`, which holds the FF and SS libraries too; see Corners). The build
+folder keeps its own record, `build.json`: the stamp of the sources (our code, decks, contours,
+the configuration and the kit files) and the command of the run that builds it, written when the
+build starts and marked built at its end, which fails if the sources changed in between. The
+release summary, `reports/releases/TT_rvt.md`, takes the stamp and the command from that record,
+with the runs, the verdict and the run that started signoff, and lists only the cell records that
+the library's header names with their runs (`Cell records read`). On a pass the library and its
+cell reports are copied into `liberty/` and `reports/cells/TT/`. A library whose committed summary
+records a pass of the current stamp is not built again, nor is one whose folder was built from
+today's sources, so the libraries of the next release can be built one at a time over several
+sessions. A folder built from other sources, or holding outputs without a record, is emptied and
+built again by its own corner's run, and another corner's run refuses it and names the folder and
+both stamps. `bench/release_time.py` runs the
 script into an empty folder and prints its wall time, each cell's share, and per cell the share of
 leakage states, delay grid, constraint and pulse trials with their transients (it gates nothing).
 CI cannot afford the whole run on two
@@ -334,7 +362,7 @@ The kit's fast and slow corners run through the same flow as TT. FF takes `7nm_F
 0 C, SS takes `7nm_SS.pm` at 0.63 V and 100 C, and each reads its supply, temperature and header
 from the kit's SEQ Liberty of that corner, which is also its reference. Every command takes
 `--corner FF` or `--corner SS`, and tables, netlists, cell records and libraries go under the
-corner's name (`build/tables/FF/rvt/`, `build/lib/SS/`). Le and NFINe are solved at each corner from
+corner's and the flavour's names (`build/tables/FF/rvt/`, `build/lib/SS/lvt/`). Le and NFINe are solved at each corner from
 that corner's tables. A sliced netlist holds the contour's own lengths, so it is the same file at
 every corner.
 
@@ -373,7 +401,7 @@ The counter is mapped by Yosys onto DFFHQNx1 and timed by OpenSTA at a 1 ns cloc
 | LVT SS | 4.63% | +0.014%, DFFASRHQNx1 (2.42e+03 pW, 1.36e+03 pW) | -0.149%, DHLx1 (3.12 ps, 6.91 ps) | +5.34%, +3.73% | 838.9 ps | 36 of 36, worst +0.006% | 10.5 min | PASS release_lvt; leakage groups 2 of 6 out |
 | SLVT TT | 2.30% | +0.021%, DFFASRHQNx1 (3.1e+03 pW, 1.29e+03 pW) | -0.240%, DHLx1 (1.19 ps, 3.96 ps) | +4.74%, +2.92% | 909.5 ps | 36 of 36, worst -0.003% | 8.4 min | PASS release_slvt; leakage groups 6 of 6 out |
 | SLVT FF | 1.57% | +0.039%, SDFHx1 (1.95e+03 pW, 762 pW) | +0.781%, DHLx1 (0.779 ps, 2.3 ps) | +4.25%, +2.76% | 928.2 ps | 36 of 36, worst -0.009% | 8.5 min | PASS release_slvt; leakage groups 6 of 6 out |
-| SLVT SS | 3.63% | +0.009%, DFFASRHQNx1 (1.46e+04 pW, 9.43e+03 pW) | -0.164%, DFFLQNx2 (2.57 ps, 4.7 ps) | +5.12%, +2.96% | 872.8 ps | 36 of 36, worst -0.001% | 9.3 min (second build) | PASS release_slvt; leakage groups kept |
+| SLVT SS | 3.63% | second build: +0.009%, DFFASRHQNx1 (1.46e+04 pW, 9.43e+03 pW) | second build: -0.164%, DFFLQNx2 (2.57 ps, 4.7 ps) | +5.12%, +2.96% | 872.8 ps | second build: 36 of 36, worst -0.001% | 9.3 min (second build) | PASS release_slvt (first build); leakage groups kept |
 
 The kit leakage median of each cell over its drawn states (limit 25%); "out" marks a cell whose
 leakage groups are left out of the library, in the drawn cell and every variant, and which stands
@@ -399,7 +427,11 @@ second SS build (834 `arcs` items, 283 s on 8 cores) and ended in `SIGNOFF PASS 
 passed` too, and the SLVT `reference` medians above are its figures. That
 second SS build (17:02 to 17:12 UTC, cell runs 20261221-170249-b75d1f to 20261221-170823-e0b2d0)
 wrote a library that is the committed one byte for byte but for the run ids of its header, and
-`reports/release_ss_slvt.md` reads it. The cell runs of the libraries:
+`reports/release_ss_slvt.md` reads it. So the SLVT SS row joins two builds: its cell gate, second
+leakage simulation and build time are the second build's, its verdict is that of the first
+signoff run on the committed library, whose release summary describes the first build (cell runs
+below), and its `reference` median is the second signoff run's. The full-tables rebuild of SLVT
+replaces both. The cell runs of the libraries:
 
 | library | cell runs | second leakage simulation |
 |---|---|---|
@@ -417,10 +449,10 @@ The LVT and SLVT libraries were built one after the other on 2026-12-21, with pr
 eighth core; the SS LVT time is the run's 879 s less its signoff. The LVT and SLVT TT libraries were
 built again for this release, over the first ones of that morning, because their sources had moved
 since; 6 LVT and 7 SLVT values moved with the hold of a settled delay run, 50 to 20 ps (see the end
-of this file). The RVT summaries'
-source stamps are of commits before the release stamp came to cover only the modules that the
-release commands import, so `release.sh` would build the three RVT libraries again; that build has
-not been run.
+of this file). No committed library's build folder holds a build record, and the sources have
+moved since each was built, so `release.sh` would build every library again from nothing; that
+build has not been run. The RVT TT and SS summaries were written by the signoff step of
+`release.sh FF rvt` with that run's stamp, which each now says beside its Sources line.
 
 Every library passes its signoff, the claim gate in every variant, state and grid point, the
 second leakage simulation and the 10% path gate. What is not met is the kit leakage rule: at TT
@@ -639,7 +671,7 @@ since no release is cut while a row stands in `signoff/pending`, the model versi
 release, beside the other rows there. Our header has no `default_cell_leakage_power`, because the kit's header sets
 it to 0 and OpenSTA would read a cell without groups as leaking nothing. One comment line of the
 header names the cells and why, `utmost-fin cell` and `utmost-fin library` print it, and each
-build writes the set to `build/lib/<corner>/leakage_groups.json`, which a release run copies to
+build writes the set to `build/lib/<corner>/<flavour>/leakage_groups.json`, which a release run copies to
 `reports/releases/` (`SS_lvt_leakage_groups.json`). Each of these cells stands in
 `signoff/pending` as `project:leakage_groups:<cell>/<corner>`, and CI fails when the rows and the
 sets of the CI build and the release runs differ either way. Leakage is still measured in every state, the cell gate still
@@ -717,3 +749,18 @@ with either hold, and the other RVT cells were not run both ways. That
 case is a listed miss (`test_where_a_run_stops_moves_no_value_of_a_fast_lvt_edge`) and stands in
 `signoff/pending` as `project:delay_stop_first_step`, to be mended with the delay windows of the
 full tables, which build every library again.
+
+## Changes after the review of the corner landings
+
+A review of the FF and SS landings found ten faults, each repaired with its test and its row in
+`doc/design_review.rst` (P1 to P10, and DR26 with P3).
+
+| change | what a user sees now |
+|---|---|
+| where a library came from | each release build folder records its sources' stamp and its command (`build.json`) when the build starts and ends; summaries take them from there, and a folder of other sources is rebuilt by its own corner's run or refused by another's, naming the folder and both stamps |
+| a summary describes the build that wrote its library | the library's header lists the cell records it was written from, with their runs, and `release summary` refuses any other set |
+| the cache and what a kind measures | the cache key holds the kind, corner, flavour and the measurements the kind needs; a cached record that lacks one is measured again, and a record without its constraints or pulse widths is not written to Liberty |
+| records checked against their folder | everything under `--out` is filed by corner and flavour, and a cell, cache or table record of another corner, flavour or kind, or tables without their record, are refused by name before the first job |
+| nothing non-finite or garbled in Liberty | the writer and `--carry` refuse a value that is not a finite number, and a delay, slew, capacitance, leakage or pulse width below zero, naming the cell, group and index |
+| no file of the user's overwritten | every file goes through one writer with a temporary file of its own name, and a folder as a target is refused |
+| the kit leakage note | the note gives 37.17 and 268.3 pW for INVx1 with A low at FF and SS, which our deck reads, and the test follows it |

@@ -2,6 +2,8 @@
 
 Written by `python -m utmost_fin.report.summary build-release/SS_slvt --flavour slvt --corner SS` (run 20261221-171236-a235e2) from the build folder `build-release/SS_slvt/`.
 
+This report reads the second SS build (cell runs 20261221-170249-b75d1f to 20261221-170823-e0b2d0, tables runs 20261221-170243-dad4e3 and 20261221-170247-4c4a95). The committed `liberty/utmost_fin_SEQ_SLVT_SS.lib` and its release summary come from the first build (cell runs 20261221-163846-80c251 to 20261221-164411-d88e66, library run 20261221-164703-5022a4), whose folder was lost before this report was written. The second build wrote a library that equals the committed one but for the run ids of its header. The full-tables rebuild of SLVT replaces both.
+
 ## Device tables
 
 | type | run | unseen points, worst error |

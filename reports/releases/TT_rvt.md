@@ -3,6 +3,8 @@
 Written by `scripts/release.sh TT rvt` from the build folder `TT_rvt/`. The table of the runs that measured each cell and variant was added later from the same
 records by `python -m utmost_fin.release summary`; no cell was measured again for it.
 
+This summary was written by the signoff step of `scripts/release.sh FF rvt` (11:18 UTC on 2026-12-21), not by `release.sh TT rvt`, and its Sources line is the stamp of that run's sources (commit ab01512), not of the sources that built this library. The library came from the cell runs of 09:14 to 09:23 UTC in the table below, before `cell/measure.py` changed in deac070, 3ea7078 and 6cae1f5, and its own sources were not recorded. The RVT libraries are built again, each with a record of its own sources, on the full tables.
+
 Sources: `ef63d657c820192c`
 Verdict: `SIGNOFF PASS release_rvt: 5 passed; not applicable: spec, rebuilt, goals, faults`
 
