@@ -1,8 +1,13 @@
 """Runs that FF needed: the write and leakage ops that stop after ngspice's 100 Newton
 iterations, and device ops kept off ngspice's transient way to an op."""
 
+import json
+import re
+import shutil
+
 import pytest
 
+from conftest import BUILD, CASES, jobs_count
 from utmost_fin.cell import arcs, measure, states
 from utmost_fin.cell.characterise import build_variants, parse_distortion
 from utmost_fin.device import iv
@@ -168,6 +173,168 @@ def test_the_transient_way_is_put_back_after_device_ops():
         with iv._without_transient_op(engine):
             raise RuntimeError("op failed")
     assert engine.commands == [iv.TRANSIENT_OP_OFF, iv.TRANSIENT_OP_ON]
+
+
+WINDOW = CASES / "ff" / "pmos_op_window.json"
+
+
+def _window_op(length_nm, centred):
+    """|Id| of pmos_rvt at FF, NFIN 1, off, from a fresh circuit: the plain op or the centred one."""
+    engine, vdd = iv._load_parallel("pmos", "rvt", "FF", [(length_nm * 1e-9, 1.0)])
+    with iv._without_transient_op(engine):
+        gate, source = iv._set_bias(engine, "pmos", "off", vdd)
+        if centred:
+            return iv.centred_current(engine, ["n0"], gate, source)
+        iv._op(engine)
+        return abs(engine.vector("vd#branch")[0])
+
+
+def test_an_op_in_the_window_is_solved_with_the_terminals_centred():
+    """At 20.874, 20.875 and 20.8751 nm no plain op converges, with Sparse or KLU. Centred, each
+    does, and the currents fall with L between those of 20.870 and 20.876 nm, where the centred
+    read gives the plain op's current."""
+    read = {}
+    for length in (20.870, 20.874, 20.875, 20.8751, 20.876):
+        if length in (20.870, 20.876):
+            plain = _window_op(length, centred=False)
+            read[length] = _window_op(length, centred=True)
+            assert read[length] == pytest.approx(plain, rel=1e-13)
+        else:
+            with pytest.raises(SpiceError, match="ngspice command 'op' failed"):
+                _window_op(length, centred=False)
+            read[length] = _window_op(length, centred=True)
+    assert list(read.values()) == sorted(read.values(), reverse=True)
+    assert read[20.870] == pytest.approx(4.9734e-12, rel=1e-4)
+    assert read[20.876] == pytest.approx(4.9694e-12, rel=1e-4)
+
+
+def test_the_window_contour_at_ff(tmp_path, capsys):
+    """Two 20.875 nm slices: their equivalent device lies in the window, its off op is solved
+    centred and reads the current of the slices, and both sweeps at Vds 0.77 V run through."""
+    from utmost_fin import cli
+    from utmost_fin.device.tables import load_tables
+    load_tables("pmos", "FF", "rvt", out=str(BUILD), jobs_count=jobs_count())
+    shutil.copytree(BUILD / "tables" / "FF" / "rvt", tmp_path / "tables" / "FF" / "rvt")
+    code = cli.main(["equiv", str(WINDOW), "--corner", "FF", "--out", str(tmp_path), "--jobs", "1"])
+    assert code == 0, capsys.readouterr().err
+    record = json.loads((tmp_path / "equiv" / "FF" / "rvt" / "pmos_op_window.json").read_text())
+    assert 20.874e-9 <= record["le_m"] <= 20.8751e-9
+    assert record["equivalent_off_a"] == pytest.approx(record["sliced_off_a"], rel=1e-9)
+    assert "sweep_worst_error_pct_vds_0.77" in record
+
+
+class _Ops:
+    """Stands in for ngspice on device circuits: every op of a circuit with a device that fails
+    says fails; reads give each device's ideff and the sum on vd#branch."""
+
+    deck = "* scripted device circuit"
+
+    def __init__(self, fails, ideff=(-2e-12, -3e-12)):
+        self.fails, self.ideff = fails, list(ideff)
+        self.devices, self.commands = [], []
+
+    def load(self, devices):
+        self.devices = list(devices)
+        self.commands.append("load")
+
+    def command(self, text):
+        self.commands.append(text)
+
+    def op(self):
+        self.commands.append("op")
+        if any(self.fails(device, self.commands) for device in self.devices):
+            raise SpiceError("ngspice command 'op' failed: stderr Error: no convergence", self.deck, "log")
+
+    def vector(self, name):
+        if name.startswith("@n"):
+            index = int(name[2:name.index("[")])
+            if index >= len(self.ideff):
+                raise SpiceError(f"no vector '{name}' in the current plot", self.deck, "log")
+            return [self.ideff[index]]
+        return [-sum(self.ideff)]
+
+    def log(self):
+        return "log"
+
+
+def _scripted(monkeypatch, engine):
+    def load(device_type, flavour, corner, devices):
+        engine.load(devices)
+        return engine, 0.77
+    monkeypatch.setattr(iv, "_load_parallel", load)
+
+
+def _plain(device, commands):
+    """Fails while the drain is at 0 V: the plain op, never the centred one."""
+    drains = [text for text in commands if text.startswith("alter vd dc=")]
+    return not drains or drains[-1] == "alter vd dc=0.0"
+
+
+def test_a_failed_op_is_run_again_centred_and_put_back(monkeypatch):
+    engine = _Ops(_plain)
+    _scripted(monkeypatch, engine)
+    on, off = iv.device_currents("pmos", "rvt", "FF", [(20.875e-9, 0.5), (20.875e-9, 0.5)])
+    assert on == off == pytest.approx(5e-12, rel=1e-15)
+    tried = engine.commands[engine.commands.index("alter vb dc=0.77") + 1:]
+    assert tried[:13] == ["op", "option klu", "op", "option sparse",
+                          "alter vd dc=-0.385", "alter vg dc=-0.385", "alter vs dc=0.385", "alter vb dc=0.385",
+                          "op", "alter vd dc=0.0", "alter vg dc=0.0", "alter vs dc=0.77", "alter vb dc=0.77"]
+
+
+def test_a_centred_read_of_nan_is_an_error(monkeypatch):
+    _scripted(monkeypatch, _Ops(_plain, (float("nan"), -3e-12)))
+    with pytest.raises(iv.OpError, match="centred on 0 V: ideff gave Id = nan"):
+        iv.device_currents("pmos", "rvt", "FF", [(20.875e-9, 0.5), (20.875e-9, 0.5)])
+
+
+def test_a_centred_read_without_ideff_is_an_error(monkeypatch):
+    engine = _Ops(_plain, ())
+    _scripted(monkeypatch, engine)
+    with pytest.raises(iv.OpError, match=r"centred on 0 V: no vector '@n0\[ideff\]'"):
+        iv.device_currents("pmos", "rvt", "FF", [(20.875e-9, 1.0)])
+
+
+@pytest.mark.parametrize("fins, named", [([[20.875, 21.0]], "fins[0][0]"), ([[21.0, 20.875]], "fins[0][1]")])
+def test_an_op_that_no_way_solves_names_the_contour_slice_and_length(monkeypatch, tmp_path, capsys, fins, named):
+    """Every op of a circuit with a 20.875 nm device fails: equiv at FF stops with one line that
+    names the contour file, the failing slice by its field and its length."""
+    from utmost_fin import cli
+    from utmost_fin.device.tables import load_tables
+    load_tables("pmos", "FF", "rvt", out=str(BUILD), jobs_count=jobs_count())
+    shutil.copytree(BUILD / "tables" / "FF" / "rvt", tmp_path / "tables" / "FF" / "rvt")
+    contour = tmp_path / "two_lengths.json"
+    contour.write_text(json.dumps({"name": "two_lengths", "type": "pmos", "flavour": "rvt", "unit": "nm",
+                                   "fins": fins}))
+    _scripted(monkeypatch, _Ops(lambda device, commands: abs(device[0] - 20.875e-9) < 1e-15))
+    assert cli.main(["equiv", str(contour), "--corner", "FF", "--out", str(tmp_path), "--jobs", "1"]) == 1
+    out, err = capsys.readouterr()
+    assert out == "" and err.count("\n") == 1 and err.startswith("utmost-fin: "), err
+    assert f"{contour} (two_lengths): sliced device: no on op at FF (Vgs -0.77 V, Vds -0.77 V)" in err
+    assert f"of which alone slice {named} at L 20.8750 nm fails too: " in err
+    assert "no convergence; with the terminals centred on 0 V: " in err
+
+
+def test_the_equivalent_device_that_no_way_solves_is_named_by_its_length(monkeypatch, tmp_path, capsys):
+    from utmost_fin import cli
+    from utmost_fin.device.tables import load_tables
+    load_tables("pmos", "FF", "rvt", out=str(BUILD), jobs_count=jobs_count())
+    shutil.copytree(BUILD / "tables" / "FF" / "rvt", tmp_path / "tables" / "FF" / "rvt")
+    _scripted(monkeypatch, _Ops(lambda device, commands: device[1] > 0.9))
+    assert cli.main(["equiv", str(WINDOW), "--corner", "FF", "--out", str(tmp_path), "--jobs", "1"]) == 1
+    err = capsys.readouterr().err
+    assert err.count("\n") == 1, err
+    assert re.search(r"^utmost-fin: \S+pmos_op_window\.json \(pmos_op_window\): equivalent device: no on op at FF "
+                     r"\(Vgs -0\.77 V, Vds -0\.77 V\) for equivalent device at L 20\.87\d\d nm, NFIN 1: ", err), err
+
+
+def test_a_table_point_that_no_way_solves_names_its_length(monkeypatch):
+    engine = _Ops(lambda device, commands: "alter n1 l=2.1e-08" in commands)
+    engine.devices = [None]
+    monkeypatch.setattr(iv.jobs, "engine", lambda: engine)
+    monkeypatch.setattr(iv, "_deck", lambda *args: [None])
+    with pytest.raises(iv.OpError, match=r"^nmos_rvt at TT, L 21\.0000 nm, NFIN 2: no on op "
+                                         r"\(Vgs 0\.7 V, Vds 0\.7 V\): ngspice command 'op' failed"):
+        iv.rectangle_currents("nmos", "rvt", "TT", [(20e-9, 2), (21e-9, 2)])
 
 
 # delay runs

@@ -17,8 +17,8 @@ BIAS = re.compile(r"Vds \S+ V, Vgs \S+ V")
 
 
 class ScriptedEngine:
-    """Stands in for ngspice: the op at one gate voltage fails (with KLU too unless klu_solves),
-    or reads NaN."""
+    """Stands in for ngspice: the op at one gate voltage against the drain fails (with KLU too
+    unless klu_solves), or reads NaN."""
 
     deck = "* scripted engine"
 
@@ -28,15 +28,18 @@ class ScriptedEngine:
         self.klu_solves = klu_solves
         self.solver = "sparse"
         self.applied = None
+        self.drain = 0.0
 
     def command(self, text):
         if text.startswith("alter vg dc="):
             self.applied = float(text.split("=", 1)[1])
+        elif text.startswith("alter vd dc="):
+            self.drain = float(text.split("=", 1)[1])
         elif text.startswith("option "):
             self.solver = text.split()[1]
 
     def _at_gate(self):
-        return math.isclose(self.applied, self.gate, abs_tol=1e-12)
+        return math.isclose(self.applied - self.drain, self.gate, abs_tol=1e-12)
 
     def op(self):
         if self._at_gate() and not self.nan and not (self.klu_solves and self.solver == "klu"):

@@ -249,15 +249,23 @@ def _tables(args, command):
 
 def _equiv(args, command):
     from .device.equivalent import equivalent
-    from .device.iv import device_currents, transfer_sweep
+    from .device.iv import device_currents, device_label, transfer_sweep
     from .device.tables import load_tables, run_id, write_json
 
     contour = args.contour_read
     tables = load_tables(contour.type, args.corner, contour.flavour, out=args.out, jobs_count=args.jobs)
     result = equivalent(contour, tables)
     slices = [(length, share) for _, length, share in contour.slices()]
-    sliced = device_currents(contour.type, contour.flavour, args.corner, slices)
-    single = device_currents(contour.type, contour.flavour, args.corner, [(result.le_m, result.nfin_e)])
+
+    # names for a failed op: the file, each slice by its field and the equivalent device
+    where = f"{args.contour} ({contour.name})"
+    labels = {"sliced": [f"slice fins[{i}][{j}] at L {length * 1e9:.4f} nm"
+                         for i, fin in enumerate(contour.fins) for j, length in enumerate(fin)],
+              "equivalent": [f"equivalent device at {device_label(result.le_m, result.nfin_e)}"]}
+    sliced = device_currents(contour.type, contour.flavour, args.corner, slices,
+                             f"{where}: sliced device", labels["sliced"])
+    single = device_currents(contour.type, contour.flavour, args.corner, [(result.le_m, result.nfin_e)],
+                             f"{where}: equivalent device", labels["equivalent"])
     record = {"run_id": run_id(), "command": command, "contour": str(args.contour),
               "flavour": contour.flavour, "corner": args.corner, **result.as_dict()}
     record["sliced_on_a"], record["sliced_off_a"] = sliced
@@ -273,9 +281,12 @@ def _equiv(args, command):
     from .kit import corner as corner_of
     vdd = corner_of(args.corner).vdd
     for vds in (vdd, 0.05):
-        _, truth = transfer_sweep(contour.type, contour.flavour, args.corner, slices, vds)
+        _, truth = transfer_sweep(contour.type, contour.flavour, args.corner, slices, vds,
+                                  what=f"{where}: Ids-Vgs sweep of the sliced device", labels=labels["sliced"])
         _, model = transfer_sweep(contour.type, contour.flavour, args.corner,
-                                  [(result.le_m, result.nfin_e)], vds)
+                                  [(result.le_m, result.nfin_e)], vds,
+                                  what=f"{where}: Ids-Vgs sweep of the equivalent device",
+                                  labels=labels["equivalent"])
         worst = max(abs(m / t - 1.0) for m, t in zip(model, truth))
         record[f"sweep_worst_error_pct_vds_{vds:g}"] = 100.0 * worst
     target = Path(args.out) / "equiv" / args.corner / contour.flavour
