@@ -1022,3 +1022,37 @@ records (DR25).
      - low
      - The test follows the note, and its two listed misses are gone.
      - ``tests/test_kit_offset.py::test_inverter_at_the_other_corners_meets_the_note``.
+   * - P9
+     - The release and sample configurations set ``itl1=1000`` and the
+       README said that a run which converged within 100 Newton iterations
+       cannot move under it, with no test to hold that.
+     - low
+     - A test measures one delay point (CLK rise to QN fall at 20 ps and
+       2.88 fF) and one leakage state ((CLK * !D * QN)) of DFFHQNx1 drawn
+       at FF under ``itl1=100`` and ``itl1=1000``, reading the limit back
+       from ngspice's option listing after every analysis: the same
+       analyses ran, and 47.301 ps, 25.482 ps and 132.452 pW agree to the
+       bit.
+     - ``tests/test_newton_limit.py``.
+   * - P10
+     - pmos_rvt at FF, NFIN 1, off, found no op at places between 20.8715
+       and 20.8753 nm with any solver or stepping: the model joins source
+       and drain to the channel through about 1 mOhm, so one unit in the
+       last place of the internal source node at 0.77 V moves the current
+       by 1.1e-13 A, above what abstol 1e-13 allows at 5 pA.
+       ``utmost-fin equiv --corner FF`` on ``[[20.875, 20.875]]`` stopped
+       with "ngspice command 'op' failed", naming no contour, slice or L.
+     - medium
+     - A device op that fails with Sparse and KLU runs again with every
+       terminal lowered by half the source voltage, where that step is
+       5.6e-14 A, and reads the model's own drain current (``ideff``); at
+       20.870 and 20.876 nm it gives the normal op's current within 5e-15.
+       Sweeps also run without ngspice's transient way to an op. An op that
+       still fails is one line naming the contour, the device (sliced or
+       equivalent), the bias and each slice (``fins[i][j]``) with its L.
+       The tables of every corner and flavour and the currents of all 138
+       committed cases at TT, FF and SS were the same to the byte before and
+       after the change.
+     - ``tests/test_corner_runs.py::test_an_op_in_the_window_is_solved_with_the_terminals_centred``,
+       ``::test_the_window_contour_at_ff``, ``::test_a_failed_op_is_run_again_centred_and_put_back``
+       and the error-line tests on a stand-in engine.

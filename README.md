@@ -470,7 +470,9 @@ shared by the characterisation and the second leakage simulation; the held value
 did not move (131.08 and 131.12 pW again). The first RVT signoff run failed one item, the sliced
 DFFASRHQNx1 with `all=neck:7` at ff, whose op stopped in signoff's own deck as it had in ours (C1
 below); every release configuration now runs every simulation with `itl1=1000`, under which that
-item passes, and a run that converged within 100 iterations cannot move. The RVT TT library has the
+item passes, and a run that converged within 100 iterations cannot move.
+`tests/test_newton_limit.py` holds this at one delay point and one leakage state of DFFHQNx1 drawn at
+FF, which read 47.301 ps, 25.482 ps and 132.452 pW under both limits. The RVT TT library has the
 same values as the TT library before it, but for its header. The RVT FF figure of -2.25% is
 SDFHx1's (CLK * !D * !SE * SI * QN), 158.3 pW against 162.0 pW for the sliced cell.
 
@@ -493,9 +495,12 @@ into Liberty (drawn and equivalent), since nothing read the others'. A write who
 more iterations too (the sliced SDFHx1 with `all=neck:7` before CLK rise -> QN rise) starts without
 an op, every node at 0 V, and the state it leaves is checked by whatever uses it. A delay run that
 stops on a time step too small runs again as a trial does (DFFASRHQNx1's SETN rise at 5 ps). Device
-ops run without ngspice's transient way to an op, and a failed op is solved with KLU: nmos_rvt at
-24.5 nm, NFIN 2, read 0.25% high at FF through that way, and the TT and SS tables did not move by a
-bit. None of these repairs moves a run that passed before, so the measurement version stays at 14.
+ops and sweeps run without ngspice's transient way to an op. A failed op is solved with KLU, and then
+with every terminal lowered by half the source voltage, read from the model's own drain current:
+pmos_rvt at FF, NFIN 1 and 20.875 nm finds no op otherwise, because one unit in the last place of
+its internal source node is worth more than abstol (P10 in `doc/design_review.rst`). nmos_rvt at
+24.5 nm, NFIN 2, read 0.25% high at FF through the transient way, and the TT and SS tables did not
+move by a bit. None of these repairs moves a run that passed before, so the measurement version stays at 14.
 
 ### Corner transfer
 
@@ -709,7 +714,7 @@ Each has its row in `doc/design_review.rst` (F1 to F6) with the test that covers
 
 | change | what a user sees now |
 |---|---|
-| the Ids-Vgs sweep of `utmost-fin equiv` | an op that fails is solved once more with the KLU solver; a point that still fails, or reads NaN, is an error that names its Vds and Vgs; Le, NFINe and the device gate are printed before the sweeps |
+| the Ids-Vgs sweep of `utmost-fin equiv` | an op that fails is solved once more with the KLU solver, then with the terminals centred on 0 V; a point that still fails, or reads NaN, is an error that names its Vds and Vgs, the contour, the slice and its L; Le, NFINe and the device gate are printed before the sweeps |
 | contour names | a name that is not a Liberty identifier is refused by the reader, and nothing is written outside `--out` |
 | corner, flavour, cell and `--jobs` | checked before anything is written; `--corner XX` and `--jobs 0` fail |
 | progress | `cell`, `spot` and `leakcheck` print their progress to stderr |
@@ -764,3 +769,5 @@ A review of the FF and SS landings found ten faults, each repaired with its test
 | nothing non-finite or garbled in Liberty | the writer and `--carry` refuse a value that is not a finite number, and a delay, slew, capacitance, leakage or pulse width below zero, naming the cell, group and index |
 | no file of the user's overwritten | every file goes through one writer with a temporary file of its own name, and a folder as a target is refused |
 | the kit leakage note | the note gives 37.17 and 268.3 pW for INVx1 with A low at FF and SS, which our deck reads, and the test follows it |
+| signoff's Newton limit | a test holds a delay point and a leakage state of DFFHQNx1 at FF to the same value under `itl1=100` and `itl1=1000` |
+| an op that no retry solved | a device op that fails with both solvers runs with its terminals centred on 0 V, and one that still fails names the contour, the slice and its L |
