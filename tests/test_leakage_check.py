@@ -1,4 +1,5 @@
-"""Second leakage simulation: the lowest and highest state held by a long transient."""
+"""Second leakage simulation: the lowest and highest state held by a long transient and read by
+an op from its end."""
 
 import json
 
@@ -12,6 +13,8 @@ from utmost_fin.cell import leakage_check as check
 from utmost_fin.cell import measure
 from utmost_fin.cell import states as cell_states
 from utmost_fin.cell.leakage_check import LeakageCheckError, compare, extremes, tail_mean, within
+from utmost_fin.device.iv import TRANSIENT_OP_ON
+from utmost_fin.spice.engine import SpiceError
 
 CELL = "DFFHQNx1_ASAP7_75t_R"
 LIBRARY = BUILD / "lib" / "TT" / "utmost_fin_SEQ_RVT_TT.lib"
@@ -214,3 +217,137 @@ def test_a_library_of_another_flavour_fails(tmp_path):
 def test_variant_without_its_sliced_netlist_fails(tmp_path):
     with pytest.raises(LeakageCheckError, match="no sliced netlist of DHLx1_ASAP7_75t_R__x"):
         check._netlist(str(tmp_path), "TT", "DHLx1_ASAP7_75t_R__x", "sliced", "rvt")
+
+
+# reading by an op from our own hold
+
+@pytest.mark.parametrize("move,ok", [(0.0199, True), (-0.0199, True), (0.0201, False), (-0.0201, False)])
+def test_op_node_just_inside_and_past_the_limit(move, ok):
+    held = {"xdut.a": -0.7, "xdut.b": -0.35, "qn": 0.0}
+    solved = {**held, "xdut.b": -0.35 + move}
+    assert check.NODE_LIMIT_V == 0.02
+    if ok:
+        check.unmoved("x", solved, held)
+    else:
+        with pytest.raises(LeakageCheckError, match=r"node xdut\.b moved"):
+            check.unmoved("x", solved, held)
+
+
+@pytest.mark.parametrize("solved", [{"xdut.a": -0.7}, {"xdut.a": -0.7, "qn": float("nan")},
+                                    {"xdut.a": -0.7, "qn": None}, {"xdut.a": -0.7, "qn": "0"}])
+def test_op_without_a_node_of_the_hold_fails(solved):
+    with pytest.raises(LeakageCheckError, match="the op has no level of node qn"):
+        check.unmoved("x", solved, {"xdut.a": -0.7, "qn": 0.0})
+
+
+def test_op_against_no_nodes_fails():
+    with pytest.raises(LeakageCheckError, match="no node of the hold"):
+        check.unmoved("x", {"xdut.a": -0.7}, {})
+
+
+@pytest.mark.parametrize("drift,ok", [(0.24, True), (-0.24, True), (0.26, False), (-0.26, False),
+                                      (float("nan"), False), (float("inf"), False)])
+def test_hold_drift_just_inside_and_past(drift, ok):
+    if ok:
+        check.drift_within("x", drift)
+    else:
+        with pytest.raises(LeakageCheckError, match="has not settled"):
+            check.drift_within("x", drift)
+
+
+def test_settle_and_op_decks():
+    _, _, variants = cells.build_variants(CELL, [], out=str(BUILD))
+    state = cell_states.state_named(CELL, "(CLK * D * !QN)")
+    nodes = {"xdut.n1": -0.1, "qn": -0.7}
+    settle = check.settle_deck(variants["drawn"].netlist, state, nodes)
+    solve = check.op_deck(variants["drawn"].netlist, state, nodes)
+    for deck in (settle, solve):
+        assert "vvdd VDD 0 0\n" in deck and "vvss VSS 0 -0.7\n" in deck
+        assert "vclk CLK 0 0\n" in deck and "vd D 0 0\n" in deck
+        assert "gmin=1e-18 abstol=1e-13 " in deck
+    assert ".ic v(xdut.n1)=-0.1" in settle and "method=gear" in settle and ".nodeset" not in settle
+    assert ".nodeset v(qn)=-0.7" in solve and ".option klu itl1=1000 " in solve and ".ic" not in solve
+
+
+class _Engine:
+    """Records loads and commands; its op fails when asked to."""
+
+    def __init__(self, op_fails):
+        self.op_fails, self.commands = op_fails, []
+
+    def load(self, deck):
+        self.commands.append("load")
+
+    def command(self, text):
+        self.commands.append(text)
+
+    def op(self):
+        self.commands.append("op")
+        if self.op_fails:
+            raise SpiceError("no convergence", "", "")
+
+    def vector(self, name):
+        return {"vvdd#branch": [-2e-10], "vclk#branch": [-1e-12], "vd#branch": [0.0]}.get(name, [-0.7])
+
+
+@pytest.mark.parametrize("fails", [False, True])
+def test_op_runs_newton_alone_and_puts_ngspice_back(fails):
+    _, _, variants = cells.build_variants(CELL, [], out=str(BUILD))
+    state = cell_states.state_named(CELL, "(CLK * D * !QN)")
+    engine = _Engine(fails)
+    if fails:
+        with pytest.raises(SpiceError):
+            check.op_from(engine, variants["drawn"].netlist, state, {"qn": -0.7})
+    else:
+        levels, vdd_current, currents = check.op_from(engine, variants["drawn"].netlist, state, {"qn": -0.7})
+        assert levels == {"qn": -0.7} and vdd_current == 2e-10 and currents == {"CLK": 1e-12, "D": 0.0}
+    assert engine.commands == ["load", "optran 1 0 0 0 0 0", "op", TRANSIENT_OP_ON]
+
+
+def test_hold_means_are_ngspices_own(monkeypatch):
+    class Engine(_Engine):
+        def vector(self, name):
+            return {"vdd_last": [-2.0e-10], "vdd_before": [-2.002e-10], "clk_last": [-1e-12], "d_last": [0.0]}[name]
+
+    engine = Engine(False)
+    last, drift, currents = check.hold_means(engine, ["CLK", "D"], 100e-6)
+    assert last == 2.0e-10 and drift == pytest.approx(-0.0999, abs=1e-4)
+    assert currents == {"CLK": 1e-12, "D": 0.0}
+    assert engine.commands[:2] == ["meas tran vdd_last avg i(vvdd) from=9e-05 to=0.0001",
+                                   "meas tran vdd_before avg i(vvdd) from=8e-05 to=9e-05"]
+
+
+def _reading(monkeypatch, held, solved, drift=0.1, op_fails=False):
+    """op_leakage of DFFHQNx1 in (CLK * D * !QN), 0.7 V, on the given hold end and op."""
+    def op_from(*args):
+        if op_fails:
+            raise SpiceError("no convergence", "", "")
+        return solved, 2e-10, {"CLK": 0.0, "D": 0.0}
+
+    monkeypatch.setattr(check, "written", lambda *args: {})
+    monkeypatch.setattr(check, "settle", lambda *args: held)
+    monkeypatch.setattr(check, "hold_means", lambda *args: (1e-10, drift, {"CLK": 0.0, "D": 0.0}))
+    monkeypatch.setattr(check, "op_from", op_from)
+    monkeypatch.setattr(check.jobs, "engine", lambda: None)
+    netlist = measure.Netlist(CELL, CELL, "", "drawn")
+    return check.op_leakage(netlist, "(CLK * D * !QN)", "TT")
+
+
+def test_a_state_is_read_by_the_op_where_it_converges(monkeypatch):
+    held = {"xdut.a": -0.7, "qn": -0.7}
+    assert _reading(monkeypatch, held, held) == (pytest.approx(140.0), "op")
+    with pytest.raises(LeakageCheckError, match="node qn moved"):
+        _reading(monkeypatch, held, {**held, "qn": -0.679})
+
+
+def test_a_state_is_read_by_the_hold_where_the_op_fails(monkeypatch):
+    held = {"xdut.a": -0.7, "qn": -0.7}
+    assert _reading(monkeypatch, held, None, op_fails=True) == (pytest.approx(70.0), "hold")
+    with pytest.raises(LeakageCheckError, match="has not settled"):
+        _reading(monkeypatch, held, None, drift=0.3, op_fails=True)
+
+
+def test_a_hold_whose_output_leaves_its_rail_fails_before_the_op(monkeypatch):
+    with pytest.raises(LeakageCheckError, match="is not held: QN ends at 0.080 V"):
+        _reading(monkeypatch, {"xdut.a": -0.7, "qn": -0.62}, {"xdut.a": -0.7, "qn": -0.62})
+
