@@ -2,6 +2,7 @@
 an op from its end."""
 
 import json
+import shutil
 
 import numpy as np
 import pytest
@@ -351,3 +352,48 @@ def test_a_hold_whose_output_leaves_its_rail_fails_before_the_op(monkeypatch):
     with pytest.raises(LeakageCheckError, match="is not held: QN ends at 0.080 V"):
         _reading(monkeypatch, {"xdut.a": -0.7, "qn": -0.62}, {"xdut.a": -0.7, "qn": -0.62})
 
+
+# The smallest circuits found whose characterisation reads states only from measure.hold_state
+# are DFFHQNx1 sliced with all=bulge at FF. We searched the sliced all=neck:7 variants of the six
+# cells at every corner and flavour, and DHLx1 and DFFHQNx1 with all=neck:1 to 20 and all=bulge:1
+# to 10 at FF. With all=bulge:6 both states below come from the hold, and the second simulation
+# reads the first from its own hold (Newton does not converge there) and the second by its op.
+# Both states must come from the hold in the characterisation: a state it reads by an op would
+# miss a biased hold before the second simulation read anything another way.
+FAULT_CELL = "DFFHQNx1_ASAP7_75t_R"
+FAULT_STATES = ("(CLK * D * !QN)", "(CLK * !D * !QN)")
+
+
+def _characterised(netlist, when, corner):
+    """The characterisation's leakage of one state, and whether it read it from a hold."""
+    original, calls = measure.hold_state, []
+
+    def counted(*args, **kwargs):
+        calls.append(args[2].when)
+        return original(*args, **kwargs)
+
+    measure.hold_state = counted
+    try:
+        power, _ = measure.leakage_state(netlist, cell_states.state_named(netlist.cell, when), corner)
+    finally:
+        measure.hold_state = original
+    return power, calls == [when]
+
+
+def test_a_state_only_a_hold_holds_against_the_second_simulation(tmp_path):
+    """The second leakage simulation of the sliced DFFHQNx1 with all=bulge:6 at FF, in two states
+    that the characterisation reads from a hold, against the characterisation."""
+    tables = BUILD / "tables" / "FF" / "rvt"
+    if tables.is_dir():
+        shutil.copytree(tables, tmp_path / "tables" / "FF" / "rvt")
+    _, _, variants = cells.build_variants(FAULT_CELL, [cells.parse_distortion("all=bulge:6")], "FF", "rvt",
+                                          str(tmp_path))
+    netlist = variants["sliced"].netlist
+    values = jobs.run(_characterised, [(netlist, when, "FF") for when in FAULT_STATES],
+                      jobs=jobs_count(), out=str(tmp_path))
+    assert [held for _, held in values] == [True, True]
+    ours = {when: power for when, (power, _) in zip(FAULT_STATES, values)}
+    rows = check.check({FAULT_CELL: netlist}, {FAULT_CELL: ours}, "FF", str(tmp_path), jobs_count())[FAULT_CELL]
+    print(rows)
+    assert sorted(row[0] for row in rows) == sorted(FAULT_STATES)
+    assert all(row[4] for row in rows), rows
