@@ -348,6 +348,23 @@ def test_a_state_is_read_by_the_hold_where_the_op_fails(monkeypatch):
         _reading(monkeypatch, held, None, drift=0.3, op_fails=True)
 
 
+def test_the_second_simulation_writes_with_vss_at_0_v_where_its_write_fails(monkeypatch):
+    class Failing(_Engine):
+        def load(self, deck):
+            self.commands.append(deck.splitlines()[0])
+
+        def tran(self, *args, **kwargs):
+            raise SpiceError("Transient op failed", "", "")
+
+    engine = Failing(True)
+    monkeypatch.setattr(check.jobs, "engine", lambda: engine)
+    netlist = measure.Netlist(CELL, CELL, "", "drawn")
+    with pytest.raises(SpiceError):
+        check.op_leakage(netlist, "(CLK * D * !QN)", "FF")
+    loads = [line for line in engine.commands if line.startswith("*")]
+    assert [line.endswith("VSS at 0 V") for line in loads] == [False, False, True, True]
+
+
 def test_a_hold_whose_output_leaves_its_rail_fails_before_the_op(monkeypatch):
     with pytest.raises(LeakageCheckError, match="is not held: QN ends at 0.080 V"):
         _reading(monkeypatch, {"xdut.a": -0.7, "qn": -0.62}, {"xdut.a": -0.7, "qn": -0.62})
