@@ -943,6 +943,38 @@ records (DR25).
      - ``tests/test_release_run.py::test_cell_records_of_another_build_are_refused``
        (a record the header does not name, a run that differs, a named record
        that is missing), ``::test_a_library_whose_header_names_no_records_is_refused``.
+   * - P3, DR26
+     - For a state that only a hold holds, the characterisation and the
+       second leakage simulation read it with the same function
+       (``measure.hold_state``). The two FF states read so, the sliced
+       DFFASRHQNx1 at its lowest and the sliced SDFHx1 at its highest, are
+       the extremes that ``leakcheck`` checks, so a 3% bias there passed the
+       2% check and the 5% cell gate. The TT test of DFFHQNx1 drawn, op
+       against hold, catches such a bias whether or not the second
+       simulation reads another way, so it could not serve as the fault's
+       test (DR26).
+     - high
+     - The second leakage simulation writes the state, holds it with a Gear
+       transient of its own for 100 us and reads it by an op from every node
+       of the hold's end (KLU, Newton alone, up to 1000 iterations). Every
+       node of the op must stay within 20 mV of the hold's end and every
+       output at its rail. Where Newton does not converge (the sliced
+       DFFASRHQNx1 at FF), ngspice's means over the hold's last tenth are
+       read, with 0.25% drift at most, and each row records its reading.
+       It calls nothing of ``hold_state`` or ``tail_mean``. On the committed
+       TT and FF RVT libraries all 44 states agree each, worst +0.29% and
+       -0.28% (runs 20261221-235243-86fc03 and 20261221-235323-1c9a00).
+     - Planted fault ``biased_hold`` (``hold_state`` reads 3% high) and its
+       test ``tests/test_leakage_check.py::test_a_state_only_a_hold_holds_against_the_second_simulation``:
+       the sliced DFFHQNx1 with ``all=bulge:6`` at FF, whose two extreme
+       states the characterisation reads from a hold, the smallest case
+       found (DHLx1 with ``all=neck:1`` to ``20`` and ``all=bulge:1`` to
+       ``10`` at FF has none). With the bias, the test passed on the code
+       before the repair (5d18d77: +0.028% and -0.040%) and fails with it
+       (-2.857% by op, -2.902% by the hold's means); without the bias it
+       passes (+0.058%, +0.011%). 22 s on one core. The limit tests in
+       ``tests/test_leakage_check.py`` (a node 19.9 and 20.1 mV away, drift
+       0.24% and 0.26%, a missing or garbled node, an output off its rail).
    * - P4
      - The cache key left out what a variant's kind measures. The corner
        report's ``corner_equivalent`` is the FF library's ``equivalent``

@@ -143,13 +143,20 @@ def test_the_second_leakage_simulation_is_optional_but_whole(tmp_path):
     assert summary._leakcheck_lines(tmp_path, "TT", "rvt") == []
     check = tmp_path / "leakcheck" / "TT" / "rvt" / "utmost_fin_SEQ_RVT_TT.json"
     check.parent.mkdir(parents=True)
-    record = {"run_id": "r5", "hold_s": 1e-4, "rows": [{}] * 4, "misses": 1, "limit_pct": 2.0,
-              "limit_pw": 0.5, "worst": {"error_pct": -2.5, "netlist": "X (sliced)", "when": "(CLK)"}}
+    record = {"run_id": "r5", "hold_s": 1e-4, "rows": [{"read_by": "op"}] * 3 + [{"read_by": "hold"}],
+              "misses": 1, "limit_pct": 2.0, "limit_pw": 0.5,
+              "worst": {"error_pct": -2.5, "netlist": "X (sliced)", "when": "(CLK)"}}
     check.write_text(json.dumps(record))
     assert summary._leakcheck_lines(tmp_path, "TT", "rvt")[-1] == (
         "The lowest and the highest state of every cell of the library and of each variant's sliced "
-        "netlist, held by a 100 us transient and read at its end (run r5): 3 of 4 states within 2% or "
+        "netlist, held by a 100 us transient and read by an op from every node of its end, or by the "
+        "hold's means where that op does not converge (3 by op; run r5): 3 of 4 states within 2% or "
         "0.5 pW, worst -2.500% (X (sliced), (CLK)).")
+    record["rows"][0] = {}
+    check.write_text(json.dumps(record))
+    with pytest.raises(summary.SummaryError, match="SEQ_RVT_TT.json: not a second leakage simulation"):
+        summary._leakcheck_lines(tmp_path, "TT", "rvt")
+    record["rows"][0] = {"read_by": "op"}
     del record["worst"]
     check.write_text(json.dumps(record))
     with pytest.raises(summary.SummaryError, match="SEQ_RVT_TT.json: not a second leakage simulation"):

@@ -188,8 +188,10 @@ def _leakcheck_lines(out, corner, flavour):
         worst = record["worst"]
         return ["", "## Second leakage simulation", "",
                 f"The lowest and the highest state of every cell of the library and of each variant's "
-                f"sliced netlist, held by a {record['hold_s'] * 1e6:g} us transient and read at its end "
-                f"(run {record['run_id']}): {len(record['rows']) - record['misses']} of "
+                f"sliced netlist, held by a {record['hold_s'] * 1e6:g} us transient and read by an op "
+                f"from every node of its end, or by the hold's means where that op does not converge "
+                f"({sum(row['read_by'] == 'op' for row in record['rows'])} by op; "
+                f"run {record['run_id']}): {len(record['rows']) - record['misses']} of "
                 f"{len(record['rows'])} states within {record['limit_pct']:g}% or {record['limit_pw']:g} pW, "
                 f"worst {worst['error_pct']:+.3f}% ({worst['netlist']}, {worst['when']})."]
     except (KeyError, TypeError, ValueError) as error:

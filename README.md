@@ -467,7 +467,8 @@ FF and SS signoff's `arcs` check compares our leakage where the groups are kept.
 
 In RVT, commit 22e2ddf, after the signoff run, moved the hold of a written state into one function
 shared by the characterisation and the second leakage simulation; the held values of the FF cases
-did not move (131.08 and 131.12 pW again). The first RVT signoff run failed one item, the sliced
+did not move (131.08 and 131.12 pW again). The repairs of P3 (`doc/design_review.rst`) took the
+second simulation off that function again. The first RVT signoff run failed one item, the sliced
 DFFASRHQNx1 with `all=neck:7` at ff, whose op stopped in signoff's own deck as it had in ours (C1
 below); every release configuration now runs every simulation with `itl1=1000`, under which that
 item passes, and a run that converged within 100 iterations cannot move.
@@ -485,11 +486,16 @@ state from the nodes near a rail and again with KLU starts a third time from eve
 which held ICGx2's (CLK * ENA * SE * !GCLK) there. Where no op holds the state, as for the sliced
 DFFASRHQNx1 with `all=neck:7` in (CLK * D * RESETN * !SETN * !QN), where no op converges, and the
 sliced SDFHx1 with `all=neck:7` in (!CLK * !D * !SE * SI * QN), where every op finds QN low, the
-state is held for 100 us by a transient from every written node and read at its end, as the second
-leakage simulation reads its states (131.08 and 190.96 pW, where the equivalents' ops give 131.54
-and 191.20 pW). A hold whose outputs leave their rails is an error. The second leakage simulation
-could not write that state with VDD at 0 V either, so a write that fails there runs with VSS at 0 V,
-and its nodes are moved down by Vdd before the hold (131.12 pW). The same sliced netlist found no op
+state is held for 100 us by a transient from every written node and read at its end (131.08 and
+190.96 pW, where the equivalents' ops give 131.54 and 191.20 pW). Two more states of that sliced
+SDFHx1, (CLK * !D * !SE * !SI * QN) and (CLK * !D * SE * !SI * QN), are read so as well (157.44 and
+149.28 pW); they are not extremes, so the second leakage simulation does not check them. A hold
+whose outputs leave their rails is an error. The second leakage simulation could not write the
+DFFASRHQNx1 state with VDD at 0 V either, so a write that fails there runs with VSS at 0 V, and its
+nodes are moved down by Vdd before its hold. It now reads these states another way (see Leakage
+against the kit): SDFHx1's by an op from the end of its own hold (190.91 pW), and DFFASRHQNx1's,
+where Newton does not converge from there either, by ngspice's means over that hold (131.10 pW,
+run 20261221-235323-1c9a00). The same sliced netlist found no op
 for a capacitance run of RESETN, and pin capacitance is now measured only on the variants that go
 into Liberty (drawn and equivalent), since nothing read the others'. A write whose op fails with
 more iterations too (the sliced SDFHx1 with `all=neck:7` before CLK rise -> QN rise) starts without
@@ -686,14 +692,23 @@ sliced and kit leakage per state (`reports/cells/<corner>/`, from the release ru
 With the groups left out, signoff compares no leakage for these cells: its `arcs` check wrote no
 leakage item and no note for them (298 items in the CI log of 12:11 UTC on 2026-12-20, 8 cores,
 where the CI log of 07:00 UTC had 346 with the groups in). Our own second simulation takes its
-place. `utmost-fin leakcheck` simulates the lowest and the highest state of every cell of a library and of each variant's sliced netlist: a transient writes the state with
-500 ps vectors, a second transient starts from every node of its end and holds the inputs for
-100 us, and the currents of VDD and the inputs held high are the means over its last tenth, read
-with VDD at 0 V and VSS at -0.7 V. No op and no `.nodeset` is used. It must agree with our figures
-within 2% or 0.5 pW, and the two states of every released cell are 21% or more apart (DHLx1 the
-closest, 122.5 and 148.4 pW in run 20261221-041430-282adf), so a swap fails, as does a factor of
-2. On the release library all 44 states agree, the worst by +0.28%
-(DFFLQNx2_ASAP7_75t_R__all_neck7, sliced, run 20261221-042859-1c6233).
+place. `utmost-fin leakcheck` simulates the lowest and the highest state of every cell of a
+library and of each variant's sliced netlist. A transient writes the state with 500 ps vectors, a
+Gear transient of its own holds the inputs for 100 us, and an op solved by Newton alone with KLU
+(up to 1000 iterations, no stepping) starts from every node of the hold's end, with VDD at 0 V and
+VSS at -0.7 V. Every node of the op must stay within 20 mV of the hold's end and every output at
+its rail. Where that op does not converge, the state is read from ngspice's own means over the
+last tenth of the hold, whose VDD current may drift by 0.25% at most, and the record says which
+reading each row took. None of this shares code with the characterisation's hold
+(`measure.hold_state`), so a bias there fails the check where a state is held (the planted fault
+`biased_hold`, on the sliced DFFHQNx1 with `all=bulge:6` at FF, whose two extreme states only a
+hold holds). The reading, VDD and the inputs held high counted, must agree with our figures within
+2% or 0.5 pW, and the two states of every released cell are 21% or more apart (DHLx1 the closest,
+122.5 and 148.4 pW in run 20261221-041430-282adf), so a swap fails, as does a factor of 2. On the
+committed TT library all 44 states agree, all by the op, the worst by +0.29%
+(DFFASRHQNx1_ASAP7_75t_R__all_neck7, sliced, run 20261221-235243-86fc03), and on the FF library
+all 44, the worst by -0.28% (run 20261221-235323-1c9a00). The largest node move between the op
+and the hold's end was 2.4 mV at TT and 5.0 mV at FF.
 
 Signoff's own leakage deck holds VDD at 0.7 V. With the groups put back in a scratch library, it
 read the sliced whole-cell variants from -4.5% to +12.4% off our Liberty, the worst on
@@ -763,6 +778,7 @@ A review of the FF and SS landings found ten faults, each repaired with its test
 | change | what a user sees now |
 |---|---|
 | where a library came from | each release build folder records its sources' stamp and its command (`build.json`) when the build starts and ends; summaries take them from there, and a folder of other sources is rebuilt by its own corner's run or refused by another's, naming the folder and both stamps |
+| held states checked another way | the second leakage simulation reads each state by an op from the end of its own hold, or by that hold's means where Newton does not converge, and shares no code with the characterisation's hold; the planted fault `biased_hold` is caught |
 | a summary describes the build that wrote its library | the library's header lists the cell records it was written from, with their runs, and `release summary` refuses any other set |
 | the cache and what a kind measures | the cache key holds the kind, corner, flavour and the measurements the kind needs; a cached record that lacks one is measured again, and a record without its constraints or pulse widths is not written to Liberty |
 | records checked against their folder | everything under `--out` is filed by corner and flavour, and a cell, cache or table record of another corner, flavour or kind, or tables without their record, are refused by name before the first job |
