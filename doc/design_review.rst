@@ -992,7 +992,14 @@ records (DR25).
        its cell has.
      - ``tests/test_filed_records.py::test_a_cached_record_without_a_measurement_its_kind_needs_is_measured_again``
        (capacitance, checks, pulse widths), ``::test_the_cache_key_holds_the_kind_corner_and_flavour``,
-       ``::test_what_each_kind_needs``.
+       ``::test_what_each_kind_needs``. The reported sequence was run into
+       one scratch folder: ``python -m utmost_fin.report.corners --flavour
+       rvt`` (run 20261221-235750-49ab9f), then ``utmost-fin cell
+       DFFHQNx1_ASAP7_75t_R --distort all=neck:7 --corner FF --no-egl``
+       (run 20261221-235818-026ab8), which measured the drawn and
+       equivalent variants with their constraints, pulse widths and
+       capacitance (44 jobs), took the sliced record from the report's
+       cache, and wrote both cells with CLK's ``min_pulse_width``.
    * - P5
      - Records were filed by corner only. After ``make run`` an LVT
        ``cell`` into the same ``--out`` simulated for 145 s and then stopped
