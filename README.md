@@ -148,13 +148,14 @@ release runs left out. Each stage prints its wall time. The CI sample leaves the
 DFFHQNx1 builds unmeasured (`--no-egl`): nothing in CI reads them, and the release run measures
 them for the committed cell reports.
 
-On 2 cores (`taskset -c 0,1`), from a fresh clone with an empty HOME, `.ci/run` took 2007 s at
-commit c27ad15: set-up 49 s, sample 1050 s, pytest 323 s (1149 passed and 3 listed misses),
-signoff 337 s with the twelve planted faults, and the sample configurations 248 s (RVT 64 s, LVT
-81 s, SLVT 103 s; its CI log, started at 17:19 UTC on 2026-12-21, green). Nothing else of ours ran
-on the machine meanwhile. Against commit e634703, which took 1716 s (sample 954 s, pytest 298 s,
-signoff 321 s, RVT samples 98 s), the LVT and SLVT samples at FF and SS and their sample
-configurations added about 100 s to the sample and 150 s to the signoff of the samples. Two runs of the same commit can differ by a few minutes.
+On 2 cores (`taskset -c 0,1`), from a fresh clone with an empty HOME, `.ci/run` took 1365 s at
+commit 7633339: set-up 31 s, sample 686 s, pytest 236 s (1268 passed and 1 listed miss), signoff
+247 s with the thirteen planted faults (105 s of it), and the sample configurations 165 s (RVT
+48 s, LVT 58 s, SLVT 59 s; its CI log, started at 00:05 UTC on 2026-12-22, green). Nothing else
+of ours ran on the machine meanwhile. Commit c27ad15 had taken 2007 s (sample 1050 s, pytest
+323 s, signoff 337 s with twelve faults), and 570081d, before the held-state repair, 1333 s
+(pytest 220 s, faults 65 s), so the planted fault `biased_hold` and its test add about 40 s to the
+faults and 16 s to pytest. Two runs of the same commit can differ by a few minutes.
 
 ## Cell replacement
 
