@@ -372,10 +372,9 @@ def lacking(measured, kind):
     if cell not in cell_states.CELLS:
         return list(measurements(kind))
     inputs, _ = cell_states.cell_pins(cell)
+    series = {what for what, _ in constraint_series(cell, CONSTRAINT_SLEWS_PS)}
     needed = {"leakage_pw": bool(cell_states.leakage_states(cell)), "arcs": bool(cell_arcs.edges(cell)),
-              "checks": any(what == "check" for what, _ in constraint_series(cell, CONSTRAINT_SLEWS_PS)),
-              "pin_pulses": any(what == "pin_pulse" for what, _ in constraint_series(cell, CONSTRAINT_SLEWS_PS)),
-              "capacitance_ff": bool(inputs)}
+              "checks": "check" in series, "pin_pulses": "pin_pulse" in series, "capacitance_ff": bool(inputs)}
     missing = []
     for name in measurements(kind):
         value = measured.get(name)

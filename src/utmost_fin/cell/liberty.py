@@ -76,23 +76,25 @@ def library_name(corner, flavour):
     return f"utmost_fin_SEQ_{flavour.upper()}_{corner}"
 
 
-def check_text(text, what):
-    """A library's text parsed whole and its numbers checked (check_numbers), before it is written."""
+def _parsed(text, what):
+    """A library's text as its library group; what names the file or option in errors."""
     from liberty.parser import parse_liberty
 
     try:
-        library = parse_liberty(text)
+        return parse_liberty(text)
     except Exception as error:  # the parser raises its own and lark's types
         first = str(error).strip().splitlines()[0] if str(error).strip() else type(error).__name__
         raise LibertyError(f"{what}: Liberty does not parse ({first})") from None
-    check_numbers(library, what)
+
+
+def check_text(text, what):
+    """A library's text parsed whole and its numbers checked (check_numbers), before it is written."""
+    check_numbers(_parsed(text, what), what)
 
 
 def parse_library(path, corner=None, flavour=None, what="library"):
     """A Liberty file parsed whole, as its library group; with corner and flavour, the group
     must be our library of them. what names the option in errors."""
-    from liberty.parser import parse_liberty
-
     path = Path(path)
     if path.is_dir():
         raise LibertyError(f"{what} {path}: is a folder, not a Liberty file")
@@ -102,11 +104,7 @@ def parse_library(path, corner=None, flavour=None, what="library"):
         raise LibertyError(f"{what} {path}: no such library") from None
     except (OSError, UnicodeDecodeError) as error:
         raise LibertyError(f"{what} {path}: cannot read the library ({error})") from None
-    try:
-        library = parse_liberty(text)
-    except Exception as error:  # the parser raises its own and lark's types
-        first = str(error).strip().splitlines()[0] if str(error).strip() else type(error).__name__
-        raise LibertyError(f"{what} {path}: Liberty does not parse ({first})") from None
+    library = _parsed(text, f"{what} {path}")
     name = str(library.args[0]).strip('"') if library.args else ""
     if corner and flavour and name != library_name(corner, flavour):
         raise LibertyError(f"{what} {path}: library ({name}) is not the {flavour} library at {corner} "
