@@ -1071,7 +1071,7 @@ records (DR25).
        at FF under ``itl1=100`` and ``itl1=1000``, reading the limit back
        from ngspice's option listing after every analysis: the same
        analyses ran, and 47.301 ps, 25.482 ps and 132.452 pW agree to the
-       bit.
+       bit (a run of the test on 2026-12-21; tests record no run id).
      - ``tests/test_newton_limit.py``.
    * - P10
      - pmos_rvt at FF, NFIN 1, off, found no op at places between 20.8715
@@ -1085,7 +1085,9 @@ records (DR25).
      - A device op that fails with Sparse and KLU runs again with every
        terminal lowered by half the source voltage, where that step is
        5.6e-14 A, and reads the model's own drain current (``ideff``); at
-       20.870 and 20.876 nm it gives the normal op's current within 5e-15.
+       20.870 and 20.876 nm it gives the normal op's current within 5e-15
+       (probe runs of 2026-12-21 outside the repository, with no run id;
+       the test holds it to a relative 1e-13).
        Sweeps also run without ngspice's transient way to an op. An op that
        still fails is one line naming the contour, the device (sliced or
        equivalent), the bias and each slice (``fins[i][j]``) with its L.

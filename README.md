@@ -474,7 +474,7 @@ DFFASRHQNx1 with `all=neck:7` at ff, whose op stopped in signoff's own deck as i
 below); every release configuration now runs every simulation with `itl1=1000`, under which that
 item passes, and a run that converged within 100 iterations cannot move.
 `tests/test_newton_limit.py` holds this at one delay point and one leakage state of DFFHQNx1 drawn at
-FF, which read 47.301 ps, 25.482 ps and 132.452 pW under both limits. The RVT TT library has the
+FF (47.301 ps, 25.482 ps and 132.452 pW under both limits in a run of that test on 2026-12-21, which records no run id). The RVT TT library has the
 same values as the TT library before it, but for its header. The RVT FF figure of -2.25% is
 SDFHx1's (CLK * !D * !SE * SI * QN), 158.3 pW against 162.0 pW for the sliced cell.
 
