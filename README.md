@@ -24,7 +24,8 @@ Marek-Sadowska, Proc. SPIE 7122), sections 3.1 and 3.2, with the fin as the unit
    held, the function says the output moves, and each table takes the slowest of those side
    states. The variants that go into Liberty also get setup and hold (recovery and removal for a
    set or reset pin) on a 3 x 3 grid of pin and clock transitions, and minimum pulse widths, each
-   found by bisection to 1 ps against a 10% pushout of the output's delay.
+   found with 0.72 fF on the output by bisection to 1 ps against a 10% pushout of the output's
+   delay.
 5. **Liberty.** The drawn cell and each distorted variant that passes the cell gate go into one
    library per corner. Signoff simulates the sliced netlist of a distorted cell, so it judges what
    a user of the Liberty would see.
